@@ -1,0 +1,148 @@
+"""Measurement code"""
+
+import math
+
+import numpy as np
+import pytest
+
+from fvcpll import measure
+
+
+def square(time, period, delay=0.0, vdd=1.2):
+    return np.where(((time - delay) % period) < period / 2, vdd, 0.0)
+
+
+def write_pairs(path, time, *vectors):
+    rows = []
+    for k, t in enumerate(time):
+        row = []
+        for v in vectors:
+            row += [t, v[k]]
+        rows.append(" ".join(f"{x:.12e}" for x in row))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_read_wrdata_pairs(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    path = tmp_path / "w.txt"
+    write_pairs(path, time, 2 * time, -time)
+    data = measure.read_wrdata(path, ["a", "b"])
+    assert np.allclose(data["a"], 2 * time)
+    assert np.allclose(data["b"], -time)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+def test_read_wrdata_garbled(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1\n1e-9 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a"])
+
+
+def test_read_wrdata_wrong_width(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0\n1e-9 2 1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a"])
+
+
+def test_crossings_direction():
+    time = np.linspace(0, 10e-9, 10001)
+    value = square(time, 2e-9, delay=0.5e-9)
+    rising = measure.crossings(time, value, 0.6, rising=True)
+    falling = measure.crossings(time, value, 0.6, rising=False)
+    assert rising[0] == pytest.approx(0.5e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(1.5e-9, abs=2e-12)
+    assert np.allclose(np.diff(rising), 2e-9, atol=2e-12)
+
+
+def test_crossings_rejects_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, math.nan, 1], 0.5)
+
+
+def test_lock_angle_known_delay():
+    ref_period = 20e-9
+    ref4 = np.arange(10) * 4 * ref_period
+    # fb/4 lags by 1.5 reference periods: 540 degrees
+    fb4 = ref4 + 1.5 * ref_period
+    _, angles = measure.lock_angle_deg(ref4, fb4, ref_period)
+    assert np.allclose(angles, 540.0)
+
+
+def test_lock_angle_sign():
+    ref_period = 20e-9
+    ref4 = np.arange(10) * 4 * ref_period
+    # fb/4 leads by a quarter period: it lies 1350 degrees behind the previous edge
+    fb4 = ref4[1:] - 0.25 * ref_period
+    _, angles = measure.lock_angle_deg(ref4, fb4, ref_period)
+    assert np.allclose(angles, 1350.0)
+
+
+def test_settling_time_and_final():
+    times = np.linspace(0, 10e-6, 1001)
+    angles = 411 + 30 * np.exp(-times / 1e-6)
+    settled, when, final = measure.settling(times, angles, 3.0, 0.4e-6)
+    assert settled
+    assert final == pytest.approx(411, abs=0.01)
+    assert when == pytest.approx(1e-6 * math.log(10), abs=0.02e-6)
+
+
+def test_settling_fails_when_still_moving():
+    times = np.linspace(0, 10e-6, 1001)
+    angles = 400 + 10 * np.sin(2 * math.pi * times / 1e-6)
+    settled, _, _ = measure.settling(times, angles, 3.0, 0.4e-6)
+    assert not settled
+
+
+def test_settling_short_record():
+    with pytest.raises(measure.MeasureError):
+        measure.settling([0, 1e-9, 2e-9], [1, 1, 1], 3.0, 1e-6)
+
+
+def test_count_edges():
+    edges = np.arange(30) * 20e-9
+    assert measure.count_edges(edges, 0, 200e-9) == 10
+    with pytest.raises(measure.MeasureError):
+        measure.count_edges(edges, 1e-6, 1e-6)
+
+
+def phase_modulated_edges(beta_by_tone, period=1e-9, count=1200):
+    n = np.arange(count)
+    ideal = n * period
+    phase = sum(beta * np.sin(2 * math.pi * tone * ideal) for tone, beta in beta_by_tone.items())
+    return ideal + phase / (2 * math.pi) * period
+
+
+def test_spur_known_level():
+    # beta = 0.02 rad gives 20*log10(0.01) = -40 dBc
+    edges = phase_modulated_edges({12.5e6: 0.02})
+    level, tone = measure.spur_dbc(edges, [12.5e6, 25e6, 50e6])
+    assert tone == 12.5e6
+    assert level == pytest.approx(-40.0, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [(12.5e6, 25e6), (25e6, 12.5e6)])
+def test_spur_picks_worst_either_order(order):
+    edges = phase_modulated_edges({12.5e6: 0.002, 25e6: 0.02})
+    level, tone = measure.spur_dbc(edges, list(order))
+    assert tone == 25e6
+    assert level == pytest.approx(-40.0, abs=0.3)
+
+
+def test_spur_rejects_too_few_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(np.arange(10) * 1e-9, [12.5e6])
+
+
+def test_mean_power():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.full_like(time, 5e-3)
+    assert measure.mean_power_mw(time, current, 1.2, 0, 1e-6) == pytest.approx(6.0)
+    assert measure.mean_power_mw(time, 2 * current, 1.2, 0, 1e-6) == pytest.approx(12.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power_mw(time, -current, 1.2, 0, 1e-6)
