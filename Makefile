@@ -1,33 +1,47 @@
 # FVC dual-loop PLL
 
-PYTHON ?= python3
 CORNER ?= typ
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test loop signoff benches clean $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test loop signoff benches crossings clean $(addprefix bench-,$(BENCHES))
 
 all: test loop
 
-# Install the Python packages the project imports
-setup:
+# Python environment with the packages the project imports
+$(VENV)/installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
-# Run the project's own tests
-test:
+setup: $(VENV)/installed
+
+# Project tests
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Run one block bench at one corner: make bench-vco CORNER=typ
-$(addprefix bench-,$(BENCHES)): bench-%:
+# One block bench at one corner: make bench-vco CORNER=slow
+$(addprefix bench-,$(BENCHES)): bench-%: setup
 	$(PYTHON) -m fvcpll.bench benches/$*.sp --corner $(CORNER)
 
 benches: $(addprefix bench-,$(BENCHES))
 
-# Close the loop at the typical corner
-loop:
+# Every block bench at the corners and crossings, outside CI
+crossings: setup
+	for corner in typ slow fast slow_cold fast_hot; do \
+	  for bench in $(BENCHES); do \
+	    $(PYTHON) -m fvcpll.bench benches/$$bench.sp --corner $$corner || echo "FAILED $$bench $$corner"; \
+	  done; \
+	done
+
+# Closed loop at the typical corner, through the sign-off tool
+loop: setup
 	signoff sim signoff/fvcpll.toml loop --corner typ
 
-# Sign the whole configuration off
-signoff:
+# Whole sign-off of the configuration
+signoff: setup
 	signoff run signoff/fvcpll.toml
 
 clean:

@@ -31,7 +31,7 @@ xota_p vdd vss vlf vref en_p gain0 gain1 ib_op vctrl ota_phase
 * control node, trim and comparator
 xvctrl vdd vss preset0 preset1 vctrl wlo whi vctrl
 xtrim vdd vss trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 gain0 gain1 ib_tr vctrl itrim
-xcmp vdd vss vr vf vlf vref vctrl wlo whi cmp_sel0 cmp_sel1 cmp_clk cmp_out cmp
+xcmp vdd vss vr vf vlf vref vctrl wlo whi cmp_sel0 cmp_sel1 cmp_clk ib_cmp cmp_out cmp
 
 * output
 xoutdiv vdd vss vco_out div0 div1 odiv outdiv

@@ -36,22 +36,25 @@ def kit():
     return path
 
 
-def header(corner):
-    """Model and condition lines for one corner."""
+def header(corner, seed=None):
+    """Model and condition lines for one corner, with mismatch when a seed is given."""
     if corner not in CORNERS:
         raise SystemExit(f"unknown corner {corner}; known: {', '.join(CORNERS)}")
     c = CORNERS[corner]
     models = kit() / "models"
+    sample = "_mismatch" if seed is not None else ""
     lines = [
-        f".lib {models}/cornerMOSlv.lib {c['mos']}",
+        f".lib {models}/cornerMOSlv.lib {c['mos']}{sample}",
         f".lib {models}/cornerMOShv.lib {c['mos']}",
-        f".lib {models}/cornerRES.lib res_{c['rc']}",
-        f".lib {models}/cornerCAP.lib cap_{c['rc']}",
+        f".lib {models}/cornerRES.lib res_{c['rc']}{sample}",
+        f".lib {models}/cornerCAP.lib cap_{c['rc']}{sample}",
         f".lib {models}/cornerHBT.lib hbt_{c['rc']}",
         f".lib {models}/cornerDIO.lib {c['dio']}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
 
 
@@ -81,15 +84,16 @@ def resolve_includes(deck_path, text):
     return "\n".join(out) + "\n"
 
 
-def prepare(deck, corner, folder=None, params=None):
+def prepare(deck, corner, folder=None, params=None, seed=None):
     deck = Path(deck).resolve()
     name = deck.stem
-    folder = Path(folder) if folder else ROOT / "build" / "bench" / name / corner
+    run_name = corner if seed is None else f"{corner}_seed{seed}"
+    folder = Path(folder) if folder else ROOT / "build" / "bench" / name / run_name
     folder.mkdir(parents=True, exist_ok=True)
     text = deck.read_text()
     title, _, body = text.partition("\n")
     extra = "".join(f".param {k}={v}\n" for k, v in (params or {}).items())
-    run = f"{title}\n{header(corner)}{extra}{resolve_includes(deck, body)}"
+    run = f"{title}\n{header(corner, seed)}{extra}{resolve_includes(deck, body)}"
     (folder / "run.sp").write_text(run)
     spiceinit(folder)
     return folder
@@ -105,8 +109,8 @@ def figures(log_text):
     return found
 
 
-def run(deck, corner="typ", folder=None, params=None, timeout=None):
-    folder = prepare(deck, corner, folder, params)
+def run(deck, corner="typ", folder=None, params=None, timeout=None, seed=None):
+    folder = prepare(deck, corner, folder, params, seed)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
@@ -122,13 +126,15 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--seed", type=int, help="mismatch sample: the kit's mismatch models with this seed")
     args = parser.parse_args(argv)
     if shutil.which("ngspice") is None:
         raise SystemExit("ngspice is not on PATH")
     params = dict(p.split("=", 1) for p in args.param)
-    print(f"running {args.deck} at {args.corner}", flush=True)
+    print(f"running {args.deck} at {args.corner}" + (f", mismatch seed {args.seed}" if args.seed is not None else ""),
+          flush=True)
     try:
-        found, folder = run(args.deck, args.corner, params=params)
+        found, folder = run(args.deck, args.corner, params=params, seed=args.seed)
     except RuntimeError as err:
         print(err, file=sys.stderr)
         return 1

@@ -1,0 +1,34 @@
+VCO control-node current
+.include ../blocks/vco.sp
+
+vdd vdd 0 {vdd}
+iib vdd ib 10u
+
+* band 3, the ring resting at its DC point
+vb0 b0 0 dc {vdd}
+vb1 b1 0 dc {vdd}
+vb2 b2 0 dc 0
+vvc vctrl 0 dc 0.55
+
+xdut vdd 0 vctrl b0 b1 b2 ib out vco
+cload out 0 25f
+
+.control
+dc vvc 0.3 0.8 0.01
+let ivctrl = -i(vvc)
+let imax = 1
+let imin = 1
+meas dc imax max ivctrl
+meas dc imin min ivctrl
+if imax < 1 and imin < 1
+  let delta = 1e9*(imax - imin)
+  let i03 = 1e9*ivctrl[0]
+  let i08 = 1e9*ivctrl[length(ivctrl) - 1]
+  echo "ivctrl_03_na = $&i03"
+  echo "ivctrl_08_na = $&i08"
+  echo "ivctrl_delta_na = $&delta"
+else
+  echo "ivctrl_delta_na = nan"
+end
+.endc
+.end

@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and again in a second reading of the plan alone. Each finding below is a failing case worked through the plan, with its severity, the fix taken into the design and the test or run that covers it. The last column says whether that test exists now or waits for later work. Where it waits, the item is on ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - FVC noise counted only kT/C at 12 pF, while the ramp source and ota_freq's input pair add as much again, so jitter read 16 to 21 ps against 15 ps.
+     - high
+     - 24 pF ramp and hold at 720 µA from a degenerated source, ota_freq with a wide input pair and 4:1 current division.
+     - ``benches/fvc_noise.sp`` (noise per sample with flicker, typ and slow) and ``benches/ota_freq.sp`` (input noise), now. The jitter row waits for the model.
+   * - 2
+     - Separate bias sinks for the two ramps mismatch by 0.6 to 1.7 %, which is 100° to 250° of angle and beyond the trim.
+     - high
+     - One gate line from one replica in bias feeds both ramp sources.
+     - ``benches/fvc.sp`` runs both FVCs on one ``vg_ramp`` line, now. The angle bench with mismatch samples waits.
+   * - 3
+     - The trim ran only in PLL mode, so an FLL-only start with a few mV of FVC offset never passed the lock count.
+     - high
+     - The trim runs after every band search in both modes.
+     - Logic bench, waits.
+   * - 4
+     - The top band gave exactly 1000 MHz at slow with no margin, and 1 GHz at slow needed V_CTRL = 0.85 V.
+     - high
+     - Typical span of at most 320 to at least 1600 MHz with wire loads, band ratio of at least 1.55, 1 GHz at slow at V_CTRL of at most 0.7 V.
+     - ``benches/vco.sp`` in sign-off at typ, slow and fast, now. The crossings run outside CI (``make crossings``).
+   * - 5
+     - The bandwidth spread was multiplied wrongly and reached 1.504 MHz.
+     - high
+     - Superseded by the gain calibration of finding 13.
+     - Model rows bw_fll and bw_pll, wait.
+   * - 6
+     - A transistor loop long enough to settle takes 58 to 94 minutes a corner.
+     - high
+     - The two-run scheme: a settling run with the ring and feedback divider fitted, then a short run on transistors alone.
+     - The loop bench records the CPU time of each run, now.
+   * - 7
+     - A chopped comparator splits its decisions 8/8 within its own offset, which is 5° to 6.6° of angle.
+     - high
+     - An auto-zeroed preamplifier, and a matched low-pass on the phase pair.
+     - ``benches/cmp.sp`` (±10 mV sweep in 0.5 mV steps at three common modes) and ``benches/cmp_mismatch.sp`` (kit mismatch samples), now.
+   * - 8
+     - Trimming at the programmed code drives V_LF and V_REF outside the input range of cmp and ota_phase.
+     - high
+     - The trim runs at code 4, and both inputs take 0.2 to 0.8·V_DD.
+     - Common-mode sweeps in ``benches/cmp.sp`` and ``benches/ota_phase.sp``, now. The angle bench at codes 0 and 7 waits.
+   * - 9
+     - An N step makes the phase swing by up to 665°, and a weak-inversion ota_phase saturates during the slip.
+     - high
+     - ota_phase degenerated with rppd, linear over ±0.3 V.
+     - ``benches/ota_phase.sp`` (linear range and current at ±0.6 V), now. model.pll_settle_us waits.
+   * - 10
+     - A DVFS hop can leave the band and re-acquire with the output live.
+     - medium
+     - A window check on V_CTRL after the FLL settles, and the output off during every acquisition.
+     - Logic bench hop cases, wait.
+   * - 11
+     - A trim of sign and 8 bits forced its LSB into 0.98 to 1.0°, which the supply alone moves out.
+     - high
+     - Sign and 9 bits, with the unit tracking gm_p·V_DD.
+     - ``benches/itrim.sp`` (LSB and range in degrees at every gain code), now.
+   * - 12
+     - Flicker noise had no line in the jitter budget, and reached 22.6 ps from the ramp chains alone.
+     - high
+     - A flicker line of 5 ps, by device area.
+     - ``benches/fvc_noise.sp`` (flicker from 10 kHz, ramp ratio wander), now. The jitter row waits.
+   * - 13
+     - K_V spreads from 0.36 to 1.24 /V over the corners, so f_c falls to 0.31 MHz at slow.
+     - high
+     - A measured loop-gain code on both transconductors.
+     - ``benches/vco.sp`` prints K_V at the lock point, now. The logic's gain measurement and the model rows wait.
+   * - 14
+     - A 613-MOSFET deck runs at about 1 CPU-second per simulated nanosecond, so even 3 µs misses 30 minutes.
+     - high
+     - The two-run scheme at every corner, typical included.
+     - The loop bench's log and the README give the CPU time of each run, now.
+   * - 15
+     - 0.5 mV of ripple read as peak gives −32.4 dBc, and FLL-only jitter from 10 kHz reaches 44 ps.
+     - medium
+     - Ripple budgets per tone, and the jitter row judged in PLL mode.
+     - loop.spur_dbc at typ, now. The FLL-only jitter figure waits for the model.
+   * - 16
+     - Spreads were taken one at a time; combined, PLL settling reaches 14 to 17 µs and PM 48.8°.
+     - medium
+     - The gain code holds f_c to 0.6 to 1.1 MHz, ω_z/ω_c to 0.2 to 0.4.
+     - Model rows at the combined extremes, wait.
+   * - 17
+     - A trim search that does not wait for the loop ends 50° to 70° off.
+     - high
+     - Each trim step waits for the loop.
+     - Logic bench, waits.
+   * - 18
+     - A weak XOR driver into the averaging RC maps duty to V_LF with an error the trim cannot see.
+     - medium
+     - A strong XOR output stage, V_LF within 1 mV of D·V_DD.
+     - ``benches/xorpd.sp`` (V_LF − D·V_DD for D from 0.25 to 0.75), now.
+   * - 19
+     - A single MOS finger wider than 10 µm simulates with a fraction of its current.
+     - medium
+     - No finger wider than 10 µm.
+     - ``tests/test_blocks.py`` reads every block and fails on a wider finger, now.
+   * - 20
+     - A ring starved through the bare gate has K_V near 8 /V.
+     - medium
+     - A linear V-to-I stage ahead of the ring, and the angle defined between ref and fb.
+     - ``benches/vco.sp`` prints K_V at the lock point, now.
+   * - 21
+     - At slow, band 7 could not bracket the target, and cal_fail stopped a good part.
+     - high
+     - The wider band plan, and an end band accepted without bracketing.
+     - Logic bench with slow and fast parameters, waits.
+   * - 22
+     - Two bias sinks mirrored 1:36 mismatch by 3.2 to 7.6 mV against a ±5 mV trim.
+     - high
+     - One gate line for both ramps, and the total offset held to σ ≤ 1.1 mV.
+     - Angle bench with mismatch samples, waits.
+   * - 23
+     - A cascoded output changed by 60 to 200 nA across V_CTRL at slow, which moves the angle by 7° or more.
+     - high
+     - 1 GHz at slow at V_CTRL of at most 0.7 V, and at most 25 nA of change for every cell on V_CTRL together.
+     - DC sweeps of the current against V_CTRL from 0.3 to 0.8 V in ``benches/vco_dc.sp``, ``benches/ota_freq.sp``, ``benches/ota_phase.sp``, ``benches/itrim.sp`` and ``benches/vctrl.sp``, now.
+   * - 24
+     - With the ring stopped, TSPC nodes leak and clk_out drifts to mid-rail.
+     - medium
+     - Resettable dividers, a static force-low gate and OUTDIV reset to off.
+     - ``benches/outdiv.sp`` with its input stopped while high, now. The Icarus reset test waits.
+   * - 25
+     - fb4 counted at 50 MHz aliases, so a ring at three times the target counts 64.
+     - medium
+     - fb4 counted in its own domain and passed as a Gray count.
+     - Logic bench, waits.
+   * - 26
+     - The band plan came from the sign-off corners alone, and several mode changes were unsafe.
+     - medium
+     - Crossings checked, OTAs off during the band search, whole-word handshakes, the nearer tap for codes 0 and 7, trim_limit as a status.
+     - ``make crossings`` for the blocks, now, run outside CI. Logic cases wait.
+
+Findings of the second reading
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A window of 0.45 to 0.65 V on V_CTRL rejects correct lock points after an N step (18 to 20 moves V_CTRL by 0.13 V), so the logic drops a good clock.
+     - high
+     - The 0.45 and 0.65 V taps serve the gain measurement only. vctrl gives separate window taps at 0.3 and 0.8 V, which cmp compares with V_CTRL.
+     - ``benches/vctrl.sp`` prints the window taps, now. The logic rule waits for the logic.
+   * - S2
+     - Lock asks for balanced comparator decisions, but a correctly locked loop with a static error of a few degrees gives one-sided decisions.
+     - high
+     - Phase lock is judged by the accumulated fb4 count staying within one of its expected value over many windows; the comparator's sign serves the trim only.
+     - Logic bench, waits.
+   * - S3
+     - A 50 kHz low-pass of about 106 kΩ behind the reference FVC adds about 13 ps of its own noise against 2 ps budgeted.
+     - high
+     - The low-pass is dropped, and both FVCs are held near 30 µV rms a sample.
+     - ``benches/fvc_noise.sp`` at typ and slow, now. The jitter budget is summed again with the model.
+   * - S4
+     - The trim current does not follow the gain code, so its range halves at code ×2.
+     - high
+     - itrim takes the gain code and scales its unit by the transconductors' ratios.
+     - ``benches/itrim.sp`` at all four gain codes, now.
+   * - S5
+     - The trim goes stale as the die warms, because the offset current follows gm_f·V_OS,F while the trim follows gm_p·V_DD.
+     - medium
+     - While locked in PLL mode, a slow trim search follows the offset one LSB at a time.
+     - Logic bench and an angle case trimmed at one temperature and measured at both ends, wait.

@@ -16,7 +16,7 @@ Every analog leaf is one subcircuit in `blocks/`, written by hand on the IHP SG1
 | vref | c0 c1 c2 vref | 28-unit rppd string, 3-to-8 decoder, transmission gates |
 | vctrl | p0 p1 vctrl wlo whi | C_C, preset switches and rppd divider with the window taps |
 | itrim | t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 g0 g1 ib out | bipolar current DAC into V_CTRL, unit scaled with the gain code |
-| cmp | vr vf vlf vref vctrl wlo whi s0 s1 clk out | auto-zeroed preamplifier and latch with a 4-way input mux |
+| cmp | vr vf vlf vref vctrl wlo whi s0 s1 clk ib out | auto-zeroed preamplifier and latch with a 4-way input mux |
 | outdiv | in s0 s1 out | resettable ÷2 ÷2, glitch-free select, static force-low |
 | outbuf | in out | tapered inverter chain |
 

@@ -1,0 +1,43 @@
+# Bias generator
+
+The bias cell is a beta multiplier with a 4:1 NMOS pair and an rppd source resistor (w=1u l=31u), a PMOS mirror of 10u/1u devices, and five cascoded PMOS outputs of 10 µA each. The cascode gate comes from a 10u/1u PMOS diode stacked on a 24 kΩ rppd, which leaves each output mirror about 0.25 V of drain headroom. You must end every output in a diode-connected NMOS to vss, because the cascodes need a load below about vdd − 0.35 V.
+
+The ramp gate line `vg_ramp` comes from one replica of the FVC ramp unit (rppd w=2u l=56u and a PMOS of 8 × 10u/1u), diode-connected and fed with 45 µA from the core. The line is filtered by 10 kΩ of rppd and 2.4 pF of cap_cmim referred to vdd, and the gates of both FVC ramp sources add their own capacitance to it. The unit is drawn identically in `blocks/fvc.sp`, which repeats it 16 times, so you must change both files together.
+
+| Port | Direction | Use |
+|---|---|---|
+| en | in | high runs the cell, low clamps both mirrors, the cascodes and `vg_ramp` to their off rails |
+| vg_ramp | out | gate line of both FVC ramp sources |
+| ib_of, ib_op, ib_tr, ib_vco, ib_cmp | out | 10 µA sourced into the consumer's diode |
+
+A weak 0.5u/20u PMOS pulls the start-up node high while the core is off, which turns on a pull-down on the PMOS gate. Once the NMOS diode conducts, it pulls the start-up node low again. The start-up node is held low while `en` is low.
+
+## Results
+
+The testbench steps the supply through 2 Ω, then ramps it over 10 µs, sweeps it from 1.14 to 1.26 V and finally reads the currents with `en` low. Both FVCs load `vg_ramp`, with their clocks held low. A copy of the 16 ramp units, drain held at 0.3 V, reads the ramp current. You can reproduce each column with `python3 -m fvcpll.bench benches/bias.sp --corner CORNER`.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| ib_* (µA), every output | 10.24 | 12.03 | 9.61 |
+| iramp_ua, ramp current from `vg_ramp` (µA) | 757 | 798 | 783 |
+| settle_us after a supply step (1 % band) | 1.34 | 1.42 | 1.21 |
+| settle_ramp_us on a 10 µs ramp | 10.14 | 10.23 | 10.08 |
+| ib_sens_pct_per_v | 49 | 46 | 49 |
+| iramp_sens_pct_per_v | 81 | 83 | 83 |
+| ib_off_na, largest output with `en` low | 0.02 | 1.5 | 0.02 |
+| iramp_off_na with `en` low | 3 | 185 | 1.6 |
+| CPU time (s) | 71 | 72 | 73 |
+
+## Design problems met
+
+- The first source resistor (l=11u) gave 41 µA, because the core runs in moderate inversion where the current falls roughly as 1/R². The resistor was lengthened to 31 µm for 10.2 µA at typical.
+- The cascode-gate sink was first one 2u device against a diode made of two, so it carried 5 µA and left the output mirrors almost no headroom. It now has two fingers.
+- With trap integration, the ideal ammeters in the testbench flipped by ±7 % from one time point to the next, so the settling time read as the whole run. The testbench sets `xmu=0.45` to damp that ringing.
+
+## Open points
+
+- The outputs move by about 6 % and the ramp current by about 10 % across 1.14 to 1.26 V. The core has no cascode and the replica sink sees the supply on its drain. Both FVCs move alike, but the ramp current spread also moves V_F, and so ω_c.
+- The ramp current spreads by about 5 % over the three corners and is 5 % above the 720 µA target at typical.
+- The bias draws about 125 µA, so its share of the power budget is about 0.15 mW, which leaves nothing for V_REF and the trim within their common line.
+- No mismatch run has been made. The replica's own mismatch is common to both FVCs and cancels, but that was not shown.
+- The crossings (slow_cold, fast_hot) were not run.
