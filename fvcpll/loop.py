@@ -28,18 +28,21 @@ REF_PERIOD = 1 / REF_HZ
 N = 20
 ANGLE_CODE = 4
 GAIN_CODE = 1
-PRESET_V = 0.55
+PRESETS_V = {1: 0.55, 2: 0.45, 3: 0.65}
 PHASE_ERROR_DEG = 30.0
-VCTRL_STEP_V = 0.002
+VCTRL_STEP_V = 0.006
+SWEEP_V = 0.55
 FIT_POINTS_V = (0.40, 0.475, 0.55, 0.625, 0.70)
-SETTLE_US = {"typ": 8.0, "slow": 12.0, "fast": 8.0}
-PRESET_NS = 300
-SNAPSHOT_STEP_NS = 0.25
+SETTLE_US = {"typ": 2.2, "slow": 3.0, "fast": 2.2}
 SETTLE_STEP = "100p"
-TRANSISTOR_NS = 1250
+PRESET_NS = 150
+SNAPSHOT_STEP_NS = 0.25
+ALIGN_NS = 70
+TRANSISTOR_NS = 260
+HOLD_CYCLES = 20
 SPUR_TONES = (12.5e6, 25e6, 37.5e6, 50e6)
 
-# Nets that the transistor run must start from zero: the ring and its dividers start afresh
+# Nets that the transistor run starts from zero: the ring and its dividers start afresh
 FRESH = ("xcore.vco_out", "xcore.fb", "xcore.f2", "fb4", "xcore.mc", "xcore.pre_out")
 BEHAVIOURAL = ("xvco", "xpre", "xcnt", "xdiv_f2", "xdiv_f4")
 
@@ -111,10 +114,10 @@ def ngspice(setting, deck, measures_may_fail=False):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def controls(band, vdd_net="vddb"):
-    """Static controls through kit tie cells; one cell a pin, as the logic's outputs would be."""
+def controls(band):
+    """Static controls through kit tie cells, one cell a pin, as the logic's outputs would be."""
     bits = {
-        "en": 1, "preset1": 0, "gain0": GAIN_CODE & 1, "gain1": GAIN_CODE >> 1,
+        "en": 1, "gain0": GAIN_CODE & 1, "gain1": GAIN_CODE >> 1,
         "band0": band & 1, "band1": (band >> 1) & 1, "band2": band >> 2,
         "n0": N & 1, "n1": (N >> 1) & 1, "n2": (N >> 2) & 1, "n3": (N >> 3) & 1, "n4": N >> 4,
         "div0": 0, "div1": 0,
@@ -125,7 +128,7 @@ def controls(band, vdd_net="vddb"):
     lines = []
     for pin, bit in bits.items():
         cell = "sg13g2_tiehi" if bit else "sg13g2_tielo"
-        lines.append(f"xtie_{pin} {pin} {vdd_net} 0 {cell}")
+        lines.append(f"xtie_{pin} {pin} vddb 0 {cell}")
     return "\n".join(lines)
 
 
@@ -134,15 +137,21 @@ CORE_PINS = ("ref clk_out fb4 cmp_out en preset0 preset1 en_f en_p gain0 gain1 b
              "trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 cmp_clk cmp_sel0 cmp_sel1")
 
 
-def harness(setting, band, ref_delay, release_ns, core="fvcpll_core"):
-    """Supplies, reference, controls and loads around the core."""
+def harness(setting, band, ref_delay, preset_code, release_ns, core="fvcpll_core"):
+    """Supplies, reference, controls and loads around the core.
+
+    The preset code is held until release_ns, when the preset lets go and the
+    transconductors are enabled, as the logic does.
+    """
     vdd = setting.vdd
     release = release_ns * 1e-9
-    if release > 0:
-        preset = f"pwl(0 {vdd} {release:.4e} {vdd} {release + 50e-12:.4e} 0)"
-        enable = f"pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd})"
-    else:
-        preset, enable = "dc 0", f"dc {vdd}"
+
+    def step(high_before):
+        if release <= 0:
+            return f"dc {0 if high_before else vdd}"
+        before, after = (vdd, 0) if high_before else (0, vdd)
+        return f"pwl(0 {before} {release:.4e} {before} {release + 50e-12:.4e} {after})"
+
     return f"""
 * supplies, the IP's apart from the bench cells'
 vdd vdd 0 {vdd}
@@ -152,10 +161,12 @@ vddb vddb 0 {vdd}
 vref_in ref_in 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {REF_PERIOD / 2 - 50e-12:.6e} {REF_PERIOD:.6e})
 xref_buf ref ref_in vddb 0 sg13g2_buf_2
 
-* preset release and transconductor enables through kit buffers
-vpreset_in preset_in 0 {preset}
-xpreset_buf preset0 preset_in vddb 0 sg13g2_buf_2
-venable_in enable_in 0 {enable}
+* preset, its release and the transconductor enables through kit buffers
+vpreset0_in preset0_in 0 {step(bool(preset_code & 1)) if preset_code & 1 else 'dc 0'}
+xpreset0_buf preset0 preset0_in vddb 0 sg13g2_buf_2
+vpreset1_in preset1_in 0 {step(bool(preset_code & 2)) if preset_code & 2 else 'dc 0'}
+xpreset1_buf preset1 preset1_in vddb 0 sg13g2_buf_2
+venable_in enable_in 0 {step(False)}
 xenable_f en_f enable_in vddb 0 sg13g2_buf_2
 xenable_p en_p enable_in vddb 0 sg13g2_buf_2
 
@@ -193,9 +204,7 @@ def ring_sweep(setting, name, points):
     vdd = setting.vdd
     lines = [f"""
 vdd vdd 0 {vdd}
-vctl vctl_src 0 dc {PRESET_V}
-rctl vctl_src vctrl 10k
-cctl vctrl 0 1p
+vctl vctrl 0 dc {SWEEP_V}
 iib 0 ib 10u
 vb0 b0 0 dc 0
 vb1 b1 0 dc 0
@@ -217,9 +226,9 @@ option method=trap
                   f"alter vb1 dc={vdd * ((band >> 1) & 1)}",
                   f"alter vb2 dc={vdd * (band >> 2)}",
                   f"alter vctl dc={v}",
-                  "tran 20p 25n 0 20p uic",
-                  f"meas tran tfirst when v(out)={vdd / 2} rise=2",
-                  f"meas tran tlast when v(out)={vdd / 2} rise=6",
+                  "tran 20p 32n 0 20p uic",
+                  f"meas tran tfirst when v(out)={vdd / 2} rise=1 td=16n",
+                  f"meas tran tlast when v(out)={vdd / 2} rise=5 td=16n",
                   "let f_hz = 4/(tlast - tfirst)",
                   f'echo "fit band={band} v={v} f=$&f_hz"',
                   "destroy all"]
@@ -236,13 +245,27 @@ option method=trap
     return table, cpu
 
 
+def preset_volts(setting, code):
+    return PRESETS_V[code] * setting.vdd / 1.2
+
+
 def choose_band(setting):
-    """The band nearest 1 GHz at the preset, and its fitted curve against V_CTRL."""
-    bands, cpu_bands = ring_sweep(setting, "bands", [(band, PRESET_V) for band in range(8)])
-    running = [b for b in range(8) if math.isfinite(bands[(b, PRESET_V)])]
-    if not running:
-        raise LoopError("the ring runs in no band at the preset")
-    band = min(running, key=lambda b: abs(math.log(bands[(b, PRESET_V)] / 1e9)))
+    """Band and preset code nearest the ring's 1 GHz point, and the band's fitted curve.
+
+    The preset taps of vctrl follow V_DD, so the code is chosen at this corner's supply.
+    """
+    bands, cpu_bands = ring_sweep(setting, "bands", [(band, SWEEP_V) for band in range(8)])
+    guesses = []
+    for band in range(8):
+        f = bands[(band, SWEEP_V)]
+        if math.isfinite(f) and f > 0:
+            # Guess the 1 GHz point with a typical K_V; the fit below decides
+            v_guess = SWEEP_V + math.log(1e9 / f) / 0.9
+            distance = min(abs(v_guess - preset_volts(setting, c)) for c in PRESETS_V)
+            guesses.append((distance, band))
+    if not guesses:
+        raise LoopError("the ring runs in no band")
+    band = min(guesses)[1]
     curve, cpu_curve = ring_sweep(setting, "curve", [(band, v) for v in FIT_POINTS_V])
     volts = np.array([v for v in FIT_POINTS_V if math.isfinite(curve[(band, v)])])
     freqs = np.array([curve[(band, v)] for v in volts])
@@ -255,7 +278,9 @@ def choose_band(setting):
     v1g = float(np.interp(1e9, freqs, volts))
     poly = np.polyfit(volts, freqs, 3)
     kv = float(np.polyval(np.polyder(poly), v1g) / np.polyval(poly, v1g))
-    return band, v1g, poly[::-1], kv, cpu_bands + cpu_curve
+    code = min(PRESETS_V, key=lambda c: abs(preset_volts(setting, c) - v1g))
+    return {"band": band, "v1g": v1g, "coeffs": poly[::-1], "kv": kv, "code": code,
+            "cpu": cpu_bands + cpu_curve}
 
 
 def frequency(coeffs, v):
@@ -278,14 +303,13 @@ def snapshot(path):
     return float(m.group(1)), nodes
 
 
-def ic_lines(nodes, drop_prefixes=(), fresh=FRESH, override=None):
+def ic_lines(nodes, drop_prefixes=(), override=None):
     lines = []
     override = override or {}
     for name, value in nodes.items():
-        if name in fresh or any(name.startswith(p) for p in drop_prefixes):
+        if name in FRESH or any(name.startswith(p) for p in drop_prefixes):
             continue
-        value = override.get(name, value)
-        lines.append(f".ic v({name})={value:.9g}")
+        lines.append(f".ic v({name})={override.get(name, value):.9g}")
     for name, value in override.items():
         if name not in nodes:
             lines.append(f".ic v({name})={value:.9g}")
@@ -297,14 +321,20 @@ def model_line(coeffs):
     return f".param c0={c[0]:.9e} c1={c[1]:.9e} c2={c[2]:.9e} c3={c[3]:.9e} n={N}"
 
 
-def preset_run(setting, band, coeffs):
-    """V_CTRL held at the preset, transconductors off, blocks settling to their operating points."""
-    body = f"""
-{model_line(coeffs)}
+def settle_deck_head(ring, preset_code, ref_delay, release_ns, setting):
+    return f"""
+{model_line(ring['coeffs'])}
 .include {ROOT / 'benches' / 'models' / 'ring_model.sp'}
 {settle_core()}
-{harness(setting, band, 5e-9, PRESET_NS + 100, core='fvcpll_core_settle')}
-.ic v(xcore.xring.x)=1 v(xcore.xring.y)=0 v(xcore.vctrl)={PRESET_V}
+{harness(setting, ring['band'], ref_delay, preset_code, release_ns, core='fvcpll_core_settle')}
+"""
+
+
+def preset_run(setting, ring):
+    """V_CTRL held at the preset, transconductors off, every block reaching its operating point."""
+    vp = preset_volts(setting, ring["code"])
+    body = f"""{settle_deck_head(ring, ring['code'], 5e-9, PRESET_NS + 100, setting)}
+.ic v(xcore.xring.x)=1 v(xcore.xring.y)=0 v(xcore.vctrl)={vp}
 .save v(xcore.r4) v(fb4) v(xcore.vctrl)
 .control
 set noaskquit
@@ -314,21 +344,20 @@ wrdata preset.txt v(xcore.r4) v(fb4) v(xcore.vctrl)
 wrnodev preset.ic
 .endc
 """
-    deck = setting.deck("preset", body)
-    cpu = ngspice(setting, deck)
-    return cpu
+    return ngspice(setting, setting.deck("preset", body))
 
 
-def settle_run(setting, band, coeffs, settle_us):
-    """Release the preset with a phase error and run until the phase has settled."""
+def settle_run(setting, ring, settle_us):
+    """Release the preset with the phase error and run until the phase has settled."""
     t_end, nodes = snapshot(setting.folder / "preset.ic")
     waves = measure.read_wrdata(setting.folder / "preset.txt", ["r4", "f4", "vctrl"])
     half = setting.vdd / 2
     r4 = measure.crossings(waves["time"], waves["r4"], half)
-    if r4.size < 2:
-        raise LoopError("the reference divider gave fewer than two edges while preset")
+    if r4.size < 1:
+        raise LoopError("the reference divider gave no edge while preset")
     period4 = 4 * REF_PERIOD
     next_r4 = r4[-1] + period4 * math.ceil((t_end - r4[-1]) / period4 + 1e-9)
+
     # Place the first fb/4 edge after release at the set angle plus the phase error
     release = 2e-9
     first_f4 = (next_r4 - t_end) + (theta_set() + PHASE_ERROR_DEG) / 360 * REF_PERIOD
@@ -336,122 +365,151 @@ def settle_run(setting, band, coeffs, settle_us):
         first_f4 -= period4
     while first_f4 < release:
         first_f4 += period4
-    vctrl = nodes.get("xcore.vctrl", PRESET_V)
-    omega4 = 2 * math.pi * frequency(coeffs, vctrl) / (4 * N)
+    omega4 = 2 * math.pi * frequency(ring["coeffs"], nodes["xcore.vctrl"]) / (4 * N)
     phase0 = -omega4 * first_f4
     override = {"xcore.xring.x": math.cos(phase0), "xcore.xring.y": math.sin(phase0)}
     ref_delay = (5e-9 - t_end) % REF_PERIOD
+
+    # Keep snapshots over the last fb/4 period for the transistor run
     stop = settle_us * 1e-6
-    window = 4 * REF_PERIOD
-    count = int(round(window / (SNAPSHOT_STEP_NS * 1e-9)))
+    count = int(round(period4 / (SNAPSHOT_STEP_NS * 1e-9)))
     control = ["set noaskquit", "option method=trap",
-               f"stop when time > {stop - window:.6e}",
+               f"stop when time > {stop - period4:.6e}",
                f"tran {SETTLE_STEP} {stop:.6e} 0 {SETTLE_STEP} uic",
                "wrnodev snap0.ic"]
     for k in range(1, count + 1):
-        control += ["delete all", f"stop when time > {stop - window + k * SNAPSHOT_STEP_NS * 1e-9:.6e}",
+        control += ["delete all", f"stop when time > {stop - period4 + k * SNAPSHOT_STEP_NS * 1e-9:.6e}",
                     "resume", f"wrnodev snap{k}.ic"]
     control += ["delete all", "resume",
-                "wrdata settle.txt v(xcore.r4) v(fb4) v(xcore.vctrl)"]
-    body = f"""
-{model_line(coeffs)}
-.include {ROOT / 'benches' / 'models' / 'ring_model.sp'}
-{settle_core()}
-{harness(setting, band, ref_delay, release * 1e9, core='fvcpll_core_settle')}
+                "wrdata settle.txt v(xcore.r4) v(fb4) v(xcore.f2) v(xcore.vctrl)"]
+    body = f"""{settle_deck_head(ring, ring['code'], ref_delay, release * 1e9, setting)}
 {ic_lines(nodes, override=override)}
-.save v(xcore.r4) v(fb4) v(xcore.vctrl)
+.save v(xcore.r4) v(fb4) v(xcore.f2) v(xcore.vctrl)
 .control
 {chr(10).join(control)}
 .endc
 """
-    deck = setting.deck("settle", body)
-    cpu = ngspice(setting, deck)
-    waves = measure.read_wrdata(setting.folder / "settle.txt", ["r4", "f4", "vctrl"])
+    cpu = ngspice(setting, setting.deck("settle", body))
+
+    # Judge the settling from the angle at every fb/4 edge
+    waves = measure.read_wrdata(setting.folder / "settle.txt", ["r4", "f4", "f2", "vctrl"])
     r4 = measure.crossings(waves["time"], waves["r4"], half)
     f4 = measure.crossings(waves["time"], waves["f4"], half)
     times, angles = measure.lock_angle_deg(r4, f4, REF_PERIOD)
     angles = measure.unwrap_deg(angles)
-    settled, when, final = measure.settling(times, angles, 3.0, 20 * REF_PERIOD)
+    settled, when, final = measure.settling(times, angles, 3.0, HOLD_CYCLES * REF_PERIOD)
+
+    # Take the spur from the control ripple of the settled stretch
+    hold_start = waves["time"][-1] - HOLD_CYCLES * REF_PERIOD
+    amplitudes = measure.tone_amplitudes(waves["time"], waves["vctrl"], SPUR_TONES, hold_start,
+                                         waves["time"][-1])
+    spur, tone = measure.ripple_spur_dbc(ring["kv"] * 1e9, amplitudes, SPUR_TONES)
     return {
         "cpu": cpu, "settled": settled, "lock_us": (when - release) * 1e6, "theta": final,
         "theta_start": angles[0], "vctrl": float(waves["vctrl"][-1]), "ref_delay": ref_delay,
-        "f4_edges": f4, "r4_edges": r4, "stop": stop, "count": count, "times": times, "angles": angles,
+        "f4_edges": f4, "f2_falls": measure.crossings(waves["time"], waves["f2"], half, rising=False),
+        "stop": stop, "count": count, "times": times, "angles": angles, "spur": spur, "tone": tone,
+        "ripple_mv": [a * 1e3 for a in amplitudes],
     }
 
 
-def transistor_deck(setting, band, start, ref_delay, name, length_ns, vctrl_offset):
+def snapshots(setting, settle):
+    return [(snapshot(setting.folder / f"snap{k}.ic")[0], setting.folder / f"snap{k}.ic")
+            for k in range(settle["count"] + 1)]
+
+
+def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, sampling=None):
+    """The whole transistor deck from one snapshot of the settling run.
+
+    The feedback FVC's nodes can come from another snapshot taken while it was
+    sampling, because the transistor divider starts low and the FVC must see a
+    finished ramp, not one cut short.
+    """
     t_start, nodes = snapshot(start)
     override = {"xcore.vctrl": nodes["xcore.vctrl"] + vctrl_offset}
-    delay = (ref_delay - t_start) % REF_PERIOD
+    if sampling is not None:
+        _, held = snapshot(sampling)
+        override.update({k: v for k, v in held.items() if k.startswith("xcore.xfvc_fb.")})
+    delay = (settle["ref_delay"] - t_start) % REF_PERIOD
     body = f"""
 .include {ROOT / 'blocks' / 'fvcpll_core.sp'}
-{harness(setting, band, delay, 0)}
+{harness(setting, ring['band'], delay, 0, 0)}
 {ic_lines(nodes, drop_prefixes=('xcore.xring',), override=override)}
-.save v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
+.save v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 .control
 set noaskquit
 option method=trap
 tran 20p {length_ns}n 0 20p uic
-wrdata {name}.txt v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
+wrdata {name}.txt v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 .endc
 """
-    return setting.deck(name, body), t_start
+    return setting.deck(name, body)
 
 
-def align(setting, band, settle):
-    """Pick the snapshot from which the transistor fb/4 edge meets the settled one."""
-    last = setting.folder / f"snap{settle['count']}.ic"
-    deck, t_last = transistor_deck(setting, band, last, settle["ref_delay"], "align", 130, 0.0)
-    cpu = ngspice(setting, deck)
-    waves = measure.read_wrdata(setting.folder / "align.txt", ["r4", "f4", "fb", "vctrl", "clk", "idd"])
+WAVES = ["ref", "r4", "f4", "fb", "vctrl", "clk", "idd"]
+
+
+def align(setting, ring, settle):
+    """Pick the snapshot from which the first transistor fb/4 edge meets a settled one."""
+    shots = snapshots(setting, settle)
+    t_last, last = shots[-1]
+    cpu = ngspice(setting, transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0))
+    waves = measure.read_wrdata(setting.folder / "align.txt", WAVES)
     f4 = measure.crossings(waves["time"], waves["f4"], setting.vdd / 2)
-    if f4.size < 2:
-        raise LoopError("the transistor feedback divider gave fewer than two edges in the alignment run")
-    period4 = 4 * REF_PERIOD
-    behavioural = settle["f4_edges"]
-    predicted = behavioural[-1] + period4 * np.arange(1, 4) - t_last
-    target = predicted[predicted > f4[1] - period4 / 2][0] if np.any(predicted > f4[1] - period4 / 2) \
-        else predicted[-1]
-    shift = (f4[1] - target) % period4
-    best, best_error = None, None
-    for k in range(settle["count"] + 1):
-        t_k, _ = snapshot(setting.folder / f"snap{k}.ic")
-        error = abs(((t_last - t_k) - shift + period4 / 2) % period4 - period4 / 2)
-        if best_error is None or error < best_error:
-            best, best_error = k, error
-    return setting.folder / f"snap{best}.ic", best_error, cpu
+    if f4.size < 1:
+        raise LoopError("the transistor feedback divider gave no fb/4 edge in the alignment run")
+    first = f4[0]
+    edges = settle["f4_edges"]
+    period4 = float(np.mean(np.diff(edges[-4:])))
+
+    def miss(t_k):
+        return abs(((t_k + first - edges[-1]) + period4 / 2) % period4 - period4 / 2)
+
+    t_start, start = min(shots, key=lambda shot: miss(shot[0]))
+
+    # A sampling state of the feedback FVC: a few ns after a settled f2 fall
+    falls = [t for t in settle["f2_falls"] if shots[0][0] <= t + 8e-9 <= t_last]
+    if not falls:
+        raise LoopError("no f2 fall inside the snapshot window")
+    t_hold = falls[-1] + 8e-9
+    _, sampling = min(shots, key=lambda shot: abs(shot[0] - t_hold))
+    return start, sampling, miss(t_start), first, cpu
 
 
-def transistor_run(setting, band, start, settle):
-    deck, t_start = transistor_deck(setting, band, start, settle["ref_delay"], "transistor",
-                                    TRANSISTOR_NS, VCTRL_STEP_V)
+def transistor_run(setting, ring, settle, start, sampling, first_f4):
+    deck = transistor_deck(setting, ring, settle, start, "transistor", TRANSISTOR_NS, VCTRL_STEP_V, sampling)
     cpu = ngspice(setting, deck)
-    waves = measure.read_wrdata(setting.folder / "transistor.txt", ["r4", "f4", "fb", "vctrl", "clk", "idd"])
+    waves = measure.read_wrdata(setting.folder / "transistor.txt", WAVES)
     half = setting.vdd / 2
     time = waves["time"]
+    ref = measure.crossings(time, waves["ref"], half)
     fb = measure.crossings(time, waves["fb"], half)
-    ref_edges = np.arange(40e-9 + (settle["ref_delay"] - t_start) % REF_PERIOD, time[-1], REF_PERIOD)
-    window_start = ref_edges[0]
+    clk = measure.crossings(time, waves["clk"], half)
+
+    # Count over ten reference cycles from the first aligned fb/4 edge
+    window_start = ref[np.searchsorted(ref, first_f4 - REF_PERIOD / 2)]
     window_stop = window_start + 10 * REF_PERIOD
+    if window_stop > time[-1]:
+        raise LoopError("the transistor run ends before its ten reference cycles")
     count = measure.count_edges(fb, window_start, window_stop)
-    in_window = (fb >= window_start) & (fb < window_stop)
-    periods = np.diff(fb[in_window])
-    if periods.size < 3:
-        raise LoopError("too few feedback edges in the transistor run's counting window")
-    freq_error = (REF_PERIOD / periods.mean() - 1)
-    sel = (time >= window_start) & (time <= window_stop)
-    slope = np.polyfit(time[sel], waves["vctrl"][sel], 1)[0]
-    correction = slope * 10 * REF_PERIOD
+    in_window = fb[(fb >= window_start) & (fb < window_stop)]
+    if in_window.size < 3:
+        raise LoopError("too few feedback edges in the counting window")
+    moduli = [measure.count_edges(clk, a, b) for a, b in zip(in_window[:-1], in_window[1:])]
+    freq_error = REF_PERIOD / float(np.mean(np.diff(in_window))) - 1
+
+    # Compare V_CTRL over the first and last reference cycles of the window
+    def cycle_mean(t0):
+        sel = (time >= t0) & (time < t0 + REF_PERIOD)
+        return float(np.mean(waves["vctrl"][sel]))
+
+    correction = cycle_mean(window_stop - REF_PERIOD) - cycle_mean(window_start)
     # A fast feedback clock must pull V_CTRL down, a slow one up
     right_sign = bool(freq_error != 0 and np.sign(correction) == -np.sign(freq_error))
-    clk = measure.crossings(time, waves["clk"], half)
-    spur_start = window_stop + 50e-9
-    clk = clk[clk >= spur_start]
-    spur, tone = measure.spur_dbc(clk, SPUR_TONES)
-    power = measure.mean_power_mw(time, -waves["idd"], setting.vdd, spur_start, time[-1])
-    return {"cpu": cpu, "count": count, "freq_error": freq_error, "correction": correction,
-            "right_sign": right_sign, "spur": spur, "tone": tone, "power": power,
-            "f_out": 1 / np.mean(np.diff(clk))}
+    power = measure.mean_power_mw(time, -waves["idd"], setting.vdd, time[-1] - 8 * REF_PERIOD, time[-1])
+    return {"cpu": cpu, "count": count, "moduli": moduli, "freq_error": freq_error,
+            "correction": correction, "right_sign": right_sign, "power": power,
+            "f_out": 1 / float(np.mean(np.diff(clk[clk >= window_start])))}
 
 
 def main(argv=None):
@@ -462,55 +520,53 @@ def main(argv=None):
     say(f"loop at {setting.corner}, N = {N}, angle code {ANGLE_CODE}, in {setting.folder}")
 
     say("fitting the ring at this corner")
-    band, v1g, coeffs, kv, cpu_fit = choose_band(setting)
-    say(f"band {band}: 1 GHz at V_CTRL = {v1g:.3f} V, K_V = {kv:.2f} /V ({cpu_fit:.0f} CPU-s)")
+    ring = choose_band(setting)
+    say(f"band {ring['band']}: 1 GHz at V_CTRL = {ring['v1g']:.3f} V, K_V = {ring['kv']:.2f} /V, "
+        f"preset code {ring['code']} ({ring['cpu']:.0f} CPU-s)")
 
-    say("preset run")
-    cpu_preset = preset_run(setting, band, coeffs)
-    settle_us = SETTLE_US.get(setting.corner, 12.0)
-    say(f"settling run, {settle_us} us")
-    settle = settle_run(setting, band, coeffs, settle_us)
+    say(f"preset run, {PRESET_NS} ns")
+    cpu_preset = preset_run(setting, ring)
+    settle_us = SETTLE_US.get(setting.corner, 3.0)
+    say(f"settling run, {settle_us} us ({cpu_preset:.0f} CPU-s so far)")
+    settle = settle_run(setting, ring, settle_us)
     say(f"settled {settle['settled']}, angle {settle['theta']:.1f} deg against {theta_set():.1f}, "
         f"V_CTRL {settle['vctrl']:.4f} V ({settle['cpu']:.0f} CPU-s)")
 
-    say("alignment run on transistors")
-    start, align_error, cpu_align = align(setting, band, settle)
-    say(f"start from {start.name}, {align_error * 1e12:.0f} ps from the settled edge ({cpu_align:.0f} CPU-s)")
-    say(f"transistor run, {TRANSISTOR_NS} ns")
-    result = transistor_run(setting, band, start, settle)
-    say(f"fb edges in ten reference cycles: {result['count']}, frequency error "
-        f"{result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved {result['correction'] * 1e3:.3f} mV "
-        f"({result['cpu']:.0f} CPU-s)")
+    say(f"alignment run on transistors, {ALIGN_NS} ns")
+    start, sampling, miss, first_f4, cpu_align = align(setting, ring, settle)
+    say(f"start from {start.name}, {miss * 1e12:.0f} ps from a settled fb/4 edge ({cpu_align:.0f} CPU-s)")
+    say(f"transistor run, {TRANSISTOR_NS} ns, V_CTRL {VCTRL_STEP_V * 1e3:.0f} mV above its settled value")
+    result = transistor_run(setting, ring, settle, start, sampling, first_f4)
+    say(f"fb edges in ten reference cycles: {result['count']}, VCO cycles a fb cycle: {result['moduli']}, "
+        f"frequency error {result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved "
+        f"{result['correction'] * 1e3:.3f} mV ({result['cpu']:.0f} CPU-s)")
 
-    locked = int(settle["settled"] and result["count"] == 10 and result["right_sign"])
+    right_count = result["count"] == 10 and all(m == N for m in result["moduli"])
+    locked = int(settle["settled"] and right_count and result["right_sign"])
     say("settling run: ring and feedback divider fitted at this corner, every other block on transistors")
     say("transistor run: every block on transistors, from the settling run's end state")
-    figures = {
-        "locked": locked,
-        "lock_us": settle["lock_us"],
-        "theta_final_deg": settle["theta"],
-        "theta_set_deg": theta_set(),
-        "vctrl_lock_v": settle["vctrl"],
-        "band": band,
-        "kv_per_v": kv,
-        "fb_count": result["count"],
-        "correction_mv": result["correction"] * 1e3,
-        "freq_error_ppm": result["freq_error"] * 1e6,
-        "spur_dbc": result["spur"],
-        "spur_tone_mhz": result["tone"] / 1e6,
-        "power_mw": result["power"],
-        "fout_mhz": result["f_out"] / 1e6,
-        "cpu_fit_s": cpu_fit,
-        "cpu_settle_s": cpu_preset + settle["cpu"],
-        "cpu_transistor_s": cpu_align + result["cpu"],
-    }
-    runs = {"locked": "both runs", "lock_us": "settling run", "theta_final_deg": "settling run",
-            "vctrl_lock_v": "settling run", "fb_count": "transistor run", "correction_mv": "transistor run",
-            "freq_error_ppm": "transistor run", "spur_dbc": "transistor run", "spur_tone_mhz": "transistor run",
-            "power_mw": "transistor run", "fout_mhz": "transistor run"}
-    for name, value in figures.items():
-        if name in runs:
-            say(f"{name} comes from the {runs[name]}")
+    figures = [
+        ("locked", locked, "both runs"),
+        ("lock_us", settle["lock_us"], "settling run"),
+        ("theta_final_deg", settle["theta"], "settling run"),
+        ("theta_set_deg", theta_set(), None),
+        ("vctrl_lock_v", settle["vctrl"], "settling run"),
+        ("spur_dbc", settle["spur"], "settling run, control ripple through the fitted K_VCO"),
+        ("spur_tone_mhz", settle["tone"] / 1e6, "settling run"),
+        ("band", ring["band"], "ring fit"),
+        ("kv_per_v", ring["kv"], "ring fit"),
+        ("fb_count", result["count"], "transistor run"),
+        ("correction_mv", result["correction"] * 1e3, "transistor run"),
+        ("freq_error_ppm", result["freq_error"] * 1e6, "transistor run"),
+        ("power_mw", result["power"], "transistor run"),
+        ("fout_mhz", result["f_out"] / 1e6, "transistor run"),
+        ("cpu_fit_s", ring["cpu"], None),
+        ("cpu_settle_s", cpu_preset + settle["cpu"], None),
+        ("cpu_transistor_s", cpu_align + result["cpu"], None),
+    ]
+    for name, value, run in figures:
+        if run:
+            say(f"{name} comes from the {run}")
         say(f"{name} = {value:.6g}")
     return 0
 

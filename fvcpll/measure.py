@@ -169,3 +169,55 @@ def mean_power_mw(time, current, vdd, start, stop):
     if power <= 0:
         raise MeasureError("the supply delivers no power; is the current's sign reversed?")
     return power
+
+
+def tone_amplitudes(time, value, tones, start, stop):
+    """Peak amplitude of each tone in a waveform over a window.
+
+    The window is resampled uniformly, its mean removed, and each tone read
+    from a Hann-windowed transform at exactly that frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape:
+        raise MeasureError("time and value differ in length")
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise MeasureError("the window lies outside the waveform")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("waveform holds a value that is not finite")
+    count = 4096
+    grid = np.linspace(start, stop, count, endpoint=False)
+    sample = np.interp(grid, time, value)
+    sample = sample - sample.mean()
+    window = np.hanning(count)
+    gain = window.sum() / 2
+    rate = count / (stop - start)
+    amplitudes = []
+    for tone in tones:
+        if not 0 < tone < rate / 2:
+            raise MeasureError(f"tone {tone} Hz is outside the resampled band")
+        if tone * (stop - start) < 3:
+            raise MeasureError(f"the window holds fewer than three periods of {tone} Hz")
+        basis = np.exp(-2j * math.pi * tone * grid)
+        amplitudes.append(float(abs(np.sum(window * sample * basis)) / gain))
+    return amplitudes
+
+
+def ripple_spur_dbc(kvco_hz_per_v, amplitudes, tones):
+    """Worst sideband from control-voltage ripple tones, as (dBc, tone).
+
+    A tone of peak amplitude A at f_m frequency-modulates the oscillator with
+    a peak phase deviation beta = K_VCO·A/f_m, giving sidebands of
+    20·log10(beta/2) dBc.
+    """
+    if kvco_hz_per_v <= 0:
+        raise MeasureError("K_VCO must be positive")
+    if len(amplitudes) != len(tones) or not tones:
+        raise MeasureError("one amplitude a tone")
+    worst = (-math.inf, None)
+    for amplitude, tone in zip(amplitudes, tones):
+        beta = kvco_hz_per_v * amplitude / tone
+        level = 20 * math.log10(max(beta / 2, 1e-30))
+        if level > worst[0]:
+            worst = (level, tone)
+    return worst

@@ -146,3 +146,36 @@ def test_mean_power():
     assert measure.mean_power_mw(time, 2 * current, 1.2, 0, 1e-6) == pytest.approx(12.0)
     with pytest.raises(measure.MeasureError):
         measure.mean_power_mw(time, -current, 1.2, 0, 1e-6)
+
+
+def test_tone_amplitudes_known():
+    time = np.linspace(0, 1e-6, 20001)
+    value = 0.5 + 1e-3 * np.sin(2 * math.pi * 12.5e6 * time) + 3e-4 * np.cos(2 * math.pi * 25e6 * time)
+    a12, a25, a50 = measure.tone_amplitudes(time, value, [12.5e6, 25e6, 50e6], 0.2e-6, 1e-6)
+    assert a12 == pytest.approx(1e-3, rel=0.02)
+    assert a25 == pytest.approx(3e-4, rel=0.02)
+    assert a50 < 1e-5
+
+
+def test_tone_amplitudes_window_outside():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(time, np.zeros_like(time), [12.5e6], 0.5e-6, 2e-6)
+
+
+def test_ripple_spur_known_level():
+    # 1 mV at 12.5 MHz with 1 GHz/V: beta = 0.08 rad, 20*log10(0.04) = -27.96 dBc
+    level, tone = measure.ripple_spur_dbc(1e9, [1e-3], [12.5e6])
+    assert tone == 12.5e6
+    assert level == pytest.approx(-27.96, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ripple_spur_worst_either_order(order):
+    tones = [12.5e6, 50e6]
+    amplitudes = [1e-4, 1e-3]
+    if order:
+        tones, amplitudes = tones[::-1], amplitudes[::-1]
+    level, tone = measure.ripple_spur_dbc(1e9, amplitudes, tones)
+    assert tone == 50e6
+    assert level == pytest.approx(20 * math.log10(1e9 * 1e-3 / 50e6 / 2), abs=0.01)

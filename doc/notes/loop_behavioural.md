@@ -33,7 +33,7 @@ The deck runs three transients in one ngspice, with trap, reltol 1e-4 and a 0.1 
 | fll | N = 18 in lock, ota_phase disabled, N set to 20 at 1 µs | 5 µs | FLL-only frequency settling to 0.1 % |
 | pll | N = 18 in lock at θ_set, N set to 20 at 1 µs | 14 µs | PLL phase settling to within 3° of θ_set |
 
-Apart from its figures, the deck leaves `phase_lock.txt`, `phase_pll.txt` (angle at each r4 edge), `lock_vctrl.txt` and `fll_vctrl.txt` in its run folder, build/bench/loop_behavioural/typ/. plots/loop_behavioural.png was drawn with matplotlib from those files.
+Apart from its figures, the deck leaves `phase_lock.txt`, `phase_pll.txt` (angle at each r4 edge), `lock_vctrl.txt` and `fll_vctrl.txt` in its run folder, build/bench/loop_behavioural/typ/. 
 
 ## Results
 

@@ -13,7 +13,7 @@ The ring output is buffered into clk1 and divided by two TSPC flops into clk2 an
 
 Code 3 drives an RC delay (50 kΩ, 1 pF) that asserts offd about 35 ns later. offd forces the output low through the merge gate, holds both dividers with qb low, and resets every synchronizer to disabled. All of these are static paths, so off reaches the output with the ring stopped, when the TSPC nodes would otherwise leak to mid-rail. The delay lets the synchronizers drop their enables on running clocks first, so that switching off is glitch-free too. Leaving off, the requests wait until offd is released, so the first output pulse is always whole. The RC node starts at 0 V, which asserts off at power-up whatever the code.
 
-Note that a select change takes two edges of each clock involved. With a 500 MHz ring a change from ÷4 takes up to 16 ns before the new clock starts. The RC delay must stay longer than that, which it does by about a factor of two at every corner.
+Note that a select change takes two edges of each clock involved. With a 500 MHz ring a change from ÷4 takes up to 16 ns before the new clock starts. The RC delay must stay longer than that. It is about 35 ns at typical and was not measured on its own at the other corners.
 
 ## outbuf
 
@@ -35,9 +35,32 @@ benches/outbuf.sp drives outbuf with 1 GHz through a kit buffer into the same lo
 
 ## Results
 
-Figures are from the schematic with estimated wire loads. CPU time is user time of the whole bench.
+Figures are from the schematic with estimated wire loads. Each column was made by `python3 -m fvcpll.bench benches/outdiv.sp --corner CORNER` or the same command on benches/outbuf.sp, and the CPU time is the user time of that whole command.
 
-RESULTS_TABLE
+| outdiv figure | typ | slow | fast | fast_hot |
+|---|---|---|---|---|
+| div_c0 | 1.0000 | 0.9991 | 1.0000 | 1.0000 |
+| div_c1 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| div_c2 | 4.0000 | 3.9994 | 4.0000 | 3.9998 |
+| duty_c0_pct (%) | 49.7 | 51.0 | 49.0 | 49.1 |
+| off_high_v (V) | 2.2e-05 | 1.7e-05 | 3.2e-05 | 5.4e-05 |
+| stopped_before_off_v (V) | 1.20 | 1.14 | 1.26 | 1.14 |
+| off_stopped_v (V), 100 ns after off | 6.6e-08 | 7.2e-07 | 5.8e-08 | 1.9e-05 |
+| powerup_max_v (V), during the 2 ns ramp | 0.40 | 0.40 | 0.38 | 0.31 |
+| min_pulse_ps (ps) | 493 | 490 | 484 | 490 |
+| min_pulse_limit_ps (ps) | 500 | 500 | 500 | 500 |
+| power_div1_uw (µW) | 298 | 259 | 324 | 283 |
+| CPU time (s) | 230 | 296 | 227 | 240 |
+
+| outbuf figure | typ | slow | fast |
+|---|---|---|---|
+| rise_ps (ps) | 54.4 | 75.9 | 39.5 |
+| fall_ps (ps) | 49.1 | 69.8 | 36.8 |
+| duty_pct (%) | 50.47 | 50.08 | 50.16 |
+| in_duty_pct (%) | 50.52 | 50.56 | 50.25 |
+| delay_ps (ps) | 206 | 292 | 150 |
+| power_uw (µW) | 518 | 460 | 583 |
+| CPU time (s) | 5.7 | 4.8 | 5.3 |
 
 ## Design failures met
 
@@ -45,8 +68,14 @@ The first force-low signal came from one inverter on the RC node, so it had an e
 
 The ÷1 output came out at 52.5 to 53.8 % duty. Most of it was the bench, because the kit OR gate and buffer stretch the input's high phase to 54 %. With the source pulse at 408 ps the input sits at 50.0 %, and the divider itself added −1.2 %. The gating NAND's NMOS went from 1 to 1.3 µm, which brings the divider's own duty error under 0.5 %.
 
+At slow the first timeline measured div_c0 as 4.43, because the RC delay is longer there and the ÷1 clock had not started inside the 10 ns window. Every step after the first ÷1 now has 15 ns more.
+
 The first timeline switched the input off at the instant of a rising edge, and the OR gate's second input cut the last low phase to 440 ps. The stop now lands in the middle of a high phase.
 
 ## Open points
 
-UNMET_OUTPUT
+- min_pulse_ps reads 484 to 493 ps against 500 ps, half the input period. The shortest pulse is always an ordinary ÷1 half period, and no runt appeared at any code change. The shortfall is the duty error of the ÷1 path (49.0 to 51.0 % over the four corners run).
+- During the 2 ns supply ramp the output rises to about 0.4 V for about 1 ns while the supply passes 0.9 V, before offd is established. This stays below the switching point of outbuf, and slower ramps were not simulated.
+- Only 1 GHz was simulated. The 1.6 GHz input limit and the 500 MHz end, where a change from ÷4 takes longest, have not been run.
+- The bench covers the changes 3 to 0, 0 to 2, 2 to 1, 1 to 0, 0 to 3 and back to 0, not all twelve.
+- Together outdiv (about 300 µW at ÷1) and outbuf (about 520 µW) use about 0.8 mW at typical, inside their 1.5 mW share.

@@ -1,0 +1,72 @@
+# Design notes
+
+Each entry is a design failure met while the blocks and the loop were brought up, with its cause and its fix. The block notes in doc/notes/ give each block's design, its figures per corner and its open points.
+
+## vco
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The V-to-I stage's floor-current sink left saturation at V_CTRL = 0.3 V | The follower's V_GS of about 0.42 V put its source at 26 mV | The floor current moved to the summing diode |
+| The follower went into triode at 0.8 V at slow | A 4 µm summing diode dropped `vpd` to within 0.1 V of the follower's source | 8 µm summing diode |
+| A band tuned by only 1.25 for a 1.6× change of current | Per-stage starving devices at the rails drove the first part of each edge unstarved | One shared starving source on a ring supply node |
+| Band 7 never passed 0.9 GHz | Series bank switches driven by slow edges set the current, and the mirror gates moved by ±50 mV through C_gd | The same shared-source ring |
+| The top band flattened near 1.5 GHz | With the inverters at twice the minimum L, the ring supply rose to within 0.13 V of vdd and the source left saturation | Inverters at minimum L, the current source at twice the minimum L |
+| 17 % overlap between bands 6 and 7 at typ, 4.2 % at slow | A plain binary bank with a total ratio of 5 gave a step of 1.45 at the top | Weights for an equal largest step of about 1.37, 1 GHz moved into band 5 at typ |
+| K_V of 1.27 /V at the fast corner's lock point | R = 22 kΩ in the V-to-I stage | R = 24 kΩ |
+| No operating point at ss and −40 °C | The floating bank plates left gmin stepping no path | The testbench sets rshunt = 1e12 |
+
+## bias
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 41 µA in place of 10 µA | The core runs in moderate inversion, where the current falls roughly as 1/R² | Source resistor lengthened from 11 to 31 µm |
+| The output mirrors had no headroom | The cascode-gate sink carried 5 µA against a two-finger diode | Two fingers on the sink |
+
+## fvc
+
+| Failure | Cause | Fix |
+|---|---|---|
+| T_D of 320 to 430 ns against 40 ns | Sample and reset were squeezed into a fixed 1.5 ns window sized for 5× f_ref, so the hold moved only 28 to 56 % of the way each sample | Reset by a short pulse at the start of the ramp phase and sample for the whole low phase (second cut) |
+| One FVC moved the other's output by up to 98 mV | The ramp units' drains swung with the ramp and kicked the shared gate line by 55 to 89 mV p-p | Dump node held near the middle of the ramp swing and local decoupling of the gate line (second cut) |
+| A PMOS-input buffer took only 15 % of the error each sample and covered no full ramp range | One input pair cannot follow 0.12 to 0.8 V | Complementary hold buffer |
+| The ramp units had 0.05 V of drain headroom | PMOS steering switches held the common node at 0.7 to 0.8 V | NMOS steering switches |
+
+## Transconductors and trim
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Output current changed by 160 nA over V_CTRL 0.3 to 0.8 V | Plain cascodes on a fixed gate line, and the sink drains above the low end of V_CTRL | Regulated cascodes on both output devices |
+| PMOS output stuck at vdd | The first PMOS booster was a common-gate stage, so the loop was positive | NMOS level-shift follower into a PMOS common-source booster |
+| 4.4 µA sourced with en low | The PMOS mirror gate and the booster output floated | PMOS pull-ups while en is low |
+| ota_phase sourced 1.28 µA at zero input | Diode-side cascodes on a fixed line against regulated output cascodes | Identical boosters on every mirror drain |
+| ota_phase's common mode reached only 0.34 V at typ and 0.36 V at slow | An NMOS pair alone runs out of tail headroom | Follower nodes forced onto the inputs by an error amplifier with NMOS and PMOS halves, the degeneration between them |
+| 7.5 µS in place of 6.0 µS after that change | The followers remove the pair's 1/gm from the degeneration | Ten rppd segments in place of eight |
+| ota_freq input noise of 12 nV/√Hz against 6 | The output mirrors behind the 4:1 division and the top sources dominate | 1.5 kΩ under each top source gave 10.9 nV/√Hz; the rest is open |
+| A trim monotonicity sweep of 1024 operating points took 1.5 s a point | Every operating point restarted gmin stepping | Each bit's weight measured for both signs, codes built from them |
+
+## Dividers and output
+
+| Failure | Cause | Fix |
+|---|---|---|
+| outdiv's ÷1 read 0.997 and a stretched duty | The force-low edge from one inverter on the RC node was several ns long | Two more inverters square up the edge |
+| outdiv's own duty error near 1.2 % | A weak NMOS in the gating NAND | 1.0 to 1.3 µm |
+| xorpd's V_LF error of −1.85 to −2.5 mV | A weak pull-up gave late rising edges and a D(1−D) error | 24 µm driver PMOS, 2.5 µm AOI PMOS and predriver NMOS |
+
+## cmp and vctrl
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Wrong decisions near whi | Three inverters a delay stage inverted alternate taps, so the first-stage reset only pulsed | Two inverters a stage |
+| Timestep too small on the bias node | A lone cap_cmim with its series resistor on the node | A PMOS decoupling capacitor |
+| A test parameter in the product | The comparator carried `skew` for its offset test | Removed; the offset test runs on the kit's mismatch samples |
+| The window taps read 0.355 and 0.727 V | The idle preset string, tied at three taps, shunted the window string | The strings are tied at the 0.55 V tap only |
+
+## Loop
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The behavioural loop settled 19° off with a 0.5 ns step cap | The ramp charge rides on gate edges about 0.3 ns wide that the step control did not see | 0.1 ns step cap |
+| The first ring fit read band 7 as 1.01 to 1.16 GHz | Each point was measured in the first nanoseconds, while V_CTRL still charged through its source resistor from the `uic` start | V_CTRL driven directly and the frequency measured after 16 ns |
+| The first settling run ran at 0.85 CPU-s per simulated ns | A 50 ps step cap on about 800 PSP devices | 100 ps cap, a preset of 150 ns, and the preset tap nearest the fitted lock point, which shortens the pull-in |
+| The whole transistor deck ran at 3.9 CPU-s per simulated ns | About 1100 PSP devices at 11 µs an evaluation and 20 ps steps | The transistor run is kept to the ten reference cycles and their start-up, and the spur is taken from the settling run's control ripple |
+| The transistor run started with a wrong sample in the feedback FVC | The transistor divider starts low, so an FVC caught mid-ramp sampled a short ramp | Its nodes are taken from a snapshot while it was sampling |
