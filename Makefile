@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test loop signoff benches crossings clean $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test loop signoff benches crossings plots clean $(addprefix bench-,$(BENCHES))
 
 all: test loop
 
@@ -46,3 +46,7 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+# Redraw the committed figures from the vco bench at typ and the loop run
+plots: setup
+	$(PYTHON) -m fvcpll.plots --corner typ

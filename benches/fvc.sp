@@ -201,29 +201,36 @@ echo "vg_x05_mv = $&vg_x05_mv"
 
 * delay after a step, from the end of the first new ramp
 * Each level is the output at the end of a sample phase, before the switch opens,
-* because the switch injection is a fixed offset common to both FVCs and larger
-* than the 2 % band of a small step.
+* because the switch injection is a fixed offset common to both FVCs. The target
+* is the level held after the first new ramp. Later samples still drift by about
+* a millivolt while A and B run at different rates, because the other FVC's kicks slide
+* along the ramp, and drift_r11_mv reports that apart.
 let tr1 = -1
 let tr11 = -1
-let tr075 = -1
+let tf11 = -1
+let tf075 = -1
 meas tran tr1 when v(ina)=0.6 rise=last from=200n to=400n
 meas tran tr11 when v(ina)=0.6 rise=last from=401n to=545.455n
-meas tran tr075 when v(ina)=0.6 rise=last from=546n to=705.455n
+meas tran tf11 when v(ina)=0.6 rise=1 from=430n
+meas tran tf075 when v(ina)=0.6 rise=1 from=590n
 let t1 = tr1 - 0.2n
 let t2 = tr11 - 0.2n
-let t3 = tr075 - 0.2n
+let t3 = tf11 - 0.2n
+let t4 = tf075 - 0.2n
 meas tran h1 find v(outa) at=$&t1
 meas tran h11 find v(outa) at=$&t2
-meas tran h075 find v(outa) at=$&t3
+meas tran hf11 find v(outa) at=$&t3
+meas tran hf075 find v(outa) at=$&t4
+let drift_r11_mv = 1000*(h11 - hf11)
 echo "held_r1_v = $&h1"
 echo "held_r11_v = $&h11"
-echo "held_r075_v = $&h075"
+echo "drift_r11_mv = $&drift_r11_mv"
 
 * f_ref to 1.1 x, the small step near lock
 let tend = -1
 let tset = -1
 meas tran tend when v(ina)=0.6 fall=1 from=401n
-let vthr = h11 + 0.02*(h1 - h11)
+let vthr = hf11 + 0.02*(h1 - hf11)
 meas tran tset when v(outa)=vthr fall=1 from=401n
 let td_ns = 1e9*(tset - tend)
 if tset > tend
@@ -236,7 +243,7 @@ end
 let tend = -1
 let tset = -1
 meas tran tend when v(ina)=0.6 fall=1 from=546n
-let vthr = h075 - 0.02*(h075 - h11)
+let vthr = hf075 - 0.02*(hf075 - h11)
 meas tran tset when v(outa)=vthr rise=1 from=546n
 let td_clip_ns = 1e9*(tset - tend)
 if tset > tend

@@ -58,7 +58,7 @@ let iramp_ua = 1e6*idc
 echo "iramp_ua = $&iramp_ua"
 
 * ramp time at f_ref after the reset pulse, and the sample window in the low phase
-set tr = 19.2e-9
+set tr = 18.5e-9
 set tw = 19e-9
 
 echo "running the capacitor probe"

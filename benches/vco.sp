@@ -1,6 +1,7 @@
 VCO tuning testbench
 .include ../blocks/vco.sp
 .include ../blocks/prescaler.sp
+.include ../blocks/outdiv.sp
 .option method=trap
 
 * A high shunt on every node lets the operating point converge at ss and -40 C.
@@ -24,10 +25,10 @@ vb2 b2 0 dc 0
 
 xdut vdd 0 vctrl b0 b1 b2 ib out vco
 
-* loads: prescaler dividing by 2, outdiv input (about 5 fF) and the route
+* loads: prescaler dividing by 2, outdiv held off as in the loop's ring fit, and the route
 xpre vddl 0 out 0 pre_out prescaler
 cpre pre_out 0 5f
-cdiv out 0 5f
+xod vddl 0 out vddl vddl odiv outdiv
 cwout out 0 15f
 
 * start the ring from an unbalanced state

@@ -50,7 +50,7 @@ xrr vdd sr vdd rppd w=2u l=56u $ unit degeneration, about 0.33 V at 45 uA
 xmr vgr vgr sr vdd sg13_lv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=165.44u ps=165.44u $ unit PMOS
 
 * gate line filter
-xrf vgr vg_ramp vdd rppd w=1u l=38u $ 10 kOhm, with the FVC gates a pole near 0.4 MHz
+xrf vgr vg_ramp vdd rppd w=1u l=8u $ about 2.2 kOhm, the FVCs' 20 pF of decoupling sets the pole
 xcf vg_ramp vdd cap_cmim w=40u l=40u $ 2.4 pF, referred to vdd so the line follows the supply
 
 * wire loads

@@ -21,7 +21,7 @@ xmdsp ds rs vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u p
 xmdsn ds rs vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives the 40 um dump switch
 
 * reset pulse from the start of the ramp phase
-* The pulse is the five-stage delay of rsb, so it is the same in both FVCs and its
+* The pulse is the seven-stage delay of rsb, so it is the same in both FVCs and its
 * length drops out of the ramp ratio at lock.
 xmk1p k1 rsb vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ slow stage for delay
 xmk1n k1 rsb vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow stage for delay
@@ -33,12 +33,16 @@ xmk4p k4 k3 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 xmk4n k4 k3 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow stage for delay
 xmk5p k5 k4 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ slow stage for delay
 xmk5n k5 k4 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow stage for delay
-xmpap py rsb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ minimum logic
-xmpbp rp k5 py vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ minimum logic
+xmk6p k6 k5 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ slow stage for delay
+xmk6n k6 k5 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow stage for delay
+xmk7p k7 k6 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ slow stage for delay
+xmk7n k7 k6 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow stage for delay
+xmpap py rsb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ series pair, twice the inverter
+xmpbp rp k7 py vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ series pair, twice the inverter
 xmpan rp rsb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum logic
-xmpbn rp k5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum logic
-xmqp rpb rp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ minimum logic
-xmqn rpb rp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ minimum logic
+xmpbn rp k7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum logic
+xmqp rpb rp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ fans out to the reset driver
+xmqn rpb rp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ fans out to the reset driver
 xmwp rst rpb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ drives the 100 um reset switch
 xmwn rst rpb vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ drives the 100 um reset switch
 
@@ -136,6 +140,14 @@ xmp2 obuf obuf ps ps sg13_lv_pmos w=40u l=0.3u ng=4 ad=13.6p as=13.6p pd=82.72u 
 xmn3 na na vss vss sg13_lv_nmos w=10u l=0.3u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ mirror load
 xmn4 obuf na vss vss sg13_lv_nmos w=10u l=0.3u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ mirror load
 
+* input pair parked during the ramp
+* The tails decay slowly after the dump stops, and the pairs would then take gate
+* charge from the ramp that depends on the last held value. Pulling the common
+* sources to the far rails keeps both pairs off for the whole ramp phase, so the
+* ramp has no memory of the previous sample.
+xmpu ns rsb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ outruns the decaying NMOS tail
+xmpd ps rs vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS tail is small
+
 * sample switch and hold capacitor
 xmhn out s obuf vss sg13_lv_nmos w=160u l=0.13u ng=16 ad=54.4p as=54.4p pd=330.9u ps=330.9u $ about 25 Ohm, small against 1/gm of the buffer
 xmhp out sb obuf vdd sg13_lv_pmos w=160u l=0.13u ng=16 ad=54.4p as=54.4p pd=330.9u ps=330.9u $ parallel path, cancels part of the injection
@@ -158,27 +170,29 @@ cw10 k2 vss 3f
 cw11 k3 vss 3f
 cw12 k4 vss 3f
 cw13 k5 vss 3f
-cw14 py vss 1f
-cw15 rp vss 3f
-cw16 rpb vss 5f
-cw17 rst vss 15f
-cw18 e1 vss 3f
-cw19 e2 vss 3f
-cw20 e3 vss 3f
-cw21 e4 vss 3f
-cw22 sy vss 1f
-cw23 sx vss 3f
-cw24 sb vss 10f
-cw25 s vss 10f
-cw26 com vss 30f
-cw27 ramp vss 30f
-cw28 dump vss 20f
-cw29 ns vss 15f
-cw30 ps vss 5f
-cw31 pb vss 5f
-cw32 pa vss 10f
-cw33 na vss 5f
-cw34 obuf vss 15f
-cw35 out vss 20f
-cw36 vg vss 20f
+cw14 k6 vss 3f
+cw15 k7 vss 3f
+cw16 py vss 1f
+cw17 rp vss 3f
+cw18 rpb vss 5f
+cw19 rst vss 15f
+cw20 e1 vss 3f
+cw21 e2 vss 3f
+cw22 e3 vss 3f
+cw23 e4 vss 3f
+cw24 sy vss 1f
+cw25 sx vss 3f
+cw26 sb vss 10f
+cw27 s vss 10f
+cw28 com vss 30f
+cw29 ramp vss 30f
+cw30 dump vss 20f
+cw31 ns vss 15f
+cw32 ps vss 5f
+cw33 pb vss 5f
+cw34 pa vss 10f
+cw35 na vss 5f
+cw36 obuf vss 15f
+cw37 out vss 20f
+cw38 vg vss 20f
 .ends fvc

@@ -33,8 +33,8 @@ PHASE_ERROR_DEG = 30.0
 VCTRL_STEP_V = 0.006
 SWEEP_V = 0.55
 FIT_POINTS_V = (0.40, 0.475, 0.55, 0.625, 0.70)
-SETTLE_US = {"typ": 2.2, "slow": 3.0, "fast": 2.2}
-SETTLE_STEP = "100p"
+SETTLE_US = {"typ": 4.0, "slow": 4.0, "fast": 4.0}
+SETTLE_STEP = "200p"
 PRESET_NS = 150
 SNAPSHOT_STEP_NS = 0.25
 ALIGN_NS = 70
@@ -330,11 +330,28 @@ def settle_deck_head(ring, preset_code, ref_delay, release_ns, setting):
 """
 
 
+def vctrl_nodes():
+    """V_CTRL and the inner plates of its capacitors.
+
+    cap_cmim holds its charge behind a small series resistor, so with uic an
+    initial condition on V_CTRL alone is lost to the plates' own start.
+    """
+    plates = []
+    for line in (ROOT / "blocks" / "vctrl.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("x") and "cap_cmim" in words and words[1] == "vctrl":
+            plates.append(f"xcore.xvctrl.{words[0].lower()}.1")
+    if not plates:
+        raise LoopError("no cap_cmim found on vctrl in the vctrl block")
+    return ["xcore.vctrl"] + plates
+
+
 def preset_run(setting, ring):
     """V_CTRL held at the preset, transconductors off, every block reaching its operating point."""
     vp = preset_volts(setting, ring["code"])
+    start = " ".join(f"v({node})={vp}" for node in vctrl_nodes())
     body = f"""{settle_deck_head(ring, ring['code'], 5e-9, PRESET_NS + 100, setting)}
-.ic v(xcore.xring.x)=1 v(xcore.xring.y)=0 v(xcore.vctrl)={vp}
+.ic v(xcore.xring.x)=1 v(xcore.xring.y)=0 {start}
 .save v(xcore.r4) v(fb4) v(xcore.vctrl)
 .control
 set noaskquit
@@ -426,7 +443,7 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
     finished ramp, not one cut short.
     """
     t_start, nodes = snapshot(start)
-    override = {"xcore.vctrl": nodes["xcore.vctrl"] + vctrl_offset}
+    override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
     if sampling is not None:
         _, held = snapshot(sampling)
         override.update({k: v for k, v in held.items() if k.startswith("xcore.xfvc_fb.")})

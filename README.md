@@ -16,13 +16,55 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, the filtered vlf with vref, or V_CTRL with the window taps, for the logic.
 ```
 
+This release holds every analog block as a first-cut transistor circuit and closes the loop at the typical corner. The control logic, the phase-domain model, the ring's layout and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
+
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) and names the run that made it. Unmet rows are shown as unmet; the list of everything still open is `signoff/pending`.
+Every figure comes from the schematic (transistors with junction areas and estimated wire loads) and names the run that made it. Unmet rows are marked as unmet.
 
-| Row | Limit | Typical | Run |
+### Specification rows
+
+| Row | Limit | Figure | Run |
 |---|---|---|---|
-| lock_typ | locked = 1 | not yet run | loop bench |
+| vco_fmin | ≤ 500 MHz | 301 (typ), 267 (slow), 364 (fast) | vco bench |
+| vco_fmax | ≥ 1000 MHz | 2091 (typ), 1805 (slow), 2424 (fast) | vco bench |
+| vco_overlap | ≥ 5 % | 20.1 (typ), 5.8 (slow), 28.3 (fast) | vco bench |
+| lock_typ | locked | LOOP_LOCKED | loop bench, both runs |
+| power | ≤ 16 mW at typ | LOOP_POWER | loop bench, transistor run |
+| spurs | ≤ −35 dBc | LOOP_SPUR | loop bench, settling run's control ripple through the fitted K_VCO |
+| lock (every corner) | locked | unmet: the loop is judged at typ only in this release | |
+| bw, pm, fll_settle, pll_settle, jitter, supply_step | | unmet: the phase-domain model is not built | |
+| model_match | ≤ 20 % | unmet: the phase-domain model is not built | |
+| angle_error | ≤ 5° | unmet: the angle bench is not built | |
+| logic and flow rows | | unmet: the logic is not built | |
+
+The slow and fast vco figures come from `signoff sim signoff/fvcpll.toml vco --corner slow` (and fast); the typical ones from the same command at typ. The loop figures come from `make loop`.
+
+### Closed loop at the typical corner
+
+LOOP_TABLE
+
+### Blocks at the typical corner
+
+| Block | Figure | Bench |
+|---|---|---|
+| vco | 1 GHz in band 5 at V_CTRL = 0.635 V, K_V = 0.89 /V, 0.29 mW | benches/vco.sp |
+| prescaler | counts ÷2 to 6.0 GHz and ÷3 to 5.0 GHz | benches/prescaler.sp |
+| counter | N = 10 to 20 exact, to 3.5 GHz, N change taken at reload | benches/counter.sp |
+| div2 | 50.02 % duty at 50 MHz, to 3.25 GHz | benches/div2.sp |
+| fvc | V_F = 0.56 V at f_ref, T_D = 13.9 ns, monotonic from 0.25× to 5×, 36.6 µV rms a sample (38.9 at slow), 1.41 mW | benches/fvc.sp, benches/fvc_noise.sp |
+| bias | 10.2 µA on each output, settled 1.87 µs after the supply step | benches/bias.sp |
+| ota_freq | gm_f = 197 µS at code 1, 10.9 nV/√Hz, flicker corner 45 kHz | benches/ota_freq.sp |
+| ota_phase | gm_p = 5.97 µS at code 1, input common mode 0.2 to 1.0 V, linear beyond ±0.7 V | benches/ota_phase.sp |
+| itrim | LSB 0.73 to 0.76°, range at least ±374° at every gain code | benches/itrim.sp |
+| xorpd | V_LF within 0.91 mV of D·V_DD for D from 0.25 to 0.75, 6.1 mV p-p ripple | benches/xorpd.sp |
+| vref | taps within 0.19 mV of V_DD·(0.25 + k/14) | benches/vref.sp |
+| vctrl | presets 0.549, 0.450 and 0.649 V, window taps 0.300 and 0.800 V | benches/vctrl.sp |
+| cmp | threshold within ±0.9 mV over ten mismatch samples, input common mode 0.24 to 0.96 V | benches/cmp.sp, benches/cmp_mismatch.sp |
+| outdiv | ÷1, ÷2, ÷4 exact, off reaches the output with the input stopped high | benches/outdiv.sp |
+| outbuf | 54 ps rise, 49 ps fall, 50.5 % duty into a kit buf_8 and 150 fF | benches/outbuf.sp |
+
+Everything on V_CTRL together changes its current by 17.7 nA across V_CTRL from 0.3 to 0.8 V at the slow corner and gain code 3, against the 25 nA that the angle allows (vco, ota_freq, ota_phase, itrim and vctrl benches). The block notes in doc/notes/ give each block's figures at every corner they were run at, the command and its CPU time.
 
 ## Quick start
 
@@ -35,15 +77,19 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | closes the loop at the typical corner (the settling run, then the transistor run) |
 | `make test` | runs the project's tests |
 
-Each block bench runs on its own with `make bench-NAME CORNER=typ` (corners typ, slow, fast, slow_cold, fast_hot). `make signoff` runs the whole sign-off, and `make crossings` runs every block bench at every corner and crossing, which takes hours and is not part of CI.
+Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off. `make crossings` runs every block bench at every corner and crossing, which takes hours and is not part of CI. `make plots` redraws the figures in plots/ from the runs' outputs.
+
+## How the loop is judged
+
+A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference cycles, exactly N ring cycles in each, and V_CTRL moving against the frequency error. Spurs are read from the settling run's control ripple through the fitted K_VCO, and power from the transistor run.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit for each block, and the core that instantiates them |
-| benches/ | one ngspice testbench for each block, and the behavioural reference loop |
-| fvcpll/ | the bench runner, the loop bench and the waveform measurements |
+| benches/ | one ngspice testbench for each block, the behavioural reference loop and the fitted ring model |
+| fvcpll/ | the bench runner, the loop bench, the waveform measurements and the plots |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | the project's tests |
-| doc/ | blocks and ports, design notes and the design review |
+| doc/ | blocks and ports, the control rules, design notes, the design review and the block notes |
