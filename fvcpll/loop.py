@@ -37,14 +37,22 @@ SETTLE_US = {"typ": 4.0, "slow": 4.0, "fast": 4.0}
 SETTLE_STEP = "200p"
 PRESET_NS = 150
 SNAPSHOT_STEP_NS = 0.25
-ALIGN_NS = 70
-TRANSISTOR_NS = 260
+ALIGN_NS = 100
+TRANSISTOR_NS = 230
 HOLD_CYCLES = 20
 SPUR_TONES = (12.5e6, 25e6, 37.5e6, 50e6)
 
-# Nets that the transistor run starts from zero: the ring and its dividers start afresh
-FRESH = ("xcore.vco_out", "xcore.fb", "xcore.f2", "fb4", "xcore.mc", "xcore.pre_out")
+# Nets and instances that the fitted model stands in for, and that the transistor run takes from
+# a running transistor ring rather than from the settling run
+RING_NETS = ("xcore.vco_out", "xcore.ib_vco", "xcore.fb", "xcore.f2", "fb4", "xcore.mc", "xcore.pre_out", "xcore.odiv",
+             "clk_out", "clk_load", "fb4_load")
+RING_PARTS = ("xcore.xvco.", "xcore.xpre.", "xcore.xcnt.", "xcore.xdiv_f2.", "xcore.xdiv_f4.",
+              "xcore.xoutdiv.", "xcore.xoutbuf.", "xclk_load.", "xfb4_load.")
 BEHAVIOURAL = ("xvco", "xpre", "xcnt", "xdiv_f2", "xdiv_f4")
+
+
+def ring_node(name):
+    return name in RING_NETS or name.startswith(RING_PARTS)
 
 
 class LoopError(RuntimeError):
@@ -307,7 +315,7 @@ def ic_lines(nodes, drop_prefixes=(), override=None):
     lines = []
     override = override or {}
     for name, value in nodes.items():
-        if name in FRESH or any(name.startswith(p) for p in drop_prefixes):
+        if any(name.startswith(p) for p in drop_prefixes):
             continue
         lines.append(f".ic v({name})={override.get(name, value):.9g}")
     for name, value in override.items():
@@ -424,7 +432,7 @@ def settle_run(setting, ring, settle_us):
     return {
         "cpu": cpu, "settled": settled, "lock_us": (when - release) * 1e6, "theta": final,
         "theta_start": angles[0], "vctrl": float(waves["vctrl"][-1]), "ref_delay": ref_delay,
-        "f4_edges": f4, "f2_falls": measure.crossings(waves["time"], waves["f2"], half, rising=False),
+        "f4_edges": f4,
         "stop": stop, "count": count, "times": times, "angles": angles, "spur": spur, "tone": tone,
         "ripple_mv": [a * 1e3 for a in amplitudes],
     }
@@ -435,18 +443,19 @@ def snapshots(setting, settle):
             for k in range(settle["count"] + 1)]
 
 
-def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, sampling=None):
+def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None):
     """The whole transistor deck from one snapshot of the settling run.
 
-    The feedback FVC's nodes can come from another snapshot taken while it was
-    sampling, because the transistor divider starts low and the FVC must see a
-    finished ramp, not one cut short.
+    Without a running state the ring and its dividers start from zero. With
+    one, their nodes come from the end of the alignment run, where the
+    transistor ring runs in its regular state, so that nothing but V_CTRL's
+    offset disturbs the start.
     """
     t_start, nodes = snapshot(start)
+    nodes = {k: v for k, v in nodes.items() if not ring_node(k)}
+    if running is not None:
+        nodes.update({k: v for k, v in running.items() if ring_node(k)})
     override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
-    if sampling is not None:
-        _, held = snapshot(sampling)
-        override.update({k: v for k, v in held.items() if k.startswith("xcore.xfvc_fb.")})
     delay = (settle["ref_delay"] - t_start) % REF_PERIOD
     body = f"""
 .include {ROOT / 'blocks' / 'fvcpll_core.sp'}
@@ -458,43 +467,47 @@ set noaskquit
 option method=trap
 tran 20p {length_ns}n 0 20p uic
 wrdata {name}.txt v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
+wrnodev {name}_end.ic
 .endc
 """
     return setting.deck(name, body)
 
 
 WAVES = ["ref", "r4", "f4", "fb", "vctrl", "clk", "idd"]
+START_UP = 10e-9
 
 
 def align(setting, ring, settle):
-    """Pick the snapshot from which the first transistor fb/4 edge meets a settled one."""
+    """Run the transistor ring into its regular state and pick the snapshot that meets it.
+
+    The alignment run starts the ring and its dividers from zero. Its end state
+    is taken for them, and the settling run's snapshot is chosen so that the
+    next settled fb/4 edge comes when the running transistor divider gives its own.
+    """
     shots = snapshots(setting, settle)
     t_last, last = shots[-1]
     cpu = ngspice(setting, transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0))
     waves = measure.read_wrdata(setting.folder / "align.txt", WAVES)
+    end, running = snapshot(setting.folder / "align_end.ic")
     f4 = measure.crossings(waves["time"], waves["f4"], setting.vdd / 2)
+    f4 = f4[f4 > START_UP]
     if f4.size < 1:
-        raise LoopError("the transistor feedback divider gave no fb/4 edge in the alignment run")
-    first = f4[0]
+        raise LoopError("the transistor feedback divider gave no regular fb/4 edge in the alignment run")
     edges = settle["f4_edges"]
     period4 = float(np.mean(np.diff(edges[-4:])))
+    # Time from the alignment run's end to the transistor divider's next fb/4 edge
+    ahead = (f4[-1] - end) % period4
 
     def miss(t_k):
-        return abs(((t_k + first - edges[-1]) + period4 / 2) % period4 - period4 / 2)
+        to_next = (edges[-1] - t_k) % period4
+        return abs((to_next - ahead + period4 / 2) % period4 - period4 / 2)
 
     t_start, start = min(shots, key=lambda shot: miss(shot[0]))
-
-    # A sampling state of the feedback FVC: a few ns after a settled f2 fall
-    falls = [t for t in settle["f2_falls"] if shots[0][0] <= t + 8e-9 <= t_last]
-    if not falls:
-        raise LoopError("no f2 fall inside the snapshot window")
-    t_hold = falls[-1] + 8e-9
-    _, sampling = min(shots, key=lambda shot: abs(shot[0] - t_hold))
-    return start, sampling, miss(t_start), first, cpu
+    return start, running, miss(t_start), ahead, cpu
 
 
-def transistor_run(setting, ring, settle, start, sampling, first_f4):
-    deck = transistor_deck(setting, ring, settle, start, "transistor", TRANSISTOR_NS, VCTRL_STEP_V, sampling)
+def transistor_run(setting, ring, settle, start, running):
+    deck = transistor_deck(setting, ring, settle, start, "transistor", TRANSISTOR_NS, VCTRL_STEP_V, running)
     cpu = ngspice(setting, deck)
     waves = measure.read_wrdata(setting.folder / "transistor.txt", WAVES)
     half = setting.vdd / 2
@@ -503,8 +516,8 @@ def transistor_run(setting, ring, settle, start, sampling, first_f4):
     fb = measure.crossings(time, waves["fb"], half)
     clk = measure.crossings(time, waves["clk"], half)
 
-    # Count over ten reference cycles from the first aligned fb/4 edge
-    window_start = ref[np.searchsorted(ref, first_f4 - REF_PERIOD / 2)]
+    # Count over ten reference cycles from the first reference edge after the start
+    window_start = ref[np.searchsorted(ref, START_UP)]
     window_stop = window_start + 10 * REF_PERIOD
     if window_stop > time[-1]:
         raise LoopError("the transistor run ends before its ten reference cycles")
@@ -523,7 +536,7 @@ def transistor_run(setting, ring, settle, start, sampling, first_f4):
     correction = cycle_mean(window_stop - REF_PERIOD) - cycle_mean(window_start)
     # A fast feedback clock must pull V_CTRL down, a slow one up
     right_sign = bool(freq_error != 0 and np.sign(correction) == -np.sign(freq_error))
-    power = measure.mean_power_mw(time, -waves["idd"], setting.vdd, time[-1] - 8 * REF_PERIOD, time[-1])
+    power = measure.mean_power_mw(time, -waves["idd"], setting.vdd, window_start, window_stop)
     return {"cpu": cpu, "count": count, "moduli": moduli, "freq_error": freq_error,
             "correction": correction, "right_sign": right_sign, "power": power,
             "f_out": 1 / float(np.mean(np.diff(clk[clk >= window_start])))}
@@ -550,10 +563,11 @@ def main(argv=None):
         f"V_CTRL {settle['vctrl']:.4f} V ({settle['cpu']:.0f} CPU-s)")
 
     say(f"alignment run on transistors, {ALIGN_NS} ns")
-    start, sampling, miss, first_f4, cpu_align = align(setting, ring, settle)
-    say(f"start from {start.name}, {miss * 1e12:.0f} ps from a settled fb/4 edge ({cpu_align:.0f} CPU-s)")
+    start, running, miss, ahead, cpu_align = align(setting, ring, settle)
+    say(f"start from {start.name} with the running ring's state, next fb/4 edge {ahead * 1e9:.2f} ns ahead, "
+        f"{miss * 1e12:.0f} ps from a settled one ({cpu_align:.0f} CPU-s)")
     say(f"transistor run, {TRANSISTOR_NS} ns, V_CTRL {VCTRL_STEP_V * 1e3:.0f} mV above its settled value")
-    result = transistor_run(setting, ring, settle, start, sampling, first_f4)
+    result = transistor_run(setting, ring, settle, start, running)
     say(f"fb edges in ten reference cycles: {result['count']}, VCO cycles a fb cycle: {result['moduli']}, "
         f"frequency error {result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved "
         f"{result['correction'] * 1e3:.3f} mV ({result['cpu']:.0f} CPU-s)")
