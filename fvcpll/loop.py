@@ -312,6 +312,12 @@ def snapshot(path):
 
 
 def ic_lines(nodes, drop_prefixes=(), override=None):
+    """Initial conditions for a restart.
+
+    A restart takes its operating point with every listed node held at its
+    value, not uic, because uic starts the devices' own inner nodes at zero,
+    which kicked V_CTRL by 48 mV in the first nanoseconds.
+    """
     lines = []
     override = override or {}
     for name, value in nodes.items():
@@ -400,7 +406,7 @@ def settle_run(setting, ring, settle_us):
     count = int(round(period4 / (SNAPSHOT_STEP_NS * 1e-9)))
     control = ["set noaskquit", "option method=trap",
                f"stop when time > {stop - period4:.6e}",
-               f"tran {SETTLE_STEP} {stop:.6e} 0 {SETTLE_STEP} uic",
+               f"tran {SETTLE_STEP} {stop:.6e} 0 {SETTLE_STEP}",
                "wrnodev snap0.ic"]
     for k in range(1, count + 1):
         control += ["delete all", f"stop when time > {stop - period4 + k * SNAPSHOT_STEP_NS * 1e-9:.6e}",
@@ -465,7 +471,7 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
 .control
 set noaskquit
 option method=trap
-tran 20p {length_ns}n 0 20p uic
+tran 20p {length_ns}n 0 20p
 wrdata {name}.txt v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 wrnodev {name}_end.ic
 .endc

@@ -70,3 +70,4 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The first settling run ran at 0.85 CPU-s per simulated ns | A 50 ps step cap on about 800 PSP devices | 100 ps cap, a preset of 150 ns, and the preset tap nearest the fitted lock point, which shortens the pull-in |
 | The whole transistor deck ran at 3.9 CPU-s per simulated ns | About 1100 PSP devices at 11 µs an evaluation and 20 ps steps | The transistor run is kept to the ten reference cycles and their start-up, and the spur is taken from the settling run's control ripple |
 | The first transistor run moved V_CTRL by 15 mV in its first 70 ns, and its alignment took a start-up edge at 0.06 ns for the divider's first | The ring and its dividers started from zero, so the counter gave an edge at once and the feedback FVC ramped for a wrong time | An alignment run brings the transistor ring and dividers into their regular state; the transistor run takes their nodes from its end and the settling run's snapshot that meets its next fb/4 edge |
+| The transistor run's V_CTRL jumped by 48 mV in its first 5 ns | uic starts the devices' inner nodes at zero, whatever the initial conditions of the circuit nodes | Restarts take an operating point with every node held at its initial condition |
