@@ -1,8 +1,4 @@
-"""Bench runner
-
-Runs one ngspice bench deck at one corner in its own folder under build/bench,
-with the kit's corner libraries in front, and prints the figures it wrote.
-"""
+"""Bench runner"""
 
 import argparse
 import os

@@ -1,13 +1,4 @@
-"""Closed loop at one corner
-
-Two runs stand in for one transistor run that would not fit in the time a
-corner may take. The settling run has the ring and the feedback divider as a
-model fitted to the ring at this corner, and every other block on
-transistors; it starts from the preset band and control voltage with a phase
-error and runs until the phase has settled. The transistor run starts the
-whole deck from the settling run's end state and shows the count and the sign
-of the correction, then the spurs and the power.
-"""
+"""Closed loop at one corner"""
 
 import argparse
 import math

@@ -1,8 +1,4 @@
-"""Plots for the documentation
-
-Draws the committed PNG files in plots/ from the outputs of the benches and
-the loop, which must have been run first (make plots names the runs).
-"""
+"""Plots for the documentation"""
 
 import argparse
 import sys

@@ -9,7 +9,7 @@ Every analog leaf is one subcircuit in `blocks/`, written by hand on the IHP SG1
 | prescaler | in mc out | TSPC 2/3, divides by 3 while mc is high |
 | counter | clk n0 n1 n2 n3 n4 mc out | program and swallow counter, N = 2P + S with P = N >> 1 and S = N & 1 |
 | div2 | in out | divide by 2, used four times |
-| fvc | in vg out | ramp while `in` (the ÷2 clock) is high, buffered sample and reset while it is low |
+| fvc | in vg out | short reset as `in` (the ÷2 clock) rises, ramp for the rest of its high phase, buffered sample onto the hold while it is low |
 | ota_freq | inp inn en g0 g1 ib out | transconductor, 4:1 current division, cascoded output |
 | ota_phase | inp inn en g0 g1 ib out | rppd-degenerated transconductor, cascoded output |
 | xorpd | a b vlf | XOR with a strong output stage and two-pole rppd/cap_cmim averaging |
