@@ -454,6 +454,8 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
         nodes.update({k: v for k, v in running.items() if ring_node(k)})
     override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
     delay = (settle["ref_delay"] - t_start) % REF_PERIOD
+    # Start a ring with no state from zero; an operating point of a free ring has no solution to hold
+    start_mode = " uic" if running is None else ""
     body = f"""
 .include {ROOT / 'blocks' / 'fvcpll_core.sp'}
 {harness(setting, ring['band'], delay, 0, 0)}
@@ -462,7 +464,7 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
 .control
 set noaskquit
 option method=trap
-tran 20p {length_ns}n 0 20p
+tran 20p {length_ns}n 0 20p{start_mode}
 wrdata {name}.txt v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 wrnodev {name}_end.ic
 .endc

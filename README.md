@@ -29,10 +29,10 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | vco_fmin | ≤ 500 MHz | 301 (typ), 267 (slow), 364 (fast) | vco bench |
 | vco_fmax | ≥ 1000 MHz | 2091 (typ), 1805 (slow), 2424 (fast) | vco bench |
 | vco_overlap | ≥ 5 % | 20.1 (typ), 5.8 (slow), 28.3 (fast) | vco bench |
-| lock_typ | locked | LOOP_LOCKED | loop bench, both runs |
-| power | ≤ 16 mW at typ | LOOP_POWER | loop bench, transistor run |
-| spurs | ≤ −35 dBc | LOOP_SPUR | loop bench, settling run's control ripple through the fitted K_VCO |
-| lock (every corner) | locked | unmet: the loop is judged at typ only in this release | |
+| lock_typ | locked | unmet: the 4 µs settling run ends at 408.0° against 385.7° without holding within 3° | loop bench, settling run |
+| power | ≤ 16 mW at typ | 5.9 mW in a hand run of the transistor part; CI's figure is in its sign-off report | loop bench, transistor run |
+| spurs | ≤ −35 dBc | −53.0 (typ, 12.5 MHz), −70.0 (slow, 25 MHz), −59.1 (fast, 12.5 MHz) | loop bench, settling run's control ripple through the fitted K_VCO |
+| lock (every corner) | locked | unmet: the settling runs end at 408.0°, 393.6° and 393.5° (typ, slow, fast) | loop bench, settling run |
 | bw, pm, fll_settle, pll_settle, jitter, supply_step | | unmet: the phase-domain model is not built | |
 | model_match | ≤ 20 % | unmet: the phase-domain model is not built | |
 | angle_error | ≤ 5° | unmet: the angle bench is not built | |
@@ -42,7 +42,15 @@ The slow and fast vco figures come from `signoff sim signoff/fvcpll.toml vco --c
 
 ### Closed loop at the typical corner
 
-LOOP_TABLE
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| band, preset tap | 5, 0.65 V | 6, 0.43 V | 4, 0.58 V | ring fit |
+| 1 GHz point, K_V | 0.634 V, 0.89 /V | 0.416 V, 0.97 /V | 0.599 V, 1.02 /V | ring fit |
+| angle at 4 µs (set 385.7°) | 408.0° | 393.6° | 393.5° | settling run |
+| V_CTRL at 4 µs | 0.6349 V | 0.4153 V | 0.6004 V | settling run |
+| CPU time, fit and settling | 205 s, 2509 s | 202 s, 2288 s | 217 s, 2508 s | each run |
+
+The settling runs come from the sign-off run of a clean clone made at this release (4 µs, 200 ps step cap). The angle at typ overshot to 490°, came down to 395° at 3.2 µs and wandered back to 408°, so it never held within 3°. A hand run of the same loop with a 100 ps step cap settled smoothly towards 387° with a time constant of about 0.6 µs over 2.6 µs. In a hand run at typ, the transistor run from that settling run counted 10 fb edges in ten reference cycles, exactly 20 ring cycles in each, moved V_CTRL against the frequency error and drew 5.9 mW; that run still started its ring with uic, which the release replaced by a held operating point. The ring-fit figures at slow and fast come from the loop bench's own fit at those corners.
 
 ### Blocks at the typical corner
 
