@@ -136,7 +136,7 @@ xmn2 obuf obuf ns vss sg13_lv_nmos w=400u l=0.3u ng=40 ad=136p as=136p pd=827.2u
 xmp3 pa pa vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8 ad=27.2p as=27.2p pd=165.4u ps=165.4u $ mirror load
 xmp4 obuf pa vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8 ad=27.2p as=27.2p pd=165.4u ps=165.4u $ mirror load
 xmp1 na ramp ps ps sg13_lv_pmos w=40u l=0.3u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ covers ramps below about 0.45 V
-xmp2 obuf obuf ps ps sg13_lv_pmos w=40u l=0.3u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u
+xmp2 obuf obuf ps ps sg13_lv_pmos w=40u l=0.3u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ matches xmp1
 xmn3 na na vss vss sg13_lv_nmos w=10u l=0.3u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ mirror load
 xmn4 obuf na vss vss sg13_lv_nmos w=10u l=0.3u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ mirror load
 

@@ -71,5 +71,5 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The whole transistor deck ran at 3.9 CPU-s per simulated ns | About 1100 PSP devices at 11 µs an evaluation and 20 ps steps | The transistor run is kept to the ten reference cycles and their start-up, and the spur is taken from the settling run's control ripple |
 | The first transistor run moved V_CTRL by 15 mV in its first 70 ns, and its alignment took a start-up edge at 0.06 ns for the divider's first | The ring and its dividers started from zero, so the counter gave an edge at once and the feedback FVC ramped for a wrong time | An alignment run brings the transistor ring and dividers into their regular state; the transistor run takes their nodes from its end and the settling run's snapshot that meets its next fb/4 edge |
 | The transistor run's V_CTRL jumped by 48 mV in its first 5 ns | uic starts the devices' inner nodes at zero, whatever the initial conditions of the circuit nodes | Restarts take an operating point with every node held at its initial condition |
-| The 4 µs settling run at typ ended at 408° against 385.7°, wandering by about ±10° around 400° after 2.5 µs, and did not hold within 3° (run of CI at this release) | Not found yet. The same loop with a 100 ps step cap settled smoothly towards 387° with a 0.6 µs time constant over 2.6 µs, so the 200 ps cap taken to save CPU is the first suspect | Open: a 100 ps cap over 4 µs costs about 53 CPU-minutes a corner, and the loop's slow integral tail (cmp's low-pass loading xorpd) is the second thing to fix |
+| The 4 µs settling run at typ ended at 408° against 385.7°, wandering by about ±10° around 400° after 2.5 µs, and did not hold within 3°, in the clean-clone sign-off run of this release | Not found yet. The same loop with a 100 ps step cap settled smoothly towards 387° with a 0.6 µs time constant over 2.6 µs, so the 200 ps cap taken to save CPU is the first suspect | Open: a 100 ps cap over 4 µs costs about 53 CPU-minutes a corner, and the loop's slow integral tail (cmp's low-pass loading xorpd) is the second thing to fix |
 | The alignment run sat in gmin stepping for over 15 minutes at every corner once restarts took a held operating point | Nothing holds the free ring and its dividers in that run, and a ring oscillator's operating point is a poor start | The alignment run starts with uic, the ring and dividers from zero, as before; only the settling and transistor runs take the held operating point |
