@@ -24,14 +24,14 @@ xfvc_fb vdd vss f2 vg_ramp vf fvc
 xota_f vdd vss vf vr en_f gain0 gain1 ib_of vctrl ota_freq
 
 * phase path
-xxor vdd vss r4 fb4 vlf xorpd
+xxor vdd vss r4 fb4 vlf vlc xorpd
 xvref vdd vss angle0 angle1 angle2 vref vref
 xota_p vdd vss vlf vref en_p gain0 gain1 ib_op vctrl ota_phase
 
 * control node, trim and comparator
 xvctrl vdd vss preset0 preset1 vctrl wlo whi vctrl
 xtrim vdd vss trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 gain0 gain1 ib_tr vctrl itrim
-xcmp vdd vss vr vf vlf vref vctrl wlo whi cmp_sel0 cmp_sel1 cmp_clk ib_cmp cmp_out cmp
+xcmp vdd vss vr vf vlc vref vctrl wlo whi cmp_sel0 cmp_sel1 cmp_clk ib_cmp cmp_out cmp
 
 * output
 xoutdiv vdd vss vco_out div0 div1 odiv outdiv
@@ -49,5 +49,6 @@ cw_f4 fb4 vss 10f
 cw_vr vr vss 20f
 cw_vf vf vss 20f
 cw_vlf vlf vss 15f
+cw_vlc vlc vss 10f
 cw_vref vref vss 15f
 .ends fvcpll_core

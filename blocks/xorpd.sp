@@ -1,6 +1,6 @@
 * XOR phase detector
 
-.subckt xorpd vdd vss a b vlf
+.subckt xorpd vdd vss a b vlf vlc
 
 * invert both inputs alike
 xmna ab a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same inverter on both inputs keeps the XOR symmetric
@@ -39,6 +39,12 @@ xr1 xo mid vss rppd w=1u l=77u $ 20k, first pole with C1 at 94 ns
 xc1 mid vss cap_cmim w=56u l=56u $ 4.7 pF
 xr2 mid vlf vss rppd w=0.5u l=194u $ 100k, five times R1 to limit pole interaction
 xc2 vlf vss cap_cmim w=25u l=25u $ 0.94 pF, second pole at 94 ns
+
+* comparator tap
+* Take the comparator's phase input from the driver through a filter of its own, so
+* that its slow low-pass never hangs on vlf and adds a pole at the loop's zero.
+xr3 xo vlc vss rppd w=0.5u l=194u $ 100k, no DC current, so no duty error
+xc3 vlc vss cap_cmim w=25u l=25u $ 0.94 pF, pole at 1.7 MHz ahead of the comparator's own
 
 * wiring
 cwab ab vss 1f

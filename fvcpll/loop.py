@@ -25,12 +25,15 @@ VCTRL_STEP_V = 0.006
 SWEEP_V = 0.55
 FIT_POINTS_V = (0.40, 0.475, 0.55, 0.625, 0.70)
 SETTLE_US = {"typ": 4.0, "slow": 4.0, "fast": 4.0}
-SETTLE_STEP = "200p"
+SETTLE_STEP = "100p"
 PRESET_NS = 150
 SNAPSHOT_STEP_NS = 0.25
 ALIGN_NS = 100
 TRANSISTOR_NS = 230
 HOLD_CYCLES = 20
+STOP_HOLD_CYCLES = 40
+STOP_BAND_DEG = 2.5
+FIRST_CHECK_NS = 600
 SPUR_TONES = (12.5e6, 25e6, 37.5e6, 50e6)
 
 # Nets and instances that the fitted model stands in for, and that the transistor run takes from
@@ -361,12 +364,67 @@ def preset_run(setting, ring):
 .control
 set noaskquit
 option method=trap
-tran {SETTLE_STEP} {PRESET_NS}n 0 {SETTLE_STEP} uic
+tran {setting.step} {PRESET_NS}n 0 {setting.step} uic
 wrdata preset.txt v(xcore.r4) v(fb4) v(xcore.vctrl)
 wrnodev preset.ic
 .endc
 """
     return ngspice(setting, setting.deck("preset", body))
+
+
+def settle_control(setting, stop, count):
+    """Control lines of the settling run.
+
+    The run is checked at every fb/4 period and stops once the angle has held
+    within STOP_BAND_DEG for STOP_HOLD_CYCLES reference cycles, or at stop.
+    It then runs one more fb/4 period, writing the snapshots that the
+    transistor run starts from.
+    """
+    period4 = 4 * REF_PERIOD
+    half = setting.vdd / 2
+    samples = STOP_HOLD_CYCLES // 4 + 1
+    names = [f"angle{k}" for k in range(samples)]
+    lines = ["set noaskquit", "option method=trap"]
+    lines += [f"let {name} = {-1e6 * (k + 1):g}" for k, name in enumerate(names)]
+    lines += [f"let check = {FIRST_CHECK_NS * 1e-9:.6e}",
+              "let held = 0",
+              f"stop when time > {FIRST_CHECK_NS * 1e-9:.6e}",
+              f"tran {setting.step} {stop + period4:.6e} 0 {setting.step}",
+              "while held = 0",
+              f"  meas tran r4_last when v(xcore.r4)={half:.4f} rise=last",
+              f"  meas tran f4_last when v(fb4)={half:.4f} rise=last",
+              "  let lag = f4_last - r4_last",
+              f"  let angle_now = (lag - {period4:.6e}*floor(lag/{period4:.6e}))/{REF_PERIOD:.6e}*360"]
+    # Shift the history of angles by one fb/4 period
+    lines += [f"  let {a} = {b}" for a, b in zip(names[:-1], names[1:])]
+    lines += [f"  let {names[-1]} = angle_now", "  let highest = angle_now", "  let lowest = angle_now"]
+    for name in names[:-1]:
+        lines += [f"  if {name} > highest", f"    let highest = {name}", "  end",
+                  f"  if {name} < lowest", f"    let lowest = {name}", "  end"]
+    lines += ["  let band = highest - lowest",
+              '  echo "check $&check angle $&angle_now band $&band"',
+              f"  if band < {STOP_BAND_DEG}",
+              "    let held = 1",
+              "  end",
+              f"  let check = check + {period4:.6e}",
+              f"  if check > {stop - period4:.6e}",
+              "    let held = 1",
+              "  end",
+              "  if held = 0",
+              "    delete all",
+              "    stop when time > $&check",
+              "    resume",
+              "  end",
+              "end",
+              "let snap_start = time[length(time) - 1]",
+              "wrnodev snap0.ic"]
+
+    # Keep snapshots over one more fb/4 period for the transistor run
+    for k in range(1, count + 1):
+        lines += ["delete all", f"let snap_time = snap_start + {k * SNAPSHOT_STEP_NS * 1e-9:.6e}",
+                  "stop when time > $&snap_time", "resume", f"wrnodev snap{k}.ic"]
+    lines += ["wrdata settle.txt v(xcore.r4) v(fb4) v(xcore.f2) v(xcore.vctrl)"]
+    return lines
 
 
 def settle_run(setting, ring, settle_us):
@@ -392,18 +450,9 @@ def settle_run(setting, ring, settle_us):
     override = {"xcore.xring.x": math.cos(phase0), "xcore.xring.y": math.sin(phase0)}
     ref_delay = (5e-9 - t_end) % REF_PERIOD
 
-    # Keep snapshots over the last fb/4 period for the transistor run
     stop = settle_us * 1e-6
     count = int(round(period4 / (SNAPSHOT_STEP_NS * 1e-9)))
-    control = ["set noaskquit", "option method=trap",
-               f"stop when time > {stop - period4:.6e}",
-               f"tran {SETTLE_STEP} {stop:.6e} 0 {SETTLE_STEP}",
-               "wrnodev snap0.ic"]
-    for k in range(1, count + 1):
-        control += ["delete all", f"stop when time > {stop - period4 + k * SNAPSHOT_STEP_NS * 1e-9:.6e}",
-                    "resume", f"wrnodev snap{k}.ic"]
-    control += ["delete all", "resume",
-                "wrdata settle.txt v(xcore.r4) v(fb4) v(xcore.f2) v(xcore.vctrl)"]
+    control = settle_control(setting, stop, count)
     body = f"""{settle_deck_head(ring, ring['code'], ref_delay, release * 1e9, setting)}
 {ic_lines(nodes, override=override)}
 .save v(xcore.r4) v(fb4) v(xcore.f2) v(xcore.vctrl)
@@ -544,8 +593,11 @@ def transistor_run(setting, ring, settle, start, running):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="typ")
+    parser.add_argument("--step", default=SETTLE_STEP, help="step cap of the preset and settling runs")
+    parser.add_argument("--settle-us", type=float, help="length of the settling run")
     args = parser.parse_args(argv)
     setting = Setting(args.corner)
+    setting.step = args.step
     say(f"loop at {setting.corner}, N = {N}, angle code {ANGLE_CODE}, in {setting.folder}")
 
     say("fitting the ring at this corner")
@@ -555,8 +607,8 @@ def main(argv=None):
 
     say(f"preset run, {PRESET_NS} ns")
     cpu_preset = preset_run(setting, ring)
-    settle_us = SETTLE_US.get(setting.corner, 3.0)
-    say(f"settling run, {settle_us} us ({cpu_preset:.0f} CPU-s so far)")
+    settle_us = args.settle_us or SETTLE_US[setting.corner]
+    say(f"settling run, {settle_us} us at a {setting.step} step cap ({cpu_preset:.0f} CPU-s so far)")
     settle = settle_run(setting, ring, settle_us)
     say(f"settled {settle['settled']}, angle {settle['theta']:.1f} deg against {theta_set():.1f}, "
         f"V_CTRL {settle['vctrl']:.4f} V ({settle['cpu']:.0f} CPU-s)")
