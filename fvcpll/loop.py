@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fvcpll import bench, measure
+from fvcpll import bench, measure, netlist
 
 ROOT = bench.ROOT
 REF_HZ = 50e6
@@ -182,6 +182,38 @@ cclk_wire clk_out 0 150f
 xfb4_load fb4_load fb4 vddb 0 sg13g2_buf_2
 xcmp_load cmp_load cmp_out vddb 0 sg13g2_buf_2
 """
+
+
+def block_inventory(setting):
+    """Each block instance of the core with its subcircuit and its MOSFET count, from the cells simulated."""
+    own, children = {}, {}
+    try:
+        for _, cell, _, enclosing in netlist.instances(setting.netlist):
+            if enclosing is None:
+                continue
+            enclosing = enclosing.lower()
+            own.setdefault(enclosing, 0)
+            if cell.lower() in netlist.MOS:
+                own[enclosing] += 1
+            else:
+                children.setdefault(enclosing, []).append(cell.lower())
+        blocks = []
+        for _, text in netlist.logical_lines(ROOT / "blocks" / "fvcpll_core.sp"):
+            words = [word for word in text.split() if "=" not in word]
+            if words[0].lower().startswith("x"):
+                blocks.append((words[0].lower(), words[-1].lower()))
+    except netlist.NetlistError as err:
+        raise LoopError(f"cannot read the cells: {err}")
+
+    def total(cell):
+        return own.get(cell, 0) + sum(total(child) for child in children.get(cell, []) if child in own)
+
+    inventory = []
+    for name, cell in blocks:
+        if cell not in own:
+            raise LoopError(f"the simulated cells define no {cell}")
+        inventory.append((name, cell, total(cell)))
+    return inventory
 
 
 def settle_core():
@@ -479,7 +511,7 @@ def settle_run(setting, ring, settle_us):
         "cpu": cpu, "settled": settled, "lock_us": (when - release) * 1e6, "theta": final,
         "theta_start": angles[0], "vctrl": float(waves["vctrl"][-1]), "ref_delay": ref_delay,
         "f4_edges": f4,
-        "stop": stop, "count": count, "times": times, "angles": angles, "spur": spur, "tone": tone,
+        "length_us": float(waves["time"][-1]) * 1e6, "count": count, "times": times, "angles": angles, "spur": spur, "tone": tone,
         "ripple_mv": [a * 1e3 for a in amplitudes],
     }
 
@@ -599,6 +631,15 @@ def main(argv=None):
     setting = Setting(args.corner)
     setting.step = args.step
     say(f"loop at {setting.corner}, N = {N}, angle code {ANGLE_CODE}, in {setting.folder}")
+    inventory = block_inventory(setting)
+    fitted = ", ".join(name for name, _, _ in inventory if name in BEHAVIOURAL)
+    on_transistors = ", ".join(f"{name} ({cell}, {count} MOSFETs)" for name, cell, count in inventory
+                               if name not in BEHAVIOURAL)
+    say(f"settling run: {fitted} as the ring model fitted at this corner; on transistors: {on_transistors}")
+    say("transistor run, every block on transistors: "
+        + ", ".join(f"{name} ({cell}, {count} MOSFETs)" for name, cell, count in inventory))
+    if any(count == 0 for _, _, count in inventory):
+        raise LoopError("a block of the core has no MOSFET in the simulated cells")
 
     say("fitting the ring at this corner")
     ring = choose_band(setting)
@@ -623,14 +664,15 @@ def main(argv=None):
         f"frequency error {result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved "
         f"{result['correction'] * 1e3:.3f} mV ({result['cpu']:.0f} CPU-s)")
 
+    expected_error = (frequency(ring["coeffs"], settle["vctrl"] + VCTRL_STEP_V)
+                      / frequency(ring["coeffs"], settle["vctrl"]) - 1)
     right_count = result["count"] == 10 and all(m == N for m in result["moduli"])
     locked = int(settle["settled"] and right_count and result["right_sign"])
-    say("settling run: ring and feedback divider fitted at this corner, every other block on transistors")
-    say("transistor run: every block on transistors, from the settling run's end state")
     figures = [
         ("locked", locked, "both runs"),
         ("lock_us", settle["lock_us"], "settling run"),
         ("theta_final_deg", settle["theta"], "settling run"),
+        ("settle_length_us", settle["length_us"], "settling run"),
         ("theta_set_deg", theta_set(), None),
         ("vctrl_lock_v", settle["vctrl"], "settling run"),
         ("spur_dbc", settle["spur"], "settling run, control ripple through the fitted K_VCO"),
@@ -640,6 +682,7 @@ def main(argv=None):
         ("fb_count", result["count"], "transistor run"),
         ("correction_mv", result["correction"] * 1e3, "transistor run"),
         ("freq_error_ppm", result["freq_error"] * 1e6, "transistor run"),
+        ("freq_error_expected_ppm", expected_error * 1e6, "ring fit at the settled V_CTRL plus its offset"),
         ("power_mw", result["power"], "transistor run"),
         ("fout_mhz", result["f_out"] / 1e6, "transistor run"),
         ("cpu_fit_s", ring["cpu"], None),

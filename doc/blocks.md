@@ -12,7 +12,7 @@ Every analog leaf is one subcircuit in `blocks/`, written by hand on the IHP SG1
 | fvc | in vg out | short reset as `in` (the ÷2 clock) rises, ramp for the rest of its high phase, buffered sample onto the hold while it is low |
 | ota_freq | inp inn en g0 g1 ib out | transconductor, 4:1 current division, cascoded output |
 | ota_phase | inp inn en g0 g1 ib out | rppd-degenerated transconductor, cascoded output |
-| xorpd | a b vlf | XOR with a strong output stage and two-pole rppd/cap_cmim averaging |
+| xorpd | a b vlf vlc | XOR with a strong output stage, two-pole rppd/cap_cmim averaging to vlf for ota_phase, and a one-pole tap vlc for cmp's phase input |
 | vref | c0 c1 c2 vref | 28-unit rppd string, 3-to-8 decoder, transmission gates |
 | vctrl | p0 p1 vctrl wlo whi | C_C, preset switches and rppd divider with the window taps |
 | itrim | t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 g0 g1 ib out | bipolar current DAC into V_CTRL, unit scaled with the gain code |

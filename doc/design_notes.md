@@ -51,6 +51,8 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | outdiv's ÷1 read 0.997 and a stretched duty | The force-low edge from one inverter on the RC node was several ns long | Two more inverters square up the edge |
 | outdiv's own duty error near 1.2 % | A weak NMOS in the gating NAND | 1.0 to 1.3 µm |
 | xorpd's V_LF error of −1.85 to −2.5 mV | A weak pull-up gave late rising edges and a D(1−D) error | 24 µm driver PMOS, 2.5 µm AOI PMOS and predriver NMOS |
+| xorpd's vlc read 1.02 to 1.15 mV off D·V_DD in 3 µs bench cases | The comparator's 5 pF behind 312 kΩ (τ ≈ 1.6 µs) still held part of its start-up disturbance | Each case runs for 6 µs |
+| xorpd's ripple at fast rose from 9.8 to 10.4 mV p-p against 10 mV once cmp's low-pass left vlf | That low-pass had shunted part of the ripple | C2 from 0.94 to 1.1 pF, 9.0 mV p-p at fast |
 
 ## cmp and vctrl
 

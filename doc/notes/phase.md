@@ -2,23 +2,25 @@
 
 ## xorpd
 
-The XOR compares r4 and f4 (12.5 MHz) and drives a two-pole rppd/cap_cmim averaging filter. Both inputs pass through identical inverters. The gate is an AOI22 in which every series pair is split into two half branches with opposite stacking order, so the cell is unchanged when a and b are swapped. A predriver and a driver of about 70 Ω on either side follow, so that the pull-up and pull-down resistances stay far below the 20 kΩ of the first resistor. Their difference, and any difference between rising and falling delay, shows up as a duty-to-V_LF error that the trim cannot see.
+The XOR compares r4 and f4 (12.5 MHz) and drives a two-pole rppd/cap_cmim averaging filter towards ota_phase and a one-pole tap towards the comparator. Both inputs pass through identical inverters. The gate is an AOI22 in which every series pair is split into two half branches with opposite stacking order, so the cell is unchanged when a and b are swapped. A predriver and a driver of about 70 Ω on either side follow, so that the pull-up and pull-down resistances stay far below the 20 kΩ of the first resistor. Their difference, and any difference between rising and falling delay, shows up as a duty-to-V_LF error that the trim cannot see.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.2 V, shared with vref |
 | a | in | r4 from the reference div2 |
 | b | in | f4 from the feedback div2 |
-| vlf | out | averaged XOR output, D·V_DD |
+| vlf | out | averaged XOR output, D·V_DD, to ota_phase only |
+| vlc | out | comparator tap, D·V_DD with one pole, to cmp's phase input |
 
 | Element | Value | Role |
 |---|---|---|
 | R1, C1 | 20 kΩ, 4.7 pF | first pole, 94 ns |
-| R2, C2 | 100 kΩ, 0.94 pF | second pole, 94 ns |
+| R2, C2 | 100 kΩ, 1.1 pF | second pole, 110 ns |
+| R3, C3 | 100 kΩ, 0.94 pF | comparator tap from the driver, 94 ns (1.7 MHz) |
 
 R2 is five times R1 to limit the interaction of the two sections, which places the poles near 1.1 and 2.6 MHz. The ripple at 25 MHz depends only on the product of the two time constants. Note that the source resistance at vlf is 120 kΩ at DC.
 
-The comparator's own low-pass on vlf (212 kΩ into 5 pF in blocks/cmp.sp) loads this node. It does not move the DC level, but above about 100 kHz it divides the phase-path gain by 212/(212 + 120), about 0.64, and it adds a tail of τ ≈ 1.7 µs to the settling of V_LF. The loop model must carry this doublet. A comparator filter resistor of 1 MΩ or more would reduce the effect to a few percent.
+vlf must carry nothing but ota_phase's gate and its wiring. The comparator's phase-pair low-pass (212 kΩ into 5 pF in blocks/cmp.sp) is therefore connected to vlc, which is taken from the driver node xo through R3 and C3. On vlf, behind R2, that low-pass added a pole near 0.27 MHz at the loop's zero and a settling tail of τ ≈ 1.7 µs. R3 carries no DC current, so vlc averages to the same D·V_DD as vlf. Its ripple is much larger than at vlf because it has a single pole, and the comparator's own low-pass removes most of it. The ripple current in R3 dissipates about 3.6 µW at D = 0.5 (V_DD²·D(1−D)/R3).
 
 ## vref
 
@@ -34,23 +36,34 @@ A string of 28 identical rppd units (2.14 kΩ each, 60 kΩ in total) runs from v
 
 You run each bench from the repository root, for example `python3 -m fvcpll.bench benches/xorpd.sp --corner typ`.
 
-benches/xorpd.sp feeds 25 MHz clocks through kit buffers into two div2 cells, so the XOR sees r4 and f4 as in the core. The lag between them gives D = 0.25, 0.5 and 0.75, each with b lagging and then with a lagging. D is taken from the XOR's own input edges at half supply. The filter starts at its expected level (.ic), and V_LF is averaged over two periods at the end of a 3 µs run. A separate 10 µs run from an empty filter at D = 0.5 gives the time to 63 % and to 99 % of the final value. The load is an estimated 50 fF for ota_phase's gate and the comparator's 212 kΩ and 5 pF low-pass.
+benches/xorpd.sp feeds 25 MHz clocks through kit buffers into two div2 cells, so the XOR sees r4 and f4 as in the core. The lag between them gives D = 0.25, 0.5 and 0.75, each with b lagging and then with a lagging. D is taken from the XOR's own input edges at half supply. The filters start at their expected level (.ic). Each case runs for 6 µs, and V_LF, V_LC and the ripple are taken over the last two periods. A separate 10 µs run from an empty filter at D = 0.5 gives the time of V_LF to 63 % and to 99 % of its final value. vlf is loaded with an estimated 50 fF for ota_phase's gate. vlc is loaded with the comparator's low-pass as drawn in cmp (rppd w=1u l=828.8u into cap_cmim w=57.7u l=57.7u), and cmp_ripple_mv_pp is the peak-to-peak ripple on the node between the two. Every measure is preset to an impossible value and checked, and if any of them finds nothing, failed_measures counts it and the figures read nan.
 
 benches/vref.sp solves the operating point at all eight codes and then steps the code from 3 to 4 (all three bits change) into the same load.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads. Each column was made by `python3 -m fvcpll.bench benches/xorpd.sp --corner CORNER` or the same command on benches/vref.sp, and the CPU time is the user time of that whole command. The slow corner runs at 1.14 V and the fast corner at 1.26 V, so the taps scale with the supply.
+Figures are from the schematic with estimated wire loads. The slow corner runs at 1.14 V and the fast corner at 1.26 V, so the taps scale with the supply.
+
+The xorpd figures below were made with the comparator's low-pass on vlc by `build/venv/bin/python -m fvcpll.bench benches/xorpd.sp --corner CORNER`, one run per corner, three corners at a time. The CPU time is the user time of that whole command (`/usr/bin/time -f %U`). failed_measures was 0 in every run.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| vlf_err_mv_max (mV) | 0.91 | 0.97 | 0.99 |
-| ripple_mv_pp (mV) | 6.1 | 3.8 | 9.8 |
-| swap_diff_mv_max (mV) | 0.0004 | 0.0004 | 0.0004 |
-| settle_tau_ns (ns) | 379 | 461 | 301 |
-| settle_99pct_ns (ns) | 5627 | 6789 | 4387 |
-| xor_power_uw (µW) | 26.3 | 22.0 | 32.0 |
-| CPU time, xorpd (s) | 252 | 229 | 245 |
+| vlf_err_mv_max (mV) | 0.78 | 0.93 | 0.87 |
+| vlc_err_mv_max (mV) | 0.82 | 0.94 | 0.99 |
+| ripple_mv_pp (mV) | 5.6 | 3.5 | 9.0 |
+| cmp_ripple_mv_pp (mV) | 0.56 | 0.35 | 0.90 |
+| swap_diff_mv_max (mV) | 0.044 | 0.0002 | 0.0004 |
+| settle_tau_ns (ns) | 230 | 290 | 183 |
+| settle_99pct_ns (ns) | 787 | 988 | 624 |
+| xor_power_uw (µW) | 30.3 | 25.2 | 36.7 |
+| CPU time (s) | 313 | 325 | 328 |
+
+With the low-pass on vlf, the same bench read V_LF at 3 µs and gave τ = 379, 461 and 301 ns and 99 % settling in 5627, 6789 and 4387 ns at typ, slow and fast. The 1.7 µs tail of the low-pass set those 99 % times. Without it, V_LF reaches 99 % in 0.62 to 0.99 µs.
+
+The vref figures were made by `python3 -m fvcpll.bench benches/vref.sp --corner CORNER`, which was not run again for this change because vref's load did not change.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
 | vref_err_mv_max (mV) | 0.188 | 0.038 | 0.029 |
 | string_current_ua (µA) | 20.2 | 17.2 | 23.6 |
 | settle_1mv_ns (ns) | 2274 | 2745 | 1817 |
@@ -69,7 +82,7 @@ Figures are from the schematic with estimated wire loads. Each column was made b
 | 6 (vref_k6_v) | 0.8143 | 0.8143 | 0.7736 | 0.8550 |
 | 7 (vref_k7_v) | 0.9000 | 0.9002 | 0.8550 | 0.9450 |
 
-xor_power_uw is the bench supply, which also feeds the two div2 cells and their kit buffers, so it is an upper bound for xorpd. The swap difference is zero to within solver noise because the cell is exactly symmetric in a and b. The vref settling times are set by the comparator's filter, whose 5 pF must recharge through 212 kΩ after a code change.
+xor_power_uw is the bench supply, which also feeds the two div2 cells and their kit buffers, so it is an upper bound for xorpd. The swap difference is zero to within solver noise because the cell is symmetric in a and b. At typ it reaches 0.044 mV because the duty read from the edges differs slightly (a few ps of edge time) between the two runs at D = 0.5. The V_LF errors moved by up to 0.14 mV when the window went from 3 µs to 6 µs, so you should treat them as good to about 0.15 mV. The vref settling times are set by the comparator's filter, whose 5 pF must recharge through 212 kΩ after a code change.
 
 ## Design failures met
 
@@ -79,11 +92,14 @@ With a 16 µm driver PMOS and 2 µm AOI PMOS the error was −1.85 to −2.5 mV.
 
 With the bench's max step tied to a 50 ps print step, each 2.4 µs run took 40 s. The print step is now 0.5 ns and the time-step control follows the edges.
 
+With the comparator's low-pass moved off vlf, the ripple at fast rose from 9.8 to 10.4 mV p-p with C2 at 0.94 pF, above the 10 mV target, because that low-pass had shunted part of it. C2 went to 1.1 pF, which gives 9.0 mV at fast and moves the second pole from 94 to 110 ns.
+
+Once the comparator's low-pass moved to vlc, 3 µs cases gave vlc_err_mv_max of 1.08, 1.02 and 1.15 mV at typ, slow and fast, 0.1 to 0.3 mV above the V_LF error. The 5 pF behind 312 kΩ (τ ≈ 1.6 µs) still held part of its start-up disturbance. In an 8 µs run at typ and D = 0.5, vlc came within 0.05 mV of V_LF, so every case now runs for 6 µs.
+
 ## Open points
 
-- The comparator's phase-pair low-pass (212 kΩ, 5 pF) reduces the phase-path gain by about 36 % above 100 kHz and slows V_LF settling. This belongs to cmp and to the loop model.
 - The vlf error has not been checked with mismatch samples. The driver resistance difference and the XOR delay difference vary from sample to sample.
-- vlf_err_mv_max meets the 1 mV target at every corner, but with little margin (0.91 to 0.99 mV). With div2 cells on the inputs a fit over D at typical gives about +4 mV·D(1−D) and almost no constant term, against almost none of either with kit buffers, so the input edges matter. The cause has not been found yet.
-- The ripple at fast (9.8 mV p-p) is close to the 10 mV target, because both the rppd and the cap_cmim are at their low ends there. Larger capacitors would cost settling and the capacitance budget.
+- vlf_err_mv_max meets the 1 mV target at every corner, but with little margin (0.80 to 0.92 mV). With div2 cells on the inputs a fit over D at typical gives about +2.9 mV·D(1−D) and 0.05 mV of constant term, against almost none of either with kit buffers, so the input edges matter. The cause has not been found yet.
+- The comparator's filtered phase input now carries 0.35 to 0.90 mV p-p of 25 MHz ripple, against about 0.04 mV (estimated) when its low-pass hung on vlf. If the comparator clock is locked to the reference, this ripple is sampled at a fixed phase and reads as an offset of up to half its peak-to-peak value in the angle compare. This has not been simulated with cmp.
 - The two poles sit near 1.1 and 2.6 MHz rather than both near 2 MHz, because the sections interact. The loop model should take the measured settling, not two equal poles.
 - vref settles to 1 mV in 1.8 to 2.7 µs after a code change, set by the comparator's filter rather than by the string.
