@@ -183,3 +183,76 @@ Findings of the second reading
      - medium
      - While locked in PLL mode, a slow trim search follows the offset one LSB at a time.
      - Logic bench and an angle case trimmed at one temperature and measured at both ends, wait.
+
+Findings of the review of the first closed loop
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The first-cut FVCs, ota_freq and ota_phase alone give 15.7 ps of jitter at typical and 18.8 ps at slow, and the phase path's own noise had no target.
+     - high
+     - Noise targets for the FVC (27 µV a sample), ota_freq (6 nV/√Hz), ota_phase (90 nV/√Hz), xorpd (50 nV/√Hz) and itrim (40 nV/√Hz), with f_z at 0.24 MHz.
+     - The model's jitter row with each source on its own line, waits for the model and the redesigned blocks.
+   * - 28
+     - gm_f on a fixed 10 µA spreads −31 % to +35 %, so at slow f_z reaches 0.34 MHz against f_c of 0.49 MHz and the phase margin falls to 41° to 46°.
+     - high
+     - ota_freq biased so that gm_f follows 1/R like gm_p, and V_F trimmed.
+     - The model's bandwidth and margin rows at both band ends, wait. The settling run at slow rings with a period of about 3 µs (see the loop entries of the design notes), which this finding explains.
+   * - 29
+     - The ramp current spreads from 477 µA at slow_cold to 1118 µA at fast_hot, which puts V_F at 0.33 V and at 0.68 V.
+     - high
+     - A V/R ramp source and a ramp trim of at least 1.7:1 against a supply-ratioed tap.
+     - The fvc bench at every corner and crossing and a logic case for the ramp trim, wait.
+   * - 30
+     - Lock by counts misses a slow slip of 43° per µs.
+     - high
+     - In PLL mode f4 is sampled at both edges of r4 in every ÷4 cycle.
+     - Logic bench with a slipping model, waits.
+   * - 31
+     - A settling run at a 200 ps step cap wandered by ±10° and never held within 3°.
+     - high
+     - The settling run takes a 100 ps cap, shown converged against a 50 ps run at typ.
+     - Two hand runs at typ recorded in the design notes, and the lock_typ row of the sign-off run, now.
+   * - 32
+     - The loop bench costs about 65 CPU-minutes a corner once it makes its own fits.
+     - medium
+     - The settling run stops once the angle has held, and a finer preset shortens the pull-in.
+     - The early stop and the CPU of each run in the loop's log and the README, now. The finer preset waits.
+   * - 33
+     - cmp's phase low-pass hangs on vlf behind xorpd's 100 kΩ and adds a pole near 0.27 MHz at f_z, which slows and rings the phase path.
+     - medium
+     - cmp's phase input comes from its own tap (vlc), taken from the XOR's driver through 100 kΩ and 0.94 pF, and vlf carries ota_phase alone.
+     - ``benches/xorpd.sp`` loads vlf with ota_phase's gate and vlc with cmp's low-pass, and gives V_LF's settling at every corner, now. The loop's settling run at typ.
+   * - 34
+     - The FVC pair's kick offset moves with the angle code by 27° to 52°, and one trim at code 4 leaves it.
+     - medium
+     - The short trim at each programmed code stays in the sequence.
+     - The angle bench over all eight codes, waits.
+   * - 35
+     - The spur came from the behavioural ring's control ripple, and read from the transistor run's edges with a straight line removed it is −26 dBc.
+     - medium
+     - The spur from the whole-transistor run's edges with the four tones fitted together with the start's drift.
+     - The loop's spur figure, waits. The loop still gives the ripple estimate.
+   * - 36
+     - The ring's phase noise has not been simulated, and its floor current carries the bias's noise.
+     - medium
+     - The ring's noise from its ISF and .noise at every corner.
+     - The model's ring line and the phase-noise plot, wait.
+   * - 37
+     - The power guides of 8.1 mW held the noise back while the row allows 16 mW.
+     - low
+     - Guides raised to 11 mW and marked as guides.
+     - The loop's power figure at typ, now.
+   * - 38
+     - The ring was fitted on an ideal 10 µA, so at slow the transistor run started 6.1 % fast, and at fast V_CTRL moved the wrong way, which a count of ten edges did not see.
+     - high
+     - The ring fitted in its core context, and the transistor run's starting frequency error held within 0.2 % of what the V_CTRL offset predicts.
+     - The loop prints the transistor run's starting frequency error beside the predicted one, now. The fit in core context and the 0.2 % condition in locked wait.

@@ -26,6 +26,7 @@ SWEEP_V = 0.55
 FIT_POINTS_V = (0.40, 0.475, 0.55, 0.625, 0.70)
 SETTLE_US = {"typ": 4.0, "slow": 4.0, "fast": 4.0}
 SETTLE_STEP = "100p"
+SETTLE_RELTOL = None
 PRESET_NS = 150
 SNAPSHOT_STEP_NS = 0.25
 ALIGN_NS = 100
@@ -395,7 +396,7 @@ def preset_run(setting, ring):
 .save v(xcore.r4) v(fb4) v(xcore.vctrl)
 .control
 set noaskquit
-option method=trap
+option method=trap {setting.tolerance}
 tran {setting.step} {PRESET_NS}n 0 {setting.step} uic
 wrdata preset.txt v(xcore.r4) v(fb4) v(xcore.vctrl)
 wrnodev preset.ic
@@ -416,7 +417,7 @@ def settle_control(setting, stop, count):
     half = setting.vdd / 2
     samples = STOP_HOLD_CYCLES // 4 + 1
     names = [f"angle{k}" for k in range(samples)]
-    lines = ["set noaskquit", "option method=trap"]
+    lines = ["set noaskquit", f"option method=trap {setting.tolerance}".rstrip()]
     lines += [f"let {name} = {-1e6 * (k + 1):g}" for k, name in enumerate(names)]
     lines += [f"let check = {FIRST_CHECK_NS * 1e-9:.6e}",
               "let held = 0",
@@ -627,9 +628,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--step", default=SETTLE_STEP, help="step cap of the preset and settling runs")
     parser.add_argument("--settle-us", type=float, help="length of the settling run")
+    parser.add_argument("--reltol", type=float, default=SETTLE_RELTOL, help="relative tolerance of the settling run")
     args = parser.parse_args(argv)
     setting = Setting(args.corner)
     setting.step = args.step
+    setting.tolerance = f"reltol={args.reltol:g}" if args.reltol else ""
     say(f"loop at {setting.corner}, N = {N}, angle code {ANGLE_CODE}, in {setting.folder}")
     inventory = block_inventory(setting)
     fitted = ", ".join(name for name, _, _ in inventory if name in BEHAVIOURAL)
@@ -649,7 +652,7 @@ def main(argv=None):
     say(f"preset run, {PRESET_NS} ns")
     cpu_preset = preset_run(setting, ring)
     settle_us = args.settle_us or SETTLE_US[setting.corner]
-    say(f"settling run, {settle_us} us at a {setting.step} step cap ({cpu_preset:.0f} CPU-s so far)")
+    say(f"settling run, {settle_us} us at a {setting.step} step cap {setting.tolerance} ({cpu_preset:.0f} CPU-s so far)")
     settle = settle_run(setting, ring, settle_us)
     say(f"settled {settle['settled']}, angle {settle['theta']:.1f} deg against {theta_set():.1f}, "
         f"V_CTRL {settle['vctrl']:.4f} V ({settle['cpu']:.0f} CPU-s)")

@@ -13,10 +13,10 @@ Two loops share one control node and there is no charge pump. The frequency loop
           │                                                         ├─ vctrl (C_C, preset) ─ vco(band) ─┬─ outdiv ─ outbuf ─ clk_out
           └──────────── counter ◄── prescaler 2/3 ◄─────────────────────────────────────────────────────┘
    bias (beta multiplier) feeds the FVC ramps from one gate line, both transconductors, itrim, vco and cmp.
-   cmp (auto-zeroed) compares vf with vr, the filtered vlf with vref, or V_CTRL with the window taps, for the logic.
+   cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-This release holds every analog block as a first-cut transistor circuit and closes the loop at the typical corner. The control logic, the phase-domain model, the ring's layout and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
+This release holds every analog block as a first-cut transistor circuit and locks the loop at the typical corner. The control logic, the phase-domain model, the ring's layout and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
 
 ## Results
 
@@ -29,28 +29,31 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | vco_fmin | ≤ 500 MHz | 301 (typ), 267 (slow), 364 (fast) | vco bench |
 | vco_fmax | ≥ 1000 MHz | 2091 (typ), 1805 (slow), 2424 (fast) | vco bench |
 | vco_overlap | ≥ 5 % | 20.1 (typ), 5.8 (slow), 28.3 (fast) | vco bench |
-| lock_typ | locked | unmet: the 4 µs settling run ends at 408.0° against 385.7° without holding within 3° | loop bench, settling run |
-| power | ≤ 16 mW at typ | 5.9 mW in a hand run of the transistor part; CI's figure is in its sign-off report | loop bench, transistor run |
-| spurs | ≤ −35 dBc | −53.0 (typ, 12.5 MHz), −70.0 (slow, 25 MHz), −59.1 (fast, 12.5 MHz) | loop bench, settling run's control ripple through the fitted K_VCO |
-| lock (every corner) | locked | unmet: the settling runs end at 408.0°, 393.6° and 393.5° (typ, slow, fast) | loop bench, settling run |
+| lock_typ | locked | met: held within 3° from 2.83 µs at 374.1°; 10 fb edges of 20 ring cycles each, V_CTRL moved −16.4 mV against a fast start | loop bench, both runs |
+| power | ≤ 16 mW at typ | 4.58 mW | loop bench, transistor run |
+| spurs | ≤ −35 dBc | −63.6 (typ, 25 MHz), −68.7 (slow, 25 MHz), −59.2 (fast, 25 MHz) | loop bench, settling run's control ripple through the fitted K_VCO |
+| lock (every corner) | locked | met at typ; unmet at slow and fast, whose hand runs had not held at 4 µs (slow rings with a period of about 3 µs, fast drifts by about 4° per µs) | loop bench, settling run |
 | bw, pm, fll_settle, pll_settle, jitter, supply_step | | unmet: the phase-domain model is not built | |
 | model_match | ≤ 20 % | unmet: the phase-domain model is not built | |
 | angle_error | ≤ 5° | unmet: the angle bench is not built | |
 | logic and flow rows | | unmet: the logic is not built | |
 
-The slow and fast vco figures come from `signoff sim signoff/fvcpll.toml vco --corner slow` (and fast); the typical ones from the same command at typ. The loop figures come from `make loop`.
+The vco figures come from `signoff sim signoff/fvcpll.toml vco --corner CORNER`. The loop figures at typ come from `signoff sim signoff/fvcpll.toml loop --corner typ` (`make loop`) on this release. The loop's statements at slow and fast come from hand runs C and D of the design notes (`python3 -m fvcpll.loop --corner CORNER --settle-us 4`), made before xorpd's second capacitor went from 0.94 to 1.1 pF. The sign-off run of CI gives every corner again in its report.
 
-### Closed loop at the typical corner
+### Closed loop
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
 | band, preset tap | 5, 0.65 V | 6, 0.43 V | 4, 0.58 V | ring fit |
 | 1 GHz point, K_V | 0.634 V, 0.89 /V | 0.416 V, 0.97 /V | 0.599 V, 1.02 /V | ring fit |
-| angle at 4 µs (set 385.7°) | 408.0° | 393.6° | 393.5° | settling run |
-| V_CTRL at 4 µs | 0.6349 V | 0.4153 V | 0.6004 V | settling run |
-| CPU time, fit and settling | 205 s, 2509 s | 202 s, 2288 s | 217 s, 2508 s | each run |
+| angle at the end (set 385.7°) | 374.1° at 3.80 µs, held | 352.5° at 4 µs, ringing | 381.2° at 4 µs, drifting | settling run |
+| V_CTRL at the end | 0.6336 V | 0.4186 V | 0.5992 V | settling run |
+| fb edges in ten reference cycles, ring cycles in each | 10, 20 | 10, 20 | 10, 20 | transistor run |
+| frequency error over the count, and predicted by the 6 mV offset | +0.11 %, +0.54 % | +6.3 %, not printed | −0.73 %, not printed | transistor run, ring fit |
+| power | 4.58 mW | 4.46 mW | 5.09 mW | transistor run |
+| CPU time: fit, preset and settling, alignment and transistor | 125 s, 1650 s, 1072 s | 124 s, 1771 s, 888 s | 125 s, 1878 s, 1087 s | each run |
 
-The settling runs come from the sign-off run of a clean clone made at this release (4 µs, 200 ps step cap). The angle at typ overshot to 490°, came down to 395° at 3.2 µs and wandered back to 408°, so it never held within 3°. A hand run of the same loop with a 100 ps step cap settled smoothly towards 387° with a time constant of about 0.6 µs over 2.6 µs. In a hand run at typ, the transistor run from that settling run counted 10 fb edges in ten reference cycles, exactly 20 ring cycles in each, moved V_CTRL against the frequency error and drew 5.9 mW; that run still started its ring with uic, which the release replaced by a held operating point. The ring-fit figures at slow and fast come from the loop bench's own fit at those corners.
+The settling run has a 100 ps step cap and stops once the angle has held within a 2.5° band for 40 reference cycles, or at 4 µs. At typ the angle rose to 458° during the pull-in from the preset, came down to 352° at 1.5 µs and rose back to hold at 374° from 2.83 µs (plots/loop_lock.png). The 11.6° between the held angle and the set one is the untrimmed offset with the trim at code 0. The frequency error over the count is lower than the 6 mV offset predicts because V_CTRL is corrected within the count, by −16.4 mV at typ, and the fit on an ideal 10 µA differs from the bias cell's current (review finding 38), so locked does not yet ask for the two to agree.
 
 ### Blocks at the typical corner
 
@@ -89,7 +92,7 @@ Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corne
 
 ## How the loop is judged
 
-A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference cycles, exactly N ring cycles in each, and V_CTRL moving against the frequency error. Spurs are read from the settling run's control ripple through the fitted K_VCO, and power from the transistor run.
+A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs. The log lists which blocks each run holds as transistors, with their MOSFET counts. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference cycles, exactly N ring cycles in each, and V_CTRL moving against the frequency error. Spurs are read from the settling run's control ripple through the fitted K_VCO, and power from the transistor run.
 
 ## Where things are
 

@@ -73,5 +73,11 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The whole transistor deck ran at 3.9 CPU-s per simulated ns | About 1100 PSP devices at 11 µs an evaluation and 20 ps steps | The transistor run is kept to the ten reference cycles and their start-up, and the spur is taken from the settling run's control ripple |
 | The first transistor run moved V_CTRL by 15 mV in its first 70 ns, and its alignment took a start-up edge at 0.06 ns for the divider's first | The ring and its dividers started from zero, so the counter gave an edge at once and the feedback FVC ramped for a wrong time | An alignment run brings the transistor ring and dividers into their regular state; the transistor run takes their nodes from its end and the settling run's snapshot that meets its next fb/4 edge |
 | The transistor run's V_CTRL jumped by 48 mV in its first 5 ns | uic starts the devices' inner nodes at zero, whatever the initial conditions of the circuit nodes | Restarts take an operating point with every node held at its initial condition |
-| The 4 µs settling run at typ ended at 408° against 385.7°, wandering by about ±10° around 400° after 2.5 µs, and did not hold within 3°, in the clean-clone sign-off run of this release | Not found yet. The same loop with a 100 ps step cap settled smoothly towards 387° with a 0.6 µs time constant over 2.6 µs, so the 200 ps cap taken to save CPU is the first suspect | Open: a 100 ps cap over 4 µs costs about 53 CPU-minutes a corner, and the loop's slow integral tail (cmp's low-pass loading xorpd) is the second thing to fix |
+| The 4 µs settling run at typ ended at 408° against 385.7°, wandering by about ±10° around 400° after 2.5 µs, and did not hold within 3°, in the clean-clone sign-off run of this release | Not found yet. The same loop with a 100 ps step cap settled smoothly towards 387° with a 0.6 µs time constant over 2.6 µs, so the 200 ps cap taken to save CPU is the first suspect | The settling run takes a 100 ps cap, and cmp's phase low-pass moved off vlf onto a tap of its own from the XOR driver (vlc). Hand run A at typ (100 ps, 4 µs, `python3 -m fvcpll.loop --corner typ --step 100p --settle-us 4`) then held from 2.2 µs at 374.2°, and `signoff sim signoff/fvcpll.toml loop --corner typ` held at 374.1° |
 | The alignment run sat in gmin stepping for over 15 minutes at every corner once restarts took a held operating point | Nothing holds the free ring and its dividers in that run, and a ring oscillator's operating point is a poor start | The alignment run starts with uic, the ring and dividers from zero, as before; only the settling and transistor runs take the held operating point |
+| A 50 ps settling run at typ (hand run B) ended at 376.5°, 2.3° from the 100 ps run A at 374.2°, where a converged step control agrees within 1° | Not found yet. 2.3° is about 0.11 mV at the FVC outputs, so the sampled ramps are the first suspect, because the reference FVC takes edges from kit cells and div2 transistors while the feedback FVC takes them from the fitted model | Open: both runs lock, so the release keeps 100 ps; a 25 ps run against a 50 ps run of the same loop is the next attempt |
+| The settling run at slow (hand run C, 100 ps, 4 µs) rang with a period of about 3 µs, the angle swinging between 257° and 615°, and had not held at 4 µs | gm_f on the fixed 10 µA bias falls at slow, so f_z rises against f_c and the phase margin falls to about 41° to 46° (review finding 28) | Open: ota_freq biased so that gm_f follows 1/R |
+| The settling run at fast (hand run D) drifted by about 4° per µs after 2 µs and had not held at 4 µs | Not found yet | Open |
+| The transistor run at slow (hand run C) started 6.3 % fast, where the 6 mV offset predicts about 0.6 % | The ring is fitted on an ideal 10 µA, while the bias cell gives about 12 µA at slow (review finding 38) | Open: the ring fitted in its core context. The loop now prints the predicted starting error beside the measured one |
+
+Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. The sign-off runs use 1.1 pF.
