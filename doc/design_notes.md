@@ -78,6 +78,6 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | A 50 ps settling run at typ (hand run B) ended at 376.5°, 2.3° from the 100 ps run A at 374.2°, where a converged step control agrees within 1° | Not found yet. 2.3° is about 0.11 mV at the FVC outputs, so the sampled ramps are the first suspect, because the reference FVC takes edges from kit cells and div2 transistors while the feedback FVC takes them from the fitted model | Open: both runs lock, so the release keeps 100 ps; a 25 ps run against a 50 ps run of the same loop is the next attempt |
 | The settling run at slow (hand run C, 100 ps, 4 µs) rang with a period of about 3 µs, the angle swinging between 257° and 615°, and had not held at 4 µs | gm_f on the fixed 10 µA bias falls at slow, so f_z rises against f_c and the phase margin falls to about 41° to 46° (review finding 28) | Open: ota_freq biased so that gm_f follows 1/R |
 | The settling run at fast (hand run D) drifted by about 4° per µs after 2 µs and had not held at 4 µs | Not found yet | Open |
-| The transistor run at slow (hand run C) started 6.3 % fast, where the 6 mV offset predicts about 0.6 % | The ring is fitted on an ideal 10 µA, while the bias cell gives about 12 µA at slow (review finding 38) | Open: the ring fitted in its core context. The loop now prints the predicted starting error beside the measured one |
+| The transistor run at slow (hand run C) started 6.3 % fast, where the 6 mV offset predicts about 0.6 % | The ring is fitted on an ideal 10 µA, while the bias cell gives about 12 µA at slow (review finding 38) | Open: the ring fitted in its core context. The loop now prints the predicted error beside the one over the count. At typ the transistor ring of `signoff sim signoff/fvcpll.toml loop --corner typ` ran at 1012.4 MHz over its first 20 ns, where the fit predicts 1005.4 MHz at the same V_CTRL (+0.7 %), and at 997.6 MHz at 200 ns, 0.7 % above the fit there too |
 
 Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. The sign-off runs use 1.1 pF.
