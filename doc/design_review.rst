@@ -219,8 +219,8 @@ Findings of the review of the first closed loop
    * - 31
      - A settling run at a 200 ps step cap wandered by ±10° and never held within 3°.
      - high
-     - The settling run takes a 100 ps cap, shown converged against a 50 ps run at typ.
-     - Two hand runs at typ recorded in the design notes, and the lock_typ row of the sign-off run, now.
+     - The settling run takes a 100 ps cap and locks at typ. Halving the cap has not yet brought the held angle within 1° (1.1° from 100 to 50 ps, 3.0° from 50 to 25 ps), so the tolerance is tried next.
+     - Hand runs at 100, 50 and 25 ps at typ in the design notes and the lock_typ row of the sign-off run, now. The converged step control waits (``settle-step`` on the pending list).
    * - 32
      - The loop bench costs about 65 CPU-minutes a corner once it makes its own fits.
      - medium
