@@ -31,14 +31,14 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | vco_overlap | ≥ 5 % | 20.1 (typ), 5.8 (slow), 28.3 (fast) | vco bench |
 | lock_typ | locked | met: held within 3° from 2.83 µs at 374.1°; 10 fb edges of 20 ring cycles each, V_CTRL moved −16.4 mV against a fast start | loop bench, both runs |
 | power | ≤ 16 mW at typ | 4.58 mW | loop bench, transistor run |
-| spurs | ≤ −35 dBc | −63.6 (typ, 25 MHz), −68.7 (slow, 25 MHz), −59.2 (fast, 25 MHz) | loop bench, settling run's control ripple through the fitted K_VCO |
-| lock (every corner) | locked | met at typ; unmet at slow and fast, whose hand runs had not held at 4 µs (slow rings with a period of about 3 µs, fast drifts by about 4° per µs) | loop bench, settling run |
+| spurs | ≤ −35 dBc | −63.6 (typ, 25 MHz), −68.8 (slow, 25 MHz), −55.1 (fast, 12.5 MHz) | loop bench, settling run's control ripple through the fitted K_VCO |
+| lock (every corner) | locked | met at typ and fast; unmet at slow, which rings with a period of about 3 µs and had not held at 4 µs. The transistor run at fast started at 995.1 MHz where the fit and the 6 mV offset predict 1006.1 MHz, so its start is not yet in lock in the sense of review finding 38 | loop bench, both runs |
 | bw, pm, fll_settle, pll_settle, jitter, supply_step | | unmet: the phase-domain model is not built | |
 | model_match | ≤ 20 % | unmet: the phase-domain model is not built | |
 | angle_error | ≤ 5° | unmet: the angle bench is not built | |
 | logic and flow rows | | unmet: the logic is not built | |
 
-The vco figures come from `signoff sim signoff/fvcpll.toml vco --corner CORNER`. The loop figures at typ come from `signoff sim signoff/fvcpll.toml loop --corner typ` (`make loop`) on this release. The loop's statements at slow and fast come from hand runs C and D of the design notes (`python3 -m fvcpll.loop --corner CORNER --settle-us 4`), made before xorpd's second capacitor went from 0.94 to 1.1 pF. The sign-off run of CI gives every corner again in its report.
+The vco figures come from `signoff sim signoff/fvcpll.toml vco --corner CORNER`. The loop figures come from the sign-off run of `bash .ci/run` on a clean clone of this release, which took 54 min 35 s of wall time on 8 cores while other runs shared the machine. `signoff sim signoff/fvcpll.toml loop --corner typ` (`make loop`) gave the same figures at typ.
 
 ### Closed loop
 
@@ -46,14 +46,15 @@ The vco figures come from `signoff sim signoff/fvcpll.toml vco --corner CORNER`.
 |---|---|---|---|---|
 | band, preset tap | 5, 0.65 V | 6, 0.43 V | 4, 0.58 V | ring fit |
 | 1 GHz point, K_V | 0.634 V, 0.89 /V | 0.416 V, 0.97 /V | 0.599 V, 1.02 /V | ring fit |
-| angle at the end (set 385.7°) | 374.1° at 3.80 µs, held | 352.5° at 4 µs, ringing | 381.2° at 4 µs, drifting | settling run |
-| V_CTRL at the end | 0.6336 V | 0.4186 V | 0.5992 V | settling run |
+| angle at the end (set 385.7°) | 374.1° at 3.80 µs, held from 2.83 µs | 353.5° at 3.96 µs, ringing | 378.7° at 2.52 µs, held from 1.63 µs | settling run |
+| V_CTRL at the end | 0.6336 V | 0.4204 V | 0.5987 V | settling run |
 | fb edges in ten reference cycles, ring cycles in each | 10, 20 | 10, 20 | 10, 20 | transistor run |
-| frequency error over the count, and predicted by the 6 mV offset | +0.11 %, +0.54 % | +6.3 %, not printed | −0.73 %, not printed | transistor run, ring fit |
+| V_CTRL's move over the count | −16.4 mV | −39.6 mV | +2.1 mV | transistor run |
+| frequency error over the count, and predicted at the start by the 6 mV offset | +0.11 %, +0.54 % | +6.5 %, +0.58 % | −0.77 %, +0.61 % | transistor run, ring fit |
 | power | 4.58 mW | 4.46 mW | 5.09 mW | transistor run |
-| CPU time: fit, preset and settling, alignment and transistor | 125 s, 1650 s, 1072 s | 124 s, 1771 s, 888 s | 125 s, 1878 s, 1087 s | each run |
+| CPU time: fit, preset and settling, alignment and transistor | 146 s, 1908 s, 1084 s | 148 s, 1928 s, 979 s | 152 s, 1375 s, 1202 s | each run |
 
-The settling run has a 100 ps step cap and stops once the angle has held within a 2.5° band for 40 reference cycles, or at 4 µs. At typ the angle rose to 458° during the pull-in from the preset, came down to 352° at 1.5 µs and rose back to hold at 374° from 2.83 µs (plots/loop_lock.png). The 11.6° between the held angle and the set one is the untrimmed offset with the trim at code 0. The frequency error over the count is lower than the 6 mV offset predicts because V_CTRL is corrected within the count, by −16.4 mV at typ, and the fit on an ideal 10 µA differs from the bias cell's current (review finding 38), so locked does not yet ask for the two to agree.
+The settling run has a 100 ps step cap and stops once the angle has held within a 2.5° band for 40 reference cycles, or at 4 µs. At typ the angle rose to 458° during the pull-in from the preset, came down to 352° at 1.5 µs and rose back to hold at 374° from 2.83 µs (plots/loop_lock.png). The 11.6° between the held angle and the set one is the untrimmed offset with the trim at code 0. The frequency error over the count is an average while V_CTRL is being corrected, so at typ it reads less than the offset predicts. Over its first 20 ns the transistor ring ran 0.7 % above the fit at the same V_CTRL at typ (1012.5 MHz), 7.7 % above it at slow (1083.3 MHz) and 1.1 % below it at fast (995.1 MHz), read from the transistor runs' output edges. The fit on an ideal 10 µA differs from the bias cell's current (review finding 38), so locked does not yet ask for the predicted and measured errors to agree. The settling run's step control is not yet shown converged: at typ, 50 ps held 1.1° from 100 ps and 25 ps held 3.0° from 50 ps (design notes).
 
 ### Blocks at the typical corner
 

@@ -77,7 +77,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The alignment run sat in gmin stepping for over 15 minutes at every corner once restarts took a held operating point | Nothing holds the free ring and its dividers in that run, and a ring oscillator's operating point is a poor start | The alignment run starts with uic, the ring and dividers from zero, as before; only the settling and transistor runs take the held operating point |
 | Halving the settling run's step cap did not bring the held angle within 1° at typ. Hand run B (50 ps) ended at 376.5° against 374.2° for run A (100 ps), both with the old xorpd. With the present blocks, hand run E (50 ps) held at 375.4° at 3.16 µs, 1.1° from the sign-off run at 100 ps at the same time (374.3°), and hand run F (25 ps) held at 378.4° there, 3.0° from run E | Not found yet. The differences do not shrink as the cap halves, so the cap is not what limits the run. ngspice's default reltol of 10⁻³ allows about 0.5 mV on the 0.56 V FVC outputs, which is about 10° of angle, so the tolerance is the next suspect | Open: both caps lock, so the release keeps 100 ps. Hand runs G and H repeat 100 ps and 50 ps at reltol = 10⁻⁴, which costs about 2.6 times the CPU |
 | The settling run at slow (hand run C, 100 ps, 4 µs) rang with a period of about 3 µs, the angle swinging between 257° and 615°, and had not held at 4 µs | gm_f on the fixed 10 µA bias falls at slow, so f_z rises against f_c and the phase margin falls to about 41° to 46° (review finding 28) | Open: ota_freq biased so that gm_f follows 1/R |
-| The settling run at fast (hand run D) drifted by about 4° per µs after 2 µs and had not held at 4 µs | Not found yet | Open |
+| The settling run at fast (hand run D, old xorpd) drifted by about 4° per µs after 2 µs and had not held at 4 µs | Not found yet | With xorpd's 1.1 pF the sign-off run at fast held from 1.63 µs at 378.7°; the drift was not looked into further |
 | The transistor run at slow (hand run C) started 6.3 % fast, where the 6 mV offset predicts about 0.6 % | The ring is fitted on an ideal 10 µA, while the bias cell gives about 12 µA at slow (review finding 38) | Open: the ring fitted in its core context. The loop now prints the predicted error beside the one over the count. At typ the transistor ring of `signoff sim signoff/fvcpll.toml loop --corner typ` ran at 1012.4 MHz over its first 20 ns, where the fit predicts 1005.4 MHz at the same V_CTRL (+0.7 %), and at 997.6 MHz at 200 ns, 0.7 % above the fit there too |
 
 Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
