@@ -219,8 +219,8 @@ Findings of the review of the first closed loop
    * - 31
      - A settling run at a 200 ps step cap wandered by ±10° and never held within 3°.
      - high
-     - The settling run takes a 100 ps cap and locks at typ. Halving the cap has not yet brought the held angle within 1° (1.1° from 100 to 50 ps, 3.0° from 50 to 25 ps), so the tolerance is tried next.
-     - Hand runs at 100, 50 and 25 ps at typ in the design notes and the lock_typ row of the sign-off run, now. The converged step control waits (``settle-step`` on the pending list).
+     - The settling run takes a 100 ps cap and locks at typ. Halving the cap at the default tolerance moved the held angle by 1.1° and 3.0°. At reltol = 10⁻⁴, 100 and 50 ps agree within 0.1°, but that tolerance does not fit CI's CPU budget yet, so the release's angle lies 5.5° from the converged one.
+     - Hand runs at 100, 50 and 25 ps, and at 100 and 50 ps with reltol = 10⁻⁴, at typ in the design notes, and the lock_typ row of the sign-off run, now. The converged setting in the sign-off run waits (``settle-step`` on the pending list).
    * - 32
      - The loop bench costs about 65 CPU-minutes a corner once it makes its own fits.
      - medium

@@ -54,7 +54,7 @@ The vco figures come from `signoff sim signoff/fvcpll.toml vco --corner CORNER`.
 | power | 4.58 mW | 4.46 mW | 5.09 mW | transistor run |
 | CPU time: fit, preset and settling, alignment and transistor | 146 s, 1908 s, 1084 s | 148 s, 1928 s, 979 s | 152 s, 1375 s, 1202 s | each run |
 
-The settling run has a 100 ps step cap and stops once the angle has held within a 2.5° band for 40 reference cycles, or at 4 µs. At typ the angle rose to 458° during the pull-in from the preset, came down to 352° at 1.5 µs and rose back to hold at 374° from 2.83 µs (plots/loop_lock.png). The 11.6° between the held angle and the set one is the untrimmed offset with the trim at code 0. The frequency error over the count is an average while V_CTRL is being corrected, so at typ it reads less than the offset predicts. Over its first 20 ns the transistor ring ran 0.7 % above the fit at the same V_CTRL at typ (1012.5 MHz), 7.7 % above it at slow (1083.3 MHz) and 1.1 % below it at fast (995.1 MHz), read from the transistor runs' output edges. The fit on an ideal 10 µA differs from the bias cell's current (review finding 38), so locked does not yet ask for the predicted and measured errors to agree. The settling run's step control is not yet shown converged: at typ, 50 ps held 1.1° from 100 ps and 25 ps held 3.0° from 50 ps (design notes).
+The settling run has a 100 ps step cap and stops once the angle has held within a 2.5° band for 40 reference cycles, or at 4 µs. At typ the angle rose to 458° during the pull-in from the preset, came down to 352° at 1.5 µs and rose back to hold at 374° from 2.83 µs (plots/loop_lock.png). The 11.6° between the held angle and the set one is the untrimmed offset with the trim at code 0. The frequency error over the count is an average while V_CTRL is being corrected, so at typ it reads less than the offset predicts. Over its first 20 ns the transistor ring ran 0.7 % above the fit at the same V_CTRL at typ (1012.5 MHz), 7.7 % above it at slow (1083.3 MHz) and 1.1 % below it at fast (995.1 MHz), read from the transistor runs' output edges. The fit on an ideal 10 µA differs from the bias cell's current (review finding 38), so locked does not yet ask for the predicted and measured errors to agree. The settling run's tolerance is not yet converged. At typ, halving the cap moved the held angle by 1.1° and 3.0°, while at reltol = 10⁻⁴ runs at 100 and 50 ps held at 379.6° and 379.7°, 5.5° from the release's 374.1°. That tolerance costs about 1.75 times the CPU a simulated nanosecond, which does not fit CI's budget at slow yet (design notes).
 
 ### Blocks at the typical corner
 

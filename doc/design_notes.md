@@ -75,7 +75,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The transistor run's V_CTRL jumped by 48 mV in its first 5 ns | uic starts the devices' inner nodes at zero, whatever the initial conditions of the circuit nodes | Restarts take an operating point with every node held at its initial condition |
 | The 4 µs settling run at typ ended at 408° against 385.7°, wandering by about ±10° around 400° after 2.5 µs, and did not hold within 3°, in the clean-clone sign-off run of this release | Not found yet. The same loop with a 100 ps step cap settled smoothly towards 387° with a 0.6 µs time constant over 2.6 µs, so the 200 ps cap taken to save CPU is the first suspect | The settling run takes a 100 ps cap, and cmp's phase low-pass moved off vlf onto a tap of its own from the XOR driver (vlc). Hand run A at typ (100 ps, 4 µs, `python3 -m fvcpll.loop --corner typ --step 100p --settle-us 4`) then held from 2.2 µs at 374.2°, and `signoff sim signoff/fvcpll.toml loop --corner typ` held at 374.1° |
 | The alignment run sat in gmin stepping for over 15 minutes at every corner once restarts took a held operating point | Nothing holds the free ring and its dividers in that run, and a ring oscillator's operating point is a poor start | The alignment run starts with uic, the ring and dividers from zero, as before; only the settling and transistor runs take the held operating point |
-| Halving the settling run's step cap did not bring the held angle within 1° at typ. Hand run B (50 ps) ended at 376.5° against 374.2° for run A (100 ps), both with the old xorpd. With the present blocks, hand run E (50 ps) held at 375.4° at 3.16 µs, 1.1° from the sign-off run at 100 ps at the same time (374.3°), and hand run F (25 ps) held at 378.4° there, 3.0° from run E | Not found yet. The differences do not shrink as the cap halves, so the cap is not what limits the run. ngspice's default reltol of 10⁻³ allows about 0.5 mV on the 0.56 V FVC outputs, which is about 10° of angle, so the tolerance is the next suspect | Open: both caps lock, so the release keeps 100 ps. Hand runs G and H repeat 100 ps and 50 ps at reltol = 10⁻⁴, which costs about 2.6 times the CPU |
+| Halving the settling run's step cap did not bring the held angle within 1° at typ. Hand run B (50 ps) ended at 376.5° against 374.2° for run A (100 ps), both with the old xorpd. With the present blocks, hand run E (50 ps) held at 375.4° at 3.16 µs, 1.1° from the sign-off run at 100 ps at the same time (374.3°), and hand run F (25 ps) held at 378.4° there, 3.0° from run E | Not found yet. The differences do not shrink as the cap halves, so the cap is not what limits the run. ngspice's default reltol of 10⁻³ allows about 0.5 mV on the 0.56 V FVC outputs, which is about 10° of angle, so the tolerance is the next suspect | At reltol = 10⁻⁴, hand runs G (100 ps) and H (50 ps) held at 379.6° and 379.7°, so that tolerance is converged. It cost 2851 and 3365 CPU-s for about 3.3 µs of settling, against 1908 CPU-s for 3.8 µs at the default, which would take the slow corner's loop bench to about 80 CPU-minutes, over CI's budget. The release keeps the default tolerance at 100 ps, whose held angle at typ (374.1°) lies 5.5° from the converged one. Open until the loop settles sooner (finer preset, margin at slow) |
 | The settling run at slow (hand run C, 100 ps, 4 µs) rang with a period of about 3 µs, the angle swinging between 257° and 615°, and had not held at 4 µs | gm_f on the fixed 10 µA bias falls at slow, so f_z rises against f_c and the phase margin falls to about 41° to 46° (review finding 28) | Open: ota_freq biased so that gm_f follows 1/R |
 | The settling run at fast (hand run D, old xorpd) drifted by about 4° per µs after 2 µs and had not held at 4 µs | Not found yet | With xorpd's 1.1 pF the sign-off run at fast held from 1.63 µs at 378.7°; the drift was not looked into further |
 | The transistor run at slow (hand run C) started 6.3 % fast, where the 6 mV offset predicts about 0.6 % | The ring is fitted on an ideal 10 µA, while the bias cell gives about 12 µA at slow (review finding 38) | Open: the ring fitted in its core context. The loop now prints the predicted error beside the one over the count. At typ the transistor ring of `signoff sim signoff/fvcpll.toml loop --corner typ` ran at 1012.4 MHz over its first 20 ns, where the fit predicts 1005.4 MHz at the same V_CTRL (+0.7 %), and at 997.6 MHz at 200 ns, 0.7 % above the fit there too |
