@@ -34,7 +34,7 @@ Every analog leaf is one subcircuit in `blocks/`, written by hand on the IHP SG1
 | trim t9 | sign: high sources current into V_CTRL, low sinks it; t8..t0 the magnitude |
 | preset p1 p0 | 0 released, 1 V_CTRL to 0.55 V, 2 to 0.45 V, 3 to 0.65 V |
 | wlo, whi | window taps at about 0.3 V and 0.8 V, the ends of the usable V_CTRL range |
-| cmp s1 s0 | 0 compares vf with vr, 1 the low-passed vlf with vref, 2 vctrl with wlo, 3 vctrl with whi; `out` high when the first is higher |
+| cmp s1 s0 | 0 compares vf with vr, 1 the low-passed phase tap (xorpd's vlc, on cmp's port vlf) with vref, 2 vctrl with wlo, 3 vctrl with whi; `out` high when the first is higher |
 | outdiv s1 s0 | 0 ÷1, 1 ÷2, 2 ÷4, 3 off (low, dividers held in reset) |
 | n4..n0 | N in binary, 10 to 20 |
 

@@ -18,7 +18,7 @@ The mux selects the pair below. The phase pair passes through its own matched lo
 | Port | Direction | Use |
 |---|---|---|
 | vr, vf | in | FVC outputs |
-| vlf, vref | in | phase pair, low-passed inside |
+| vlf, vref | in | phase pair, low-passed inside; in the core the port vlf takes xorpd's comparator tap vlc, not the loop's vlf |
 | vctrl | in | loop node, gate load only |
 | wlo, whi | in | window taps from vctrl, gate load only |
 | s0, s1 | in | select, full-swing logic levels |
