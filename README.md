@@ -69,7 +69,7 @@ The settling run has a 100 ps step cap and stops once the angle has held within 
 | ota_freq | gm_f = 197 µS at code 1, 10.9 nV/√Hz, flicker corner 45 kHz | benches/ota_freq.sp |
 | ota_phase | gm_p = 5.97 µS at code 1, input common mode 0.2 to 1.0 V, linear beyond ±0.7 V | benches/ota_phase.sp |
 | itrim | LSB 0.73 to 0.76°, range at least ±374° at every gain code | benches/itrim.sp |
-| xorpd | V_LF within 0.91 mV of D·V_DD for D from 0.25 to 0.75, 6.1 mV p-p ripple | benches/xorpd.sp |
+| xorpd | V_LF within 0.78 mV of D·V_DD for D from 0.25 to 0.75 and the comparator tap within 0.82 mV, 5.6 mV p-p ripple, V_LF settled to 99 % in 0.79 µs | benches/xorpd.sp |
 | vref | taps within 0.19 mV of V_DD·(0.25 + k/14) | benches/vref.sp |
 | vctrl | presets 0.549, 0.450 and 0.649 V, window taps 0.300 and 0.800 V | benches/vctrl.sp |
 | cmp | threshold within ±0.9 mV over ten mismatch samples, input common mode 0.24 to 0.96 V | benches/cmp.sp, benches/cmp_mismatch.sp |
