@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test loop signoff benches crossings plots clean $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test loop signoff benches crossings plots sizing clean $(addprefix bench-,$(BENCHES))
 
 all: test loop
 
@@ -35,6 +35,10 @@ crossings: setup
 	    $(PYTHON) -m fvcpll.bench benches/$$bench.sp --corner $$corner || echo "FAILED $$bench $$corner"; \
 	  done; \
 	done
+
+# Sizing tables of the lv devices and the inverter at typ, slow and fast
+sizing: setup
+	$(PYTHON) -m sizing.tables --all
 
 # Closed loop at the typical corner, through the sign-off tool
 loop: setup

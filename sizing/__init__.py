@@ -1,0 +1,1 @@
+"""Device and gate sizing tables"""
