@@ -23,7 +23,9 @@ PRESETS_V = {1: 0.55, 2: 0.45, 3: 0.65}
 PHASE_ERROR_DEG = 30.0
 VCTRL_STEP_V = 0.006
 SWEEP_V = 0.55
-FIT_POINTS_V = (0.40, 0.475, 0.55, 0.625, 0.70)
+FIT_POINTS_V = (0.30, 0.425, 0.55, 0.675, 0.80)
+GOOD_ENOUGH_V = 0.12
+WINDOW_V = (0.30, 0.80)
 SETTLE_US = {"typ": 4.0, "slow": 4.0, "fast": 4.0}
 SETTLE_STEP = "100p"
 SETTLE_RELTOL = None
@@ -234,23 +236,73 @@ def settle_core():
     return "\n".join(out).replace(".ends fvcpll_core_settle", ring + "\n.ends fvcpll_core_settle")
 
 
+def bias_current(setting):
+    """Floor current that the bias cell's ib_vco gives the ring's input diode at this corner.
+
+    The ring itself has no operating point, so the bias cell is solved alone
+    into a copy of the ring's input diode, and the sweep takes that current.
+    """
+    body = f"""
+vdd vdd 0 {setting.vdd}
+ven en 0 dc {setting.vdd}
+xbias vdd 0 en vg_ramp ib_of ib_op ib_tr ib_vco ib_cmp bias
+vsense ib_vco ib 0
+xdiode ib ib 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vl_of ib_of 0 dc 0.6
+vl_op ib_op 0 dc 0.6
+vl_tr ib_tr 0 dc 0.6
+vl_cmp ib_cmp 0 dc 0.6
+.control
+set noaskquit
+op
+echo "floor current $&i(vsense)"
+.endc
+"""
+    deck = setting.deck("bias_current", body)
+    cpu = ngspice(setting, deck)
+    m = re.search(r"floor current ([-+\deE.]+)", deck.with_suffix(".log").read_text())
+    if not m:
+        raise LoopError("the bias cell's operating point gave no ib_vco current")
+    current = float(m.group(1))
+    if not 1e-6 < current < 100e-6:
+        raise LoopError(f"ib_vco of {current * 1e6:.2f} uA is not a bias current")
+    return current, cpu
+
+
 def ring_sweep(setting, name, points):
-    """Frequency of the ring, loaded as in the core, at each (band, V_CTRL) point."""
+    """Frequency of the ring in its core context at each (band, V_CTRL) point.
+
+    The ring takes the bias cell's floor current at this corner, drives the
+    prescaler and counter at N, and outdiv runs at ÷1 into outbuf and the clock
+    load, as in the core, because a fit on an ideal 10 µA left the transistor
+    ring 6 % off at slow.
+    """
     vdd = setting.vdd
+    if getattr(setting, "floor_current", None) is None:
+        setting.floor_current, setting.floor_cpu = bias_current(setting)
+    n_bits = " ".join(f"n{k}" for k in range(5))
+    n_sources = "\n".join(f"vn{k} n{k} 0 dc {vdd * ((N >> k) & 1)}" for k in range(5))
     lines = [f"""
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vctl vctrl 0 dc {SWEEP_V}
-iib 0 ib 10u
+iib 0 ib {setting.floor_current:.6e}
 vb0 b0 0 dc 0
 vb1 b1 0 dc 0
 vb2 b2 0 dc 0
+vsel sel 0 dc 0
+{n_sources}
+
+* ring and its loads, as in the core
 xvco vdd 0 vctrl b0 b1 b2 ib out vco
-* ring loads, as in the core
-xpre vdd 0 out lo pre_out prescaler
-xod vdd 0 out hi hi odiv outdiv
-vlo lo 0 dc 0
-vhi hi 0 dc {vdd}
 cw out 0 15f
+xpre vdd 0 out mc pre_out prescaler
+xcnt vdd 0 pre_out {n_bits} mc fb counter
+cw_fb fb 0 10f
+xod vdd 0 out sel sel odiv outdiv
+xob vdd 0 odiv clk_out outbuf
+xclk_load clk_load clk_out vddb 0 sg13g2_buf_8
+cclk_wire clk_out 0 150f
 .save v(out)
 .control
 set noaskquit
@@ -261,7 +313,7 @@ option method=trap
                   f"alter vb1 dc={vdd * ((band >> 1) & 1)}",
                   f"alter vb2 dc={vdd * (band >> 2)}",
                   f"alter vctl dc={v}",
-                  "tran 20p 32n 0 20p uic",
+                  "tran 20p 28n 0 20p uic",
                   f"meas tran tfirst when v(out)={vdd / 2} rise=1 td=16n",
                   f"meas tran tlast when v(out)={vdd / 2} rise=5 td=16n",
                   "let f_hz = 4/(tlast - tfirst)",
@@ -285,37 +337,46 @@ def preset_volts(setting, code):
 
 
 def choose_band(setting):
-    """Band and preset code nearest the ring's 1 GHz point, and the band's fitted curve.
+    """Band and preset code for the ring's 1 GHz point, and the band's fitted curve.
 
-    The preset taps of vctrl follow V_DD, so the code is chosen at this corner's supply.
+    Each band is read at one V_CTRL, and bands are fitted in the order of their
+    guessed 1 GHz point's distance from the middle of the window, up to three,
+    until one lies within GOOD_ENOUGH_V of it; of those fitted, the band whose
+    point lies nearest the middle is taken. The preset taps of vctrl follow V_DD, so
+    the code is chosen at this corner's supply.
     """
-    bands, cpu_bands = ring_sweep(setting, "bands", [(band, SWEEP_V) for band in range(8)])
+    bands, cpu = ring_sweep(setting, "bands", [(band, SWEEP_V) for band in range(8)])
+    middle = (WINDOW_V[0] + WINDOW_V[1]) / 2
     guesses = []
     for band in range(8):
         f = bands[(band, SWEEP_V)]
         if math.isfinite(f) and f > 0:
-            # Guess the 1 GHz point with a typical K_V; the fit below decides
-            v_guess = SWEEP_V + math.log(1e9 / f) / 0.9
-            distance = min(abs(v_guess - preset_volts(setting, c)) for c in PRESETS_V)
-            guesses.append((distance, band))
+            # Guess the 1 GHz point with a typical K_V; the fits below decide
+            guesses.append((abs(SWEEP_V + math.log(1e9 / f) / 0.9 - middle), band))
     if not guesses:
         raise LoopError("the ring runs in no band")
-    band = min(guesses)[1]
-    curve, cpu_curve = ring_sweep(setting, "curve", [(band, v) for v in FIT_POINTS_V])
-    volts = np.array([v for v in FIT_POINTS_V if math.isfinite(curve[(band, v)])])
-    freqs = np.array([curve[(band, v)] for v in volts])
-    if volts.size < 4:
-        raise LoopError(f"band {band}: only {volts.size} fit points gave a frequency")
-    if np.any(np.diff(freqs) <= 0):
-        raise LoopError(f"band {band} does not rise with V_CTRL: {freqs}")
-    if not freqs[0] <= 1e9 <= freqs[-1]:
-        raise LoopError(f"band {band} does not reach 1 GHz inside the fitted range: {freqs}")
-    v1g = float(np.interp(1e9, freqs, volts))
-    poly = np.polyfit(volts, freqs, 3)
-    kv = float(np.polyval(np.polyder(poly), v1g) / np.polyval(poly, v1g))
+    fits = []
+    for _, band in sorted(guesses)[:3]:
+        curve, cpu_curve = ring_sweep(setting, f"curve{band}", [(band, v) for v in FIT_POINTS_V])
+        cpu += cpu_curve
+        volts = np.array([v for v in FIT_POINTS_V if math.isfinite(curve[(band, v)])])
+        freqs = np.array([curve[(band, v)] for v in volts])
+        say(f"band {band}: " + ", ".join(f"{f / 1e6:.0f}" for f in freqs) + " MHz at "
+            + ", ".join(f"{v:.2f}" for v in volts) + " V")
+        if volts.size < 4 or np.any(np.diff(freqs) <= 0) or not freqs[0] <= 1e9 <= freqs[-1]:
+            continue
+        v1g = float(np.interp(1e9, freqs, volts))
+        poly = np.polyfit(volts, freqs, 3)
+        kv = float(np.polyval(np.polyder(poly), v1g) / np.polyval(poly, v1g))
+        fits.append((abs(v1g - middle), band, v1g, poly, kv))
+        if abs(v1g - middle) <= GOOD_ENOUGH_V:
+            break
+    if not fits:
+        raise LoopError("no band reaches 1 GHz inside the window")
+    _, band, v1g, poly, kv = min(fits)
     code = min(PRESETS_V, key=lambda c: abs(preset_volts(setting, c) - v1g))
     return {"band": band, "v1g": v1g, "coeffs": poly[::-1], "kv": kv, "code": code,
-            "cpu": cpu_bands + cpu_curve}
+            "cpu": cpu + setting.floor_cpu, "floor_current": setting.floor_current}
 
 
 def frequency(coeffs, v):
@@ -556,6 +617,8 @@ wrnodev {name}_end.ic
 
 WAVES = ["ref", "r4", "f4", "fb", "vctrl", "clk", "idd"]
 START_UP = 10e-9
+START_WINDOW = 20e-9
+START_TOLERANCE = 2e-3
 
 
 def align(setting, ring, settle):
@@ -618,8 +681,18 @@ def transistor_run(setting, ring, settle, start, running):
     # A fast feedback clock must pull V_CTRL down, a slow one up
     right_sign = bool(freq_error != 0 and np.sign(correction) == -np.sign(freq_error))
     power = measure.mean_power_mw(time, -waves["idd"], setting.vdd, window_start, window_stop)
+
+    # Read the ring's frequency over its first cycles, before V_CTRL has moved
+    first = clk[(clk >= START_UP) & (clk < START_UP + START_WINDOW)]
+    if first.size < 5:
+        raise LoopError("too few output edges at the start of the transistor run")
+    start_error = (first.size - 1) / (first[-1] - first[0]) / (N * REF_HZ) - 1
+
+    # Fit the output's tones together with the start's drift
+    spur, tone = measure.spur_drift_dbc(clk[clk >= START_UP], SPUR_TONES)
     return {"cpu": cpu, "count": count, "moduli": moduli, "freq_error": freq_error,
             "correction": correction, "right_sign": right_sign, "power": power,
+            "start_error": start_error, "spur": spur, "tone": tone,
             "f_out": 1 / float(np.mean(np.diff(clk[clk >= window_start])))}
 
 
@@ -667,10 +740,13 @@ def main(argv=None):
         f"frequency error {result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved "
         f"{result['correction'] * 1e3:.3f} mV ({result['cpu']:.0f} CPU-s)")
 
-    expected_error = (frequency(ring["coeffs"], settle["vctrl"] + VCTRL_STEP_V)
-                      / frequency(ring["coeffs"], settle["vctrl"]) - 1)
+    expected_error = frequency(ring["coeffs"], settle["vctrl"] + VCTRL_STEP_V) / (N * REF_HZ) - 1
+    start_gap = result["start_error"] - expected_error
+    say(f"ring at the start {result['start_error'] * 100:+.3f} % from {N * REF_HZ / 1e9:g} GHz, "
+        f"{expected_error * 100:+.3f} % expected from the fit and the offset")
     right_count = result["count"] == 10 and all(m == N for m in result["moduli"])
-    locked = int(settle["settled"] and right_count and result["right_sign"])
+    started_in_lock = abs(start_gap) <= START_TOLERANCE
+    locked = int(settle["settled"] and right_count and result["right_sign"] and started_in_lock)
     figures = [
         ("locked", locked, "both runs"),
         ("lock_us", settle["lock_us"], "settling run"),
@@ -678,14 +754,18 @@ def main(argv=None):
         ("settle_length_us", settle["length_us"], "settling run"),
         ("theta_set_deg", theta_set(), None),
         ("vctrl_lock_v", settle["vctrl"], "settling run"),
-        ("spur_dbc", settle["spur"], "settling run, control ripple through the fitted K_VCO"),
-        ("spur_tone_mhz", settle["tone"] / 1e6, "settling run"),
+        ("spur_dbc", result["spur"], "transistor run, output edges fitted with the start's drift"),
+        ("spur_tone_mhz", result["tone"] / 1e6, "transistor run"),
+        ("spur_ripple_dbc", settle["spur"], "settling run, control ripple through the fitted K_VCO"),
+        ("spur_ripple_tone_mhz", settle["tone"] / 1e6, "settling run"),
         ("band", ring["band"], "ring fit"),
         ("kv_per_v", ring["kv"], "ring fit"),
         ("fb_count", result["count"], "transistor run"),
         ("correction_mv", result["correction"] * 1e3, "transistor run"),
         ("freq_error_ppm", result["freq_error"] * 1e6, "transistor run"),
-        ("freq_error_expected_ppm", expected_error * 1e6, "ring fit at the settled V_CTRL plus its offset"),
+        ("start_error_ppm", result["start_error"] * 1e6, "transistor run, first 20 ns of output edges"),
+        ("start_error_expected_ppm", expected_error * 1e6, "ring fit at the settled V_CTRL plus its offset"),
+        ("floor_current_ua", ring["floor_current"] * 1e6, "bias cell's operating point"),
         ("power_mw", result["power"], "transistor run"),
         ("fout_mhz", result["f_out"] / 1e6, "transistor run"),
         ("cpu_fit_s", ring["cpu"], None),

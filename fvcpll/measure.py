@@ -155,6 +155,62 @@ def spur_dbc(edges, tones):
     return worst
 
 
+def spur_drift_dbc(edges, tones, time_constants=None):
+    """Largest sideband of a clock whose frequency is still settling, in dBc.
+
+    The edge times are fitted at once with a cubic drift, a settling
+    exponential and a sine and cosine at each tone, so that the start's
+    frequency offset is not read as a tone. The exponential's time constant is
+    taken from a grid by the least residual. A tone of peak time deviation A
+    on a clock of period T gives beta = 2·pi·A/T and sidebands of
+    20·log10(beta/2) dBc. Returns (dBc, tone).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 64:
+        raise MeasureError("too few edges for a spur estimate")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    tones = list(tones)
+    if not tones:
+        raise MeasureError("no tone to fit")
+    n = np.arange(edges.size)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    span = edges[-1] - edges[0]
+    for tone in tones:
+        if not 0 < tone < 0.5 / period:
+            raise MeasureError(f"tone {tone} Hz is outside the edge rate's band")
+        if tone * span < 1:
+            raise MeasureError(f"the edges span less than one period of {tone} Hz")
+    if time_constants is None:
+        time_constants = np.geomspace(span / 50, span * 5, 40)
+    x = (n - n.mean()) / n.max()
+    elapsed = edges - edges[0]
+    base = [np.ones_like(x), x, x ** 2, x ** 3]
+    for tone in tones:
+        base += [np.cos(2 * math.pi * tone * edges), np.sin(2 * math.pi * tone * edges)]
+    best = None
+    for tau in time_constants:
+        columns = np.column_stack(base + [np.exp(-elapsed / tau)])
+        scale = np.abs(columns).max(axis=0)
+        coeffs, _, rank, _ = np.linalg.lstsq(columns / scale, edges, rcond=None)
+        if rank < columns.shape[1]:
+            continue
+        residual = float(np.sum((edges - (columns / scale) @ coeffs) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, coeffs / scale)
+    if best is None:
+        raise MeasureError("the drift and the tones cannot be told apart over these edges")
+    coeffs = best[1]
+    worst = (-math.inf, None)
+    for k, tone in enumerate(tones):
+        amplitude = math.hypot(coeffs[4 + 2 * k], coeffs[5 + 2 * k])
+        beta = 2 * math.pi * amplitude / period
+        level = 20 * math.log10(max(beta / 2, 1e-30))
+        if level > worst[0]:
+            worst = (level, tone)
+    return worst
+
+
 def mean_power_mw(time, current, vdd, start, stop):
     """Average supply power over a window, from the current the supply delivers."""
     time = np.asarray(time, dtype=float)

@@ -179,3 +179,53 @@ def test_ripple_spur_worst_either_order(order):
     level, tone = measure.ripple_spur_dbc(1e9, amplitudes, tones)
     assert tone == 50e6
     assert level == pytest.approx(20 * math.log10(1e9 * 1e-3 / 50e6 / 2), abs=0.01)
+
+
+def settling_clock(tone_dbc=-50.0, tone=12.5e6, second=None, tau=100e-9, offset=6e-3, count=220):
+    """1 GHz edges whose frequency settles from an offset, with phase tones."""
+    period = 1e-9
+    ideal = np.arange(count) * period + 10e-9
+    edges = ideal - offset * tau * (1 - np.exp(-(ideal - ideal[0]) / tau))
+    for level, frequency in [(tone_dbc, tone)] + ([second] if second else []):
+        beta = 2 * 10 ** (level / 20)
+        edges = edges + beta * period / (2 * np.pi) * np.sin(2 * np.pi * frequency * ideal + 0.4)
+    return edges
+
+
+def test_spur_drift_known_tone_on_decaying_drift():
+    level, tone = measure.spur_drift_dbc(settling_clock(), [12.5e6, 25e6, 37.5e6, 50e6])
+    assert tone == 12.5e6
+    assert level == pytest.approx(-50.0, abs=1.0)
+
+
+def test_spur_drift_tells_a_factor_of_two():
+    low, _ = measure.spur_drift_dbc(settling_clock(tone_dbc=-50.0), [12.5e6, 25e6])
+    high, _ = measure.spur_drift_dbc(settling_clock(tone_dbc=-44.0), [12.5e6, 25e6])
+    assert high - low == pytest.approx(6.0, abs=1.0)
+
+
+@pytest.mark.parametrize("order", [(12.5e6, 25e6, 50e6), (50e6, 25e6, 12.5e6)])
+def test_spur_drift_picks_worst_either_order(order):
+    edges = settling_clock(tone_dbc=-60.0, tone=12.5e6, second=(-45.0, 25e6))
+    level, tone = measure.spur_drift_dbc(edges, list(order))
+    assert tone == 25e6
+    assert level == pytest.approx(-45.0, abs=1.0)
+
+
+def test_spur_drift_does_not_read_the_drift_as_a_tone():
+    level, _ = measure.spur_drift_dbc(settling_clock(tone_dbc=-120.0), [12.5e6, 25e6, 37.5e6, 50e6])
+    assert level < -80.0
+    straight, _ = measure.spur_dbc(settling_clock(tone_dbc=-120.0), [12.5e6, 25e6, 37.5e6, 50e6])
+    assert straight > level + 20.0
+
+
+def test_spur_drift_rejects_garbled_edges():
+    edges = settling_clock()
+    with pytest.raises(measure.MeasureError):
+        measure.spur_drift_dbc(edges[::-1], [12.5e6])
+    with pytest.raises(measure.MeasureError):
+        measure.spur_drift_dbc(edges[:20], [12.5e6])
+    with pytest.raises(measure.MeasureError):
+        measure.spur_drift_dbc(edges, [])
+    with pytest.raises(measure.MeasureError):
+        measure.spur_drift_dbc(edges, [1e6])
