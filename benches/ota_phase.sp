@@ -31,31 +31,6 @@ let pw = -i(vsup) * v(vdd) * 1e6
 echo "power_uw = $&pw"
 set vhigh = $&v(vdd)
 
-echo "measuring noise at gain code 1"
-noise v(out) vd dec 20 1k 100meg
-setplot noise1
-let f = frequency
-let vn = inoise_spectrum
-let n = length(f)
-let k = 0
-while k < n - 1
-  if f[k] >= 1e6
-    break
-  end
-  let k = k + 1
-end
-let white = vn[k] * 1e9
-echo "noise_1mhz_nv = $&white"
-let kw = k
-while k > 0
-  if vn[k] > 1.4142 * vn[kw]
-    break
-  end
-  let k = k - 1
-end
-let fc = f[k] / 1e3
-echo "flicker_corner_khz = $&fc"
-
 echo "measuring gm and output current change at each gain code"
 set worst = 0
 foreach code 0 1 2 3
@@ -78,6 +53,10 @@ foreach code 0 1 2 3
   dc vd -2m 2m 2m
   let gm = (vo#branch[2] - vo#branch[0]) / 4m * 1e6
   echo "gm_c{$code}_us = $&gm"
+  if $code = 1
+    let vos = -vo#branch[1] / gm * 1e9
+    echo "vos_mv = $&vos"
+  end
   dc vo 0.3 0.8 0.01
   let change = (vecmax(vo#branch) - vecmin(vo#branch)) * 1e9
   echo "iout_delta_c{$code}_na = $&change"
@@ -126,11 +105,11 @@ let cmhi = 0.2 + 0.02 * k
 echo "cm_lo_v = $&cmlo"
 echo "cm_hi_v = $&cmhi"
 
-echo "measuring the differential linear range and the current at 0.6 V"
-dc vd -0.7 0.7 5m
+echo "measuring the differential linear range and the DC curve"
+dc vd -1.1 1.1 5m
 let gd = deriv(vo#branch)
 let npt = length(gd)
-let kc = 140
+let kc = 220
 let k = kc
 while k < npt - 1
   if abs(gd[k] / gd[kc] - 1) > 0.1
@@ -152,11 +131,26 @@ if down < up
   let lin = down
 end
 echo "diff_lin_mv = $&lin"
-let ip6 = (vo#branch[260] - vo#branch[kc]) * 1e6
-let in6 = (vo#branch[20] - vo#branch[kc]) * 1e6
+
+* read the current at the fit points, relative to zero input
+let i0 = vo#branch[kc]
+let ip1 = (vo#branch[kc + 20] - i0) * 1e6
+let in1 = (vo#branch[kc - 20] - i0) * 1e6
+let ip3 = (vo#branch[kc + 60] - i0) * 1e6
+let in3 = (vo#branch[kc - 60] - i0) * 1e6
+let ip6 = (vo#branch[kc + 120] - i0) * 1e6
+let in6 = (vo#branch[kc - 120] - i0) * 1e6
+let isp = (vecmax(vo#branch) - i0) * 1e6
+let isn = (vecmin(vo#branch) - i0) * 1e6
 let need = gd[kc] * 0.6 * 1e6
+echo "iout_p100mv_ua = $&ip1"
+echo "iout_m100mv_ua = $&in1"
+echo "iout_p300mv_ua = $&ip3"
+echo "iout_m300mv_ua = $&in3"
 echo "iout_p600mv_ua = $&ip6"
 echo "iout_m600mv_ua = $&in6"
+echo "iout_sat_pos_ua = $&isp"
+echo "iout_sat_neg_ua = $&isn"
 echo "iout_600mv_need_ua = $&need"
 .endc
 .end

@@ -17,6 +17,7 @@ Xfnoff fn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 Xzoff zq en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shuts the PMOS mirror when disabled
 Xroff vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shuts the output cascode when disabled
 Xdoff vgz en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shuts the diode cascode when disabled
+Xsoff xs en vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts the sink cascode's source when disabled so that its Vgs goes negative, long for little leakage when enabled
 Xpref pb nb vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 5 uA into the PMOS diode
 Xpdio pb pb vdd vdd sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=13.4u ps=13.4u $ PMOS diode, 1 uA a finger as in the 1 um loads
 Xpnl nl pb vdd vdd sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=13.4u ps=13.4u $ 5 uA into the long NMOS diode

@@ -37,8 +37,8 @@ xmp10 xo xb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=8.16p as=8.16p pd=50.72u 
 * two-pole averaging filter
 xr1 xo mid vss rppd w=1u l=77u $ 20k, first pole with C1 at 94 ns
 xc1 mid vss cap_cmim w=56u l=56u $ 4.7 pF
-xr2 mid vlf vss rppd w=0.5u l=194u $ 100k, five times R1 to limit pole interaction
-xc2 vlf vss cap_cmim w=27u l=27u $ 1.1 pF, second pole at 110 ns, ripple under 10 mV p-p at fast
+xr2 mid vlf vss rppd w=0.5u l=116.3u $ 60k, three times R1, its thermal noise sets vlf's below 1 MHz
+xc2 vlf vss cap_cmim w=34.9u l=34.9u $ 1.83 pF, keeps R2*C2 at 110 ns so that the ripple stays as it was
 
 * comparator tap
 * Take the comparator's phase input from the driver through a filter of its own, so

@@ -43,6 +43,12 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | 7.5 µS in place of 6.0 µS after that change | The followers remove the pair's 1/gm from the degeneration | Ten rppd segments in place of eight |
 | ota_freq input noise of 12 nV/√Hz against 6 | The output mirrors behind the 4:1 division and the top sources dominate | 1.5 kΩ under each top source gave 10.9 nV/√Hz; the rest is open |
 | A trim monotonicity sweep of 1024 operating points took 1.5 s a point | Every operating point restarted gmin stepping | Each bit's weight measured for both signs, codes built from them |
+| ota_phase leaked 162.5 nA with en low at fast_hot | The NMOS output cascode, gate at 0 V, leaked 94 nA below threshold | A PMOS lifts the cascode's source to vdd while en is low (6.8 nA) |
+| ota_phase's input noise is 496 nV/√Hz at 1 MHz at slow against 90 | The class-A output branches must carry gm_p·0.3 V each at rest with their mirror drains near 0.18 V, which leaves about 128 nV/√Hz from the output devices alone, and the error amplifiers add 123 | Open. Attempts at slow: five degeneration segments with 10 µA followers (560 nV/√Hz, gm_p 5 % low), a 4 µm × 4 µm PMOS output mirror (503, 22 nA change over V_CTRL), the same with L = 8 µm NMOS units (504, 26 nA), the sink diode at 3 µA (436, gm_p 9 % low). Class-AB prototypes gave 128 to 257 nV/√Hz but peaked between 1 and 10 MHz at some corner whatever the compensation |
+| itrim's LSB is 1.20° and not monotonic at fast_hot | The 80-unit diode sits at 51 mV, below saturation, while the array drains sit at 0.10 V | Open. Three boosters that hold the array drains at the diode's voltage failed, because the NMOS cascode cannot pull its source down to 51 mV |
+| itrim's noise over gm_p is 98 to 276 nV/√Hz at 1 MHz against 40 | About 1 µA on V_CTRL with 0.2 V of headroom gives at least 56 to 72 nV/√Hz at gm_p of about 5.3 µS | Open |
+| xorpd's vlf noise was 53.7 nV/√Hz at 100 kHz at slow against 50 | The thermal noise of 100 kΩ and 100 kΩ in series | R2 60 kΩ and C2 1.83 pF keep R2·C2 at 110 ns: 43.8 nV/√Hz |
+| The first ota_phase noise figure was read at 1.12 MHz | A rounding error skipped the 1 MHz grid point | The bench compares against 0.99999 MHz; the first cut read 446 nV/√Hz at typ and 496 at slow at 1 MHz |
 
 ## Dividers and output
 

@@ -14,11 +14,11 @@ The XOR compares r4 and f4 (12.5 MHz) and drives a two-pole rppd/cap_cmim averag
 
 | Element | Value | Role |
 |---|---|---|
-| R1, C1 | 20 kΩ, 4.7 pF | first pole, 94 ns |
-| R2, C2 | 100 kΩ, 1.1 pF | second pole, 110 ns |
+| R1, C1 | 20 kΩ, 4.7 pF | first section, 94 ns |
+| R2, C2 | 60 kΩ, 1.83 pF | second section, 110 ns |
 | R3, C3 | 100 kΩ, 0.94 pF | comparator tap from the driver, 94 ns (1.7 MHz) |
 
-R2 is five times R1 to limit the interaction of the two sections, which places the poles near 1.1 and 2.6 MHz. The ripple at 25 MHz depends only on the product of the two time constants. Note that the source resistance at vlf is 120 kΩ at DC.
+The thermal noise of R1 and R2 sets the noise at vlf below the poles, so R2 is only three times R1. The sections interact, which places the poles at 0.85 and 2.84 MHz at typical (table below). The ripple at 25 MHz depends only on the product of the two time constants, so R2·C2 stays at 110 ns. Note that the source resistance at vlf is 80 kΩ at DC.
 
 vlf must carry nothing but ota_phase's gate and its wiring. The comparator's phase-pair low-pass (212 kΩ into 5 pF in blocks/cmp.sp) is therefore connected to vlc, which is taken from the driver node xo through R3 and C3. On vlf, behind R2, that low-pass added a pole near 0.27 MHz at the loop's zero and a settling tail of τ ≈ 1.7 µs. R3 carries no DC current, so vlc averages to the same D·V_DD as vlf. Its ripple is much larger than at vlf because it has a single pole, and the comparator's own low-pass removes most of it. The ripple current in R3 dissipates about 3.6 µW at D = 0.5 (V_DD²·D(1−D)/R3).
 
@@ -44,21 +44,33 @@ benches/vref.sp solves the operating point at all eight codes and then steps the
 
 Figures are from the schematic with estimated wire loads. The slow corner runs at 1.14 V and the fast corner at 1.26 V, so the taps scale with the supply.
 
-The xorpd figures below were made with the comparator's low-pass on vlc by `build/venv/bin/python -m fvcpll.bench benches/xorpd.sp --corner CORNER`, one run per corner, three corners at a time. The CPU time is the user time of that whole command (`/usr/bin/time -f %U`). failed_measures was 0 in every run.
+The xorpd figures below were made with the comparator's low-pass on vlc by `build/venv/bin/python -m fvcpll.bench benches/xorpd.sp --corner CORNER`, one run at a time. The CPU time is the user time of the ngspice run. failed_measures was 0 in every run.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| vlf_err_mv_max (mV) | 0.78 | 0.93 | 0.87 |
+| vlf_err_mv_max (mV) | 0.80 | 0.93 | 0.87 |
 | vlc_err_mv_max (mV) | 0.82 | 0.94 | 0.99 |
-| ripple_mv_pp (mV) | 5.6 | 3.5 | 9.0 |
+| ripple_mv_pp (mV) | 5.7 | 3.6 | 9.2 |
 | cmp_ripple_mv_pp (mV) | 0.56 | 0.35 | 0.90 |
-| swap_diff_mv_max (mV) | 0.044 | 0.0002 | 0.0004 |
-| settle_tau_ns (ns) | 230 | 290 | 183 |
-| settle_99pct_ns (ns) | 787 | 988 | 624 |
+| swap_diff_mv_max (mV) | 0.042 | 0.0005 | 0.0004 |
+| settle_tau_ns (ns) | 244 | 301 | 190 |
+| settle_99pct_ns (ns) | 865 | 1103 | 666 |
 | xor_power_uw (µW) | 30.3 | 25.2 | 36.7 |
-| CPU time (s) | 313 | 325 | 328 |
+| CPU time (s) | 318 | 307 | 307 |
 
-With the low-pass on vlf, the same bench read V_LF at 3 µs and gave τ = 379, 461 and 301 ns and 99 % settling in 5627, 6789 and 4387 ns at typ, slow and fast. The 1.7 µs tail of the low-pass set those 99 % times. Without it, V_LF reaches 99 % in 0.62 to 0.99 µs.
+benches/xorpd_noise.sp holds the inputs static through 1 kΩ, so that the driver sits in one output state, and runs .noise at vlf with the same loads as benches/xorpd.sp. It then finds the two poles from the transfer xo to vlf at 0.5 and 2 MHz, with the driver high so that xo follows an ac source on the supply. The two states gave the same noise to within 0.03 nV/√Hz, so the table gives state 1 (driver high). You run it with `python3 -m fvcpll.bench benches/xorpd_noise.sp --corner slow`, and it takes under a second.
+
+| Figure | typ | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| state_1_noise_10khz_nv | 36.2 | 44.2 | 30.2 | 33.3 | 40.0 |
+| state_1_noise_100khz_nv (≤ 50 at 125 °C) | 36.0 | 43.8 | 30.0 | 33.0 | 39.8 |
+| state_1_noise_1000khz_nv (≤ 50 at 125 °C) | 24.8 | 27.2 | 22.8 | 20.9 | 29.8 |
+| rc_pole1_mhz | 0.85 | 0.69 | 1.06 | 0.71 | 1.03 |
+| rc_pole2_mhz | 2.84 | 2.30 | 3.53 | 2.37 | 3.43 |
+
+The noise is the resistors' own. At 10 kHz the density matches 4kT·(R1 + R2), and the driver adds nothing visible.
+
+With the low-pass on vlf, the same bench read V_LF at 3 µs and gave τ = 379, 461 and 301 ns and 99 % settling in 5627, 6789 and 4387 ns at typ, slow and fast. The 1.7 µs tail of the low-pass set those 99 % times. Without it, V_LF reached 99 % in 0.62 to 0.99 µs with the first R2 and C2, and reaches it in 0.67 to 1.10 µs with the present ones.
 
 The vref figures were made by `python3 -m fvcpll.bench benches/vref.sp --corner CORNER`, which was not run again for this change because vref's load did not change.
 
@@ -92,6 +104,8 @@ With a 16 µm driver PMOS and 2 µm AOI PMOS the error was −1.85 to −2.5 mV.
 
 With the bench's max step tied to a 50 ps print step, each 2.4 µs run took 40 s. The print step is now 0.5 ns and the time-step control follows the edges.
 
+With R2 at 100 kΩ and C2 at 1.1 pF, the noise at vlf was 53.7 nV/√Hz at 100 kHz at slow (125 °C) against 50 nV/√Hz, and 54.1 nV/√Hz at 10 kHz, which is 4kT·R of the 120 kΩ in series. R2 went to 60 kΩ and C2 to 1.83 pF, which keeps R2·C2 and gives 43.8 nV/√Hz. The same bench gave poles of 0.95 and 2.48 MHz at typical (0.78 and 2.01 MHz at slow, 1.18 and 3.08 MHz at fast) before the change, so the lower pole moved down by about 11 % and the upper one up by about 15 %. V_LF's error, the ripple and the comparator tap stayed within 0.03, 0.2 and 0.01 mV of their values before the change, and settling to 99 % took 7 to 12 % longer.
+
 With the comparator's low-pass moved off vlf, the ripple at fast rose from 9.8 to 10.4 mV p-p with C2 at 0.94 pF, above the 10 mV target, because that low-pass had shunted part of it. C2 went to 1.1 pF, which gives 9.0 mV at fast and moves the second pole from 94 to 110 ns.
 
 Once the comparator's low-pass moved to vlc, 3 µs cases gave vlc_err_mv_max of 1.08, 1.02 and 1.15 mV at typ, slow and fast, 0.1 to 0.3 mV above the V_LF error. The 5 pF behind 312 kΩ (τ ≈ 1.6 µs) still held part of its start-up disturbance. In an 8 µs run at typ and D = 0.5, vlc came within 0.05 mV of V_LF, so every case now runs for 6 µs.
@@ -101,5 +115,5 @@ Once the comparator's low-pass moved to vlc, 3 µs cases gave vlc_err_mv_max of 
 - The vlf error has not been checked with mismatch samples. The driver resistance difference and the XOR delay difference vary from sample to sample.
 - vlf_err_mv_max meets the 1 mV target at every corner, but with little margin (0.80 to 0.92 mV). With div2 cells on the inputs a fit over D at typical gives about +2.9 mV·D(1−D) and 0.05 mV of constant term, against almost none of either with kit buffers, so the input edges matter. The cause has not been found yet.
 - The comparator's filtered phase input now carries 0.35 to 0.90 mV p-p of 25 MHz ripple, against about 0.04 mV (estimated) when its low-pass hung on vlf. If the comparator clock is locked to the reference, this ripple is sampled at a fixed phase and reads as an offset of up to half its peak-to-peak value in the angle compare. This has not been simulated with cmp.
-- The two poles sit near 1.1 and 2.6 MHz rather than both near 2 MHz, because the sections interact. The loop model should take the measured settling, not two equal poles.
+- The two poles sit at 0.85 and 2.84 MHz at typical rather than both near 2 MHz, because the sections interact. The loop model should take the poles that benches/xorpd_noise.sp prints at each corner, or the measured settling, not two equal poles.
 - vref settles to 1 mV in 1.8 to 2.7 µs after a code change, set by the comparator's filter rather than by the string.
