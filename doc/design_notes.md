@@ -49,6 +49,10 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | itrim's noise over gm_p is 98 to 276 nV/√Hz at 1 MHz against 40 | About 1 µA on V_CTRL with 0.2 V of headroom gives at least 56 to 72 nV/√Hz at gm_p of about 5.3 µS | Open |
 | xorpd's vlf noise was 53.7 nV/√Hz at 100 kHz at slow against 50 | The thermal noise of 100 kΩ and 100 kΩ in series | R2 60 kΩ and C2 1.83 pF keep R2·C2 at 110 ns: 43.8 nV/√Hz |
 | The first ota_phase noise figure was read at 1.12 MHz | A rounding error skipped the 1 MHz grid point | The bench compares against 0.99999 MHz; the first cut read 446 nV/√Hz at typ and 496 at slow at 1 MHz |
+| ota_freq's gm_f spread −31 % to +35 % over the corners on a fixed 10 µA | Its pair did not follow the bias core's devices | The pair runs at 16 times the bias core's K device in W/L and current, so its gm follows 1/R: gm_f·R within −11.2 % (slow_cold) and +10.3 % (fast) of typ on the bias cell |
+| The second cut's ota_freq gave 157 µS where 213 µS was expected, with gm_f·R spreading −13 % / +17 % | The pair's drain conductance kept about a quarter of the signal, a share that moved with the corner | PMOS boosters on the fold nodes; the pair now delivers 101 % of its signal to the fold |
+| ota_freq's input noise stayed at 8.1 nV/√Hz at slow with 1 µA boosters, and at 6.09 with a 2/4 µm PMOS output | The boosters' and the output mirror's own noise | 10 µA boosters, a pair at 32 times ib, a 1/4 µm PMOS output: 5.70 nV/√Hz at slow |
+| ota_freq's upper input common mode was 0.72 V at fast_hot | The first replica's NMOS follower drifted with temperature and left the replica's drain 0.17 V low | The replica fold is regulated like the main one, with a mirror loop onto the gate line: 0.78 V |
 
 ## Dividers and output
 
