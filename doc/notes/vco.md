@@ -67,3 +67,60 @@ Band 5 holds 1 GHz at typ. Its tuning is given below.
 - Only `xph` and its diode use 2× the minimum length. The ring inverters are at minimum L, as explained above, so their flicker noise must be checked when the phase-noise bench exists.
 - The 25 nA row is judged at the slow corner in the plan. vco_dc.sp was run at typ and slow only.
 - The sign-off tool (`signoff sim signoff/fvcpll.toml vco`) was not run. Only the bench runner was used.
+
+## Phase noise
+
+The ring's phase noise is estimated with `python -m fvcpll.ringnoise --corner CORNER`, which finds the 1 GHz point with the loop's band fit and then calls `ring_noise()` from `fvcpll/ringnoise.py`. ngspice has no periodic noise analysis, so every figure in this section is an estimate built from simulated timing sensitivities and .noise densities at frozen points of the cycle. It is not a periodic steady-state result.
+
+### Method
+
+The ring runs in its core context. The bias cell is enabled and its ib_vco output feeds the ring, while its other outputs go into diode loads. The prescaler runs at ÷2, outdiv runs at ÷1 into outbuf and 150 fF, and V_CTRL is held by a source through 10 kΩ on the loop's 20 pF. The 10 kΩ is noiseless, because the noise on V_CTRL is a line of its own in the jitter budget.
+
+One transient at the 1 GHz point gives the impulse sensitivity. After a 30 ns warm-up, 20 charge pulses of 4 ps are injected into n1, five to seven cycles apart and spread over the cycle by a van der Corput sequence. Four more pulses then go into vr, six to eight cycles apart. The pulses alternate in pairs between one and two units (3 and 6 fC on n1, 20 and 40 fC on vr). The shift that each pulse leaves is read from n1's rising edges against a grid of the settled period. All shifts are fitted together with a cubic drift, because the period still creeps by up to 0.1 ps a cycle while the slow nodes settle. The shift per charge is the timing sensitivity h(φ), which is Γ(φ)/(2π f0 q_max) and is given here in ps/fC. It is fitted with five harmonics. The kicks count as linear when the single and the double pulses give the same scale of that curve within 15 %. The three stages are drawn alike, so n2 and n3 take n1's curve shifted by their measured lag behind n1. This is an approximation for n3, which also drives the output inverter.
+
+The noise sources come from 16 frozen points of one settled cycle. At each point n1, n2, n3 and vr are held by sources at their voltages from the transient, and the rest of the circuit takes its operating point. vco_out is held at mid-rail in place of the dividers, whose noise does not reach a ring node. The .noise output is the sum of the four held currents, each weighted by its node's h at that phase, so a device between two held nodes (a ring PMOS between its node and vr) is weighted by the difference of the two. Each device's contribution is split into its flicker generators and the rest, which is taken as white.
+
+L(f) is (f0/f)²/2 times the sum over devices of the mean over the points of the white part squared, plus the square of the mean over the points of the flicker part. The white noise is thus weighted by the rms of h and the flicker noise by its mean, which gives the 1/f³ region. The flicker part keeps its sign over the cycle from the device's held terminals. The 1/f³ corner is the offset where the flicker part equals the white part.
+
+### Results
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band, V_CTRL (V) | 4, 0.596 | 5, 0.511 | 3, 0.631 |
+| f0 (MHz) | 1001.2 | 1002.1 | 1000.9 |
+| L(100 kHz) (dBc/Hz) | −49.9 | −49.8 | −50.4 |
+| L(1 MHz) (dBc/Hz) | −76.9 | −76.5 | −77.5 |
+| white part at 1 MHz (dBc/Hz) | −79.4 | −78.7 | −80.2 |
+| L(10 MHz) (dBc/Hz) | −99.9 | −99.6 | −100.6 |
+| 1/f³ corner (kHz) | 776 | 686 | 857 |
+| h of n1, rms and mean (ps/fC) | 1.64, −0.90 | 1.83, −0.95 | 1.42, −0.80 |
+| h of vr, mean (ps/fC) | −1.96 | −2.02 | −1.77 |
+| single against double kicks, n1 and vr | 0.3 %, 1.3 % | 1.2 %, 1.5 % | 0.6 %, 2.0 % |
+| CPU time of ring_noise() | 250 s | 148 s | 251 s |
+| CPU time of the band fit | 330 s | 277 s | 303 s |
+
+The figures were made with blocks/vco.sp at 12 µm and 6 µm ring inverters and a 240 µm `xph` at 12 times `xpd`. Of the CPU time, the kicked transient takes all but about 2 s.
+
+The ring misses the specification at slow, where L(1 MHz) must be at most −96 dBc/Hz and the 1/f³ corner at most 200 kHz. L(1 MHz) is 19.5 dB too high and the corner is 3.4 times too high. The white part alone is 17.3 dB too high.
+
+The six inverter devices of the ring together give at most 2.3 % at any offset and corner, a bound that ignores how their flicker changes sign over the cycle. The noise comes from the current that sets the ring's frequency, through vr, where 1 µA of extra current raises the frequency by about 0.2 % at typ. The largest contributors at 1 MHz at slow are listed below, with the part of each that is flicker noise.
+
+| Device | Share at 1 MHz | Flicker part |
+|---|---|---|
+| `xpd` (summing diode) | 33 % | 65 % |
+| bias cell `xm3` | 26 % | 25 % |
+| bias cell `xm4` | 7 % | 25 % |
+| bias cell `xmo4` | 6 % | 25 % |
+| bias cell `xrb` | 6 % | 0 |
+| `xnib` | 4 % | 48 % |
+| `xnmi` | 4 % | 49 % |
+| `xph` | 3 % | 64 % |
+
+At 10 kHz, `xpd` alone gives 53 % and is pure flicker. The bias cell reaches the ring through the 10 µA floor (`xnib` and `xnmi`), and its share is 40 to 50 % at every corner because the mirror ratios do not change the relative noise of the floor current. The relative noise of the current through `xpd` is copied into vr by `xph` whatever the mirror ratio, so a wider ring at the same ratio does not help. The first-cut ring (4 µm and 2 µm inverters, `xph` at 7 times `xpd`) gave −73.6 dBc/Hz at 1 MHz and a 784 kHz corner at slow (band 6 at 0.336 V, with pulses of half the charge), only about 3 dB worse.
+
+### Limits of the estimate
+
+- The frozen points treat the noise at each phase as that of a circuit at rest, so the device noise is not cyclostationary within a frozen point.
+- The shifts are read against a grid of the period, not against an unkicked run, to halve the CPU time. One check at typ (band 4 at 0.596 V) repeated the kicked run beside an unkicked run with the same breakpoints, in 431 CPU-s with a one-off script that is not kept. Against the unkicked run, h of n1 had an rms of 1.68 and a mean of −1.01 ps/fC, h of vr a mean of −2.07 ps/fC, and single kicks differed by up to 13 % of the peak of h. L(1 MHz) came out at −76.4 dBc/Hz and the corner at 775 kHz, so the grid reading is about 0.5 dB optimistic at 1 MHz.
+- The kicked run takes its phases from a 1 ns guess of the period. Away from 1 GHz the phases bunch, and the fit of h gets worse.
+- The crossings were not run.
