@@ -49,11 +49,8 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | itrim's noise over gm_p is 98 to 276 nV/√Hz at 1 MHz against 40 | About 1 µA on V_CTRL with 0.2 V of headroom gives at least 56 to 72 nV/√Hz at gm_p of about 5.3 µS | Open |
 | xorpd's vlf noise was 53.7 nV/√Hz at 100 kHz at slow against 50 | The thermal noise of 100 kΩ and 100 kΩ in series | R2 60 kΩ and C2 1.83 pF keep R2·C2 at 110 ns: 43.8 nV/√Hz |
 | The first ota_phase noise figure was read at 1.12 MHz | A rounding error skipped the 1 MHz grid point | The bench compares against 0.99999 MHz; the first cut read 446 nV/√Hz at typ and 496 at slow at 1 MHz |
-| ota_freq's gm_f spread −31 % to +35 % over the corners on a fixed 10 µA | Its pair did not follow the bias core's devices | The pair runs at 16 times the bias core's K device in W/L and current, so its gm follows 1/R: gm_f·R within −11.2 % (slow_cold) and +10.3 % (fast) of typ on the bias cell |
-| The second cut's ota_freq gave 157 µS where 213 µS was expected, with gm_f·R spreading −13 % / +17 % | The pair's drain conductance kept about a quarter of the signal, a share that moved with the corner | PMOS boosters on the fold nodes; the pair now delivers 101 % of its signal to the fold |
-| ota_freq's input noise stayed at 8.1 nV/√Hz at slow with 1 µA boosters, and at 6.09 with a 2/4 µm PMOS output | The boosters' and the output mirror's own noise | 10 µA boosters, a pair at 32 times ib, a 1/4 µm PMOS output: 5.70 nV/√Hz at slow |
-| ota_freq's upper input common mode was 0.72 V at fast_hot | The first replica's NMOS follower drifted with temperature and left the replica's drain 0.17 V low | The replica fold is regulated like the main one, with a mirror loop onto the gate line: 0.78 V |
-
+| A second cut of ota_freq met the noise (5.70 nV/√Hz at slow) and tracked 1/R (gm_f·R within −11.2 % to +10.3 % of typ on the bias cell), with a pair at 16 times the bias core's K device, boosted fold nodes and a 16.3:1 division, but it was taken out of the core again | Its linear range is only ±3.5 to ±7.5 mV (the first cut's ±15.5 to ±19.5 mV), beyond which its output rises only from 1.2 µA at 10 mV to 1.9 µA at 100 mV, below ota_phase's 3.6 µA at ±0.6 V. The pull-in from the preset puts about 12 mV on its input at typ, so the phase path overran the frequency path: the model's phase step (model bench, 02:48 UTC) slipped without capture at every corner, and hand run J at typ (commit 44f68ac) swung from 219° to 467° and had not held at 4 µs | Open: ota_freq's linear range and output current must exceed what a pull-in and ota_phase ask of it at every gain code while it keeps the noise; the first cut stays in the core meanwhile |
+| On its way, the second cut gave 157 µS where 213 µS was expected, and 8.1 nV/√Hz at slow with 1 µA boosters | The pair's drain conductance kept about a quarter of the signal, and the boosters' own noise | Boosters on the fold nodes, 10 µA each |
 ## Dividers and output
 
 | Failure | Cause | Fix |
@@ -89,5 +86,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The settling run at slow (hand run C, 100 ps, 4 µs) rang with a period of about 3 µs, the angle swinging between 257° and 615°, and had not held at 4 µs | gm_f on the fixed 10 µA bias falls at slow, so f_z rises against f_c and the phase margin falls to about 41° to 46° (review finding 28) | Open: ota_freq biased so that gm_f follows 1/R |
 | The settling run at fast (hand run D, old xorpd) drifted by about 4° per µs after 2 µs and had not held at 4 µs | Not found yet | With xorpd's 1.1 pF the sign-off run at fast held from 1.63 µs at 378.7°; the drift was not looked into further |
 | The transistor run at slow (hand run C) started 6.3 % fast, where the 6 mV offset predicts about 0.6 % | The ring is fitted on an ideal 10 µA, while the bias cell gives about 12 µA at slow (review finding 38) | Open: the ring fitted in its core context. The loop now prints the predicted error beside the one over the count. At typ the transistor ring of `signoff sim signoff/fvcpll.toml loop --corner typ` ran at 1012.4 MHz over its first 20 ns, where the fit predicts 1005.4 MHz at the same V_CTRL (+0.7 %), and at 997.6 MHz at 200 ns, 0.7 % above the fit there too |
+| With the ring fitted in its core context, no band reaches 1 GHz with V_CTRL inside 0.45 to 0.8 V at slow: band 5 tops out at 968 MHz at 0.8 V and band 6 reaches 1 GHz at 0.336 V | The bias cell gives the ring 12.07 µA of floor current at slow against the 10 µA it was designed on, which moves every band up by about 7 %; the band plan had only 5.8 % of overlap at slow | Open: the band plan is being re-centred on the bias cell's current. The loop takes the band whose fitted 1 GHz point lies nearest the middle of the window 0.3 to 0.8 V |
+| The core-context ring fit costs 267 CPU-s at typ, twice the old one | The counter, outdiv at ÷1, outbuf and the clock load simulate with the ring | Five fit points from 0.3 to 0.8 V, a 28 ns run a point, and fits that stop at the first band within 0.12 V of the window's middle |
 
-Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
+Hand run I (typ, at commit 773c41e, the first ring fit in its core context) started its transistor ring 0.578 % above 1 GHz where the fit and the 6 mV offset predict 0.562 %, so the fit now agrees within 0.02 %; it held at 372.5° and read a spur of −54.9 dBc at 12.5 MHz from the transistor run's edges (−63.6 dBc from the control ripple), 3078 CPU-s in all. Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
