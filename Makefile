@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test loop signoff benches crossings plots sizing clean $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test loop signoff benches crossings plots sizing logic ringnoise model phase-noise clean $(addprefix bench-,$(BENCHES))
 
 all: test loop
 
@@ -39,6 +39,22 @@ crossings: setup
 # Sizing tables of the lv devices and the inverter at typ, slow and fast
 sizing: setup
 	$(PYTHON) -m sizing.tables --all
+
+# Control logic: synthesis, reset test and cases around the model
+logic: setup
+	$(PYTHON) -m fvcpll.logicbench
+
+# Ring phase noise at the 1 GHz point, typ, slow and fast
+ringnoise: setup
+	for corner in typ slow fast; do $(PYTHON) -m fvcpll.ringnoise --corner $$corner || exit 1; done
+
+# Phase-domain model fitted at one corner: make model CORNER=slow
+model: setup
+	$(PYTHON) -m fvcpll.modelbench --corner $(CORNER)
+
+# Phase noise by source at typ, from a model bench run
+phase-noise: setup
+	$(PYTHON) -m fvcpll.modelbench --corner typ --plot plots/phase_noise.png
 
 # Closed loop at the typical corner, through the sign-off tool
 loop: setup

@@ -1,0 +1,810 @@
+"""Model bench: block fits and loop figures at one corner"""
+
+import argparse
+import copy
+import dataclasses
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from fvcpll import bench, loop, model
+
+ROOT = bench.ROOT
+N_LOCK = 20
+F_LOCK = N_LOCK * model.REF_HZ
+WINDOW_V = (0.30, 0.80)
+BAND_SWEEP_V = 0.55
+CURVE_V = (0.30, 0.55, 0.80)
+SHAPE_V = 0.675
+SUPPLY_STEP = 1.05
+ITRIM_NOISE_LSB = 132
+GRID_V = tuple(round(0.25 + 0.05 * k, 2) for k in range(13))
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run(setting, name, body, measures_may_fail=False):
+    """Write and run one deck of this bench; returns its log text."""
+    deck = setting.deck(f"model_{name}", body)
+    try:
+        loop.ngspice(setting, deck, measures_may_fail)
+    except loop.LoopError as err:
+        raise ModelBenchError(str(err)) from None
+    return deck.with_suffix(".log").read_text(errors="replace")
+
+
+def two_columns(setting, name):
+    """x and y of a wrdata file holding one vector."""
+    path = setting.folder / name
+    if not path.is_file():
+        raise ModelBenchError(f"no data file {name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(x) for x in line.split()]
+        except ValueError:
+            raise ModelBenchError(f"{name}:{number}: unreadable line") from None
+        if len(values) != 2:
+            raise ModelBenchError(f"{name}:{number}: expected two columns")
+        rows.append(values)
+    if len(rows) < 2:
+        raise ModelBenchError(f"{name}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ModelBenchError(f"{name}: a value is not finite")
+    return data[:, 0], data[:, 1]
+
+
+def figure(text, name):
+    """Last 'name = number' of a log; a missing one fails."""
+    found = bench.figures(text)
+    if name not in found or not math.isfinite(found[name]):
+        raise ModelBenchError(f"the deck printed no finite {name}")
+    return found[name]
+
+
+def bias_lines(vdd, used):
+    """The bias cell with every output that the deck does not use in a diode load."""
+    outputs = ["ib_of", "ib_op", "ib_tr", "ib_vco", "ib_cmp"]
+    lines = [f"ven en 0 dc {vdd}", "xbias vdd 0 en vg_ramp " + " ".join(outputs) + " bias"]
+    for out in outputs:
+        if out not in used:
+            lines.append(f"xload_{out} {out} {out} 0 0 sg13_lv_nmos w=2u l=1u")
+    return "\n".join(lines)
+
+
+# Ring
+
+def fit_ring(setting):
+    """The bands near 1 GHz over the window, and a table of all eight.
+
+    The first-cut band plan of the corner, where there is one, picks the bands
+    to measure, and a band found to lock at an end of that set brings its
+    neighbour in. Without a plan every band is read at 0.55 V first.
+    """
+    prior = model.corner_defaults(setting.corner) if setting.corner in model.FIRST_CUT_CORNERS else None
+    try:
+        return ring_bands(setting, prior)
+    except ModelBenchError as err:
+        if prior is None:
+            raise
+        say(f"the band plan did not find the 1 GHz bands ({err}); sweeping every band")
+        return ring_bands(setting, None)
+
+
+def ring_bands(setting, prior):
+    cpu = 0.0
+    if prior is None:
+        sweep, cpu = loop.ring_sweep(setting, "model_bands", [(b, BAND_SWEEP_V) for b in range(8)])
+        guess = {b: BAND_SWEEP_V + math.log(F_LOCK / f) / 0.9 for (b, _), f in sweep.items()
+                 if math.isfinite(f) and f > 0}
+    else:
+        guess = {}
+        for b in range(8):
+            try:
+                guess[b] = prior.lock_vctrl(b, F_LOCK)
+            except model.ModelError:
+                guess[b] = math.inf if prior.ring(b, prior.vdd) < F_LOCK else -math.inf
+    pending = [b for b, v in guess.items() if WINDOW_V[0] - 0.05 <= v <= WINDOW_V[1] + 0.05]
+    if not pending:
+        raise ModelBenchError("no band comes near 1 GHz in the window")
+
+    measured = {}
+    walked = False
+    for _ in range(8):
+        if not pending:
+            break
+        points = [(b, v) for b in pending for v in CURVE_V]
+        curves, cpu_curves = loop.ring_sweep(setting, f"model_curves{len(measured)}", points)
+        cpu += cpu_curves
+        for b in pending:
+            volts = np.array(CURVE_V)
+            freqs = np.array([curves[(b, v)] for v in CURVE_V])
+            if not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
+                raise ModelBenchError(f"band {b} does not rise with V_CTRL: {freqs / 1e6}")
+            measured[b] = (volts, freqs)
+            say(f"band {b}: " + ", ".join(f"{f / 1e6:.1f}" for f in freqs) + " MHz at "
+                + ", ".join(f"{v:.2f}" for v in volts) + " V")
+        lockable = [b for b, (_, freqs) in measured.items() if freqs[0] <= F_LOCK <= freqs[-1]]
+        pending = []
+        if not lockable:
+            # Walk towards 1 GHz from the measured bands
+            low, high = min(measured), max(measured)
+            if measured[low][1][0] > F_LOCK and low > 0:
+                pending = [low - 1]
+            elif measured[high][1][-1] < F_LOCK and high < 7:
+                pending = [high + 1]
+            walked = True
+        else:
+            for b in (min(lockable) - 1, max(lockable) + 1):
+                # A plan that missed the bands once is no guide to their neighbours
+                plausible = walked or WINDOW_V[0] - 0.15 <= guess.get(b, WINDOW_V[0]) <= WINDOW_V[1] + 0.15
+                if 0 <= b < 8 and b not in measured and plausible:
+                    pending.append(b)
+    lockable = sorted(b for b, (_, freqs) in measured.items() if freqs[0] <= F_LOCK <= freqs[-1])
+    if not lockable:
+        raise ModelBenchError("no band locks 1 GHz with V_CTRL inside 0.3 to 0.8 V")
+
+    # One more point in each band that locks, for the curvature at its 1 GHz point
+    extra, cpu_extra = loop.ring_sweep(setting, "model_shape", [(b, SHAPE_V) for b in lockable])
+    cpu += cpu_extra
+    for b in lockable:
+        volts, freqs = measured[b]
+        order = np.argsort(np.append(volts, SHAPE_V))
+        measured[b] = (np.append(volts, SHAPE_V)[order], np.append(freqs, extra[(b, SHAPE_V)])[order])
+        if np.any(np.diff(measured[b][1]) <= 0):
+            raise ModelBenchError(f"band {b} does not rise with V_CTRL: {measured[b][1] / 1e6}")
+
+    # A cubic in log f through the four points of each band that locks, read on a 50 mV
+    # grid. Other bands take the nearest measured band's shape, scaled by the plan or by
+    # the 0.55 V sweep.
+    table = []
+    for b in range(8):
+        nearest = min(measured, key=lambda m: (abs(m - b), -len(measured[m][0])))
+        volts, freqs = measured[nearest]
+        degree = min(3, volts.size - 1)
+        shape = np.polyfit(volts, np.log(freqs), degree)
+        logs = np.polyval(shape, GRID_V)
+        if b not in lockable:
+            if b in measured:
+                v, f = measured[b]
+                logs = logs - np.polyval(shape, BAND_SWEEP_V) + float(np.interp(BAND_SWEEP_V, v, np.log(f)))
+            elif prior is not None:
+                logs = (logs - np.polyval(shape, BAND_SWEEP_V) + math.log(prior.ring(b, BAND_SWEEP_V))
+                        - math.log(prior.ring(nearest, BAND_SWEEP_V)) + np.polyval(shape, BAND_SWEEP_V))
+            else:
+                logs = logs - np.polyval(shape, BAND_SWEEP_V) + math.log(sweep[(b, BAND_SWEEP_V)])
+        table.append(tuple(float(x) for x in np.exp(logs)))
+    ends = sorted({lockable[0], lockable[-1]})
+    at_sweep = {b: float(np.exp(np.interp(BAND_SWEEP_V, v, np.log(f)))) for b, (v, f) in measured.items()}
+    return {"table": tuple(table), "ends": ends, "lockable": lockable, "cpu": cpu, "at_sweep": at_sweep}
+
+
+def ring_supply(setting, band, f_base):
+    """(df/f)/(dV/V) of the ring at 0.55 V with the bias cell on the stepped supply too."""
+    stepped = copy.copy(setting)
+    stepped.vdd = setting.vdd * SUPPLY_STEP
+    stepped.floor_current = None
+    table, cpu = loop.ring_sweep(stepped, "model_ring_supply", [(band, BAND_SWEEP_V)])
+    f_step = table[(band, BAND_SWEEP_V)]
+    if not (math.isfinite(f_step) and f_step > 0):
+        raise ModelBenchError("the ring gave no frequency at the stepped supply")
+    return (f_step / f_base - 1) / (SUPPLY_STEP - 1), cpu
+
+
+# FVC
+
+# Input ratios of the staircase and the cycles spent at each
+STAIRS = ((1.0, 6), (1.1, 3), (0.9, 3), (0.75, 3), (0.5, 2), (1.5, 3), (2.0, 3), (3.0, 3), (1.0, 3))
+
+
+def fvc_transfer(setting):
+    """Held output at each input ratio, the slope and T_D at f_ref, and the supply sensitivity.
+
+    The stepped clock ends with three cycles at f_ref on a supply 5 % higher.
+    """
+    vdd = setting.vdd
+    f_half = model.REF_HZ / 2
+    knots = ["0 0", f"1p {f_half:.6g}"]
+    ends = []
+    t = 0.0
+    for k, (ratio, cycles) in enumerate(STAIRS):
+        t_next = t + cycles / (ratio * f_half)
+        f = ratio * f_half
+        if k > 0:
+            knots.append(f"{t * 1e9 + 0.001:.4f}n {f:.6g}")
+        knots.append(f"{t_next * 1e9:.4f}n {f:.6g}")
+        ends.append((t, t_next))
+        t = t_next
+    stop = t
+    supply_at = ends[-1][0]
+    body = f"""
+vdd vdd 0 pwl(0 {vdd} {supply_at * 1e9:.4f}n {vdd} {supply_at * 1e9 + 1:.4f}n {vdd * SUPPLY_STEP})
+{bias_lines(vdd, ())}
+
+* stepped divided clock, through 500 Ohm and a kit buffer
+ifreq 0 phi pwl({' '.join(knots)})
+cphi phi 0 1
+rphi phi 0 1e12
+bck ck 0 v={vdd}*(0.5+0.5*tanh(250*sin(2*pi*(v(phi)+0.75))))
+rck ck ckr 500
+xbuf in ckr vdd 0 sg13g2_buf_2
+
+* FVC under test, loaded by ota_freq's gate and the comparator
+xfvc vdd 0 in vg_ramp out fvc
+cload out 0 120f
+.nodeset v(xfvc.ramp)=0.5
+
+.save v(in) v(out)
+.control
+set noaskquit
+option method=trap
+tran 20p {stop * 1e9:.4f}n 0 40p
+wrdata model_fvc_in.txt v(in)
+wrdata model_fvc_out.txt v(out)
+.endc
+"""
+    run(setting, "fvc", body)
+    time_in, clock = two_columns(setting, "model_fvc_in.txt")
+    time_out, out = two_columns(setting, "model_fvc_out.txt")
+    rises = loop.measure.crossings(time_in, clock, vdd / 2)
+    falls = loop.measure.crossings(time_in, clock, vdd / 2, rising=False)
+
+    def held_before(edge):
+        return float(np.interp(edge - 0.3e-9, time_out, out))
+
+    # Read each step at its last rising edge, which ends the sample of its last full ramp
+    levels = []
+    for start, end in ends:
+        inside = rises[(rises > start) & (rises < end)]
+        if inside.size < 2:
+            raise ModelBenchError(f"fewer than two rising edges in the FVC step from {start * 1e9:.0f} ns")
+        levels.append(held_before(inside[-1]))
+    by_ratio = {}
+    for (ratio, _), level in zip(STAIRS[:-1], levels[:-1]):
+        by_ratio.setdefault(ratio, level)
+    ratios = sorted(by_ratio)
+    volts = [by_ratio[r] for r in ratios]
+    v_f = by_ratio[1.0]
+    slope = (by_ratio[0.9] - by_ratio[1.1]) / (0.2 * model.REF_HZ)
+
+    # T_D: from the end of the first ramp at 1.1 x to the output within 2 % of its new level
+    step_start = ends[1][0]
+    ramp_end = falls[falls > step_start + 1e-12][0]
+    after = rises[rises > ramp_end]
+    if after.size == 0:
+        raise ModelBenchError("no sample ended after the first ramp at 1.1 x")
+    new = held_before(after[0])
+    old = v_f
+    threshold = old + 0.98 * (new - old)
+    sel = time_out > ramp_end
+    crossing = loop.measure.crossings(time_out[sel], out[sel], threshold, rising=new > old)
+    if crossing.size == 0:
+        raise ModelBenchError("the FVC output never came within 2 % of its 1.1 x level")
+    td = float(crossing[0] - ramp_end)
+    supply = (levels[-1] / v_f - 1) / (SUPPLY_STEP - 1)
+    return {"ratios": tuple(ratios), "volts": tuple(volts), "v_f": v_f, "slope": slope, "td": td,
+            "supply": supply}
+
+
+def fvc_noise(setting):
+    """Noise a sample and the ramp ratio's flicker, by the method of the FVC noise bench."""
+    text = (ROOT / "benches" / "fvc_noise.sp").read_text()
+    lines = text.splitlines()[1:]
+    body = "\n".join(line for line in lines
+                     if not re.match(r"\s*\.include\s", line, re.IGNORECASE) and line.strip().lower() != ".end")
+    body = body.replace("{vdd}", f"{setting.vdd}")
+    # Take each spectrum as the plot before the integrated one, whatever the plots are numbered
+    body = re.sub(r"(?im)^\s*setplot\s+noise\d+\s*$", "setplot previous", body)
+    log = run(setting, "fvc_noise", body)
+    return figure(log, "noise_uv_per_sample") * 1e-6, figure(log, "flicker_ppm")
+
+
+# Transconductors
+
+def ota_decks(setting):
+    """DC curves, gm at every gain code and input noise of both OTAs on the bias cell."""
+    vdd = setting.vdd
+    v_f = 0.55
+    v_ref = vdd * (0.25 + 4 / 14)
+    body = f"""
+vdd vdd 0 {vdd}
+{bias_lines(vdd, ('ib_of', 'ib_op'))}
+vg0 g0 0 dc {vdd}
+vg1 g1 0 dc 0
+
+* ota_freq between the two FVC levels, through the hold buffers' 200 Ohm
+vcmf cmf 0 dc {v_f}
+vpf pf cmf dc 0 ac 1
+rpf pf inpf 200 noisy=0
+rnf cmf innf 200 noisy=0
+xccf outf 0 cap_cmim w=115u l=115u
+rsf outf holdf 1k noisy=0
+vof holdf 0 dc 0.55
+xotaf vdd 0 inpf innf en g0 g1 ib_of outf ota_freq
+
+* ota_phase about V_REF at code 4, through the filter's and the string's resistance
+vcmp cmp 0 dc {v_ref:.6f}
+vpp pp cmp dc 0 ac 1
+rpp pp inpp 10k noisy=0
+rnp cmp innp 5k noisy=0
+xccp outp 0 cap_cmim w=115u l=115u
+rsp outp holdp 1k noisy=0
+vop holdp 0 dc 0.55
+xotap vdd 0 inpp innp en g0 g1 ib_op outp ota_phase
+
+.control
+set noaskquit
+dc vpf -80m 80m 2m
+wrdata model_otaf_dc.txt i(vof)
+dc vpp -0.8 0.8 0.05
+wrdata model_otap_dc.txt i(vop)
+foreach code 0 1 2 3
+  if $code = 0
+    alter vg0 dc = 0
+    alter vg1 dc = 0
+  end
+  if $code = 1
+    alter vg0 dc = {vdd}
+    alter vg1 dc = 0
+  end
+  if $code = 2
+    alter vg0 dc = 0
+    alter vg1 dc = {vdd}
+  end
+  if $code = 3
+    alter vg0 dc = {vdd}
+    alter vg1 dc = {vdd}
+  end
+  dc vpf -2m 2m 2m
+  let gmf = (i(vof)[2] - i(vof)[0])/4m
+  echo "gm_f_code$code = $&gmf"
+  dc vpp -20m 20m 20m
+  let gmp = (i(vop)[2] - i(vop)[0])/40m
+  echo "gm_p_code$code = $&gmp"
+end
+alter vg0 dc = {vdd}
+alter vg1 dc = 0
+noise v(outf) vpf dec 20 1k 100meg
+setplot previous
+wrdata model_otaf_noise.txt inoise_spectrum
+noise v(outp) vpp dec 20 1k 100meg
+setplot previous
+wrdata model_otap_noise.txt inoise_spectrum
+.endc
+"""
+    log = run(setting, "otas", body)
+    gm_f = tuple(figure(log, f"gm_f_code{c}") for c in range(4))
+    gm_p = tuple(figure(log, f"gm_p_code{c}") for c in range(4))
+    for name, values in (("gm_f", gm_f), ("gm_p", gm_p)):
+        if not all(v > 0 for v in values) or not all(b > a for a, b in zip(values, values[1:])):
+            raise ModelBenchError(f"{name} does not rise with the gain code: {values}")
+
+    # Fit the saturation of each OTA's DC curve at code 1 as I_max·tanh(gm·v/I_max)
+    def saturation(name, gm, span):
+        v, i = two_columns(setting, name)
+        keep = np.abs(v) <= span + 1e-9
+        v, i = v[keep], i[keep]
+        odd = 0.5 * (np.interp(v, v, i) - np.interp(-v, v, i))
+        best = None
+        for limit in np.geomspace(0.2, 100, 600) * 1e-6:
+            error = float(np.sum((odd - limit * np.tanh(gm * v / limit)) ** 2))
+            if best is None or error < best[0]:
+                best = (error, limit)
+        return best[1]
+
+    i_max_f = saturation("model_otaf_dc.txt", gm_f[1], 0.08)
+    # Beyond ±0.6 V the input leaves ota_phase's common-mode range
+    i_max_p = saturation("model_otap_dc.txt", gm_p[1], 0.6)
+    spectra = {}
+    for name, path in (("ota_freq", "model_otaf_noise.txt"), ("ota_phase", "model_otap_noise.txt")):
+        freqs, density = two_columns(setting, path)
+        spectra[name] = (freqs, density ** 2)
+    return {"gm_f": gm_f, "gm_p": gm_p, "i_max_f": i_max_f, "i_max_p": i_max_p, "spectra": spectra}
+
+
+# Phase detector, angle reference, trim and loop capacitor
+
+def xorpd_deck(setting):
+    """Averaging poles from the XOR's supply to vlf with the output held high, and vlf's noise."""
+    vdd = setting.vdd
+    body = f"""
+vx vdd 0 dc {vdd} ac 1
+va a 0 dc {vdd}
+vb b 0 dc 0
+xxor vdd 0 a b vlf vlc xorpd
+cgate vlf 0 50f
+xrlp vlc lp 0 rppd w=1u l=828.8u
+xclp lp 0 cap_cmim w=57.7u l=57.7u
+
+.control
+set noaskquit
+ac dec 20 10k 100meg
+wrdata model_xor_re.txt real(v(vlf))
+wrdata model_xor_im.txt imag(v(vlf))
+noise v(vlf) vx dec 20 1k 100meg
+setplot previous
+wrdata model_xor_noise_high.txt onoise_spectrum
+alter va dc = 0
+noise v(vlf) vx dec 20 1k 100meg
+setplot previous
+wrdata model_xor_noise_low.txt onoise_spectrum
+.endc
+"""
+    run(setting, "xorpd", body)
+    freqs, real = two_columns(setting, "model_xor_re.txt")
+    _, imag = two_columns(setting, "model_xor_im.txt")
+    response = real + 1j * imag
+    if abs(response[0] - 1) > 0.05:
+        raise ModelBenchError(f"the averaging filter passes {abs(response[0]):.3f} of the XOR supply at 10 kHz")
+    response = response / response[0]
+    s = 2j * math.pi * freqs
+    use = freqs <= 5e6
+    # 1/H = 1 + a1 s + a2 s², fitted by least squares
+    matrix = np.column_stack([s[use], s[use] ** 2])
+    target = 1 / response[use] - 1
+    stacked = np.vstack([matrix.real, matrix.imag])
+    solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+    a1, a2 = solution
+    roots = np.roots([a2, a1, 1])
+    if np.any(np.abs(roots.imag) > 1e-6 * np.abs(roots.real)) or np.any(roots.real >= 0):
+        raise ModelBenchError(f"the averaging filter did not fit two real poles: {roots}")
+    poles = tuple(sorted(float(-r.real / (2 * math.pi)) for r in roots))
+    f_high, n_high = two_columns(setting, "model_xor_noise_high.txt")
+    f_low, n_low = two_columns(setting, "model_xor_noise_low.txt")
+    density = 0.5 * (n_high ** 2 + np.interp(f_high, f_low, n_low ** 2))
+    return {"poles": poles, "spectrum": (f_high, density)}
+
+
+def vref_deck(setting):
+    vdd = setting.vdd
+    body = f"""
+vsup vdd 0 dc {vdd} ac 1
+vc0 c0 0 dc 0
+vc1 c1 0 dc 0
+vc2 c2 0 dc {vdd}
+xvref vdd 0 c0 c1 c2 vref vref
+cgate vref 0 50f
+xrlp vref lp 0 rppd w=1u l=828.8u
+xclp lp 0 cap_cmim w=57.7u l=57.7u
+.control
+set noaskquit
+noise v(vref) vsup dec 20 1k 100meg
+setplot previous
+wrdata model_vref_noise.txt onoise_spectrum
+.endc
+"""
+    run(setting, "vref", body)
+    freqs, density = two_columns(setting, "model_vref_noise.txt")
+    return freqs, density ** 2
+
+
+def trim_bits(code):
+    magnitude = abs(code)
+    bits = {f"t{k}": (magnitude >> k) & 1 for k in range(9)}
+    bits["t9"] = 1 if code > 0 else 0
+    return bits
+
+
+def itrim_deck(setting):
+    """LSB from ±256 at gain code 1, and the output current noise at about ±100° of angle."""
+    vdd = setting.vdd
+    sources = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in trim_bits(0))
+
+    def set_code(code):
+        return "\n".join(f"alter v{pin} dc = {vdd * bit}" for pin, bit in trim_bits(code).items())
+
+    body = f"""
+vdd vdd 0 {vdd}
+{bias_lines(vdd, ('ib_tr',))}
+{sources}
+vg0 g0 0 dc {vdd}
+vg1 g1 0 dc 0
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 g0 g1 ib_tr out itrim
+vhold out 0 dc 0.55 ac 1
+hsense sense 0 vhold 1
+.control
+set noaskquit
+{set_code(256)}
+op
+let isrc = i(vhold)
+echo "i_plus = $&isrc"
+{set_code(-256)}
+op
+let isnk = i(vhold)
+echo "i_minus = $&isnk"
+{set_code(ITRIM_NOISE_LSB)}
+noise v(sense) vhold dec 20 1k 100meg
+setplot previous
+wrdata model_itrim_noise_source.txt onoise_spectrum
+{set_code(-ITRIM_NOISE_LSB)}
+noise v(sense) vhold dec 20 1k 100meg
+setplot previous
+wrdata model_itrim_noise_sink.txt onoise_spectrum
+.endc
+"""
+    log = run(setting, "itrim", body)
+    # i(vhold) is the current that the cell sources into out
+    lsb = (figure(log, "i_plus") - figure(log, "i_minus")) / 512
+    if not lsb > 0:
+        raise ModelBenchError(f"the trim's LSB is not positive: {lsb}")
+    f_src, n_src = two_columns(setting, "model_itrim_noise_source.txt")
+    f_snk, n_snk = two_columns(setting, "model_itrim_noise_sink.txt")
+    density = np.maximum(n_src ** 2, np.interp(f_src, f_snk, n_snk ** 2))
+    return lsb, (f_src, density)
+
+
+def vctrl_deck(setting):
+    """C_C from the vctrl cell's admittance at 1 MHz, released, with the node's wiring."""
+    vdd = setting.vdd
+    body = f"""
+vdd vdd 0 dc {vdd}
+vp0 p0 0 dc 0
+vp1 p1 0 dc 0
+xvctrl vdd 0 p0 p1 node wlo whi vctrl
+cwire node 0 40f
+vt node 0 dc 0.55 ac 1
+.control
+set noaskquit
+ac lin 1 1meg 1meg
+let c = abs(imag(i(vt)))/(2*pi*1e6)
+echo "c_c = $&c"
+.endc
+"""
+    log = run(setting, "vctrl", body)
+    c_c = figure(log, "c_c")
+    if not 1e-12 < c_c < 1e-9:
+        raise ModelBenchError(f"C_C of {c_c * 1e12:.2f} pF is not a loop capacitor")
+    return c_c
+
+
+def edge_jitter(setting, stages):
+    """Edge jitter of a chain of logic stages from kT/C on each switching node.
+
+    An estimate, not a simulation: 10 fF a node and a 50 ps edge over 80 % of V_DD.
+    """
+    temp = bench.CORNERS.get(setting.corner, bench.CORNERS["typ"])["temp"] + 273.15
+    node = 10e-15
+    slope = 0.8 * setting.vdd / 50e-12
+    return math.sqrt(stages * 1.380649e-23 * temp / node) / slope
+
+
+# Fit
+
+def fit(setting):
+    """Measure the blocks at the setting's corner and return the model's parameters."""
+    started = cpu_seconds()
+    say(f"fitting the ring at {setting.corner}")
+    ring = fit_ring(setting)
+    say(f"bands locking 1 GHz inside the window: {ring['lockable']}; ends {ring['ends']} "
+        f"({ring['cpu']:.0f} CPU-s)")
+    say("measuring the FVC staircase")
+    fvc = fvc_transfer(setting)
+    say(f"V_F {fvc['v_f']:.4f} V, slope {fvc['slope'] * model.REF_HZ:.4f} V per f_ref, T_D {fvc['td'] * 1e9:.2f} ns, "
+        f"supply sensitivity {fvc['supply']:.3f}")
+    say("measuring the FVC noise a sample")
+    sample_noise, flicker_ppm = fvc_noise(setting)
+    say(f"{sample_noise * 1e6:.2f} uV a sample, ramp ratio flicker {flicker_ppm:.2f} ppm")
+    say("measuring both transconductors")
+    otas = ota_decks(setting)
+    say("gm_f " + ", ".join(f"{g * 1e6:.1f}" for g in otas["gm_f"]) + " uS, gm_p "
+        + ", ".join(f"{g * 1e6:.2f}" for g in otas["gm_p"]) + f" uS, I_max {otas['i_max_f'] * 1e6:.2f} and "
+        f"{otas['i_max_p'] * 1e6:.2f} uA")
+    say("measuring xorpd, vref, itrim and vctrl")
+    xor = xorpd_deck(setting)
+    vref = vref_deck(setting)
+    lsb, itrim_spectrum = itrim_deck(setting)
+    c_c = vctrl_deck(setting)
+    say(f"averaging poles {xor['poles'][0] / 1e6:.2f} and {xor['poles'][1] / 1e6:.2f} MHz, "
+        f"trim LSB {lsb * 1e9:.3f} nA, C_C {c_c * 1e12:.2f} pF")
+    spectra = dict(otas["spectra"])
+    spectra.update({"xorpd": xor["spectrum"], "vref": vref, "itrim": itrim_spectrum,
+                    "ring": (np.array([1e3, 1e9]), np.array([0.0, 0.0]))})
+    defaults = model.corner_defaults(setting.corner) if setting.corner in ("typ", "slow", "fast") else None
+    params = model.Params(
+        corner=setting.corner, vdd=setting.vdd, ring_volts=GRID_V, ring_hz=ring["table"],
+        fvc_ratios=fvc["ratios"], fvc_volts=fvc["volts"], td=fvc["td"], fvc_noise_v=sample_noise,
+        gm_f=otas["gm_f"], gm_p=otas["gm_p"], i_max_f=otas["i_max_f"], i_max_p=otas["i_max_p"],
+        rc_poles_hz=xor["poles"], itrim_lsb_a=lsb, spectra=spectra, c_c=c_c,
+        fvc_supply=fvc["supply"], ramp_flicker_ppm=flicker_ppm,
+        fb_edge_jitter_s=edge_jitter(setting, 24), out_edge_jitter_s=edge_jitter(setting, 8),
+        preset_tau=defaults.preset_tau if defaults else 140e-9,
+    )
+    supply, _ = ring_supply(setting, ring["ends"][-1], ring["at_sweep"][ring["ends"][-1]])
+    params = dataclasses.replace(params, ring_supply=supply, band_ends=tuple(ring["ends"]))
+    say(f"ring supply sensitivity {supply:.3f} (df/f over dV/V); fits took {cpu_seconds() - started:.0f} CPU-s")
+    return params
+
+
+# Figures
+
+def ring_line(setting, params, band):
+    """The ring's L(f) at its 1 GHz point in this band."""
+    from fvcpll import ringnoise
+    v1g = params.lock_vctrl(band, F_LOCK)
+    try:
+        result = ringnoise.ring_noise(setting, band, v1g)
+    except (RuntimeError, ValueError) as err:
+        raise ModelBenchError(f"ring noise in band {band}: {err}") from None
+    offsets = np.asarray(result["offsets_hz"], dtype=float)
+    l_dbc = np.asarray(result["l_dbc_hz"], dtype=float)
+    if offsets.size < 2 or offsets[0] > model.JITTER_BAND_HZ[0] * 1.001 or offsets[-1] < model.JITTER_BAND_HZ[1] * 0.999:
+        raise ModelBenchError("the ring's spectrum does not span 10 kHz to 25 MHz")
+    if not np.all(np.isfinite(l_dbc)):
+        raise ModelBenchError("the ring's spectrum holds a value that is not finite")
+    return (offsets, l_dbc), result
+
+
+def worst_in_window(values, low, high):
+    """The value nearest to, or furthest beyond, either end of a window, on a log scale."""
+    return min(values, key=lambda v: min(math.log(v / low), math.log(high / v)))
+
+
+def band_figures(params, band, ring_spectrum):
+    """Every loop figure at one band's 1 GHz point, at the gain code that the rule picks."""
+    p = dataclasses.replace(params, spectra=params.spectra | {"ring": ring_spectrum})
+    v1g = p.lock_vctrl(band, F_LOCK)
+    kv = p.kv(band, v1g)
+    count_lo, count_hi = model.gain_counts(p, band, N_LOCK)
+    code = model.gain_code(count_lo, count_hi)
+    out = {"vctrl": v1g, "kv": kv, "count_lo": count_lo, "count_hi": count_hi, "code": code}
+    out["bw_fll"], out["pm_fll"] = model.crossover(p, kv, code, "fll")
+    out["bw_pll"], out["pm_pll"] = model.crossover(p, kv, code, "pll")
+    out["f_z"] = model.omega_z(p, code) / (2 * math.pi)
+    out["fll_settle"], _, _ = model.fll_settle(p, band, code)
+    settles = []
+    for angle_code in range(8):
+        settle, _, _ = model.pll_settle(p, band, code, angle_code)
+        out[f"pll_settle_a{angle_code}"] = settle
+        settles.append(settle)
+    out["pll_settle"] = max(settles)
+    ups = [model.supply_settle(p, band, code, step_scale=scale)[0] for scale in (SUPPLY_STEP, 2 - SUPPLY_STEP)]
+    out["supply_step"] = max(ups)
+    out["jitter"], out["offsets"], out["densities"] = model.jitter_lines(p, band, v1g, code, "pll")
+    out["jitter_fll"], _, _ = model.jitter_lines(p, band, v1g, code, "fll")
+    return out
+
+
+def plot_phase_noise(result, path, title):
+    """Output phase noise by source in PLL mode."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets = result["offsets"]
+    f_out = F_LOCK
+    fig, ax = plt.subplots(figsize=(7, 4.5), dpi=90)
+    total = np.zeros_like(offsets)
+    for name, density in sorted(result["densities"].items(), key=lambda item: -result["jitter"][item[0]]):
+        # Timing density in s²/Hz to L(f) = (2π f_out)² S_t / 2
+        level = (2 * math.pi * f_out) ** 2 * density / 2
+        total += level
+        if result["jitter"][name] > 0.05e-12:
+            ax.semilogx(offsets, 10 * np.log10(np.maximum(level, 1e-30)),
+                        label=f"{name} ({result['jitter'][name] * 1e12:.1f} ps)")
+    ax.semilogx(offsets, 10 * np.log10(total), "k", linewidth=2,
+                label=f"total ({result['jitter']['total'] * 1e12:.1f} ps)")
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L(f) at 1 GHz (dBc/Hz)")
+    ax.set_ylim(-160, -60)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7, ncol=2, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--plot", help="draw the PLL-mode phase noise by source into this PNG")
+    args = parser.parse_args(argv)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    if not os.environ.get("SIGNOFF_DIR"):
+        os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / "model" / os.environ.get("SIGNOFF_CORNER", args.corner))
+    started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    try:
+        setting = loop.Setting(args.corner)
+    except loop.LoopError as err:
+        raise ModelBenchError(str(err)) from None
+    say(f"model bench at {setting.corner}, V_DD = {setting.vdd} V, in {setting.folder}, blocks as of {started}")
+    params = fit(setting)
+
+    # The ring's noise is simulated once, in the band whose 1 GHz point lies nearest the
+    # middle of the window, and both band ends take it, because one run costs about 4 CPU-minutes
+    middle = sum(WINDOW_V) / 2
+    noise_band = min(params.band_ends, key=lambda b: abs(params.lock_vctrl(b, F_LOCK) - middle))
+    say(f"ring noise in band {noise_band}, taken for bands {list(params.band_ends)}")
+    spectrum, ring = ring_line(setting, params, noise_band)
+    say(f"band {noise_band}: L(1 MHz) = {ring['l_1mhz_dbc']:.1f} dBc/Hz, 1/f3 corner "
+        f"{ring['corner_1f3_hz'] / 1e3:.0f} kHz ({ring['cpu_s']:.0f} CPU-s)")
+    results = {}
+    for band in params.band_ends:
+        say(f"stepping the loop in band {band}")
+        results[band] = band_figures(params, band, spectrum)
+        results[band]["ring"] = ring
+
+    say("Every jitter figure below is an estimate from simulated sensitivities and device noise "
+        "(ngspice .noise and the FVC noise method), integrated from 10 kHz to 25 MHz in the model; "
+        "no transient here carries noise.")
+    for band, r in results.items():
+        say(f"band {band}: 1 GHz at {r['vctrl']:.3f} V, K_V {r['kv']:.3f} /V, counts {r['count_lo']} and "
+            f"{r['count_hi']}, gain code {r['code']}, f_z {r['f_z'] / 1e6:.3f} MHz")
+        info = [("bw_fll_mhz", r["bw_fll"] / 1e6), ("bw_pll_mhz", r["bw_pll"] / 1e6),
+                ("pm_fll_deg", r["pm_fll"]), ("pm_pll_deg", r["pm_pll"]),
+                ("fll_settle_us", r["fll_settle"] * 1e6), ("pll_settle_us", r["pll_settle"] * 1e6),
+                ("supply_step_us", r["supply_step"] * 1e6), ("jitter_ps", r["jitter"]["total"] * 1e12),
+                ("jitter_fll_ps", r["jitter_fll"]["total"] * 1e12), ("gain_code", r["code"]),
+                ("kv_per_v", r["kv"]), ("fz_mhz", r["f_z"] / 1e6),
+                ("ring_l1mhz_dbc", r["ring"]["l_1mhz_dbc"])]
+        for name, value in info:
+            say(f"b{band}_{name} = {value:.6g}")
+        for angle_code in range(8):
+            say(f"b{band}_pll_settle_a{angle_code}_us = {r[f'pll_settle_a{angle_code}'] * 1e6:.6g}")
+        for name, value in r["jitter"].items():
+            if name != "total":
+                say(f"b{band}_jitter_{name}_ps = {value * 1e12:.6g}")
+
+    bands = list(results)
+    worst_jitter_band = max(bands, key=lambda b: results[b]["jitter"]["total"])
+    worst = results[worst_jitter_band]
+
+    figures = [
+        ("bw_fll_mhz", worst_in_window([results[b]["bw_fll"] / 1e6 for b in bands], 0.4, 1.5)),
+        ("bw_pll_mhz", worst_in_window([results[b]["bw_pll"] / 1e6 for b in bands], 0.4, 1.5)),
+        ("pm_fll_deg", min(results[b]["pm_fll"] for b in bands)),
+        ("pm_pll_deg", min(results[b]["pm_pll"] for b in bands)),
+        ("fll_settle_us", max([results[b]["fll_settle"] * 1e6 for b in bands])),
+        ("pll_settle_us", max([results[b]["pll_settle"] * 1e6 for b in bands])),
+        ("supply_step_us", max([results[b]["supply_step"] * 1e6 for b in bands])),
+    ]
+    for name, value in worst["jitter"].items():
+        if name != "total":
+            figures.append((f"jitter_{name}_ps", value * 1e12))
+    figures.append(("jitter_ps", worst["jitter"]["total"] * 1e12))
+    figures.append(("jitter_fll_ps", max(results[b]["jitter_fll"]["total"] for b in bands) * 1e12))
+    say(f"figures are the worst of bands {bands}; the jitter lines are those of band {worst_jitter_band}, "
+        "estimated from simulated sensitivities and device noise, PLL mode, with the FLL-only total beside them")
+    failed = [name for name, value in figures if math.isnan(value)]
+    for name, value in figures:
+        if math.isinf(value):
+            say(f"{name} is inf: the loop did not settle within the stepped run")
+    for name, value in figures:
+        say(f"{name} = {value:.6g}")
+    if args.plot:
+        plot_phase_noise(worst, args.plot, f"model bench at {setting.corner}, band {worst_jitter_band}, PLL mode, "
+                         f"gain code {worst['code']}, blocks as of {started} (estimate)")
+        say(f"phase noise by source drawn into {args.plot}")
+    say(f"cpu_s = {cpu_seconds():.1f}")
+    if failed:
+        raise ModelBenchError("no figure could be formed for " + ", ".join(failed))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelBenchError, model.ModelError, loop.LoopError, loop.measure.MeasureError) as err:
+        print(f"model bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,303 @@
+"""Phase-domain model"""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from fvcpll import model
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def flat_ring(kv=0.9, f_1v=1e9, v_lock=0.6):
+    """Eight bands with one constant K_V, band b at 1.1^(b-5) of band 5."""
+    volts = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+    table = tuple(tuple(f_1v * 1.1 ** (b - 5) * math.exp(kv * (v - v_lock)) for v in volts) for b in range(8))
+    return volts, table
+
+
+def ideal_params(**changes):
+    """A loop with an ideal FVC (V = 0.5 V · f_ref/f), a clean ring and no noise but what a test adds."""
+    volts, table = flat_ring()
+    ratios = (0.5, 0.75, 1.0, 1.25, 2.0, 4.0)
+    flat = (np.array([1e3, 1e9]), np.array([0.0, 0.0]))
+    base = model.Params(
+        corner="test", vdd=1.2, ring_volts=volts, ring_hz=table,
+        fvc_ratios=ratios, fvc_volts=tuple(0.5 / r for r in ratios), td=1e-12, fvc_noise_v=0.0,
+        gm_f=(140e-6, 200e-6, 280e-6, 400e-6), gm_p=(4.2e-6, 6e-6, 8.4e-6, 12e-6),
+        i_max_f=1.0, i_max_p=1.0, rc_poles_hz=(1e12, 2e12), itrim_lsb_a=6e-6 * 1.2 / 720 * 0.75,
+        spectra={name: flat for name in ("ota_freq", "ota_phase", "xorpd", "vref", "itrim")}
+        | {"ring": (np.array([1e3, 1e9]), np.array([-300.0, -300.0]))},
+        sample_noise=False,
+    )
+    return dataclasses.replace(base, **changes)
+
+
+def test_fll_crossover_and_margin_in_closed_form():
+    p = ideal_params()
+    kv = 0.9
+    wc = model.omega_c(p, kv, 1)
+    assert wc == pytest.approx(kv * 200e-6 * 0.5 / 20e-12, rel=2e-3)
+    f_c, pm = model.crossover(p, kv, 1, "fll")
+    delay = 0.5 / p.f_ref + p.td + 0.5 * p.t_s
+    say(f"fll: f_c {f_c / 1e6:.4f} MHz, pm {pm:.2f} deg")
+    assert f_c == pytest.approx(wc / (2 * math.pi), rel=5e-3)
+    assert pm == pytest.approx(90 - 360 * f_c * delay, abs=0.3)
+
+
+def test_pll_crossover_and_margin_in_closed_form():
+    p = ideal_params()
+    kv = 0.9
+    wc = model.omega_c(p, kv, 1)
+    wz = model.omega_z(p, 1)
+    assert wz == pytest.approx(6e-6 * 1.2 / (2 * 200e-6 * 0.5 / p.f_ref), rel=2e-3)
+    delay = 0.5 / p.f_ref + p.td + 0.5 * p.t_s
+
+    # Solve |(wc/jw)(exp(-jw delay) + wz/jw)| = 1, the sampled FVC taken as its mean delay
+    def loop_gain(w):
+        return wc / (1j * w) * (np.exp(-1j * w * delay) + wz / (1j * w))
+
+    low, high = 1e5, 1e8
+    for _ in range(100):
+        w = math.sqrt(low * high)
+        low, high = (w, high) if abs(loop_gain(w)) > 1 else (low, w)
+    expected_pm = 180 + math.degrees(np.angle(loop_gain(w)))
+    f_c, pm = model.crossover(p, kv, 1, "pll")
+    say(f"pll: f_c {f_c / 1e6:.4f} MHz against {w / 2 / math.pi / 1e6:.4f}, pm {pm:.2f} against {expected_pm:.2f}")
+    assert f_c == pytest.approx(w / (2 * math.pi), rel=5e-3)
+    assert pm == pytest.approx(expected_pm, abs=0.3)
+
+
+def test_gain_code_moves_omega_c_and_not_omega_z():
+    p = ideal_params()
+    assert model.omega_c(p, 0.9, 3) == pytest.approx(2 * model.omega_c(p, 0.9, 1), rel=1e-9)
+    assert model.omega_z(p, 3) == pytest.approx(model.omega_z(p, 1), rel=1e-9)
+
+
+def test_ring_line_of_a_known_spectrum():
+    # A loop far too weak to act leaves the ring's own noise at the output
+    p = ideal_params(gm_f=(1e-15,) * 4, gm_p=(1e-15,) * 4,
+                     spectra=ideal_params().spectra | {"ring": (np.array([1e3, 1e9]), np.array([-100.0, -100.0]))})
+    vctrl = p.lock_vctrl(5, 1e9)
+    lines, _, _ = model.jitter_lines(p, 5, vctrl, 1, "pll", points=2000)
+    expected = math.sqrt(2e-10 * (25e6 - 10e3)) / (2 * math.pi * 1e9)
+    say(f"flat -100 dBc/Hz: {lines['ring'] * 1e12:.3f} ps against {expected * 1e12:.3f}")
+    assert lines["ring"] == pytest.approx(expected, rel=0.01)
+
+    # 1/f² at -100 dBc/Hz at 1 MHz
+    slope = (np.array([1e3, 1e9]), np.array([-100.0 + 60, -100.0 - 60]))
+    p = dataclasses.replace(p, spectra=p.spectra | {"ring": slope})
+    lines, _, _ = model.jitter_lines(p, 5, vctrl, 1, "pll", points=4000)
+    expected = math.sqrt(2e-10 * 1e12 * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * 1e9)
+    say(f"1/f^2: {lines['ring'] * 1e12:.3f} ps against {expected * 1e12:.3f}")
+    assert lines["ring"] == pytest.approx(expected, rel=0.01)
+
+
+def test_fvc_sampling_line_against_its_closed_form():
+    # With omega_c far above omega_z the loop acts as one pole at omega_z on this noise
+    sigma = 40e-6
+    p = ideal_params(fvc_noise_v=sigma, gm_p=(1.05e-6,) * 4, c_c=5e-12)
+    vctrl = p.lock_vctrl(5, 1e9)
+    wz = model.omega_z(p, 1)
+    assert model.omega_c(p, p.kv(5, vctrl), 1) > 50 * wz
+    lines, _, _ = model.jitter_lines(p, 5, vctrl, 1, "pll", points=3000)
+    v_f = 0.5
+    f_z = wz / (2 * math.pi)
+    # One pole at f_z on the held samples' density 2 sigma² T_S, from 10 kHz up
+    expected = math.sqrt(2 * sigma ** 2 * p.t_s / v_f ** 2 / wz ** 2 * f_z * (math.pi / 2 - math.atan(10e3 / f_z)))
+    say(f"fvc line {lines['fvc_fb'] * 1e12:.3f} ps against {expected * 1e12:.3f}, f_z {wz / 2 / math.pi / 1e3:.1f} kHz")
+    assert lines["fvc_fb"] == pytest.approx(expected, rel=0.05)
+    assert lines["fvc_ref"] == pytest.approx(lines["fvc_fb"], rel=1e-9)
+
+
+def test_fll_settling_of_a_first_order_loop():
+    # A slow loop, so that the sampling delay is negligible against 1/omega_c
+    p = ideal_params(c_c=200e-12)
+    band = 5
+    vctrl = p.lock_vctrl(band, 18 * p.f_ref)
+    kv = p.kv(band, vctrl)
+    wc = model.omega_c(p, kv, 1)
+    settle, _, _ = model.fll_settle(p, band, 1, t_stop=30e-6)
+    # ln f moves as d e/dt = -omega_c (1 - exp(-e)) from e = ln 0.9 to ln 0.999
+    steps = np.linspace(math.log(0.9), math.log(0.999), 20001)
+    expected = float(np.trapezoid(1 / (wc * (np.exp(-steps) - 1)), steps))
+    say(f"fll settle {settle * 1e6:.3f} us against {expected * 1e6:.3f} us")
+    assert settle == pytest.approx(expected, rel=0.05)
+
+
+def test_settle_time_of_an_exponential():
+    times = np.linspace(0, 10e-6, 100001)
+    values = 1 - 0.1 * np.exp(-times / 1e-6)
+    assert model.settle_time(times, values, 1.0, 1e-3) == pytest.approx(1e-6 * math.log(100), rel=1e-3)
+    assert math.isinf(model.settle_time(times, np.full_like(times, 2.0), 1.0, 1e-3))
+
+
+def test_xor_restores_below_the_fold_and_slips_beyond_it():
+    p = ideal_params()
+    theta = model.theta_set(4)
+    fold = 1440 - theta
+    vctrl = p.lock_vctrl(5, 20 * p.f_ref)
+    results = {}
+    for start in (fold - 100, fold + 100):
+        _, angles, _ = model.simulate(p, 30e-6, vctrl, start, 5, "pll", 20, angle_code=4)
+        results[start] = angles[-1]
+        say(f"start {start:.1f} deg: end {angles[-1]:.1f} deg unwrapped")
+    assert results[fold - 100] == pytest.approx(theta, abs=3)
+    assert results[fold + 100] == pytest.approx(theta + 1440, abs=3)
+
+
+def test_pll_holds_the_programmed_angle_at_every_code():
+    p = ideal_params()
+    vctrl = p.lock_vctrl(5, 20 * p.f_ref)
+    for code in (0, 7):
+        _, angles, _ = model.simulate(p, 20e-6, vctrl, model.theta_set(code) + 30, 5, "pll", 20, angle_code=code)
+        assert model.wrap_deg(angles[-1] - model.theta_set(code)) == pytest.approx(0, abs=1)
+
+
+def test_trim_moves_the_angle_by_its_lsb():
+    # 100 LSB of 0.75 degrees must move the angle by 75 degrees against the phase path
+    p = ideal_params()
+    vctrl = p.lock_vctrl(5, 20 * p.f_ref)
+    theta = model.theta_set(4)
+    _, plain, _ = model.simulate(p, 30e-6, vctrl, theta, 5, "pll", 20)
+    _, trimmed, _ = model.simulate(p, 30e-6, vctrl, theta, 5, "pll", 20, trim=100)
+    moved = trimmed[-1] - plain[-1]
+    say(f"100 LSB moved the angle by {moved:.2f} deg")
+    assert moved == pytest.approx(-75.0, rel=0.03)
+
+
+@pytest.mark.parametrize("lo, hi, code", [
+    (200, 253, 0), (200, 252, 1), (200, 238, 1), (200, 237, 2), (200, 227, 2), (200, 226, 3),
+    (253, 200, 3), (0, 0, 3), (100, 400, 0),
+])
+def test_gain_code_thresholds(lo, hi, code):
+    assert model.gain_code(lo, hi) == code
+
+
+def test_gain_counts_pick_code_one_for_the_plan_ring():
+    # K_V of 0.87 /V at 1 GHz gives d near 44.6 at V_DD = 1.2 V
+    volts, table = flat_ring(kv=0.87, v_lock=0.55)
+    p = ideal_params(ring_volts=volts, ring_hz=table)
+    lo, hi = model.gain_counts(p, 5, 20)
+    assert hi - lo in (44, 45)
+    assert model.gain_code(lo, hi) == 1
+
+
+def test_loop_interface_and_edges():
+    p = model.corner_defaults("typ")
+    loop = model.Loop(p, n=20, band=5)
+    assert loop.vctrl == pytest.approx(0.55, abs=1e-9)
+    edges = loop.advance(1e-6)
+    assert loop.time == pytest.approx(1e-6)
+    # fb4 runs at f/(4N) with the OTAs off
+    expected = loop.frequency() / 80 * 1e-6
+    assert len(edges) == pytest.approx(expected, abs=1)
+    assert all(0 <= e <= 1e-6 for e in edges)
+    loop.preset = 3
+    loop.advance(3e-6)
+    assert loop.vctrl == pytest.approx(13 / 24 * 1.2, abs=1e-3)
+    assert loop.compare(2) == 1 and loop.compare(3) == -1
+    # Partial steps keep the time exact
+    loop.advance(3e-6 + 13e-9)
+    assert loop.time == pytest.approx(3e-6 + 13e-9)
+
+
+def test_ring_scale_changes_the_count():
+    p = model.corner_defaults("typ")
+    counts = []
+    for scale in (1.0, 3.0):
+        loop = model.Loop(dataclasses.replace(p, ring_scale=scale), n=20, band=5, angle_deg=0.0)
+        counts.append(len(loop.advance(2e-6)))
+    assert counts[1] == pytest.approx(3 * counts[0], abs=2)
+
+
+def test_corner_defaults_cover_every_band():
+    for corner in ("typ", "slow", "fast"):
+        p = model.corner_defaults(corner)
+        assert len(p.ring_hz) == 8
+        assert p.ring(0, 0.3) < p.ring(7, 0.8)
+
+
+def test_missing_or_garbled_inputs_fail():
+    good = ideal_params()
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(good, ring_hz=good.ring_hz[:7])
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(good, fvc_volts=(0.5, math.nan, 0.4, 0.3, 0.2, 0.1))
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(good, gm_f=(1e-4, 2e-4, 3e-4))
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(good, td=-1e-9)
+    spectra = dict(good.spectra)
+    del spectra["ota_phase"]
+    with pytest.raises(model.ModelError):
+        model.jitter_lines(dataclasses.replace(good, spectra=spectra), 5, 0.6, 1, "pll")
+    with pytest.raises(model.ModelError):
+        model.gain_code(200.5, 240)
+    with pytest.raises(model.ModelError):
+        model.gain_code(-1, 40)
+    with pytest.raises(model.ModelError):
+        model.corner_defaults("nominal")
+    loop = model.Loop(good, n=20, band=5)
+    loop.n = 9
+    with pytest.raises(model.ModelError):
+        loop.advance(1e-7)
+
+
+def test_worst_band_end_in_both_orders():
+    from fvcpll import modelbench
+    assert modelbench.worst_in_window([0.3, 1.0], 0.4, 1.5) == 0.3
+    assert modelbench.worst_in_window([1.0, 0.3], 0.4, 1.5) == 0.3
+    assert modelbench.worst_in_window([0.5, 1.45], 0.4, 1.5) == 1.45
+    assert modelbench.worst_in_window([1.45, 0.5], 0.4, 1.5) == 1.45
+
+
+def test_trim_bits_carry_sign_and_magnitude():
+    from fvcpll import modelbench
+    bits = modelbench.trim_bits(132)
+    assert [k for k in range(9) if bits[f"t{k}"]] == [2, 7] and bits["t9"] == 1
+    bits = modelbench.trim_bits(-256)
+    assert [k for k in range(9) if bits[f"t{k}"]] == [8] and bits["t9"] == 0
+
+
+def test_bench_data_files_must_parse(tmp_path):
+    from types import SimpleNamespace
+    from fvcpll import modelbench
+    setting = SimpleNamespace(folder=tmp_path)
+    (tmp_path / "good.txt").write_text(" 1e3 2e-16\n 2e3 1e-16\n")
+    x, y = modelbench.two_columns(setting, "good.txt")
+    assert list(x) == [1e3, 2e3] and list(y) == [2e-16, 1e-16]
+    (tmp_path / "garbled.txt").write_text(" 1e3 2e-16\n 2e3 nope\n")
+    (tmp_path / "short.txt").write_text(" 1e3 2e-16\n")
+    (tmp_path / "wide.txt").write_text(" 1e3 2e-16 3\n 2e3 1e-16 3\n")
+    for name in ("garbled.txt", "short.txt", "wide.txt", "missing.txt"):
+        with pytest.raises(modelbench.ModelBenchError):
+            modelbench.two_columns(setting, name)
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.figure("gm = 1e-4\n", "gm_f_code1")
+
+
+def test_ring_fit_walks_to_the_bands_that_lock(monkeypatch):
+    # A ring 20 % faster than the slow band plan, read through a stand-in for the sweep
+    from types import SimpleNamespace
+    from fvcpll import loop, modelbench
+    plan = model.corner_defaults("slow")
+    calls = []
+
+    def sweep(setting, name, points):
+        calls.append(len(points))
+        return {(b, v): 1.2 * plan.ring(b, v) for b, v in points}, 1.0
+
+    monkeypatch.setattr(loop, "ring_sweep", sweep)
+    ring = modelbench.fit_ring(SimpleNamespace(corner="slow"))
+    locking = [b for b in range(8) if 1.2 * plan.ring(b, 0.3) <= 1e9 <= 1.2 * plan.ring(b, 0.8)]
+    say(f"sweeps of {calls} points, bands {ring['lockable']} against {locking}")
+    assert ring["lockable"] == locking
+    assert ring["ends"] == sorted({locking[0], locking[-1]})
+    assert sum(calls) <= 16
+    for b in locking:
+        assert ring["table"][b][modelbench.GRID_V.index(0.55)] == pytest.approx(1.2 * plan.ring(b, 0.55), rel=1e-3)

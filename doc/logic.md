@@ -1,34 +1,134 @@
-# Control logic (not built yet)
+# Control logic
 
-pll_ctrl will be written in SystemVerilog, clocked by the reference, with a reset asserted asynchronously and released synchronously, so that its outputs are known even with no reference. This page fixes the rules that the analog blocks already assume and that the logic must keep. The logic, its self-checking bench around the model, its reset test and its flow are on the pending list.
+pll_ctrl (rtl/pll_ctrl.sv) is the PLL's control logic. It holds the registers, runs the start-up calibration, judges lock by counting fb4 edges and, in PLL mode, by sampling f4 at both edges of r4, and tracks the angle trim while locked. It is synthesisable SystemVerilog clocked by the 50 MHz reference. Its reset is asserted asynchronously and released on a reference edge, so every output is known even while the reference is absent.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | reference, 50 MHz |
+| rst_n | in | reset, low active, asserted at once, released after two reference edges |
+| addr[3:0], wdata[7:0], wr | in | register bus, a write is taken on the rising edge of clk while wr is high |
+| rdata[7:0] | out | register at addr, combinational |
+| fb4 | in | feedback ÷4 from the core, counted in its own clock domain |
+| cmp_out | in | comparator decision, sampled one reference cycle after cmp_clk rises |
+| n_ack, div_ack | in | acknowledges of the N and OUTDIV handshakes, from the divider side |
+| en | out | bias enable |
+| preset[1:0] | out | V_CTRL preset: 0 off, 1 0.55 V, 2 vlo, 3 vhi (at V_DD = 1.2 V) |
+| en_f, en_p | out | ota_freq and ota_phase enables, low whenever the preset is on |
+| gain[1:0] | out | loop gain code of both OTAs and itrim |
+| band[2:0] | out | ring band, 0 lowest |
+| n[4:0], n_req | out | N towards the counter, with its request toggle |
+| div[1:0], div_req | out | output divider code towards outdiv, with its request toggle |
+| angle[2:0] | out | vref tap |
+| trim[9:0] | out | itrim code, sign in bit 9 and magnitude in bits 8 to 0 |
+| cmp_clk | out | comparator clock, 25 MHz while decisions are taken, low otherwise |
+| cmp_sel[2:0] | out | comparator select: 0 FVC pair, 1 phase pair, 2 V_CTRL against wlo, 3 V_CTRL against whi, 4 vr against the ramp tap |
+| ramp[3:0] | out | ramp trim code of both FVCs |
+| r4 | out | reference ÷4, the XOR's r4 |
+| clk_ok | out | high while the output runs |
 
 ## Registers
 
-| Address | Register | Fields |
+Reads return the register at addr at once. Sticky bits clear when written with one. A write to BAND, GAIN, TRIM or RAMP is taken only while its manual bit in CTRL is set, so you set the manual bit first. Such a write made during calibration waits until the calibration is over, and so do N and ANGLE. An N written during calibration reaches the counter by a hop (see Running) before the output first runs, and an ANGLE written then is taken at the angle step.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 mode (0 FLL-only, 1 PLL), 2 start (self-clearing, reads 0), 3 manual band, 4 manual gain, 5 manual trim, 6 manual ramp | 0x00 |
+| 1 | N | 4 to 0; a value outside 10 to 20 is refused and sets bad_write | 20 |
+| 2 | OUTDIV | 1 to 0: 0 ÷1, 1 ÷2, 2 ÷4, 3 off | 3 |
+| 3 | BAND | 2 to 0, found by the band search or written in manual mode | 0 |
+| 4 | ANGLE | 2 to 0, angle code | 4 |
+| 5 | GAIN | 1 to 0, found by the gain measurement or written in manual mode | 1 |
+| 6 | TRIM low | trim bits 7 to 0 | 0 |
+| 7 | TRIM high | trim bits 9 and 8; the trim is a two's complement number from −511 to 511 (−512 is taken as −511) | 0 |
+| 8 | STATUS | 0 locked, 1 lost (sticky), 2 cal_fail, 3 trim_limit, 4 bad_write (sticky), 7 to 5 state | 0x00 |
+| 9 | RAMP | 3 to 0, found by the ramp trim or written in manual mode | 8 |
+
+The state field reads 0 idle, 1 bias wait, ramp trim or band search, 2 FLL acquisition, window check or gain measurement, 3 phase acquisition, trim search or angle step, 4 final lock, 5 running, 6 N step, and 7 failed. cal_fail clears at the next start. trim_limit is high while the trim sits at ±511.
+
+## Start-up
+
+You write N, OUTDIV, ANGLE and CTRL with enable and mode, and then CTRL again with start. The sequence below follows. The times are the steps' entry times in the bench's typical start (case start_typ_n20, N = 20, PLL mode), counted from the first r4 edge after the reset release, with start written at 0.2 µs. Every comparator decision group discards its first eight decisions after a change of cmp_sel and then takes 16 decisions, two reference cycles apart, and a majority.
+
+| Step | What the logic does | Entered at (µs) |
 |---|---|---|
-| 0 | CTRL | enable, mode (0 FLL-only, 1 PLL), start (self-clearing), manual band, manual gain, manual trim |
-| 1 | N | 10 to 20; other values are refused and set STATUS.bad_write |
-| 2 | OUTDIV | 0 ÷1, 1 ÷2, 2 ÷4, 3 off |
-| 3 | BAND | band found, or written in manual mode |
-| 4 | ANGLE | code 0 to 7 |
-| 5 | GAIN | loop gain code found, or written in manual mode |
-| 6, 7 | TRIM | 10-bit trim found, or written in manual mode |
-| 8 | STATUS | locked, lost (sticky), cal_fail, trim_limit, bad_write, state |
+| bias wait | en high, preset 1, OTAs off, for 160 cycles (3.2 µs; the bias settles in 2.01 µs at slow) | 0.2 |
+| ramp trim | binary search of ramp[3:0] from 8, MSB first, on cmp select 4, with 16 cycles of wait after each code. A bit is cleared when vr lies above the tap. | 3.4 |
+| band search | preset 1, OTAs off, binary search of the band from 4 on cmp select 0, with decisions from 160 ns after each band switch. A bit is cleared when vr lies above vf (the ring too fast). The end bands are accepted without bracketing. | 7.9 |
+| FLL acquisition | preset released and en_f high in the same cycle, until four good count windows or eight windows | 10.9 |
+| window check | V_CTRL against wlo (select 2) and whi (select 3). Outside the window the band steps once towards it and the frequency is acquired again. A second miss, or a miss at an end band, sets cal_fail. | 31.4 |
+| gain measurement | OTAs off, preset 2 and then 3, each with 32 cycles of settling and fb4 edges counted over 1024 cycles. With d = c_hi − c_lo the code is 0 for d ≥ 53, 1 for d ≥ 38, 2 for d ≥ 27 and 3 below. | 33.5 |
+| second FLL acquisition | as before, at the new gain code | 75.8 |
+| phase acquisition | en_p high at angle code 4, until four good windows with the phase samples, or cal_fail after 24 windows | 96.3 |
+| trim search | from 0 in steps of 256 down to 1 on cmp select 1, each step after 600 cycles (12 µs) of settling. The step is added when V_LF lies above V_REF. | 121.9 |
+| angle step | the programmed code, 12 µs of settling and a short search in steps of 16 down to 1 | 236.8 |
+| final lock | en_p low in FLL-only mode, four good windows, then locked and clk_ok high and OUTDIV passed to outdiv | 300.4, running from 320.9 |
 
-Reset leaves OUTDIV at off and both transconductors disabled.
+A restart after loss of lock runs the band search again, keeps the ramp trim and the trim, and uses the short trim search at code 4. The trim is thus searched after every band search in both modes and kept through restarts. The settling wait of the trim search covers the loop at the slow end of the spread (about 11 µs) and five time constants of cmp's 150 kHz low-pass (5.3 µs).
 
-## Rules the blocks rely on
+## Lock detection
 
-| Rule | Reason |
-|---|---|
-| The gain measurement presets V_CTRL to the 0.45 V and 0.65 V taps (preset codes 2 and 3) and counts fb4 over 1024 reference cycles at each | K_V to about 3 %; the two taps follow V_DD, so their spacing is 0.2·V_DD/1.2 |
-| The loss-of-lock window compares V_CTRL with wlo and whi (about 0.3 and 0.8 V) through cmp selects 2 and 3, never with the gain-measurement taps | A correct lock point after an N step from 18 to 20 moves V_CTRL by about 0.13 V and can lie outside 0.45 to 0.65 V |
-| Phase lock is judged by the accumulated fb4 count staying within one of its expected value over many windows | A correctly locked loop with a static error of a few degrees gives one-sided comparator decisions, so balanced decisions are no lock criterion |
-| The comparator's sign serves the band search and the trim search only | as above |
-| The trim is searched at angle code 4 after every band search, in both modes, and kept through restarts | the input ranges of cmp and ota_phase, and FLL-only lock with FVC offset |
-| While locked in PLL mode, the trim follows slowly, one LSB at a time | The FVC offset current follows gm_f·V_OS,F while the trim follows gm_p·V_DD, so a trim found cold goes stale as the die warms |
-| Each trim step waits for the loop (at least 3 µs at typ, about 11 µs at the slow end) and five time constants of cmp's phase low-pass | A step decided before the loop settles ends tens of degrees off |
-| The trim and both transconductors take the same gain code | itrim scales its unit with the code, so the trim's range and setting do not change with it |
-| en_f and en_p stay low until the preset is released | the transconductors must not bias the band decisions |
-| The first eight cmp decisions after a select change are discarded | the comparator's followers need up to six decisions to settle |
-| N and OUTDIV cross to the dividers as whole words by a handshake | a bit-by-bit change passes through a wrong value |
+fb4 clocks a 12-bit counter in its own domain, which is passed to the reference domain as a Gray code through two flops. A fb4 sampled at 50 MHz would alias above 25 MHz, and a ring at three times the target would count exactly 64. The Gray count is exact while fb4 stays below 50 MHz. Above that (a ring faster than 4·N·50 MHz) two increments can fall between samples and a sample can read a wrong code, which lands within one of 64 only by chance.
+
+A window is 256 reference cycles. It is good when the count lies from 63 to 65 and, in PLL mode, when every ÷4 cycle read f4 low at the rising edge of r4 and high at its falling edge. At every angle code that holds with 180° to spare, and any slip flips a sample, whereas one slip is exactly one fb4 edge in the count. Four good windows in a row mean lock. Comparator decisions are never used for lock.
+
+While running, a bad window, or V_CTRL outside wlo and whi in the window check that follows every tracking step, sets lost, drops clk_ok and restarts acquisition. cal_fail is set when the window check fails at an end band or after a band step, or when phase acquisition or final lock finds no lock within 24 windows. cal_fail keeps the output off.
+
+## Running
+
+In PLL mode with the trim automatic, the logic takes one decision group on the phase pair every 600 cycles and moves the trim by one LSB, because the FVC offset current follows gm_f·V_OS,F while the trim follows gm_p·V_DD and the die warms. The window check follows each step. In FLL-only mode only the window check runs.
+
+An N write while running is a hop. The logic turns the output off (OUTDIV to off through its handshake), then passes N to the counter, waits 1000 cycles (20 µs), checks V_CTRL against the window and then waits for four good windows before the output runs again. V_CTRL outside the window after the hop sets lost and restarts with a band search. The output is thus off whenever the ring changes frequency, so clk_out never runs above the programmed frequency, and the output only runs at the new frequency after a fresh lock.
+
+An ANGLE write in PLL mode sets the new tap and repeats the short trim search, with the output running. A write from code 0 to 7 or back keeps the present tap, because the two angles are one reference period apart and the move would change nothing. The register reads the written code. A mode change while running reacquires in the new mode with the output off.
+
+## Handshakes towards the dividers
+
+N and OUTDIV cross as whole words. The logic changes n or div only while its request equals the synchronized acknowledge, and toggles the request one cycle after the word. The divider side takes the word when it sees the request toggle and answers by toggling the acknowledge, so the word never moves while the divider may be taking it. OUTDIV follows the register only while clk_ok is high and is off otherwise.
+
+## Connection to the core
+
+The logic needs these connections that the core's port list does not have yet: n_ack and div_ack from the counter and outdiv (each a toggle echoed through the divider's own two-flop synchronizer after it has taken the word), cmp_sel[2] with select 4 (vr against the ramp tap), ramp[3:0], and r4 from the logic into xorpd in place of the core's own reference ÷4. With a ÷4 of its own, the core's r4 and the logic's r4 may differ by one to three reference periods after reset, and the phase samples would then judge a different angle from the XOR's. The bench gives the XOR the logic's r4.
+
+## Testbench
+
+`python3 -m fvcpll.logicbench` runs three things and prints the figures `cases`, `failures`, `reset_unknowns` and `cpu_s`. It exits non-zero when a tool is missing, a simulation crashes or a case leaves no result. The run folder is $SIGNOFF_DIR when the sign-off tool runs the bench and build/logic/bench/ otherwise, and `--case NAME` runs one case (gain_code_matches_model reads the three start cases, so it fails when run alone).
+
+- Synthesis: `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"`, which must finish without errors and without latches.
+- The reset test (tests/logic/reset_tb.sv) in Icarus: reset asserted from power-up and the reference held off for 1 µs, every output bit and every register read back checked for x and z at 11 ns and at 1 µs.
+- The cases (tests/logic/pll_ctrl_cases.py) in cocotb on Icarus, with the logic's loops closed around the loop model through fvcpll/plant.py.
+
+The plant sets model.Loop's controls from the logic's pins every 40 ns and runs the model 40 ns ahead, and the testbench drives fb4 from the model's edges. A fall of fb4 is placed halfway between two rises. A comparator decision is taken from the model at each rising edge of cmp_clk and appears on cmp_out 1 ns later. The plant also holds the divider ends of both handshakes (the word taken three reference periods after the request, and any move of the word before that is a failure) and outdiv's two-flop select. Every case also fails if an OTA is enabled while V_CTRL is preset, or if the output runs more than 300 ns after clk_ok falls.
+
+## Cases and results
+
+Every figure below comes from one run of `python3 -m fvcpll.logicbench`, on the model with its first-cut figures (model.corner_defaults) at typ unless the case names another corner. The run took 129 CPU-seconds for all cases. Each case starts from reset, and its times count from the first r4 edge after the reset release.
+
+| Case | What it sets up | Checks | Result |
+|---|---|---|---|
+| synthesis | Yosys, read_slang and synth | no error, no latch | pass, 2232 cells |
+| reset test | reset from power-up, reference off for 1 µs | no x or z on any output or register | pass, reset_unknowns = 0 |
+| start_typ_n20, start_slow_n20, start_fast_n10 | normal PLL start at each corner's figures | lock, angle within 5° of the set one, frequency within 0.1 %, no lost or cal_fail | pass: running from 321, 354 and 316 µs, bands 5, 6 and 0, angle +0.2°, −0.2° and +0.7°; at slow the band search gave band 5, which locked at V_CTRL = 0.92 V, and the window check stepped to band 6 |
+| gain_code | the three starts above | GAIN equals model.gain_code of model.gain_counts | pass: counts 211 and 259 (typ, code 1), 257 and 302 (slow, code 1), 236 and 295 (fast, code 0) |
+| fll_offset_plus3mv, fll_offset_minus3mv | FLL-only start with ±3 mV of FVC offset | frequency error below 0.1 %, en_p low | pass: +0.0026 % and −0.0126 %, trim −78 and +78 |
+| hop_18_to_20 (ring ×1.00 and ×0.95), hop_20_to_18 (ring ×1.00 and ×1.12) | FLL-only lock, then an N write; the ring scales start each hop from the lower and from the upper of two neighbouring bands | clk_out never above N·50 MHz of the counter's N, output off when the counter takes the new N, frequency within 0.1 % after | pass: highest output +0.01 %; 18 to 20 from band 4 left the window, set lost and relocked in band 5 after 285 µs; the others stayed in their band and ran again 44 µs after the write |
+| writes_during_calibration | N = 18 and ANGLE = 2 written 20 µs into a start at N = 20 | counter at N = 20 until calibration ends, output never above 900 MHz after the write, lock at N = 18 and code 2 within 5° | pass: running at N = 18 by 365 µs, +0.2° |
+| output_divider | OUTDIV written 1, 2, 0, 2, 1 while locked | no move of div during a handshake, outdiv at each code, shortest pulse at least half the faster clock's period | pass: 6 switches, shortest pulse 1.00 of the faster half period |
+| angle_writes | ANGLE written 0, 7, 0, 6, 7, 0 while locked | tap kept for 0 to 7 and back, angle within 5° of the tap's, still locked | pass: taps 0, 0, 0, 6, 7, 7, errors within 0.6° |
+| ramp_low_end, ramp_high_end | ramp tap at 0.30 and 0.62 of V_DD | RAMP at 0 and at 15 | pass |
+| manual_settings | manual band 5, gain 2, trim −10, ramp 7 | pins as written, trim not moved while running | pass, locked 93 µs after start |
+| cal_fail | ring at 0.35 of its curve, so no band reaches 1 GHz | cal_fail, clk_ok low, outdiv off, not locked | pass, cal_fail 40 µs after start in band 7 |
+| loss_of_lock | V_CTRL kicked by 150 mV while locked | lost set, clk_ok low, lock again, lost sticky and cleared by a one | pass, lost 6 µs after the kick, locked again 257 µs later |
+| slip_43deg_per_us | ota_phase made dead and an FVC offset step of 1.26 mV while locked, so the frequency loop alone holds fb 43°/µs off | lost set, never locked while slipping | pass: slip −41°/µs, lost within 10 µs, no lock over the next 200 µs |
+| ring_x3 | ring scaled so that band 0 at V_CTRL = 0 V runs at 3 GHz, three times the target | never locked, cal_fail | pass, status 0xe4 |
+| bad_writes | N written 9, 21, 31, 0 and 255, then 10 and 20 | refused with bad_write, N kept, bad_write cleared by a one, 10 and 20 taken | pass |
+| reset_mid_run | reset for 50 ns while locked, then a new start | registers at their reset values, outputs off, lock again within 5° | pass, locked again 317 µs after the restart at +0.3° |
+| trim_limit | itrim's unit at a fifth and −5 mV of FVC offset, more than full scale | trim at ±511, trim_limit set, output running | pass: trim 511, angle +22° |
+| warming_die | offset current drifting by 0.2 µA/ms from power-up (about 20° a millisecond) | angle within 5° for 600 µs after lock, still locked | pass: trim −6 to −23, worst error 1.5° |
+
+The slip case needs a loop that cannot hold its phase. The model's slip_deg_per_s adds a frequency offset after the ring, which both of the model's loops remove, so the case uses the model's FVC offset with ota_phase disabled in the plant instead.
+
+## Limits
+
+A start acquires only while the FVC offset stays within what ota_phase can pull in from the frequency error it leaves. In one run of the bench's harness outside the bench (a start at typ with −12 mV of offset and itrim's unit halved), the frequency loop settled 4 % fast, phase acquisition found no lock within 24 windows, and the start ended in cal_fail. A start with −5 mV locked (trim_limit case). The offset budget of about 5 mV (4.5σ) lies inside that range, but the limit between 5 and 12 mV has not been searched.
