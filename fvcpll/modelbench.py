@@ -314,8 +314,6 @@ def fvc_noise(setting):
     body = "\n".join(line for line in lines
                      if not re.match(r"\s*\.include\s", line, re.IGNORECASE) and line.strip().lower() != ".end")
     body = body.replace("{vdd}", f"{setting.vdd}")
-    # Take each spectrum as the plot before the integrated one, whatever the plots are numbered
-    body = re.sub(r"(?im)^\s*setplot\s+noise\d+\s*$", "setplot previous", body)
     log = run(setting, "fvc_noise", body)
     return figure(log, "noise_uv_per_sample") * 1e-6, figure(log, "flicker_ppm")
 
