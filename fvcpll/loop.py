@@ -340,7 +340,7 @@ def choose_band(setting):
     """Band and preset code for the ring's 1 GHz point, and the band's fitted curve.
 
     Each band is read at one V_CTRL, and bands are fitted in the order of their
-    guessed 1 GHz point's distance from the middle of the window, up to three,
+    guessed 1 GHz point's distance from the middle of the window, up to two,
     until one lies within GOOD_ENOUGH_V of it; of those fitted, the band whose
     point lies nearest the middle is taken. The preset taps of vctrl follow V_DD, so
     the code is chosen at this corner's supply.
@@ -356,7 +356,7 @@ def choose_band(setting):
     if not guesses:
         raise LoopError("the ring runs in no band")
     fits = []
-    for _, band in sorted(guesses)[:3]:
+    for _, band in sorted(guesses)[:2]:
         curve, cpu_curve = ring_sweep(setting, f"curve{band}", [(band, v) for v in FIT_POINTS_V])
         cpu += cpu_curve
         volts = np.array([v for v in FIT_POINTS_V if math.isfinite(curve[(band, v)])])
