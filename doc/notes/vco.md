@@ -99,7 +99,7 @@ L(f) is (f0/f)²/2 times the sum over devices of the mean over the points of the
 | CPU time of ring_noise() | 250 s | 148 s | 251 s |
 | CPU time of the band fit | 330 s | 277 s | 303 s |
 
-The figures were made with blocks/vco.sp at 12 µm and 6 µm ring inverters and a 240 µm `xph` at 12 times `xpd`. Of the CPU time, the kicked transient takes all but about 2 s.
+The figures in the table were made on a wider ring that is not yet in the core (12 µm and 6 µm ring inverters, a 240 µm `xph` at 12 times `xpd`, an 18 kΩ V-to-I resistor and a 1.15:1 floor), because that ring was in the tree when the runs were made. The ring in the core is still the first cut, whose figure at slow is given below. Of the CPU time, the kicked transient takes all but about 2 s.
 
 The ring misses the specification at slow, where L(1 MHz) must be at most −96 dBc/Hz and the 1/f³ corner at most 200 kHz. L(1 MHz) is 19.5 dB too high and the corner is 3.4 times too high. The white part alone is 17.3 dB too high.
 
