@@ -14,8 +14,8 @@ from fvcpll import loop, measure
 # kicks and the transient that reads them
 RING_KICKS = 20
 SUPPLY_KICKS = 4
-RING_KICK_FC = 3.0
-SUPPLY_KICK_FC = 20.0
+RING_KICK_FC = 1.5
+SUPPLY_KICK_FC = 5.0
 RING_SPACING = 6
 SUPPLY_SPACING = 7
 WARM_NS = 30.0
@@ -149,8 +149,8 @@ def kick_shifts(edges, kick_times, period, reference=None, drift_order=3):
         nearer = np.where(np.abs(reference[index - 1] - edges) < np.abs(reference[index] - edges),
                           index - 1, index)
         offset = edges - reference[nearer]
-    if np.any(np.abs(np.diff(offset)) > period / 4):
-        raise RingNoiseError("a kick moved an edge by more than a quarter cycle; the kicks are not small")
+    # Unwrap the offsets, because the grid's period is read to a few femtoseconds and the run spans hundreds of cycles
+    offset = np.unwrap(offset * 2 * np.pi / period) * period / (2 * np.pi)
 
     # Settled windows, one before each kick and one at the end
     ends = list(kick_times) + [edges[-1] + 0.5 * period]
@@ -170,7 +170,10 @@ def kick_shifts(edges, kick_times, period, reference=None, drift_order=3):
     if len(columns) > t.size:
         raise RingNoiseError(f"{t.size} settled edges cannot give {len(columns)} unknowns")
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), offset[chosen], rcond=None)
-    return solution[:kick_times.size]
+    steps = solution[:kick_times.size]
+    if np.any(np.abs(steps) > period / 8):
+        raise RingNoiseError("a kick moved the edges by more than an eighth of a cycle; the kicks are not small")
+    return steps
 
 
 def settled_period(edges, kick_times, period_guess):

@@ -185,3 +185,16 @@ def test_linearity_of_proportional_kicks():
     assert ringnoise.linearity(fitted, fitted, units) == pytest.approx(0)
     h = np.where(units == 2, 1.1 * fitted, fitted)
     assert ringnoise.linearity(fitted, h, units) == pytest.approx(0.1)
+
+
+def test_kick_shifts_when_the_grid_period_is_slightly_off():
+    print("three steps read over 400 cycles with the grid 0.2 % off the true period")
+    period = 1e-9
+    count = np.arange(400)
+    edges = count * period * 1.002
+    kicks = np.array([100.5e-9, 200.5e-9, 300.5e-9])
+    steps = np.array([4e-12, -2e-12, 3e-12])
+    for time, step in zip(kicks, steps):
+        edges = np.where(count * period * 1.002 > time, edges + step, edges)
+    shifts = ringnoise.kick_shifts(edges, kicks, period)
+    assert np.allclose(shifts, steps, atol=1e-14)

@@ -16,7 +16,7 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-This release holds every analog block as a first-cut transistor circuit and locks the loop at the typical corner. The control logic, the phase-domain model, the ring's layout and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
+This release holds every analog block as a first-cut transistor circuit and locks the loop at the typical corner. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, and the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus. Most model rows are not met yet: the ring's phase noise, ota_phase's and itrim's noise, and the FVC's slope at slow hold them back. The ring's layout, the logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
 
 ## Results
 
@@ -87,13 +87,15 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make loop` | closes the loop at the typical corner (the settling run, then the transistor run) |
+| `make model CORNER=slow` | fits the phase-domain model at one corner and prints the loop rows |
+| `make logic` | synthesises the logic, runs its reset test and its cases around the model |
 | `make test` | runs the project's tests |
 
-Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off. `make crossings` runs every block bench at every corner and crossing, which takes hours and is not part of CI. `make plots` redraws the figures in plots/ from the runs' outputs.
+Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off. `make crossings` runs every block bench at every corner and crossing, which takes hours and is not part of CI. `make plots` redraws the figures in plots/ from the runs' outputs, and `make phase-noise` redraws plots/phase_noise.png from a model bench run at typ. `make sizing` builds the gm/ID and inverter delay tables into build/sizing/ (the sizing note tells how to read them), and `make ringnoise` estimates the ring's phase noise at typ, slow and fast.
 
 ## How the loop is judged
 
-A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs. The log lists which blocks each run holds as transistors, with their MOSFET counts. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference cycles, exactly N ring cycles in each, and V_CTRL moving against the frequency error. Spurs are read from the settling run's control ripple through the fitted K_VCO, and power from the transistor run.
+A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs. The log lists which blocks each run holds as transistors, with their MOSFET counts. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference cycles, exactly N ring cycles in each, and V_CTRL moving against the frequency error. The ring is fitted in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. The transistor run's ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges. The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run.
 
 ## Where things are
 
@@ -101,7 +103,10 @@ A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond h
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit for each block, and the core that instantiates them |
 | benches/ | one ngspice testbench for each block, the behavioural reference loop and the fitted ring model |
-| fvcpll/ | the bench runner, the loop bench, the waveform measurements and the plots |
+| fvcpll/ | the bench runner, the loop bench, the phase-domain model and its bench, the ring's phase noise, the logic's plant and bench, the waveform measurements and the plots |
+| rtl/ | the control logic in SystemVerilog |
+| sizing/ | the gm/ID and inverter delay tables from ngspice sweeps |
+| faults/ | deliberate test bugs that the sign-off plants in a copy of the project |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | the project's tests |
 | doc/ | blocks and ports, the control rules, design notes, the design review and the block notes |
