@@ -654,14 +654,23 @@ def transistor_run(setting, ring, settle, start, running):
     deck = transistor_deck(setting, ring, settle, start, "transistor", TRANSISTOR_NS, VCTRL_STEP_V, running)
     cpu = ngspice(setting, deck)
     waves = measure.read_wrdata(setting.folder / "transistor.txt", WAVES)
-    half = setting.vdd / 2
+    return dict(judge_transistor_run(waves, setting.vdd), cpu=cpu)
+
+
+def judge_transistor_run(waves, vdd):
+    """Count, correction, start error, spur and power of the whole transistor run."""
+    half = vdd / 2
     time = waves["time"]
-    ref = measure.crossings(time, waves["ref"], half)
     fb = measure.crossings(time, waves["fb"], half)
     clk = measure.crossings(time, waves["clk"], half)
 
-    # Count over ten reference cycles from the first reference edge after the start
-    window_start = ref[np.searchsorted(ref, START_UP)]
+    # Count over ten reference periods placed half a period away from the feedback edges
+    # In lock the feedback edges can sit on the reference edges, so a window that starts
+    # at a reference edge counts nine or ten by a few picoseconds.
+    later = fb[fb >= START_UP + REF_PERIOD / 2]
+    if later.size < 1:
+        raise LoopError("no feedback edge after the transistor run's start-up")
+    window_start = later[0] - REF_PERIOD / 2
     window_stop = window_start + 10 * REF_PERIOD
     if window_stop > time[-1]:
         raise LoopError("the transistor run ends before its ten reference cycles")
@@ -672,25 +681,25 @@ def transistor_run(setting, ring, settle, start, running):
     moduli = [measure.count_edges(clk, a, b) for a, b in zip(in_window[:-1], in_window[1:])]
     freq_error = REF_PERIOD / float(np.mean(np.diff(in_window))) - 1
 
-    # Compare V_CTRL over the first and last reference cycles of the window
-    def cycle_mean(t0):
-        sel = (time >= t0) & (time < t0 + REF_PERIOD)
-        return float(np.mean(waves["vctrl"][sel]))
-
-    correction = cycle_mean(window_stop - REF_PERIOD) - cycle_mean(window_start)
-    # A fast feedback clock must pull V_CTRL down, a slow one up
-    right_sign = bool(freq_error != 0 and np.sign(correction) == -np.sign(freq_error))
-    power = measure.mean_power_mw(time, -waves["idd"], setting.vdd, window_start, window_stop)
-
     # Read the ring's frequency over its first cycles, before V_CTRL has moved
     first = clk[(clk >= START_UP) & (clk < START_UP + START_WINDOW)]
     if first.size < 5:
         raise LoopError("too few output edges at the start of the transistor run")
     start_error = (first.size - 1) / (first[-1] - first[0]) / (N * REF_HZ) - 1
 
+    # Compare V_CTRL over the first and last reference cycles of the window
+    def cycle_mean(t0):
+        sel = (time >= t0) & (time < t0 + REF_PERIOD)
+        return float(np.mean(waves["vctrl"][sel]))
+
+    correction = cycle_mean(window_stop - REF_PERIOD) - cycle_mean(window_start)
+    # A ring that starts fast must pull V_CTRL down, a slow one up
+    right_sign = bool(start_error != 0 and np.sign(correction) == -np.sign(start_error))
+    power = measure.mean_power_mw(time, -waves["idd"], vdd, window_start, window_stop)
+
     # Fit the output's tones together with the start's drift
     spur, tone = measure.spur_drift_dbc(clk[clk >= START_UP], SPUR_TONES)
-    return {"cpu": cpu, "count": count, "moduli": moduli, "freq_error": freq_error,
+    return {"count": count, "moduli": moduli, "freq_error": freq_error,
             "correction": correction, "right_sign": right_sign, "power": power,
             "start_error": start_error, "spur": spur, "tone": tone,
             "f_out": 1 / float(np.mean(np.diff(clk[clk >= window_start])))}

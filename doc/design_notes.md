@@ -14,6 +14,9 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | 17 % overlap between bands 6 and 7 at typ, 4.2 % at slow | A plain binary bank with a total ratio of 5 gave a step of 1.45 at the top | Weights for an equal largest step of about 1.37, 1 GHz moved into band 5 at typ |
 | K_V of 1.27 /V at the fast corner's lock point | R = 22 kΩ in the V-to-I stage | R = 24 kΩ |
 | No operating point at ss and −40 °C | The floating bank plates left gmin stepping no path | The testbench sets rshunt = 1e12 |
+| A ring re-centred on the bias cell's floor current (three times wider inverters, a 1.15:1 floor copy, 18 kΩ, new bank weights) put 1 GHz between 0.51 and 0.63 V at typ, slow and fast, but it was not taken into the core | At fast, bands 6 and 7 gave no valid output edge at V_CTRL = 0.3 V after a start from the operating point, so the vco bench printed no band ratio or overlap there (suspected: vr below the output inverter's threshold at ff and −40 °C with little current) | Open: the ring waits for a lower-threshold output stage or more floor in the top bands, and for the phase-noise resizing below |
+| On the way, a 1:1 floor gave K_V of 1.32 /V at typ, a 1.3:1 floor flattened slow's top band (ratio 1.39) and raised fmin at fast to 565 MHz, and one bank put slow_cold's 1 GHz point at 0.694 V | The floor sets K_V against the V-to-I share, and vr neared vdd at slow | Floor 1.15:1, inverters 1.5 times wider, bank weights refitted from a 1/C model of the sweeps |
+| The ring's phase noise is −73.7 dBc/Hz at 1 MHz at slow with a 784 kHz 1/f³ corner against −96 dBc/Hz and 200 kHz | The current that sets the frequency carries the summing diode's and the bias cell's flicker straight into vr, whatever the mirror ratio; the ring inverters give at most 2.3 % | Open. The three times wider ring gained only 3 dB. The next step is the V-to-I stage at the ring current with a 1:1 mirror, longer summing and source devices, and a low-pass on the floor's gate line |
 
 ## bias
 
@@ -30,6 +33,8 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | One FVC moved the other's output by up to 98 mV | The ramp units' drains swung with the ramp and kicked the shared gate line by 55 to 89 mV p-p | Dump node held near the middle of the ramp swing and local decoupling of the gate line (second cut) |
 | A PMOS-input buffer took only 15 % of the error each sample and covered no full ramp range | One input pair cannot follow 0.12 to 0.8 V | Complementary hold buffer |
 | The ramp units had 0.05 V of drain headroom | PMOS steering switches held the common node at 0.7 to 0.8 V | NMOS steering switches |
+| A second FVC (54 pF at 1.6 mA) with a V/R ramp cell and a 4-bit ramp trim of 1.8:1 met 26.0 µV a sample at slow and put V_F at f_ref within 0.45 to 0.65 V at every corner and crossing, but it was not taken into the core | Its slope at f_ref is 0.74 of V_F/f_ref at slow and 0.38 at slow_cold, where the NMOS steering switch clips the ramp current above about 0.45 V; slow_cold lands on the last trim code; the pair's offset is σ = 1.06 mV against about 0.9 mV left after ota_freq's share; the core needs the ramp cell, a bias output for it and cmp's fifth input | Open: a PMOS beside each steering switch, one more trim code at the top, and the core's new pins |
+| The ramp cell's first amplifier did not regulate, and a one-stage amplifier left 3 to 16 % of tap error | An NMOS pair sensing near vdd ran in triode, and a gain of 12 to 20 was too low for the follower's 0.2 V of V_GS change | V/R onto R_set to vss with a PMOS pair, then a second stage (0.5 to 0.9 mV of error) |
 
 ## Transconductors and trim
 
@@ -88,5 +93,21 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The transistor run at slow (hand run C) started 6.3 % fast, where the 6 mV offset predicts about 0.6 % | The ring is fitted on an ideal 10 µA, while the bias cell gives about 12 µA at slow (review finding 38) | Open: the ring fitted in its core context. The loop now prints the predicted error beside the one over the count. At typ the transistor ring of `signoff sim signoff/fvcpll.toml loop --corner typ` ran at 1012.4 MHz over its first 20 ns, where the fit predicts 1005.4 MHz at the same V_CTRL (+0.7 %), and at 997.6 MHz at 200 ns, 0.7 % above the fit there too |
 | With the ring fitted in its core context, no band reaches 1 GHz with V_CTRL inside 0.45 to 0.8 V at slow: band 5 tops out at 968 MHz at 0.8 V and band 6 reaches 1 GHz at 0.336 V | The bias cell gives the ring 12.07 µA of floor current at slow against the 10 µA it was designed on, which moves every band up by about 7 %; the band plan had only 5.8 % of overlap at slow | Open: the band plan is being re-centred on the bias cell's current. The loop takes the band whose fitted 1 GHz point lies nearest the middle of the window 0.3 to 0.8 V |
 | The core-context ring fit costs 267 CPU-s at typ, twice the old one | The counter, outdiv at ÷1, outbuf and the clock load simulate with the ring | Five fit points from 0.3 to 0.8 V, a 28 ns run a point, and fits that stop at the first band within 0.12 V of the window's middle |
+| The clean-clone sign-off run at commit dbe3d79 counted 9 fb edges in ten reference cycles at typ, and its correction read as the wrong sign, so lock_typ failed although the run started 0.548 % fast where 0.536 % was predicted and V_CTRL moved down by 10.4 mV | In lock at this angle the fb edges sit within 0.1 ns of the reference edges, so a window that starts at a reference edge counts nine or ten by a few picoseconds; and the frequency error averaged over the window, taken for the sign, was already past the correction (−0.25 %) | The window is placed half a reference period away from the fb edges, and the correction's sign is judged against the frequency error at the start. Read again from that run's waveforms, typ gives 10 edges of 20 ring cycles each and the right sign |
 
 Hand run I (typ, at commit 773c41e, the first ring fit in its core context) started its transistor ring 0.578 % above 1 GHz where the fit and the 6 mV offset predict 0.562 %, so the fit now agrees within 0.02 %; it held at 372.5° and read a spur of −54.9 dBc at 12.5 MHz from the transistor run's edges (−63.6 dBc from the control ripple), 3078 CPU-s in all. Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
+
+## Model and logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model's phase step never captured at any angle code when ota_freq's limit was read as 1.5 µA | ota_freq's output current then lies below ota_phase's during a slip, so the phase path overruns the frequency path | With the in-core ota_freq's fitted limit of 7.1 µA at typ the model captures at typ and fast; at slow angle codes 0 and 7 still slip (pll_settle open) |
+| The model bench spent 376 CPU-s on the ring fit and about 220 CPU-s of ring noise for each band | Every band was swept over several points, and the ring noise ran at both band ends | Bands read at three voltages, and the ring noise taken once a corner for both ends; 440 to 544 CPU-s a corner in the 04:11 UTC runs |
+| The model bench read no FVC noise on the first-cut deck | It rewrote the deck's `setplot noiseN` lines for a later deck whose plots were numbered differently | The deck is run as written |
+| The ring noise stopped at every corner on the first-cut ring ("a kick moved an edge by more than a quarter cycle") | Kicks of 3 and 20 fC, sized for a three times wider ring, and offsets against a grid of the period that wrap over hundreds of cycles | Kicks of 1.5 and 5 fC, offsets unwrapped, and each fitted step checked against an eighth of a cycle |
+| The ring's kicked transient cost 2.6 CPU-s a simulated ns at a 2 ps step, the kick phases bunched, and a 15 ns warm-up left 10 to 20 % errors | About 160 MOSFETs at a fine step, a golden-ratio spacing against a period 0.75 % off the guess, and a period still creeping | One kicked run at a 6 ps cap, whole-cycle spacing with van der Corput fractions, and a joint fit of the kick steps with a cubic drift after 30 ns |
+| The logic's phase acquisition and final lock passed at once | A restart of the good-window count took effect one cycle late, so the previous step's four good windows were still seen | The lock flag is ignored in the restart cycle |
+| A hop from N = 20 to 18 ran 11 % above the programmed frequency | The counter took the new N in the same cycle as the output was turned off | The output goes off through its handshake first, then the counter takes N |
+| An N written during calibration gave one cycle of clk_ok at the old frequency | The write was seen only once the logic was running | Final lock goes straight to the hop |
+| FLL acquisition never met its count with more than about 7 mV of FVC offset | The frequency loop settles a few percent fast with such an offset, so the count stays more than one off 64 | Acquisition moves on after eight windows and the window check judges the band |
+| A swap of Gray bits 0 and 1 was not caught by the logic bench | 64-edge windows repeat the low bits | The planted logic fault swaps bits 5 and 6, which spoils three windows in four |
