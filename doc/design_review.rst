@@ -200,22 +200,22 @@ Findings of the review of the first closed loop
      - The first-cut FVCs, ota_freq and ota_phase alone give 15.7 ps of jitter at typical and 18.8 ps at slow, and the phase path's own noise had no target.
      - high
      - Noise targets for the FVC (27 µV a sample), ota_freq (6 nV/√Hz), ota_phase (90 nV/√Hz), xorpd (50 nV/√Hz) and itrim (40 nV/√Hz), with f_z at 0.24 MHz.
-     - The model's jitter row with each source on its own line, waits for the model and the redesigned blocks.
+     - The model bench prints jitter_ps with each source on its own line at every corner, now; the noise benches of ota_phase, itrim and xorpd, now. The redesigned blocks wait: ota_phase and itrim miss their targets, and the ring's own noise (finding 36) dominates.
    * - 28
      - gm_f on a fixed 10 µA spreads −31 % to +35 %, so at slow f_z reaches 0.34 MHz against f_c of 0.49 MHz and the phase margin falls to 41° to 46°.
      - high
      - ota_freq biased so that gm_f follows 1/R like gm_p, and V_F trimmed.
-     - The model's bandwidth and margin rows at both band ends, wait. The settling run at slow rings with a period of about 3 µs (see the loop entries of the design notes), which this finding explains.
+     - The model bench's bandwidth and margin rows at both band ends with the gain code of the logic's rule, now (pm_pll 24° at slow). The fix waits: a second cut of ota_freq tracked 1/R but its narrow linear range slowed the pull-in, so the first cut stays in the core.
    * - 29
      - The ramp current spreads from 477 µA at slow_cold to 1118 µA at fast_hot, which puts V_F at 0.33 V and at 0.68 V.
      - high
      - A V/R ramp source and a ramp trim of at least 1.7:1 against a supply-ratioed tap.
-     - The fvc bench at every corner and crossing and a logic case for the ramp trim, wait.
+     - The logic bench's ramp trim case at both ends of the range, now. A V/R ramp cell with a 1.8:1 trim is benched at every corner and crossing but not yet in the core (its slope misses at slow and slow_cold), waits.
    * - 30
      - Lock by counts misses a slow slip of 43° per µs.
      - high
      - In PLL mode f4 is sampled at both edges of r4 in every ÷4 cycle.
-     - Logic bench with a slipping model, waits.
+     - The logic bench's slip case (lost within 10 µs) and its case of a ring at three times the target, now.
    * - 31
      - A settling run at a 200 ps step cap wandered by ±10° and never held within 3°.
      - high
@@ -235,17 +235,17 @@ Findings of the review of the first closed loop
      - The FVC pair's kick offset moves with the angle code by 27° to 52°, and one trim at code 4 leaves it.
      - medium
      - The short trim at each programmed code stays in the sequence.
-     - The angle bench over all eight codes, waits.
+     - The logic's short trim at each programmed code and its angle-write cases, now. The angle bench over all eight codes with the kick offset (±4.75 mV at 90° and 270° of relative timing in the second FVC), waits.
    * - 35
      - The spur came from the behavioural ring's control ripple, and read from the transistor run's edges with a straight line removed it is −26 dBc.
      - medium
      - The spur from the whole-transistor run's edges with the four tones fitted together with the start's drift.
-     - The loop's spur figure, waits. The loop still gives the ripple estimate.
+     - The loop's spur_dbc from the transistor run's output edges, fitted with a cubic drift and a settling exponential, and a measurement test with a known tone on a decaying drift, now. The ripple estimate is printed beside it.
    * - 36
      - The ring's phase noise has not been simulated, and its floor current carries the bias's noise.
      - medium
      - The ring's noise from its ISF and .noise at every corner.
-     - The model's ring line and the phase-noise plot, wait.
+     - ``python -m fvcpll.ringnoise`` and the model's ring line and phase-noise plot, now: −73.7 dBc/Hz at 1 MHz at slow against −96. The resizing waits.
    * - 37
      - The power guides of 8.1 mW held the noise back while the row allows 16 mW.
      - low
@@ -255,4 +255,4 @@ Findings of the review of the first closed loop
      - The ring was fitted on an ideal 10 µA, so at slow the transistor run started 6.1 % fast, and at fast V_CTRL moved the wrong way, which a count of ten edges did not see.
      - high
      - The ring fitted in its core context, and the transistor run's starting frequency error held within 0.2 % of what the V_CTRL offset predicts.
-     - The loop prints the transistor run's starting frequency error beside the predicted one, now. The fit in core context and the 0.2 % condition in locked wait.
+     - The ring fitted on the bias cell's floor current with its core loads, and the 0.2 % condition in locked, now. Hand run I at typ started 0.578 % above 1 GHz where 0.562 % was predicted.

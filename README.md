@@ -29,32 +29,41 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | vco_fmin | ≤ 500 MHz | 301 (typ), 267 (slow), 364 (fast) | vco bench |
 | vco_fmax | ≥ 1000 MHz | 2091 (typ), 1805 (slow), 2424 (fast) | vco bench |
 | vco_overlap | ≥ 5 % | 20.1 (typ), 5.8 (slow), 28.3 (fast) | vco bench |
-| lock_typ | locked | met: held within 3° from 2.83 µs at 374.1°; 10 fb edges of 20 ring cycles each, V_CTRL moved −16.4 mV against a fast start | loop bench, both runs |
-| power | ≤ 16 mW at typ | 4.58 mW | loop bench, transistor run |
-| spurs | ≤ −35 dBc | −63.6 (typ, 25 MHz), −68.8 (slow, 25 MHz), −55.1 (fast, 12.5 MHz) | loop bench, settling run's control ripple through the fitted K_VCO |
-| lock (every corner) | locked | met at typ and fast; unmet at slow, which rings with a period of about 3 µs and had not held at 4 µs. The transistor run at fast started at 995.1 MHz where the fit and the 6 mV offset predict 1006.1 MHz, so its start is not yet in lock in the sense of review finding 38 | loop bench, both runs |
-| bw, pm, fll_settle, pll_settle, jitter, supply_step | | unmet: the phase-domain model is not built | |
-| model_match | ≤ 20 % | unmet: the phase-domain model is not built | |
+| bw_fll | 0.4 to 1.5 MHz | 0.672 (typ), 0.395 (slow, unmet), 0.985 (fast) | model bench |
+| bw_pll | 0.4 to 1.5 MHz | 0.554 (typ), 0.376 (slow, unmet), 0.686 (fast) | model bench |
+| pm_fll | ≥ 50° | 79.1 (typ), 83.5 (slow), 75.6 (fast) | model bench |
+| pm_pll | ≥ 50° | 55.3 (typ), 24.4 (slow, unmet), 62.5 (fast) | model bench |
+| fll_settle | ≤ 3 µs at slow | 2.08 µs | model bench |
+| pll_settle | ≤ 15 µs at slow | unmet: angle codes 0 and 7 keep slipping, the others settle in 15.8 to 18.0 µs | model bench |
+| jitter | ≤ 15 ps | unmet: 86.7 (typ), 184.8 (slow), 72.4 (fast) ps, of which the ring gives 82.7, 179.6 and 68.9; FLL-only 127.8, 212.6, 111.9 ps. Estimates from simulated sensitivities and device noise | model bench |
+| supply_step (stretch) | ≤ 2.5 µs | 3.12 (typ), no settling within the run (slow), 2.20 (fast) | model bench |
+| lock_typ | locked | met once the count window is placed between the fb edges (see below): settled at 374.3°, 10 fb edges of 20 ring cycles each, started 0.548 % fast against 0.536 % predicted, V_CTRL moved −9.3 mV | loop bench, both runs |
+| lock (every corner) | locked | met at typ and fast as above (fast: 379.8°, started 0.598 % fast against 0.602 % predicted); unmet at slow, where 1 GHz lies in band 6 at 0.336 V and the settling run rings | loop bench, both runs |
+| model_match | ≤ 20 % | unmet: the loop does not yet run the model on its own start | |
+| spurs | ≤ −35 dBc | −51.1 (typ, 12.5 MHz), −70.9 (slow, 25 MHz), −47.1 (fast, 12.5 MHz); control-ripple estimate −63.4, −64.3, −57.9 | loop bench, transistor run's output edges |
+| power | ≤ 16 mW at typ | 4.57 mW | loop bench, transistor run |
 | angle_error | ≤ 5° | unmet: the angle bench is not built | |
-| logic and flow rows | | unmet: the logic is not built | |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset (cases on the model's first-cut parameters) | logic bench |
+| flow rows | | unmet: the logic's flow script is not built | |
 
-The vco figures come from `signoff sim signoff/fvcpll.toml vco --corner CORNER`. The loop figures come from the sign-off run of `bash .ci/run` on a clean clone of this release, which took 54 min 35 s of wall time on 8 cores while other runs shared the machine. `signoff sim signoff/fvcpll.toml loop --corner typ` (`make loop`) gave the same figures at typ.
+The figures come from the sign-off run of `bash .ci/run` on a clean clone of commit dbe3d79 (wall time in the closing line of its log), except the lock rows. That run judged typ and fast as not locked, because in lock the fb edges sit within 0.1 ns of the reference edges and its counting window, which started at a reference edge, caught nine of them, and because it took the correction's sign from the frequency error averaged over the window, after the correction. The loop bench now places the window half a period away from the fb edges and judges the sign against the frequency error at the start; the lock figures above are that run's waveforms read again by the present code (`fvcpll.loop.judge_transistor_run`). The whole of CI was not run again on the present commit.
 
 ### Closed loop
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| band, preset tap | 5, 0.65 V | 6, 0.43 V | 4, 0.58 V | ring fit |
-| 1 GHz point, K_V | 0.634 V, 0.89 /V | 0.416 V, 0.97 /V | 0.599 V, 1.02 /V | ring fit |
-| angle at the end (set 385.7°) | 374.1° at 3.80 µs, held from 2.83 µs | 353.5° at 3.96 µs, ringing | 378.7° at 2.52 µs, held from 1.63 µs | settling run |
-| V_CTRL at the end | 0.6336 V | 0.4204 V | 0.5987 V | settling run |
-| fb edges in ten reference cycles, ring cycles in each | 10, 20 | 10, 20 | 10, 20 | transistor run |
-| V_CTRL's move over the count | −16.4 mV | −39.6 mV | +2.1 mV | transistor run |
-| frequency error over the count, and predicted at the start by the 6 mV offset | +0.11 %, +0.54 % | +6.5 %, +0.58 % | −0.77 %, +0.61 % | transistor run, ring fit |
-| power | 4.58 mW | 4.46 mW | 5.09 mW | transistor run |
-| CPU time: fit, preset and settling, alignment and transistor | 146 s, 1908 s, 1084 s | 148 s, 1928 s, 979 s | 152 s, 1375 s, 1202 s | each run |
+| floor current from the bias cell | 10.26 µA | 12.07 µA | 9.64 µA | bias cell's operating point |
+| band, preset tap | 5, 0.65 V | 6, 0.43 V | 4, 0.55 V | ring fit |
+| 1 GHz point, K_V | 0.627 V, 0.90 /V | 0.336 V, 0.92 /V | 0.610 V, 1.02 /V | ring fit |
+| angle at the end (set 385.7°) | 374.3°, held from 1.87 µs | 390.9° at 3.96 µs, ringing | 379.8°, held from 2.43 µs | settling run |
+| V_CTRL at the end | 0.6258 V | 0.3256 V | 0.6091 V | settling run |
+| start error, measured and predicted | +0.548 %, +0.536 % | −0.396 %, −0.335 % | +0.598 %, +0.602 % | transistor run, ring fit |
+| fb edges in ten reference periods, ring cycles in each | 10, 20 | 10, 20 | 10, 20 | transistor run |
+| V_CTRL's move over the count | −9.3 mV | +1.0 mV | −9.0 mV | transistor run |
+| power | 4.57 mW | 4.39 mW | 5.09 mW | transistor run |
+| CPU time: fit, preset and settling, alignment and transistor | 289 s, 1721 s, 1041 s | 406 s, 1913 s, 979 s | 291 s, 1755 s, 1207 s | each run |
 
-The settling run has a 100 ps step cap and stops once the angle has held within a 2.5° band for 40 reference cycles, or at 4 µs. At typ the angle rose to 458° during the pull-in from the preset, came down to 352° at 1.5 µs and rose back to hold at 374° from 2.83 µs (plots/loop_lock.png). The 11.6° between the held angle and the set one is the untrimmed offset with the trim at code 0. The frequency error over the count is an average while V_CTRL is being corrected, so at typ it reads less than the offset predicts. Over its first 20 ns the transistor ring ran 0.7 % above the fit at the same V_CTRL at typ (1012.5 MHz), 7.7 % above it at slow (1083.3 MHz) and 1.1 % below it at fast (995.1 MHz), read from the transistor runs' output edges. The fit on an ideal 10 µA differs from the bias cell's current (review finding 38), so locked does not yet ask for the predicted and measured errors to agree. The settling run's tolerance is not yet converged. At typ, halving the cap moved the held angle by 1.1° and 3.0°, while at reltol = 10⁻⁴ runs at 100 and 50 ps held at 379.6° and 379.7°, 5.5° from the release's 374.1°. That tolerance costs about 1.75 times the CPU a simulated nanosecond, which does not fit CI's budget at slow yet (design notes).
+The settling run has a 100 ps step cap and stops once the angle has held within a 2.5° band for 40 reference cycles, or at 4 µs. The 11.4° between the held angle at typ and the set one is the untrimmed offset with the trim at code 0. The settling run's tolerance is not yet converged: at typ, halving the cap moved the held angle by 1.1° and 3.0°, while at reltol = 10⁻⁴ runs at 100 and 50 ps held at 379.6° and 379.7°. That tolerance costs about 1.75 times the CPU a simulated nanosecond, which does not fit CI's budget yet (design notes). In 230 ns the transistor runs at typ and fast corrected the 6 mV offset and went on to −0.26 % and −0.85 % below 1 GHz, a larger swing than the model's loop gives; this is not yet understood.
 
 ### Blocks at the typical corner
 
@@ -67,9 +76,9 @@ The settling run has a 100 ps step cap and stops once the angle has held within 
 | fvc | V_F = 0.56 V at f_ref, T_D = 13.9 ns, monotonic from 0.25× to 5×, 36.6 µV rms a sample (38.9 at slow), 1.41 mW | benches/fvc.sp, benches/fvc_noise.sp |
 | bias | 10.2 µA on each output, settled 1.87 µs after the supply step | benches/bias.sp |
 | ota_freq | gm_f = 197 µS at code 1, 10.9 nV/√Hz, flicker corner 45 kHz | benches/ota_freq.sp |
-| ota_phase | gm_p = 5.97 µS at code 1, input common mode 0.2 to 1.0 V, linear beyond ±0.7 V | benches/ota_phase.sp |
-| itrim | LSB 0.73 to 0.76°, range at least ±374° at every gain code | benches/itrim.sp |
-| xorpd | V_LF within 0.78 mV of D·V_DD for D from 0.25 to 0.75 and the comparator tap within 0.82 mV, 5.6 mV p-p ripple, V_LF settled to 99 % in 0.79 µs | benches/xorpd.sp |
+| ota_phase | gm_p = 5.97 µS at code 1, input common mode 0.2 to 1.0 V, linear beyond ±0.7 V, 446 nV/√Hz at 1 MHz (496 at slow, unmet against 90), 0.02 nA leakage when disabled | benches/ota_phase.sp, benches/ota_phase_noise.sp |
+| itrim | LSB 0.73 to 0.76°, range at least ±374° at every gain code; noise over gm_p at about ±100° 107 nV/√Hz sinking and 198 sourcing at 1 MHz (unmet against 40) | benches/itrim.sp, benches/itrim_noise.sp |
+| xorpd | V_LF within 0.80 mV of D·V_DD for D from 0.25 to 0.75 and the comparator tap within 0.82 mV, 5.7 mV p-p ripple, V_LF settled to 99 % in 0.87 µs, 36 nV/√Hz at vlf at 100 kHz (43.8 at slow) | benches/xorpd.sp, benches/xorpd_noise.sp |
 | vref | taps within 0.19 mV of V_DD·(0.25 + k/14) | benches/vref.sp |
 | vctrl | presets 0.549, 0.450 and 0.649 V, window taps 0.300 and 0.800 V | benches/vctrl.sp |
 | cmp | threshold within ±0.9 mV over ten mismatch samples, input common mode 0.24 to 0.96 V | benches/cmp.sp, benches/cmp_mismatch.sp |
@@ -95,7 +104,7 @@ Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corne
 
 ## How the loop is judged
 
-A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs. The log lists which blocks each run holds as transistors, with their MOSFET counts. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference cycles, exactly N ring cycles in each, and V_CTRL moving against the frequency error. The ring is fitted in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. The transistor run's ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges. The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run.
+A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs. The log lists which blocks each run holds as transistors, with their MOSFET counts. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference periods (a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges), exactly N ring cycles in each, and V_CTRL moving against the frequency error at the start. The ring is fitted in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. The transistor run's ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges. The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run.
 
 ## Where things are
 

@@ -64,67 +64,67 @@ The preset's time constant and the comparator's offset and noise are not measure
 
 ## Figures
 
-Each column comes from one run of `python3 -m fvcpll.modelbench --corner CORNER --plot build/model/phase_noise_CORNER.png`, run one after another from 02:48 UTC on 2026-12-21, on the blocks as they stood in the working tree at that time (vco, fvc, ota_freq and xorpd were being redesigned in place, so later blocks will give other figures). Each row is the worse of the two band ends, each at the gain code that the rule picks. CPU time is the user time of the whole command.
+Each column comes from one run of `python3 -m fvcpll.modelbench --corner CORNER` at 04:11 UTC on 2026-12-21, on the blocks of commit 8a8cb9b, which are the blocks in the core (the first-cut ota_freq, FVC and ring, xorpd with its 60 kΩ second resistor). The three corners ran side by side, one ngspice thread each. Each row is the worse of the two band ends, each at the gain code that the rule picks. CPU time is the bench's own figure.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| bw_fll_mhz | 0.4 to 1.5 | 0.545 | **0.388, unmet** | 1.194 |
-| bw_pll_mhz | 0.4 to 1.5 | 0.468 | **0.369, unmet** | 1.052 |
-| pm_fll_deg | ≥ 50 | 80.0 | 83.1 | 72.5 |
-| pm_pll_deg | ≥ 50 | **48.4, unmet** | **25.6, unmet** | 65.2 |
-| fll_settle_us | ≤ 3 at slow | 2.52 | 2.64 | 1.52 |
-| pll_settle_us | ≤ 15 at slow | **inf, unmet** | **inf, unmet** | **inf, unmet** |
-| jitter_ps (PLL mode) | ≤ 15 | **86.7, unmet** | **133.1, unmet** | **62.0, unmet** |
-| jitter_fll_ps (FLL-only) | reported | 103.7 | 140.4 | 78.1 |
-| supply_step_us (stretch) | ≤ 2.5 | **4.76, unmet** | **9.48, unmet** | 2.28 |
-| CPU time | | 651 s | 766 s | 558 s |
+| bw_fll_mhz | 0.4 to 1.5 | 0.672 | **0.395, unmet** | 0.985 |
+| bw_pll_mhz | 0.4 to 1.5 | 0.554 | **0.376, unmet** | 0.686 |
+| pm_fll_deg | ≥ 50 | 79.1 | 83.5 | 75.6 |
+| pm_pll_deg | ≥ 50 | 55.3 | **24.4, unmet** | 62.5 |
+| fll_settle_us | ≤ 3 at slow | 1.12 | 2.08 | 1.00 |
+| pll_settle_us | ≤ 15 at slow | 9.76 | **inf, unmet** | 7.12 |
+| jitter_ps (PLL mode) | ≤ 15 | **86.7, unmet** | **184.8, unmet** | **72.4, unmet** |
+| jitter_fll_ps (FLL-only) | reported | 127.8 | 212.6 | 111.9 |
+| supply_step_us (stretch) | ≤ 2.5 | **3.12, unmet** | **inf, unmet** | 2.20 |
+| CPU time | | 522 s | 440 s | 544 s |
 
-inf means that the angle was still more than 3° from the programmed one at the end of the 60 µs stepped run.
+inf means that the angle was still more than 3° from the programmed one at the end of the 60 µs stepped run. At slow, angle codes 1 to 6 settle in 15.8 to 18.0 µs and codes 0 and 7 keep slipping.
 
 | Fitted figure | typ | slow | fast |
 |---|---|---|---|
-| bands that lock 1 GHz in 0.3 to 0.8 V | 4, 5 | 4, 5 | 4, 5 |
-| 1 GHz point, K_V (lower band) | 0.596 V, 1.053 /V | 0.719 V, 0.688 /V | 0.458 V, 1.369 /V |
-| 1 GHz point, K_V (upper band) | 0.459 V, 1.218 /V | 0.510 V, 0.886 /V | 0.363 V, 1.605 /V |
-| counts at vlo and vhi, gain code (lower band) | 216, 270, code 0 | 200, 237, code 2 | 261, 334, code 0 |
-| counts at vlo and vhi, gain code (upper band) | 253, 315, code 0 | 236, 280, code 1 | 301, 385, code 0 |
-| V_F, S_F·f_ref | 0.561 V, 0.451 V | 0.517 V, 0.355 V | 0.646 V, 0.475 V |
-| T_D | 13.9 ns | 15.7 ns | 10.8 ns |
-| FVC noise a sample, ramp ratio flicker | 24.4 µV, 2.61 ppm | 26.0 µV, 2.70 ppm | 23.8 µV, 2.56 ppm |
-| gm_f at codes 0 to 3 (µS) | 144, 206, 289, 413 | 119, 171, 239, 341 | 178, 254, 356, 509 |
+| bands that lock 1 GHz in 0.3 to 0.8 V | 5, 6 | 6 | 4, 5 |
+| 1 GHz point, K_V (lower band) | 0.626 V, 0.893 /V | 0.335 V, 0.940 /V | 0.609 V, 0.998 /V |
+| 1 GHz point, K_V (upper band) | 0.331 V, 1.312 /V | | 0.471 V, 1.240 /V |
+| counts at vlo and vhi, gain code (lower band) | 214, 261, code 1 | 277, 317, code 1 | 219, 274, code 0 |
+| counts at vlo and vhi, gain code (upper band) | 295, 360, code 0 | | 256, 321, code 0 |
+| V_F, S_F·f_ref | 0.558 V, 0.474 V | 0.516 V, 0.376 V | 0.644 V, 0.501 V |
+| T_D | 13.9 ns | 15.6 ns | 10.7 ns |
+| FVC noise a sample, ramp ratio flicker | 36.6 µV, 3.60 ppm | 38.9 µV, 3.65 ppm | 35.9 µV, 3.34 ppm |
+| gm_f at codes 0 to 3 (µS) | 140, 200, 281, 401 | 108, 155, 216, 309 | 179, 256, 359, 512 |
 | gm_p at codes 0 to 3 (µS) | 4.19, 5.99, 8.38, 11.97 | 3.82, 5.46, 7.63, 10.89 | 4.72, 6.74, 9.43, 13.48 |
-| ota_freq output limit at code 1 | 1.51 µA | 1.73 µA | 1.51 µA |
+| ota_freq output limit at code 1 | 7.10 µA | 5.77 µA | 8.73 µA |
 | averaging poles | 0.83, 2.94 MHz | 0.67, 2.41 MHz | 1.04, 3.63 MHz |
-| f_z | 0.306 MHz | 0.407 MHz | 0.278 MHz |
+| f_z | 0.301 MHz | 0.424 MHz | 0.261 MHz |
 | trim LSB at code 1, C_C | 7.52 nA, 20.1 pF | 6.63 nA, 22.1 pF | 9.20 nA, 18.1 pF |
-| ring supply sensitivity, FVC supply sensitivity | 0.62, 0.95 | 0.60, 1.13 | 0.63, 1.02 |
-| ring L(1 MHz), 1/f³ corner | −76.8 dBc/Hz, 774 kHz (band 4) | −76.4 dBc/Hz, 684 kHz (band 5) | −75.7 dBc/Hz, 690 kHz (band 4) |
+| ring supply sensitivity, FVC supply sensitivity | 0.65, 0.80 | 0.76, 1.00 | 0.65, 0.84 |
+| ring L(1 MHz), 1/f³ corner | −75.8 dBc/Hz, 1112 kHz (band 5) | −73.7 dBc/Hz, 785 kHz (band 6) | −76.0 dBc/Hz, 1146 kHz (band 4) |
 
 ### Jitter by source
 
-Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. The run that drew plots/phase_noise.png is the typ run above.
+Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. plots/phase_noise.png was drawn from an earlier typ run (02:48 UTC) on blocks that were then being changed, and has not been redrawn from these runs (`make phase-noise` does it).
 
-| Source (ps) | typ (band 4) | slow (band 5) | fast (band 4) |
+| Source (ps) | typ (band 5) | slow (band 6) | fast (band 4) |
 |---|---|---|---|
-| ring | 83.7 | 128.4 | 59.4 |
-| ota_phase | 16.7 | 28.8 | 12.4 |
-| itrim over gm_p | 10.3 | 10.8 | 8.3 |
-| fvc_ref sampling | 7.1 | 10.5 | 6.3 |
-| fvc_fb sampling | 7.1 | 10.5 | 6.3 |
-| ota_freq white | 4.5 | 8.2 | 3.2 |
-| ramp ratio flicker | 2.1 | 2.4 | 2.3 |
-| ota_freq flicker | 2.0 | 3.0 | 1.6 |
-| xorpd | 1.0 | 1.8 | 0.7 |
-| vref | 0.6 | 1.1 | 0.4 |
+| ring | 82.7 | 179.6 | 68.9 |
+| ota_phase | 16.3 | 30.0 | 12.1 |
+| ota_freq white | 10.9 | 18.8 | 8.5 |
+| fvc_ref sampling | 10.1 | 14.9 | 9.2 |
+| fvc_fb sampling | 10.1 | 14.9 | 9.2 |
+| itrim over gm_p | 7.0 | 11.2 | 8.1 |
+| ota_freq flicker | 5.2 | 6.6 | 5.1 |
+| ramp ratio flicker | 2.8 | 3.0 | 3.0 |
+| xorpd | 1.0 | 1.9 | 0.7 |
+| vref | 0.6 | 1.2 | 0.4 |
 | dividers, buffers | 0.04, 0.02 | 0.05, 0.03 | 0.04, 0.02 |
-| total | 86.7 | 133.1 | 62.0 |
-| total without the ring | 22.7 | 35.4 | 18.0 |
+| total | 86.7 | 184.8 | 72.4 |
 
-The ring dominates at every corner. Its L(1 MHz) of about −76 dBc/Hz, from the ring noise method, is 20 dB above the −96 dBc/Hz that the ring's own row asks for, and its 1/f³ corner lies near the loop bandwidth, so the loop does not suppress it. Without the ring, ota_phase and itrim lead, ahead of the two FVCs. The bench's own OTA and itrim decks, run alone at typ at 02:07 UTC, read 446 nV/√Hz at 1 MHz for ota_phase (against 90) and 197 nV/√Hz over gm_p at ±132 LSB for itrim (against 40). ota_phase and itrim were not yet redesigned when these runs were made.
+The ring dominates at every corner. Its L(1 MHz) of −74 to −76 dBc/Hz is 20 dB above the −96 dBc/Hz that the ring's own target asks for, and its 1/f³ corner lies near the loop bandwidth, so the loop does not suppress it. Without the ring, ota_phase leads, ahead of ota_freq, the two FVCs and itrim, all of them still first cuts.
 
 ## Why the loop rows miss
 
-- **pll_settle.** After N steps from 18 to 20 the phase swings by several hundred degrees and slips. At the outer angle codes (0, 1 and 5 to 7) the XOR's mean output over a slip differs from V_REF by up to 0.3·V_DD, and the frequency path balances that with a steady frequency offset, so the loop keeps slipping instead of capturing, like a driven pendulum that keeps turning. The frequency path sets the loop's damping, and ota_freq's output saturates at about 1.2 µA beyond 10 mV of input at code 1 (1.5 to 1.7 µA in the tanh fit), below ota_phase's current during a slip (gm_p·0.3·V_DD, about 2 µA). A scan of `model.pll_settle` on `corner_defaults("typ")` with band 5 and only `i_max_f` changed gave these settling times over the eight angle codes. At fast, where the fitted K_V is 1.37 to 1.6 /V and the rule picks gain code 0, no angle code captures with the measured limit, while `corner_defaults("fast")` with a 10 µA limit settles every code at gain code 0 in 4.0 to 6.1 µs. ota_freq's output limit must therefore be raised to several times ota_phase's largest current (or ota_phase's current be limited), and ω_z/ω_c be kept low at gain code 0.
+- **pm_pll, bw and pll_settle at slow.** The FVC's slope at f_ref is only 0.73 of V_F/f_ref at slow (0.376 V against 0.516 V), below the 0.8 that the plan asks for, and gm_f on its fixed bias falls 23 % below typ. Both lower ω_c and raise ω_z, so f_z (0.42 MHz) passes f_c and the margin falls to 24°. The phase step then rings for about 16 µs, and at the outer codes it keeps slipping.
+- **pll_settle and the frequency path's limit.** After N steps from 18 to 20 the phase swings by several hundred degrees. At the outer angle codes the XOR's mean output over a slip differs from V_REF by up to 0.3·V_DD, and the frequency path must outrun ota_phase's current to stop the slip. A scan of `model.pll_settle` on `corner_defaults("typ")` with band 5 and only the ota_freq limit changed gave the settling times below; a second cut of ota_freq whose output rose to only 1.2 to 1.9 µA beyond 10 mV was therefore kept out of the core.
 
 | ota_freq limit at code 1 | gain code 0 (µs) | gain code 1 (µs) |
 |---|---|---|
@@ -133,9 +133,7 @@ The ring dominates at every corner. Its L(1 MHz) of about −76 dBc/Hz, from the
 | 10 µA | 7.4 to 12.0, inf at code 7 | 5.0 to 7.8 |
 | 20 µA | 7.4 to 9.8, inf at code 7 | 5.0 to 7.3 |
 
-- **pm_pll and bw at slow.** The FVC's slope at f_ref is only 0.69 of V_F/f_ref at slow (0.355 V against 0.517 V), below the 0.8 that the plan asks for. A low S_F lowers ω_c and raises ω_z alike, so ω_z/ω_c reaches about 1 and the margin falls to 26°. gm_f at slow (171 µS) also still falls 17 % below typ.
-- **pm_pll at typ.** ω_z/ω_c is 0.56 in band 4 at gain code 0, above the 0.45 that the plan allows, because the gain code measures K_V alone and picks ×0.7.
-- **supply_step.** The ring moves by about 0.6 % per % of supply, and the loop brings the frequency back within 0.1 % in 4.2 to 9.5 µs, which is as slow as its phase settling.
+- **supply_step.** The ring moves by 0.65 to 0.76 % per % of supply, and the loop brings the frequency back within 0.1 % in 2.2 to 3.1 µs at typ and fast, and not within the run at slow, where the phase path rings.
 - **jitter.** See the table above.
 
 ## Design failures met
@@ -144,14 +142,15 @@ The ring dominates at every corner. Its L(1 MHz) of about −76 dBc/Hz, from the
 |---|---|---|
 | `setplot noise1` found no plot in a deck with two operating points before its .noise | ngspice numbers plots with one counter, so the spectrum of the first .noise was noise2 | every deck takes the spectrum as `setplot previous` right after its .noise |
 | The first bench took 376 CPU-s for the ring alone | every band swept at 0.55 V and three bands over five points each, about 17 s a point | the band plan picks the bands, three points each and a fourth in each band that locks, and the search walks one band at a time where the plan misses. The ring noise method runs once a corner, in the band nearest the middle of the window, and both band ends take its spectrum |
-| The first-cut defaults set ota_freq's output limit at 11.6 µA | a tanh through its 19.5 mV linear range | the limit is fitted to the DC curve (about 1.5 µA at code 1) |
+| The first-cut defaults set ota_freq's output limit at 11.6 µA | a tanh through its 19.5 mV linear range | the limit is fitted to the DC curve; the in-core ota_freq gives 7.1 µA at code 1 at typ, which `corner_defaults` takes |
 | A failure inside the ring noise method ended the bench with a traceback | its error class was not caught | it is reported as a bench failure with a non-zero exit |
 
 ## Not run or not met
 
-- The model bench was not run at slow_cold and fast_hot. Without a band plan for those crossings it sweeps every band first and takes longer.
-- A corner cost 9.3 (fast), 10.9 (typ) and 12.8 (slow) CPU-minutes, against the 10 that the plan allows. The ring sweep (217 to 415 s) and the ring noise method (171 to 263 s) take most of it. At slow the band plan missed the bands of the changed ring and the bench swept every band. The walk from the measured bands towards 1 GHz was added after these runs. A second slow run with it (03:23 UTC) gave every figure of the slow column unchanged in 739 CPU-s, still over the 10 minutes, because it reads four bands at three points.
+- The model bench was not run at slow_cold and fast_hot.
+- A corner cost 440 to 544 CPU-s in the 04:11 UTC runs, within the 10 CPU-minutes allowed. The ring sweep and the ring noise method take most of it.
 - The divider and buffer line is an estimate from kT/C, not from a simulation.
 - The comparator's offset and noise and the preset's time constant are first-cut values and are not measured here.
-- The FVC decks drive one FVC on the bias cell's vg_ramp, which is how the core still connects it. When the ramp cell joins the core, the transfer deck must take it too.
+- The FVC decks drive one FVC on the bias cell's vg_ramp, which is how the core connects it. When a ramp cell joins the core, the transfer deck must take it too.
 - The stepped loop's settling runs are noiseless. The FVC sample noise is on in the logic's runs and in `simulate()` unless `sample_noise` is off.
+- The loop bench does not yet compare this model with its own settling run (model_error_pct).
