@@ -46,7 +46,7 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset (cases on the model's first-cut parameters) | logic bench |
 | flow rows | | unmet: the logic's flow script is not built | |
 
-The figures come from the sign-off run of `bash .ci/run` on a clean clone of commit dbe3d79 (wall time in the closing line of its log), except the lock rows. That run judged typ and fast as not locked, because in lock the fb edges sit within 0.1 ns of the reference edges and its counting window, which started at a reference edge, caught nine of them, and because it took the correction's sign from the frequency error averaged over the window, after the correction. The loop bench now places the window half a period away from the fb edges and judges the sign against the frequency error at the start; the lock figures above are that run's waveforms read again by the present code (`fvcpll.loop.judge_transistor_run`). The whole of CI was not run again on the present commit.
+The figures come from the sign-off run of `bash .ci/run` on a clean clone of commit dbe3d79, except the lock rows. That run took 78 min 38 s of wall time on 8 cores, over the 75 minutes allowed: the specification's benches took 62 min and the three planted faults 16 min, the last of them a vco bank fault whose three vco runs ran one after another. That fault has since left the configuration (pending row fault-circuit), and the loop's three corners remain the longest part. That run judged typ and fast as not locked, because in lock the fb edges sit within 0.1 ns of the reference edges and its counting window, which started at a reference edge, caught nine of them, and because it took the correction's sign from the frequency error averaged over the window, after the correction. The loop bench now places the window half a period away from the fb edges and judges the sign against the frequency error at the start; the lock figures above are that run's waveforms read again by the present code (`fvcpll.loop.judge_transistor_run`). The whole of CI was not run again on the present commit.
 
 ### Closed loop
 

@@ -102,7 +102,7 @@ inf means that the angle was still more than 3° from the programmed one at the 
 
 ### Jitter by source
 
-Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. plots/phase_noise.png was drawn from an earlier typ run (02:48 UTC) on blocks that were then being changed, and has not been redrawn from these runs (`make phase-noise` does it).
+Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. plots/phase_noise.png was drawn by `python3 -m fvcpll.modelbench --corner typ --plot plots/phase_noise.png` (`make phase-noise`) at 05:40 UTC on the same blocks, which gave the same typ figures.
 
 | Source (ps) | typ (band 5) | slow (band 6) | fast (band 4) |
 |---|---|---|---|
