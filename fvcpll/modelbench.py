@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fvcpll import bench, loop, model
+from fvcpll import measure, bench, loop, model
 
 ROOT = bench.ROOT
 N_LOCK = 20
@@ -53,26 +53,15 @@ def run(setting, name, body, measures_may_fail=False):
 
 def two_columns(setting, name):
     """x and y of a wrdata file holding one vector."""
-    path = setting.folder / name
-    if not path.is_file():
-        raise ModelBenchError(f"no data file {name}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(x) for x in line.split()]
-        except ValueError:
-            raise ModelBenchError(f"{name}:{number}: unreadable line") from None
-        if len(values) != 2:
-            raise ModelBenchError(f"{name}:{number}: expected two columns")
-        rows.append(values)
-    if len(rows) < 2:
+    try:
+        data = measure.read_wrdata(setting.folder / name, ["y"])
+    except measure.MeasureError as err:
+        raise ModelBenchError(str(err)) from None
+    if data["time"].size < 2:
         raise ModelBenchError(f"{name}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
+    if not (np.all(np.isfinite(data["time"])) and np.all(np.isfinite(data["y"]))):
         raise ModelBenchError(f"{name}: a value is not finite")
-    return data[:, 0], data[:, 1]
+    return data["time"], data["y"]
 
 
 def figure(text, name):
