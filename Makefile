@@ -28,13 +28,22 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup
 
 benches: $(addprefix bench-,$(BENCHES))
 
-# Every block bench at the corners and crossings, outside CI
+# Each block's shortest bench at the four crossings, outside CI
+CROSSINGS := slow_cold fast_hot slow_rbcs fast_rwcs
+CROSSING_BENCHES := bias vco prescaler counter div2 fvc ota_freq ota_phase xorpd vref vctrl itrim cmp outdiv outbuf
+
+# A failed run is printed at once and again at the end, and the target then fails.
 crossings: setup
-	for corner in typ slow fast slow_cold fast_hot; do \
-	  for bench in $(BENCHES); do \
-	    $(PYTHON) -m fvcpll.bench benches/$$bench.sp --corner $$corner || echo "FAILED $$bench $$corner"; \
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    if ! $(PYTHON) -m fvcpll.bench benches/$$bench.sp --corner $$corner; then \
+	      echo "FAILED $$bench $$corner"; failed="$$failed $$bench:$$corner"; \
+	    fi; \
 	  done; \
-	done
+	done; \
+	for run in $$failed; do echo "FAILED $$run"; done; \
+	test -z "$$failed"
 
 # Sizing tables of the lv devices and the inverter at typ, slow and fast
 sizing: setup

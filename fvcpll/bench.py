@@ -17,6 +17,9 @@ CORNERS = {
     "fast": dict(mos="mos_ff", rc="bcs", dio="dio_ff", vdd=1.26, temp=-40),
     "slow_cold": dict(mos="mos_ss", rc="wcs", dio="dio_ss", vdd=1.14, temp=-40),
     "fast_hot": dict(mos="mos_ff", rc="bcs", dio="dio_ff", vdd=1.14, temp=125),
+    # Passives against transistors, at low supply and the temperature that moves V_F furthest from typ
+    "slow_rbcs": dict(mos="mos_ss", rc="bcs", dio="dio_ss", vdd=1.14, temp=125),
+    "fast_rwcs": dict(mos="mos_ff", rc="wcs", dio="dio_ff", vdd=1.14, temp=-40),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")

@@ -11,14 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
-from fvcpll import bench, measure, netlist
+from fvcpll import bench, measure, model, modelmatch, netlist
 
 ROOT = bench.ROOT
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
 N = 20
 ANGLE_CODE = 4
-GAIN_CODE = 1
 PRESETS_V = {1: 0.55, 2: 0.45, 3: 0.65}
 PHASE_ERROR_DEG = 30.0
 VCTRL_STEP_V = 0.006
@@ -119,10 +118,10 @@ def ngspice(setting, deck, measures_may_fail=False):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def controls(band):
+def controls(band, gain):
     """Static controls through kit tie cells, one cell a pin, as the logic's outputs would be."""
     bits = {
-        "en": 1, "gain0": GAIN_CODE & 1, "gain1": GAIN_CODE >> 1,
+        "en": 1, "gain0": gain & 1, "gain1": gain >> 1,
         "band0": band & 1, "band1": (band >> 1) & 1, "band2": band >> 2,
         "n0": N & 1, "n1": (N >> 1) & 1, "n2": (N >> 2) & 1, "n3": (N >> 3) & 1, "n4": N >> 4,
         "div0": 0, "div1": 0,
@@ -142,7 +141,7 @@ CORE_PINS = ("ref clk_out fb4 cmp_out en preset0 preset1 en_f en_p gain0 gain1 b
              "trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 cmp_clk cmp_sel0 cmp_sel1")
 
 
-def harness(setting, band, ref_delay, preset_code, release_ns, core="fvcpll_core"):
+def harness(setting, band, gain, ref_delay, preset_code, release_ns, core="fvcpll_core"):
     """Supplies, reference, controls and loads around the core.
 
     The preset code is held until release_ns, when the preset lets go and the
@@ -176,7 +175,7 @@ xenable_f en_f enable_in vddb 0 sg13g2_buf_2
 xenable_p en_p enable_in vddb 0 sg13g2_buf_2
 
 * static controls
-{controls(band)}
+{controls(band, gain)}
 
 * core and its loads
 xcore vdd 0 {CORE_PINS} {core}
@@ -375,7 +374,12 @@ def choose_band(setting):
         raise LoopError("no band reaches 1 GHz inside the window")
     _, band, v1g, poly, kv = min(fits)
     code = min(PRESETS_V, key=lambda c: abs(preset_volts(setting, c) - v1g))
-    return {"band": band, "v1g": v1g, "coeffs": poly[::-1], "kv": kv, "code": code,
+
+    # Pick the gain code as the logic does, from fb4 counts at vlo and vhi
+    counts = [int(math.floor(np.polyval(poly, model.PRESET_RATIOS[tap] * setting.vdd) / (4 * N) * 1024 / REF_HZ))
+              for tap in (2, 3)]
+    gain = model.gain_code(*counts)
+    return {"band": band, "v1g": v1g, "coeffs": poly[::-1], "kv": kv, "code": code, "gain": gain, "counts": counts,
             "cpu": cpu + setting.floor_cpu, "floor_current": setting.floor_current}
 
 
@@ -428,7 +432,7 @@ def settle_deck_head(ring, preset_code, ref_delay, release_ns, setting):
 {model_line(ring['coeffs'])}
 .include {ROOT / 'benches' / 'models' / 'ring_model.sp'}
 {settle_core()}
-{harness(setting, ring['band'], ref_delay, preset_code, release_ns, core='fvcpll_core_settle')}
+{harness(setting, ring['band'], ring['gain'], ref_delay, preset_code, release_ns, core='fvcpll_core_settle')}
 """
 
 
@@ -449,21 +453,37 @@ def vctrl_nodes():
 
 
 def preset_run(setting, ring):
-    """V_CTRL held at the preset, transconductors off, every block reaching its operating point."""
+    """V_CTRL held at the preset, transconductors off, every block reaching its operating point.
+
+    The run starts from an operating point with the ring model's state and
+    V_CTRL held, because from uic the FVCs and the ramp gate line were still
+    far from their regular state at the release (V_R and V_F near 0.04 V,
+    vg_ramp near 0.89 V). Where no operating point is found, it starts from uic.
+    """
     vp = preset_volts(setting, ring["code"])
     start = " ".join(f"v({node})={vp}" for node in vctrl_nodes())
-    body = f"""{settle_deck_head(ring, ring['code'], 5e-9, PRESET_NS + 100, setting)}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for start_option in ("", "uic"):
+        body = f"""{settle_deck_head(ring, ring['code'], 5e-9, PRESET_NS + 100, setting)}
 .ic v(xcore.xring.x)=1 v(xcore.xring.y)=0 {start}
 .save v(xcore.r4) v(fb4) v(xcore.vctrl)
 .control
 set noaskquit
 option method=trap {setting.tolerance}
-tran {setting.step} {PRESET_NS}n 0 {setting.step} uic
+tran {setting.step} {PRESET_NS}n 0 {setting.step} {start_option}
 wrdata preset.txt v(xcore.r4) v(fb4) v(xcore.vctrl)
 wrnodev preset.ic
 .endc
 """
-    return ngspice(setting, setting.deck("preset", body))
+        try:
+            ngspice(setting, setting.deck("preset", body))
+            break
+        except LoopError:
+            if start_option:
+                raise
+            say("preset run: no operating point found, starting from uic")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def settle_control(setting, stop, count):
@@ -601,7 +621,7 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
     start_mode = " uic" if running is None else ""
     body = f"""
 .include {ROOT / 'blocks' / 'fvcpll_core.sp'}
-{harness(setting, ring['band'], delay, 0, 0)}
+{harness(setting, ring['band'], ring['gain'], delay, 0, 0)}
 {ic_lines(nodes, drop_prefixes=('xcore.xring',), override=override)}
 .save v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 .control
@@ -730,6 +750,8 @@ def main(argv=None):
     ring = choose_band(setting)
     say(f"band {ring['band']}: 1 GHz at V_CTRL = {ring['v1g']:.3f} V, K_V = {ring['kv']:.2f} /V, "
         f"preset code {ring['code']} ({ring['cpu']:.0f} CPU-s)")
+    say(f"gain code {ring['gain']} by the logic's rule, from {ring['counts'][0]} and {ring['counts'][1]} fb4 edges "
+        f"in 1024 reference cycles at vlo and vhi")
 
     say(f"preset run, {PRESET_NS} ns")
     cpu_preset = preset_run(setting, ring)
@@ -738,6 +760,12 @@ def main(argv=None):
     settle = settle_run(setting, ring, settle_us)
     say(f"settled {settle['settled']}, angle {settle['theta']:.1f} deg against {theta_set():.1f}, "
         f"V_CTRL {settle['vctrl']:.4f} V ({settle['cpu']:.0f} CPU-s)")
+
+    say("model match: the stepped model from the settling run's start")
+    _, preset_nodes = snapshot(setting.folder / "preset.ic")
+    match = modelmatch.compare(setting, ring, settle, preset_nodes["xcore.vctrl"], ANGLE_CODE, ring["gain"])
+    say(f"model match over {len(settle['times'])} fb/4 edges, {match['cpu_decks']:.0f} CPU-s of decks, "
+        f"kept from the corner defaults: {', '.join(match['kept'])}")
 
     say(f"alignment run on transistors, {ALIGN_NS} ns")
     start, running, miss, ahead, cpu_align = align(setting, ring, settle)
@@ -760,6 +788,7 @@ def main(argv=None):
         ("locked", locked, "both runs"),
         ("lock_us", settle["lock_us"], "settling run"),
         ("theta_final_deg", settle["theta"], "settling run"),
+        ("model_error_pct", match["model_error_pct"], "settling run against the stepped model from its start"),
         ("settle_length_us", settle["length_us"], "settling run"),
         ("theta_set_deg", theta_set(), None),
         ("vctrl_lock_v", settle["vctrl"], "settling run"),
@@ -769,6 +798,7 @@ def main(argv=None):
         ("spur_ripple_tone_mhz", settle["tone"] / 1e6, "settling run"),
         ("band", ring["band"], "ring fit"),
         ("kv_per_v", ring["kv"], "ring fit"),
+        ("gain_code", ring["gain"], "ring fit, by the logic's rule"),
         ("fb_count", result["count"], "transistor run"),
         ("correction_mv", result["correction"] * 1e3, "transistor run"),
         ("freq_error_ppm", result["freq_error"] * 1e6, "transistor run"),
@@ -780,6 +810,7 @@ def main(argv=None):
         ("cpu_fit_s", ring["cpu"], None),
         ("cpu_settle_s", cpu_preset + settle["cpu"], None),
         ("cpu_transistor_s", cpu_align + result["cpu"], None),
+        ("cpu_model_match_s", match["cpu_decks"] + match["cpu_model"], None),
     ]
     for name, value, run in figures:
         if run:
@@ -791,6 +822,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LoopError, measure.MeasureError) as err:
+    except (LoopError, measure.MeasureError, modelmatch.MatchError, model.ModelError) as err:
         print(f"loop failed: {err}", file=sys.stderr)
         sys.exit(1)

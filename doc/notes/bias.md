@@ -28,6 +28,19 @@ The testbench steps the supply through 2 Ω, then ramps it over 10 µs, sweeps i
 | iramp_off_na with `en` low | 3.0 | 185 | 1.6 |
 | CPU time (s) | 69 | 54 | 61 |
 
+## Crossings
+
+`make crossings` runs benches/bias.sp at the four crossings defined in fvcpll/bench.py. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/bias.sp --corner CROSSING` on the present cell. The row asks that the cell start from the supply step and from the 10 µs ramp, and that it settle within the 2 µs bias wait.
+
+| Crossing | ib_* (µA) | iramp_ua | settle_us (≤ 2) | settle_ramp_us | iramp_off_na | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 6.29 | 473 | 2.41 | 10.20 | 0.09 | 40 | no (settling) |
+| fast_hot | 16.77 | 1118 | 1.32 | 10.17 | 905 | 33 | yes |
+| slow_rbcs | 15.57 | 981 | 1.33 | 10.18 | 185 | 30 | yes |
+| fast_rwcs | 7.02 | 565 | 2.22 | 10.51 | 1.3 | 26 | no (settling) |
+
+The cell starts at every crossing, and on the ramp it settles within 0.51 µs of the ramp's end. After the supply step it needs 2.41 µs at slow_cold and 2.22 µs at fast_rwcs, so both miss the bias wait. The outputs spread from 6.3 to 16.8 µA. The passives alone move them from 12.0 µA at slow to 15.6 µA at slow_rbcs, and the ramp current from 798 to 981 µA. With `en` low the ramp units still pass 905 nA at fast_hot.
+
 ## Design problems met
 
 - The first source resistor (l=11u) gave 41 µA, because the core runs in moderate inversion where the current falls roughly as 1/R². The resistor was lengthened to 31 µm for 10.2 µA at typical.

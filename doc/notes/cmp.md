@@ -89,6 +89,19 @@ The testbench holds one comparator at a common mode of 0.6 V, with vf and vr thr
 
 Every sample flips within ±1 mV at both selects. Seeds 1 and 9 at typ lie outside ±0.5 mV, so the residual target of 0.5 mV is not met on every sample. The two selects give nearly the same threshold, which puts the residual after the mux, in the preamplifier, its storage capacitors and the latch, rather than in the mux or the low-pass.
 
+## Crossings
+
+`make crossings` runs benches/cmp.sp at the four crossings defined in fvcpll/bench.py. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/cmp.sp --corner CROSSING` on the present cell. The row is an input common-mode range of 0.2 to 0.8·V_DD and a residual offset of at most 0.5 mV, which this testbench resolves to its 0.5 mV grid.
+
+| Crossing | offset_mv | res_mv | Common modes that pass (V) | Phase pair and window | kick_fc | kick_net_s2_fc | power_uw | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.25 | 0.5 | 0.24 to 0.96 | right | 0.71 | −0.05 | 81.5 | 171 | yes |
+| fast_hot | 0.25 | 0.5 | 0.24 to 0.96 | right | 0.75 | −0.30 | 89.5 | 162 | yes |
+| slow_rbcs | 0.25 | 0.5 | 0.24 to 0.96 | right | 0.70 | 0.09 | 82.3 | 231 | yes |
+| fast_rwcs | 0.25 | 0.5 | 0.24 to 0.96 | right | 0.82 | 0.82 | 87.7 | 258 | yes |
+
+The net charge at fast_rwcs, 0.82 fC a decision, is about 41 nA on V_CTRL at 50 MHz for as long as a window check runs. It is measured while the followers still settle after the select change, as at the other corners. Mismatch was not run at the crossings.
+
 ## Design notes
 
 - The RC delay line first had three inverters a stage, so alternate taps were inverted. The first-stage reset then closed for a 1.5 ns pulse only, the gates floated at up to 15 mV from vb during auto-zero, and the second instance, which then had a 10 % wider input device, decided wrong against whi at 2 mV. Each stage now has two inverters, and the resets hold for the whole auto-zero phase.
@@ -102,4 +115,4 @@ Every sample flips within ±1 mV at both selects. Seeds 1 and 9 at typ lie outsi
 - The residual exceeds 0.5 mV on two of ten typ samples (0.875 mV at worst). The source of the residual after auto-zero has not been traced.
 - Mismatch ran at 0.6 V common mode and for ten samples at typ and three at slow and fast. The 0.24 and 0.96 V common modes and the crossings were not run on mismatch.
 - The grid of benches/cmp.sp is 0.5 mV, so that testbench shows the 0.5 mV residual target only to that step.
-- Only the last decision of each select segment is checked, and only at 50 MHz. The slow_cold and fast_hot crossings were not run.
+- Only the last decision of each select segment is checked, and only at 50 MHz.

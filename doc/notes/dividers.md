@@ -82,6 +82,38 @@ The n moduli read within 0.0002 of the integer at every corner, which is the tim
 
 The counter testbench applies every N from 10 to 20 in one run at 1 GHz, changing the n inputs at arbitrary points in the frame, and reports the measured modulus of the first whole frame after each change (n10 to n20). The last change is 18 to 20, which moves two bits at once. n_runts counts fb pulses narrower than 1.5 input periods and fb periods that are not a whole number of input periods from 10 to 20, over the whole run. fmax_ghz is the highest input frequency at which both N = 10 and N = 20 count right, found by five bisection steps between 1 and 6 GHz, so it is resolved to about 160 MHz. The prescaler and div2 sweeps step by 250 MHz from 0.5 GHz and 250 MHz until the first failure. A step passes when the output swings from below 10 % to above 90 % of the supply and its mean period over 8 to 12 cycles is within 1 % of the expected ratio.
 
+## Crossings
+
+`make crossings` runs benches/prescaler.sp, benches/counter.sp and benches/div2.sp at the four crossings defined in fvcpll/bench.py. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/NAME.sp --corner CROSSING` on the present cells, and the CPU time is the user and system time of that command.
+
+The prescaler must count to 1.2 times the VCO's highest frequency at the same crossing. The vco bench gives 1580 MHz at slow_cold and 2649 MHz at fast_hot (see vco.md), and it was not run at the passive crossings. For those the need is bounded from above by a corner that must be faster: fast_hot, with the same passives, supply and temperature, bounds slow_rbcs, and fast, with faster passives and 1.26 V, bounds fast_rwcs (2427 MHz).
+
+| Prescaler crossing | fmax_div2_ghz | fmax_div3_ghz | Need (GHz) | power_uw_div3_1ghz | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|
+| slow_cold | 4.0 | 3.5 | 1.90 | 46.1 | 77 | yes |
+| fast_hot | 6.5 | 5.75 | 3.18 | 50.3 | 108 | yes |
+| slow_rbcs | 4.25 | 3.5 | at most 3.18 | 47.0 | 74 | yes |
+| fast_rwcs | 6.5 | 5.5 | at most 2.91 | 48.6 | 115 | yes |
+
+At slow_cold benches/counter.sp finds no operating point. Gmin and source stepping both fail, and the transient stops with a time step too small at the clock buffer (`xbuf`). The slow_cold row below comes from a copy of the testbench that adds `rshunt=1e12` to its `.option` line and is otherwise unchanged, which is the remedy the vco testbench already uses at ss and −40 °C.
+
+| Counter crossing | n10 to n20 | n_errors, n_runts | fb_min_width_ps | fmax_ghz | vco_to_fb_ps | power_uw_1ghz | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold, testbench as committed | no operating point | | | | | | 80 | no run |
+| slow_cold, copy with rshunt | all exact | 0, 0 | 1951 | 2.41 | 820 | 111 | 489 | yes |
+| fast_hot | all exact | 0, 0 | 1957 | 3.97 | 549 | 123 | 481 | yes |
+| slow_rbcs | all exact | 0, 0 | 1939 | 2.41 | 837 | 113 | 465 | yes |
+| fast_rwcs | all exact | 0, 0 | 1965 | 3.97 | 534 | 118 | 485 | yes |
+
+The counter's fmax_ghz covers 1.2 times the ring at slow_cold, fast_hot and fast_rwcs. At slow_rbcs 2.41 GHz covers a ring up to 2.0 GHz, whereas the ring at slow, which differs only in its passives, reaches 1.81 GHz. Whether the bcs passives speed the ring by more than 11 % is open until the vco bench runs there. Each counter run takes about 8 minutes of CPU time.
+
+| div2 crossing | duty_pct_50mhz | duty_pct_250mhz | fmax_mhz (≥ 250) | tpd_ps | ref_to_r4_ps | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 50.05 | 50.29 | 2250 | 251 | 531 | 41 | yes |
+| fast_hot | 50.01 | 50.07 | 3750 | 170 | 356 | 52 | yes |
+| slow_rbcs | 50.03 | 50.21 | 2250 | 259 | 543 | 38 | yes |
+| fast_rwcs | 50.02 | 50.12 | 3750 | 163 | 352 | 60 | yes |
+
 ## Problems met
 
 | Problem | Cause | Fix |
@@ -98,5 +130,5 @@ No circuit change was needed after the first simulation.
 - The clock source in every sweep is a kit sg13g2_buf_2 with 50 ps edges. Above about 4 GHz the figure may describe the buffer as much as the divider, but that is well above every need.
 - The VCO's highest frequency at each corner was not available here, so the prescaler limit is judged against 2 GHz at typ and 2.5 GHz at fast. It must be checked against the vco testbench once that exists.
 - The stopped-clock hold of div2 at ff/125 °C was not simulated. The cell is static, so no droop is expected.
-- The prescaler and counter were not run at the slow_cold and fast_hot crossings. div2 was run at fast_hot for its duty only.
+- benches/counter.sp needs `rshunt=1e12` to find its operating point at slow_cold (see Crossings).
 - The counter and div2 have no reset, so the phase of f2 and f4 relative to fb after start-up is arbitrary. This was not checked in a loop run.

@@ -92,6 +92,21 @@ Run each column with `python3 -m fvcpll.bench benches/fvc.sp --corner CORNER`. T
 
 The noise per sample now equals the full-settling figure within 0.5 µV, because the hold settles in every sample. The 30 µV target is out of reach at 24 pF and 720 µA. The ramp source alone gives 26.1 µV at 125 °C with 0.35 V of degeneration over the 18.5 ns ramp, and kT/C of the ramp adds 14.5 µV, which is already 29.8 µV before any hold noise. The hold phase adds another 24 µV at slow, about 1.7 times the kT/C noise of C_hold. Meeting 30 µV needs larger capacitors at the same V_F (more current), or more degeneration, which 1.14 V does not leave room for. This is a budget question for the jitter table.
 
+## Crossings
+
+You run the crossings with `make crossings`, which runs the shortest bench of every block at slow_cold, fast_hot, slow_rbcs and fast_rwcs, as defined in fvcpll/bench.py. The two passive crossings place the bcs passives under ss transistors at 125 °C and the wcs passives under ff transistors at −40 °C, both at 1.14 V, because the ramp current and R·C then push V_F to its highest and its lowest. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/fvc.sp --corner CROSSING` on the cell described above. The slow_cold and fast_hot runs repeat the columns of the results table.
+
+The slope is the secant from f_ref to 1.1 × f_ref relative to V_F, (vf_r1_v − vf_r11_v)/(0.1·vf_r1_v). An exact 1/f transfer gives 0.91, and the typ and slow columns above give 0.89 and 0.79.
+
+| Crossing | iramp_ua | V_F at f_ref (V) | Slope | td_ns | Monotonic to 5 × | power_mw | Row met |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 477 | 0.329 | 0.795 | 17.6 | no | 0.68 | no (V_F, slope, monotonic) |
+| fast_hot | 1118 | 0.676 | 0.33 | 13.7 | yes | 2.06 | no (V_F, slope) |
+| slow_rbcs | 981 | 0.595 | 0.32 | 14.8 | yes | 1.71 | no (slope) |
+| fast_rwcs | 568 | 0.399 | 0.94 | 15.6 | yes | 0.98 | no (V_F) |
+
+No crossing meets the row. V_F follows the ramp current, which the bias core sets (see bias.md), and 1/C of the ramp capacitor. At slow_rbcs the current rises to 981 µA on the smaller capacitors, so lock sits only 14 % below the clip (vf_r05_v is 0.677 V) and the slope falls to a third. At fast_rwcs the current falls to 568 µA on the larger capacitors. T_D stays within 40 ns, and no transfer reverses at any crossing. The cell was not changed for the crossings. A ramp current set as a voltage over an rppd, together with a ramp trim, would remove both causes.
+
 ## Design problems met
 
 - First cut: T_D was 320 to 430 ns against 40 ns. Sample and reset were squeezed into a fixed 1.5 ns window sized for the 4 ns low phase at 5 × f_ref, so the buffer moved only 28 to 56 % of the way per sample and the hold acted as a lag of several periods. The window now spans the whole low phase, the reset is a short pulse at the start of the high phase, and the buffer runs from the dumped ramp current. T_D is 11 to 16 ns at typical, slow and fast.

@@ -48,6 +48,19 @@ Every LSB lies in 0.5 to 1° and every range beyond ±250° at typ, slow, fast a
 
 At fast_hot the LSB is 1.20° at gain code 0 and 1.05° at gain code 1, and the array is not monotonic. An operating point at fast_hot with every bit on showed the cause. The 80-unit diode sits at 51 mV, which is its drain voltage too and well below the 4·kT/q (0.14 V) a weak-inversion unit needs for saturation, while the booster holds the array drains at 0.10 V. Each array unit then carries more than a diode unit (bit 8 carried 2.81 µA where 256/80 of the diode's 0.679 µA is 2.17 µA). At typical the diode sits at 0.165 V and the error is 2.6 %.
 
+## Crossings
+
+`make crossings` runs benches/itrim.sp at the four crossings defined in fvcpll/bench.py. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/itrim.sp --corner CROSSING` on the cell and the ota_phase described here. The row asks for an LSB of 0.5 to 1° and a range beyond ±250° at every gain code. The noise bench was not run at the passive crossings.
+
+| Crossing | lsb_c0_deg to lsb_c3_deg | range_c3_deg to range_c0_deg | step_min_lsb, step_max_lsb | Monotonic | iout_delta_na, full scale sourcing, sinking | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0.625 to 0.605 | 309 to 319 | 0.59, 1.00 | yes | 0.5, 28.2 | 31 | yes |
+| fast_hot | 1.201 to 0.857 | 438 to 613 | −0.20, 3.37 | no | 5.1, 18.8 | 12 | no (LSB, monotonic) |
+| slow_rbcs | 0.818 to 0.749 | 383 to 418 | 0.48, 1.89 | yes | 3.4, 3.4 | 16 | yes |
+| fast_rwcs | 0.720 to 0.696 | 355 to 368 | 0.73, 1.23 | yes | 0.7, 1.3 | 19 | yes |
+
+slow_cold and fast_hot repeat the columns of the results table. The passive crossings meet the row, because the unit and gm_p follow the same rppd segment. fast_rwcs has the same ff devices at −40 °C, and slow_rbcs runs at 125 °C on ss devices, so the fast_hot miss needs ff devices and high temperature together, as the diode's 51 mV there suggests.
+
 ## Noise
 
 benches/itrim_noise.sp holds `out` at 0.55 V with a source, reads its current as a voltage through a current-controlled source, and divides the output noise current by gm_p of an ota_phase at the same gain code in the same run. Magnitude 133 (t7, t2 and t0) is about 100° at the nominal LSB. The bench prints each case (gain code, sign, magnitude, the trim in degrees and the noise at 100 kHz and 1 MHz), the figures at 1 MHz and magnitude 133 for each gain code and sign, and the worst of them. You run it with `python3 -m fvcpll.bench benches/itrim_noise.sp --corner slow`.

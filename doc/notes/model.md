@@ -136,6 +136,44 @@ The ring dominates at every corner. Its L(1 MHz) of −74 to −76 dBc/Hz is 20 
 - **supply_step.** The ring moves by 0.65 to 0.76 % per % of supply, and the loop brings the frequency back within 0.1 % in 2.2 to 3.1 µs at typ and fast, and not within the run at slow, where the phase path rings.
 - **jitter.** See the table above.
 
+## Against the settling run
+
+`fvcpll.modelmatch.compare()` runs the stepped loop from the start of the loop bench's settling run and scores how closely it follows the run's angle. You pass it the loop's setting, the ring fit, the settling run's fb/4 edge times and unwrapped angles, the preset V_CTRL, the angle code and the gain code. It measures what the loop bench does not already hold with four short decks through the same cells netlist, at the same corner.
+
+| Parameter | Source |
+|---|---|
+| ring f(V_CTRL) in the loop's band | the loop's own cubic fit, the same curve that drives the fitted ring in the settling run |
+| FVC curve and T_D | `modelbench.fvc_transfer` |
+| gm_f, gm_p and both output limits | `modelbench.ota_decks` |
+| averaging poles | `modelbench.xorpd_deck` |
+| C_C | `modelbench.vctrl_deck` |
+| trim LSB, preset time constant, comparator offset and noise, ring and FVC supply sensitivity | corner defaults (typ at a crossing), because the settling run holds the trim at 0, releases the preset before the first edge and keeps the supply fixed |
+| V_REF | V_DD·(0.25 + code/14), as in the model |
+
+The decks took 78 to 104 CPU-s a corner on the saved runs' cells. The model's sample noise is off.
+
+The model starts on the ref/4 edge at or before the release, with the transconductors off until the release and V_CTRL at the preset value. Its ring phase is set so that an fb/4 edge falls on the settling run's first edge, which is where the loop placed it (the set angle plus 30°). The XOR filter starts at the mean of that angle and the FVC holds at the preset frequency. `start_nodes` can load the XOR filter and the FVC holds from the node voltages the run started from instead.
+
+model_error_pct is the RMS over every fb/4 edge of the settling run of the gap between the model's angle and the run's angle, each measured from its own final angle, divided by the largest distance of the run's angle from its final angle and given in percent. Each trajectory is taken about its own final angle because the angle row judges the static offset, and the RMS over every edge weighs the dip, the overshoot and the tail alike rather than the end alone. The divisor is the run's largest excursion rather than the 30° step, because the preset leaves a frequency error of about 2 % at the release that swings the angle several times further than the step, and for a start at the lock frequency the two are the same.
+
+### Figures from saved runs
+
+These figures come from settling runs saved by an earlier loop bench on earlier blocks (/tmp/runs/loopB_typ, loopB_slow and loopB_fast, gain code 1, angle code 4). The decks ran on those runs' own cells netlists with `python build/match/run_saved.py /tmp/runs/loopB_CORNER --corner CORNER`, one at a time. Only typ left a settle.txt. The slow and fast runs were stopped at about 3.8 µs, so their angles are the run's own stop checks from its log (one a fb/4 period from 600 ns on), with the first edge rebuilt from the ring's starting phase. Their figures are indicative only, because a 1440° slip in the first 600 ns cannot be seen.
+
+| Corner | Trajectory | Run's excursion | model_error_pct | With the start loaded from preset.ic |
+|---|---|---|---|---|
+| typ | settle.txt, 50 fb/4 edges to 3.96 µs | 160° | **26.1, unmet** | 51.2 |
+| slow | log, 42 points to 3.73 µs | 1248° | **68.3, unmet** | 61.1 |
+| fast | log, 43 points to 3.86 µs | 813° | **55.0, unmet** | 52.7 |
+
+### What the comparison showed
+
+At every corner the settling run rings far longer than the model. At typ the run's angle falls from 416° to 217°, overshoots to 474° and is still 8° from the set angle at 3.96 µs, while the model dips to 303°, overshoots to 413° and comes within 3° of its final angle by about 2.9 µs. At fast the run swings between 15° and 824° for the whole 3.86 µs.
+
+The run's start is not the model's start. After the 150 ns preset run, which starts every block from zero, the FVC ramp gate vg_ramp is at 0.89 V against 0.33 V settled, V_R and V_F are at 0.04 V against about 0.55 V, vlf is at 0.09 V and V_REF at 0.594 V against 0.643 V. A copy of the saved typ preset deck run for 900 ns (build/match/preset_long, 410 CPU-s, like every deck of this section a scratch deck that is not kept in the repository) shows vg_ramp still falling through 0.39 V and V_R through 0.49 V at the end. A settling run restarted from that state (build/match/settle_long, typ, 1995 CPU-s) did not settle either. Its angle cycles between 24° and 767° with a period of about 2.4 µs and gives model_error_pct = 60.6 (62.4 with the start loaded).
+
+In both typ runs V_CTRL does not move for the first 160 ns after the release, although the ring is 2 % fast, and then jumps by −8 mV (saved run) and +17 mV (restarted run). A deck that enables both transconductors at 10 ns from their off state with 20 mV on ota_freq (build/match/ota_enable, typ, 7 to 11 CPU-s) points to the cause. The saved runs' ota_freq gives 60 to 90 nA for the first microsecond and reaches its 1.35 µA between 1 and 2 µs. The ota_freq of commit 9b29342 is off for 200 ns and gives its 3.86 µA from 500 ns on. The uncommitted ota_freq in the working tree at 08:29 UTC gives about 1 nA for 1 µs, −6.9 µA at 2 µs and +5.7 µA at 6 µs, against +5.9 µA when it is enabled throughout. In all three sets ota_phase gives less than 0.65 µA for the first 500 ns (at 50 ns the wrong sign in two of them), 1.4 to 1.6 µA at 1 µs and 0.9 to 1.0 µA at 6 µs, against 1.20 µA when it is enabled throughout. Until ota_freq is on, the loop has no frequency path, and the phase path alone is likely what rings. The model enables both transconductors at once, so it cannot follow the first microseconds until either ota_freq turns on within a few reference cycles or the model carries the enable's start-up.
+
 ## Design failures met
 
 | Failure | Cause | Fix |
@@ -153,4 +191,4 @@ The ring dominates at every corner. Its L(1 MHz) of −74 to −76 dBc/Hz is 20 
 - The comparator's offset and noise and the preset's time constant are first-cut values and are not measured here.
 - The FVC decks drive one FVC on the bias cell's vg_ramp, which is how the core connects it. When a ramp cell joins the core, the transfer deck must take it too.
 - The stepped loop's settling runs are noiseless. The FVC sample noise is on in the logic's runs and in `simulate()` unless `sample_noise` is off.
-- The loop bench does not yet compare this model with its own settling run (model_error_pct).
+- The loop bench does not yet call `fvcpll.modelmatch`, so no loop run has printed model_error_pct. The figures above come from saved runs on earlier blocks.

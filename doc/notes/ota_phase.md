@@ -91,6 +91,19 @@ A .noise run at slow, gain code 1 and 1 MHz with the contribution of each device
 
 Every device in the signal path runs in weak inversion at 2.5 to 5 µA, so its noise is close to the shot noise of its current. About a fifth of the noise power at 1 MHz is induced gate noise, mostly of the wide devices.
 
+## Crossings
+
+`make crossings` runs benches/ota_phase.sp at the four crossings defined in fvcpll/bench.py. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/ota_phase.sp --corner CROSSING` on the cell described here. The row asks that the output stay linear over ±0.3 V, deliver gm_p·0.6 V at ±0.6 V, and keep gm within 10 % from 0.2 V to 0.8·V_DD of common mode (0.912 V at 1.14 V). The noise bench was not run at the passive crossings.
+
+| Crossing | gm_c1_us | diff_lin_mv (≥ 300) | +0.6 V against gm_p·0.6 V (µA) | cm_lo_v, cm_hi_v | iout_delta_na, code 3 | iout_off_na | power_uw | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 5.72 | 800 | 3.476, 3.430 | 0.2, 1.0 | 12.8 | 0.001 | 62.5 | 8 | yes |
+| fast_hot | 6.64 | 925 | 4.038, 3.983 | 0.2, 0.96 | 34.5 | 6.8 | 79.5 | 4 | yes |
+| slow_rbcs | 6.14 | 740 | 3.712, 3.684 | 0.2, 0.94 | 7.7 | 2.2 | 68.3 | 5 | yes |
+| fast_rwcs | 5.91 | 885 | 3.597, 3.545 | 0.2, 0.92 | 2.4 | 0.02 | 74.1 | 8 | yes |
+
+slow_cold and fast_hot repeat the columns of the results table. gm_p at gain code 1 stays within −4.7 % and +10.7 % of 6.0 µS. The upper common-mode limit comes within 8 mV of 0.8·V_DD at fast_rwcs, the smallest margin of any corner run.
+
 ## Why 90 nV/√Hz is out of reach in this form
 
 The stage is class A. To deliver gm_p·0.6 V at ±0.6 V, each output branch must carry at least gm_p·0.3 V (1.8 µA at gain code 1) at zero input. A device carrying I adds a noise current of 4kTγ·I/V_eff, with V_eff = I/gm, and the regulated mirror drains at 0.17 to 0.19 V (needed for V_CTRL down to 0.3 V) leave V_eff at about 0.09 V at best. At 125 °C and 6 µS that is at least 90 nV/√Hz from each output device, or about 128 nV/√Hz from the two output devices alone, before any mirror ahead of them. Lowering R and raising the current lowers the degeneration's own noise but leaves this floor, because it depends on the output current and gm_p only. The error amplifiers add another 123 nV/√Hz.

@@ -62,6 +62,26 @@ Figures are from the schematic with estimated wire loads. Each column was made b
 | power_uw (µW) | 518 | 460 | 583 |
 | CPU time (s) | 5.7 | 4.8 | 5.3 |
 
+## Crossings
+
+`make crossings` runs benches/outdiv.sp and benches/outbuf.sp at the four crossings defined in fvcpll/bench.py. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/NAME.sp --corner CROSSING` on the present cells. The outdiv row asks for the three ratios and off, for off to reach the output with the ring stopped, and for the cell to come up off.
+
+| outdiv crossing | div_c0, c1, c2 | duty_c0_pct | off_stopped_v (V) | powerup_max_v (V) | min_pulse_ps | power_div1_uw | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 1.0000, 2.0000, 4.0000 | 51.2 | 2.6e-09 | 0.42 | 488 | 255 | 178 | yes |
+| fast_hot | 1.0000, 2.0000, 3.9998 | 49.1 | 1.9e-05 | 0.31 | 490 | 283 | 177 | yes |
+| slow_rbcs | 1.0000, 2.0000, 3.9994 | 51.0 | 7.2e-07 | 0.40 | 490 | 258 | 193 | yes |
+| fast_rwcs | 1.0000, 2.0000, 4.0000 | 49.3 | 4.4e-08 | 0.38 | 492 | 281 | 199 | yes |
+
+No runt appeared at any code change. The shortest pulse is again an ordinary ÷1 half period, 488 to 492 ps against the bench's 500 ps limit, from the same duty error as at the sign-off corners.
+
+| outbuf crossing | rise_ps | fall_ps | duty_pct | delay_ps | power_uw | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 65.3 | 60.1 | 50.52 | 278 | 461 | 4 | yes |
+| fast_hot | 53.2 | 51.7 | 49.79 | 192 | 483 | 3 | yes |
+| slow_rbcs | 75.9 | 69.9 | 50.08 | 292 | 460 | 3 | yes |
+| fast_rwcs | 46.1 | 43.3 | 50.20 | 183 | 475 | 2 | yes |
+
 ## Design failures met
 
 The first force-low signal came from one inverter on the RC node, so it had an edge several nanoseconds long. The merge gate's series PMOS was still partly off when the ÷1 clock started, which stretched the first edges (div_c0 = 0.997) and moved the measured duty. Two more inverters now square up the edge, and div_c0 reads 1.000.

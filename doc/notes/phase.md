@@ -96,6 +96,28 @@ The vref figures were made by `python3 -m fvcpll.bench benches/vref.sp --corner 
 
 xor_power_uw is the bench supply, which also feeds the two div2 cells and their kit buffers, so it is an upper bound for xorpd. The swap difference is zero to within solver noise because the cell is symmetric in a and b. At typ it reaches 0.044 mV because the duty read from the edges differs slightly (a few ps of edge time) between the two runs at D = 0.5. The V_LF errors moved by up to 0.14 mV when the window went from 3 µs to 6 µs, so you should treat them as good to about 0.15 mV. The vref settling times are set by the comparator's filter, whose 5 pF must recharge through 212 kΩ after a code change.
 
+## Crossings
+
+`make crossings` runs benches/xorpd.sp and benches/vref.sp at the four crossings defined in fvcpll/bench.py. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/NAME.sp --corner CROSSING` on the present cells. failed_measures was 0 in every xorpd run. The noise bench was not run at the passive crossings.
+
+| xorpd crossing | vlf_err_mv_max (≤ 1) | vlc_err_mv_max | ripple_mv_pp (≤ 10) | cmp_ripple_mv_pp | settle_tau_ns | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0.72 | 0.78 | 3.8 | 0.37 | 294 | 392 | yes |
+| fast_hot | 1.39 | 1.49 | 7.8 | 0.77 | 199 | 347 | no (V_LF error) |
+| slow_rbcs | 0.91 | 0.93 | 7.8 | 0.77 | 199 | 327 | yes |
+| fast_rwcs | 0.83 | 0.89 | 3.8 | 0.38 | 293 | 322 | yes |
+
+At fast_hot V_LF lies above D·V_DD by 1.08, 1.39 and 1.36 mV at D = 0.25, 0.5 and 0.75, the same for both input orders. The cause has not been traced. The time constant and the ripple follow the passives alone, so slow_rbcs matches fast_hot and fast_rwcs matches slow_cold in both.
+
+| vref crossing | vref_k0_v | vref_k7_v | vref_err_mv_max | string_current_ua | settle_1mv_ns | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0.2850 | 0.8550 | 0.0005 | 17.6 | 3650 | 54 | yes |
+| fast_hot | 0.2850 | 0.8550 | 0.029 | 21.0 | 1753 | 54 | yes |
+| slow_rbcs | 0.2850 | 0.8550 | 0.028 | 20.9 | 2029 | 53 | yes |
+| fast_rwcs | 0.2850 | 0.8550 | 0.0006 | 17.6 | 2516 | 49 | yes |
+
+Every tap lies within 0.03 mV of V_DD·(0.25 + k/14) at 1.14 V. Settling to 1 mV after the code step takes 3.65 µs at slow_cold against 2.75 µs at slow, which carries the same passives. The cause has not been traced.
+
 ## Design failures met
 
 The first xorpd bench loaded vlf with 212 kΩ into 5 pF and read V_LF at 2.4 µs. The error came out at −33 to −98 mV and the ripple at 11.6 mV, because the 5 pF behind 212 kΩ and the 120 kΩ source were still charging (τ ≈ 1.7 µs). The bench now starts every filter node at its expected level, and the settling run lasts 10 µs.

@@ -43,6 +43,19 @@ Each row comes from `python3 -m fvcpll.bench benches/vctrl.sp --corner CORNER` o
 | idd_preset_ua | 53.8 | 45.7 | 63.0 |
 | CPU time (s) | 27 | 27 | 27 |
 
+## Crossings
+
+`make crossings` runs benches/vctrl.sp at the four crossings defined in fvcpll/bench.py, all at 1.14 V, where the taps should read 0.4275, 0.5225 and 0.6175 V for the presets and 0.285 and 0.760 V for the window. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/vctrl.sp --corner CROSSING` on the present cell.
+
+| Crossing | Presets c2, c1, c3 (V) | wlo, whi (V) | ivctrl_delta_na | settle_ns | idd_released_ua | CPU time (s) | Row met |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0.4273, 0.5217, 0.6160 | 0.2850, 0.7600 | 0.002 | 1360 | 3.49 | 12 | yes |
+| fast_hot | 0.4282, 0.5225, 0.6168 | 0.2876, 0.7630 | 1.81 | 590 | 4.36 | 10 | yes |
+| slow_rbcs | 0.4275, 0.5216, 0.6157 | 0.2851, 0.7602 | 1.40 | 666 | 4.15 | 11 | yes |
+| fast_rwcs | 0.4278, 0.5223, 0.6168 | 0.2850, 0.7600 | 0.025 | 876 | 3.49 | 11 | yes |
+
+Every preset and tap stays within 1.8 mV of its fraction of V_DD, except the window at fast_hot, where wlo reads 2.6 mV and whi 3.0 mV high. The cause of that shift was not traced. Settling takes 1.36 µs at slow_cold, beyond the 1 µs that the slow corner just meets.
+
 ## Design notes
 
 - The first cut tied the idle preset string to the window string at all three preset taps. wlo read 0.355 V and whi 0.727 V at typical, because the floating preset string's middle shunted the window string. The strings are now tied at t55 only, and the taps read 0.300 V and 0.800 V.
@@ -53,4 +66,4 @@ Each row comes from `python3 -m fvcpll.bench benches/vctrl.sp --corner CORNER` o
 - The taps track V_DD, so at the slow corner (1.14 V) the presets read 0.428, 0.522 and 0.616 V and the window 0.285 to 0.760 V. The gain measurement uses the difference of the two presets, which is 0.188 V there instead of 0.200 V, so the logic must scale K_V by V_DD or accept the 5 % error.
 - Code 3 reads 1.3 mV low at typical from the header and footer resistance.
 - Settling at slow is 954 ns, just inside the 1 µs target. A faster preset costs preset-string current in proportion.
-- The leakage was not run at the slow_cold and fast_hot crossings.
+- Settling at slow_cold is 1.36 µs (see Crossings).
