@@ -5,7 +5,8 @@ Program and swallow counter testbench
 .include ../blocks/counter.sp
 .include ../blocks/div2.sp
 
-.option method=trap
+* A 1 Tohm shunt on every node lets the operating point converge at ss and -40 C
+.option method=trap rshunt=1e12
 .param period=1n
 .func bit(n, i) {floor(n/pow(2, i)) - 2*floor(n/pow(2, i+1))}
 .csparam vsup={vdd}

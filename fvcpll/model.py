@@ -704,9 +704,9 @@ def supply_settle(params, band, code, n=20, step_scale=1.05, t_stop=10e-6):
     return settle_time(times, freqs / (n * params.f_ref), 1.0, SETTLE_TOLERANCE), np.array(times), freqs
 
 
-# First-cut figures
+# Block figures from the block notes
 
-FIRST_CUT_CORNERS = ("typ", "slow", "fast")
+DEFAULT_CORNERS = ("typ", "slow", "fast")
 
 def _white_flicker(white, corner_hz, low=1e3, high=1e9, points=61):
     freqs = np.logspace(math.log10(low), math.log10(high), points)
@@ -715,14 +715,14 @@ def _white_flicker(white, corner_hz, low=1e3, high=1e9, points=61):
 
 def _ring_table(corner):
     volts = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
-    return volts, _FIRST_CUT_RING[corner]
+    return volts, _DEFAULT_RING[corner]
 
 
 def corner_defaults(corner):
-    """First-cut block figures at typ, slow or fast, from the block notes."""
-    if corner not in _FIRST_CUT:
-        raise ModelError(f"no first-cut figures for corner {corner!r}; known: {', '.join(_FIRST_CUT)}")
-    c = _FIRST_CUT[corner]
+    """Block figures at typ, slow or fast, from the block notes (ota_freq from its third cut)."""
+    if corner not in _DEFAULT_BLOCKS:
+        raise ModelError(f"no block figures for corner {corner!r}; known: {', '.join(_DEFAULT_BLOCKS)}")
+    c = _DEFAULT_BLOCKS[corner]
     volts, table = _ring_table(corner)
     spectra = {
         "ota_freq": _white_flicker(c["ota_freq_nv"] ** 2 * 1e-18, c["ota_freq_corner"]),
@@ -736,34 +736,34 @@ def corner_defaults(corner):
         corner=corner, vdd=c["vdd"], ring_volts=volts, ring_hz=table,
         fvc_ratios=(0.5, 0.75, 1.0, 1.1, 1.5, 2.0, 3.0, 4.0, 5.0), fvc_volts=c["fvc"],
         td=c["td"], fvc_noise_v=c["fvc_noise"], gm_f=c["gm_f"], gm_p=c["gm_p"],
-        # limit from the in-core ota_freq's DC curve at typ (model bench fit, 7.1 µA at 200.4 µS)
-        i_max_f=7.1e-6 * c["gm_f"][1] / 200.4e-6, i_max_p=20e-6,
+        # limit from the in-core ota_freq's DC curve at typ (model bench fit, 10.42 µA at 298.2 µS)
+        i_max_f=10.42e-6 * c["gm_f"][1] / 298.2e-6, i_max_p=20e-6,
         rc_poles_hz=c["rc_poles"], itrim_lsb_a=c["lsb_deg"] / 720 * c["gm_p"][1] * c["vdd"],
         spectra=spectra, ring_supply=0.5, fvc_supply=0.5, ramp_flicker_ppm=c["flicker_ppm"],
         preset_tau=c["preset_tau"], fb_edge_jitter_s=0.5e-12, out_edge_jitter_s=0.5e-12,
     )
 
 
-_FIRST_CUT = {
+_DEFAULT_BLOCKS = {
     "typ": dict(vdd=1.2, fvc=(0.715, 0.655, 0.559, 0.509, 0.378, 0.281, 0.208, 0.174, 0.151), td=13.9e-9,
-                fvc_noise=36.6e-6, gm_f=(137.9e-6, 196.9e-6, 275.6e-6, 393.7e-6),
-                gm_p=(4.18e-6, 5.97e-6, 8.35e-6, 11.93e-6), ota_freq_nv=10.85, ota_freq_corner=44.7e3,
+                fvc_noise=36.6e-6, gm_f=(211.3e-6, 295.9e-6, 422.5e-6, 612.6e-6),
+                gm_p=(4.18e-6, 5.97e-6, 8.35e-6, 11.93e-6), ota_freq_nv=8.62, ota_freq_corner=39.8e3,
                 ota_phase_nv=432, rc_poles=(1.1e6, 2.6e6), lsb_deg=0.756,
                 flicker_ppm=3.6, preset_tau=137e-9),
     "slow": dict(vdd=1.14, fvc=(0.655, 0.594, 0.516, 0.475, 0.351, 0.261, 0.192, 0.157, 0.136), td=15.6e-9,
-                 fvc_noise=38.9e-6, gm_f=(95.7e-6, 136.6e-6, 191.0e-6, 272.6e-6),
-                 gm_p=(3.70e-6, 5.29e-6, 7.39e-6, 10.55e-6), ota_freq_nv=14.67, ota_freq_corner=39.8e3,
+                 fvc_noise=38.9e-6, gm_f=(177.7e-6, 248.8e-6, 355.1e-6, 514.6e-6),
+                 gm_p=(3.70e-6, 5.29e-6, 7.39e-6, 10.55e-6), ota_freq_nv=11.13, ota_freq_corner=35.5e3,
                  ota_phase_nv=479, rc_poles=(0.87e6, 2.07e6), lsb_deg=0.788,
                  flicker_ppm=3.6, preset_tau=173e-9),
     "fast": dict(vdd=1.26, fvc=(0.791, 0.737, 0.645, 0.591, 0.440, 0.325, 0.223, 0.184, 0.159), td=10.7e-9,
-                 fvc_noise=35.9e-6, gm_f=(185.5e-6, 265.0e-6, 371.0e-6, 529.9e-6),
-                 gm_p=(4.76e-6, 6.80e-6, 9.52e-6, 13.60e-6), ota_freq_nv=8.70, ota_freq_corner=50.1e3,
+                 fvc_noise=35.9e-6, gm_f=(245.0e-6, 343.0e-6, 489.9e-6, 710.3e-6),
+                 gm_p=(4.76e-6, 6.80e-6, 9.52e-6, 13.60e-6), ota_freq_nv=6.95, ota_freq_corner=44.7e3,
                  ota_phase_nv=396, rc_poles=(1.38e6, 3.27e6), lsb_deg=0.773,
                  flicker_ppm=3.3, preset_tau=108e-9),
 }
 
 # Band tables at 0.3 to 0.8 V in 0.1 V steps, in Hz, from the vco bench
-_FIRST_CUT_RING = {
+_DEFAULT_RING = {
     "typ": ((301.1e6, 342.7e6, 384.5e6, 425.1e6, 463.7e6, 500.2e6),
             (327.4e6, 372.5e6, 418.0e6, 462.1e6, 504.2e6, 544.0e6),
             (377.3e6, 429.3e6, 481.7e6, 532.5e6, 581.3e6, 627.1e6),

@@ -91,7 +91,7 @@ def fit_ring(setting):
     to measure, and a band found to lock at an end of that set brings its
     neighbour in. Without a plan every band is read at 0.55 V first.
     """
-    prior = model.corner_defaults(setting.corner) if setting.corner in model.FIRST_CUT_CORNERS else None
+    prior = model.corner_defaults(setting.corner) if setting.corner in model.DEFAULT_CORNERS else None
     try:
         return ring_bands(setting, prior)
     except ModelBenchError as err:

@@ -90,7 +90,7 @@ def measure_params(setting, ring):
     cpu = children_cpu() - started
 
     # Take what the settling run never exercises from the corner's first-cut figures
-    defaults = model.corner_defaults(setting.corner if setting.corner in model.FIRST_CUT_CORNERS else "typ")
+    defaults = model.corner_defaults(setting.corner if setting.corner in model.DEFAULT_CORNERS else "typ")
     kept = ["itrim_lsb_a", "preset_tau", "cmp_offset_v", "cmp_noise_v", "ring_supply", "fvc_supply"]
     params = dataclasses.replace(
         defaults, corner=setting.corner, vdd=setting.vdd, ring_volts=RING_GRID_V, ring_hz=ring_table(ring["coeffs"]),

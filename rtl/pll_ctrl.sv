@@ -44,6 +44,10 @@ module pll_ctrl (
     localparam int LOCK_WINDOWS = 4;
     localparam int FLL_TIMEOUT  = 8;     // windows of 256 cycles
     localparam int ACQ_TIMEOUT  = 24;
+
+    // The FVC pair's kick offset moves by up to 8.4 mV from angle code 0 to 7, up to about
+    // 220 LSB of trim, so the short search starts at 128 and reaches 255 LSB either way.
+    localparam int SHORT_STEP   = 128;
     localparam int DISCARD      = 8;
     localparam int DECISIONS    = 16;
 
@@ -663,7 +667,7 @@ module pll_ctrl (
                             state <= S_TRIM;
                             phase <= 2'd0;
                             timer <= 11'(TRIM_SETTLE);
-                            if (trim_valid) trim_step <= 9'd16;
+                            if (trim_valid) trim_step <= 9'(SHORT_STEP);
                             else begin
                                 trim_step <= 9'd256;
                                 if (!ctl_man_trim) trim_reg <= '0;
@@ -682,7 +686,7 @@ module pll_ctrl (
                                 state     <= S_ANGLE;
                                 angle_pin <= angle_next;
                                 timer     <= 11'(TRIM_SETTLE);
-                                trim_step <= ctl_man_trim ? 9'd0 : 9'd16;
+                                trim_step <= ctl_man_trim ? 9'd0 : 9'(SHORT_STEP);
                                 phase     <= 2'd0;
                             end else begin
                                 trim_valid  <= 1'b1;
@@ -795,7 +799,7 @@ module pll_ctrl (
                         end else if (mode_run && angle_next != angle_pin && !ctl_man_trim) begin
                             state     <= S_ANGLE;
                             angle_pin <= angle_next;
-                            trim_step <= 9'd16;
+                            trim_step <= 9'(SHORT_STEP);
                             timer     <= 11'(TRIM_SETTLE);
                             phase     <= 2'd0;
                         end else if (angle_next != angle_pin) begin

@@ -1,0 +1,572 @@
+"""Angle bench"""
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fvcpll import bench, loop, model
+from fvcpll.plant import Plant
+
+ROOT = bench.ROOT
+CODES = tuple(range(8))
+T_REF = 1 / model.REF_HZ
+TEST_MODULE = "angle_cases"
+LOGIC = ROOT / "tests" / "logic"
+SOURCE = ROOT / "rtl" / "pll_ctrl.sv"
+
+# Run the FVC pair for four half-rate periods at code 0 and two at each later code
+FIRST_PERIODS = 4
+CODE_PERIODS = 2
+PAIR_STEP_CAP = "60p"
+EDGE_S = 50e-12
+
+# Hold the OTA outputs at mid-window and bracket the comparator within ±1 mV first
+VCTRL_HOLD_V = 0.55
+CMP_INPUTS_MV = (-0.75, -0.25, 0.25, 0.75)
+CMP_WIDE_MV = (-8.0, -4.0, -2.0, 2.0, 4.0, 8.0)
+
+# Force the total at ota_freq's input at code 4 to 4.5 sigma of the spread the architecture allows
+PAIR_SIGMA_V = 1.1e-3
+FORCED_SIGMAS = 4.5
+FULL_SCALE_LSB = 511
+
+
+class AngleBenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# Offsets and their closed forms
+
+@dataclasses.dataclass
+class Offsets:
+    """Input offsets in the model's sense, in volts.
+
+    pair_v is vf − vr at each code's timing of the two FVCs, ota_freq_v adds
+    to vf − vr at ota_freq's input, ota_phase_v adds to V_LF − V_REF at each
+    code's common mode, and cmp_v adds to the comparator's input difference.
+    """
+
+    pair_v: tuple
+    ota_freq_v: float
+    ota_phase_v: tuple
+    cmp_v: float
+
+    def to_json(self):
+        return dataclasses.asdict(self)
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(pair_v=tuple(data["pair_v"]), ota_freq_v=data["ota_freq_v"],
+                   ota_phase_v=tuple(data["ota_phase_v"]), cmp_v=data["cmp_v"])
+
+    def frequency_side(self, code):
+        """Total offset at ota_freq's input at this code."""
+        return self.pair_v[code] + self.ota_freq_v
+
+    def forced(self, target_v, code=4):
+        """The same offsets with the pair shifted so that the total at ota_freq's input at code is target_v."""
+        shift = target_v - self.frequency_side(code)
+        return dataclasses.replace(self, pair_v=tuple(v + shift for v in self.pair_v))
+
+
+def pair_at(offsets, theta_deg):
+    """The pair's offset at any angle, periodic in the 720° of the half-rate clocks."""
+    angles = [model.theta_set(code) for code in CODES]
+    return float(np.interp(theta_deg % 720.0, angles, offsets.pair_v, period=720.0))
+
+
+def trim_current(params, trim, code=1):
+    _, gm_p = params.gain(code)
+    return trim * params.itrim_lsb_a * gm_p / params.gm_p[1]
+
+
+def lock_error_deg(params, offsets, code, trim, gain_code=1):
+    """Lock angle less the programmed one, from the current balance at V_CTRL."""
+    gm_f, gm_p = params.gain(gain_code)
+    current = gm_f * offsets.frequency_side(code) + trim_current(params, trim, gain_code)
+    lf_minus_ref = -current / gm_p - offsets.ota_phase_v[code]
+    return 720.0 * lf_minus_ref / params.vdd
+
+
+def balanced_trim(params, offsets, code, gain_code=1):
+    """Trim, in LSB and not rounded, that brings the comparator's phase pair to its threshold."""
+    gm_f, gm_p = params.gain(gain_code)
+    needed = -gm_f * offsets.frequency_side(code) - gm_p * (offsets.ota_phase_v[code] - offsets.cmp_v)
+    return needed / trim_current(params, 1, gain_code)
+
+
+def input_referred_v(params, offsets, code, gain_code=1):
+    """Untrimmed offset referred to ota_freq's input."""
+    gm_f, gm_p = params.gain(gain_code)
+    return offsets.frequency_side(code) + gm_p / gm_f * offsets.ota_phase_v[code]
+
+
+# The loop model with the offsets
+
+class OffsetLoop(model.Loop):
+    """model.Loop with the measured offsets on its transconductors and comparator.
+
+    The pair's offset follows the loop's own angle, because it comes from
+    the relative timing of the two FVCs. ota_phase's offset enters as the
+    current it adds, which is exact while the offset stays well inside
+    ota_phase's ±0.3 V linear range.
+    """
+
+    def __init__(self, params, offsets, **kwargs):
+        self.offsets = offsets
+        super().__init__(params, **kwargs)
+
+    def _ota_phase_lsb(self):
+        p = self.params
+        return p.gm_p[1] * self.offsets.ota_phase_v[self.angle_code] / (p.itrim_lsb_a * self.vdd_scale)
+
+    def _piece(self, dt, edges):
+        p = self.params
+        p.fvc_offset_v = pair_at(self.offsets, self.angle_deg()) + self.offsets.ota_freq_v
+        code_trim = self.trim
+        if self.en_p:
+            self.trim = code_trim + self._ota_phase_lsb()
+        try:
+            super()._piece(dt, edges)
+        finally:
+            self.trim = code_trim
+
+    def compare(self, select):
+        # Show the comparator the FVC pair alone, without ota_freq's own offset
+        self.params.fvc_offset_v = pair_at(self.offsets, self.angle_deg())
+        return super().compare(select)
+
+
+class OffsetPlant(Plant):
+    """The logic bench's plant around OffsetLoop."""
+
+    def __init__(self, params, offsets, n=20, band=0, angle_deg=None):
+        params = dataclasses.replace(params, cmp_offset_v=offsets.cmp_v)
+        super().__init__(params, n=n, band=band, angle_deg=angle_deg)
+        self.loop = OffsetLoop(params, offsets, n=n, band=band, angle_deg=angle_deg)
+
+
+# Transistor decks
+
+def bias_lines(vdd, used):
+    """The bias cell with every output that the deck does not use in a diode load."""
+    outputs = ["ib_of", "ib_op", "ib_tr", "ib_vco", "ib_cmp"]
+    lines = [f"ven en 0 dc {vdd}", "xbias vdd 0 en vg_ramp " + " ".join(outputs) + " bias"]
+    for out in outputs:
+        if out not in used:
+            lines.append(f"xload_{out} {out} {out} 0 0 sg13_lv_nmos w=2u l=1u")
+    return "\n".join(lines)
+
+
+def run_deck(setting, name, body):
+    deck = setting.deck(f"angle_{name}", body)
+    try:
+        seconds = loop.ngspice(setting, deck)
+    except loop.LoopError as err:
+        raise AngleBenchError(str(err)) from None
+    return deck.with_suffix(".log").read_text(errors="replace"), seconds
+
+
+def code_delay(code):
+    """f2 behind r2 at a code's lock angle, within one 40 ns period of the half-rate clocks."""
+    return (model.theta_set(code) / 360.0 * T_REF) % (2 * T_REF)
+
+
+def pair_schedule():
+    """Delay of f2 in each half-rate period, codes 0 to 7 in turn."""
+    delays = [code_delay(0)] * FIRST_PERIODS
+    for code in CODES[1:]:
+        delays += [code_delay(code)] * CODE_PERIODS
+    return delays
+
+
+def clock_knots(rises, stop, vdd):
+    knots = ["0 0"]
+    for rise in rises:
+        for edge, low_to_high in ((rise, True), (rise + T_REF, False)):
+            if edge + EDGE_S > stop:
+                break
+            before, after = (0, vdd) if low_to_high else (vdd, 0)
+            knots.append(f"{(edge - EDGE_S / 2) * 1e9:.4f}n {before}")
+            knots.append(f"{(edge + EDGE_S / 2) * 1e9:.4f}n {after}")
+    return " ".join(knots)
+
+
+def pair_waves(path):
+    """vr and vf against time from the pair run's wrdata file.
+
+    wrdata prints time to nine digits, so steps of a few femtoseconds near
+    an edge can print as repeated times. Only the first row of each time is kept.
+    """
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise AngleBenchError(f"{path}: {err}") from None
+    if rows.shape[1] != 4 or rows.shape[0] < 100 or not np.allclose(rows[:, 0], rows[:, 2], rtol=0, atol=1e-18):
+        raise AngleBenchError(f"{path}: not two vectors on one time axis")
+    if np.any(np.diff(rows[:, 0]) < 0) or not np.all(np.isfinite(rows)):
+        raise AngleBenchError(f"{path}: time runs backwards or a value is not finite")
+    time, first = np.unique(rows[:, 0], return_index=True)
+    return {"time": time, "vr": rows[first, 1], "vf": rows[first, 3]}
+
+
+def fvc_pair(setting):
+    """vf − vr averaged over one period at each code's timing, and the mean of vr at code 4."""
+    vdd = setting.vdd
+    delays = pair_schedule()
+    first_rise = 2e-9
+    ref_rises = [first_rise + 2 * T_REF * m for m in range(len(delays) + 1)]
+    fb_rises = [first_rise + 2 * T_REF * m + d for m, d in enumerate(delays)]
+
+    # Read each code over the last period of its run, which ends where its next rise would be
+    windows = []
+    last = -1
+    for code in CODES:
+        last += FIRST_PERIODS if code == 0 else CODE_PERIODS
+        windows.append((fb_rises[last], fb_rises[last] + 2 * T_REF))
+    stop = windows[-1][1] + 0.2e-9
+
+    body = f"""
+vdd vdd 0 {vdd}
+{bias_lines(vdd, ())}
+
+* half-rate clocks through 500 Ohm and kit buffers, f2 stepping through the codes' delays
+vr2 r2s 0 pwl({clock_knots(ref_rises, stop, vdd)})
+vf2 f2s 0 pwl({clock_knots(fb_rises, stop, vdd)})
+rr2 r2s r2d 500
+rf2 f2s f2d 500
+xbr2 r2 r2d vdd 0 sg13g2_buf_2
+xbf2 f2 f2d vdd 0 sg13g2_buf_2
+
+* the core's two FVCs on one gate line, loaded by ota_freq and the comparator
+xfvc_ref vdd 0 r2 vg_ramp vr fvc
+xfvc_fb vdd 0 f2 vg_ramp vf fvc
+cw_vg vg_ramp 0 30f
+cvr vr 0 120f
+cvf vf 0 120f
+.nodeset v(xfvc_ref.ramp)=0.5 v(xfvc_fb.ramp)=0.5
+
+.save v(vr) v(vf)
+.control
+set noaskquit
+option method=trap
+tran 20p {stop * 1e9:.4f}n 0 {PAIR_STEP_CAP}
+wrdata angle_pair.txt v(vr) v(vf)
+.endc
+"""
+    _, seconds = run_deck(setting, "pair", body)
+    data = pair_waves(setting.folder / "angle_pair.txt")
+    time = data["time"]
+    if time[-1] < stop - 1e-9:
+        raise AngleBenchError("the FVC pair run ended early")
+
+    def mean(values, start, end):
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise AngleBenchError(f"too few points between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+        return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    difference = data["vf"] - data["vr"]
+    offsets = tuple(mean(difference, start, end) for start, end in windows)
+    return offsets, mean(data["vr"], *windows[4]), seconds
+
+
+def ota_offsets(setting, v_f):
+    """Input offsets of ota_freq at the FVC level and of ota_phase at each code's V_REF.
+
+    A DC servo drives each input difference until the output current is zero,
+    so one sweep of the common mode gives every code.
+    """
+    vdd = setting.vdd
+    references = [vdd * (0.25 + code / 14) for code in CODES]
+    step = vdd / 14
+    body = f"""
+vdd vdd 0 {vdd}
+{bias_lines(vdd, ('ib_of', 'ib_op'))}
+vg0 g0 0 dc {vdd}
+vg1 g1 0 dc 0
+
+* ota_freq about the FVC level, each input through a hold buffer's 200 Ohm
+vcmf cmf 0 dc {v_f:.6f}
+epf pf cmf xf 0 0.5
+enf nf cmf xf 0 -0.5
+rpf pf inpf 200
+rnf nf innf 200
+vof outf 0 dc {VCTRL_HOLD_V}
+xota_f vdd 0 inpf innf en g0 g1 ib_of outf ota_freq
+
+* ota_phase about V_REF, through the averaging filter's and the string's resistance
+vcmp cmp 0 dc {references[0]:.6f}
+epp pp cmp xp 0 0.5
+enp np cmp xp 0 -0.5
+rpp pp inpp 10k
+rnp np innp 5k
+vop outp 0 dc {VCTRL_HOLD_V}
+xota_p vdd 0 inpp innp en g0 g1 ib_op outp ota_phase
+
+* drive each input difference until the output current is zero, 1 V for every nA
+* The servos are bounded, because an unbounded one at slow met the operating point
+* with both inputs tens of kilovolts apart and the output saturated.
+hsf sensef 0 vof 1e6
+bsf xf 0 v=0.05*tanh(-1000*v(sensef)/0.05)
+hsp sensep 0 vop 1e6
+bsp xp 0 v=0.4*tanh(-1000*v(sensep)/0.4)
+.nodeset v(xf)=0 v(xp)=0
+
+.control
+set noaskquit
+dc vcmp {references[0]:.6f} {references[-1] + step / 2:.6f} {step:.6f}
+let k = 0
+while k < 8
+  let zero = v(xp)[k]
+  echo "zero_phase_$&k = $&zero"
+  let k = k + 1
+end
+let zero = v(xf)[0]
+echo "zero_freq = $&zero"
+let residual = vecmax(abs(i(vop))) + vecmax(abs(i(vof)))
+echo "residual_a = $&residual"
+.endc
+"""
+    log, seconds = run_deck(setting, "otas", body)
+    found = bench.figures(log)
+    names = ["zero_freq", "residual_a"] + [f"zero_phase_{code}" for code in CODES]
+    for name in names:
+        if name not in found or not math.isfinite(found[name]):
+            raise AngleBenchError(f"the OTA deck printed no {name}; see angle_otas.log")
+    if found["residual_a"] > 1e-10:
+        raise AngleBenchError(f"the OTA servos left {found['residual_a'] * 1e9:.2f} nA on an output")
+    # zero output current at an input difference x means an offset of −x in the model's sense
+    return -found["zero_freq"], tuple(-found[f"zero_phase_{code}"] for code in CODES), seconds
+
+
+def cmp_decisions(setting, inputs_mv, name):
+    """The first decision of the phase pair at each input, each point from its own operating point."""
+    vdd = setting.vdd
+    v_ref = vdd * (0.25 + 4 / 14)
+    points = " ".join(f"{x:g}" for x in inputs_mv)
+    body = f"""
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+{bias_lines(vdd, ('ib_cmp',))}
+
+* start the clock high, so the operating point is the auto-zero phase
+* The first decision is read just before the next rising edge, because a small input
+* at slow left the latch unresolved 2.5 ns after its edge.
+vck ck 0 pulse({vdd} 0 5n 50p 50p 9.95n 20n)
+xbck clk ck vdig 0 sg13g2_buf_2
+vsel s0i 0 dc {vdd}
+xbs0 s0 s0i vdig 0 sg13g2_buf_2
+xbs1 s1 0 vdig 0 sg13g2_buf_2
+
+* phase pair about code 4's V_REF, through xorpd's tap and the string's resistance
+vcm cm 0 dc {v_ref:.6f}
+vxp xp cm dc 0
+vxn xn cm dc 0
+rlf xp vlf 10k
+rrf xn vref 20k
+
+* FVC pair, window taps and loop node at their lock levels
+vfvc fvc 0 dc 0.55
+rvr fvc vr 2k
+rvf fvc vf 2k
+vwl wl 0 dc 0.3
+vwh wh 0 dc 0.8
+rwl wl wlo 56k
+rwh wh whi 67k
+vcx cx 0 dc {VCTRL_HOLD_V}
+rcx cx vctrl 1meg
+ccx vctrl 0 20p
+
+xcmp vdd 0 vr vf vlf vref vctrl wlo whi s0 s1 clk ib_cmp out cmp
+xlo lo out vdig 0 sg13g2_buf_2
+
+.save out
+.control
+set noaskquit
+foreach x {points}
+  let half = 0.5e-3*($x)
+  alter vxp dc = $&half
+  let half = -half
+  alter vxn dc = $&half
+  tran 0.2n 34n
+  meas tran first find v(out) at=33n
+  echo "decision at $x mV: $&first"
+end
+.endc
+"""
+    log, seconds = run_deck(setting, name, body)
+    found = re.findall(r"^decision at (\S+) mV: (\S+)$", log, re.M)
+    if len(found) != len(inputs_mv):
+        raise AngleBenchError(f"the comparator deck gave {len(found)} of {len(inputs_mv)} points; see angle_{name}.log")
+    decisions = {float(x): float(level) > vdd / 2 for x, level in found}
+    return decisions, seconds
+
+
+def cmp_offset(setting):
+    """The phase pair's threshold, as an offset in the model's sense."""
+    decisions, seconds = cmp_decisions(setting, CMP_INPUTS_MV, "cmp")
+    if all(decisions.values()) or not any(decisions.values()):
+        wide, more = cmp_decisions(setting, CMP_WIDE_MV, "cmp_wide")
+        decisions.update(wide)
+        seconds += more
+    inputs = sorted(decisions)
+    for low, high in zip(inputs, inputs[1:]):
+        if not decisions[low] and decisions[high]:
+            if any(decisions[x] for x in inputs if x < low) or not all(decisions[x] for x in inputs if x > high):
+                raise AngleBenchError("the comparator's decisions do not change once over the inputs")
+            return -0.5e-3 * (low + high), 0.5e-3 * (high - low), seconds
+    raise AngleBenchError("the comparator's threshold lies outside ±8 mV")
+
+
+# The logic around the model
+
+def forced_sample(params, offsets):
+    """The forced sample of the sign that asks more of the trim at code 4."""
+    target = FORCED_SIGMAS * PAIR_SIGMA_V
+    both = [offsets.forced(target), offsets.forced(-target)]
+    return max(both, key=lambda sample: abs(balanced_trim(params, sample, 4)))
+
+
+def run_logic(folder, corner, offsets, forced):
+    """Cocotb on Icarus in a child process; returns the records of the angle cases."""
+    setup = folder / "angle_setup.json"
+    results = folder / "angle_results.jsonl"
+    setup.write_text(json.dumps(dict(corner=corner, offsets=offsets.to_json(), forced=forced.to_json())))
+    results.unlink(missing_ok=True)
+    env = dict(os.environ, ANGLE_SETUP=str(setup), ANGLE_RESULTS=str(results),
+               LOGIC_RESULTS=str(folder / "angle_cases.jsonl"), OMP_NUM_THREADS="1",
+               PYTHONPATH=os.pathsep.join([str(ROOT), str(LOGIC), os.environ.get("PYTHONPATH", "")]))
+    log = folder / "angle_cocotb.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen([sys.executable, "-m", "fvcpll.anglebench", "--child", str(folder)],
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
+        for line in process.stdout:
+            handle.write(line)
+            if line.startswith(("case ", "code ", "forced ")):
+                say(line.rstrip())
+        code = process.wait()
+    records = []
+    if results.exists():
+        records = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    if code != 0 or not records:
+        raise AngleBenchError(f"the logic's run failed; see {log}")
+    return records
+
+
+def child(folder):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=[SOURCE], hdl_toplevel="pll_ctrl", build_dir=folder / "sim",
+                 timescale=("1ns", "1ps"), build_args=["-g2012"], always=True)
+    runner.test(hdl_toplevel="pll_ctrl", test_module=TEST_MODULE, build_dir=folder / "sim",
+                test_dir=folder, seed=1)
+
+
+# Figures
+
+def print_figures(params, offsets, cmp_uncertainty, records, cpu):
+    sample = next((r for r in records if r["case"] == "sample"), None)
+    forced = next((r for r in records if r["case"] == "forced"), None)
+    if sample is None or forced is None:
+        raise AngleBenchError("the logic's run left no sample or forced record")
+
+    for code in CODES:
+        say(f"pair_offset_code{code}_mv = {offsets.pair_v[code] * 1e3:.4f}")
+    say(f"ota_freq_offset_mv = {offsets.ota_freq_v * 1e3:.4f}")
+    for code in CODES:
+        say(f"ota_phase_offset_code{code}_mv = {offsets.ota_phase_v[code] * 1e3:.4f}")
+    say(f"cmp_offset_mv = {offsets.cmp_v * 1e3 + 0.0:.4f}")
+    say(f"cmp_uncertainty_mv = {cmp_uncertainty * 1e3:.4f}")
+
+    say(f"untrimmed_offset_mv = {input_referred_v(params, offsets, 4) * 1e3:.4f}")
+    say(f"untrimmed_offset_deg = {lock_error_deg(params, offsets, 4, 0):.3f}")
+
+    errors = sample["errors_deg"]
+    trims = sample["trims"]
+    for code in CODES:
+        key = str(code)
+        if key in errors and key in trims:
+            say(f"trim_code{code} = {trims[key]}")
+            say(f"error_code{code}_deg = {errors[key]:.3f}")
+    worst = max((abs(errors.get(str(code), math.inf)) for code in CODES), default=math.inf)
+    if not sample["passed"]:
+        worst = math.inf
+
+    say(f"forced_offset_mv = {forced['offset_v'] * 1e3:.4f}")
+    say(f"forced_searched = {int(forced['searched'])}")
+    say(f"forced_trim_code = {forced['trim']}")
+    say(f"forced_full_scale = {int(forced['full_scale'] or not forced['passed'])}")
+    say(f"error_deg = {worst:.3f}")
+    say(f"cpu_s = {cpu:.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--seed", type=int, default=1, help="mismatch sample when the sign-off tool gives none")
+    parser.add_argument("--child", help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+    if args.child:
+        child(Path(args.child))
+        return 0
+
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    seed = int(os.environ.get("SIGNOFF_SEED", args.seed))
+    if not os.environ.get("SIGNOFF_DIR"):
+        os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / "angle" / f"{corner}_seed{seed}")
+    if corner not in model.DEFAULT_CORNERS:
+        say(f"no model figures at corner {corner}; known: {', '.join(model.DEFAULT_CORNERS)}")
+        return 1
+    try:
+        setting = loop.Setting(corner)
+        if not os.environ.get("SIGNOFF_HEADER"):
+            setting.header = bench.header(corner, seed)
+        params = model.corner_defaults(corner)
+        say(f"angle bench at {corner}, mismatch seed {seed}, run folder {setting.folder}")
+
+        say("running the FVC pair through the eight codes' timings")
+        pair, v_r, seconds = fvc_pair(setting)
+        say(f"FVC pair done in {seconds:.1f} CPU-s, vr = {v_r:.4f} V")
+
+        say("running the OTA offset sweeps")
+        ota_freq, ota_phase, seconds = ota_offsets(setting, v_r)
+        say(f"OTA sweeps done in {seconds:.1f} CPU-s")
+
+        say("running the comparator's phase pair")
+        cmp_v, cmp_uncertainty, seconds = cmp_offset(setting)
+        say(f"comparator done in {seconds:.1f} CPU-s")
+
+        offsets = Offsets(pair_v=pair, ota_freq_v=ota_freq, ota_phase_v=ota_phase, cmp_v=cmp_v)
+        forced = forced_sample(params, offsets)
+        say("running the logic's trim search on the model")
+        records = run_logic(setting.folder, corner, offsets, forced)
+        print_figures(params, offsets, cmp_uncertainty, records, cpu_seconds())
+    except (AngleBenchError, loop.LoopError, model.ModelError) as err:
+        say(f"angle bench failed: {err}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+"""Angle bench offsets on the loop model"""
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from fvcpll import anglebench, model
+
+BAND = 5
+N = 20
+
+
+def known_offsets(pair=2.0e-3, ota_freq=0.5e-3, ota_phase=10e-3, cmp=0.0):
+    return anglebench.Offsets(pair_v=(pair,) * 8, ota_freq_v=ota_freq, ota_phase_v=(ota_phase,) * 8, cmp_v=cmp)
+
+
+def held_angle_error(offsets, code, trim, t_stop=40e-6, hold=5e-6):
+    """Noiseless stepped loop at a fixed trim; returns the mean angle error over the last hold."""
+    params = dataclasses.replace(model.corner_defaults("typ"), sample_noise=False, cmp_offset_v=offsets.cmp_v)
+    vctrl, theta = model.lock_state(params, BAND, N, code)
+    loop = anglebench.OffsetLoop(params, offsets, n=N, band=BAND, vctrl=vctrl, angle_deg=theta)
+    loop.en_f = loop.en_p = True
+    loop.angle_code = code
+    loop.trim = trim
+    errors = []
+    steps = int(round(t_stop / params.t_s))
+    for k in range(1, steps + 1):
+        loop.advance(k * params.t_s)
+        if loop.time >= t_stop - hold:
+            errors.append(float(model.wrap_deg(loop.angle_deg() - theta)))
+    return float(np.mean(errors))
+
+
+def test_untrimmed_angle_matches_current_balance():
+    offsets = known_offsets()
+    params = model.corner_defaults("typ")
+    expected = anglebench.lock_error_deg(params, offsets, 4, 0)
+    print(f"untrimmed: closed form {expected:.2f} deg")
+
+    # Balance the currents at V_CTRL by hand: gm_f·(2.0 + 0.5 mV) + gm_p·(V_LF − V_REF + 10 mV) = 0
+    gm_f, gm_p = params.gain(1)
+    by_hand = 720.0 * (-gm_f * 2.5e-3 / gm_p - 10e-3) / params.vdd
+    assert expected == pytest.approx(by_hand, abs=0.01)
+    assert held_angle_error(offsets, 4, 0) == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("code", [1, 4, 6])
+def test_rounded_trim_leaves_the_closed_form_residual(code):
+    offsets = known_offsets(ota_phase=(4 + code) * 1e-3)
+    params = model.corner_defaults("typ")
+    trim = round(anglebench.balanced_trim(params, offsets, code))
+    expected = anglebench.lock_error_deg(params, offsets, code, trim)
+    print(f"code {code}: trim {trim}, closed form {expected:+.3f} deg")
+    assert abs(expected) <= 0.5 * params.itrim_lsb_a / params.gm_p[1] / params.vdd * 720 + 1e-9
+    assert held_angle_error(offsets, code, trim) == pytest.approx(expected, abs=0.2)
+
+
+def test_balanced_trim_puts_the_phase_pair_on_the_comparator_threshold():
+    offsets = known_offsets(cmp=0.6e-3)
+    params = model.corner_defaults("typ")
+    trim = anglebench.balanced_trim(params, offsets, 2)
+    assert anglebench.lock_error_deg(params, offsets, 2, trim) == pytest.approx(-0.6e-3 / params.vdd * 720)
+
+
+def test_pair_offset_follows_the_angle_with_the_clocks_period():
+    offsets = dataclasses.replace(known_offsets(), pair_v=tuple(k * 1e-3 for k in range(8)))
+    for code in range(8):
+        theta = model.theta_set(code)
+        assert anglebench.pair_at(offsets, theta) == pytest.approx(code * 1e-3)
+        assert anglebench.pair_at(offsets, theta + 720) == pytest.approx(code * 1e-3)
+    middle = 0.5 * (model.theta_set(2) + model.theta_set(3))
+    assert anglebench.pair_at(offsets, middle) == pytest.approx(2.5e-3)
+
+
+def test_forced_sample_sets_the_total_at_code_4():
+    offsets = dataclasses.replace(known_offsets(), pair_v=tuple(k * 1e-3 for k in range(8)))
+    forced = offsets.forced(-4.95e-3)
+    assert forced.frequency_side(4) == pytest.approx(-4.95e-3)
+    assert np.allclose(np.diff(forced.pair_v), np.diff(offsets.pair_v))
+    assert forced.ota_phase_v == offsets.ota_phase_v
+
+
+def test_code_delays_span_the_lock_angles():
+    assert anglebench.code_delay(0) == pytest.approx(10e-9)
+    assert anglebench.code_delay(7) == pytest.approx(30e-9)
+    assert len(anglebench.pair_schedule()) == anglebench.FIRST_PERIODS + 7 * anglebench.CODE_PERIODS

@@ -1,0 +1,111 @@
+# Angle bench
+
+The angle bench judges the lock angle after trim, which the rows angle_error (at most 5°) and angle_error_stretch (at most 2°) hold over the eight angle codes. One run is one mismatch sample at one corner. It measures the offsets that the trim must cancel on transistors with the kit's mismatch models, puts them into the loop model, and lets the logic (rtl/pll_ctrl.sv in Icarus) search the trim at code 4 and then at each programmed code. The figure `error_deg` is the largest angle error that remains over the eight codes.
+
+In lock the currents at V_CTRL balance, gm_f·V_OS,F + gm_p·(V_LF − V_REF + V_OS,P) + I_TRIM = 0. The trim search brings the comparator's phase pair to its threshold, so after a complete search V_LF − V_REF equals minus the comparator's offset, and the error left is that offset, half a trim LSB and whatever the search cannot reach. The FVC pair's offset contains a part that depends on the relative timing of the two FVCs, which the angle code sets, and ota_phase's offset moves with its common mode, which is V_REF. Both make the trim depend on the code, and the short search at each programmed code must take up the difference.
+
+## Offsets on transistors
+
+Each deck includes `$SIGNOFF_HEADER` (the sample's mismatch) and `$SIGNOFF_NETLIST`. Run alone, the bench writes the header with the kit's mismatch libraries itself and takes the blocks from blocks/. Every offset is stated in the sense in which the model adds it.
+
+| Deck | Circuit | Figure | Added in the model to |
+|---|---|---|---|
+| angle_pair | bias cell, both FVCs on one vg_ramp, r2 and f2 through 500 Ω and kit buffers, 120 fF on each output | `pair_offset_codeK_mv`, vf − vr averaged over one clock period at code K's timing | vf − vr, at ota_freq and at the comparator |
+| angle_otas | ota_freq about the FVC level (vr of the pair deck at code 4), ota_phase about each code's V_REF, both on the bias cell at gain code 1 with their outputs held at 0.55 V | `ota_freq_offset_mv`, `ota_phase_offset_codeK_mv` | vf − vr at ota_freq only, and V_LF − V_REF at ota_phase |
+| angle_cmp | comparator on select 1 (phase pair) at code 4's V_REF, vlf through 10 kΩ and vref through 20 kΩ, ib from the bias cell | `cmp_offset_mv` | the comparator's input difference at every select |
+
+f2 trails r2 by the lock angle's share of two reference periods, which is 10 ns at code 0 and 30 ns at code 7 in steps of 2.86 ns. The pair deck runs four periods of the half-rate clocks at code 0 and then two at each later code, and reads each code over the last of its periods. f2's delay steps once per code, inside its low phase, so no ramp is cut short. The deck runs at a 60 ps step cap. On nominal devices at typ, that cap and a 20 ps cap agree within 0.064 mV at every code, and two periods per code agree with three within 0.07 mV. Caps of 80 and 100 ps were slower and moved codes 3 and 4 by about 0.2 mV, so they are not used.
+
+The OTA deck closes a DC servo around each transconductor, which drives its input difference until the output current is zero (the residual is checked below 0.1 nA). One sweep of the common mode over the eight V_REF levels then gives every code.
+
+The comparator deck takes the first decision at each input, each point from its own operating point with the clock high, so that the operating point is the auto-zero phase and the 150 kHz low-pass is settled. The decision is read 18 ns after its clock edge, just before the next one, because at slow a 0.75 mV input had not resolved 2.5 ns after the edge. The inputs are ±0.25 and ±0.75 mV (and ±2, ±4 and ±8 mV if those do not bracket the threshold), so the threshold is known to ±0.25 mV. The decisions must change exactly once over the inputs.
+
+## Trim search on the model
+
+The logic runs in cocotb on Icarus through the logic bench's harness (tests/logic/pll_ctrl_cases.py) and plant (fvcpll/plant.py). Its cases for this bench are in tests/logic/angle_cases.py. The plant's model.Loop is replaced by `anglebench.OffsetLoop`, which adds the offsets as follows:
+
+- The pair's offset follows the loop's own angle, interpolated between the eight codes and periodic over the 720° of the half-rate clocks.
+- ota_freq's offset acts on ota_freq's current only, so the comparator's FVC select sees the pair alone.
+- ota_phase's offset at the present code enters as the current it adds. This is exact while the offset stays well inside ota_phase's ±0.3 V linear range.
+- The comparator's offset goes to every select.
+
+The model's block figures are `model.corner_defaults` at the run's corner (the first-cut figures of the block notes), not figures of the sampled blocks. The trim's LSB is therefore 0.756° at typ, 0.788° at slow and 0.773° at fast.
+
+A run starts the logic at N = 20 in PLL mode with ANGLE = 4, so the calibration runs its full trim search and its angle step at code 4. For each of the codes 5, 6, 7, 3, 2, 1 and 0 the bench then writes the code-4 trim back through the manual trim bit, clears the bit and writes ANGLE. The logic runs its short search (steps of 16 down to 1, ±31 LSB) from the code-4 trim, as the start-up's angle step would at that code. The order never writes 0 and 7 in a row, because the logic keeps the tap for that write. The angle error at a code is the model's mean angle less the programmed one, from 4 µs to 11.5 µs after the search ends, which is before the first tracking step at 12 µs.
+
+The forced sample keeps the sample's offsets but shifts the pair's offset at every code alike, so that the total at ota_freq's input at code 4 is 4.5σ with σ = 1.1 mV, which is the total that the architecture allows. The core's first-cut FVC pair has no mismatch statistics of its own yet, so σ is this stated value and not a measured one. Of +4.5σ and −4.5σ, the sign that asks more trim in closed form is run. The logic starts again at code 4 and the run stops when its full trim search ends. `forced_full_scale` is 1 if the trim reaches ±511, trim_limit is set, or the search does not end within 900 µs.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `error_deg` | largest \|angle error\| over the eight codes after the short searches, the row's figure (inf if a code lost lock) |
+| `error_codeK_deg`, `trim_codeK` | angle error and trim code at code K |
+| `untrimmed_offset_deg` | angle error at code 4 with the trim at 0, from the current balance with the measured offsets |
+| `untrimmed_offset_mv` | the same offset referred to ota_freq's input |
+| `forced_offset_mv`, `forced_searched`, `forced_trim_code`, `forced_full_scale` | the forced sample's total at ota_freq's input, 1 if the logic reached the end of its full search at code 4, the trim register at that point, and 1 if the trim reached full scale or there was no search |
+| `pair_offset_codeK_mv`, `ota_freq_offset_mv`, `ota_phase_offset_codeK_mv`, `cmp_offset_mv`, `cmp_uncertainty_mv` | the measured offsets, and half the comparator's grid step around its threshold |
+| `cpu_s` | CPU seconds of the run, ngspice and the logic's simulation included |
+
+The bench exits with a non-zero code when a simulation or a measure fails. A miss of the row, a lost lock or a trim at full scale is printed and does not change the exit code.
+
+## Running the bench
+
+You run one sample at one corner with
+
+```
+python3 -m fvcpll.anglebench --corner typ --seed 1
+```
+
+which works in build/angle/typ_seed1/ and takes the kit's mismatch models with `.option seed=1`. The sign-off tool runs it once for each corner and sample with its own header and netlist:
+
+```
+signoff sim signoff/fvcpll.toml angle --corner typ --samples 2
+```
+
+`tests/test_angle.py` checks the offset model against the closed form without a transistor run: the untrimmed angle with known offsets (−55.5° at typ), the residual after a rounded trim at codes 1, 4 and 6 within 0.2°, the balanced trim, the pair's interpolation and the forced sample.
+
+## Results
+
+Each row is one run of
+
+```
+SIGNOFF_NETLIST=build/angle/cells_9b29342.spice python3 -m fvcpll.anglebench --corner C --seed N
+```
+
+where the netlist holds bias, fvc, ota_freq, ota_phase and cmp as committed at 9b29342, because ota_freq and ota_phase were being edited in the working tree meanwhile. It was made with `for c in bias fvc ota_freq ota_phase cmp; do git show 9b29342:blocks/$c.sp; done > build/angle/cells_9b29342.spice`. The runs went two at a time. Trims are in LSB, and the trim column gives code 4 and the range over the eight codes.
+
+| Sample | error_deg (code) | Codes within 5° (their errors) | Untrimmed offset at code 4 | Pair offset, code 0 to code 7 (mV) | Trim | Forced trim at code 4 | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typ 1 | 36.7 (0) | 3, 4, 5 (−0.27 to +0.45°) | −10.3° (+0.52 mV) | −4.03 to +1.56 | −14 (−45 to 17) | −147 at +4.95 mV | 105 |
+| typ 2 | 31.2 (0) | 3, 4, 5 (−0.62 to +0.09°) | −35.1° (+1.77 mV) | −2.71 to +2.79 | −46 (−77 to −15) | −141 at +4.95 mV | 106 |
+| typ 3 | 30.9 (0) | 3, 4, 5 (−0.75 to −0.35°) | +33.9° (−1.71 mV) | −3.86 to +1.83 | 46 (15 to 77) | 141 at −4.95 mV | 82 |
+| slow 1 | 15.4 (0) | 2 to 7 (−0.97 to +0.42°) | −18.6° (+1.14 mV) | −2.85 to +0.93 | −24 (−53 to 7) | −119 at +4.95 mV | 81 |
+| slow 2 | 12.5 (0) | 2 to 7 (−0.61 to +0.61°) | −37.1° (+2.28 mV) | −1.60 to +2.28 | −46 (−77 to −15) | −113 at +4.95 mV | 84 |
+| fast 1 | 66.7 (0) | 4 (−0.37°) | −19.1° (+0.86 mV) | −5.31 to +3.10 | −24 (−55 to 7) | −163 at +4.95 mV | 84 |
+| fast 2 | 66.8 (0) | 4, 5 (−0.03 and −4.28°) | −49.5° (+2.22 mV) | −4.05 to +4.01 | −64 (−95 to −33) | −153 at +4.95 mV | 98 |
+
+No forced sample reached full scale, and each forced trim lies within 2 LSB of the closed-form balance. The FVC pair deck takes 49 to 71 CPU-s of each run, the OTA deck 3 to 6, the comparator 6 to 9 and the logic's run about 20. A run of typ seed 1 gives the same figures each time, and the sign-off tool's sample 1 gives the same as `--seed 1`.
+
+`signoff sim build/angle/fvcpll.toml angle --corner C --samples 2`, with build/angle/fvcpll.toml a copy of signoff/fvcpll.toml plus the bench entry, ran the same bench on the working tree of that moment (its ota_freq and ota_phase already edited). It gave 33.7 and 30.0° at typ and 11.7 and 12.7° at slow, in 72 to 77 CPU-s a run. In both slow samples the forced sample came out at −4.95 mV, and the logic set cal_fail before its trim search, because with that offset the frequency loop held the ring 2.3 % low (977 MHz) and phase acquisition at code 4 slipped for all 24 windows.
+
+## Why angle_error misses
+
+The pair's offset moves with the code far more than the short search can follow. From code 0 to code 7 it changes by 5.5 to 5.7 mV at typ, 3.8 to 3.9 mV at slow and 8.1 to 8.4 mV at fast, in every sample alike to within 0.4 mV, so it is the systematic kick offset on the shared gate line and not mismatch. Through gm_f/gm_p that is about 110° of angle at typ, 60° at slow and 180° at fast. The trim that balances each code lies up to 79 to 87 LSB from the code-4 trim at typ, 50 to 52 LSB at slow and 141 to 146 LSB at fast, while the short search reaches ±31 LSB. The codes whose balance lies within reach trim to within 1°. The others end at the edge of the short search, and their error is what the remaining offset gives in closed form.
+
+Either of these would bring every code within reach:
+
+- Start the short search at 128 LSB (±255 LSB), which adds three steps (36 µs) to each angle change, or run the full search at each programmed code (four more steps, 48 µs). A start at 64 LSB (±127) would not cover fast.
+- Remove the cause with separate RC branches of vg_ramp from the one diode, or more local decoupling, as the architecture allows.
+
+An ANGLE write while running also searches only ±31 LSB around the present trim, so a run of writes can walk the trim away. A trial with hand-set offsets (the nominal pair figures) wrote the codes 4, 5, 6, 7 and 3 one after another without restoring the code-4 trim. The trim walked to −107 at code 7, and code 3 then ended 38° off.
+
+## Not covered
+
+- The model does not hold the XOR's duty-to-V_LF error, the difference between xorpd's tap vlc and vlf, the ref and fb path delays, vref's string matching or itrim's unit mismatch. The angle budget lists them.
+- The comparator's offset is measured at code 4's common mode and on select 1 only, and it is used at every code and select.
+- Both OTAs are measured at gain code 1 with the output at 0.55 V, whatever gain code the logic picks.
+- The model's block figures are first-cut values at the corner, not figures of the sample.
+- The pair is read with both FVCs at f_ref and the ramp at its nominal code, because the core has no ramp cell yet.
+- Each deck draws its own devices, so the bias cell in the pair deck and in the OTA deck are separate draws, and any change to a deck or to a block's netlist draws a new sample for the same seed.
+- slow_cold and fast_hot were not run, and no corner has more than three samples yet.
