@@ -1,5 +1,6 @@
 VCO tuning testbench
 .include ../blocks/vco.sp
+.include ../blocks/bias.sp
 .include ../blocks/prescaler.sp
 .include ../blocks/outdiv.sp
 .option method=trap
@@ -8,8 +9,9 @@ VCO tuning testbench
 .option rshunt=1e12
 .csparam vddc={vdd}
 
-* supplies, the ring apart from its load
+* supplies, the ring apart from its bias and loads
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
 
 * control voltage through the OTA output resistance and C_C
@@ -17,15 +19,25 @@ vvc vcs 0 dc 0.55
 rvc vcs vctrl 10k
 cvc vctrl 0 1p
 
-* bias and static band code
-iib vdd ib 10u
+* floor current from the bias cell, its other outputs into diodes as in the core
+ven en 0 dc {vdd}
+xbias vddb 0 en vg_ramp ib_of ib_op ib_tr ib_vco ib_cmp bias
+vfloor ib_vco ib 0
+xl_of ib_of ib_of 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xl_op ib_op ib_op 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xl_tr ib_tr ib_tr 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xl_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* static band code
 vb0 b0 0 dc 0
 vb1 b1 0 dc 0
 vb2 b2 0 dc 0
 
 xdut vdd 0 vctrl b0 b1 b2 ib out vco
 
-* loads: prescaler dividing by 2, outdiv held off as in the loop's ring fit, and the route
+* loads: prescaler dividing by 2, outdiv's input, and the route
+* The counter and outdiv's running state are left out, because they do not reach the ring and
+* they made the sweep eight times slower. Outdiv is held off, so out sees only its input gates.
 xpre vddl 0 out 0 pre_out prescaler
 cpre pre_out 0 5f
 xod vddl 0 out vddl vddl odiv outdiv
@@ -34,9 +46,16 @@ cwout out 0 15f
 * start the ring from an unbalanced state
 .ic v(xdut.n1)=0
 
-.save v(out) i(vdd)
+.save v(out) i(vdd) i(vfloor)
 
 .control
+
+* floor current at the operating point
+op
+let ifloor = 1e6*i(vfloor)
+echo "ib_vco_ua = $&ifloor"
+destroy all
+
 compose blist values 0 1 2 3 4 5 6 7
 compose vlist values 0.3 0.4 0.5 0.55 0.6 0.7 0.8
 compose vname values 30 40 50 55 60 70 80
@@ -67,14 +86,14 @@ while i < nb
 
     * ten periods after the ring and its supply node have settled
     let tstep = period/75
-    let tstop = 4n + 11*period
+    let tstop = 8n + 11*period
     tran $&tstep $&tstop
     let tp = -1
     let tq = -1
     let idd = 1
-    meas tran tp trig v(out) val=0.6 td=4n rise=1 targ v(out) val=0.6 td=4n rise=5
-    meas tran tq trig v(out) val=0.6 td=4n rise=5 targ v(out) val=0.6 td=4n rise=9
-    meas tran idd avg i(vdd) from=4n to=$&tstop
+    meas tran tp trig v(out) val=0.6 td=8n rise=1 targ v(out) val=0.6 td=8n rise=5
+    meas tran tq trig v(out) val=0.6 td=8n rise=5 targ v(out) val=0.6 td=8n rise=9
+    meas tran idd avg i(vdd) from=8n to=$&tstop
     let idx = i*nv + k
     if tp > 0 and tq > 0 and abs(tp/tq - 1) < 0.01 and idd < 0
       let ftab[idx] = 1e-6*8/(tp + tq)
@@ -190,13 +209,13 @@ if best >= 0
   while j < 3
     let vcv = vbest + dv[j]
     alter vvc dc = $&vcv
-    tran 12p 16n
+    tran 12p 20n
     let tp = -1
     let tq = -1
     let idd = 1
-    meas tran tp trig v(out) val=0.6 td=4n rise=1 targ v(out) val=0.6 td=4n rise=5
-    meas tran tq trig v(out) val=0.6 td=4n rise=5 targ v(out) val=0.6 td=4n rise=9
-    meas tran idd avg i(vdd) from=4n to=16n
+    meas tran tp trig v(out) val=0.6 td=8n rise=1 targ v(out) val=0.6 td=8n rise=5
+    meas tran tq trig v(out) val=0.6 td=8n rise=5 targ v(out) val=0.6 td=8n rise=9
+    meas tran idd avg i(vdd) from=8n to=20n
     if tp > 0 and tq > 0 and abs(tp/tq - 1) < 0.01 and idd < 0
       let fk[j] = 1e-6*8/(tp + tq)
       let pk[j] = -1e3*vddc*idd

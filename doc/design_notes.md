@@ -17,6 +17,10 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | A ring re-centred on the bias cell's floor current (three times wider inverters, a 1.15:1 floor copy, 18 kΩ, new bank weights) put 1 GHz between 0.51 and 0.63 V at typ, slow and fast, but it was not taken into the core | At fast, bands 6 and 7 gave no valid output edge at V_CTRL = 0.3 V after a start from the operating point, so the vco bench printed no band ratio or overlap there (suspected: vr below the output inverter's threshold at ff and −40 °C with little current) | Open: the ring waits for a lower-threshold output stage or more floor in the top bands, and for the phase-noise resizing below |
 | On the way, a 1:1 floor gave K_V of 1.32 /V at typ, a 1.3:1 floor flattened slow's top band (ratio 1.39) and raised fmin at fast to 565 MHz, and one bank put slow_cold's 1 GHz point at 0.694 V | The floor sets K_V against the V-to-I share, and vr neared vdd at slow | Floor 1.15:1, inverters 1.5 times wider, bank weights refitted from a 1/C model of the sweeps |
 | The ring's phase noise is −73.7 dBc/Hz at 1 MHz at slow with a 784 kHz 1/f³ corner against −96 dBc/Hz and 200 kHz | The current that sets the frequency carries the summing diode's and the bias cell's flicker straight into vr, whatever the mirror ratio; the ring inverters give at most 2.3 % | Open. The three times wider ring gained only 3 dB. The next step is the V-to-I stage at the ring current with a 1:1 mirror, longer summing and source devices, and a low-pass on the floor's gate line |
+| At slow no band reached 1 GHz with V_CTRL inside 0.45 to 0.8 V | The ring was fitted on an ideal 10 µA, while the bias cell gives 12.07 µA there | Band plan refitted on the bias cell's ib_vco at every corner: 1 GHz at 0.504 V (typ), 0.619 V (slow) and 0.508 V (fast) in the core context |
+| −73.6 dBc/Hz at 1 MHz at slow | The control current's noise was multiplied by the 7:1 mirror | 1:1 mirror at the ring's full current, L = 1 µm: −78.5 dBc/Hz, 1.39 mW |
+| Band 0 ran at 531 MHz at fast | The band ratio at slow is only 1.47 | A fixed 36 fF on every node and a refitted bank |
+| A low-pass on the floor gate (−91.3 dBc/Hz with 8 pF, −89.8 with 2 pF) left the floor off or low in the loop's fits | The ring sweep and the alignment run start from uic, and the filter node's initial condition is partly lost to the floor device's gate charge (25 mV low at typ with 2 pF) | Open: the filter stays out until those runs start the node at its DC value; the bias cell now gives 88 % of the ring's noise through the floor |
 
 ## bias
 
@@ -56,6 +60,12 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The first ota_phase noise figure was read at 1.12 MHz | A rounding error skipped the 1 MHz grid point | The bench compares against 0.99999 MHz; the first cut read 446 nV/√Hz at typ and 496 at slow at 1 MHz |
 | A second cut of ota_freq met the noise (5.70 nV/√Hz at slow) and tracked 1/R (gm_f·R within −11.2 % to +10.3 % of typ on the bias cell), with a pair at 16 times the bias core's K device, boosted fold nodes and a 16.3:1 division, but it was taken out of the core again | Its linear range is only ±3.5 to ±7.5 mV (the first cut's ±15.5 to ±19.5 mV), beyond which its output rises only from 1.2 µA at 10 mV to 1.9 µA at 100 mV, below ota_phase's 3.6 µA at ±0.6 V. The pull-in from the preset puts about 12 mV on its input at typ, so the phase path overran the frequency path: the model's phase step (model bench, 02:48 UTC) slipped without capture at every corner, and hand run J at typ (commit 44f68ac) swung from 219° to 467° and had not held at 4 µs | Open: ota_freq's linear range and output current must exceed what a pull-in and ota_phase ask of it at every gain code while it keeps the noise; the first cut stays in the core meanwhile |
 | On its way, the second cut gave 157 µS where 213 µS was expected, and 8.1 nV/√Hz at slow with 1 µA boosters | The pair's drain conductance kept about a quarter of the signal, and the boosters' own noise | Boosters on the fold nodes, 10 µA each |
+| The third cut of ota_freq limit-cycled near 7 MHz in common mode, ±3 µA at the output | Its follower nodes are high-impedance for common mode, which gave two integrating poles | 7.4 pF on each error amplifier's output, 500 Ω and 30 pF on each follower node |
+| Gain codes gave ×1.28 and ×1.55 where ×1.4 and ×2 were meant | PMOS output units in triode and mismatched cascode densities | Regulated cascodes on every mirror drain |
+| The flicker corner was 79 to 224 kHz | At fast the PMOS drains sat only 0.1 V below vdd, so their drain conductance passed the boosters' noise | 6 µm × 4 µm follower devices |
+| The phase margin in PLL mode was 24° at slow and the loop rang | f_z = gm_p·V_DD/(2·gm_f·S_F) lay at 0.35 to 0.51 MHz, above or near f_c, because gm_f fell at slow on its fixed bias and the gain code follows K_V alone | ota_freq's gm_f follows 1/R (third cut) and its output division was cut from 38.4 to 27.4 (14 units at code 1), so gm_f/gm_p rose from 33 to 49 and f_z fell to 0.20 MHz: 61° at slow and 70° at typ on the model bench |
+| ota_freq's input noise is 11.1 nV/√Hz at slow against 6 | The class-A output needs at least 3 µA of quiescent current per side for its peak current, with 0.2 V of drain headroom, and its error amplifiers give 7.8 nV/√Hz | Open: a class-AB output stage |
+| Both transconductors took 0.5 to 2 µs after their enable to deliver current, and the third cut passed through −6.9 µA on the way | Their inner loops and booster capacitors started from rest at every enable | Open (on the way): inner loops kept biased and the output current steered by en |
 ## Dividers and output
 
 | Failure | Cause | Fix |
@@ -65,6 +75,8 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | xorpd's V_LF error of −1.85 to −2.5 mV | A weak pull-up gave late rising edges and a D(1−D) error | 24 µm driver PMOS, 2.5 µm AOI PMOS and predriver NMOS |
 | xorpd's vlc read 1.02 to 1.15 mV off D·V_DD in 3 µs bench cases | The comparator's 5 pF behind 312 kΩ (τ ≈ 1.6 µs) still held part of its start-up disturbance | Each case runs for 6 µs |
 | xorpd's ripple at fast rose from 9.8 to 10.4 mV p-p against 10 mV once cmp's low-pass left vlf | That low-pass had shunted part of the ripple | C2 from 0.94 to 1.1 pF, 9.0 mV p-p at fast |
+| benches/counter.sp found no operating point at slow_cold | No DC path for gmin stepping at ss and −40 °C | `rshunt=1e12` in the bench: every N from 10 to 20 counts exactly, up to 2.41 GHz |
+| Mixed words in the handshake cell with 0.7 ns fb pulses at slow | A NAND non-overlap generator put six gates between fb and the master phase, leaving a runt phase | A cross-coupled OAI21 generator, one gate from fb |
 
 ## cmp and vctrl
 
@@ -94,6 +106,8 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | With the ring fitted in its core context, no band reaches 1 GHz with V_CTRL inside 0.45 to 0.8 V at slow: band 5 tops out at 968 MHz at 0.8 V and band 6 reaches 1 GHz at 0.336 V | The bias cell gives the ring 12.07 µA of floor current at slow against the 10 µA it was designed on, which moves every band up by about 7 %; the band plan had only 5.8 % of overlap at slow | Open: the band plan is being re-centred on the bias cell's current. The loop takes the band whose fitted 1 GHz point lies nearest the middle of the window 0.3 to 0.8 V |
 | The core-context ring fit costs 267 CPU-s at typ, twice the old one | The counter, outdiv at ÷1, outbuf and the clock load simulate with the ring | Five fit points from 0.3 to 0.8 V, a 28 ns run a point, and fits that stop at the first band within 0.12 V of the window's middle |
 | The clean-clone sign-off run at commit dbe3d79 counted 9 fb edges in ten reference cycles at typ, and its correction read as the wrong sign, so lock_typ failed although the run started 0.548 % fast where 0.536 % was predicted and V_CTRL moved down by 10.4 mV | In lock at this angle the fb edges sit within 0.1 ns of the reference edges, so a window that starts at a reference edge counts nine or ten by a few picoseconds; and the frequency error averaged over the window, taken for the sign, was already past the correction (−0.25 %) | The window is placed half a reference period away from the fb edges, and the correction's sign is judged against the frequency error at the start. Read again from that run's waveforms, typ gives 10 edges of 20 ring cycles each and the right sign |
+| The loop bench ran every corner at gain code 1, which left f_c at 0.44 MHz at slow | The gain code was a constant of the bench | The bench picks the code by the logic's rule from fb4 counts at vlo and vhi on its ring fit |
+| At the release, V_R and V_F sat near 0.04 V and vg_ramp near 0.89 V, so the settling run began with the FVCs starting up | The 150 ns preset run started from uic | The preset run starts from an operating point with the ring model's state and V_CTRL held, and falls back to uic only where none is found (V_R and V_F then near 0.62 V, vg_ramp 0.21 V, at the release at typ, which still settle over about a microsecond) |
 
 Hand run I (typ, at commit 773c41e, the first ring fit in its core context) started its transistor ring 0.578 % above 1 GHz where the fit and the 6 mV offset predict 0.562 %, so the fit now agrees within 0.02 %; it held at 372.5° and read a spur of −54.9 dBc at 12.5 MHz from the transistor run's edges (−63.6 dBc from the control ripple), 3078 CPU-s in all. Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
 
@@ -111,3 +125,8 @@ Hand run I (typ, at commit 773c41e, the first ring fit in its core context) star
 | An N written during calibration gave one cycle of clk_ok at the old frequency | The write was seen only once the logic was running | Final lock goes straight to the hop |
 | FLL acquisition never met its count with more than about 7 mV of FVC offset | The frequency loop settles a few percent fast with such an offset, so the count stays more than one off 64 | Acquisition moves on after eight windows and the window check judges the band |
 | A swap of Gray bits 0 and 1 was not caught by the logic bench | 64-edge windows repeat the low bits | The planted logic fault swaps bits 5 and 6, which spoils three windows in four |
+| The angle bench left 12.5° to 66.8° after trim, worst at angle code 0 | The FVC pair's kick offset moves by 3.8 to 8.4 mV from code 0 to code 7, up to about 220 LSB of trim, while the short search reached ±31 LSB from the trim at code 4 | The short search starts at 128 LSB and reaches ±255 (96 µs in place of 60 µs a search): 0.59° and 0.69° at typ |
+| An OTA servo of the angle bench settled at slow with its inputs tens of kV apart | An unbounded DC servo has a saturated solution, which gmin stepping found | tanh-bounded servos with their residual current checked |
+| The comparator's first decision at −0.75 mV read high at slow | The latch had not resolved 2.5 ns after its edge | The bench reads it 18 ns after the edge |
+| A chain of ANGLE writes walked the trim to −107 LSB and left code 3 38° off | Each write searched around the present trim | The angle bench restores the trim of code 4 before each write, as at start-up |
+| The model's angle trajectory matched the settling runs only to 26 % (typ) and 55 to 68 % (slow, fast) | The transistor runs released the preset with the FVCs still starting up, and both transconductors took 0.5 to 2 µs to deliver current after their enable, which the model does at once | The preset run starts from an operating point; the transconductors' enable is being made fast |
