@@ -4,7 +4,8 @@ ota_freq testbench
 * supply, bias and controls
 vsup vdd 0 {vdd}
 iib 0 ib 10u
-ven en 0 {vdd}
+* The DC analyses take en's dc value. The transient starts from en low and raises it at 200 ns.
+ven en 0 dc {vdd} pulse(0 {vdd} 200n 0.5n 0.5n 1 2)
 vg0 g0 0 {vdd}
 vg1 g1 0 0
 
@@ -23,12 +24,22 @@ vo hold 0 0.55
 
 xdut vdd 0 inp inn en g0 g1 ib out ota_freq
 
+* One rppd of the degeneration's size, so that gm_f can be judged against 1/R
+vrd rd 0 1
+xrd rd 0 0 rppd w=12u l=9.6u
+
 .control
 set noaskquit
 op
 let pw = -i(vsup) * v(vdd) * 1e6
 echo "power_uw = $&pw"
 set vhigh = $&v(vdd)
+let rdeg = 1 / abs(vrd#branch)
+set rdeg = $&rdeg
+echo "rdeg_ohm = $rdeg"
+
+* Keep rtyp equal to rdeg_ohm at typ.
+set rtyp = 213.63
 
 echo "measuring noise at gain code 1"
 noise v(out) vp dec 20 1k 100meg
@@ -77,6 +88,9 @@ foreach code 0 1 2 3
   dc vp -1m 1m 1m
   let gm = (vo#branch[2] - vo#branch[0]) / 2m * 1e6
   echo "gm_c{$code}_us = $&gm"
+  if $code = 1
+    set gm1 = $&gm
+  end
   dc vo 0.3 0.8 0.01
   let change = (vecmax(vo#branch) - vecmin(vo#branch)) * 1e9
   echo "iout_delta_c{$code}_na = $&change"
@@ -86,6 +100,9 @@ foreach code 0 1 2 3
   end
 end
 echo "iout_delta_na = $worst"
+* gm_f target 294 uS at gain code 1
+let gmr = $gm1 * $rdeg / (294 * $rtyp)
+echo "gmf_r_rel = $&gmr"
 
 echo "measuring the disabled output"
 alter ven dc = 0
@@ -151,5 +168,76 @@ if down < up
   let lin = down
 end
 echo "diff_lin_mv = $&lin"
+
+echo "measuring the large-signal output at gain code 1"
+dc vp -200m 200m 5m
+let big = vo#branch * 1e6
+let npt = length(big)
+let up60 = big[52]
+let down60 = big[28]
+echo "iout_p60_ua = $&up60"
+echo "iout_m60_ua = $&down60"
+* Count only steps down of more than 1 nA, because the saturated end is flat to within the solver's tolerance.
+let reversals = 0
+let k = 1
+while k < npt
+  if big[k] < big[k - 1] - 1e-3
+    let reversals = reversals + 1
+  end
+  let k = k + 1
+end
+echo "iout_reversals = $&reversals"
+
+echo "measuring the enable transient at gain code 1"
+alter vp dc = 20m
+op
+set idc = $&vo#branch
+tran 0.2n 5u 0 2n
+let idc = $idc
+
+* Read the current in vo, which lags the pin by the 1 kohm and 20 pF (20 ns).
+* A source placed at the pin itself shows the trapezoidal rule's ringing.
+let iout = vo#branch
+let npt = length(time)
+
+* find the 50 % point of en
+let half = $vhigh / 2
+let k = 0
+while k < npt - 1
+  if v(en)[k] >= half
+    break
+  end
+  let k = k + 1
+end
+let t50 = time[k]
+
+* find the last point outside 10 % of the DC value
+let band = 0.1 * abs(idc)
+let k = npt - 1
+while k > 0
+  if abs(iout[k] - idc) > band
+    break
+  end
+  let k = k - 1
+end
+if k = npt - 1
+  echo "the output is still outside the band at the end of the run, so en_settle_ns reads the whole window"
+end
+let settle = (time[k] - t50) * 1e9
+if settle < 0
+  let settle = 0
+end
+
+let dcvalue = idc * 1e6
+let endvalue = iout[npt - 1] * 1e6
+let wrong = vecmax(-iout * idc) / (idc * idc) * 100
+if wrong < 0
+  let wrong = 0
+end
+echo "iout_en_dc_ua = $&dcvalue"
+echo "iout_en_end_ua = $&endvalue"
+echo "en_settle_ns = $&settle"
+echo "en_wrong_pct = $&wrong"
+alter vp dc = 0
 .endc
 .end

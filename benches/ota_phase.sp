@@ -4,7 +4,8 @@ ota_phase testbench
 * supply, bias and controls
 vsup vdd 0 {vdd}
 iib 0 ib 10u
-ven en 0 {vdd}
+* The DC analyses take en's dc value. The transient starts from en low and raises it at 200 ns.
+ven en 0 dc {vdd} pulse(0 {vdd} 200n 0.5n 0.5n 1 2)
 vg0 g0 0 {vdd}
 vg1 g1 0 0
 
@@ -152,5 +153,57 @@ echo "iout_m600mv_ua = $&in6"
 echo "iout_sat_pos_ua = $&isp"
 echo "iout_sat_neg_ua = $&isn"
 echo "iout_600mv_need_ua = $&need"
+
+echo "measuring the enable transient at gain code 1"
+alter vd dc = 0.2
+op
+set idc = $&vo#branch
+tran 0.2n 5u 0 2n
+let idc = $idc
+
+* Read the current in vo, which lags the pin by the 1 kohm and 20 pF (20 ns).
+* A source placed at the pin itself shows the trapezoidal rule's ringing.
+let iout = vo#branch
+let npt = length(time)
+
+* find the 50 % point of en
+let half = $vhigh / 2
+let k = 0
+while k < npt - 1
+  if v(en)[k] >= half
+    break
+  end
+  let k = k + 1
+end
+let t50 = time[k]
+
+* find the last point outside 10 % of the DC value
+let band = 0.1 * abs(idc)
+let k = npt - 1
+while k > 0
+  if abs(iout[k] - idc) > band
+    break
+  end
+  let k = k - 1
+end
+if k = npt - 1
+  echo "the output is still outside the band at the end of the run, so en_settle_ns reads the whole window"
+end
+let settle = (time[k] - t50) * 1e9
+if settle < 0
+  let settle = 0
+end
+
+let dcvalue = idc * 1e6
+let endvalue = iout[npt - 1] * 1e6
+let wrong = vecmax(-iout * idc) / (idc * idc) * 100
+if wrong < 0
+  let wrong = 0
+end
+echo "iout_en_dc_ua = $&dcvalue"
+echo "iout_en_end_ua = $&endvalue"
+echo "en_settle_ns = $&settle"
+echo "en_wrong_pct = $&wrong"
+alter vd dc = 0
 .endc
 .end

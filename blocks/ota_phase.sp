@@ -2,23 +2,12 @@
 .subckt ota_phase vdd vss inp inn en g0 g1 ib out
 
 * enable inverter
-Xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum logic
-Xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum logic
+Xinvp enb en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ sized for the gate load of Xqop, so that enb falls close behind en
+Xinvn enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half the PMOS width
 
-* bias input and gating
+* bias input
 Xib ib ib vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ two 5 um fingers at 10 uA, the mirror unit
-Xgate ib en nb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ passes the gate line, carries no current
-Xgoff nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the gate line low when disabled
-Xpoff pb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts the PMOS line when disabled
-Xgpoff gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shuts both feedback sources when disabled
-Xgnoff gn en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same for the other side
-Xfpoff fp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drains the copy leakage when disabled
-Xfnoff fn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same for the other copy
-Xzoff zq en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shuts the PMOS mirror when disabled
-Xroff vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shuts the output cascode when disabled
-Xdoff vgz en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shuts the diode cascode when disabled
-Xsoff xs en vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts the sink cascode's source when disabled so that its Vgs goes negative, long for little leakage when enabled
-Xpref pb nb vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 5 uA into the PMOS diode
+Xpref pb ib vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 5 uA into the PMOS diode
 Xpdio pb pb vdd vdd sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=13.4u ps=13.4u $ PMOS diode, 1 uA a finger as in the 1 um loads
 Xpnl nl pb vdd vdd sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=13.4u ps=13.4u $ 5 uA into the long NMOS diode
 Xnl nl nl vss vss sg13_lv_nmos w=40u l=4u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ long diode for the follower sinks, which see up to 1 V of drain
@@ -27,7 +16,7 @@ Xnl nl nl vss vss sg13_lv_nmos w=40u l=4u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82
 Xisp sp nl vss vss sg13_lv_nmos w=40u l=4u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ 5 uA, above the 4.1 uA swing at 0.6 V and fast
 Xmfp sp gp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ feedback source, wide for a low Vsg that keeps gp high
 Xcop fn gp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ copy into the source path, gm sign kept
-Xntp nep nb vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 uA tail of the NMOS half
+Xntp nep ib vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 uA tail of the NMOS half
 Xnsp hsp sp nep vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS half, narrow so that nep stays below gp at a 1 V input
 Xnip gp inp nep vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched to the other device of the half
 Xhdp hsp hsp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ wide load, keeps hsp high enough for a 1 V input
@@ -44,7 +33,7 @@ Xkio hsp kip vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 Xisn sn nl vss vss sg13_lv_nmos w=40u l=4u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ same as the other side
 Xmfn sn gn vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ same as the other side
 Xcon fp gn vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u $ copy into the sink path
-Xntn nen nb vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the other side
+Xntn nen ib vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the other side
 Xnsn hsn sn nen vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as the other side
 Xnin gn inn nen vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as the other side
 Xhdn hsn hsn vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ same as the other side
@@ -90,7 +79,7 @@ Xw1s xs g0 d1s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 Xw2s xs g1 d2s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g1 switch
 Xw3s xs g1 e3s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g1 half of the both-bits switch
 Xw4s e3s g0 d3s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g0 half of the both-bits switch
-Xcs out vgn xs vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ regulated output cascode
+Xcs sink vgn xs vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ regulated output cascode
 Xan vgn xs vss vss sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ booster, long for gain, holds xs near 0.2 V for headroom at 0.3 V
 Xln vgn pb vdd vdd sg13_lv_pmos w=1u l=3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA booster load
 
@@ -114,16 +103,27 @@ Xaq vgq xq vss vss sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.6
 Xlq vgq pb vdd vdd sg13_lv_pmos w=1u l=3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA booster load
 Xpcd zq vgz yd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ cascode of the PMOS diode, regulated like the output
 Xfz vdd yd yz vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift for the diode booster
-Xflz yz nb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.5 uA follower sink
+Xflz yz ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.5 uA follower sink
 Xaz vgz yz vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ booster, same drain voltage as the output mirror
-Xlz vgz nb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.5 uA booster load
+Xlz vgz ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.5 uA booster load
 Xpmd yd zq vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ 1:1 PMOS mirror, wide enough to stay saturated at 0.2 V
 Xpmo yo zq vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ output half of the PMOS mirror
-Xpco out vgp yo vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ regulated output cascode
+Xpco source vgp yo vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ regulated output cascode
 Xfo vdd yo ys vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift for the booster input
-Xfl ys nb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.5 uA follower sink
+Xfl ys ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.5 uA follower sink
 Xap vgp ys vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ booster, holds yo a Vsg less a Vgs below vdd
-Xlp vgp nb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.5 uA booster load
+Xlp vgp ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.5 uA booster load
+
+* output steering
+Xson sink en out vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u $ passes the sink current to out, wide for a low drop at the low end of V_CTRL where the sink cascode has the least headroom
+Xsdn sink enb dump vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ feeds the sink current from dump while en is low
+Xsdp sink en dump vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ other half of the dump switch
+Xqop source enb out vdd sg13_hv_pmos w=40u l=0.45u ng=4 ad=6.8p as=6.8p pd=42.7u ps=42.7u $ passes the source current to out, thick oxide because a thin-oxide gate's tunnelling current changed with V_CTRL
+Xqdp source en vss vdd sg13_hv_pmos w=40u l=0.45u ng=4 ad=6.8p as=6.8p pd=42.7u ps=42.7u $ takes the source current to vss while en is low, a copy of Xqop so that source sits where it will sit when en rises
+
+* Hold dump near the middle of V_CTRL, so that the sink cascode's drain moves little when en toggles.
+Xhd dump pb vdd vdd sg13_lv_pmos w=20u l=1u ng=20 ad=6.8p as=6.8p pd=53.6u ps=53.6u $ four times Xpdio, 20 uA, more than the 14 uA that the sink path draws at gain code 3 in saturation
+Xdd dump dump vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ strong inversion, 0.51 V (fast) to 0.66 V (slow) at 20 uA
 
 * wire loads
 cw1 sp vss 10f
@@ -135,7 +135,7 @@ cw5 fn vss 10f
 cw6 xs vss 3f
 cw7 xq vss 3f
 cw8 zq vss 5f
-cw9 nb vss 15f
+cw9 ib vss 15f
 cw10 pb vss 15f
 cw11 vgx vss 2f
 cw18 vgy vss 2f
@@ -158,4 +158,7 @@ cw31 pen vss 2f
 cw34 nl vss 5f
 cw32 zcp vss 2f
 cw33 zcn vss 2f
+cw35 sink vss 3f
+cw36 source vss 3f
+cw37 dump vss 3f
 .ends

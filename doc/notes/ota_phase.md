@@ -142,3 +142,29 @@ Each attempt is a copy of the cell with the change named, run with both benches 
 - The input offset σ is 19.7 mV from ten samples at typical (17.1 mV over 20). No sample was run at the other corners, and the offset's movement with common mode was not measured.
 - The follower loops were checked for stability by one ±50 mV step at typical on an intermediate version. No bench has a transient or loop-gain case, so stability at the other corners has not been shown.
 - The benches load `out` with a 20 pF capacitor and a holding source, not with the vctrl cell.
+
+## Enable
+
+ota_phase now stays biased whenever ib flows, and en only steers the two output currents. With en high both currents reach `out` as before. With en low the source current goes to vss through a copy of the output switch, the sink current is drawn from an internal node held near the middle of V_CTRL, and `out` is left at high impedance. The steering is described together with ota_freq's in doc/notes/ota.md (Enable), which also lists the off-nominal cases. The port table above still says that en low pulls every gate line off, which no longer holds.
+
+benches/ota_phase.sp now ends with an enable transient. It applies 0.2 V of input at gain code 1, holds `out` at 0.55 V through the 1 kΩ beside the 20 pF, and raises en at 200 ns in 0.5 ns. en_settle_ns is the time from en's 50 % point until the current in the holding source stays within 10 % of its DC value (limit 100 ns), and en_wrong_pct is its largest wrong-sign current over the DC value (limit 5 %).
+
+The rows marked before come from the previous cell through the same testbench (a copy in build/enable/before, run through the runner's own function). The other rows come from `build/venv/bin/python -m fvcpll.bench benches/ota_phase.sp --corner C`, and the noise from `build/venv/bin/python -m fvcpll.bench benches/ota_phase_noise.sp --corner C`.
+
+| ota_phase | typ | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| en_settle_ns, before | 721 | 827 | 585 | 978 | 579 |
+| en_settle_ns | 29.7 | 30.4 | 27.0 | 39.5 | 26.4 |
+| en_wrong_pct, before | 3.8 | 31.2 | 3.7 | 49.4 | 48.7 |
+| en_wrong_pct | < 0.001 | 0 | < 0.001 | < 0.001 | 0 |
+| iout_off_na, before | 0.023 | 2.2 | 0.023 | 0.0013 | 6.8 |
+| iout_off_na | 0.004 | 0.086 | 0.007 | 0.0004 | 0.14 |
+| iout_delta_na, code 0, 1, 2, 3, before | 0.8, 1.2, 1.7, 2.7 | 2.9, 3.8, 5.2, 7.7 | 0.7, 1.0, 1.5, 2.4 | 3.5, 5.3, 8.1, 12.8 | 12.7, 17.3, 24.0, 34.5 |
+| iout_delta_na, code 0, 1, 2, 3 | 0.8, 1.1, 1.5, 2.2 | 2.1, 2.9, 4.1, 6.5 | 1.0, 1.2, 1.6, 2.1 | 3.4, 5.3, 8.0, 12.8 | 12.4, 16.7, 23.0, 33.0 |
+| vos_mv, before | −0.07 | −0.22 | −0.07 | −0.02 | −0.22 |
+| vos_mv | −0.06 | −0.20 | −0.06 | 0.00 | −1.22 |
+| power_uw, before | 75.7 | 68.3 | 86.9 | 62.5 | 79.5 |
+| power_uw | 106.3 | 95.8 | 121.8 | 88.6 | 110.1 |
+| noise_c1_1mhz_nv | 446 | 496 | 407 | 414 | 584 |
+
+gm at every gain code, the common-mode range, the linear range, the DC curve and the noise change by less than 0.3 %. The crossings slow_rbcs and fast_rwcs give en_settle_ns 24.4 and 39.4. The offset at fast_hot moved by 1 mV (about 7 nA at the output), probably from the leakage of the new switches at 125 °C, which was not separated. The dump holder accounts for the extra 31 µW, and it carries 20 µA because at 10 µA a saturated output at gain code 3 took 104 ns to appear at fast.
