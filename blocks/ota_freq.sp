@@ -63,10 +63,10 @@ xcbn vgn vss cap_cmim w=40u l=40u $ same as the other diode
 Xhn xn fn vss vss sg13_lv_nmos w=134.4u l=7u ng=96 ad=25.54p as=25.96p pd=170.9u ps=174.3u $ 96 units, same as the other diode
 
 * sink path, 14 units at gain code 1
-Xk0s d0s fn vss vss sg13_lv_nmos w=14u l=7u ng=10 ad=2.66p as=2.926p pd=17.8u ps=20.26u $ 10 units, always on
-Xk1s d1s fn vss vss sg13_lv_nmos w=5.6u l=7u ng=4 ad=1.064p as=1.596p pd=7.12u ps=10.68u $ 4 units added by g0
-Xk2s d2s fn vss vss sg13_lv_nmos w=14u l=7u ng=10 ad=2.66p as=2.926p pd=17.8u ps=20.26u $ 10 units added by g1
-Xk3s d3s fn vss vss sg13_lv_nmos w=7u l=7u ng=5 ad=1.064p as=1.596p pd=7.12u ps=10.68u $ 5 units added with both bits
+Xk0s d0s fn vss vss sg13_lv_nmos w=12.6u l=7u ng=9 ad=2.394p as=2.66p pd=16.02u ps=19.58u $ 9 units, always on; code 0 at 0.64 of code 1 keeps the FLL under 1.5 MHz in band 5 at fast
+Xk1s d1s fn vss vss sg13_lv_nmos w=7u l=7u ng=5 ad=1.33p as=1.596p pd=8.9u ps=12.46u $ 5 units added by g0
+Xk2s d2s fn vss vss sg13_lv_nmos w=15.4u l=7u ng=11 ad=2.926p as=3.192p pd=19.58u ps=23.14u $ 11 units added by g1
+Xk3s d3s fn vss vss sg13_lv_nmos w=5.6u l=7u ng=4 ad=1.064p as=1.33p pd=7.12u ps=10.68u $ 4 units added with both bits
 Xw0s xs vdd d0s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ always on, matches the switched groups
 Xw1s xs g0 d1s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g0 switch
 Xw2s xs g1 d2s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g1 switch
@@ -78,10 +78,10 @@ Xqs vgs pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 xcbs vgs vss cap_cmim w=40u l=40u $ same as the diodes'
 
 * source path, four times the units into a 4:1 PMOS mirror
-Xk0q d0q fp vss vss sg13_lv_nmos w=56u l=7u ng=40 ad=10.64p as=11.06p pd=71.2u ps=74.6u $ 40 units, always on
-Xk1q d1q fp vss vss sg13_lv_nmos w=22.4u l=7u ng=16 ad=4.256p as=4.676p pd=28.48u ps=31.88u $ 16 units added by g0
-Xk2q d2q fp vss vss sg13_lv_nmos w=56u l=7u ng=40 ad=10.64p as=11.06p pd=71.2u ps=74.6u $ 40 units added by g1
-Xk3q d3q fp vss vss sg13_lv_nmos w=28u l=7u ng=20 ad=5.32p as=5.74p pd=35.6u ps=39.0u $ 20 units added with both bits
+Xk0q d0q fp vss vss sg13_lv_nmos w=50.4u l=7u ng=36 ad=9.576p as=9.842p pd=64.08u ps=67.64u $ 36 units, always on
+Xk1q d1q fp vss vss sg13_lv_nmos w=28u l=7u ng=20 ad=5.32p as=5.586p pd=35.6u ps=39.16u $ 20 units added by g0
+Xk2q d2q fp vss vss sg13_lv_nmos w=61.6u l=7u ng=44 ad=11.7p as=11.97p pd=78.32u ps=81.88u $ 44 units added by g1
+Xk3q d3q fp vss vss sg13_lv_nmos w=22.4u l=7u ng=16 ad=4.256p as=4.522p pd=28.48u ps=32.04u $ 16 units added with both bits
 Xw0q xq vdd d0q vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ always on, matches the switched groups
 Xw1q xq g0 d1q vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ g0 switch
 Xw2q xq g1 d2q vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ g1 switch

@@ -2,9 +2,9 @@
 
 ## ota_freq
 
-Each input is copied onto a follower node by its own error amplifier, so sp sits on inp and sn on inn, and a 214 Ω rppd (xrd, 12 µm × 9.6 µm) between the two nodes carries (inp − inn)/R. Each follower node has a fixed 127 µA NMOS sink and a PMOS source whose gate is the error amplifier's output, so the source carries 127 µA plus or minus the resistor current. A quarter-size PMOS copy of each source feeds a cascoded NMOS diode of 96 units (1.4 µm × 7 µm). The inn side's diode is mirrored to an NMOS sink on `out`, and the inp side's diode drives four times the units into a 4:1 PMOS mirror that sources into `out`, so the OTA sources current into `out` when inp is above inn. Gain code 1 takes 10 units against the 96-unit diode, which divides the resistor current by about 38, and the codes take 7, 10, 14 and 20 units (×0.7, ×1, ×1.4, ×2).
+Each input is copied onto a follower node by its own error amplifier, so sp sits on inp and sn on inn, and a 214 Ω rppd (xrd, 12 µm × 9.6 µm) between the two nodes carries (inp − inn)/R. Each follower node has a fixed 127 µA NMOS sink and a PMOS source whose gate is the error amplifier's output, so the source carries 127 µA plus or minus the resistor current. A quarter-size PMOS copy of each source feeds a cascoded NMOS diode of 96 units (1.4 µm × 7 µm). The inn side's diode is mirrored to an NMOS sink on `out`, and the inp side's diode drives four times the units into a 4:1 PMOS mirror that sources into `out`, so the OTA sources current into `out` when inp is above inn. Gain code 1 takes 14 units against the 96-unit diode, which divides the resistor current by about 27.4, and the codes take 9, 14, 20 and 29 units (×0.64, ×1, ×1.43, ×2.07). Code 0 sits below ×0.7, because at fast the band whose 1 GHz point lies near 0.38 V has K_V of 1.43 /V, and with 10 units the FLL bandwidth there was 1.54 MHz against 1.5 (model bench at fast). The division was first 38.4 (10 units at code 1, gm_f = 211 µS); it was cut to 27.4 so that gm_f/gm_p rises from about 33 to 49, which brings f_z down to about 0.2 MHz and gives the phase margin in PLL mode at slow (model bench: 24° with the first cut, 54° to 61° now).
 
-Because the signal current is set by the resistor and divided by fixed mirror ratios, gm_f follows 1/R at every corner and does not depend on ib. The follower loop gain is only about 6, so gm_f is about 0.86 of 2/(38·R), and this factor moves by a few percent between corners. Each error amplifier is an NMOS pair at 163 µA a side (gm/ID 21, 3.4 mS) with a PMOS mirror load. Its noise enters directly at the input, so the pair and load set most of the power.
+Because the signal current is set by the resistor and divided by fixed mirror ratios, gm_f follows 1/R at every corner and does not depend on ib. The follower loop gain is only about 6, so gm_f is about 0.86 of 2/(27.4·R), and this factor moves by a few percent between corners. Each error amplifier is an NMOS pair at 163 µA a side (gm/ID 21, 3.4 mS) with a PMOS mirror load. Its noise enters directly at the input, so the pair and load set most of the power.
 
 The output is class A. Each PMOS source can swing from 0 to twice 127 µA, so the output current saturates at about ±6.6 µA at gain code 1 and stays flat out to ±200 mV. gm stays within 10 % of its small-signal value up to ±23.5 to ±28 mV at every gain code (±19.5 mV at fast_hot).
 
@@ -115,7 +115,7 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 
 | ota_freq (third cut) | typ | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| gm_c0_us | 211.3 | 177.7 | 245.0 | 201.7 | 209.8 |
+| gm_c0_us (slow_cold and fast_hot with the earlier 10 units at code 0) | 190.2 | 160.0 | 220.5 | 201.7 | 209.8 |
 | gm_c1_us (294 µS·R_typ/R) | 295.9 | 248.8 | 343.0 | 282.5 | 293.4 |
 | gm_c2_us | 422.5 | 355.0 | 489.8 | 403.3 | 417.3 |
 | gm_c3_us | 612.4 | 514.4 | 710.1 | 584.4 | 603.3 |
