@@ -65,7 +65,10 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The flicker corner was 79 to 224 kHz | At fast the PMOS drains sat only 0.1 V below vdd, so their drain conductance passed the boosters' noise | 6 µm × 4 µm follower devices |
 | The phase margin in PLL mode was 24° at slow and the loop rang | f_z = gm_p·V_DD/(2·gm_f·S_F) lay at 0.35 to 0.51 MHz, above or near f_c, because gm_f fell at slow on its fixed bias and the gain code follows K_V alone | ota_freq's gm_f follows 1/R (third cut) and its output division was cut from 38.4 to 27.4 (14 units at code 1), so gm_f/gm_p rose from 33 to 49 and f_z fell to 0.20 MHz: 61° at slow and 70° at typ on the model bench |
 | ota_freq's input noise is 11.1 nV/√Hz at slow against 6 | The class-A output needs at least 3 µA of quiescent current per side for its peak current, with 0.2 V of drain headroom, and its error amplifiers give 7.8 nV/√Hz | Open: a class-AB output stage |
-| Both transconductors took 0.5 to 2 µs after their enable to deliver current, and the third cut passed through −6.9 µA on the way | Their inner loops and booster capacitors started from rest at every enable | Open (on the way): inner loops kept biased and the output current steered by en |
+| Both transconductors took 0.5 to 2 µs after their enable to deliver current, and the third cut passed through −6.9 µA on the way | Their inner loops and booster capacitors started from rest at every enable, because en gated the bias | Both stay biased from ib, and en steers only the output currents (sink side into a held dump node, source side to vss): on within 24 to 49 ns at every corner and crossing |
+| Wide thin-oxide steering switches on the source side moved the output current by 2 to 4 nA over V_CTRL at slow and fast | Their gate tunnelling current changes with V_CTRL | Thick-oxide sg13_hv_pmos switches (the only thick-oxide devices of the IP), 80/0.45 µm in ota_freq and 40/0.45 µm in ota_phase |
+| The loop's settling runs with the third cut of ota_freq ran away after about 1.5 µs at every corner | Its output came up only 1 to 2 µs after en, through −6.9 µA | The steered enable above; the settling runs then held at 374.2° (typ) and 381.6° (fast) |
+| The settling run at slow had not held at 4 µs, still moving about 1° every fb/4 period | With f_z near 0.25 MHz the phase path's tail is slower than with the first cut's 0.35 to 0.5 MHz | The settling run at slow runs to 4.8 µs |
 ## Dividers and output
 
 | Failure | Cause | Fix |
