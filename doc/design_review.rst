@@ -200,12 +200,12 @@ Findings of the review of the first closed loop
      - The first-cut FVCs, ota_freq and ota_phase alone give 15.7 ps of jitter at typical and 18.8 ps at slow, and the phase path's own noise had no target.
      - high
      - Noise targets for the FVC (27 µV a sample), ota_freq (6 nV/√Hz), ota_phase (90 nV/√Hz), xorpd (50 nV/√Hz) and itrim (40 nV/√Hz), with f_z at 0.24 MHz.
-     - The model bench prints jitter_ps with each source on its own line at every corner, now; the noise benches of ota_phase, itrim and xorpd, now. The redesigned blocks wait: ota_phase and itrim miss their targets, and the ring's own noise (finding 36) dominates.
+     - The model bench prints jitter_ps with each source on its own line at every corner, now; the noise benches of ota_phase, itrim and xorpd, now. Redesigned since: ota_freq (third cut, 11.1 nV/√Hz at slow) and the ring (finding 36); ota_phase, itrim and the FVC still miss their targets, and the jitter row stays unmet after three recorded attempts (pending list).
    * - 28
      - gm_f on a fixed 10 µA spreads −31 % to +35 %, so at slow f_z reaches 0.34 MHz against f_c of 0.49 MHz and the phase margin falls to 41° to 46°.
      - high
      - ota_freq biased so that gm_f follows 1/R like gm_p, and V_F trimmed.
-     - The model bench's bandwidth and margin rows at both band ends with the gain code of the logic's rule, now (pm_pll 24° at slow). The fix waits: a second cut of ota_freq tracked 1/R but its narrow linear range slowed the pull-in, so the first cut stays in the core.
+     - The model bench's bandwidth and margin rows at both band ends with the gain code of the logic's rule, now. ota_freq's third cut follows 1/R within −5.5 % to +4.5 % at slow and fast, with its ratio to gm_p raised to 49 so that f_z falls to about 0.2 to 0.25 MHz: pm_pll 54.5° at slow, 69.8° at typ and 67.4° at fast in the model bench runs of 09:34 and 09:58 UTC. The loop bench now takes the gain code by the same rule.
    * - 29
      - The ramp current spreads from 477 µA at slow_cold to 1118 µA at fast_hot, which puts V_F at 0.33 V and at 0.68 V.
      - high
@@ -225,7 +225,7 @@ Findings of the review of the first closed loop
      - The loop bench costs about 65 CPU-minutes a corner once it makes its own fits.
      - medium
      - The settling run stops once the angle has held, and a finer preset shortens the pull-in.
-     - The early stop and the CPU of each run in the loop's log and the README, now. The finer preset waits.
+     - The early stop and the CPU of each run in the loop's log and the README, now. The preset run starts from an operating point. The finer preset waits, and the slower phase tail at slow takes the settling run there to 4.8 µs.
    * - 33
      - cmp's phase low-pass hangs on vlf behind xorpd's 100 kΩ and adds a pole near 0.27 MHz at f_z, which slows and rings the phase path.
      - medium
@@ -235,7 +235,7 @@ Findings of the review of the first closed loop
      - The FVC pair's kick offset moves with the angle code by 27° to 52°, and one trim at code 4 leaves it.
      - medium
      - The short trim at each programmed code stays in the sequence.
-     - The logic's short trim at each programmed code and its angle-write cases, now. The angle bench over all eight codes with the kick offset (±4.75 mV at 90° and 270° of relative timing in the second FVC), waits.
+     - The logic's short trim at each programmed code, now starting at 128 LSB, and its angle-write cases; the angle bench over all eight codes with the FVC pair's timing-dependent offset measured on transistors, now (0.48° to 2.21° in two samples at each corner before the sign-off run).
    * - 35
      - The spur came from the behavioural ring's control ripple, and read from the transistor run's edges with a straight line removed it is −26 dBc.
      - medium
@@ -245,7 +245,7 @@ Findings of the review of the first closed loop
      - The ring's phase noise has not been simulated, and its floor current carries the bias's noise.
      - medium
      - The ring's noise from its ISF and .noise at every corner.
-     - ``python -m fvcpll.ringnoise`` and the model's ring line and phase-noise plot, now: −73.7 dBc/Hz at 1 MHz at slow against −96. The resizing waits.
+     - ``python -m fvcpll.ringnoise`` and the model's ring line and phase-noise plot, now. The 1:1-mirror ring gives −78.5 dBc/Hz at 1 MHz at slow against −96; a low-pass on the floor gate gives −89.8 but waits for the loop's uic starts to set its node (pending row ring-noise).
    * - 37
      - The power guides of 8.1 mW held the noise back while the row allows 16 mW.
      - low

@@ -16,7 +16,7 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-This release holds every analog block as a first-cut transistor circuit and locks the loop at the typical corner. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, and the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus. Most model rows are not met yet: the ring's phase noise, ota_phase's and itrim's noise, and the FVC's slope at slow hold them back. The ring's layout, the logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
+This release holds every analog block as a transistor circuit, with a ring re-centred on the bias cell's current around a 1:1 mirror, a third cut of ota_freq whose gm_f follows 1/R at 1.4 times the first cut's ratio to gm_p, and transconductors that come on within 50 ns of their enable. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. Jitter is the row this release does not meet: the ring's phase noise and the FVCs', ota_freq's and ota_phase's noise hold it at about 35 to 70 ps against 15. The ring's layout, the logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
 
 ## Results
 
@@ -69,14 +69,14 @@ The settling run has a 100 ps step cap and stops once the angle has held within 
 
 | Block | Figure | Bench |
 |---|---|---|
-| vco | 1 GHz in band 5 at V_CTRL = 0.635 V, K_V = 0.89 /V, 0.29 mW | benches/vco.sp |
-| prescaler | counts ÷2 to 6.0 GHz and ÷3 to 5.0 GHz | benches/prescaler.sp |
+| vco | 1:1-mirror ring, 1 GHz in band 5 at V_CTRL = 0.493 V, K_V = 1.06 /V, 1.29 mW; L(1 MHz) −77.1 dBc/Hz (−78.5 at slow, unmet against −96) | benches/vco.sp, `python -m fvcpll.ringnoise` |
+| prescaler | counts ÷2 to 6.0 GHz and ÷3 to 5.0 GHz (4.25 and 3.5 GHz at slow), against 1.2 times the ring's highest frequency at any corner (2.66 GHz) | benches/prescaler.sp |
 | counter | N = 10 to 20 exact, to 3.5 GHz, N change taken at reload | benches/counter.sp |
 | div2 | 50.02 % duty at 50 MHz, to 3.25 GHz | benches/div2.sp |
 | fvc | V_F = 0.56 V at f_ref, T_D = 13.9 ns, monotonic from 0.25× to 5×, 36.6 µV rms a sample (38.9 at slow), 1.41 mW | benches/fvc.sp, benches/fvc_noise.sp |
 | bias | 10.2 µA on each output, settled 1.87 µs after the supply step | benches/bias.sp |
-| ota_freq | gm_f = 197 µS at code 1, 10.9 nV/√Hz, flicker corner 45 kHz | benches/ota_freq.sp |
-| ota_phase | gm_p = 5.97 µS at code 1, input common mode 0.2 to 1.0 V, linear beyond ±0.7 V, 446 nV/√Hz at 1 MHz (496 at slow, unmet against 90), 0.02 nA leakage when disabled | benches/ota_phase.sp, benches/ota_phase_noise.sp |
+| ota_freq | gm_f = 296 µS at code 1, following 1/R within −5.5 % to +4.5 % at slow and fast, linear over ±24.5 mV, ±9.5 µA at ±60 mV, 8.6 nV/√Hz (11.1 at slow, unmet against 6), on within 43 ns of en, 1.24 mW | benches/ota_freq.sp |
+| ota_phase | gm_p = 5.97 µS at code 1, input common mode 0.2 to 1.0 V, linear beyond ±0.7 V, 446 nV/√Hz at 1 MHz (496 at slow, unmet against 90), on within 30 ns of en, 0.004 nA leakage when disabled | benches/ota_phase.sp, benches/ota_phase_noise.sp |
 | itrim | LSB 0.73 to 0.76°, range at least ±374° at every gain code; noise over gm_p at about ±100° 107 nV/√Hz sinking and 198 sourcing at 1 MHz (unmet against 40) | benches/itrim.sp, benches/itrim_noise.sp |
 | xorpd | V_LF within 0.80 mV of D·V_DD for D from 0.25 to 0.75 and the comparator tap within 0.82 mV, 5.7 mV p-p ripple, V_LF settled to 99 % in 0.87 µs, 36 nV/√Hz at vlf at 100 kHz (43.8 at slow) | benches/xorpd.sp, benches/xorpd_noise.sp |
 | vref | taps within 0.19 mV of V_DD·(0.25 + k/14) | benches/vref.sp |
@@ -84,8 +84,9 @@ The settling run has a 100 ps step cap and stops once the angle has held within 
 | cmp | threshold within ±0.9 mV over ten mismatch samples, input common mode 0.24 to 0.96 V | benches/cmp.sp, benches/cmp_mismatch.sp |
 | outdiv | ÷1, ÷2, ÷4 exact, off reaches the output with the input stopped high | benches/outdiv.sp |
 | outbuf | 54 ps rise, 49 ps fall, 50.5 % duty into a kit buf_8 and 150 fF | benches/outbuf.sp |
+| wordsync (not yet in the core) | N and OUTDIV taken whole on the falling edge of fb, no mixed word in 15 handshake cases at five corners, ack within 2.15 fb periods, 5.9 µW | benches/wordsync.sp |
 
-Everything on V_CTRL together changes its current by 17.7 nA across V_CTRL from 0.3 to 0.8 V at the slow corner and gain code 3, against the 25 nA that the angle allows (vco, ota_freq, ota_phase, itrim and vctrl benches). The block notes in doc/notes/ give each block's figures at every corner they were run at, the command and its CPU time.
+Everything on V_CTRL together changes its current by about 26 nA across V_CTRL from 0.3 to 0.8 V at the slow corner and gain code 3 (ota_freq 15.8, ota_phase 6.5, itrim 2.9, vctrl 1.4, the ring's V-to-I stage 0.02), against the 25 nA that the angle allows (vco, ota_freq, ota_phase, itrim and vctrl benches). The block notes in doc/notes/ give each block's figures at every corner they were run at, the command and its CPU time.
 
 ## Quick start
 
@@ -100,11 +101,11 @@ Two commands do all the set-up on a fresh machine:
 | `make logic` | synthesises the logic, runs its reset test and its cases around the model |
 | `make test` | runs the project's tests |
 
-Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off. `make crossings` runs every block bench at every corner and crossing, which takes hours and is not part of CI. `make plots` redraws the figures in plots/ from the runs' outputs, and `make phase-noise` redraws plots/phase_noise.png from a model bench run at typ. `make sizing` builds the gm/ID and inverter delay tables into build/sizing/ (the sizing note tells how to read them), and `make ringnoise` estimates the ring's phase noise at typ, slow and fast.
+Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings slow_cold, fast_hot, slow_rbcs (slow devices, fast passives, 125 °C) and fast_rwcs (fast devices, slow passives, −40 °C), all at 1.14 V, and prints FAILED for any run that fails; it takes about two hours, is not part of CI, and each block note's Crossings section holds its results. `python3 -m fvcpll.anglebench --corner typ --seed 1` runs one mismatch sample of the angle bench in about 1.5 CPU-minutes (doc/notes/angle.md). `make plots` redraws the figures in plots/ from the runs' outputs, and `make phase-noise` redraws plots/phase_noise.png from a model bench run at typ. `make sizing` builds the gm/ID and inverter delay tables into build/sizing/ (the sizing note tells how to read them), and `make ringnoise` estimates the ring's phase noise at typ, slow and fast.
 
 ## How the loop is judged
 
-A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs. The log lists which blocks each run holds as transistors, with their MOSFET counts. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference periods (a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges), exactly N ring cycles in each, and V_CTRL moving against the frequency error at the start. The ring is fitted in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. The transistor run's ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges. The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run.
+A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, with the gain code that the logic's rule gives from fb4 counts at vlo and vhi on the fitted ring, from an operating point of the preset (with the ring model's state and V_CTRL held), releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs (4.8 µs at slow, where the phase path's tail is slowest). The log lists which blocks each run holds as transistors, with their MOSFET counts. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference periods (a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges), exactly N ring cycles in each, and V_CTRL moving against the frequency error at the start. The ring is fitted in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. The transistor run's ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges. The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run. model_error_pct is the RMS, over every fb/4 edge of the settling run, of the gap between the stepped model's angle and the run's angle, each measured from its own final angle, divided by the run's largest distance from its final angle, in percent; the model is stepped from the same start with the FVC transfer, both transconductors, the XOR's poles and C_C measured at that corner by short decks.
 
 ## Where things are
 

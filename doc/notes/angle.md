@@ -31,7 +31,7 @@ The logic runs in cocotb on Icarus through the logic bench's harness (tests/logi
 
 The model's block figures are `model.corner_defaults` at the run's corner (the first-cut figures of the block notes), not figures of the sampled blocks. The trim's LSB is therefore 0.756° at typ, 0.788° at slow and 0.773° at fast.
 
-A run starts the logic at N = 20 in PLL mode with ANGLE = 4, so the calibration runs its full trim search and its angle step at code 4. For each of the codes 5, 6, 7, 3, 2, 1 and 0 the bench then writes the code-4 trim back through the manual trim bit, clears the bit and writes ANGLE. The logic runs its short search (steps of 16 down to 1, ±31 LSB) from the code-4 trim, as the start-up's angle step would at that code. The order never writes 0 and 7 in a row, because the logic keeps the tap for that write. The angle error at a code is the model's mean angle less the programmed one, from 4 µs to 11.5 µs after the search ends, which is before the first tracking step at 12 µs.
+A run starts the logic at N = 20 in PLL mode with ANGLE = 4, so the calibration runs its full trim search and its angle step at code 4. For each of the codes 5, 6, 7, 3, 2, 1 and 0 the bench then writes the code-4 trim back through the manual trim bit, clears the bit and writes ANGLE. The logic runs its short search (steps of 128 down to 1, ±255 LSB) from the code-4 trim, as the start-up's angle step would at that code. The order never writes 0 and 7 in a row, because the logic keeps the tap for that write. The angle error at a code is the model's mean angle less the programmed one, from 4 µs to 11.5 µs after the search ends, which is before the first tracking step at 12 µs.
 
 The forced sample keeps the sample's offsets but shifts the pair's offset at every code alike, so that the total at ota_freq's input at code 4 is 4.5σ with σ = 1.1 mV, which is the total that the architecture allows. The core's first-cut FVC pair has no mismatch statistics of its own yet, so σ is this stated value and not a measured one. Of +4.5σ and −4.5σ, the sign that asks more trim in closed form is run. The logic starts again at code 4 and the run stops when its full trim search ends. `forced_full_scale` is 1 if the trim reaches ±511, trim_limit is set, or the search does not end within 900 µs.
 
@@ -67,7 +67,22 @@ signoff sim signoff/fvcpll.toml angle --corner typ --samples 2
 
 ## Results
 
-Each row is one run of
+With the short search starting at 128 LSB, `signoff sim signoff/fvcpll.toml angle --corner C --samples 2` gave these, at typ on commit 0a5fc16 with ota_freq's third cut of 14 units at gain code 1 before its steered enable and at slow and fast on commit 17e623b.
+
+| Sample | error_deg | Untrimmed offset at code 4 | Trim at code 4 | Forced trim (full scale reached) | CPU (s) |
+|---|---|---|---|---|---|
+| typ 1 | 0.593 | +6.4° | 8 | −195 (no) | 96.6 |
+| typ 2 | 0.687 | +11.2° | 16 | 213 (no) | 95.6 |
+| slow 1 | 0.648 | −15.3° | −20 | −219 (no) | 110.2 |
+| slow 2 | 0.482 | −7.6° | −10 | −199 (no) | 101.7 |
+| fast 1 | 0.692 | −25.0° | −32 | −221 (no) | 112.1 |
+| fast 2 | 2.207 | −8.5° | −10 | −189 (no) | 114.8 |
+
+Every sample meets the 5° row. Fast sample 2 misses the 2° stretch row. The sign-off run's ten samples a corner are in the README.
+
+### First run, short search from 16 LSB
+
+Each row below is one run of
 
 ```
 SIGNOFF_NETLIST=build/angle/cells_9b29342.spice python3 -m fvcpll.anglebench --corner C --seed N
@@ -89,23 +104,20 @@ No forced sample reached full scale, and each forced trim lies within 2 LSB of t
 
 `signoff sim build/angle/fvcpll.toml angle --corner C --samples 2`, with build/angle/fvcpll.toml a copy of signoff/fvcpll.toml plus the bench entry, ran the same bench on the working tree of that moment (its ota_freq and ota_phase already edited). It gave 33.7 and 30.0° at typ and 11.7 and 12.7° at slow, in 72 to 77 CPU-s a run. In both slow samples the forced sample came out at −4.95 mV, and the logic set cal_fail before its trim search, because with that offset the frequency loop held the ring 2.3 % low (977 MHz) and phase acquisition at code 4 slipped for all 24 windows.
 
-## Why angle_error misses
+## Why the first run missed
 
 The pair's offset moves with the code far more than the short search can follow. From code 0 to code 7 it changes by 5.5 to 5.7 mV at typ, 3.8 to 3.9 mV at slow and 8.1 to 8.4 mV at fast, in every sample alike to within 0.4 mV, so it is the systematic kick offset on the shared gate line and not mismatch. Through gm_f/gm_p that is about 110° of angle at typ, 60° at slow and 180° at fast. The trim that balances each code lies up to 79 to 87 LSB from the code-4 trim at typ, 50 to 52 LSB at slow and 141 to 146 LSB at fast, while the short search reaches ±31 LSB. The codes whose balance lies within reach trim to within 1°. The others end at the edge of the short search, and their error is what the remaining offset gives in closed form.
 
-Either of these would bring every code within reach:
+The logic now starts the short search at 128 LSB (±255 LSB), which adds three steps (36 µs) to each angle change. Separate RC branches of vg_ramp from the one diode, as the architecture allows, would remove the cause instead.
 
-- Start the short search at 128 LSB (±255 LSB), which adds three steps (36 µs) to each angle change, or run the full search at each programmed code (four more steps, 48 µs). A start at 64 LSB (±127) would not cover fast.
-- Remove the cause with separate RC branches of vg_ramp from the one diode, or more local decoupling, as the architecture allows.
-
-An ANGLE write while running also searches only ±31 LSB around the present trim, so a run of writes can walk the trim away. A trial with hand-set offsets (the nominal pair figures) wrote the codes 4, 5, 6, 7 and 3 one after another without restoring the code-4 trim. The trim walked to −107 at code 7, and code 3 then ended 38° off.
+With the earlier ±31 LSB, an ANGLE write while running searched only around the present trim, so a run of writes could walk the trim away. A trial with hand-set offsets (the nominal pair figures) wrote the codes 4, 5, 6, 7 and 3 one after another without restoring the code-4 trim. The trim walked to −107 at code 7, and code 3 then ended 38° off.
 
 ## Not covered
 
 - The model does not hold the XOR's duty-to-V_LF error, the difference between xorpd's tap vlc and vlf, the ref and fb path delays, vref's string matching or itrim's unit mismatch. The angle budget lists them.
 - The comparator's offset is measured at code 4's common mode and on select 1 only, and it is used at every code and select.
 - Both OTAs are measured at gain code 1 with the output at 0.55 V, whatever gain code the logic picks.
-- The model's block figures are first-cut values at the corner, not figures of the sample.
+- The model's block figures are the corner's defaults from the block notes (model.corner_defaults), not figures of the sample.
 - The pair is read with both FVCs at f_ref and the ramp at its nominal code, because the core has no ramp cell yet.
 - Each deck draws its own devices, so the bias cell in the pair deck and in the OTA deck are separate draws, and any change to a deck or to a block's netlist draws a new sample for the same seed.
 - slow_cold and fast_hot were not run, and no corner has more than three samples yet.

@@ -38,7 +38,7 @@ A voltage at ota_freq's input gives i = gm_f·v. The FVC samples are held white 
 | ramp_code | 0 to 15, 4 % of ramp current a code, the fitted FVC curve standing for code 8 because the FVC decks still run without the ramp cell, and the tap at 0.55/1.2 of V_DD |
 | vdd_scale | 1.0, or 1.05 for a supply step |
 
-`advance(t)` runs to t and returns the fb4 rising edges, `compare(select)` gives one comparator decision with offset and noise (0 vr against vf, 1 the low-passed vlc against vref, 2 and 3 V_CTRL against wlo and whi, 4 vr against the ramp trim's tap), and `vctrl`, `frequency()`, `angle_deg()` and `time` read the state. `simulate()` runs the loop from a given V_CTRL, angle, band, mode, N, angle code and trim and returns the angle and V_CTRL at every step. `corner_defaults()` gives the first-cut figures at typ, slow and fast, with every band of the vco bench, for the logic's bench. A 300 µs stretch steps in about 1.4 s of Python.
+`advance(t)` runs to t and returns the fb4 rising edges, `compare(select)` gives one comparator decision with offset and noise (0 vr against vf, 1 the low-passed vlc against vref, 2 and 3 V_CTRL against wlo and whi, 4 vr against the ramp trim's tap), and `vctrl`, `frequency()`, `angle_deg()` and `time` read the state. `simulate()` runs the loop from a given V_CTRL, angle, band, mode, N, angle code and trim and returns the angle and V_CTRL at every step. `corner_defaults()` gives the blocks' figures at typ, slow and fast from their notes (ota_freq's third cut, the 1:1-mirror ring's bands from the vco bench, the rest first cuts), for the logic's and the angle bench. A 300 µs stretch steps in about 1.4 s of Python.
 
 The gain code follows the logic's rule. With c_lo and c_hi the fb4 edges over 1024 reference cycles at vlo and vhi, and d = c_hi − c_lo, the code is 0 for d ≥ 53, 1 for 38 ≤ d < 53, 2 for 27 ≤ d < 38 and 3 below 27. The bench takes the counts from the fitted ring at N = 20.
 
@@ -63,6 +63,28 @@ The model bench runs every deck at its corner through the sign-off header and ne
 The preset's time constant and the comparator's offset and noise are not measured, because no row rests on them. They keep the first-cut values of the vctrl and cmp notes.
 
 ## Figures
+
+### Present blocks
+
+These columns come from `python3 -m fvcpll.modelbench --corner CORNER` on the 1:1-mirror ring and ota_freq's third cut at 1.4 times the first cut's gm_f/gm_p: typ and slow at 09:34 UTC (ota_freq with ten units at gain code 0), fast at 09:58 UTC (nine units at gain code 0, as committed). The transconductors' steered enable does not enter the model bench's decks. Each figure is the worse of the two band ends at the gain code that the rule picks.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| bw_fll_mhz (0.4 to 1.5) | 1.017 | 0.537 | 1.390 |
+| bw_pll_mhz (0.4 to 1.5) | 0.912 | 0.437 | 1.287 |
+| pm_fll_deg (≥ 50) | 73.9 | 79.8 | 69.6 |
+| pm_pll_deg (≥ 50) | 69.8 | 54.5 | 67.4 |
+| fll_settle_us (≤ 3 at slow) | 0.72 | 1.44 | 0.52 |
+| pll_settle_us (≤ 15 at slow) | 6.96 | 11.12 | 4.04 |
+| supply_step_us (stretch ≤ 2.5) | 1.80 | 3.84 | 1.52 |
+| jitter_ps (≤ 15) | 45.0 | 69.5 | 35.5 |
+| of which ring, each FVC, ota_freq, ota_phase (ps) | 38.1, 11.2, 9.4, 12.6 | 60.7, 14.9, 14.9, 18.8 | 29.1, 10.2, 7.0, 10.2 |
+| jitter_fll_ps | 85.2 | 125.2 | 72.2 |
+| CPU (s) | 554 | 417 | 648 |
+
+Every loop row but jitter is met at every corner. The model bench at fast took 648 CPU-s, over the 10 CPU-minutes it is allowed, while two other corners and a loop ran beside it. With f_z now near 0.2 MHz the FVCs' sampling noise weighs more (σ_t² grows as 1/ω_z) and the phase path's less, and the ring still leads.
+
+### First-cut blocks
 
 Each column comes from one run of `python3 -m fvcpll.modelbench --corner CORNER` at 04:11 UTC on 2026-12-21, on the blocks of commit 8a8cb9b, which are the blocks in the core (the first-cut ota_freq, FVC and ring, xorpd with its 60 kΩ second resistor). The three corners ran side by side, one ngspice thread each. Each row is the worse of the two band ends, each at the gain code that the rule picks. CPU time is the bench's own figure.
 
