@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from fvcpll import bench, loop, model
+from fvcpll.modelbench import cpu_seconds, say
 from fvcpll.plant import Plant
 
 ROOT = bench.ROOT
@@ -42,16 +42,6 @@ FULL_SCALE_LSB = 511
 
 class AngleBenchError(RuntimeError):
     pass
-
-
-def say(text):
-    print(text, flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Offsets and their closed forms

@@ -5,9 +5,8 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import Timer
 
 from fvcpll import anglebench, model
 from pll_ctrl_cases import (ANGLE, CAL_FAIL, CTRL, ENABLE, LOST, MANUAL_TRIM, PLL, REF_PS, STATE_NAMES, TRIM_HI,
@@ -46,21 +45,8 @@ class AngleHarness(Harness):
         super().__init__(dut, name, corner=corner)
         self.offsets = offsets
 
-    async def power_up(self):
-        dut = self.dut
-        for name in ("addr", "wdata", "wr", "fb4", "cmp_out", "n_ack", "div_ack"):
-            getattr(dut, name).value = 0
-        dut.rst_n.value = 0
-        cocotb.start_soon(Clock(dut.clk, REF_PS, unit="ps").start())
-        await self.reset()
-        await RisingEdge(dut.r4)
-        self.t0 = get_sim_time("ps")
-        self.plant = anglebench.OffsetPlant(self.params, self.offsets, n=value(dut.n), band=0,
-                                            angle_deg=self.angle_deg)
-        self.running = True
-        await Timer(1, unit="ns")
-        cocotb.start_soon(self.drive())
-        cocotb.start_soon(self.comparator())
+    def make_plant(self, n):
+        return anglebench.OffsetPlant(self.params, self.offsets, n=n, band=0, angle_deg=self.angle_deg)
 
     async def wait_state(self, wanted, limit_us):
         """Poll the sequencer until it reaches one of the wanted states; returns it, or None."""

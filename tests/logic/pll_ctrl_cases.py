@@ -124,6 +124,9 @@ class Harness:
         await Timer(hold_ns, unit="ns")
         dut.rst_n.value = 1
 
+    def make_plant(self, n):
+        return Plant(self.params, n=n, band=0, angle_deg=self.angle_deg)
+
     async def power_up(self):
         dut = self.dut
         for name in ("addr", "wdata", "wr", "fb4", "cmp_out", "n_ack", "div_ack"):
@@ -133,7 +136,7 @@ class Harness:
         await self.reset()
         await RisingEdge(dut.r4)
         self.t0 = get_sim_time("ps")
-        self.plant = Plant(self.params, n=value(dut.n), band=0, angle_deg=self.angle_deg)
+        self.plant = self.make_plant(value(dut.n))
         self.running = True
         await Timer(1, unit="ns")
         cocotb.start_soon(self.drive())
