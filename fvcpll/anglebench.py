@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from fvcpll import bench, loop, model
-from fvcpll.modelbench import cpu_seconds, say
+from fvcpll.modelbench import bias_lines, cpu_seconds, say
 from fvcpll.plant import Plant
 
 ROOT = bench.ROOT
@@ -156,16 +156,6 @@ class OffsetPlant(Plant):
 
 
 # Transistor decks
-
-def bias_lines(vdd, used):
-    """The bias cell with every output that the deck does not use in a diode load."""
-    outputs = ["ib_of", "ib_op", "ib_tr", "ib_vco", "ib_cmp"]
-    lines = [f"ven en 0 dc {vdd}", "xbias vdd 0 en vg_ramp " + " ".join(outputs) + " bias"]
-    for out in outputs:
-        if out not in used:
-            lines.append(f"xload_{out} {out} {out} 0 0 sg13_lv_nmos w=2u l=1u")
-    return "\n".join(lines)
-
 
 def run_deck(setting, name, body):
     deck = setting.deck(f"angle_{name}", body)
