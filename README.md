@@ -26,44 +26,44 @@ Every figure comes from the schematic (transistors with junction areas and estim
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| vco_fmin | ≤ 500 MHz | 301 (typ), 267 (slow), 364 (fast) | vco bench |
-| vco_fmax | ≥ 1000 MHz | 2091 (typ), 1805 (slow), 2424 (fast) | vco bench |
-| vco_overlap | ≥ 5 % | 20.1 (typ), 5.8 (slow), 28.3 (fast) | vco bench |
-| bw_fll | 0.4 to 1.5 MHz | 0.672 (typ), 0.395 (slow, unmet), 0.985 (fast) | model bench |
-| bw_pll | 0.4 to 1.5 MHz | 0.554 (typ), 0.376 (slow, unmet), 0.686 (fast) | model bench |
-| pm_fll | ≥ 50° | 79.1 (typ), 83.5 (slow), 75.6 (fast) | model bench |
-| pm_pll | ≥ 50° | 55.3 (typ), 24.4 (slow, unmet), 62.5 (fast) | model bench |
-| fll_settle | ≤ 3 µs at slow | 2.08 µs | model bench |
-| pll_settle | ≤ 15 µs at slow | unmet: angle codes 0 and 7 keep slipping, the others settle in 15.8 to 18.0 µs | model bench |
-| jitter | ≤ 15 ps | unmet: 86.7 (typ), 184.8 (slow), 72.4 (fast) ps, of which the ring gives 82.7, 179.6 and 68.9; FLL-only 127.8, 212.6, 111.9 ps. Estimates from simulated sensitivities and device noise | model bench |
-| supply_step (stretch) | ≤ 2.5 µs | 3.12 (typ), no settling within the run (slow), 2.20 (fast) | model bench |
-| lock_typ | locked | met once the count window is placed between the fb edges (see below): settled at 374.3°, 10 fb edges of 20 ring cycles each, started 0.548 % fast against 0.536 % predicted, V_CTRL moved −9.3 mV | loop bench, both runs |
-| lock (every corner) | locked | met at typ and fast as above (fast: 379.8°, started 0.598 % fast against 0.602 % predicted); unmet at slow, where 1 GHz lies in band 6 at 0.336 V and the settling run rings | loop bench, both runs |
-| model_match | ≤ 20 % | unmet: the loop does not yet run the model on its own start | |
-| spurs | ≤ −35 dBc | −51.1 (typ, 12.5 MHz), −70.9 (slow, 25 MHz), −47.1 (fast, 12.5 MHz); control-ripple estimate −63.4, −64.3, −57.9 | loop bench, transistor run's output edges |
-| power | ≤ 16 mW at typ | 4.57 mW | loop bench, transistor run |
-| angle_error | ≤ 5° | unmet: the angle bench is not built | |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset (cases on the model's first-cut parameters) | logic bench |
+| vco_fmin | ≤ 500 MHz | 399 (typ), 379 (slow), 463 (fast) | vco bench |
+| vco_fmax | ≥ 1000 MHz | 1911 (typ), 1709 (slow), 2214 (fast) | vco bench |
+| vco_overlap | ≥ 5 % | 29.4 (typ), 13.4 (slow), 40.1 (fast) | vco bench |
+| bw_fll | 0.4 to 1.5 MHz | 0.981 (typ), 0.537 (slow), 1.390 (fast) | model bench |
+| bw_pll | 0.4 to 1.5 MHz | 0.873 (typ), 0.437 (slow), 1.287 (fast) | model bench |
+| pm_fll | ≥ 50° | 74.5 (typ), 79.8 (slow), 69.6 (fast) | model bench |
+| pm_pll | ≥ 50° | 68.7 (typ), 54.5 (slow), 67.4 (fast) | model bench |
+| fll_settle | ≤ 3 µs at slow | 1.44 µs | model bench |
+| pll_settle | ≤ 15 µs at slow | 11.16 µs | model bench |
+| jitter | ≤ 15 ps | unmet after three recorded attempts: 46.8 (typ), 69.5 (slow), 35.5 (fast) ps, of which the ring gives 39.9, 60.7 and 29.1; FLL-only 86.0, 125.2, 72.2 ps. Estimates from simulated sensitivities and device noise | model bench |
+| supply_step (stretch) | ≤ 2.5 µs | 1.80 (typ), 3.84 (slow, missed), 1.52 (fast) | model bench |
+| lock_typ | locked | unmet: the settling run at typ stopped at 1.075 µs with "timestep too small" at the reference buffer's inner node, so the bench printed nothing at typ | loop bench |
+| lock (every corner) | locked | unmet: slow and fast settled (371.6° and 381.9°) and counted ten fb edges of 20 ring cycles, but their transistor rings started 2.63 % and 1.05 % above 1 GHz where 0.52 % and 0.69 % were predicted | loop bench, both runs |
+| model_match | ≤ 20 % | unmet: 29.7 % (slow), 41.2 % (fast), none at typ | loop bench, settling run against the stepped model |
+| spurs | ≤ −35 dBc | −64.7 (slow), −60.6 (fast), none at typ; control-ripple estimate −81.2 and −55.1 | loop bench, transistor run's output edges |
+| power | ≤ 16 mW at typ | none at typ; 6.87 mW at slow and 7.36 mW at fast | loop bench, transistor run |
+| angle_error | ≤ 5° | 0.39° to 2.71° in 29 of 30 samples; slow sample 6 printed none (its comparator's decisions were not monotonic in the threshold search) | angle bench, 10 samples a corner |
+| angle_error_stretch | ≤ 2° | missed in 4 samples (up to 2.71° at fast) | angle bench |
+| prescaler_div2, prescaler_div3 | ≥ 2.66 GHz | 6.0 and 5.0 (typ), 4.25 and 3.5 (slow), 8.0 and 7.0 (fast) GHz | prescaler bench |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
 | flow rows | | unmet: the logic's flow script is not built | |
 
-The figures come from the sign-off run of `bash .ci/run` on a clean clone of commit dbe3d79, except the lock rows. That run took 78 min 38 s of wall time on 8 cores, over the 75 minutes allowed: the specification's benches took 62 min and the three planted faults 16 min, the last of them a vco bank fault whose three vco runs ran one after another. That fault has since left the configuration (pending row fault-circuit), and the loop's three corners remain the longest part. That run judged typ and fast as not locked, because in lock the fb edges sit within 0.1 ns of the reference edges and its counting window, which started at a reference edge, caught nine of them, and because it took the correction's sign from the frequency error averaged over the window, after the correction. The loop bench now places the window half a period away from the fb edges and judges the sign against the frequency error at the start; the lock figures above are that run's waveforms read again by the present code (`fvcpll.loop.judge_transistor_run`). The whole of CI was not run again on the present commit.
+Every figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit c4062ea, started at 10:25 UTC. Its tests passed (190) and the lock check passed. Its spec check passed 14 of 24 items. The items it failed that were not yet on the pending list (lock_typ, spurs, power and angle_error) stand there now with that run's figures, so the same code ends SIGNOFF OPEN. Its planted faults were all caught (3 of 3: the logic's Gray swap, twelve C_C plates against fll_settle at slow, and a prescaler precharge device drawn ten times too long against prescaler_div3), and it took 77 min 30 s of wall time on 8 cores, over the 75 minutes allowed: the three loop corners ran beside the model, vco and angle benches for 69 minutes, with the loop at slow longest (3459 CPU-s), and the faults took 8 minutes after them. The whole of CI has not been run again on the present commit, whose code differs from c4062ea only in the angle bench's reuse of the model bench's helpers (its tests, the logic bench and one angle sample were rerun).
 
 ### Closed loop
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| floor current from the bias cell | 10.26 µA | 12.07 µA | 9.64 µA | bias cell's operating point |
-| band, preset tap | 5, 0.65 V | 6, 0.43 V | 4, 0.55 V | ring fit |
-| 1 GHz point, K_V | 0.627 V, 0.90 /V | 0.336 V, 0.92 /V | 0.610 V, 1.02 /V | ring fit |
-| angle at the end (set 385.7°) | 374.3°, held from 1.87 µs | 390.9° at 3.96 µs, ringing | 379.8°, held from 2.43 µs | settling run |
-| V_CTRL at the end | 0.6258 V | 0.3256 V | 0.6091 V | settling run |
-| start error, measured and predicted | +0.548 %, +0.536 % | −0.396 %, −0.335 % | +0.598 %, +0.602 % | transistor run, ring fit |
-| fb edges in ten reference periods, ring cycles in each | 10, 20 | 10, 20 | 10, 20 | transistor run |
-| V_CTRL's move over the count | −9.3 mV | +1.0 mV | −9.0 mV | transistor run |
-| power | 4.57 mW | 4.39 mW | 5.09 mW | transistor run |
-| CPU time: fit, preset and settling, alignment and transistor | 289 s, 1721 s, 1041 s | 406 s, 1913 s, 979 s | 291 s, 1755 s, 1207 s | each run |
+| floor current from the bias cell | not reached | 12.07 µA | 9.64 µA | bias cell's operating point |
+| band, 1 GHz point, K_V, gain code | 5, 0.504 V, 1.07 /V, 0 | 5, 0.619 V, 0.74 /V, 2 | 4, 0.508 V, 1.17 /V, 0 | ring fit |
+| angle at the end (set 385.7°) | settling run stopped at 1.075 µs | 371.6°, held from 3.81 µs | 381.9°, held from 3.33 µs | settling run |
+| V_CTRL at the end | | 0.6186 V | 0.5076 V | settling run |
+| start error, measured and predicted | | +2.63 %, +0.52 % | +1.05 %, +0.69 % | transistor run, ring fit |
+| fb edges in ten reference periods | | 10, each of 20 ring cycles | 10, each of 20 ring cycles | transistor run |
+| V_CTRL's move over the count | | −34.8 mV | −21.1 mV | transistor run |
+| CPU time: fit, preset and settling, model match, alignment and transistor | | 271 s, 2162 s, 55 s, 971 s | 227 s, 1934 s, 62 s, 1195 s | each run |
 
-The settling run has a 100 ps step cap and stops once the angle has held within a 2.5° band for 40 reference cycles, or at 4 µs. The 11.4° between the held angle at typ and the set one is the untrimmed offset with the trim at code 0. The settling run's tolerance is not yet converged: at typ, halving the cap moved the held angle by 1.1° and 3.0°, while at reltol = 10⁻⁴ runs at 100 and 50 ps held at 379.6° and 379.7°. That tolerance costs about 1.75 times the CPU a simulated nanosecond, which does not fit CI's budget yet (design notes). In 230 ns the transistor runs at typ and fast corrected the 6 mV offset and went on to −0.26 % and −0.85 % below 1 GHz, a larger swing than the model's loop gives; this is not yet understood.
+The loop bench at slow took 3459 CPU-s, over its 50 CPU-minutes, because the settling run there now runs to 4.8 µs. Earlier hand runs of the same blocks with ten units at ota_freq's gain code 0 (10:20 UTC) held at 374.2° at typ and 381.6° at fast, and at slow had not held at 4 µs. The settling run's tolerance is not yet converged (settle-step on the pending list): at typ on earlier blocks, halving the cap moved the held angle by 1.1° and 3.0°, reltol = 10⁻⁴ at 100 and 50 ps held at 379.6° and 379.7°, and reltol = 3 × 10⁻⁴ at 100 ps at 378.9°.
 
 ### Blocks at the typical corner
 

@@ -69,6 +69,9 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | Wide thin-oxide steering switches on the source side moved the output current by 2 to 4 nA over V_CTRL at slow and fast | Their gate tunnelling current changes with V_CTRL | Thick-oxide sg13_hv_pmos switches (the only thick-oxide devices of the IP), 80/0.45 µm in ota_freq and 40/0.45 µm in ota_phase |
 | The loop's settling runs with the third cut of ota_freq ran away after about 1.5 µs at every corner | Its output came up only 1 to 2 µs after en, through −6.9 µA | The steered enable above; the settling runs then held at 374.2° (typ) and 381.6° (fast) |
 | The settling run at slow had not held at 4 µs, still moving about 1° every fb/4 period | With f_z near 0.25 MHz the phase path's tail is slower than with the first cut's 0.35 to 0.5 MHz | The settling run at slow runs to 4.8 µs |
+| In the sign-off run of commit c4062ea (`bash .ci/run` on a clean clone, from 10:25 UTC), the settling run at typ stopped at 1.075 µs with "timestep too small" at the reference buffer's inner node xref_buf.net1, and the loop bench printed nothing at typ | Not found yet. The hand run Q_typ of the same blocks, with ten units at ota_freq's gain code 0 in place of nine, passed that point and held at 374.2°, so the numerical trouble depends on the trajectory | Open |
+| In the same run the transistor ring at slow started 2.63 % above 1 GHz where the fit and the 6 mV offset predict 0.52 %, and V_CTRL then moved by −34.8 mV | Suspected: the ring sweep reads each point between 16 and 28 ns after a start from uic, and the 1:1 ring's 720 µm mirror gates and the summing node may not have settled by then at slow, so the fit reads low | Open: a longer sweep point, checked against the vco bench's operating-point start |
+| In the same run the angle bench's slow sample 6 printed no angle | The comparator's decisions on the phase pair read low, low, high and low at −0.75, −0.25, +0.25 and +0.75 mV, so the search found no single threshold | Open: the comparator's decision at +0.75 mV in that sample is to be traced |
 ## Dividers and output
 
 | Failure | Cause | Fix |
