@@ -38,7 +38,7 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | jitter | ≤ 15 ps | unmet after three recorded attempts: 46.8 (typ), 69.5 (slow), 35.5 (fast) ps, of which the ring gives 39.9, 60.7 and 29.1; FLL-only 86.0, 125.2, 72.2 ps. Estimates from simulated sensitivities and device noise | model bench |
 | supply_step (stretch) | ≤ 2.5 µs | 1.80 (typ), 3.84 (slow, missed), 1.52 (fast) | model bench |
 | lock_typ | locked | unmet: the settling run at typ stopped at 1.075 µs with "timestep too small" at the reference buffer's inner node, so the bench printed nothing at typ | loop bench |
-| lock (every corner) | locked | unmet: slow and fast settled (371.6° and 381.9°) and counted ten fb edges of 20 ring cycles, but their transistor rings started 2.63 % and 1.05 % above 1 GHz where 0.52 % and 0.69 % were predicted | loop bench, both runs |
+| lock (every corner) | locked | unmet: slow and fast settled (371.6° and 381.9°) and counted ten fb edges of 20 ring cycles, but their transistor rings started 2.63 % and 1.05 % above 1 GHz where 0.52 % and 0.69 % were predicted, because the ring fit reads each point before the 1:1 ring has settled (2.2 % at slow, design notes) | loop bench, both runs |
 | model_match | ≤ 20 % | unmet: 29.7 % (slow), 41.2 % (fast), none at typ | loop bench, settling run against the stepped model |
 | spurs | ≤ −35 dBc | −64.7 (slow), −60.6 (fast), none at typ; control-ripple estimate −81.2 and −55.1 | loop bench, transistor run's output edges |
 | power | ≤ 16 mW at typ | none at typ; 6.87 mW at slow and 7.36 mW at fast | loop bench, transistor run |

@@ -70,7 +70,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The loop's settling runs with the third cut of ota_freq ran away after about 1.5 µs at every corner | Its output came up only 1 to 2 µs after en, through −6.9 µA | The steered enable above; the settling runs then held at 374.2° (typ) and 381.6° (fast) |
 | The settling run at slow had not held at 4 µs, still moving about 1° every fb/4 period | With f_z near 0.25 MHz the phase path's tail is slower than with the first cut's 0.35 to 0.5 MHz | The settling run at slow runs to 4.8 µs |
 | In the sign-off run of commit c4062ea (`bash .ci/run` on a clean clone, from 10:25 UTC), the settling run at typ stopped at 1.075 µs with "timestep too small" at the reference buffer's inner node xref_buf.net1, and the loop bench printed nothing at typ | Not found yet. The hand run Q_typ of the same blocks, with ten units at ota_freq's gain code 0 in place of nine, passed that point and held at 374.2°, so the numerical trouble depends on the trajectory | Open |
-| In the same run the transistor ring at slow started 2.63 % above 1 GHz where the fit and the 6 mV offset predict 0.52 %, and V_CTRL then moved by −34.8 mV | Suspected: the ring sweep reads each point between 16 and 28 ns after a start from uic, and the 1:1 ring's 720 µm mirror gates and the summing node may not have settled by then at slow, so the fit reads low | Open: a longer sweep point, checked against the vco bench's operating-point start |
+| In the same run the transistor ring at slow started 2.63 % above 1 GHz where the fit and the 6 mV offset predict 0.52 %, and V_CTRL then moved by −34.8 mV | The ring sweep reads each point between 16 and 28 ns after a start from uic, before the 1:1 ring's summing node and 720 µm mirror gates have settled: a 100 ns run of the sweep's own deck at slow, band 5 and 0.62 V read 1.0011 GHz from 16 ns and 1.0233 GHz from 40 ns and from 80 ns (+2.2 %), which is the gap the transistor run showed | Open: reading each point from 40 ns in a 52 ns run brought the sweep at slow near the vco bench (971 MHz at 0.55 V in band 5), but it doubled the fits' CPU (809 CPU-s for the model bench's fit at typ) and was not taken into this release, because neither the loop nor the model bench could be rerun with it in the session |
 | In the same run the angle bench's slow sample 6 printed no angle | The comparator's decisions on the phase pair read low, low, high and low at −0.75, −0.25, +0.25 and +0.75 mV, so the search found no single threshold | Open: the comparator's decision at +0.75 mV in that sample is to be traced |
 ## Dividers and output
 
