@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fvcpll import bench, loop, model
+from fvcpll import bench, model, simulator
 from fvcpll.modelbench import bias_lines, cpu_seconds, say
 from fvcpll.plant import Plant
 
@@ -160,8 +160,8 @@ class OffsetPlant(Plant):
 def run_deck(setting, name, body):
     deck = setting.deck(f"angle_{name}", body)
     try:
-        seconds = loop.ngspice(setting, deck)
-    except loop.LoopError as err:
+        seconds = simulator.ngspice(setting, deck)
+    except simulator.SimulationError as err:
         raise AngleBenchError(str(err)) from None
     return deck.with_suffix(".log").read_text(errors="replace"), seconds
 
@@ -519,7 +519,7 @@ def main(argv=None):
         say(f"no model figures at corner {corner}; known: {', '.join(model.DEFAULT_CORNERS)}")
         return 1
     try:
-        setting = loop.Setting(corner)
+        setting = simulator.Setting(corner)
         if not os.environ.get("SIGNOFF_HEADER"):
             setting.header = bench.header(corner, seed)
         params = model.corner_defaults(corner)
@@ -542,7 +542,7 @@ def main(argv=None):
         say("running the logic's trim search on the model")
         records = run_logic(setting.folder, corner, offsets, forced)
         print_figures(params, offsets, cmp_uncertainty, records, cpu_seconds())
-    except (AngleBenchError, loop.LoopError, model.ModelError) as err:
+    except (AngleBenchError, simulator.SimulationError, model.ModelError) as err:
         say(f"angle bench failed: {err}")
         return 1
     return 0

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fvcpll import measure, bench, loop, model
+from fvcpll import measure, bench, model, simulator
 
 ROOT = bench.ROOT
 N_LOCK = 20
@@ -45,8 +45,8 @@ def run(setting, name, body, measures_may_fail=False):
     """Write and run one deck of this bench; returns its log text."""
     deck = setting.deck(f"model_{name}", body)
     try:
-        loop.ngspice(setting, deck, measures_may_fail)
-    except loop.LoopError as err:
+        simulator.ngspice(setting, deck, measures_may_fail)
+    except simulator.SimulationError as err:
         raise ModelBenchError(str(err)) from None
     return deck.with_suffix(".log").read_text(errors="replace")
 
@@ -104,7 +104,7 @@ def fit_ring(setting):
 def ring_bands(setting, prior):
     cpu = 0.0
     if prior is None:
-        sweep, cpu = loop.ring_sweep(setting, "model_bands", [(b, BAND_SWEEP_V) for b in range(8)])
+        sweep, cpu = simulator.ring_sweep(setting, "model_bands", [(b, BAND_SWEEP_V) for b in range(8)])
         guess = {b: BAND_SWEEP_V + math.log(F_LOCK / f) / 0.9 for (b, _), f in sweep.items()
                  if math.isfinite(f) and f > 0}
     else:
@@ -124,7 +124,7 @@ def ring_bands(setting, prior):
         if not pending:
             break
         points = [(b, v) for b in pending for v in CURVE_V]
-        curves, cpu_curves = loop.ring_sweep(setting, f"model_curves{len(measured)}", points)
+        curves, cpu_curves = simulator.ring_sweep(setting, f"model_curves{len(measured)}", points)
         cpu += cpu_curves
         for b in pending:
             volts = np.array(CURVE_V)
@@ -155,7 +155,7 @@ def ring_bands(setting, prior):
         raise ModelBenchError("no band locks 1 GHz with V_CTRL inside 0.3 to 0.8 V")
 
     # One more point in each band that locks, for the curvature at its 1 GHz point
-    extra, cpu_extra = loop.ring_sweep(setting, "model_shape", [(b, SHAPE_V) for b in lockable])
+    extra, cpu_extra = simulator.ring_sweep(setting, "model_shape", [(b, SHAPE_V) for b in lockable])
     cpu += cpu_extra
     for b in lockable:
         volts, freqs = measured[b]
@@ -194,7 +194,7 @@ def ring_supply(setting, band, f_base):
     stepped = copy.copy(setting)
     stepped.vdd = setting.vdd * SUPPLY_STEP
     stepped.floor_current = None
-    table, cpu = loop.ring_sweep(stepped, "model_ring_supply", [(band, BAND_SWEEP_V)])
+    table, cpu = simulator.ring_sweep(stepped, "model_ring_supply", [(band, BAND_SWEEP_V)])
     f_step = table[(band, BAND_SWEEP_V)]
     if not (math.isfinite(f_step) and f_step > 0):
         raise ModelBenchError("the ring gave no frequency at the stepped supply")
@@ -256,8 +256,8 @@ wrdata model_fvc_out.txt v(out)
     run(setting, "fvc", body)
     time_in, clock = two_columns(setting, "model_fvc_in.txt")
     time_out, out = two_columns(setting, "model_fvc_out.txt")
-    rises = loop.measure.crossings(time_in, clock, vdd / 2)
-    falls = loop.measure.crossings(time_in, clock, vdd / 2, rising=False)
+    rises = measure.crossings(time_in, clock, vdd / 2)
+    falls = measure.crossings(time_in, clock, vdd / 2, rising=False)
 
     def held_before(edge):
         return float(np.interp(edge - 0.3e-9, time_out, out))
@@ -287,7 +287,7 @@ wrdata model_fvc_out.txt v(out)
     old = v_f
     threshold = old + 0.98 * (new - old)
     sel = time_out > ramp_end
-    crossing = loop.measure.crossings(time_out[sel], out[sel], threshold, rising=new > old)
+    crossing = measure.crossings(time_out[sel], out[sel], threshold, rising=new > old)
     if crossing.size == 0:
         raise ModelBenchError("the FVC output never came within 2 % of its 1.1 x level")
     td = float(crossing[0] - ramp_end)
@@ -712,8 +712,8 @@ def main(argv=None):
         os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / "model" / os.environ.get("SIGNOFF_CORNER", args.corner))
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     try:
-        setting = loop.Setting(args.corner)
-    except loop.LoopError as err:
+        setting = simulator.Setting(args.corner)
+    except simulator.SimulationError as err:
         raise ModelBenchError(str(err)) from None
     say(f"model bench at {setting.corner}, V_DD = {setting.vdd} V, in {setting.folder}, blocks as of {started}")
     params = fit(setting)
@@ -792,6 +792,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelBenchError, model.ModelError, loop.LoopError, loop.measure.MeasureError) as err:
+    except (ModelBenchError, model.ModelError, simulator.SimulationError, measure.MeasureError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         sys.exit(1)

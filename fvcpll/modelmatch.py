@@ -6,7 +6,7 @@ import resource
 
 import numpy as np
 
-from fvcpll import loop, model, modelbench
+from fvcpll import model, modelbench, simulator
 
 RING_GRID_V = tuple(round(0.25 + 0.025 * k, 3) for k in range(25))
 
@@ -53,7 +53,7 @@ def ring_table(coeffs):
     The grid keeps near the fit's points, because the model extends the curve
     beyond its ends on a log-linear slope.
     """
-    freqs = np.array([loop.frequency(coeffs, v) for v in RING_GRID_V])
+    freqs = np.array([simulator.frequency(coeffs, v) for v in RING_GRID_V])
     if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
         raise MatchError(f"the ring fit does not rise over {RING_GRID_V[0]} to {RING_GRID_V[-1]} V")
     row = tuple(float(f) for f in freqs)
@@ -78,11 +78,11 @@ def measure_params(setting, ring):
     """
     started = children_cpu()
     try:
-        loop.say("model match: FVC staircase")
+        simulator.say("model match: FVC staircase")
         fvc = modelbench.fvc_transfer(setting)
-        loop.say("model match: both transconductors")
+        simulator.say("model match: both transconductors")
         otas = modelbench.ota_decks(setting)
-        loop.say("model match: XOR averaging poles and C_C")
+        simulator.say("model match: XOR averaging poles and C_C")
         xor = modelbench.xorpd_deck(setting)
         c_c = modelbench.vctrl_deck(setting)
     except modelbench.ModelBenchError as err:
@@ -127,9 +127,9 @@ def model_trajectory(params, band, vctrl_start, times, angles, t_stop, angle_cod
     t_zero -= ref4 * max(0, math.ceil((t_zero - release) / ref4 - 1e-9))
 
     # Set the ring's cycles so that an fb/4 edge falls on the first edge of the run
-    ratio = params.ring(band, vctrl_start) / (loop.N * params.f_ref)
+    ratio = params.ring(band, vctrl_start) / (simulator.N * params.f_ref)
     angle0 = 360 * (t_first - t_zero) / period * ratio
-    stepped = model.Loop(params, n=loop.N, band=band, vctrl=vctrl_start, angle_deg=angle0)
+    stepped = model.Loop(params, n=simulator.N, band=band, vctrl=vctrl_start, angle_deg=angle0)
     stepped.gain_code = gain_code
     stepped.angle_code = angle_code
     if start_nodes is not None:
@@ -166,7 +166,7 @@ def compare(setting, ring, settle, vctrl_start, angle_code=4, gain_code=1, relea
     times = np.asarray(settle["times"], dtype=float)
     angles = np.asarray(settle["angles"], dtype=float)
     params, cpu_decks, kept = measure_params(setting, ring)
-    loop.say(f"model match: gm_f {params.gm_f[gain_code] * 1e6:.1f} uS, gm_p {params.gm_p[gain_code] * 1e6:.2f} uS, "
+    simulator.say(f"model match: gm_f {params.gm_f[gain_code] * 1e6:.1f} uS, gm_p {params.gm_p[gain_code] * 1e6:.2f} uS, "
              f"I_max {params.i_max_f * 1e6:.2f} and {params.i_max_p * 1e6:.2f} uA, T_D {params.td * 1e9:.2f} ns, "
              f"poles {params.rc_poles_hz[0] / 1e6:.2f} and {params.rc_poles_hz[1] / 1e6:.2f} MHz, "
              f"C_C {params.c_c * 1e12:.2f} pF ({cpu_decks:.0f} CPU-s)")

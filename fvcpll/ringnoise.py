@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fvcpll import loop, measure
+from fvcpll import measure, simulator
 
 # kicks and the transient that reads them
 RING_KICKS = 20
@@ -315,7 +315,7 @@ option method=trap
 {chr(10).join(runs)}
 .endc
 """
-    cpu = loop.ngspice(setting, setting.deck("ringnoise_isf", body))
+    cpu = simulator.ngspice(setting, setting.deck("ringnoise_isf", body))
     names = ["n1", "n2", "n3", "vr"]
     waves = {name: measure.read_wrdata(setting.folder / f"{name}.txt", names)
              for name in (("isf_ref",) if reference else ()) + ("isf_kick",)}
@@ -467,7 +467,7 @@ def noise_runs(setting, band, vctrl, phases, points, isf):
 {chr(10).join(control)}
 .endc
 """
-    cpu = loop.ngspice(setting, setting.deck("ringnoise_points", body))
+    cpu = simulator.ngspice(setting, setting.deck("ringnoise_points", body))
 
     white_all, flicker_all, device_list, offsets = [], [], None, None
     for p, phase in enumerate(phases):
@@ -555,13 +555,13 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, help="V_CTRL in volts")
     args = parser.parse_args(argv)
     if not os.environ.get("SIGNOFF_DIR"):
-        os.environ["SIGNOFF_DIR"] = str(loop.ROOT / "build" / "ringnoise" / args.corner)
-    setting = loop.Setting(args.corner)
+        os.environ["SIGNOFF_DIR"] = str(simulator.ROOT / "build" / "ringnoise" / args.corner)
+    setting = simulator.Setting(args.corner)
     say(f"ring noise at {setting.corner} in {setting.folder}")
     cpu_fit = 0.0
     if args.band is None or args.vctrl is None:
         say("finding the 1 GHz point")
-        ring = loop.choose_band(setting)
+        ring = simulator.choose_band(setting)
         band, vctrl, cpu_fit = ring["band"], ring["v1g"], ring["cpu"]
     else:
         band, vctrl = args.band, args.vctrl
@@ -596,6 +596,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RingNoiseError, loop.LoopError, measure.MeasureError) as err:
+    except (RingNoiseError, simulator.SimulationError, measure.MeasureError) as err:
         print(f"ring noise failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -284,7 +284,7 @@ def test_bench_data_files_must_parse(tmp_path):
 def test_ring_fit_walks_to_the_bands_that_lock(monkeypatch):
     # A ring 20 % faster than the slow band plan, read through a stand-in for the sweep
     from types import SimpleNamespace
-    from fvcpll import loop, modelbench
+    from fvcpll import modelbench, simulator
     plan = model.corner_defaults("slow")
     calls = []
 
@@ -292,7 +292,7 @@ def test_ring_fit_walks_to_the_bands_that_lock(monkeypatch):
         calls.append(len(points))
         return {(b, v): 1.2 * plan.ring(b, v) for b, v in points}, 1.0
 
-    monkeypatch.setattr(loop, "ring_sweep", sweep)
+    monkeypatch.setattr(simulator, "ring_sweep", sweep)
     ring = modelbench.fit_ring(SimpleNamespace(corner="slow"))
     locking = [b for b in range(8) if 1.2 * plan.ring(b, 0.3) <= 1e9 <= 1.2 * plan.ring(b, 0.8)]
     say(f"sweeps of {calls} points, bands {ring['lockable']} against {locking}")

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from fvcpll import loop, model, modelmatch
+from fvcpll import loop, model, modelmatch, simulator
 
 PERIOD4 = 4 / model.REF_HZ
 
@@ -66,7 +66,7 @@ def test_ring_table_rejects_a_falling_fit():
 
 def test_model_against_its_own_trajectory_scores_zero():
     params = typ_params()
-    vctrl = params.lock_vctrl(5, loop.N * params.f_ref)
+    vctrl = params.lock_vctrl(5, simulator.N * params.f_ref)
     theta = model.theta_set(4) + loop.PHASE_ERROR_DEG
     first = [40e-9, 40e-9 + PERIOD4]
     times, angles = modelmatch.model_trajectory(params, 5, vctrl, first, [theta, theta], 3e-6)
@@ -78,7 +78,7 @@ def test_model_against_its_own_trajectory_scores_zero():
 
 def test_start_at_lock_stays_at_the_set_angle():
     params = typ_params()
-    vctrl = params.lock_vctrl(5, loop.N * params.f_ref)
+    vctrl = params.lock_vctrl(5, simulator.N * params.f_ref)
     theta = model.theta_set(4)
     times, angles = modelmatch.model_trajectory(params, 5, vctrl, [40e-9, 120e-9], [theta, theta], 2e-6)
     assert times[0] < 40e-9 + 1e-12 < times[-1]
@@ -90,7 +90,7 @@ def test_start_at_lock_stays_at_the_set_angle():
 
 def test_phase_step_starts_on_the_run_edge_and_returns():
     params = typ_params()
-    vctrl = params.lock_vctrl(5, loop.N * params.f_ref)
+    vctrl = params.lock_vctrl(5, simulator.N * params.f_ref)
     theta = model.theta_set(4) + loop.PHASE_ERROR_DEG
     times, angles = modelmatch.model_trajectory(params, 5, vctrl, [38.7e-9, 118.7e-9], [theta, theta], 6e-6)
     assert float(np.interp(38.7e-9, times, angles)) == pytest.approx(theta, abs=0.5)
