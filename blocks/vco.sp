@@ -4,7 +4,13 @@
 
 * floor current from ib
 xnib ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L to match xnmi, and the loop's bias_current() uses the same diode
-xnmi vpd ib vss vss sg13_lv_nmos w=42u l=1u ng=6 ad=14.28p as=14.28p pd=88.08u ps=88.08u $ 21:1 floor at the ring's full current, 6 uA a square at slow for low gm/ID
+xnmi vpd ibf vss vss sg13_lv_nmos w=42u l=1u ng=6 ad=14.28p as=14.28p pd=88.08u ps=88.08u $ 21:1 floor at the ring's full current, 6 uA a square at slow for low gm/ID
+
+* floor gate low-pass, 1 us
+* The bias cell's noise through the 21:1 floor set 88 % of the ring's phase noise at 1 MHz; above 160 kHz this filter takes it out.
+xrf ib ibf vss rppd w=0.5u l=985u $ 500 kOhm, 1 us with xcf; thermal noise a few percent of the ring's
+xcf ibf vss cap_cmim w=36.5u l=36.5u $ 2 pF, pole at 160 kHz, settled well inside the logic's 3.2 us bias wait
+cwibf ibf vss 5f
 
 * control voltage to current, I = 21 I_ib + (V_CTRL - V_0)/R
 xnvi vpd vctrl vs vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=122.4p as=122.4p pd=744.5u ps=744.5u $ 18x the first cut, so V_0 stays near 0.25 V
