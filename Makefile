@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test loop signoff benches crossings plots sizing logic ringnoise model phase-noise clean $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test loop signoff benches crossings plots sizing logic ringnoise model clean $(addprefix bench-,$(BENCHES))
 
 all: test loop
 
@@ -61,10 +61,6 @@ ringnoise: setup
 model: setup
 	$(PYTHON) -m fvcpll.modelbench --corner $(CORNER)
 
-# Phase noise by source at typ, from a model bench run
-phase-noise: setup
-	$(PYTHON) -m fvcpll.modelbench --corner typ --plot plots/phase_noise.png
-
 # Closed loop at the typical corner, through the sign-off tool
 loop: setup
 	signoff sim signoff/fvcpll.toml loop --corner typ
@@ -76,6 +72,7 @@ signoff: setup
 clean:
 	rm -rf build
 
-# Redraw the committed figures from the vco bench at typ and the loop run
+# Redraw the committed figures from the vco, loop and model benches of a sign-off run at typ
+RUN ?= build/signoff/fvcpll/spec
 plots: setup
-	$(PYTHON) -m fvcpll.plots --corner typ
+	$(PYTHON) -m fvcpll.plots --corner typ --run $(RUN)

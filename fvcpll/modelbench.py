@@ -9,7 +9,6 @@ import re
 import resource
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -672,40 +671,21 @@ def band_figures(params, band, ring_spectrum):
     return out
 
 
-def plot_phase_noise(result, path, title):
-    """Output phase noise by source in PLL mode."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+def write_phase_noise(result, path, title):
+    """Output phase noise by source in PLL mode, as L(f) at 1 GHz in dBc/Hz, for the plots."""
     offsets = result["offsets"]
-    f_out = F_LOCK
-    fig, ax = plt.subplots(figsize=(7, 4.5), dpi=90)
-    total = np.zeros_like(offsets)
-    for name, density in sorted(result["densities"].items(), key=lambda item: -result["jitter"][item[0]]):
-        # Timing density in s²/Hz to L(f) = (2π f_out)² S_t / 2
-        level = (2 * math.pi * f_out) ** 2 * density / 2
-        total += level
-        if result["jitter"][name] > 0.05e-12:
-            ax.semilogx(offsets, 10 * np.log10(np.maximum(level, 1e-30)),
-                        label=f"{name} ({result['jitter'][name] * 1e12:.1f} ps)")
-    ax.semilogx(offsets, 10 * np.log10(total), "k", linewidth=2,
-                label=f"total ({result['jitter']['total'] * 1e12:.1f} ps)")
-    ax.set_xlabel("offset (Hz)")
-    ax.set_ylabel("L(f) at 1 GHz (dBc/Hz)")
-    ax.set_ylim(-160, -60)
-    ax.grid(True, which="both", alpha=0.3)
-    ax.set_title(title, fontsize=9)
-    ax.legend(fontsize=7, ncol=2, loc="lower left")
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
+    names = sorted(result["densities"], key=lambda name: -result["jitter"][name])
+    # Timing density in s²/Hz to L(f) = (2π f_out)² S_t / 2
+    levels = [(2 * math.pi * F_LOCK) ** 2 * result["densities"][name] / 2 for name in names]
+    columns = [offsets, sum(levels)] + levels
+    jitter = " ".join(f"{name}={result['jitter'][name] * 1e12:.4g}" for name in ["total"] + names)
+    header = f"{title}\njitter_ps {jitter}\noffset_hz total " + " ".join(names)
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e", header=header)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("--plot", help="draw the PLL-mode phase noise by source into this PNG")
     args = parser.parse_args(argv)
     os.environ["OMP_NUM_THREADS"] = "1"
     if not os.environ.get("SIGNOFF_DIR"):
@@ -779,10 +759,10 @@ def main(argv=None):
             say(f"{name} is inf: the loop did not settle within the stepped run")
     for name, value in figures:
         say(f"{name} = {value:.6g}")
-    if args.plot:
-        plot_phase_noise(worst, args.plot, f"model bench at {setting.corner}, band {worst_jitter_band}, PLL mode, "
-                         f"gain code {worst['code']}, blocks as of {started} (estimate)")
-        say(f"phase noise by source drawn into {args.plot}")
+    noise_path = setting.folder / "phase_noise.txt"
+    write_phase_noise(worst, noise_path, f"model bench at {setting.corner}, band {worst_jitter_band}, PLL mode, "
+                      f"gain code {worst['code']}, blocks as of {started} (estimate)")
+    say(f"phase noise by source written to {noise_path.name}")
     say(f"cpu_s = {cpu_seconds():.1f}")
     if failed:
         raise ModelBenchError("no figure could be formed for " + ", ".join(failed))

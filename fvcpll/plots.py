@@ -16,11 +16,20 @@ ROOT = Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "plots"
 
 
-def tuning(corner):
-    """Tuning curves of all eight bands from the vco bench's table."""
-    path = ROOT / "build" / "bench" / "vco" / corner / "tuning.txt"
+class PlotError(RuntimeError):
+    pass
+
+
+def need(path):
+    path = Path(path)
     if not path.is_file():
-        raise SystemExit(f"no tuning table at {path.relative_to(ROOT)}; run make bench-vco CORNER={corner}")
+        raise PlotError(f"no {path.name} in {path.parent}; run the sign-off (make signoff) or name another run")
+    return path
+
+
+def tuning(folder, corner):
+    """Tuning curves of all eight bands from the vco bench's table."""
+    path = need(Path(folder) / "tuning.txt")
     table = np.loadtxt(path, skiprows=1)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for band in range(8):
@@ -40,8 +49,7 @@ def tuning(corner):
 
 def lock(folder):
     """Lock angle and V_CTRL of the loop's settling run."""
-    folder = Path(folder)
-    waves = measure.read_wrdata(folder / "settle.txt", ["r4", "f4", "f2", "vctrl"])
+    waves = measure.read_wrdata(need(Path(folder) / "settle.txt"), ["r4", "f4", "f2", "vctrl"])
     half = 0.5 * max(waves["r4"].max(), 1e-3)
     r4 = measure.crossings(waves["time"], waves["r4"], half)
     f4 = measure.crossings(waves["time"], waves["f4"], half)
@@ -62,14 +70,60 @@ def lock(folder):
     return out
 
 
+def read_phase_noise(path):
+    """Title, jitter by source (ps) and the L(f) columns of the model bench's phase_noise.txt."""
+    lines = need(path).read_text().splitlines()
+    if len(lines) < 5 or not lines[1].startswith("# jitter_ps ") or not lines[2].startswith("# offset_hz total"):
+        raise PlotError(f"{path}: not a phase-noise table of the model bench")
+    title = lines[0][2:]
+    jitter = {}
+    for item in lines[1].split()[2:]:
+        name, _, value = item.partition("=")
+        jitter[name] = float(value)
+    names = lines[2].split()[2:]
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != len(names) + 1 or set(names[1:]) | {"total"} != set(jitter):
+        raise PlotError(f"{path}: columns and jitter lines disagree")
+    return title, jitter, table[:, 0], dict(zip(names, table[:, 1:].T))
+
+
+def phase_noise(folder):
+    """Output phase noise by source in PLL mode, from the model bench."""
+    title, jitter, offsets, levels = read_phase_noise(Path(folder) / "phase_noise.txt")
+    fig, ax = plt.subplots(figsize=(7, 4.5), dpi=90)
+    for name, level in levels.items():
+        if name == "total" or jitter[name] <= 0.05:
+            continue
+        ax.semilogx(offsets, 10 * np.log10(np.maximum(level, 1e-30)), label=f"{name} ({jitter[name]:.1f} ps)")
+    ax.semilogx(offsets, 10 * np.log10(levels["total"]), "k", linewidth=2, label=f"total ({jitter['total']:.1f} ps)")
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L(f) at 1 GHz (dBc/Hz)")
+    ax.set_ylim(-160, -60)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7, ncol=2, loc="lower left")
+    fig.tight_layout()
+    out = PLOTS / "phase_noise.png"
+    fig.savefig(out)
+    plt.close(fig)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("--loop", default=str(ROOT / "build" / "signoff" / "fvcpll.sim.loop" / "spec" / "loop" / "typ"),
-                        help="folder of a loop run")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "fvcpll" / "spec"),
+                        help="bench folders of a sign-off run")
     args = parser.parse_args(argv)
-    print(f"drew {tuning(args.corner).relative_to(ROOT)}")
-    print(f"drew {lock(args.loop).relative_to(ROOT)}")
+    run = Path(args.run)
+    try:
+        drawn = [tuning(run / "vco" / args.corner, args.corner), lock(run / "loop" / args.corner),
+                 phase_noise(run / "model" / args.corner)]
+    except (PlotError, measure.MeasureError) as err:
+        print(f"plots failed: {err}", file=sys.stderr)
+        return 1
+    for out in drawn:
+        print(f"drew {out.relative_to(ROOT)}")
     return 0
 
 
