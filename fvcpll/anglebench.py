@@ -34,6 +34,9 @@ VCTRL_HOLD_V = 0.55
 CMP_INPUTS_MV = (-0.75, -0.25, 0.25, 0.75)
 CMP_WIDE_MV = (-8.0, -4.0, -2.0, 2.0, 4.0, 8.0)
 
+# Clock the comparator as the logic does, at half the reference rate, and vote like its groups
+CMP_VOTES = 3
+
 # Force the total at ota_freq's input at code 4 to 4.5 sigma of the spread the architecture allows
 PAIR_SIGMA_V = 1.1e-3
 FORCED_SIGMAS = 4.5
@@ -53,12 +56,24 @@ class Offsets:
     pair_v is vf − vr at each code's timing of the two FVCs, ota_freq_v adds
     to vf − vr at ota_freq's input, ota_phase_v adds to V_LF − V_REF at each
     code's common mode, and cmp_v adds to the comparator's input difference.
+    When cmp_inputs_v is given, the comparator decides from that table instead
+    (cmp_high at each input, the nearest input deciding), and cmp_v is only
+    the closed form's threshold.
     """
 
     pair_v: tuple
     ota_freq_v: float
     ota_phase_v: tuple
     cmp_v: float
+    cmp_inputs_v: tuple = ()
+    cmp_high: tuple = ()
+
+    def __post_init__(self):
+        inputs = self.cmp_inputs_v
+        if len(inputs) != len(self.cmp_high):
+            raise AngleBenchError(f"{len(inputs)} comparator inputs against {len(self.cmp_high)} decisions")
+        if any(b <= a for a, b in zip(inputs, inputs[1:])) or not all(map(math.isfinite, inputs)):
+            raise AngleBenchError("the comparator's inputs must be finite and rise")
 
     def to_json(self):
         return dataclasses.asdict(self)
@@ -66,7 +81,21 @@ class Offsets:
     @classmethod
     def from_json(cls, data):
         return cls(pair_v=tuple(data["pair_v"]), ota_freq_v=data["ota_freq_v"],
-                   ota_phase_v=tuple(data["ota_phase_v"]), cmp_v=data["cmp_v"])
+                   ota_phase_v=tuple(data["ota_phase_v"]), cmp_v=data["cmp_v"],
+                   cmp_inputs_v=tuple(data.get("cmp_inputs_v", ())),
+                   cmp_high=tuple(bool(h) for h in data.get("cmp_high", ())))
+
+    def cmp_edges(self):
+        """Inputs halfway between neighbouring table points, where the nearest point changes."""
+        inputs = self.cmp_inputs_v
+        return tuple(0.5 * (a + b) for a, b in zip(inputs, inputs[1:]))
+
+    def cmp_decides_high(self, x):
+        """The comparator's decision at input x (V_LF − V_REF, or the pair of another select)."""
+        if not self.cmp_inputs_v:
+            return x + self.cmp_v > 0
+        index = sum(1 for edge in self.cmp_edges() if x > edge)
+        return self.cmp_high[index]
 
     def frequency_side(self, code):
         """Total offset at ota_freq's input at this code."""
@@ -142,8 +171,27 @@ class OffsetLoop(model.Loop):
 
     def compare(self, select):
         # Show the comparator the FVC pair alone, without ota_freq's own offset
-        self.params.fvc_offset_v = pair_at(self.offsets, self.angle_deg())
-        return super().compare(select)
+        p = self.params
+        p.fvc_offset_v = pair_at(self.offsets, self.angle_deg())
+        edges = self.offsets.cmp_edges()
+        if not self.offsets.cmp_inputs_v:
+            return super().compare(select)
+
+        # Locate the model's input among the table's edges, one noise draw for the decision
+        # The model keeps its comparator input to itself, so each edge is tried as an offset.
+        noise = p.cmp_noise_v * self.rng.standard_normal()
+        saved = p.cmp_offset_v, p.cmp_noise_v
+        p.cmp_noise_v = 0.0
+        index = 0
+        try:
+            for edge in edges:
+                p.cmp_offset_v = noise - edge
+                if super().compare(select) < 0:
+                    break
+                index += 1
+        finally:
+            p.cmp_offset_v, p.cmp_noise_v = saved
+        return 1 if self.offsets.cmp_high[index] else -1
 
 
 class OffsetPlant(Plant):
@@ -339,20 +387,25 @@ echo "residual_a = $&residual"
     return -found["zero_freq"], tuple(-found[f"zero_phase_{code}"] for code in CODES), seconds
 
 
-def cmp_decisions(setting, inputs_mv, name):
-    """The first decision of the phase pair at each input, each point from its own operating point."""
+def cmp_votes(setting, inputs_mv, name):
+    """High decisions out of CMP_VOTES at each input of the phase pair, each input from its own operating point."""
     vdd = setting.vdd
     v_ref = vdd * (0.25 + 4 / 14)
+    t_ref_ns = T_REF * 1e9
+    first_rise_ns = 5 + t_ref_ns
+    reads_ns = [first_rise_ns + 2 * t_ref_ns * k + t_ref_ns - 1 for k in range(CMP_VOTES)]
     points = " ".join(f"{x:g}" for x in inputs_mv)
+    reads = "\n".join(f"  meas tran vote{k} find v(out) at={at:g}n\n  echo \"vote at $x mV, {k}: $&vote{k}\""
+                      for k, at in enumerate(reads_ns))
     body = f"""
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 {bias_lines(vdd, ('ib_cmp',))}
 
-* start the clock high, so the operating point is the auto-zero phase
-* The first decision is read just before the next rising edge, because a small input
-* at slow left the latch unresolved 2.5 ns after its edge.
-vck ck 0 pulse({vdd} 0 5n 50p 50p 9.95n 20n)
+* start the clock high, so the operating point is the auto-zero phase, then run it as the logic does
+* The logic's cmp_clk is low for one reference cycle and high for the next. Each decision is read
+* 1 ns before cmp_clk falls, where the logic samples it.
+vck ck 0 pulse({vdd} 0 5n 50p 50p {t_ref_ns - 0.05:g}n {2 * t_ref_ns:g}n)
 xbck clk ck vdig 0 sg13g2_buf_2
 vsel s0i 0 dc {vdd}
 xbs0 s0 s0i vdig 0 sg13g2_buf_2
@@ -388,34 +441,64 @@ foreach x {points}
   alter vxp dc = $&half
   let half = -half
   alter vxn dc = $&half
-  tran 0.2n 34n
-  meas tran first find v(out) at=33n
-  echo "decision at $x mV: $&first"
+  tran 0.2n {reads_ns[-1] + 1:g}n
+{reads}
 end
 .endc
 """
     log, seconds = run_deck(setting, name, body)
-    found = re.findall(r"^decision at (\S+) mV: (\S+)$", log, re.M)
-    if len(found) != len(inputs_mv):
-        raise AngleBenchError(f"the comparator deck gave {len(found)} of {len(inputs_mv)} points; see angle_{name}.log")
-    decisions = {float(x): float(level) > vdd / 2 for x, level in found}
-    return decisions, seconds
+    return parse_votes(log, inputs_mv, vdd, f"angle_{name}.log"), seconds
 
 
-def cmp_offset(setting):
-    """The phase pair's threshold, as an offset in the model's sense."""
-    decisions, seconds = cmp_decisions(setting, CMP_INPUTS_MV, "cmp")
-    if all(decisions.values()) or not any(decisions.values()):
-        wide, more = cmp_decisions(setting, CMP_WIDE_MV, "cmp_wide")
-        decisions.update(wide)
+def parse_votes(log, inputs_mv, vdd, source="the log"):
+    """High decisions at each input from the deck's vote lines; every vote must be there and at a rail."""
+    found = re.findall(r"^vote at (\S+) mV, (\d+): (\S+)$", log, re.M)
+    wanted = {(float(x), k) for x in inputs_mv for k in range(CMP_VOTES)}
+    taken = {(float(x), int(k)) for x, k, _ in found}
+    if len(found) != len(wanted) or taken != wanted:
+        raise AngleBenchError(f"{source} gave {len(taken & wanted)} of the {len(wanted)} comparator decisions")
+    votes = {float(x): 0 for x in inputs_mv}
+    for x, _, level in found:
+        level = float(level)
+        if not math.isfinite(level) or 0.1 * vdd < level < 0.9 * vdd:
+            raise AngleBenchError(f"the comparator's output at {x} mV sat at {level:.3f} V; see {source}")
+        votes[float(x)] += level > vdd / 2
+    return votes
+
+
+def cmp_table(setting):
+    """The phase pair's decisions as the logic's vote takes them, at every input that was run.
+
+    Returns the inputs in volts, the decision at each, the threshold in the model's
+    sense (from the first change from low to high) with half its grid step, the
+    number of changes over the inputs and the CPU seconds.
+    """
+    votes, seconds = cmp_votes(setting, CMP_INPUTS_MV, "cmp")
+
+    # Widen the table when it holds no single change, so the model need not guess beyond ±0.75 mV
+    if vote_table(votes)["changes"] != 1:
+        wide, more = cmp_votes(setting, CMP_WIDE_MV, "cmp_wide")
+        votes.update(wide)
         seconds += more
-    inputs = sorted(decisions)
-    for low, high in zip(inputs, inputs[1:]):
-        if not decisions[low] and decisions[high]:
-            if any(decisions[x] for x in inputs if x < low) or not all(decisions[x] for x in inputs if x > high):
-                raise AngleBenchError("the comparator's decisions do not change once over the inputs")
-            return -0.5e-3 * (low + high), 0.5e-3 * (high - low), seconds
-    raise AngleBenchError("the comparator's threshold lies outside ±8 mV")
+    say("comparator votes (high of %d): %s" % (CMP_VOTES, ", ".join(f"{x:+g} mV {votes[x]}" for x in sorted(votes))))
+    return dict(vote_table(votes), seconds=seconds)
+
+
+def vote_table(votes):
+    """Decisions, threshold and changes from the high votes at each input in mV, by the logic's majority."""
+    inputs = sorted(votes)
+    high = [votes[x] > CMP_VOTES // 2 for x in inputs]
+    changes = sum(a != b for a, b in zip(high, high[1:]))
+
+    # A table without a rise puts the threshold beyond its last input
+    rises = [k for k in range(len(inputs) - 1) if not high[k] and high[k + 1]]
+    if rises:
+        k = rises[0]
+        threshold, half_step = 0.5 * (inputs[k] + inputs[k + 1]), 0.5 * (inputs[k + 1] - inputs[k])
+    else:
+        threshold, half_step = (inputs[0], 0.0) if high[0] else (inputs[-1], 0.0)
+    return dict(inputs_v=tuple(x * 1e-3 for x in inputs), high=tuple(high), cmp_v=-threshold * 1e-3,
+                uncertainty_v=half_step * 1e-3, changes=changes)
 
 
 # The logic around the model
@@ -465,7 +548,7 @@ def child(folder):
 
 # Figures
 
-def print_figures(params, offsets, cmp_uncertainty, records, cpu):
+def print_figures(params, offsets, cmp, records, cpu):
     sample = next((r for r in records if r["case"] == "sample"), None)
     forced = next((r for r in records if r["case"] == "forced"), None)
     if sample is None or forced is None:
@@ -477,7 +560,8 @@ def print_figures(params, offsets, cmp_uncertainty, records, cpu):
     for code in CODES:
         say(f"ota_phase_offset_code{code}_mv = {offsets.ota_phase_v[code] * 1e3:.4f}")
     say(f"cmp_offset_mv = {offsets.cmp_v * 1e3 + 0.0:.4f}")
-    say(f"cmp_uncertainty_mv = {cmp_uncertainty * 1e3:.4f}")
+    say(f"cmp_uncertainty_mv = {cmp['uncertainty_v'] * 1e3:.4f}")
+    say(f"cmp_changes = {cmp['changes']}")
 
     say(f"untrimmed_offset_mv = {input_referred_v(params, offsets, 4) * 1e3:.4f}")
     say(f"untrimmed_offset_deg = {lock_error_deg(params, offsets, 4, 0):.3f}")
@@ -534,14 +618,15 @@ def main(argv=None):
         say(f"OTA sweeps done in {seconds:.1f} CPU-s")
 
         say("running the comparator's phase pair")
-        cmp_v, cmp_uncertainty, seconds = cmp_offset(setting)
-        say(f"comparator done in {seconds:.1f} CPU-s")
+        cmp = cmp_table(setting)
+        say(f"comparator done in {cmp['seconds']:.1f} CPU-s")
 
-        offsets = Offsets(pair_v=pair, ota_freq_v=ota_freq, ota_phase_v=ota_phase, cmp_v=cmp_v)
+        offsets = Offsets(pair_v=pair, ota_freq_v=ota_freq, ota_phase_v=ota_phase, cmp_v=cmp["cmp_v"],
+                          cmp_inputs_v=cmp["inputs_v"], cmp_high=cmp["high"])
         forced = forced_sample(params, offsets)
         say("running the logic's trim search on the model")
         records = run_logic(setting.folder, corner, offsets, forced)
-        print_figures(params, offsets, cmp_uncertainty, records, cpu_seconds())
+        print_figures(params, offsets, cmp, records, cpu_seconds())
     except (AngleBenchError, simulator.SimulationError, model.ModelError) as err:
         say(f"angle bench failed: {err}")
         return 1

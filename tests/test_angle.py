@@ -1,6 +1,8 @@
 """Angle bench offsets on the loop model"""
 
 import dataclasses
+import json
+import math
 
 import numpy as np
 import pytest
@@ -85,3 +87,103 @@ def test_code_delays_span_the_lock_angles():
     assert anglebench.code_delay(0) == pytest.approx(10e-9)
     assert anglebench.code_delay(7) == pytest.approx(30e-9)
     assert len(anglebench.pair_schedule()) == anglebench.FIRST_PERIODS + 7 * anglebench.CODE_PERIODS
+
+
+# Comparator decision tables
+
+# Phase-pair votes (1 high) at the inputs in mV, as the deck measured them
+DECISION_CASES = {
+    # slow sample 6 on 813f4b2 and again with the logic's clock: low, low, high and low
+    "slow_seed6": ((-0.75, -0.25, 0.25, 0.75), (0, 0, 1, 0)),
+    "single_rise_at_half_mv": ((-0.75, -0.25, 0.25, 0.75), (0, 0, 0, 1)),
+}
+
+
+def table_offsets(case):
+    inputs_mv, high = DECISION_CASES[case]
+    return dataclasses.replace(known_offsets(), cmp_inputs_v=tuple(x * 1e-3 for x in inputs_mv),
+                               cmp_high=tuple(bool(h) for h in high))
+
+
+@pytest.mark.parametrize("case, probes", [
+    ("slow_seed6", {-5.0: False, -0.4: False, 0.1: True, 0.4: True, 0.6: False, 5.0: False}),
+    ("single_rise_at_half_mv", {-5.0: False, 0.4: False, 0.6: True, 5.0: True}),
+])
+def test_table_decides_from_the_nearest_input(case, probes):
+    offsets = table_offsets(case)
+    for x_mv, wanted in probes.items():
+        assert offsets.cmp_decides_high(x_mv * 1e-3) is wanted, f"{case} at {x_mv} mV"
+
+
+def test_model_comparator_follows_the_table():
+    params = dataclasses.replace(model.corner_defaults("typ"), cmp_noise_v=0.0)
+    offsets = table_offsets("slow_seed6")
+    loop = anglebench.OffsetLoop(params, offsets, n=N, band=BAND)
+    window = model.WINDOW_RATIOS[0] * params.vdd
+    for x_mv, wanted in {-0.4: -1, 0.1: 1, 0.4: 1, 0.6: -1, 3.0: -1}.items():
+        loop.vctrl = window + x_mv * 1e-3
+        assert loop.compare(2) == wanted, f"{x_mv} mV"
+    assert params.cmp_offset_v == 0.0 and params.cmp_noise_v == 0.0
+
+
+def test_single_threshold_matches_its_table():
+    params = dataclasses.replace(model.corner_defaults("typ"), cmp_noise_v=0.0)
+    table = anglebench.OffsetLoop(params, table_offsets("single_rise_at_half_mv"), n=N, band=BAND)
+    shifted = dataclasses.replace(params, cmp_offset_v=-0.5e-3)
+    threshold = anglebench.OffsetLoop(shifted, known_offsets(cmp=-0.5e-3), n=N, band=BAND)
+    window = model.WINDOW_RATIOS[0] * params.vdd
+    for x_mv in (-2.0, -0.3, 0.45, 0.55, 2.0):
+        table.vctrl = threshold.vctrl = window + x_mv * 1e-3
+        assert table.compare(2) == threshold.compare(2), f"{x_mv} mV"
+
+
+def test_vote_table_takes_the_logic_majority():
+    votes = {-0.75: 0, -0.25: 1, 0.25: 2, 0.75: 3}
+    table = anglebench.vote_table(votes)
+    assert table["high"] == (False, False, True, True)
+    assert table["cmp_v"] == pytest.approx(-0.0)
+    assert table["uncertainty_v"] == pytest.approx(0.25e-3)
+    assert table["changes"] == 1
+
+    shifted = anglebench.vote_table({-0.75: 0, -0.25: 0, 0.25: 0, 0.75: 3})
+    assert shifted["cmp_v"] == pytest.approx(-0.5e-3)
+
+    inputs_mv, high = DECISION_CASES["slow_seed6"]
+    sample = anglebench.vote_table({x: 3 * h for x, h in zip(inputs_mv, high)})
+    assert sample["changes"] == 2
+    assert sample["cmp_v"] == pytest.approx(-0.0)
+
+
+def vote_log(levels, inputs_mv=(-0.25, 0.25)):
+    return "\n".join(f"vote at {x:g} mV, {k}: {level}" for x, row in zip(inputs_mv, levels)
+                     for k, level in enumerate(row))
+
+
+def test_vote_lines_are_counted():
+    log = vote_log([("1.2e-06",) * 3, ("1.14", "3e-06", "1.14")])
+    assert anglebench.parse_votes(log, (-0.25, 0.25), 1.14) == {-0.25: 0, 0.25: 2}
+
+
+@pytest.mark.parametrize("log", [
+    vote_log([("1.2e-06",) * 3, ("1.14", "1.14")]),
+    vote_log([("1.2e-06",) * 3, ("1.14", "0.57", "1.14")]),
+    vote_log([("1.2e-06",) * 3, ("1.14", "nan", "1.14")]),
+    "",
+])
+def test_garbled_vote_lines_fail(log):
+    with pytest.raises(anglebench.AngleBenchError):
+        anglebench.parse_votes(log, (-0.25, 0.25), 1.14)
+
+
+@pytest.mark.parametrize("inputs, high", [((0.25e-3, -0.25e-3), (False, True)),
+                                          ((-0.25e-3, 0.25e-3), (True,)),
+                                          ((-0.25e-3, math.nan), (False, True))])
+def test_garbled_tables_fail(inputs, high):
+    with pytest.raises(anglebench.AngleBenchError):
+        dataclasses.replace(known_offsets(), cmp_inputs_v=inputs, cmp_high=high)
+
+
+def test_table_survives_the_logic_setup_file():
+    offsets = table_offsets("slow_seed6")
+    again = anglebench.Offsets.from_json(json.loads(json.dumps(offsets.to_json())))
+    assert again == offsets
