@@ -95,6 +95,8 @@ def test_code_delays_span_the_lock_angles():
 DECISION_CASES = {
     # slow sample 6 on 813f4b2 and again with the logic's clock: low, low, high and low
     "slow_seed6": ((-0.75, -0.25, 0.25, 0.75), (0, 0, 1, 0)),
+    # the same sample widened to ±8 mV by the bench of 20149ac
+    "slow_seed6_widened": ((-8.0, -4.0, -2.0, -0.75, -0.25, 0.25, 0.75, 2.0, 4.0, 8.0), (0, 0, 0, 0, 0, 1, 0, 1, 1, 1)),
     "single_rise_at_half_mv": ((-0.75, -0.25, 0.25, 0.75), (0, 0, 0, 1)),
 }
 
@@ -107,6 +109,7 @@ def table_offsets(case):
 
 @pytest.mark.parametrize("case, probes", [
     ("slow_seed6", {-5.0: False, -0.4: False, 0.1: True, 0.4: True, 0.6: False, 5.0: False}),
+    ("slow_seed6_widened", {-10.0: False, -1.0: False, 0.4: True, 1.2: False, 1.5: True, 10.0: True}),
     ("single_rise_at_half_mv", {-5.0: False, 0.4: False, 0.6: True, 5.0: True}),
 ])
 def test_table_decides_from_the_nearest_input(case, probes):
@@ -152,6 +155,11 @@ def test_vote_table_takes_the_logic_majority():
     sample = anglebench.vote_table({x: 3 * h for x, h in zip(inputs_mv, high)})
     assert sample["changes"] == 2
     assert sample["cmp_v"] == pytest.approx(-0.0)
+
+    inputs_mv, high = DECISION_CASES["slow_seed6_widened"]
+    widened = anglebench.vote_table({x: 3 * h for x, h in zip(inputs_mv, high)})
+    assert widened["changes"] == 3
+    assert widened["inputs_v"][0] == pytest.approx(-8e-3)
 
 
 def vote_log(levels, inputs_mv=(-0.25, 0.25)):

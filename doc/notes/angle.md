@@ -12,13 +12,13 @@ Each deck includes `$SIGNOFF_HEADER` (the sample's mismatch) and `$SIGNOFF_NETLI
 |---|---|---|---|
 | angle_pair | bias cell, both FVCs on one vg_ramp, r2 and f2 through 500 Ω and kit buffers, 120 fF on each output | `pair_offset_codeK_mv`, vf − vr averaged over one clock period at code K's timing | vf − vr, at ota_freq and at the comparator |
 | angle_otas | ota_freq about the FVC level (vr of the pair deck at code 4), ota_phase about each code's V_REF, both on the bias cell at gain code 1 with their outputs held at 0.55 V | `ota_freq_offset_mv`, `ota_phase_offset_codeK_mv` | vf − vr at ota_freq only, and V_LF − V_REF at ota_phase |
-| angle_cmp | comparator on select 1 (phase pair) at code 4's V_REF, vlf through 10 kΩ and vref through 20 kΩ, ib from the bias cell | `cmp_offset_mv` | the comparator's input difference at every select |
+| angle_cmp | comparator on select 1 (phase pair) at code 4's V_REF, vlf through 10 kΩ and vref through 20 kΩ, ib from the bias cell, clocked as the logic clocks it | the decision table, `cmp_offset_mv`, `cmp_changes` | the comparator's decisions at every select |
 
 f2 trails r2 by the lock angle's share of two reference periods, which is 10 ns at code 0 and 30 ns at code 7 in steps of 2.86 ns. The pair deck runs four periods of the half-rate clocks at code 0 and then two at each later code, and reads each code over the last of its periods. f2's delay steps once per code, inside its low phase, so no ramp is cut short. The deck runs at a 60 ps step cap. On nominal devices at typ, that cap and a 20 ps cap agree within 0.064 mV at every code, and two periods per code agree with three within 0.07 mV. Caps of 80 and 100 ps were slower and moved codes 3 and 4 by about 0.2 mV, so they are not used.
 
 The OTA deck closes a DC servo around each transconductor, which drives its input difference until the output current is zero (the residual is checked below 0.1 nA). One sweep of the common mode over the eight V_REF levels then gives every code.
 
-The comparator deck takes the first decision at each input, each point from its own operating point with the clock high, so that the operating point is the auto-zero phase and the 150 kHz low-pass is settled. The decision is read 18 ns after its clock edge, just before the next one, because at slow a 0.75 mV input had not resolved 2.5 ns after the edge. The inputs are ±0.25 and ±0.75 mV (and ±2, ±4 and ±8 mV if those do not bracket the threshold), so the threshold is known to ±0.25 mV. The decisions must change exactly once over the inputs.
+The comparator deck clocks the comparator as the logic does while it takes a decision group, with cmp_clk low for one reference cycle and high for the next (25 MHz). Each input starts from its own operating point with the clock high, so that the operating point is the auto-zero phase and the 150 kHz low-pass is settled. The clock then falls, and three decisions are read 1 ns before cmp_clk falls again, where the logic samples them. The decision at an input is the logic's majority, high when more than half of the votes are high. The inputs are ±0.25 and ±0.75 mV, and ±2, ±4 and ±8 mV as well whenever the decisions at the first four do not change exactly once. The deck runs at ngspice's default step for a 0.2 ns print step. Close to the threshold the decision is not converged in the step (see the trace of slow sample 6 below), so the table is taken as it comes and no shape is required of it.
 
 ## Trim search on the model
 
@@ -27,7 +27,7 @@ The logic runs in cocotb on Icarus through the logic bench's harness (tests/logi
 - The pair's offset follows the loop's own angle, interpolated between the eight codes and periodic over the 720° of the half-rate clocks.
 - ota_freq's offset acts on ota_freq's current only, so the comparator's FVC select sees the pair alone.
 - ota_phase's offset at the present code enters as the current it adds. This is exact while the offset stays well inside ota_phase's ±0.3 V linear range.
-- The comparator's offset goes to every select.
+- The comparator decides from the vote table at every select. Each decision is the table's decision at the input nearest to the one that the model's comparator sees, its 0.2 mV rms of decision noise included. The logic then votes over its own groups of 16 as in the core, so a table of any shape gives a trim search that ends and an angle.
 
 The model's block figures are `model.corner_defaults` at the run's corner (the first-cut figures of the block notes), not figures of the sampled blocks. The trim's LSB is therefore 0.756° at typ, 0.788° at slow and 0.773° at fast.
 
@@ -44,7 +44,9 @@ The forced sample keeps the sample's offsets but shifts the pair's offset at eve
 | `untrimmed_offset_deg` | angle error at code 4 with the trim at 0, from the current balance with the measured offsets |
 | `untrimmed_offset_mv` | the same offset referred to ota_freq's input |
 | `forced_offset_mv`, `forced_searched`, `forced_trim_code`, `forced_full_scale` | the forced sample's total at ota_freq's input, 1 if the logic reached the end of its full search at code 4, the trim register at that point, and 1 if the trim reached full scale or there was no search |
-| `pair_offset_codeK_mv`, `ota_freq_offset_mv`, `ota_phase_offset_codeK_mv`, `cmp_offset_mv`, `cmp_uncertainty_mv` | the measured offsets, and half the comparator's grid step around its threshold |
+| `pair_offset_codeK_mv`, `ota_freq_offset_mv`, `ota_phase_offset_codeK_mv` | the measured offsets |
+| `cmp_offset_mv`, `cmp_uncertainty_mv` | the comparator's threshold in the model's sense, from the middle of the table's first change from low to high, and half the grid step there; the closed forms (untrimmed offset, balanced trim, forced sample) use it |
+| `cmp_changes` | how often the decision changes over the table's inputs, 1 for a single threshold |
 | `cpu_s` | CPU seconds of the run, ngspice and the logic's simulation included |
 
 The bench exits with a non-zero code when a simulation or a measure fails. A miss of the row, a lost lock or a trim at full scale is printed and does not change the exit code.
@@ -112,10 +114,30 @@ The logic now starts the short search at 128 LSB (±255 LSB), which adds three s
 
 With the earlier ±31 LSB, an ANGLE write while running searched only around the present trim, so a run of writes could walk the trim away. A trial with hand-set offsets (the nominal pair figures) wrote the codes 4, 5, 6, 7 and 3 one after another without restoring the code-4 trim. The trim walked to −107 at code 7, and code 3 then ended 38° off.
 
+## The comparator at slow sample 6
+
+In the clean-clone sign-off run of 813f4b2, slow sample 6 printed no angle. Its comparator decided low, low, high and low at −0.75, −0.25, +0.25 and +0.75 mV, and the bench then required a single change. `python3 -m fvcpll.anglebench --corner slow --seed 6` on f9c986c, whose deck is the same, gave the same four decisions. The figures below come from hand runs of copies of that comparator deck with more nodes saved, at slow.
+
+| Input (mV) | lp − ln at the clock edge (mV) | Decision, default step | Decision at caps of 50, 20, 10 and 5 ps |
+|---|---|---|---|
+| −0.25 | | low | low at every cap |
+| +0.25 | +5.8 | high | high at every cap |
+| +0.5 | +11.8 | high | |
+| +0.75 | +17.8 | low | high, low, high, low |
+| +1 | +23.8 | high | high at every cap |
+
+The input was select 1 at DC, without ripple, and the decision was the first after the auto-zero operating point, at the rising edge that followed 10 ns of compare phase. Ten decisions at each input repeated the first one. At +0.75 mV the latch decided against 17.8 mV at its inputs. Its x1 and x2 fell to within 0.1 V of ground 0.3 to 0.4 ns after the edge while oa and ob were still within 0.06 V of each other, so the input pair had lost its hold before the cross-coupled pair regenerated, and the integration step picked the side. The runs at caps of 50, 20, 10 and 5 ps took 18, 40, 71 and 139 CPU-s for four inputs. The bench keeps the default step, because none of these caps converges that decision.
+
+The ripple is not the cause. With 0.45 mV of 25 MHz added to vlf (0.85 mV p-p between the pins), the comparator's low-pass left 0.086 mV p-p between vlf_f and vref_f (400 ns at a 20 ps cap, 118 CPU-s).
+
+On the logic's clock with three votes, the present deck gave 0, 0, 3 and 0 high votes at the four inputs. The widened table reads low up to −0.25 mV, high at +0.25 mV, low at +0.75 mV and high from +2 mV, so `cmp_changes` is 3. The logic's searches on that table trimmed every code to within 1.43°. The weak latch is recorded in the design notes and stays open in the circuit.
+
 ## Not covered
 
 - The model does not hold the XOR's duty-to-V_LF error, the difference between xorpd's tap vlc and vlf, the ref and fb path delays, vref's string matching or itrim's unit mismatch. The angle budget lists them.
-- The comparator's offset is measured at code 4's common mode and on select 1 only, and it is used at every code and select.
+- The comparator's table is measured at code 4's common mode and on select 1 only, and it is used at every code and select.
+- The deck's three votes fall within 125 ns of the auto-zero operating point. The logic's groups take 16 decisions after up to 12 µs with the clock low, and over a group the sampling capacitors' switched load pulls the low-passed pair together: in a hand trace run at slow with a 50 MHz clock, 0.735 mV at the pins read 0.609 mV behind the low-pass after 200 to 400 ns.
+- vlc's 25 MHz ripple is left out of the deck. The comparator's own low-pass leaves 0.086 mV p-p of the 0.85 mV p-p at its pin on the mux (the same hand run), and since the logic derives cmp_clk and r4 from one reference, every decision of a group sees the ripple at one phase.
 - Both OTAs are measured at gain code 1 with the output at 0.55 V, whatever gain code the logic picks.
 - The model's block figures are the corner's defaults from the block notes (model.corner_defaults), not figures of the sample.
 - The pair is read with both FVCs at f_ref and the ramp at its nominal code, because the core has no ramp cell yet.
