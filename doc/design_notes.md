@@ -92,7 +92,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | Timestep too small on the bias node | A lone cap_cmim with its series resistor on the node | A PMOS decoupling capacitor |
 | A test parameter in the product | The comparator carried `skew` for its offset test | Removed; the offset test runs on the kit's mismatch samples |
 | The window taps read 0.355 and 0.727 V | The idle preset string, tied at three taps, shunted the window string | The strings are tied at the 0.55 V tap only |
-| At slow mismatch sample 6 of the angle bench the phase pair decided low, low, high and low at −0.75, −0.25, +0.25 and +0.75 mV, and three votes on the logic's 25 MHz clock repeated each of those decisions | The StrongARM latch loses its input before it regenerates. At +0.75 mV its inputs lp and ln stood 17.7 mV apart at the clock edge, yet x1 and x2 fell to within 0.1 V of ground while oa and ob were still within 0.06 V of each other, so the decision at that input changed with the step cap alone (low at 0.2 ns, 20 ps and 5 ps, high at 50 ps and 10 ps). The 25 MHz ripple of vlc is not the cause, because the comparator's own low-pass leaves 0.086 mV p-p of it at the mux | Open in the circuit: the latch's cross-coupled pair wants more strength against its input pair and tail, so that oa and ob part before x1 and x2 collapse. The angle bench now hands the logic the whole vote table, so the sample trims (1.43° at worst) |
+| At slow mismatch sample 6 of the angle bench the phase pair decided low, low, high and low at −0.75, −0.25, +0.25 and +0.75 mV, and three votes on the logic's 25 MHz clock repeated each of those decisions | The StrongARM latch keeps too little of its input. At +0.75 mV its inputs lp and ln stood 17.7 mV apart at the clock edge, yet x1 and x2 fell to within 0.1 V of ground while oa and ob were still within 0.06 V of each other, so the integrator's error picked the side: from about −0.25 to +0.75 mV the decisions changed with the step cap (0.2 ns to 5 ps) and with reltol (10⁻⁴ to 10⁻⁶), and cross-coupled pairs of twice the width made them change once but left the threshold moving by two grid steps. The 25 MHz ripple of vlc is not the cause, because the comparator's own low-pass leaves 0.086 mV p-p of it at the mux | Open in the circuit: a latch whose outputs part before x1 and x2 collapse, with the cmp-residual row. The angle bench now hands the logic the whole vote table, so the sample trims (1.43° at worst) |
 
 ## Loop
 

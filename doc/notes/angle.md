@@ -18,7 +18,7 @@ f2 trails r2 by the lock angle's share of two reference periods, which is 10 ns 
 
 The OTA deck closes a DC servo around each transconductor, which drives its input difference until the output current is zero (the residual is checked below 0.1 nA). One sweep of the common mode over the eight V_REF levels then gives every code.
 
-The comparator deck clocks the comparator as the logic does while it takes a decision group, with cmp_clk low for one reference cycle and high for the next (25 MHz). Each input starts from its own operating point with the clock high, so that the operating point is the auto-zero phase and the 150 kHz low-pass is settled. The clock then falls, and three decisions are read 1 ns before cmp_clk falls again, where the logic samples them. The decision at an input is the logic's majority, high when more than half of the votes are high. The inputs are ±0.25 and ±0.75 mV, and ±2, ±4 and ±8 mV as well whenever the decisions at the first four do not change exactly once. The deck runs at ngspice's default step for a 0.2 ns print step. Close to the threshold the decision is not converged in the step (see the trace of slow sample 6 below), so the table is taken as it comes and no shape is required of it.
+The comparator deck clocks the comparator as the logic does while it takes a decision group, with cmp_clk low for one reference cycle and high for the next (25 MHz). Each input starts from its own operating point with the clock high, so that the operating point is the auto-zero phase and the 150 kHz low-pass is settled. The clock then falls, and three decisions are read 1 ns before cmp_clk falls again, where the logic samples them. The decision at an input is the logic's majority, high when more than half of the votes are high. The inputs are ±0.25 and ±0.75 mV, and ±2, ±4 and ±8 mV as well whenever the decisions at the first four do not change exactly once. The deck's step is capped at its 0.2 ns print step, ngspice's default. Close to the threshold the decision is not converged in the step (see the trace of slow sample 6 below), so the table is taken as it comes and no shape is required of it.
 
 ## Trim search on the model
 
@@ -65,7 +65,7 @@ which works in build/angle/typ_seed1/ and takes the kit's mismatch models with `
 signoff sim signoff/fvcpll.toml angle --corner typ --samples 2
 ```
 
-`tests/test_angle.py` checks the offset model against the closed form without a transistor run: the untrimmed angle with known offsets (−55.5° at typ), the residual after a rounded trim at codes 1, 4 and 6 within 0.2°, the balanced trim, the pair's interpolation and the forced sample.
+`tests/test_angle.py` checks the offset model against the closed form without a transistor run: the untrimmed angle with known offsets (−55.5° at typ), the residual after a rounded trim at codes 1, 4 and 6 within 0.2°, the balanced trim, the pair's interpolation and the forced sample. It also runs the model's comparator on listed vote tables, slow sample 6's among them, at inputs whose decisions are known, and checks that garbled tables and vote lines fail.
 
 ## Results
 
@@ -126,7 +126,9 @@ In the clean-clone sign-off run of 813f4b2, slow sample 6 printed no angle. Its 
 | +0.75 | +17.8 | low | high, low, high, low |
 | +1 | +23.8 | high | high at every cap |
 
-The input was select 1 at DC, without ripple, and the decision was the first after the auto-zero operating point, at the rising edge that followed 10 ns of compare phase. Ten decisions at each input repeated the first one. At +0.75 mV the latch decided against 17.8 mV at its inputs. Its x1 and x2 fell to within 0.1 V of ground 0.3 to 0.4 ns after the edge while oa and ob were still within 0.06 V of each other, so the input pair had lost its hold before the cross-coupled pair regenerated, and the integration step picked the side. The runs at caps of 50, 20, 10 and 5 ps took 18, 40, 71 and 139 CPU-s for four inputs. The bench keeps the default step, because none of these caps converges that decision.
+The input was select 1 at DC, without ripple, and the decision was the first after the auto-zero operating point, at the rising edge that followed 10 ns of compare phase. Ten decisions at each input repeated the first one. At +0.75 mV the latch decided against 17.8 mV at its inputs. Its x1 and x2 fell to within 0.1 V of ground 0.3 to 0.4 ns after the edge while oa and ob were still within 0.06 V of each other, so the input pair had lost its hold before the cross-coupled pair regenerated, and the integrator's error picked the side. The runs at caps of 50, 20, 10 and 5 ps took 18, 40, 71 and 139 CPU-s for four inputs.
+
+A tighter tolerance does not settle it either. Over −0.25, +0.25, +0.5, +0.75 and +1 mV, reltol = 10⁻⁴ gave a single change between +0.5 and +0.75 mV at caps of 0.2 ns and 50 ps, and 10⁻⁵ gave one between −0.25 and +0.25 mV at 0.2 ns and one between +0.25 and +0.5 mV at 50 ps. At 10⁻⁶ the 50 ps run changed once, between −0.25 and +0.25 mV, while the 0.2 ns run read low, high, low, low and high (16 to 69 CPU-s a run). A trial with the latch's cross-coupled pairs (xl3 to xl6) at 2 µm in place of 1 µm, in a scratch copy of the cell, changed once at every cap from 0.2 ns to 10 ps, but between +0.5 and +0.75 mV at 0.2 ns and 20 ps and between −0.25 and +0.25 mV at 50 and 10 ps. In this sample the comparator's decision is thus undetermined in simulation from about −0.25 to +0.75 mV. The bench keeps ngspice's default tolerance and step, and hands the logic whatever table they give.
 
 The ripple is not the cause. With 0.45 mV of 25 MHz added to vlf (0.85 mV p-p between the pins), the comparator's low-pass left 0.086 mV p-p between vlf_f and vref_f (400 ns at a 20 ps cap, 118 CPU-s).
 
