@@ -69,18 +69,44 @@ signoff sim signoff/fvcpll.toml angle --corner typ --samples 2
 
 ## Results
 
-With the short search starting at 128 LSB, `signoff sim signoff/fvcpll.toml angle --corner C --samples 2` gave these, at typ on commit 0a5fc16 with ota_freq's third cut of 14 units at gain code 1 before its steered enable and at slow and fast on commit 17e623b.
+Each row below is one run of `build/venv/bin/python -m fvcpll.anglebench --corner C --seed N` on commit 20149ac, one run at a time beside the other work on the machine, which took 5140 CPU-s for the 30 samples (122 to 216 CPU-s a sample, 171 on average). The FVC pair deck takes about 90 CPU-s of each, the OTA deck 7 to 12, the comparator deck 27 on average (53 where the wide inputs ran) and the logic's run the rest. The comparator's offset is `cmp_offset_mv`, minus the middle of the table's first change from low to high, and trims are in LSB.
 
-| Sample | error_deg | Untrimmed offset at code 4 | Trim at code 4 | Forced trim (full scale reached) | CPU (s) |
-|---|---|---|---|---|---|
-| typ 1 | 0.593 | +6.4° | 8 | −195 (no) | 96.6 |
-| typ 2 | 0.687 | +11.2° | 16 | 213 (no) | 95.6 |
-| slow 1 | 0.648 | −15.3° | −20 | −219 (no) | 110.2 |
-| slow 2 | 0.482 | −7.6° | −10 | −199 (no) | 101.7 |
-| fast 1 | 0.692 | −25.0° | −32 | −221 (no) | 112.1 |
-| fast 2 | 2.207 | −8.5° | −10 | −189 (no) | 114.8 |
+| Sample | error_deg (code) | Comparator offset (mV) | cmp_changes | Untrimmed offset at code 4 | Trim at code 4 | Forced trim (full scale reached) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typ 1 | 0.877 (code 7) | +0.00 | 1 | +18.2° | 24 | −195 (no) | 130.0 |
+| typ 2 | 0.933 (code 0) | +0.50 | 1 | +1.0° | 2 | −207 (no) | 127.8 |
+| typ 3 | 0.756 (code 1) | +0.50 | 1 | +22.4° | 30 | 195 (no) | 141.7 |
+| typ 4 | 0.816 (code 7) | +0.50 | 1 | −5.4° | −6 | 205 (no) | 171.5 |
+| typ 5 | 0.857 (code 0) | +0.00 | 1 | +3.2° | 4 | −195 (no) | 151.2 |
+| typ 6 | 0.982 (code 3) | −0.50 | 1 | −125.1° | −166 | 209 (no) | 151.8 |
+| typ 7 | 1.006 (code 7) | +0.50 | 1 | −5.4° | −6 | −205 (no) | 139.7 |
+| typ 8 | 1.408 (code 2) | −1.38 | 1 | +41.3° | 52 | 195 (no) | 184.6 |
+| typ 9 | 0.678 (code 0) | +0.00 | 1 | −56.0° | −74 | −205 (no) | 189.4 |
+| typ 10 | 0.471 (code 6) | +0.50 | 1 | −41.4° | −54 | 213 (no) | 198.7 |
+| slow 1 | 0.495 (code 3) | +0.00 | 1 | +5.0° | 6 | −193 (no) | 156.8 |
+| slow 2 | 0.795 (code 6) | +0.00 | 1 | −9.7° | −12 | −201 (no) | 141.3 |
+| slow 3 | 0.380 (code 5) | +0.00 | 1 | +12.1° | 16 | 193 (no) | 122.2 |
+| slow 4 | 0.921 (code 3) | +0.50 | 1 | −9.0° | −10 | 197 (no) | 166.3 |
+| slow 5 | 0.849 (code 0) | +0.00 | 1 | +1.3° | 2 | −187 (no) | 199.4 |
+| slow 6 | 1.429 (code 0) | +0.00 | 3 | −138.7° | −178 | 207 (no) | 200.9 |
+| slow 7 | 1.095 (code 7) | +0.50 | 1 | +16.2° | 20 | −195 (no) | 177.8 |
+| slow 8 | 1.301 (code 0) | −0.50 | 1 | +43.0° | 56 | 193 (no) | 175.8 |
+| slow 9 | 0.777 (code 5) | +0.50 | 1 | −75.7° | −98 | −199 (no) | 188.2 |
+| slow 10 | 1.363 (code 4) | +1.38 | 1 | −54.1° | −68 | 207 (no) | 167.5 |
+| fast 1 | 0.539 (code 0) | +0.00 | 1 | +5.6° | 8 | 185 (no) | 168.8 |
+| fast 2 | 0.932 (code 6) | +0.50 | 1 | −15.2° | −20 | −199 (no) | 175.6 |
+| fast 3 | 0.612 (code 0) | +0.50 | 1 | +12.6° | 18 | 187 (no) | 139.7 |
+| fast 4 | 0.828 (code 1) | +0.50 | 1 | −15.5° | −20 | 195 (no) | 191.8 |
+| fast 5 | 0.512 (code 0) | +0.00 | 1 | −15.4° | −20 | −187 (no) | 201.9 |
+| fast 6 | 1.345 (code 7) | −0.50 | 1 | −151.9° | −196 | 199 (no) | 182.7 |
+| fast 7 | 1.269 (code 7) | +0.00 | 1 | −22.9° | −30 | −195 (no) | 197.4 |
+| fast 8 | 0.808 (code 1) | −0.50 | 1 | +17.4° | 22 | 187 (no) | 180.5 |
+| fast 9 | 0.463 (code 7) | +0.00 | 1 | −53.2° | −68 | −195 (no) | 216.3 |
+| fast 10 | 1.200 (code 0) | +0.50 | 1 | −47.5° | −60 | 205 (no) | 202.6 |
 
-Every sample meets the 5° row. Fast sample 2 misses the 2° stretch row. The sign-off run's ten samples a corner are in the README.
+Every sample prints an angle and meets both rows. The worst errors are 1.408° at typ (sample 8), 1.429° at slow (sample 6) and 1.345° at fast (sample 6). Every vote was unanimous, three high or none, at every input of every sample. Slow sample 6 is the only table with more than one change. Typ sample 8 and slow sample 10 needed the wide inputs, with offsets of −1.38 and +1.38 mV. No forced sample reached full scale.
+
+The clean-clone sign-off run of 813f4b2 gave 0.39° to 2.71° in 29 of the 30 samples, with 4 above 2°. Its per-sample logs are not kept, so the change to the present figures has not been traced to the comparator's new clock or to the model's noise draws, which the table's lookup shifts.
 
 ### First run, short search from 16 LSB
 
@@ -144,4 +170,4 @@ On the logic's clock with three votes, the present deck gave 0, 0, 3 and 0 high 
 - The model's block figures are the corner's defaults from the block notes (model.corner_defaults), not figures of the sample.
 - The pair is read with both FVCs at f_ref and the ramp at its nominal code, because the core has no ramp cell yet.
 - Each deck draws its own devices, so the bias cell in the pair deck and in the OTA deck are separate draws, and any change to a deck or to a block's netlist draws a new sample for the same seed.
-- slow_cold and fast_hot were not run, and no corner has more than three samples yet.
+- slow_cold and fast_hot were not run.
