@@ -12,13 +12,13 @@ Each deck includes `$SIGNOFF_HEADER` (the sample's mismatch) and `$SIGNOFF_NETLI
 |---|---|---|---|
 | angle_pair | bias cell, both FVCs on one vg_ramp, r2 and f2 through 500 Ω and kit buffers, 120 fF on each output | `pair_offset_codeK_mv`, vf − vr averaged over one clock period at code K's timing | vf − vr, at ota_freq and at the comparator |
 | angle_otas | ota_freq about the FVC level (vr of the pair deck at code 4), ota_phase about each code's V_REF, both on the bias cell at gain code 1 with their outputs held at 0.55 V | `ota_freq_offset_mv`, `ota_phase_offset_codeK_mv` | vf − vr at ota_freq only, and V_LF − V_REF at ota_phase |
-| angle_cmp | comparator on select 1 (phase pair) at code 4's V_REF, vlf through 10 kΩ and vref through 20 kΩ, ib from the bias cell | `cmp_offset_mv` | the comparator's input difference at every select |
+| angle_cmp | comparator on select 1 (phase pair) at code 4's V_REF, vlf through 10 kΩ and vref through 20 kΩ, ib from the bias cell, clocked as the logic clocks it | the decision table, `cmp_offset_mv`, `cmp_changes` | the comparator's decisions at every select |
 
 f2 trails r2 by the lock angle's share of two reference periods, which is 10 ns at code 0 and 30 ns at code 7 in steps of 2.86 ns. The pair deck runs four periods of the half-rate clocks at code 0 and then two at each later code, and reads each code over the last of its periods. f2's delay steps once per code, inside its low phase, so no ramp is cut short. The deck runs at a 60 ps step cap. On nominal devices at typ, that cap and a 20 ps cap agree within 0.064 mV at every code, and two periods per code agree with three within 0.07 mV. Caps of 80 and 100 ps were slower and moved codes 3 and 4 by about 0.2 mV, so they are not used.
 
 The OTA deck closes a DC servo around each transconductor, which drives its input difference until the output current is zero (the residual is checked below 0.1 nA). One sweep of the common mode over the eight V_REF levels then gives every code.
 
-The comparator deck takes the first decision at each input, each point from its own operating point with the clock high, so that the operating point is the auto-zero phase and the 150 kHz low-pass is settled. The decision is read 18 ns after its clock edge, just before the next one, because at slow a 0.75 mV input had not resolved 2.5 ns after the edge. The inputs are ±0.25 and ±0.75 mV (and ±2, ±4 and ±8 mV if those do not bracket the threshold), so the threshold is known to ±0.25 mV. The decisions must change exactly once over the inputs.
+The comparator deck clocks the comparator as the logic does while it takes a decision group, with cmp_clk low for one reference cycle and high for the next (25 MHz). Each input starts from its own operating point with the clock high, so that the operating point is the auto-zero phase and the 150 kHz low-pass is settled. The clock then falls, and three decisions are read 1 ns before cmp_clk falls again, where the logic samples them. The decision at an input is the logic's majority, high when more than half of the votes are high. The inputs are ±0.25 and ±0.75 mV, and ±2, ±4 and ±8 mV as well whenever the decisions at the first four do not change exactly once. The deck's step is capped at its 0.2 ns print step, ngspice's default. Close to the threshold the decision is not converged in the step (see the trace of slow sample 6 below), so the table is taken as it comes and no shape is required of it.
 
 ## Trim search on the model
 
@@ -27,7 +27,7 @@ The logic runs in cocotb on Icarus through the logic bench's harness (tests/logi
 - The pair's offset follows the loop's own angle, interpolated between the eight codes and periodic over the 720° of the half-rate clocks.
 - ota_freq's offset acts on ota_freq's current only, so the comparator's FVC select sees the pair alone.
 - ota_phase's offset at the present code enters as the current it adds. This is exact while the offset stays well inside ota_phase's ±0.3 V linear range.
-- The comparator's offset goes to every select.
+- The comparator decides from the vote table at every select. Each decision is the table's decision at the input nearest to the one that the model's comparator sees, its 0.2 mV rms of decision noise included. The logic then votes over its own groups of 16 as in the core, so a table of any shape gives a trim search that ends and an angle.
 
 The model's block figures are `model.corner_defaults` at the run's corner (the first-cut figures of the block notes), not figures of the sampled blocks. The trim's LSB is therefore 0.756° at typ, 0.788° at slow and 0.773° at fast.
 
@@ -44,7 +44,9 @@ The forced sample keeps the sample's offsets but shifts the pair's offset at eve
 | `untrimmed_offset_deg` | angle error at code 4 with the trim at 0, from the current balance with the measured offsets |
 | `untrimmed_offset_mv` | the same offset referred to ota_freq's input |
 | `forced_offset_mv`, `forced_searched`, `forced_trim_code`, `forced_full_scale` | the forced sample's total at ota_freq's input, 1 if the logic reached the end of its full search at code 4, the trim register at that point, and 1 if the trim reached full scale or there was no search |
-| `pair_offset_codeK_mv`, `ota_freq_offset_mv`, `ota_phase_offset_codeK_mv`, `cmp_offset_mv`, `cmp_uncertainty_mv` | the measured offsets, and half the comparator's grid step around its threshold |
+| `pair_offset_codeK_mv`, `ota_freq_offset_mv`, `ota_phase_offset_codeK_mv` | the measured offsets |
+| `cmp_offset_mv`, `cmp_uncertainty_mv` | the comparator's threshold in the model's sense, from the middle of the table's first change from low to high, and half the grid step there; the closed forms (untrimmed offset, balanced trim, forced sample) use it |
+| `cmp_changes` | how often the decision changes over the table's inputs, 1 for a single threshold |
 | `cpu_s` | CPU seconds of the run, ngspice and the logic's simulation included |
 
 The bench exits with a non-zero code when a simulation or a measure fails. A miss of the row, a lost lock or a trim at full scale is printed and does not change the exit code.
@@ -63,22 +65,48 @@ which works in build/angle/typ_seed1/ and takes the kit's mismatch models with `
 signoff sim signoff/fvcpll.toml angle --corner typ --samples 2
 ```
 
-`tests/test_angle.py` checks the offset model against the closed form without a transistor run: the untrimmed angle with known offsets (−55.5° at typ), the residual after a rounded trim at codes 1, 4 and 6 within 0.2°, the balanced trim, the pair's interpolation and the forced sample.
+`tests/test_angle.py` checks the offset model against the closed form without a transistor run: the untrimmed angle with known offsets (−55.5° at typ), the residual after a rounded trim at codes 1, 4 and 6 within 0.2°, the balanced trim, the pair's interpolation and the forced sample. It also runs the model's comparator on listed vote tables, slow sample 6's among them, at inputs whose decisions are known, and checks that garbled tables and vote lines fail.
 
 ## Results
 
-With the short search starting at 128 LSB, `signoff sim signoff/fvcpll.toml angle --corner C --samples 2` gave these, at typ on commit 0a5fc16 with ota_freq's third cut of 14 units at gain code 1 before its steered enable and at slow and fast on commit 17e623b.
+Each row below is one run of `build/venv/bin/python -m fvcpll.anglebench --corner C --seed N` on commit 20149ac, one run at a time beside the other work on the machine, which took 5140 CPU-s for the 30 samples (122 to 216 CPU-s a sample, 171 on average). The FVC pair deck takes about 90 CPU-s of each, the OTA deck 7 to 12, the comparator deck 27 on average (53 where the wide inputs ran) and the logic's run the rest. The comparator's offset is `cmp_offset_mv`, minus the middle of the table's first change from low to high, and trims are in LSB.
 
-| Sample | error_deg | Untrimmed offset at code 4 | Trim at code 4 | Forced trim (full scale reached) | CPU (s) |
-|---|---|---|---|---|---|
-| typ 1 | 0.593 | +6.4° | 8 | −195 (no) | 96.6 |
-| typ 2 | 0.687 | +11.2° | 16 | 213 (no) | 95.6 |
-| slow 1 | 0.648 | −15.3° | −20 | −219 (no) | 110.2 |
-| slow 2 | 0.482 | −7.6° | −10 | −199 (no) | 101.7 |
-| fast 1 | 0.692 | −25.0° | −32 | −221 (no) | 112.1 |
-| fast 2 | 2.207 | −8.5° | −10 | −189 (no) | 114.8 |
+| Sample | error_deg (code) | Comparator offset (mV) | cmp_changes | Untrimmed offset at code 4 | Trim at code 4 | Forced trim (full scale reached) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typ 1 | 0.877 (code 7) | +0.00 | 1 | +18.2° | 24 | −195 (no) | 130.0 |
+| typ 2 | 0.933 (code 0) | +0.50 | 1 | +1.0° | 2 | −207 (no) | 127.8 |
+| typ 3 | 0.756 (code 1) | +0.50 | 1 | +22.4° | 30 | 195 (no) | 141.7 |
+| typ 4 | 0.816 (code 7) | +0.50 | 1 | −5.4° | −6 | 205 (no) | 171.5 |
+| typ 5 | 0.857 (code 0) | +0.00 | 1 | +3.2° | 4 | −195 (no) | 151.2 |
+| typ 6 | 0.982 (code 3) | −0.50 | 1 | −125.1° | −166 | 209 (no) | 151.8 |
+| typ 7 | 1.006 (code 7) | +0.50 | 1 | −5.4° | −6 | −205 (no) | 139.7 |
+| typ 8 | 1.408 (code 2) | −1.38 | 1 | +41.3° | 52 | 195 (no) | 184.6 |
+| typ 9 | 0.678 (code 0) | +0.00 | 1 | −56.0° | −74 | −205 (no) | 189.4 |
+| typ 10 | 0.471 (code 6) | +0.50 | 1 | −41.4° | −54 | 213 (no) | 198.7 |
+| slow 1 | 0.495 (code 3) | +0.00 | 1 | +5.0° | 6 | −193 (no) | 156.8 |
+| slow 2 | 0.795 (code 6) | +0.00 | 1 | −9.7° | −12 | −201 (no) | 141.3 |
+| slow 3 | 0.380 (code 5) | +0.00 | 1 | +12.1° | 16 | 193 (no) | 122.2 |
+| slow 4 | 0.921 (code 3) | +0.50 | 1 | −9.0° | −10 | 197 (no) | 166.3 |
+| slow 5 | 0.849 (code 0) | +0.00 | 1 | +1.3° | 2 | −187 (no) | 199.4 |
+| slow 6 | 1.429 (code 0) | +0.00 | 3 | −138.7° | −178 | 207 (no) | 200.9 |
+| slow 7 | 1.095 (code 7) | +0.50 | 1 | +16.2° | 20 | −195 (no) | 177.8 |
+| slow 8 | 1.301 (code 0) | −0.50 | 1 | +43.0° | 56 | 193 (no) | 175.8 |
+| slow 9 | 0.777 (code 5) | +0.50 | 1 | −75.7° | −98 | −199 (no) | 188.2 |
+| slow 10 | 1.363 (code 4) | +1.38 | 1 | −54.1° | −68 | 207 (no) | 167.5 |
+| fast 1 | 0.539 (code 0) | +0.00 | 1 | +5.6° | 8 | 185 (no) | 168.8 |
+| fast 2 | 0.932 (code 6) | +0.50 | 1 | −15.2° | −20 | −199 (no) | 175.6 |
+| fast 3 | 0.612 (code 0) | +0.50 | 1 | +12.6° | 18 | 187 (no) | 139.7 |
+| fast 4 | 0.828 (code 1) | +0.50 | 1 | −15.5° | −20 | 195 (no) | 191.8 |
+| fast 5 | 0.512 (code 0) | +0.00 | 1 | −15.4° | −20 | −187 (no) | 201.9 |
+| fast 6 | 1.345 (code 7) | −0.50 | 1 | −151.9° | −196 | 199 (no) | 182.7 |
+| fast 7 | 1.269 (code 7) | +0.00 | 1 | −22.9° | −30 | −195 (no) | 197.4 |
+| fast 8 | 0.808 (code 1) | −0.50 | 1 | +17.4° | 22 | 187 (no) | 180.5 |
+| fast 9 | 0.463 (code 7) | +0.00 | 1 | −53.2° | −68 | −195 (no) | 216.3 |
+| fast 10 | 1.200 (code 0) | +0.50 | 1 | −47.5° | −60 | 205 (no) | 202.6 |
 
-Every sample meets the 5° row. Fast sample 2 misses the 2° stretch row. The sign-off run's ten samples a corner are in the README.
+Every sample prints an angle and meets both rows. The worst errors are 1.408° at typ (sample 8), 1.429° at slow (sample 6) and 1.345° at fast (sample 6). Every vote was unanimous, three high or none, at every input of every sample. Slow sample 6 is the only table with more than one change. Typ sample 8 and slow sample 10 needed the wide inputs, with offsets of −1.38 and +1.38 mV. No forced sample reached full scale.
+
+The clean-clone sign-off run of 813f4b2 gave 0.39° to 2.71° in 29 of the 30 samples, with 4 above 2°. Its per-sample logs are not kept, so the change to the present figures has not been traced to the comparator's new clock or to the model's noise draws, which the table's lookup shifts.
 
 ### First run, short search from 16 LSB
 
@@ -112,12 +140,34 @@ The logic now starts the short search at 128 LSB (±255 LSB), which adds three s
 
 With the earlier ±31 LSB, an ANGLE write while running searched only around the present trim, so a run of writes could walk the trim away. A trial with hand-set offsets (the nominal pair figures) wrote the codes 4, 5, 6, 7 and 3 one after another without restoring the code-4 trim. The trim walked to −107 at code 7, and code 3 then ended 38° off.
 
+## The comparator at slow sample 6
+
+In the clean-clone sign-off run of 813f4b2, slow sample 6 printed no angle. Its comparator decided low, low, high and low at −0.75, −0.25, +0.25 and +0.75 mV, and the bench then required a single change. `python3 -m fvcpll.anglebench --corner slow --seed 6` on f9c986c, whose deck is the same, gave the same four decisions. The figures below come from hand runs of copies of that comparator deck with more nodes saved, at slow.
+
+| Input (mV) | lp − ln at the clock edge (mV) | Decision, default step | Decision at caps of 50, 20, 10 and 5 ps |
+|---|---|---|---|
+| −0.25 | | low | low at every cap |
+| +0.25 | +5.8 | high | high at every cap |
+| +0.5 | +11.8 | high | |
+| +0.75 | +17.8 | low | high, low, high, low |
+| +1 | +23.8 | high | high at every cap |
+
+The input was select 1 at DC, without ripple, and the decision was the first after the auto-zero operating point, at the rising edge that followed 10 ns of compare phase. Ten decisions at each input repeated the first one. At +0.75 mV the latch decided against 17.8 mV at its inputs. Its x1 and x2 fell to within 0.1 V of ground 0.3 to 0.4 ns after the edge while oa and ob were still within 0.06 V of each other, so the input pair had lost its hold before the cross-coupled pair regenerated, and the integrator's error picked the side. The runs at caps of 50, 20, 10 and 5 ps took 18, 40, 71 and 139 CPU-s for four inputs.
+
+A tighter tolerance does not settle it either. Over −0.25, +0.25, +0.5, +0.75 and +1 mV, reltol = 10⁻⁴ gave a single change between +0.5 and +0.75 mV at caps of 0.2 ns and 50 ps, and 10⁻⁵ gave one between −0.25 and +0.25 mV at 0.2 ns and one between +0.25 and +0.5 mV at 50 ps. At 10⁻⁶ the 50 ps run changed once, between −0.25 and +0.25 mV, while the 0.2 ns run read low, high, low, low and high (16 to 69 CPU-s a run). A trial with the latch's cross-coupled pairs (xl3 to xl6) at 2 µm in place of 1 µm, in a scratch copy of the cell, changed once at every cap from 0.2 ns to 10 ps, but between +0.5 and +0.75 mV at 0.2 ns and 20 ps and between −0.25 and +0.25 mV at 50 and 10 ps. In this sample the comparator's decision is thus undetermined in simulation from about −0.25 to +0.75 mV. The bench keeps ngspice's default tolerance and step, and hands the logic whatever table they give.
+
+The ripple is not the cause. With 0.45 mV of 25 MHz added to vlf (0.85 mV p-p between the pins), the comparator's low-pass left 0.086 mV p-p between vlf_f and vref_f (400 ns at a 20 ps cap, 118 CPU-s).
+
+On the logic's clock with three votes, the present deck gave 0, 0, 3 and 0 high votes at the four inputs. The widened table reads low up to −0.25 mV, high at +0.25 mV, low at +0.75 mV and high from +2 mV, so `cmp_changes` is 3. The logic's searches on that table trimmed every code to within 1.43°. The weak latch is recorded in the design notes and stays open in the circuit.
+
 ## Not covered
 
 - The model does not hold the XOR's duty-to-V_LF error, the difference between xorpd's tap vlc and vlf, the ref and fb path delays, vref's string matching or itrim's unit mismatch. The angle budget lists them.
-- The comparator's offset is measured at code 4's common mode and on select 1 only, and it is used at every code and select.
+- The comparator's table is measured at code 4's common mode and on select 1 only, and it is used at every code and select.
+- The deck's three votes fall within 125 ns of the auto-zero operating point. The logic's groups take 16 decisions after up to 12 µs with the clock low, and over a group the sampling capacitors' switched load pulls the low-passed pair together: in a hand trace run at slow with a 50 MHz clock, 0.735 mV at the pins read 0.609 mV behind the low-pass after 200 to 400 ns.
+- vlc's 25 MHz ripple is left out of the deck. The comparator's own low-pass leaves 0.086 mV p-p of the 0.85 mV p-p at its pin on the mux (the same hand run), and since the logic derives cmp_clk and r4 from one reference, every decision of a group sees the ripple at one phase.
 - Both OTAs are measured at gain code 1 with the output at 0.55 V, whatever gain code the logic picks.
 - The model's block figures are the corner's defaults from the block notes (model.corner_defaults), not figures of the sample.
 - The pair is read with both FVCs at f_ref and the ramp at its nominal code, because the core has no ramp cell yet.
 - Each deck draws its own devices, so the bias cell in the pair deck and in the OTA deck are separate draws, and any change to a deck or to a block's netlist draws a new sample for the same seed.
-- slow_cold and fast_hot were not run, and no corner has more than three samples yet.
+- slow_cold and fast_hot were not run.
