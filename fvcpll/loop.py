@@ -22,7 +22,12 @@ VCTRL_STEP_V = 0.006
 SETTLE_US = {"typ": 4.0, "slow": 4.8, "fast": 4.0}
 SETTLE_STEP = "100p"
 SETTLE_RELTOL = None
-PRESET_NS = 150
+# From the operating point the ramp gate line settles with a time constant of about
+# 320 to 350 ns (fast, slow) and V_F - V_R's start-up lasts about 500 ns, so the
+# release waits three time constants.
+PRESET_CYCLES = 50
+PRESET_NS = PRESET_CYCLES * 20
+DRIFT_CYCLES = 10
 SNAPSHOT_STEP_NS = 0.25
 ALIGN_NS = 100
 TRANSISTOR_NS = 230
@@ -39,6 +44,10 @@ RING_NETS = ("xcore.vco_out", "xcore.ib_vco", "xcore.fb", "xcore.f2", "fb4", "xc
 RING_PARTS = ("xcore.xvco.", "xcore.xpre.", "xcore.xcnt.", "xcore.xdiv_f2.", "xcore.xdiv_f4.",
               "xcore.xoutdiv.", "xcore.xoutbuf.", "xclk_load.", "xfb4_load.")
 BEHAVIOURAL = ("xvco", "xpre", "xcnt", "xdiv_f2", "xdiv_f4")
+
+# Nodes the preset run records, and the names read_wrdata gives them
+PRESET_NODES = ("xcore.r4", "fb4", "xcore.vctrl", "xcore.vr", "xcore.vf", "xcore.vg_ramp", "xcore.vlf")
+PRESET_WAVES = ["r4", "f4", "vctrl", "vr", "vf", "vg_ramp", "vlf"]
 
 
 def ring_node(name):
@@ -231,26 +240,49 @@ def vctrl_nodes():
     return ["xcore.vctrl"] + plates
 
 
-def preset_run(setting, ring):
+def fvc_drift(waves, cycles=DRIFT_CYCLES):
+    """How far V_R, V_F and vg_ramp moved over the last cycles of a run.
+
+    Each is the mean over the last two reference periods (one FVC cycle)
+    against the mean over the two periods that end `cycles` periods earlier.
+    """
+    time = np.asarray(waves["time"], dtype=float)
+    span = 2 * REF_PERIOD
+    late = time > time[-1] - span
+    early = (time > time[-1] - span - cycles * REF_PERIOD) & (time <= time[-1] - cycles * REF_PERIOD)
+    if time[-1] - time[0] < span + cycles * REF_PERIOD or np.count_nonzero(early) < 3 or np.count_nonzero(late) < 3:
+        raise measure.MeasureError(f"the run is shorter than {cycles + 2} reference periods")
+    drift = {}
+    for name in ("vr", "vf", "vg_ramp"):
+        values = np.asarray(waves[name], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{name} is not finite")
+        drift[name] = float(np.mean(values[late]) - np.mean(values[early]))
+    return drift
+
+
+def preset_run(setting, ring, preset_ns=None):
     """V_CTRL held at the preset, transconductors off, every block reaching its operating point.
 
     The run starts from an operating point with the ring model's state and
     V_CTRL held, because from uic the FVCs and the ramp gate line were still
     far from their regular state at the release (V_R and V_F near 0.04 V,
     vg_ramp near 0.89 V). Where no operating point is found, it starts from uic.
+    Returns the CPU seconds and the FVCs' drift over the last DRIFT_CYCLES.
     """
+    preset_ns = preset_ns or PRESET_NS
     vp = preset_volts(setting, ring["code"])
     start = " ".join(f"v({node})={vp}" for node in vctrl_nodes())
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for start_option in ("", "uic"):
-        body = f"""{settle_deck_head(ring, ring['code'], 5e-9, PRESET_NS + 100, setting)}
+        body = f"""{settle_deck_head(ring, ring['code'], 5e-9, preset_ns + 100, setting)}
 .ic v(xcore.xring.x)=1 v(xcore.xring.y)=0 {start}
-.save v(xcore.r4) v(fb4) v(xcore.vctrl)
+.save {" ".join(f"v({node})" for node in PRESET_NODES)}
 .control
 set noaskquit
 option method=trap {setting.tolerance}
-tran {setting.step} {PRESET_NS}n 0 {setting.step} {start_option}
-wrdata preset.txt v(xcore.r4) v(fb4) v(xcore.vctrl)
+tran {setting.step} {preset_ns}n 0 {setting.step} {start_option}
+wrdata preset.txt {" ".join(f"v({node})" for node in PRESET_NODES)}
 wrnodev preset.ic
 .endc
 """
@@ -262,7 +294,8 @@ wrnodev preset.ic
                 raise
             say("preset run: no operating point found, starting from uic")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    drift = fvc_drift(measure.read_wrdata(setting.folder / "preset.txt", PRESET_WAVES))
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), drift
 
 
 def settle_control(setting, stop, count):
@@ -323,7 +356,7 @@ def settle_control(setting, stop, count):
 def settle_run(setting, ring, settle_us):
     """Release the preset with the phase error and run until the phase has settled."""
     t_end, nodes = snapshot(setting.folder / "preset.ic")
-    waves = measure.read_wrdata(setting.folder / "preset.txt", ["r4", "f4", "vctrl"])
+    waves = measure.read_wrdata(setting.folder / "preset.txt", PRESET_WAVES)
     half = setting.vdd / 2
     r4 = measure.crossings(waves["time"], waves["r4"], half)
     if r4.size < 1:
@@ -510,6 +543,8 @@ def main(argv=None):
     parser.add_argument("--step", default=SETTLE_STEP, help="step cap of the preset and settling runs")
     parser.add_argument("--settle-us", type=float, help="length of the settling run")
     parser.add_argument("--reltol", type=float, default=SETTLE_RELTOL, help="relative tolerance of the settling run")
+    parser.add_argument("--stop-after-match", action="store_true",
+                        help="stop after the model match, leaving out the alignment and transistor runs")
     args = parser.parse_args(argv)
     setting = Setting(args.corner)
     setting.step = args.step
@@ -532,8 +567,10 @@ def main(argv=None):
     say(f"gain code {ring['gain']} by the logic's rule, from {ring['counts'][0]} and {ring['counts'][1]} fb4 edges "
         f"in 1024 reference cycles at vlo and vhi")
 
-    say(f"preset run, {PRESET_NS} ns")
-    cpu_preset = preset_run(setting, ring)
+    say(f"preset run, {PRESET_CYCLES} reference cycles ({PRESET_NS} ns)")
+    cpu_preset, drift = preset_run(setting, ring)
+    say(f"over the preset's last {DRIFT_CYCLES} reference cycles V_R moved {drift['vr'] * 1e3:+.2f} mV, "
+        f"V_F {drift['vf'] * 1e3:+.2f} mV and vg_ramp {drift['vg_ramp'] * 1e3:+.2f} mV")
     settle_us = args.settle_us or SETTLE_US[setting.corner]
     say(f"settling run, {settle_us} us at a {setting.step} step cap {setting.tolerance} ({cpu_preset:.0f} CPU-s so far)")
     settle = settle_run(setting, ring, settle_us)
@@ -542,9 +579,31 @@ def main(argv=None):
 
     say("model match: the stepped model from the settling run's start")
     _, preset_nodes = snapshot(setting.folder / "preset.ic")
-    match = modelmatch.compare(setting, ring, settle, preset_nodes["xcore.vctrl"], ANGLE_CODE, ring["gain"])
+    match = modelmatch.compare(setting, ring, settle, preset_nodes["xcore.vctrl"], ANGLE_CODE, ring["gain"],
+                               start_nodes=preset_nodes)
     say(f"model match over {len(settle['times'])} fb/4 edges, {match['cpu_decks']:.0f} CPU-s of decks, "
         f"kept from the corner defaults: {', '.join(match['kept'])}")
+    settled_figures = [
+        ("lock_us", settle["lock_us"], "settling run"),
+        ("theta_final_deg", settle["theta"], "settling run"),
+        ("model_error_pct", match["model_error_pct"], "settling run against the stepped model from its start"),
+        ("settle_length_us", settle["length_us"], "settling run"),
+        ("theta_set_deg", theta_set(), None),
+        ("vctrl_lock_v", settle["vctrl"], "settling run"),
+    ]
+    if args.stop_after_match:
+        say("stopping after the model match; the alignment and transistor runs were not run")
+        report(settled_figures + [
+            ("settled", int(settle["settled"]), "settling run"),
+            ("preset_vr_drift_mv", drift["vr"] * 1e3, "preset run"),
+            ("preset_vf_drift_mv", drift["vf"] * 1e3, "preset run"),
+            ("preset_vg_ramp_drift_mv", drift["vg_ramp"] * 1e3, "preset run"),
+            ("cpu_fit_s", ring["cpu"], None),
+            ("cpu_preset_s", cpu_preset, None),
+            ("cpu_settle_s", settle["cpu"], None),
+            ("cpu_model_match_s", match["cpu_decks"] + match["cpu_model"], None),
+        ])
+        return 0
 
     say(f"alignment run on transistors, {ALIGN_NS} ns")
     start, running, miss, ahead, cpu_align = align(setting, ring, settle)
@@ -565,12 +624,7 @@ def main(argv=None):
     locked = int(settle["settled"] and right_count and result["right_sign"] and started_in_lock)
     figures = [
         ("locked", locked, "both runs"),
-        ("lock_us", settle["lock_us"], "settling run"),
-        ("theta_final_deg", settle["theta"], "settling run"),
-        ("model_error_pct", match["model_error_pct"], "settling run against the stepped model from its start"),
-        ("settle_length_us", settle["length_us"], "settling run"),
-        ("theta_set_deg", theta_set(), None),
-        ("vctrl_lock_v", settle["vctrl"], "settling run"),
+        *settled_figures,
         ("spur_dbc", result["spur"], "transistor run, output edges fitted with the start's drift"),
         ("spur_tone_mhz", result["tone"] / 1e6, "transistor run"),
         ("spur_ripple_dbc", settle["spur"], "settling run, control ripple through the fitted K_VCO"),
@@ -591,11 +645,15 @@ def main(argv=None):
         ("cpu_transistor_s", cpu_align + result["cpu"], None),
         ("cpu_model_match_s", match["cpu_decks"] + match["cpu_model"], None),
     ]
+    report(figures)
+    return 0
+
+
+def report(figures):
     for name, value, run in figures:
         if run:
             say(f"{name} comes from the {run}")
         say(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -100,15 +100,31 @@ def measure_params(setting, ring):
     return params, cpu, kept
 
 
+START_NODES = ("xcore.xxor.mid", "xcore.vlf", "xcore.vlc", "xcore.vr", "xcore.vf")
+
+
 def start_state(loop_model, nodes):
-    """Load the XOR filter and the FVC holds from the settling run's starting node voltages."""
+    """Load the XOR filter and the FVC holds from the settling run's starting node voltages.
+
+    The preset run leaves the XOR filter at the mean of the angle it ran at,
+    not at the angle the release sets, and ota_phase sees that for the
+    filter's first few hundred nanoseconds.
+    """
+    values = {}
+    for name in START_NODES:
+        value = nodes.get(name)
+        if value is None:
+            raise MatchError(f"the settling run's start holds no {name}")
+        if not (math.isfinite(value) and -0.1 <= value <= 1.1 * loop_model.params.vdd):
+            raise MatchError(f"{name} starts at {value} V, outside the supply")
+        values[name] = float(value)
     state = loop_model.state.copy()
-    state[0] = nodes["xcore.xxor.mid"]
-    state[1] = nodes["xcore.vlf"]
-    state[2] = nodes["xcore.vlc"]
+    state[0] = values["xcore.xxor.mid"]
+    state[1] = values["xcore.vlf"]
+    state[2] = values["xcore.vlc"]
     loop_model.state = state
-    loop_model.vr_held = nodes["xcore.vr"]
-    loop_model.vf_held = nodes["xcore.vf"]
+    loop_model.vr_held = values["xcore.vr"]
+    loop_model.vf_held = values["xcore.vf"]
 
 
 def model_trajectory(params, band, vctrl_start, times, angles, t_stop, angle_code=4, gain_code=1, release=2e-9,

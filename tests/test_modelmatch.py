@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from fvcpll import loop, model, modelmatch, simulator
+from fvcpll import loop, measure, model, modelmatch, simulator
 
 PERIOD4 = 4 / model.REF_HZ
 
@@ -95,3 +95,78 @@ def test_phase_step_starts_on_the_run_edge_and_returns():
     times, angles = modelmatch.model_trajectory(params, 5, vctrl, [38.7e-9, 118.7e-9], [theta, theta], 6e-6)
     assert float(np.interp(38.7e-9, times, angles)) == pytest.approx(theta, abs=0.5)
     assert abs(angles[-1] - model.theta_set(4)) < 3.0
+
+
+def start_nodes(params, vlf, mid):
+    vr = params.fvc(1.0)
+    return {"xcore.xxor.mid": mid, "xcore.vlf": vlf, "xcore.vlc": vlf, "xcore.vr": vr, "xcore.vf": vr}
+
+
+def test_loaded_filter_drives_ota_phase():
+    params = typ_params()
+    vctrl = params.lock_vctrl(5, simulator.N * params.f_ref)
+    stepped = model.Loop(params, n=simulator.N, band=5, vctrl=vctrl, angle_deg=model.theta_set(4))
+    vref = params.vdd * (0.25 + 4 / 14)
+    modelmatch.start_state(stepped, start_nodes(params, vref + 0.1, vref - 0.2))
+    stepped.en_p = True
+
+    # Half a nanosecond is short against the filter, so vlf stays 0.1 V above V_REF
+    dt = 0.5e-9
+    stepped.advance(dt)
+    gm_p = params.gm_p[1]
+    expected = params.i_max_p * math.tanh(gm_p * 0.1 / params.i_max_p) * dt / params.c_c
+    assert stepped.vctrl - vctrl == pytest.approx(expected, rel=0.05)
+
+
+def test_start_without_a_node_fails():
+    params = typ_params()
+    stepped = model.Loop(params, n=simulator.N, band=5, angle_deg=model.theta_set(4))
+    nodes = start_nodes(params, 0.6, 0.6)
+    del nodes["xcore.vlf"]
+    with pytest.raises(modelmatch.MatchError):
+        modelmatch.start_state(stepped, nodes)
+
+
+@pytest.mark.parametrize("value", [math.nan, 5.0])
+def test_start_off_the_supply_fails(value):
+    params = typ_params()
+    stepped = model.Loop(params, n=simulator.N, band=5, angle_deg=model.theta_set(4))
+    with pytest.raises(modelmatch.MatchError):
+        modelmatch.start_state(stepped, start_nodes(params, value, 0.6))
+
+
+def test_loaded_start_changes_the_early_angle_only():
+    params = typ_params()
+    vctrl = params.lock_vctrl(5, simulator.N * params.f_ref)
+    theta = model.theta_set(4) + loop.PHASE_ERROR_DEG
+    first = [40e-9, 40e-9 + PERIOD4]
+    times, plain = modelmatch.model_trajectory(params, 5, vctrl, first, [theta, theta], 6e-6)
+    _, loaded = modelmatch.model_trajectory(params, 5, vctrl, first, [theta, theta], 6e-6,
+                                            start_nodes=start_nodes(params, 0.2, 0.2))
+    assert np.max(np.abs(loaded - plain)) > 5.0
+    assert abs(loaded[-1] - plain[-1]) < 3.0
+
+
+def ramp_waves(slope_per_period, periods=60, points_per_period=20):
+    time = np.arange(periods * points_per_period + 1) * (loop.REF_PERIOD / points_per_period)
+    ramp = 0.5 + slope_per_period * time / loop.REF_PERIOD
+    return {"time": time, "vr": ramp, "vf": ramp + 0.03, "vg_ramp": np.full(time.size, 0.2)}
+
+
+def test_fvc_drift_reads_a_known_ramp():
+    drift = loop.fvc_drift(ramp_waves(-1e-3), cycles=10)
+    assert drift["vr"] == pytest.approx(-10e-3, rel=1e-6)
+    assert drift["vf"] == pytest.approx(-10e-3, rel=1e-6)
+    assert drift["vg_ramp"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_fvc_drift_of_a_short_run_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.fvc_drift(ramp_waves(1e-3, periods=8), cycles=10)
+
+
+def test_fvc_drift_of_a_garbled_run_fails():
+    waves = ramp_waves(1e-3)
+    waves["vf"][-3] = math.nan
+    with pytest.raises(measure.MeasureError):
+        loop.fvc_drift(waves, cycles=10)
