@@ -174,9 +174,38 @@ The ring dominates at every corner. Its L(1 MHz) of −74 to −76 dBc/Hz is 20 
 
 The decks took 78 to 104 CPU-s a corner on the saved runs' cells. The model's sample noise is off.
 
-The model starts on the ref/4 edge at or before the release, with the transconductors off until the release and V_CTRL at the preset value. Its ring phase is set so that an fb/4 edge falls on the settling run's first edge, which is where the loop placed it (the set angle plus 30°). The XOR filter starts at the mean of that angle and the FVC holds at the preset frequency. `start_nodes` can load the XOR filter and the FVC holds from the node voltages the run started from instead.
+The model starts on the ref/4 edge at or before the release, with the transconductors off until the release and V_CTRL at the preset value. Its ring phase is set so that an fb/4 edge falls on the settling run's first edge, which is where the loop placed it (the set angle plus 30°). The loop bench passes the preset run's end state as `start_nodes`, so the XOR filter (its first RC node, vlf and vlc) and the FVC holds start where the run's do. The preset run leaves the XOR filter at the mean of the angle it ran at, not at the angle the release sets, and ota_phase sees that for the filter's first few hundred nanoseconds. Without `start_nodes` the filter starts at the mean of the released angle and the holds at the preset frequency.
+
+The settling run is released after a preset run of 50 reference cycles (1 µs), so that both start from settled FVCs. From the preset's operating point the ramp gate line vg_ramp settles with a time constant of about 320 to 350 ns, and V_F − V_R at the preset frequency takes about 500 ns to reach its settled value. After the former 150 ns it was still 4.4 mV short at slow and about 13 mV at fast, and 1 mV of V_F − V_R is about 21° of angle. The model's FVC transfer comes from a settled FVC, so it could not follow that start-up. The table gives the preset runs' FVC outputs, each the mean over one FVC cycle (40 ns) that ends at the given time.
+
+| Preset run | at 150 ns | at 500 ns | at 1000 ns |
+|---|---|---|---|
+| slow, band 5: V_F − V_R, vg_ramp | −4.55 mV, 0.084 V | −0.74 mV, 0.159 V | −0.18 mV, 0.187 V |
+| slow, band 5: V_R | 0.551 V | 0.531 V | 0.518 V |
+| fast, band 4: V_F − V_R, vg_ramp | 3.3 mV, 0.347 V | 19.0 mV, 0.421 V | 16.4 mV, 0.449 V |
+| fast, band 4: V_R | 0.722 V | 0.675 V | 0.652 V |
+
+The slow column comes from the loop bench's preset run at slow in the hand runs below. The fast column comes from a 1.5 µs copy of the same preset deck at fast, whose first microsecond matches the hand run's preset. V_R and V_F keep falling together by about 3 to 8 mV over the last ten reference cycles of the preset, which the loop prints. Only their difference drives ota_freq, and a common drift of that size changes the FVC's slope by about 1 %. At fast the preset tap leaves the ring about 4 % slow, so the angle beats during the preset and V_F − V_R swings between 14.6 and 25.0 mV with it (vlf from 0.14 to 0.76 V). That swing is a dependence of the FVC pair's offset on the angle, which the model does not carry.
 
 model_error_pct is the RMS over every fb/4 edge of the settling run of the gap between the model's angle and the run's angle, each measured from its own final angle, divided by the largest distance of the run's angle from its final angle and given in percent. Each trajectory is taken about its own final angle because the angle row judges the static offset, and the RMS over every edge weighs the dip, the overshoot and the tail alike rather than the end alone. The divisor is the run's largest excursion rather than the 30° step, because the preset leaves a frequency error of about 2 % at the release that swings the angle several times further than the step, and for a start at the lock frequency the two are the same.
+
+### Figures from the loop bench
+
+These come from hand runs of `python3 -m fvcpll.loop --corner CORNER --stop-after-match` at 16:10 UTC (slow) and 16:16 UTC (fast), side by side, on the code of this note and the blocks of commit 4647ac4. The ring of that commit stood in for the present one, whose fit found no band at fast, and the loop took its cells netlist through SIGNOFF_NETLIST. typ was not run, because its settling run stops numerically. Neither run went on to the alignment and transistor runs.
+
+| Figure | slow | fast |
+|---|---|---|
+| band, 1 GHz point, K_V, gain code | 5, 0.619 V, 0.74 /V, 2 | 4, 0.508 V, 1.17 /V, 0 |
+| V_R, V_F and vg_ramp over the preset's last 10 reference cycles | −3.25, −3.48, +6.53 mV | −7.70, −6.01, +6.00 mV |
+| settled, lock_us, held angle (set 385.7°) | yes, 1.76 µs, 374.1° | yes, 2.80 µs, 380.1° |
+| settling run's length, V_CTRL at the end | 3.96 µs, 0.6175 V | 3.96 µs, 0.5073 V |
+| model_error_pct, against 20 | **39.2, unmet** (29.7 after the 150 ns preset) | **28.9, unmet** (41.2 after the 150 ns preset) |
+| model_error_pct with the XOR filter at the released angle's mean | 37.5 | |
+| CPU: fit, preset, settling, model match | 381, 681, 2487, 105 s | 371, 785, 2763, 115 s |
+
+The 150 ns figures come from the clean-clone sign-off run of 813f4b2. The loop stays over its 50 CPU-minutes a corner, because the fit, the preset and the settling run alone take 3549 CPU-s at slow and 3919 CPU-s at fast, before the alignment and transistor runs.
+
+At slow the run's angle climbs from 45° to 77° above its final value in the first 0.57 µs, while the model's falls from 31° at once. V_CTRL falls by 5.8 mV in the first 200 ns after the release, although vlf is 65 to 94 mV above V_REF and V_F − V_R lies between −0.3 and +3.7 mV, both of which ask for a rising V_CTRL. A 300 ns restart of the same settling deck with ota_freq held off (a scratch deck, 200 CPU-s) raised V_CTRL by 4.8 mV in those 200 ns instead. So ota_freq delivers about −2 µA, about 400 fC in all, for about 200 ns after its enable where its input asks for about +0.9 µA. The model enables it at once. When the same stepped model holds ota_freq off for 200 ns after the release and sinks 2 µA through the trim meanwhile (a scratch script, not a fix), model_error_pct at slow falls to 11.7 %.
 
 ### Figures from saved runs
 
@@ -213,4 +242,4 @@ In both typ runs V_CTRL does not move for the first 160 ns after the release, al
 - The comparator's offset and noise and the preset's time constant are first-cut values and are not measured here.
 - The FVC decks drive one FVC on the bias cell's vg_ramp, which is how the core connects it. When a ramp cell joins the core, the transfer deck must take it too.
 - The stepped loop's settling runs are noiseless. The FVC sample noise is on in the logic's runs and in `simulate()` unless `sample_noise` is off.
-- The loop bench does not yet call `fvcpll.modelmatch`, so no loop run has printed model_error_pct. The figures above come from saved runs on earlier blocks.
+- model_error_pct is unmet at slow and fast, and was not run at typ. The model does not carry ota_freq's start-up after its enable, nor the dependence of the FVC pair's offset on the angle.
