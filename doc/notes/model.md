@@ -200,12 +200,14 @@ These come from hand runs of `python3 -m fvcpll.loop --corner CORNER --stop-afte
 | settled, lock_us, held angle (set 385.7°) | yes, 1.76 µs, 374.1° | yes, 2.80 µs, 380.1° |
 | settling run's length, V_CTRL at the end | 3.96 µs, 0.6175 V | 3.96 µs, 0.5073 V |
 | model_error_pct, against 20 | **39.2, unmet** (29.7 after the 150 ns preset) | **28.9, unmet** (41.2 after the 150 ns preset) |
-| model_error_pct with the XOR filter at the released angle's mean | 37.5 | |
+| model_error_pct with the XOR filter at the released angle's mean | 37.5 | 16.9 |
 | CPU: fit, preset, settling, model match | 381, 681, 2487, 105 s | 371, 785, 2763, 115 s |
 
 The 150 ns figures come from the clean-clone sign-off run of 813f4b2. The loop stays over its 50 CPU-minutes a corner, because the fit, the preset and the settling run alone take 3549 CPU-s at slow and 3919 CPU-s at fast, before the alignment and transistor runs.
 
-At slow the run's angle climbs from 45° to 77° above its final value in the first 0.57 µs, while the model's falls from 31° at once. V_CTRL falls by 5.8 mV in the first 200 ns after the release, although vlf is 65 to 94 mV above V_REF and V_F − V_R lies between −0.3 and +3.7 mV, both of which ask for a rising V_CTRL. A 300 ns restart of the same settling deck with ota_freq held off (a scratch deck, 200 CPU-s) raised V_CTRL by 4.8 mV in those 200 ns instead. So ota_freq delivers about −2 µA, about 400 fC in all, for about 200 ns after its enable where its input asks for about +0.9 µA. The model enables it at once. When the same stepped model holds ota_freq off for 200 ns after the release and sinks 2 µA through the trim meanwhile (a scratch script, not a fix), model_error_pct at slow falls to 11.7 %.
+At slow the run's angle climbs from 45° to 77° above its final value in the first 0.57 µs, while the model's falls from 31° at once. V_CTRL falls by 5.8 mV in the first 200 ns after the release, although vlf is 65 to 94 mV above V_REF and V_F − V_R lies between −0.3 and +3.7 mV, both of which ask for a rising V_CTRL. A 300 ns restart of the same settling deck with ota_freq held off (a scratch deck, 200 CPU-s) raised V_CTRL by 4.8 mV in those 200 ns instead. So ota_freq delivers about −2 µA, about 400 fC in all, for about 200 ns after its enable where its input asks for about +0.9 µA. The model enables it at once. When the same stepped model holds ota_freq off for 200 ns after the release and sinks 2 µA through the trim meanwhile (a scratch script, not a fix), model_error_pct at slow falls to 11.7 %. The same change at fast raises it to 129 %, because there the ring starts about 4 % slow and the run's V_CTRL rises by 47 mV in the first 0.33 µs, so ota_freq works from the start. Its start-up therefore depends on the corner or on its input, and the model needs it measured, in a short deck of both transconductors enabled at the loop's inputs, before it can carry it.
+
+The loop passes the preset run's end state to the model, because that is the state the settling run starts from. With it the figure is worse at both corners than with the filter at the released angle's mean (39.2 against 37.5 % at slow, 28.9 against 16.9 % at fast). At fast the preset leaves vlf at 0.28 V, 0.45 V below where the released angle puts it, and the model's ota_phase acts on that at once. In the earlier enable decks below, on older transconductors, ota_phase gave less than half its settled current for 500 ns after its enable, so the loaded start may expose ota_phase's start-up too. The better figure at fast is therefore not taken as a match.
 
 ### Figures from saved runs
 
