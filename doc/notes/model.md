@@ -191,7 +191,7 @@ model_error_pct is the RMS over every fb/4 edge of the settling run of the gap b
 
 ### Figures from the loop bench
 
-These come from hand runs of `python3 -m fvcpll.loop --corner CORNER --stop-after-match` at 16:10 UTC (slow) and 16:16 UTC (fast), side by side, on the code of this note and the blocks of commit 4647ac4. The ring of that commit stood in for the present one, whose fit found no band at fast, and the loop took its cells netlist through SIGNOFF_NETLIST. typ was not run, because its settling run stops numerically. Neither run went on to the alignment and transistor runs.
+These come from hand runs of `python3 -m fvcpll.loop --corner CORNER --stop-after-match` at 16:10 UTC (slow) and 16:16 UTC (fast), side by side, on the code of this note and the blocks of commit 4647ac4. The ring of that commit stood in for the present one, whose fit found no band at fast, and the loop took its cells netlist through SIGNOFF_NETLIST. typ was not run, because its settling run stopped numerically in the clean-clone run of 813f4b2. Neither run went on to the alignment and transistor runs.
 
 | Figure | slow | fast |
 |---|---|---|
@@ -211,7 +211,7 @@ The loop passes the preset run's end state to the model, because that is the sta
 
 ### Figures from saved runs
 
-These figures come from settling runs saved by an earlier loop bench on earlier blocks (/tmp/runs/loopB_typ, loopB_slow and loopB_fast, gain code 1, angle code 4). The decks ran on those runs' own cells netlists with `python build/match/run_saved.py /tmp/runs/loopB_CORNER --corner CORNER`, one at a time. Only typ left a settle.txt. The slow and fast runs were stopped at about 3.8 µs, so their angles are the run's own stop checks from its log (one a fb/4 period from 600 ns on), with the first edge rebuilt from the ring's starting phase. Their figures are indicative only, because a 1440° slip in the first 600 ns cannot be seen.
+These figures come from settling runs saved by an earlier loop bench on earlier blocks (loopB_typ, loopB_slow and loopB_fast, gain code 1, angle code 4). The decks ran on those runs' own cells netlists with `python build/match/run_saved.py RUN --corner CORNER`, one at a time. Only typ left a settle.txt. The slow and fast runs were stopped at about 3.8 µs, so their angles are the run's own stop checks from its log (one a fb/4 period from 600 ns on), with the first edge rebuilt from the ring's starting phase. Their figures are indicative only, because a 1440° slip in the first 600 ns cannot be seen.
 
 | Corner | Trajectory | Run's excursion | model_error_pct | With the start loaded from preset.ic |
 |---|---|---|---|---|
