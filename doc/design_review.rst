@@ -256,3 +256,88 @@ Findings of the review of the first closed loop
      - high
      - The ring fitted in its core context, and the transistor run's starting frequency error held within 0.2 % of what the V_CTRL offset predicts.
      - The ring fitted on the bias cell's floor current with its core loads, and the 0.2 % condition in locked, now. Hand run I at typ started 0.578 % above 1 GHz where 0.562 % was predicted.
+
+Findings of the review of the model, logic and corners landing
+--------------------------------------------------------------
+
+The landing that brought the model, the logic, the angle bench and the corners was read against the plan, with the figures of a clean-clone run of the whole of CI on it. The first nine findings are failing cases of that landing. Findings 48 to 52 came from one further independent reading of the plan's section "Jitter at the worst corner", worked through the model with the blocks rescaled to their targets, and were folded into that section. The noise redesign of that section comes after the ring's layout and the logic's flow, so the rows marked as waiting stay on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Jitter is 69.5 ps at slow against 15. The ring gives 60.7 ps of it, and every other line misses its first target; with every line at those targets and f_z at 0.25 MHz the closed forms still give about 17 ps.
+     - high
+     - The plan's section "Jitter at the worst corner": the ring at −95 dBc/Hz at slow or better, the FVC at 27 µV a sample on a slope of at least 0.8·V_F, ota_freq at 6 nV/√Hz, the phase path at 150 nV/√Hz RSS, f_z 0.45 to 0.55 MHz and f_c 1.1 to 1.5 MHz.
+     - STATUS39
+   * - 40
+     - The bias cell's noise reaches the ring through the 21:1 floor and gives 88 % of its noise at 1 MHz. The floor's low-pass was left out because the loop's uic starts could not settle its node.
+     - high
+     - The floor gate line is low-passed inside the ring, and every run that starts the ring starts the filter node, the mirror gates and the floor gate at their DC values.
+     - STATUS40
+   * - 41
+     - The ring fit read each point before the 1:1 mirror had settled, so at slow the transistor ring started 2.63 % above 1 GHz against 0.52 % predicted, and lock failed at slow and fast.
+     - high
+     - Fit points from settled bias nodes, read once the ring is periodic, and run side by side so that the fit's CPU does not grow.
+     - STATUS41
+   * - 42
+     - The settling run at typ stopped at 1.07538 µs with "timestep too small" at the reference buffer's inner node, so the loop printed nothing at typ and lock_typ went back onto the pending list.
+     - high
+     - The numerical cause is removed, and no settling run may stop on a numerical error.
+     - STATUS42
+   * - 43
+     - CI took 77.5 minutes on 8 cores, with the loop at slow at 3459 CPU-s, before the drawn ring's configuration and the flow.
+     - medium
+     - .ci/run within 60 minutes before the layout and the flow, configurations side by side, fit points side by side, the loop within 50 CPU-minutes a corner.
+     - STATUS43
+   * - 44
+     - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
+     - medium
+     - The stepped model and the settling run start from the same state.
+     - STATUS44
+   * - 45
+     - One angle sample at slow printed no angle, because its comparator decided low, low, high and low across four rising thresholds, with 0.35 to 0.90 mV p-p of 25 MHz ripple on its input.
+     - medium
+     - A single threshold for the comparator, and the angle bench applies what the logic does with any sequence of decisions.
+     - STATUS45
+   * - 46
+     - The first-cut FVC is still in the core. Its slope at f_ref is 0.73 of V_F/f_ref at slow, and at the crossings its transfer is not monotonic (slow_cold) or locks in the clip (fast_hot).
+     - high
+     - The V/R FVC with its ramp trim, the core's pins for it and cmp's fifth input go into the core with the noise redesign.
+     - Waits for the noise redesign (pending rows fvc-noise, fvc-crossings and fvc-power).
+   * - 47
+     - fvcpll/loop.py, modelbench.py, modelmatch.py and ringnoise.py imported each other in a circle, and the committed phase-noise plot still showed the first-cut ring.
+     - low
+     - The simulator harness in a module of its own below the benches, and every committed plot redrawn from the run that the README names.
+     - STATUS47
+   * - 48
+     - The margin formula left out the FVC's averaging over its ramp and hold, about 30 ns on top of T_D, so f_c 1.1 MHz with f_z 0.5 MHz leaves 47.3° at slow.
+     - high
+     - T_E = T_D + 30 ns in the equations, f_z near 0.40 MHz with ω_z/ω_c at most 0.36, and T_D at most 16 ns.
+     - The model bench's pm_pll_deg and pm_fll_deg at both band ends at every corner, now, on the present loop. The retuned loop waits for the noise redesign.
+   * - 49
+     - The loop equations used V_F where the loop depends on the FVC's slope S_F, which at slow puts f_z at 0.187 MHz against the printed 0.254 MHz.
+     - high
+     - ω_c and ω_z written with S_F, and S_F held within 0.9 to 1.0 of V_F at every corner and crossing.
+     - The model bench fits the FVC's transfer at each corner, now. S_F/V_F as a printed row of the fvc bench waits for the V/R FVC (finding 46).
+   * - 50
+     - Inside one band K_V scales as 1/N, so a hop from N = 20 to 16 at slow moves ω_c by 1.21 without a band step or a new gain measurement.
+     - high
+     - The logic rescales the gain code at every N write by N_cal/N_new.
+     - Waits for the noise redesign's logic change and its logic bench case hopping 20 to 16 and back.
+   * - 51
+     - K_V and R·C_C spread 3.6:1, and a 3-bit gain code in steps of 1.149 leaves 1.40:1 against the 1.36:1 that 1.1 to 1.5 MHz allows.
+     - medium
+     - The ramp's set voltage taken from the supply, and a 4-bit gain code in steps of about 1.07.
+     - Waits for the noise redesign, with logic bench cases at the K_V and R·C extremes.
+   * - 52
+     - A 20 µV FVC needs about 9.1 mW for the pair and takes the total at typical to about 16.5 mW.
+     - medium
+     - The FVC stays at 27 µV a sample, and the margin comes from the ring at −97 dBc/Hz.
+     - The loop's power_mw at typ, now; the budget itself waits for the noise redesign.

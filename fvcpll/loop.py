@@ -22,10 +22,11 @@ VCTRL_STEP_V = 0.006
 SETTLE_US = {"typ": 4.0, "slow": 4.8, "fast": 4.0}
 SETTLE_STEP = "100p"
 SETTLE_RELTOL = None
-# From the operating point the ramp gate line settles with a time constant of about
-# 320 to 350 ns (fast, slow) and V_F - V_R's start-up lasts about 500 ns, so the
-# release waits three time constants.
-PRESET_CYCLES = 50
+# From the operating point V_F - V_R's start-up lasts about 500 ns (slow, fast), so the
+# release waits that long. The common drift of V_R and V_F that goes on after it
+# (ramp gate line, about 330 ns) moves the FVC slope by about 1 % and is left, because
+# three of its time constants cost about 400 CPU-s more a corner.
+PRESET_CYCLES = 25
 PRESET_NS = PRESET_CYCLES * 20
 DRIFT_CYCLES = 10
 SNAPSHOT_STEP_NS = 0.25
