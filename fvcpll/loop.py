@@ -44,7 +44,7 @@ RING_NETS = ("xcore.vco_out", "xcore.ib_vco", "xcore.fb", "xcore.f2", "fb4", "xc
              "clk_out", "clk_load", "fb4_load")
 RING_PARTS = ("xcore.xvco.", "xcore.xpre.", "xcore.xcnt.", "xcore.xdiv_f2.", "xcore.xdiv_f4.",
               "xcore.xoutdiv.", "xcore.xoutbuf.", "xclk_load.", "xfb4_load.")
-BEHAVIOURAL = ("xvco", "xpre", "xcnt", "xdiv_f2", "xdiv_f4")
+BEHAVIOURAL = ("xvco", "xpre", "xcnt", "xdiv_f2", "xdiv_f4", "xoutdiv")
 
 # Nodes the preset run records, and the names read_wrdata gives them
 PRESET_NODES = ("xcore.r4", "fb4", "xcore.vctrl", "xcore.vr", "xcore.vf", "xcore.vg_ramp", "xcore.vlf")
@@ -172,7 +172,7 @@ def settle_core():
         elif words and words[0].lower() in BEHAVIOURAL:
             continue
         out.append(line)
-    ring = "xring vdd vss vctrl ib_vco vco_out fb f2 fb4 ring_model c0={c0} c1={c1} c2={c2} c3={c3} n={n}"
+    ring = "xring vdd vss vctrl ib_vco vco_out odiv fb f2 fb4 ring_model c0={c0} c1={c1} c2={c2} c3={c3} n={n}"
     return "\n".join(out).replace(".ends fvcpll_core_settle", ring + "\n.ends fvcpll_core_settle")
 
 

@@ -1,9 +1,12 @@
-* Fitted ring and feedback divider
+* Fitted ring and its dividers
 
-.subckt ring_model vdd vss vctrl ib out fb f2 f4 c0=1e9 c1=0 c2=0 c3=0 n=20
+* The output divider stands in here too: the loop never sees it, and its 194 static devices
+* cost about 16 % of the settling run's CPU.
+.subckt ring_model vdd vss vctrl ib out odiv fb f2 f4 c0=1e9 c1=0 c2=0 c3=0 n=20
 
-* Hold the unused ring output low and load the bias line as the ring would
+* Hold the unused ring and output divider outputs low and load the bias line as the ring would
 rout out vss 1k
+rodiv odiv vss 1k
 rib ib vss 50k
 
 * Divide-by-4 phase as a bounded quadrature pair
