@@ -31,6 +31,7 @@ STOP_HOLD_CYCLES = 40
 STOP_BAND_DEG = 2.5
 FIRST_CHECK_NS = 600
 SPUR_TONES = (12.5e6, 25e6, 37.5e6, 50e6)
+REF_WIRE_F = 15e-15
 
 # Nets and instances that the fitted model stands in for, and that the transistor run takes from
 # a running transistor ring rather than from the settling run
@@ -92,9 +93,12 @@ def harness(setting, band, gain, ref_delay, preset_code, release_ns, core="fvcpl
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
-* reference through a kit buffer
+* reference through a kit buffer and its route to the core
+* Keep the route's load on ref. Bare, the net's time constant is about 2 ps against the settling
+* run's 100 ps step cap, and trap's point-to-point ringing there stopped that run at typ (design notes).
 vref_in ref_in 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {REF_PERIOD / 2 - 50e-12:.6e} {REF_PERIOD:.6e})
 xref_buf ref ref_in vddb 0 sg13g2_buf_2
+cref_wire ref 0 {REF_WIRE_F:.3g}
 
 * preset, its release and the transconductor enables through kit buffers
 vpreset0_in preset0_in 0 {step(bool(preset_code & 1)) if preset_code & 1 else 'dc 0'}
