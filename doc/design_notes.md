@@ -118,7 +118,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 
 Hand run I (typ, at commit 773c41e, the first ring fit in its core context) started its transistor ring 0.578 % above 1 GHz where the fit and the 6 mV offset predict 0.562 %, so the fit now agrees within 0.02 %; it held at 372.5° and read a spur of −54.9 dBc at 12.5 MHz from the transistor run's edges (−63.6 dBc from the control ripple), 3078 CPU-s in all. Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
 
-Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrote on a clean export of commit 813f4b2, run by ngspice with the same stops and resumes and with net1, ref_in and ref saved (617 CPU-s to the stop). Hand run R2 is the same deck with the 15 fF load on ref, run to 1.16 µs (689 CPU-s). The short deck is the kit buffer driven by the harness's pulse into div2, 200 ns at the 100 ps cap, with the ringing read 1 to 4 ns after each edge on net1 and ref.
+Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrote on a clean export of commit 813f4b2, run by ngspice with the same stops and resumes and with net1, ref_in and ref saved (617 CPU-s to the stop). Hand run R2 is the same deck with the 15 fF load on ref, run to 1.16 µs (689 CPU-s). The short deck is the kit buffer driven by the harness's pulse into div2, 200 ns at the 100 ps cap, with the ringing read 1 to 4 ns after each edge on net1 and ref. With the load in place, the loop bench at typ on commit ebc2743 (`python3 -m fvcpll.loop --corner typ`, 4519 CPU-s) ran its settling run to its end at 3.96 µs without a numerical stop. It did not lock: its ring fit took band 7 (K_V 1.88 /V, preset code 3), the angle was still falling by about 10° an fb/4 period at 859.3° against 385.7°, and model_error_pct was 36.9. In its transistor run clk_out ran at 509 MHz with 10 output cycles a fb cycle while fb ran 1.83 % fast, so start_error read −49.07 % against +1.92 % expected. That output path was not looked into.
 
 ## Model and logic
 
