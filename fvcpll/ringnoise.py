@@ -23,6 +23,10 @@ STEP_PS = 6.0
 KICK_PS = 4.0
 LINEAR_TOLERANCE = 0.15
 
+# start of the kicked run against its operating point
+FILTER_START_V = 1e-3
+MIRROR_START_V = 0.02
+
 # frozen points and offsets
 POINTS = 16
 OFFSET_START_HZ = 1e4
@@ -291,7 +295,7 @@ def transient(setting, band, vctrl, period_guess, reference=False):
     """The kicked run, and with reference an unkicked run with the same breakpoints."""
     ring, supply, stop = kick_plan(period_guess)
     width = KICK_PS * 1e-12
-    saves = "v(xvco.n1) v(xvco.n2) v(xvco.n3) v(xvco.vr)"
+    saves = "v(xvco.n1) v(xvco.n2) v(xvco.n3) v(xvco.vr) v(xvco.ibf) v(ib_vco) v(xvco.vpd)"
     runs = []
     for name, scale in ((("isf_ref", 0),) if reference else ()) + (("isf_kick", 1),):
         runs += [f"alter gkick_ring gain={scale * RING_KICK_FC * 1e-15 / width:.6e}",
@@ -306,7 +310,8 @@ vshape_supply shape_supply 0 {pulse_train(*supply, width)}
 gkick_ring 0 xvco.n1 shape_ring 0 0
 gkick_supply 0 xvco.vr shape_supply 0 0
 
-* start the ring from an unbalanced state
+* start from the operating point with n1 held
+* Never use uic here, because the 2 pF floor filter would start at 0 V and keep the floor off for microseconds.
 .ic v(xvco.n1)=0
 .save {saves}
 .control
@@ -316,10 +321,39 @@ option method=trap
 .endc
 """
     cpu = simulator.ngspice(setting, setting.deck("ringnoise_isf", body))
-    names = ["n1", "n2", "n3", "vr"]
+    names = ["n1", "n2", "n3", "vr", "ibf", "ib", "vpd"]
     waves = {name: measure.read_wrdata(setting.folder / f"{name}.txt", names)
              for name in (("isf_ref",) if reference else ()) + ("isf_kick",)}
     return waves, ring, supply, cpu
+
+
+def start_offsets(wave, first_kick):
+    """How far the floor filter and the mirror gates start from their DC values.
+
+    The filter node ibf carries no DC current, so at the operating point it
+    sits on ib_vco and stays there. The mirror gate vpd is compared with its
+    mean over the settled cycles before the first kick. A start off either by
+    more than its tolerance raises, so a run from uic never gives a figure.
+    """
+    for name in ("time", "ibf", "ib", "vpd"):
+        if name not in wave or len(wave[name]) < 2:
+            raise RingNoiseError(f"the kicked run saved no {name}")
+    time = np.asarray(wave["time"])
+    settled = (time > 0.6 * WARM_NS * 1e-9) & (time < first_kick)
+    if np.count_nonzero(settled) < 10:
+        raise RingNoiseError("too few samples before the first kick to judge the start")
+    filter_start = float(wave["ibf"][0] - wave["ib"][0])
+    filter_drift = float(np.mean(wave["ibf"][settled]) - wave["ibf"][0])
+    mirror_start = float(wave["vpd"][0] - np.mean(wave["vpd"][settled]))
+    if not all(math.isfinite(x) for x in (filter_start, filter_drift, mirror_start)):
+        raise RingNoiseError("the start values are not finite")
+    if abs(filter_start) > FILTER_START_V or abs(filter_drift) > FILTER_START_V:
+        raise RingNoiseError(f"the floor filter starts {1e3 * filter_start:.2f} mV from ib_vco and moves "
+                             f"{1e3 * filter_drift:.2f} mV before the first kick; the run did not start "
+                             "from the operating point")
+    if abs(mirror_start) > MIRROR_START_V:
+        raise RingNoiseError(f"the mirror gate starts {1e3 * mirror_start:.1f} mV from its settled mean")
+    return filter_start, filter_drift, mirror_start
 
 
 def rising(time, value):
@@ -460,6 +494,7 @@ def noise_runs(setting, band, vctrl, phases, points, isf):
         control += [f"noise v(o{p}_{len(HELD) - 1}) vcs dec {OFFSETS_PER_DECADE} {OFFSET_START_HZ:.6e} "
                     f"{1.05 * OFFSET_STOP_HZ:.6e} 1",
                     "setplot noise1", f"write ringnoise_point{p}.raw", "destroy all"]
+    # Each .noise run takes its own operating point with the ring nodes held, so ibf sits on ib_vco
     body = f"""{context(setting, band, vctrl, loads=False)}
 * held ring nodes and the weighted sum of their currents
 {chr(10).join(sources)}
@@ -507,6 +542,9 @@ def ring_noise(setting, band, vctrl, period_guess=1e-9):
     say(f"kicked run: {RING_KICKS} kicks on n1, {SUPPLY_KICKS} on vr")
     waves, ring, supply, cpu_tran = transient(setting, band, vctrl, period_guess)
     isf = read_isf(waves, ring, supply, period_guess)
+    starts = [start_offsets(wave, ring[0][0]) for wave in waves.values()][-1]
+    say(f"start: floor filter {1e6 * starts[0]:.1f} uV from ib_vco, {1e6 * starts[1]:.1f} uV drift to the "
+        f"first kick; mirror gate {1e3 * starts[2]:.2f} mV from its settled mean")
     for key in ("ring", "supply"):
         if isf[key]["linearity"] > LINEAR_TOLERANCE:
             raise RingNoiseError(f"{key} kicks are not linear: double the charge moved the shift per charge by "
@@ -545,6 +583,7 @@ def ring_noise(setting, band, vctrl, period_guess=1e-9):
         "flicker_part": flicker_part,
         "ranking": ranking,
         "isf": isf,
+        "start_offsets_v": starts,
     }
 
 

@@ -198,3 +198,48 @@ def test_kick_shifts_when_the_grid_period_is_slightly_off():
         edges = np.where(count * period * 1.002 > time, edges + step, edges)
     shifts = ringnoise.kick_shifts(edges, kicks, period)
     assert np.allclose(shifts, steps, atol=1e-14)
+
+
+def start_wave(ibf_start, tau=1e-6):
+    time = np.linspace(0, 40e-9, 2001)
+    ib = np.full_like(time, 0.4215)
+    ibf = ib - 22e-6 - (ib - 22e-6 - ibf_start) * np.exp(-time / tau)
+    vpd = 0.7516 + 0.002 * np.sin(2 * math.pi * 1e9 * time)
+    vpd[0] = 0.7515
+    return {"time": time, "ib": ib, "ibf": ibf, "vpd": vpd}
+
+
+def test_start_from_the_operating_point_is_read():
+    print("floor filter 22 uV below ib_vco, mirror gate 0.1 mV low")
+    filter_start, drift, mirror = ringnoise.start_offsets(start_wave(0.4215 - 22e-6), 30e-9)
+    assert filter_start == pytest.approx(-22e-6, abs=1e-9)
+    assert abs(drift) < 1e-9
+    assert mirror == pytest.approx(-0.1e-3, abs=0.02e-3)
+
+
+def test_start_from_uic_is_refused():
+    print("floor filter starting at 0 V, as from uic")
+    with pytest.raises(ringnoise.RingNoiseError, match="operating point"):
+        ringnoise.start_offsets(start_wave(0.0), 30e-9)
+
+
+def test_start_from_a_slightly_low_filter_is_refused():
+    print("floor filter starting 25 mV low")
+    with pytest.raises(ringnoise.RingNoiseError, match="operating point"):
+        ringnoise.start_offsets(start_wave(0.4215 - 0.025), 30e-9)
+
+
+def test_start_without_the_filter_vector_is_refused():
+    print("kicked run without ibf")
+    wave = start_wave(0.4215)
+    del wave["ibf"]
+    with pytest.raises(ringnoise.RingNoiseError, match="no ibf"):
+        ringnoise.start_offsets(wave, 30e-9)
+
+
+def test_start_with_a_mirror_gate_far_off_is_refused():
+    print("mirror gate starting 50 mV above its mean")
+    wave = start_wave(0.4215 - 22e-6)
+    wave["vpd"][0] += 0.05
+    with pytest.raises(ringnoise.RingNoiseError, match="mirror gate"):
+        ringnoise.start_offsets(wave, 30e-9)
