@@ -357,8 +357,29 @@ def start_offsets(wave, first_kick):
 
 
 def rising(time, value):
-    level = 0.5 * (float(np.min(value)) + float(np.max(value)))
-    return measure.crossings(time, value, level)
+    """Rising mid-level crossings, each counted once the node has gone a quarter swing either side.
+
+    A kick that lands on a falling edge at mid-level can lift the node back
+    across the level for a few femtoseconds; without the hysteresis that bump
+    reads as an extra rising edge and a whole period of shift.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    bottom, top = float(np.min(value)), float(np.max(value))
+    level = 0.5 * (bottom + top)
+    low, high = level - 0.25 * (top - bottom), level + 0.25 * (top - bottom)
+    candidates = measure.crossings(time, value, level)
+    edges = []
+    armed = False
+    for k in range(value.size):
+        if value[k] < low:
+            armed = True
+        elif armed and value[k] > high:
+            armed = False
+            before = candidates[candidates <= time[k]]
+            if before.size:
+                edges.append(before[-1])
+    return np.array(edges)
 
 
 def read_isf(waves, ring, supply, period_guess):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from fvcpll import ringnoise
+from fvcpll import measure, ringnoise
 
 F0 = 1e9
 
@@ -243,3 +243,30 @@ def test_start_with_a_mirror_gate_far_off_is_refused():
     wave["vpd"][0] += 0.05
     with pytest.raises(ringnoise.RingNoiseError, match="mirror gate"):
         ringnoise.start_offsets(wave, 30e-9)
+
+
+def test_rising_edges_of_a_sine():
+    print("rising edges of a 1 GHz sine from 0 to 1.2 V")
+    time = np.arange(0, 10e-9, 5e-12)
+    value = 0.6 - 0.6 * np.cos(2 * math.pi * 1e9 * time)
+    edges = ringnoise.rising(time, value)
+    assert edges.size == 10
+    assert np.allclose(edges, 0.25e-9 + 1e-9 * np.arange(10), atol=0.2e-12)
+
+
+def test_a_bump_on_a_falling_edge_is_no_rising_edge():
+    print("a kick lifts a falling edge back across mid-level")
+    time = np.arange(0, 10e-9, 5e-12)
+    value = 0.6 - 0.6 * np.cos(2 * math.pi * 1e9 * time)
+    falling = np.argmin(np.abs(time - 4.75e-9))
+    value[falling] = 0.59
+    value[falling + 1] = 0.62
+    value[falling + 2] = 0.58
+    assert measure_count(time, value) == 11
+    edges = ringnoise.rising(time, value)
+    assert edges.size == 10
+    assert np.min(np.diff(edges)) > 0.9e-9
+
+
+def measure_count(time, value):
+    return measure.crossings(time, value, 0.6).size
