@@ -24,7 +24,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The same low-pass, put back with 2 pF in the ring, needs every run that measures the ring to start it at its DC value | From uic the 2 pF node starts at 0 V and keeps the floor off for microseconds | The vco bench and the ring noise start from an operating point with n1 held (`ibf` 6 to 153 µV from ib_vco at the start over five corners and crossings), and the ring noise refuses a run whose `ibf` starts more than 1 mV off; the filtered ring gives −87.3, −89.9 and −86.3 dBc/Hz at 1 MHz at typ, slow and fast |
 | With the 2 pF filter, its own 500 kΩ gave 38 to 62 % of the ring's noise at 1 MHz | The pole sits four times higher than with 8 pF, so the resistor's noise above it is sixteen times larger, and at a fixed time constant that noise grows with R | Open: 125 kΩ on four 2 pF (the same 1 µs) gave −89.2, −91.1 and −88.5 dBc/Hz at typ, slow and fast, 1.2 to 2.2 dB better, with the vco bench at slow unchanged within 0.05 MHz; not in the tree, because its 1/f³ corner at slow (203 kHz) lies above the plan's 200 kHz and the bench ran only at slow |
 | fmin is 708 MHz at fast_hot and 516 MHz at slow_rbcs, against 500 MHz | At 125 °C the bias cell gives 16.82 and 15.62 µA, and the 21:1 floor alone runs band 0 above 500 MHz at 0.3 V | Open: a floor that does not rise with temperature, or a lower floor ratio with R refitted for K_V |
-| Twice the minimum L on the ring PMOS was not tried | With the 2 pF filter the ring PMOS give only 3 to 8 % of the noise at 1 MHz (44 % in the ring with 8 pF), so 2× L could take at most 0.4 dB off at slow, and the band plan it would refit already misses fmin at the hot crossings | None in this round |
+| Twice the minimum L on the ring PMOS was not tried | With the 2 pF filter the ring PMOS give only 1 to 8 % of the noise at 1 MHz (44 % in the ring with 8 pF), so 2× L could take at most 0.4 dB off at slow, and the band plan it would refit already misses fmin at the hot crossings | None in this round |
 | The ring noise stopped on one run with "a kick moved the edges by more than an eighth of a cycle" | A pulse landed on a falling edge of n1 at mid-level and lifted it back across the level, which read as an extra rising edge | Rising edges counted with a quarter-swing hysteresis; the earlier runs read the same h to four digits |
 
 ## bias

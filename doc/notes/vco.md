@@ -99,39 +99,39 @@ L(f) is (f0/f)²/2 times the sum over devices of the mean over the points of the
 
 ### Results
 
-The table is from the filtered ring in the tree (commit f9c986c), run with `--band` and `--vctrl` from the vco bench at the same corner, because the band search alone costs about 5 CPU-minutes more. Typ, slow and fast were run on commit 853b3ab, and the crossings slow_cold and fast_hot on commit 0411cea, which added the edge hysteresis described under ring 5.
+The table is from the filtered ring in the tree (commit f9c986c), run with `--band` and `--vctrl` from the vco bench at the same corner, because the band search alone costs about 5 CPU-minutes more. Typ, slow and fast were run on commit 853b3ab, and the four crossings on commit 0411cea, which added the edge hysteresis described under ring 5.
 
-| Figure | typ | slow | fast | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| band, V_CTRL (V) | 5, 0.493 | 5, 0.590 | 4, 0.504 | 7, 0.555 | 2, 0.532 |
-| f0 (MHz) | 1000.2 | 1000.5 | 1000.2 | 1000.1 | 1000.4 |
-| L(100 kHz) (dBc/Hz) | −51.1 | −53.6 | −50.8 | −50.0 | −53.9 |
-| L(1 MHz) (dBc/Hz) | −87.3 | −89.9 | −86.3 | −86.6 | −89.6 |
-| white part at 1 MHz (dBc/Hz) | −87.9 | −90.9 | −86.8 | −87.2 | −90.4 |
-| L(10 MHz) (dBc/Hz) | −113.8 | −114.8 | −114.4 | −112.3 | −116.2 |
-| 1/f³ corner (kHz) | 67 | 81 | 62 | 59 | 91 |
-| h of n1, rms and mean (ps/fC) | 1.14, −0.70 | 0.99, −0.59 | 1.07, −0.68 | 1.58, −0.95 | 0.74, −0.45 |
-| h of vr, mean (ps/fC) | −1.46 | −1.21 | −1.37 | −2.08 | −0.88 |
-| single against double kicks, n1 and vr | 1.7 %, 0.2 % | 1.7 %, 0.9 % | 1.7 %, 1.6 % | 1.8 %, 2.9 % | 0.3 %, 1.3 % |
-| `ibf` at the start, from ib_vco (µV) | −22.5 | −16.9 | −32.3 | −6.2 | −152.6 |
-| power at 1 GHz from the vco bench (mW) | 1.29 | 1.39 | 1.47 | 0.91 | 1.87 |
-| CPU time of ring_noise() | 296 s | 274 s | 364 s | 331 s | 352 s |
+| Figure | typ | slow | fast | slow_cold | fast_hot | slow_rbcs | fast_rwcs |
+|---|---|---|---|---|---|---|---|
+| band, V_CTRL (V) | 5, 0.493 | 5, 0.590 | 4, 0.504 | 7, 0.555 | 2, 0.532 | 4, 0.492 | 6, 0.499 |
+| f0 (MHz) | 1000.2 | 1000.5 | 1000.2 | 1000.1 | 1000.4 | 1000.6 | 1000.0 |
+| L(100 kHz) (dBc/Hz) | −51.1 | −53.6 | −50.8 | −50.0 | −53.9 | −54.0 | −50.9 |
+| L(1 MHz) (dBc/Hz) | −87.3 | −89.9 | −86.3 | −86.6 | −89.6 | −89.9 | −87.3 |
+| white part at 1 MHz (dBc/Hz) | −87.9 | −90.9 | −86.8 | −87.2 | −90.4 | −90.8 | −87.8 |
+| L(10 MHz) (dBc/Hz) | −113.8 | −114.8 | −114.4 | −112.3 | −116.2 | −116.6 | −113.2 |
+| 1/f³ corner (kHz) | 67 | 81 | 62 | 59 | 91 | 105 | 48 |
+| h of n1, rms and mean (ps/fC) | 1.14, −0.70 | 0.99, −0.59 | 1.07, −0.68 | 1.58, −0.95 | 0.74, −0.45 | 0.81, −0.34 | 1.32, −0.77 |
+| h of vr, mean (ps/fC) | −1.46 | −1.21 | −1.37 | −2.08 | −0.88 | −0.91 | −1.77 |
+| single against double kicks, n1 and vr | 1.7 %, 0.2 % | 1.7 %, 0.9 % | 1.7 %, 1.6 % | 1.8 %, 2.9 % | 0.3 %, 1.3 % | 3.1 %, 12.9 % | 0.1 %, 2.8 % |
+| `ibf` at the start, from ib_vco (µV) | −22.5 | −16.9 | −32.3 | −6.2 | −152.6 | −18.8 | −30.6 |
+| power at 1 GHz from the vco bench (mW) | 1.29 | 1.39 | 1.47 | 0.91 | 1.87 | 1.52 | 1.03 |
+| CPU time of ring_noise() | 296 s | 274 s | 364 s | 331 s | 352 s | 334 s | 341 s |
 
-Fast (−86.3 dBc/Hz) and slow_cold (−86.6 dBc/Hz) are the worst at 1 MHz. At slow_cold the ring runs on the least current (0.91 mW), so its h is the largest. The filter gains 10.2, 11.4 and 8.4 dB at 1 MHz at typ, slow and fast against the ring without it (−77.1, −78.5 and −77.9 dBc/Hz), and the 1/f³ corner falls from over 330 kHz to 62 to 81 kHz. The ring still misses the plan's −96 dBc/Hz at slow by 6.1 dB. The ring current at 1 GHz is about 0.55 to 0.6 mA, and the mirror's input side draws the same again.
+Fast (−86.3 dBc/Hz) and slow_cold (−86.6 dBc/Hz) are the worst at 1 MHz. At slow_cold the ring runs on the least current (0.91 mW), so its h is the largest. At slow_rbcs the double kicks on vr read 12.9 % off the single ones, close to the 15 % limit of linearity. The filter gains 10.2, 11.4 and 8.4 dB at 1 MHz at typ, slow and fast against the ring without it (−77.1, −78.5 and −77.9 dBc/Hz), and the 1/f³ corner falls from over 330 kHz to 62 to 81 kHz. The ring still misses the plan's −96 dBc/Hz at slow by 6.1 dB. The ring current at 1 GHz is about 0.55 to 0.6 mA, and the mirror's input side draws the same again.
 
 The shares at 1 MHz by group are given below, computed from the noise files of the same runs.
 
-| Group | typ | slow | fast | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| filter resistor `xrf` (thermal) | 53 % | 38 % | 62 % | 50 % | 48 % |
-| mirror `xpd` and `xph` | 21 % | 30 % | 15 % | 26 % | 19 % |
-| bias cell through the filter (`xm3` 7 to 9 %) | 16 % | 14 % | 16 % | 15 % | 18 % |
-| floor device `xnmi` | 4 % | 5 % | 3 % | 5 % | 3 % |
-| ring PMOS `xpi1` to `xpi3` | 3 % | 8 % | 2 % | 2 % | 8 % |
-| ring NMOS `xni1` to `xni3` | 3 % | 4 % | 2 % | 2 % | 4 % |
-| `xnib`, `xnvi` and `xrv` | 2 % | 2 % | 2 % | 2 % | 2 % |
+| Group | typ | slow | fast | slow_cold | fast_hot | slow_rbcs | fast_rwcs |
+|---|---|---|---|---|---|---|---|
+| filter resistor `xrf` (thermal) | 53 % | 38 % | 62 % | 50 % | 48 % | 46 % | 53 % |
+| mirror `xpd` and `xph` | 21 % | 30 % | 15 % | 26 % | 19 % | 19 % | 25 % |
+| bias cell through the filter (`xm3` 7 to 10 %) | 16 % | 14 % | 16 % | 15 % | 18 % | 20 % | 13 % |
+| floor device `xnmi` | 4 % | 5 % | 3 % | 5 % | 3 % | 3 % | 5 % |
+| ring PMOS `xpi1` to `xpi3` | 3 % | 8 % | 2 % | 2 % | 8 % | 3 % | 1 % |
+| ring NMOS `xni1` to `xni3` | 3 % | 4 % | 2 % | 2 % | 4 % | 8 % | 3 % |
+| `xnib`, `xnvi` and `xrv` | 2 % | 2 % | 2 % | 2 % | 2 % | 2 % | 2 % |
 
-The filter's own resistor now sets the largest share. Well above the pole its noise on `ibf` is 4kTR·(f_p/f)², which at a fixed time constant grows with R, so a lower R on a larger capacitor with the same 1 µs takes it down (ring 5 below). At 100 kHz, below the pole, the bias cell (40 to 49 %) and the filter resistor (40 to 50 %) share the noise, and at 10 kHz the bias cell's flicker leads (`xm3` 36 to 40 %, `xnib` 12 to 15 %).
+The filter's own resistor now sets the largest share. Well above the pole its noise on `ibf` is 4kTR·(f_p/f)², which at a fixed time constant grows with R, so a lower R on a larger capacitor with the same 1 µs takes it down (ring 5 below). At 100 kHz, below the pole, the bias cell (40 to 49 %) and the filter resistor (40 to 50 %) share the noise, and at 10 kHz the bias cell's flicker leads (`xm3` 35 to 40 %, `xnib` 12 to 15 %).
 
 ### Attempts
 
@@ -151,7 +151,7 @@ Ring 1 moved the largest share from the input side of the mirror to the mirror i
 
 Ring 3 is ring 2 without the floor filter. The bias cell then gave 88 % of the noise at 1 MHz through the floor (`xm3` 43 %, `xm4` 12 %, `xmo4` 11 %, `xrb` 10 %), and `xnib` 7 %. The relative noise of the floor is that of ib_vco whatever the mirror ratio, and the floor is about 40 % of the current at lock.
 
-Ring 4 is in the tree. The pole of its 2 pF filter sits four times higher than ring 2's, so the filter resistor's noise at 1 MHz is sixteen times larger, and the ring PMOS, which gave 44 % in ring 2, now give only 2 to 8 %. For that reason twice the minimum L on the ring PMOS was not tried: at slow it could take at most 0.4 dB off L(1 MHz), and the band plan it would refit already misses fmin at the hot crossings.
+Ring 4 is in the tree. The pole of its 2 pF filter sits four times higher than ring 2's, so the filter resistor's noise at 1 MHz is sixteen times larger, and the ring PMOS, which gave 44 % in ring 2, now give only 1 to 8 %. For that reason twice the minimum L on the ring PMOS was not tried: at slow it could take at most 0.4 dB off L(1 MHz), and the band plan it would refit already misses fmin at the hot crossings.
 
 Ring 5 keeps the filter's 1 µs and cuts its resistor to a quarter. It gave −89.2 dBc/Hz at typ (171 kHz) and −91.1 dBc/Hz at slow (203 kHz), 1.9 and 1.2 dB better than ring 4, and −88.5 dBc/Hz at fast (163 kHz), 2.2 dB better. L falls at every offset (−55.0 against −53.6 dBc/Hz at 100 kHz at slow), and the 1/f³ corner rises only because the white part falls faster than the flicker part. The filter carries no DC current, and the vco bench at slow on ring 5 (a copy of the bench on ring 5's cells, 1052 CPU-s) gave the same tuning as ring 4 within 0.05 MHz at every point (fmin 379.4 MHz, fmax 1708.7 MHz, overlap 13.4 %, 1 GHz in band 5 at 0.590 V, K_V 0.74 /V). It costs 6 pF more of cap_cmim. It is not in the tree, because its 1/f³ corner at slow lies just above the plan's 200 kHz although its L is lower at every offset, and the vco bench ran only at slow. The runs were `python -m fvcpll.ringnoise --corner CORNER --band B --vctrl V` with `SIGNOFF_NETLIST` on ring 5's cell netlist, at the 1 GHz points of the tree's vco bench. The first run at slow stopped on a pulse that lifted a falling edge back across mid-level, which read as a whole period of shift. The edge reading was given its hysteresis, and the run was repeated. Reading the tree's typ and slow runs again with the hysteresis gives the same h to four digits.
 
@@ -184,7 +184,7 @@ Ring 5 keeps the filter's 1 µs and cuts its resistor to a quarter. It gave −8
 ## Open items
 
 - L(1 MHz) at slow is −89.9 dBc/Hz against the plan's −96 (−97 in the jitter budget), with the 1/f³ corner at 81 kHz. The filter resistor and the mirror give two thirds of it at 1 MHz. Ring 5's filter (125 kΩ, 8 pF, the same 1 µs) is worth 1.2 to 2.2 dB and has its vco bench at slow only. Whether a corner above 200 kHz with a lower L at every offset is acceptable is for the jitter budget to decide. A lower-noise ib_vco and a mirror with more current or less white noise are the next levers.
-- Twice the minimum L on the ring PMOS was not run, because the ring PMOS give only 3 to 8 % at 1 MHz with the 2 pF filter and the band plan misses fmin at the hot crossings.
+- Twice the minimum L on the ring PMOS was not run, because the ring PMOS give only 1 to 8 % at 1 MHz with the 2 pF filter and the band plan misses fmin at the hot crossings.
 - fmin at the hot crossings is 708 MHz (fast_hot) and 516 MHz (slow_rbcs) against 500 MHz. The floor follows ib_vco, which rises to 16.82 µA at 125 °C. A floor that does not rise with temperature, or a lower floor ratio with R refitted for K_V, would mend it. Either one moves every band.
 - K_V at fast is 1.17 /V, close to 1.2 /V. At the cold crossings it is 1.42 /V (slow_cold) and 1.25 /V (fast_rwcs) in the vco bench.
 - At slow_cold band 7 holds 1 GHz with no band above it, and at slow_rbcs only band 4 holds it.
@@ -193,4 +193,3 @@ Ring 5 keeps the filter's 1 µs and cuts its resistor to a quarter. It gave −8
 - The step response from V_CTRL to frequency was not rerun. The mirror gates on `vpd` are now much larger than in the first cut, and the floor now follows ib_vco through a 1 µs filter.
 - The loop's ring sweep and alignment run must start the filter node, the mirror gates and the floor device's gate at their DC values. That change is not part of this note's runs.
 - The sign-off tool (`signoff sim signoff/fvcpll.toml vco`) was not run. Only the bench runner was used.
-- The ring noise at slow_rbcs and fast_rwcs was not run.
