@@ -360,7 +360,7 @@ def rising(time, value):
     """Rising mid-level crossings, each counted once the node has gone a quarter swing either side.
 
     A kick that lands on a falling edge at mid-level can lift the node back
-    across the level for a few femtoseconds; without the hysteresis that bump
+    across the level for a few picoseconds; without the hysteresis that bump
     reads as an extra rising edge and a whole period of shift.
     """
     time = np.asarray(time, dtype=float)
@@ -562,8 +562,8 @@ def ring_noise(setting, band, vctrl, period_guess=1e-9):
     """L(f) of the ring in its core context at one band and V_CTRL."""
     say(f"kicked run: {RING_KICKS} kicks on n1, {SUPPLY_KICKS} on vr")
     waves, ring, supply, cpu_tran = transient(setting, band, vctrl, period_guess)
-    isf = read_isf(waves, ring, supply, period_guess)
     starts = [start_offsets(wave, ring[0][0]) for wave in waves.values()][-1]
+    isf = read_isf(waves, ring, supply, period_guess)
     say(f"start: floor filter {1e6 * starts[0]:.1f} uV from ib_vco, {1e6 * starts[1]:.1f} uV drift to the "
         f"first kick; mirror gate {1e3 * starts[2]:.2f} mV from its settled mean")
     for key in ("ring", "supply"):
