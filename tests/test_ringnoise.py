@@ -270,3 +270,12 @@ def test_a_bump_on_a_falling_edge_is_no_rising_edge():
 
 def measure_count(time, value):
     return measure.crossings(time, value, 0.6).size
+
+
+def test_rising_edges_of_a_garbled_wave_are_refused():
+    print("a waveform with a NaN sample")
+    time = np.arange(0, 4e-9, 5e-12)
+    value = 0.6 - 0.6 * np.cos(2 * math.pi * 1e9 * time)
+    value[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        ringnoise.rising(time, value)
