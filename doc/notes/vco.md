@@ -99,7 +99,7 @@ L(f) is (f0/f)²/2 times the sum over devices of the mean over the points of the
 
 ### Results
 
-The table is from the filtered ring in the tree (commit f9c986c), run with `--band` and `--vctrl` from the vco bench at the same corner, because the band search alone costs about 5 CPU-minutes more. Typ, slow and fast were run on commit 853b3ab, and the four crossings on commit 0411cea, which added the edge hysteresis described under ring 5.
+The table is from the filtered ring in the tree (commit f9c986c), run with `--band` and `--vctrl` from the vco bench at the same corner, because the band search alone costs about 5 CPU-minutes more. Typ, slow and fast were run on commit 853b3ab, and the four crossings on commit 0411cea, which added the edge hysteresis described under ring 5. A rerun at typ on commit 053edc7 gave the same L(1 MHz) and corner to four digits.
 
 | Figure | typ | slow | fast | slow_cold | fast_hot | slow_rbcs | fast_rwcs |
 |---|---|---|---|---|---|---|---|
