@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from fvcpll import ringnoise
+from fvcpll import measure, ringnoise
 
 F0 = 1e9
 
@@ -198,3 +198,84 @@ def test_kick_shifts_when_the_grid_period_is_slightly_off():
         edges = np.where(count * period * 1.002 > time, edges + step, edges)
     shifts = ringnoise.kick_shifts(edges, kicks, period)
     assert np.allclose(shifts, steps, atol=1e-14)
+
+
+def start_wave(ibf_start, tau=1e-6):
+    time = np.linspace(0, 40e-9, 2001)
+    ib = np.full_like(time, 0.4215)
+    ibf = ib - 22e-6 - (ib - 22e-6 - ibf_start) * np.exp(-time / tau)
+    vpd = 0.7516 + 0.002 * np.sin(2 * math.pi * 1e9 * time)
+    vpd[0] = 0.7515
+    return {"time": time, "ib": ib, "ibf": ibf, "vpd": vpd}
+
+
+def test_start_from_the_operating_point_is_read():
+    print("floor filter 22 uV below ib_vco, mirror gate 0.1 mV low")
+    filter_start, drift, mirror = ringnoise.start_offsets(start_wave(0.4215 - 22e-6), 30e-9)
+    assert filter_start == pytest.approx(-22e-6, abs=1e-9)
+    assert abs(drift) < 1e-9
+    assert mirror == pytest.approx(-0.1e-3, abs=0.02e-3)
+
+
+def test_start_from_uic_is_refused():
+    print("floor filter starting at 0 V, as from uic")
+    with pytest.raises(ringnoise.RingNoiseError, match="operating point"):
+        ringnoise.start_offsets(start_wave(0.0), 30e-9)
+
+
+def test_start_from_a_slightly_low_filter_is_refused():
+    print("floor filter starting 25 mV low")
+    with pytest.raises(ringnoise.RingNoiseError, match="operating point"):
+        ringnoise.start_offsets(start_wave(0.4215 - 0.025), 30e-9)
+
+
+def test_start_without_the_filter_vector_is_refused():
+    print("kicked run without ibf")
+    wave = start_wave(0.4215)
+    del wave["ibf"]
+    with pytest.raises(ringnoise.RingNoiseError, match="no ibf"):
+        ringnoise.start_offsets(wave, 30e-9)
+
+
+def test_start_with_a_mirror_gate_far_off_is_refused():
+    print("mirror gate starting 50 mV above its mean")
+    wave = start_wave(0.4215 - 22e-6)
+    wave["vpd"][0] += 0.05
+    with pytest.raises(ringnoise.RingNoiseError, match="mirror gate"):
+        ringnoise.start_offsets(wave, 30e-9)
+
+
+def test_rising_edges_of_a_sine():
+    print("rising edges of a 1 GHz sine from 0 to 1.2 V")
+    time = np.arange(0, 10e-9, 5e-12)
+    value = 0.6 - 0.6 * np.cos(2 * math.pi * 1e9 * time)
+    edges = ringnoise.rising(time, value)
+    assert edges.size == 10
+    assert np.allclose(edges, 0.25e-9 + 1e-9 * np.arange(10), atol=0.2e-12)
+
+
+def test_a_bump_on_a_falling_edge_is_no_rising_edge():
+    print("a kick lifts a falling edge back across mid-level")
+    time = np.arange(0, 10e-9, 5e-12)
+    value = 0.6 - 0.6 * np.cos(2 * math.pi * 1e9 * time)
+    falling = np.argmin(np.abs(time - 4.75e-9))
+    value[falling] = 0.59
+    value[falling + 1] = 0.62
+    value[falling + 2] = 0.58
+    assert measure_count(time, value) == 11
+    edges = ringnoise.rising(time, value)
+    assert edges.size == 10
+    assert np.min(np.diff(edges)) > 0.9e-9
+
+
+def measure_count(time, value):
+    return measure.crossings(time, value, 0.6).size
+
+
+def test_rising_edges_of_a_garbled_wave_are_refused():
+    print("a waveform with a NaN sample")
+    time = np.arange(0, 4e-9, 5e-12)
+    value = 0.6 - 0.6 * np.cos(2 * math.pi * 1e9 * time)
+    value[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        ringnoise.rising(time, value)
