@@ -24,7 +24,9 @@ SETTLE_STEP = "100p"
 SETTLE_RELTOL = None
 PRESET_NS = 150
 SNAPSHOT_STEP_NS = 0.25
-ALIGN_NS = 100
+ALIGN_NS = 60
+ALIGN_PERIODIC_PPM = 500.0
+RING_HOLD = "xcore.xvco.n1"
 TRANSISTOR_NS = 230
 HOLD_CYCLES = 20
 STOP_HOLD_CYCLES = 40
@@ -385,7 +387,9 @@ def snapshots(setting, settle):
 def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None):
     """The whole transistor deck from one snapshot of the settling run.
 
-    Without a running state the ring and its dividers start from zero. With
+    Without a running state the ring and its dividers start from an operating
+    point with one ring node held and every other block held at the snapshot,
+    so the floor filter and the mirror gates start at their DC values. With
     one, their nodes come from the end of the alignment run, where the
     transistor ring runs in its regular state, so that nothing but V_CTRL's
     offset disturbs the start.
@@ -394,10 +398,11 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
     nodes = {k: v for k, v in nodes.items() if not ring_node(k)}
     if running is not None:
         nodes.update({k: v for k, v in running.items() if ring_node(k)})
+    else:
+        # Hold one ring node, since a free ring's operating point has no solution to hold
+        nodes[RING_HOLD] = 0.0
     override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
     delay = (settle["ref_delay"] - t_start) % REF_PERIOD
-    # Start a ring with no state from zero; an operating point of a free ring has no solution to hold
-    start_mode = " uic" if running is None else ""
     body = f"""
 .include {ROOT / 'blocks' / 'fvcpll_core.sp'}
 {harness(setting, ring['band'], ring['gain'], delay, 0, 0)}
@@ -406,7 +411,7 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
 .control
 set noaskquit
 option method=trap
-tran 20p {length_ns}n 0 20p{start_mode}
+tran 20p {length_ns}n 0 20p
 wrdata {name}.txt v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 wrnodev {name}_end.ic
 .endc
@@ -423,29 +428,48 @@ START_TOLERANCE = 2e-3
 def align(setting, ring, settle):
     """Run the transistor ring into its regular state and pick the snapshot that meets it.
 
-    The alignment run starts the ring and its dividers from zero. Its end state
-    is taken for them, and the settling run's snapshot is chosen so that the
-    next settled fb/4 edge comes when the running transistor divider gives its own.
+    The alignment run starts the ring and its dividers from an operating point
+    with one ring node held. Once the ring is periodic and the feedback divider
+    counts N, its end state is taken for them, and the settling run's snapshot
+    is chosen so that the next settled fb/4 edge comes when the running
+    transistor divider gives its own.
     """
     shots = snapshots(setting, settle)
     t_last, last = shots[-1]
     cpu = ngspice(setting, transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0))
     waves = measure.read_wrdata(setting.folder / "align.txt", WAVES)
     end, running = snapshot(setting.folder / "align_end.ic")
-    f4 = measure.crossings(waves["time"], waves["f4"], setting.vdd / 2)
-    f4 = f4[f4 > START_UP]
-    if f4.size < 1:
-        raise SimulationError("the transistor feedback divider gave no regular fb/4 edge in the alignment run")
+    half = setting.vdd / 2
+
+    # Check that the ring is periodic and the divider counts N before its state is taken
+    clk = measure.crossings(waves["time"], waves["clk"], half)
+    f_ring, periodic = simulator.periodic_frequency(clk, tolerance_ppm=ALIGN_PERIODIC_PPM)
+    fb = measure.crossings(waves["time"], waves["fb"], half)
+    fb = fb[fb > START_UP]
+    if fb.size < 2:
+        raise SimulationError("the transistor feedback divider gave fewer than two fb edges in the alignment run")
+    moduli = [measure.count_edges(clk, a, b) for a, b in zip(fb[:-1], fb[1:])]
+    if any(m != N for m in moduli):
+        raise SimulationError(f"the transistor feedback divider counted {moduli} in the alignment run, not {N}")
+
+    # Phase of the divider from its last fb/4 edge, a falling edge taken as a rise half a period later
     edges = settle["f4_edges"]
     period4 = float(np.mean(np.diff(edges[-4:])))
+    rises = measure.crossings(waves["time"], waves["f4"], half)
+    falls = measure.crossings(waves["time"], waves["f4"], half, rising=False)
+    phases = np.concatenate((rises[rises > START_UP], falls[falls > START_UP] + period4 / 2))
+    if phases.size < 1:
+        raise SimulationError("the transistor feedback divider gave no regular fb/4 edge in the alignment run")
     # Time from the alignment run's end to the transistor divider's next fb/4 edge
-    ahead = (f4[-1] - end) % period4
+    ahead = (float(np.max(phases)) - end) % period4
 
     def miss(t_k):
         to_next = (edges[-1] - t_k) % period4
         return abs((to_next - ahead + period4 / 2) % period4 - period4 / 2)
 
     t_start, start = min(shots, key=lambda shot: miss(shot[0]))
+    say(f"alignment run: ring periodic by {periodic * 1e9:.1f} ns at {f_ring / 1e6:.2f} MHz, "
+        f"fb edges of {moduli} ring cycles")
     return start, running, miss(t_start), ahead, cpu
 
 

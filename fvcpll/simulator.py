@@ -3,13 +3,13 @@
 import math
 import os
 import re
-import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from fvcpll import bench, model
+from fvcpll import bench, measure, model
 
 ROOT = bench.ROOT
 REF_HZ = 50e6
@@ -20,6 +20,16 @@ SWEEP_V = 0.55
 FIT_POINTS_V = (0.30, 0.425, 0.55, 0.675, 0.80)
 GOOD_ENOUGH_V = 0.12
 WINDOW_V = (0.30, 0.80)
+
+# Ring sweep points, each from an operating point with the ring held
+RING_WORKERS = 2
+SKIP_CYCLES = 2
+SPAN_CYCLES = 8
+PERIODIC_PPM = 100.0
+MAX_CYCLES = 120
+CHECK_NS = 2.0
+QUIET_NS = 10.0
+SLOWEST_PERIOD_NS = 3.0
 
 
 class SimulationError(RuntimeError):
@@ -56,33 +66,34 @@ class Setting:
             raise SimulationError(f"no kit cell netlist at {self.stdcells}")
         bench.spiceinit(self.folder)
 
-    def deck(self, name, body):
+    def deck(self, name, body, folder=None):
         text = (f"loop {name} at {self.corner}\n{self.header}\n"
                 f".include {self.netlist}\n.include {self.stdcells}\n{body}\n.end\n")
-        path = self.folder / f"{name}.sp"
+        path = (folder or self.folder) / f"{name}.sp"
         path.write_text(text)
         return path
 
 
 def ngspice(setting, deck, measures_may_fail=False):
-    """Run one deck; returns its CPU seconds. A failed run raises.
+    """Run one deck in its own folder; returns its CPU seconds. A failed run raises.
 
     A sweep whose caller checks every point itself may let a measure fail.
+    The CPU time is that of this ngspice process alone, so runs may go side by side.
     """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = deck.with_suffix(".log")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, env=env,
-                              stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                                stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     errors = re.findall(r"Error:[^\n]*|doAnalyses:[^\n]*abort[^\n]*|timestep too small[^\n]*", text, re.IGNORECASE)
     if measures_may_fail:
         errors = [line for line in errors if not re.match(r"Error: (measure|RHS|&)", line)]
     if proc.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {deck.name}; see {log}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return usage.ru_utime + usage.ru_stime
 
 
 def bias_current(setting):
@@ -118,27 +129,138 @@ echo "floor current $&i(vsense)"
     return current, cpu
 
 
-def ring_sweep(setting, name, points):
+def periodic_frequency(edges, span=SPAN_CYCLES, tolerance_ppm=PERIODIC_PPM, skip=SKIP_CYCLES):
+    """Frequency of the first pair of successive spans of edges that agree.
+
+    Spans of span cycles start after skip cycles and move on a span at a time,
+    as the sweep's own check in ngspice does. Returns the frequency over the
+    second span of the pair and the time that span ends. Raises where no pair
+    agrees within tolerance_ppm.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise SimulationError("edge times must be finite and rising")
+    if span < 1 or skip < 0:
+        raise SimulationError("a span needs one cycle or more")
+    for first in range(skip, edges.size - 2 * span, span):
+        before = edges[first + span] - edges[first]
+        after = edges[first + 2 * span] - edges[first + span]
+        if abs(after - before) <= tolerance_ppm * 1e-6 * before:
+            return span / after, float(edges[first + 2 * span])
+    raise SimulationError(f"no two successive spans of {span} cycles in {edges.size} edges "
+                          f"agree within {tolerance_ppm:g} ppm")
+
+
+def sweep_control(vdd):
+    """Control lines of one sweep point.
+
+    The point starts from an operating point with one ring node held, so the
+    floor filter, the mirror gates and the floor gate start at their DC values.
+    After release the run is checked every CHECK_NS and stops once two
+    successive spans of SPAN_CYCLES agree within PERIODIC_PPM (state 1), when
+    MAX_CYCLES pass first (state 2), or when the output stops (state 3).
+    """
+    half = vdd / 2
+    checks = math.ceil(MAX_CYCLES * SLOWEST_PERIOD_NS / CHECK_NS)
+    return f"""
+.control
+set noaskquit
+option method=trap
+let edge0 = {SKIP_CYCLES + 1}
+let check = {CHECK_NS * 1e-9:.4e}
+let checks = 0
+let state = 0
+stop when time > {CHECK_NS * 1e-9:.4e}
+tran 20p {MAX_CYCLES * SLOWEST_PERIOD_NS:g}n 0 20p
+while state = 0
+  let checks = checks + 1
+  let edge1 = edge0 + {SPAN_CYCLES}
+  let edge2 = edge0 + {2 * SPAN_CYCLES}
+  let e0 = -1
+  let e1 = -1
+  let e2 = -1
+  let e_last = 0
+  meas tran e0 when v(out)={half:.4f} rise=$&edge0
+  meas tran e1 when v(out)={half:.4f} rise=$&edge1
+  meas tran e2 when v(out)={half:.4f} rise=$&edge2
+  meas tran e_last when v(out)={half:.4f} rise=last
+  if e2 > 0
+    if abs((e2 - e1) - (e1 - e0)) <= {PERIODIC_PPM * 1e-6:.3e}*(e1 - e0)
+      let state = 1
+    else
+      let edge0 = edge0 + {SPAN_CYCLES}
+    end
+  else
+    if edge2 > {MAX_CYCLES} | checks > {checks}
+      let state = 2
+    end
+    if check - e_last > {QUIET_NS * 1e-9:.4e}
+      let state = 3
+    end
+    if state = 0
+      let check = check + {CHECK_NS * 1e-9:.4e}
+      delete all
+      stop when time > $&check
+      resume
+    end
+  end
+end
+echo "sweep state $&state"
+wrdata point.txt v(out)
+.endc
+"""
+
+
+def sweep_point(setting, name, folder, circuit, band, v):
+    """Frequency of one ring sweep point, NaN where the ring does not run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.spiceinit(folder)
+    vdd = setting.vdd
+    body = f"""{circuit}
+vb0 b0 0 dc {vdd * (band & 1)}
+vb1 b1 0 dc {vdd * ((band >> 1) & 1)}
+vb2 b2 0 dc {vdd * (band >> 2)}
+vctl vctrl 0 dc {v}
+* Hold one ring node for the operating point; a free ring's has no solution to hold
+.ic v(xvco.n1)=0
+.save v(out)
+{sweep_control(vdd)}"""
+    deck = setting.deck(name, body, folder)
+    cpu = ngspice(setting, deck, measures_may_fail=True)
+    m = re.search(r"^sweep state (\d)", deck.with_suffix(".log").read_text(errors="replace"), re.MULTILINE)
+    if not m:
+        raise SimulationError(f"{name}: the sweep point printed no state")
+    state = int(m.group(1))
+    if state == 3:
+        return math.nan, math.nan, cpu
+    waves = measure.read_wrdata(folder / "point.txt", ["out"])
+    edges = measure.crossings(waves["time"], waves["out"], vdd / 2)
+    if state == 2:
+        raise SimulationError(f"{name}: band {band} at {v} V not periodic within {MAX_CYCLES} cycles "
+                              f"({edges.size} edges)")
+    f, settled = periodic_frequency(edges)
+    return f, settled, cpu
+
+
+def ring_sweep(setting, name, points, workers=RING_WORKERS):
     """Frequency of the ring in its core context at each (band, V_CTRL) point.
 
     The ring takes the bias cell's floor current at this corner, drives the
     prescaler and counter at N, and outdiv runs at ÷1 into outbuf and the clock
     load, as in the core, because a fit on an ideal 10 µA left the transistor
-    ring 6 % off at slow.
+    ring 6 % off at slow. Each point is its own ngspice run in its own folder,
+    up to workers at a time, one thread each. A point where the ring does not
+    run reads NaN.
     """
     vdd = setting.vdd
     if getattr(setting, "floor_current", None) is None:
         setting.floor_current, setting.floor_cpu = bias_current(setting)
     n_bits = " ".join(f"n{k}" for k in range(5))
     n_sources = "\n".join(f"vn{k} n{k} 0 dc {vdd * ((N >> k) & 1)}" for k in range(5))
-    lines = [f"""
+    circuit = f"""
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-vctl vctrl 0 dc {SWEEP_V}
 iib 0 ib {setting.floor_current:.6e}
-vb0 b0 0 dc 0
-vb1 b1 0 dc 0
-vb2 b2 0 dc 0
 vsel sel 0 dc 0
 {n_sources}
 
@@ -152,32 +274,25 @@ xod vdd 0 out sel sel odiv outdiv
 xob vdd 0 odiv clk_out outbuf
 xclk_load clk_load clk_out vddb 0 sg13g2_buf_8
 cclk_wire clk_out 0 150f
-.save v(out)
-.control
-set noaskquit
-option method=trap
-"""]
-    for band, v in points:
-        lines += [f"alter vb0 dc={vdd * (band & 1)}",
-                  f"alter vb1 dc={vdd * ((band >> 1) & 1)}",
-                  f"alter vb2 dc={vdd * (band >> 2)}",
-                  f"alter vctl dc={v}",
-                  "tran 20p 28n 0 20p uic",
-                  f"meas tran tfirst when v(out)={vdd / 2} rise=1 td=16n",
-                  f"meas tran tlast when v(out)={vdd / 2} rise=5 td=16n",
-                  "let f_hz = 4/(tlast - tfirst)",
-                  f'echo "fit band={band} v={v} f=$&f_hz"',
-                  "destroy all"]
-    lines.append(".endc")
-    deck = setting.deck(name, "\n".join(lines))
-    cpu = ngspice(setting, deck, measures_may_fail=True)
-    table = {}
-    for line in deck.with_suffix(".log").read_text().splitlines():
-        m = re.match(r"fit band=(\d) v=([\d.]+) f=([-+\deE.]*)$", line.strip())
-        if m:
-            table[(int(m.group(1)), float(m.group(2)))] = float(m.group(3)) if m.group(3) else math.nan
+"""
+
+    # Run every point in its own folder
+    def run(index):
+        band, v = points[index]
+        return sweep_point(setting, f"{name}_{index}", setting.folder / name / f"point{index}", circuit, band, v)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(points)))) as pool:
+        results = list(pool.map(run, range(len(points))))
+    table = {point: f for point, (f, _, _) in zip(points, results)}
     if len(table) != len(points):
         raise SimulationError(f"{name}: {len(table)} of {len(points)} sweep points reported")
+    cpu = sum(c for _, _, c in results)
+    settled = [t for _, t, _ in results if math.isfinite(t)]
+    idle = [f"band {b} at {v} V" for (b, v), (f, _, _) in zip(points, results) if not math.isfinite(f)]
+    say(f"ring sweep {name}: {len(points) - len(idle)} of {len(points)} points periodic"
+        + (f" by {min(settled) * 1e9:.1f} to {max(settled) * 1e9:.1f} ns" if settled else "")
+        + (f", not running: {', '.join(idle)}" if idle else "")
+        + f" ({cpu:.0f} CPU-s, {workers} at a time)")
     return table, cpu
 
 

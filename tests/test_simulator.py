@@ -1,0 +1,76 @@
+"""Simulator harness"""
+
+import math
+
+import numpy as np
+import pytest
+
+from fvcpll import simulator
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def ring_edges(f_final, count, start_error=0.0, tau=0.0):
+    """Rising edges of a ring whose frequency settles exponentially onto f_final."""
+    edges = [0.0]
+    for _ in range(count - 1):
+        t = edges[-1]
+        f = f_final * (1 + start_error * (math.exp(-t / tau) if tau > 0 else 0.0))
+        edges.append(t + 1 / f)
+    return np.array(edges)
+
+
+def test_steady_ring_reads_its_frequency():
+    edges = ring_edges(0.8e9, 40)
+    f, end = simulator.periodic_frequency(edges, span=8, tolerance_ppm=100, skip=2)
+    say(f"steady ring: {f / 1e6:.3f} MHz, periodic by {end * 1e9:.2f} ns")
+    assert f == pytest.approx(0.8e9, rel=1e-9)
+    assert end == pytest.approx(edges[18])
+
+
+def test_settling_ring_is_read_after_its_start():
+    # 3 % slow at release, settling with 4 ns
+    edges = ring_edges(1.0e9, 120, start_error=-0.03, tau=4e-9)
+    f, end = simulator.periodic_frequency(edges, span=8, tolerance_ppm=100, skip=2)
+    say(f"settling ring: {f / 1e6:.3f} MHz, periodic by {end * 1e9:.2f} ns")
+    assert f == pytest.approx(1.0e9, rel=2e-4)
+    assert end > 30e-9
+
+    # The first spans alone would have read about 1 % slow
+    first = 8 / (edges[10] - edges[2])
+    assert first < 0.995e9
+
+
+def test_ring_that_keeps_drifting_fails():
+    edges = ring_edges(1.0e9, 120, start_error=-0.5, tau=1e-6)
+    with pytest.raises(simulator.SimulationError):
+        simulator.periodic_frequency(edges, span=8, tolerance_ppm=100, skip=2)
+
+
+def test_garbled_edges_fail():
+    edges = ring_edges(1.0e9, 40)
+    with pytest.raises(simulator.SimulationError):
+        simulator.periodic_frequency(edges[:10], span=8, tolerance_ppm=100, skip=2)
+    with pytest.raises(simulator.SimulationError):
+        simulator.periodic_frequency(edges[::-1], span=8, tolerance_ppm=100, skip=2)
+    broken = edges.copy()
+    broken[20] = math.nan
+    with pytest.raises(simulator.SimulationError):
+        simulator.periodic_frequency(broken, span=8, tolerance_ppm=100, skip=2)
+
+    # A ring whose period toggles from span to span is not periodic either
+    periods = np.where(np.arange(80) // 8 % 2 == 0, 1.0e-9, 1.05e-9)
+    toggling = np.concatenate(([0.0], np.cumsum(periods)))
+    with pytest.raises(simulator.SimulationError):
+        simulator.periodic_frequency(toggling, span=8, tolerance_ppm=100, skip=0)
+
+
+def test_sweep_control_matches_the_check():
+    text = simulator.sweep_control(1.2)
+    say("sweep control lines hold the span, the tolerance and the held start")
+    assert f"edge0 + {simulator.SPAN_CYCLES}" in text
+    assert f"{simulator.PERIODIC_PPM * 1e-6:.3e}" in text
+    assert "uic" not in text
+    assert "rise=$&edge2" in text and "v(out)=0.6000" in text
