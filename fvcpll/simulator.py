@@ -23,8 +23,8 @@ WINDOW_V = (0.30, 0.80)
 
 # Ring sweep points, each from an operating point with the ring held
 RING_WORKERS = 2
-SKIP_CYCLES = 2
-SPAN_CYCLES = 8
+SKIP_CYCLES = 4
+SPAN_CYCLES = 6
 PERIODIC_PPM = 100.0
 MAX_CYCLES = 120
 CHECK_NS = 2.0
