@@ -401,6 +401,8 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
     else:
         # Hold one ring node, since a free ring's operating point has no solution to hold
         nodes[RING_HOLD] = 0.0
+    # Go straight to source stepping, because gmin stepping ran for minutes on the held ring and failed
+    options = "option method=trap" + (" gminsteps=0" if running is None else "")
     override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
     delay = (settle["ref_delay"] - t_start) % REF_PERIOD
     body = f"""
@@ -410,7 +412,7 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
 .save v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 .control
 set noaskquit
-option method=trap
+{options}
 tran 20p {length_ns}n 0 20p
 wrdata {name}.txt v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 wrnodev {name}_end.ic

@@ -159,13 +159,15 @@ def sweep_control(vdd):
     After release the run is checked every CHECK_NS and stops once two
     successive spans of SPAN_CYCLES agree within PERIODIC_PPM (state 1), when
     MAX_CYCLES pass first (state 2), or when the output stops (state 3).
+    The operating point goes straight to source stepping, because gmin
+    stepping fails on the held ring after about three quarters of the start's CPU.
     """
     half = vdd / 2
     checks = math.ceil(MAX_CYCLES * SLOWEST_PERIOD_NS / CHECK_NS)
     return f"""
 .control
 set noaskquit
-option method=trap
+option method=trap gminsteps=0
 let edge0 = {SKIP_CYCLES + 1}
 let check = {CHECK_NS * 1e-9:.4e}
 let checks = 0
