@@ -25,7 +25,7 @@ SETTLE_RELTOL = None
 PRESET_NS = 150
 SNAPSHOT_STEP_NS = 0.25
 ALIGN_NS = 60
-ALIGN_PERIODIC_PPM = 500.0
+ALIGN_PERIODIC_PPM = 200.0
 RING_HOLD = "xcore.xvco.n1"
 TRANSISTOR_NS = 230
 HOLD_CYCLES = 20
@@ -443,9 +443,19 @@ def align(setting, ring, settle):
     end, running = snapshot(setting.folder / "align_end.ic")
     half = setting.vdd / 2
 
-    # Check that the ring is periodic and the divider counts N before its state is taken
-    clk = measure.crossings(waves["time"], waves["clk"], half)
-    f_ring, periodic = simulator.periodic_frequency(clk, tolerance_ppm=ALIGN_PERIODIC_PPM)
+    # Check that the ring runs at a steady ratio to the fit before its state is taken
+    # V_CTRL still moves a little in this run, so the edges are read on the fit's own phase.
+    time = waves["time"]
+    fitted = frequency(ring["coeffs"], waves["vctrl"])
+    fit_phase = np.concatenate(([0.0], np.cumsum(np.diff(time) * (fitted[1:] + fitted[:-1]) / 2)))
+    if not np.all(np.diff(fit_phase) > 0):
+        raise SimulationError("the ring fit gives no rising phase over the alignment run's V_CTRL")
+    clk = measure.crossings(time, waves["clk"], half)
+    ratio, periodic_phase = simulator.periodic_frequency(np.interp(clk, time, fit_phase),
+                                                         tolerance_ppm=ALIGN_PERIODIC_PPM)
+    periodic = float(np.interp(periodic_phase, fit_phase, time))
+
+    # Check that the divider counts N
     fb = measure.crossings(waves["time"], waves["fb"], half)
     fb = fb[fb > START_UP]
     if fb.size < 2:
@@ -470,8 +480,8 @@ def align(setting, ring, settle):
         return abs((to_next - ahead + period4 / 2) % period4 - period4 / 2)
 
     t_start, start = min(shots, key=lambda shot: miss(shot[0]))
-    say(f"alignment run: ring periodic by {periodic * 1e9:.1f} ns at {f_ring / 1e6:.2f} MHz, "
-        f"fb edges of {moduli} ring cycles")
+    say(f"alignment run: ring periodic by {periodic * 1e9:.1f} ns at {(ratio - 1) * 100:+.3f} % from the fit "
+        f"at its V_CTRL, fb edges of {moduli} ring cycles")
     return start, running, miss(t_start), ahead, cpu
 
 
