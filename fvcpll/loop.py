@@ -384,7 +384,7 @@ def snapshots(setting, settle):
             for k in range(settle["count"] + 1)]
 
 
-def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None):
+def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None, gmin_stepping=False):
     """The whole transistor deck from one snapshot of the settling run.
 
     Without a running state the ring and its dividers start from an operating
@@ -402,7 +402,7 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
         # Hold one ring node, since a free ring's operating point has no solution to hold
         nodes[RING_HOLD] = 0.0
     # Go straight to source stepping, because gmin stepping ran for minutes on the held ring and failed
-    options = "option method=trap" + (" gminsteps=0" if running is None else "")
+    options = "option method=trap" + (" gminsteps=0" if running is None and not gmin_stepping else "")
     override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
     delay = (settle["ref_delay"] - t_start) % REF_PERIOD
     body = f"""
@@ -438,7 +438,17 @@ def align(setting, ring, settle):
     """
     shots = snapshots(setting, settle)
     t_last, last = shots[-1]
-    cpu = ngspice(setting, transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0))
+    cpu = 0.0
+    for gmin_stepping in (False, True):
+        deck = transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0, gmin_stepping=gmin_stepping)
+        try:
+            cpu += ngspice(setting, deck)
+            break
+        except SimulationError as error:
+            if gmin_stepping or not simulator.operating_point_failed(deck):
+                raise
+            cpu += error.cpu
+            say("alignment run: source stepping found no operating point, retrying with gmin stepping")
     waves = measure.read_wrdata(setting.folder / "align.txt", WAVES)
     end, running = snapshot(setting.folder / "align_end.ic")
     half = setting.vdd / 2

@@ -91,9 +91,12 @@ def ngspice(setting, deck, measures_may_fail=False):
     errors = re.findall(r"Error:[^\n]*|doAnalyses:[^\n]*abort[^\n]*|timestep too small[^\n]*", text, re.IGNORECASE)
     if measures_may_fail:
         errors = [line for line in errors if not re.match(r"Error: (measure|RHS|&)", line)]
+    cpu = usage.ru_utime + usage.ru_stime
     if proc.returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed on {deck.name}; see {log}")
-    return usage.ru_utime + usage.ru_stime
+        error = SimulationError(f"ngspice failed on {deck.name}; see {log}")
+        error.cpu = cpu
+        raise error
+    return cpu
 
 
 def bias_current(setting):
@@ -151,7 +154,7 @@ def periodic_frequency(edges, span=SPAN_CYCLES, tolerance_ppm=PERIODIC_PPM, skip
                           f"agree within {tolerance_ppm:g} ppm")
 
 
-def sweep_control(vdd):
+def sweep_control(vdd, gmin_stepping=False):
     """Control lines of one sweep point.
 
     The point starts from an operating point with one ring node held, so the
@@ -159,15 +162,17 @@ def sweep_control(vdd):
     After release the run is checked every CHECK_NS and stops once two
     successive spans of SPAN_CYCLES agree within PERIODIC_PPM (state 1), when
     MAX_CYCLES pass first (state 2), or when the output stops (state 3).
-    The operating point goes straight to source stepping, because gmin
-    stepping fails on the held ring after about three quarters of the start's CPU.
+    Without gmin_stepping the operating point goes straight to source
+    stepping, because gmin stepping fails on the held ring after about three
+    quarters of the start's CPU.
     """
+    options = "option method=trap" + ("" if gmin_stepping else " gminsteps=0")
     half = vdd / 2
     checks = math.ceil(MAX_CYCLES * SLOWEST_PERIOD_NS / CHECK_NS)
     return f"""
 .control
 set noaskquit
-option method=trap gminsteps=0
+{options}
 let edge0 = {SKIP_CYCLES + 1}
 let check = {CHECK_NS * 1e-9:.4e}
 let checks = 0
@@ -213,12 +218,20 @@ wrdata point.txt v(out)
 """
 
 
+def operating_point_failed(deck):
+    """Whether a run stopped because its operating point was not found."""
+    log = deck.with_suffix(".log")
+    return log.is_file() and "operating point could not be simulated" in log.read_text(errors="replace")
+
+
 def sweep_point(setting, name, folder, circuit, band, v):
     """Frequency of one ring sweep point, NaN where the ring does not run."""
     folder.mkdir(parents=True, exist_ok=True)
     bench.spiceinit(folder)
     vdd = setting.vdd
-    body = f"""{circuit}
+    cpu = 0.0
+    for gmin_stepping in (False, True):
+        body = f"""{circuit}
 vb0 b0 0 dc {vdd * (band & 1)}
 vb1 b1 0 dc {vdd * ((band >> 1) & 1)}
 vb2 b2 0 dc {vdd * (band >> 2)}
@@ -226,9 +239,16 @@ vctl vctrl 0 dc {v}
 * Hold one ring node for the operating point; a free ring's has no solution to hold
 .ic v(xvco.n1)=0
 .save v(out)
-{sweep_control(vdd)}"""
-    deck = setting.deck(name, body, folder)
-    cpu = ngspice(setting, deck, measures_may_fail=True)
+{sweep_control(vdd, gmin_stepping)}"""
+        deck = setting.deck(name, body, folder)
+        try:
+            cpu += ngspice(setting, deck, measures_may_fail=True)
+            break
+        except SimulationError as error:
+            if gmin_stepping or not operating_point_failed(deck):
+                raise
+            cpu += error.cpu
+            say(f"{name}: source stepping found no operating point, retrying with gmin stepping")
     m = re.search(r"^sweep state (\d)", deck.with_suffix(".log").read_text(errors="replace"), re.MULTILINE)
     if not m:
         raise SimulationError(f"{name}: the sweep point printed no state")

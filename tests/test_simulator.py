@@ -74,3 +74,13 @@ def test_sweep_control_matches_the_check():
     assert f"{simulator.PERIODIC_PPM * 1e-6:.3e}" in text
     assert "uic" not in text
     assert "rise=$&edge2" in text and "v(out)=0.6000" in text
+
+
+def test_operating_point_failure_is_told_from_other_errors(tmp_path):
+    deck = tmp_path / "point.sp"
+    deck.with_suffix(".log").write_text("Warning: source stepping failed\n"
+                                        "Error: The operating point could not be simulated successfully.\n")
+    assert simulator.operating_point_failed(deck)
+    deck.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+    assert not simulator.operating_point_failed(deck)
+    assert not simulator.operating_point_failed(tmp_path / "none.sp")
