@@ -303,7 +303,8 @@ cclk_wire clk_out 0 150f
         band, v = points[index]
         return sweep_point(setting, f"{name}_{index}", setting.folder / name / f"point{index}", circuit, band, v)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(points)))) as pool:
+    pool_size = max(1, min(workers, len(points)))
+    with ThreadPoolExecutor(max_workers=pool_size) as pool:
         results = list(pool.map(run, range(len(points))))
     table = {point: f for point, (f, _, _) in zip(points, results)}
     if len(table) != len(points):
@@ -314,7 +315,7 @@ cclk_wire clk_out 0 150f
     say(f"ring sweep {name}: {len(points) - len(idle)} of {len(points)} points periodic"
         + (f" by {min(settled) * 1e9:.1f} to {max(settled) * 1e9:.1f} ns" if settled else "")
         + (f", not running: {', '.join(idle)}" if idle else "")
-        + f" ({cpu:.0f} CPU-s, {workers} at a time)")
+        + f" ({cpu:.0f} CPU-s, {pool_size} at a time)")
     return table, cpu
 
 

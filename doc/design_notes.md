@@ -136,3 +136,14 @@ Hand run I (typ, at commit 773c41e, the first ring fit in its core context) star
 | The comparator's first decision at −0.75 mV read high at slow | The latch had not resolved 2.5 ns after its edge | The bench reads it 18 ns after the edge |
 | A chain of ANGLE writes walked the trim to −107 LSB and left code 3 38° off | Each write searched around the present trim | The angle bench restores the trim of code 4 before each write, as at start-up |
 | The model's angle trajectory matched the settling runs only to 26 % (typ) and 55 to 68 % (slow, fast) | The transistor runs released the preset with the FVCs still starting up, and both transconductors took 0.5 to 2 µs to deliver current after their enable, which the model does at once | The preset run starts from an operating point; the transconductors' enable is being made fast |
+
+## Ring start
+
+Every run that starts the transistor ring (the fit's points and the loop's alignment run) now takes an operating point with one ring node (n1) held at 0 V, so the floor filter node, the mirror gates and the floor device's gate start at their DC values, and the ring is released at t = 0. A fit point is read once two successive spans of six ring cycles, after the first four, agree within 100 ppm; a point that does not agree within 120 cycles fails the fit. The points run side by side, two ngspice processes at a time with one thread each.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the floor filter in the ring, a fit point from uic read 535 MHz where the ring runs at 970 MHz (slow, band 5, 0.55 V), and a 150 ns run at 0.625 V ran at 614 MHz with the filter node at 45 mV after 120 ns | From uic the 2 pF filter node starts at 0 V and charges through 500 kΩ, so the floor stays off for microseconds (review findings 40 and 41) | Points start from the held operating point. The same 150 ns run then sat at 0.468 V on the filter node from the start and ran between 1025.86 and 1026.05 MHz from 11 to 140 ns |
+| The held operating point of a fit point cost 21 CPU-s, most of the point | gmin stepping fails on this deck before source stepping finds the point | `option gminsteps=0` takes source stepping at once (5 CPU-s, the same operating point). Where source stepping fails as well (band 4 at 0.675 V, fast), the point is rerun with gmin stepping |
+| The alignment run's held operating point was still in dynamic gmin stepping after 9.4 CPU-minutes, when it was stopped (fast, a test run from a preset-run snapshot) | The same as above, on the whole core | The alignment run also goes straight to source stepping, and retries with gmin stepping where that fails |
+| The alignment test's ring did not read periodic on its raw edges, its frequency falling 0.17 % in every six cycles | V_CTRL moved by 9 mV in 50 ns, because that test started from a snapshot that was not locked | The alignment run reads the ring's edges on the phase that the fit gives at its own V_CTRL, so only the ring's start shows, and requires two spans to agree within 200 ppm. The divider's phase is taken from either edge of fb/4, and the run is cut from 100 to 60 ns |
