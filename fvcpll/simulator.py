@@ -230,14 +230,18 @@ def sweep_point(setting, name, folder, circuit, band, v):
     bench.spiceinit(folder)
     vdd = setting.vdd
     cpu = 0.0
-    for gmin_stepping in (False, True):
+
+    # Start with n1 held low, where the held ring already draws its current
+    # At typ, band 4 at 0.3 V, that start gave NaN whichever stepping ran, while n1 held at V_DD converged.
+    attempts = [(0.0, False), (vdd, False), (0.0, True)]
+    for attempt, (hold, gmin_stepping) in enumerate(attempts):
         body = f"""{circuit}
 vb0 b0 0 dc {vdd * (band & 1)}
 vb1 b1 0 dc {vdd * ((band >> 1) & 1)}
 vb2 b2 0 dc {vdd * (band >> 2)}
 vctl vctrl 0 dc {v}
 * Hold one ring node for the operating point; a free ring's has no solution to hold
-.ic v(xvco.n1)=0
+.ic v(xvco.n1)={hold}
 .save v(out)
 {sweep_control(vdd, gmin_stepping)}"""
         deck = setting.deck(name, body, folder)
@@ -245,10 +249,12 @@ vctl vctrl 0 dc {v}
             cpu += ngspice(setting, deck, measures_may_fail=True)
             break
         except SimulationError as error:
-            if gmin_stepping or not operating_point_failed(deck):
+            if attempt == len(attempts) - 1 or not operating_point_failed(deck):
                 raise
             cpu += error.cpu
-            say(f"{name}: source stepping found no operating point, retrying with gmin stepping")
+            hold, gmin_stepping = attempts[attempt + 1]
+            say(f"{name}: no operating point found, retrying with n1 held at {hold:g} V"
+                + (" and gmin stepping" if gmin_stepping else ""))
     m = re.search(r"^sweep state (\d)", deck.with_suffix(".log").read_text(errors="replace"), re.MULTILINE)
     if not m:
         raise SimulationError(f"{name}: the sweep point printed no state")
