@@ -384,7 +384,8 @@ def snapshots(setting, settle):
             for k in range(settle["count"] + 1)]
 
 
-def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None, gmin_stepping=False):
+def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None, hold=0.0,
+                    gmin_stepping=False):
     """The whole transistor deck from one snapshot of the settling run.
 
     Without a running state the ring and its dividers start from an operating
@@ -400,7 +401,7 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
         nodes.update({k: v for k, v in running.items() if ring_node(k)})
     else:
         # Hold one ring node, since a free ring's operating point has no solution to hold
-        nodes[RING_HOLD] = 0.0
+        nodes[RING_HOLD] = hold
     # Go straight to source stepping, because gmin stepping ran for minutes on the held ring and failed
     options = "option method=trap" + (" gminsteps=0" if running is None and not gmin_stepping else "")
     override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
@@ -439,16 +440,20 @@ def align(setting, ring, settle):
     shots = snapshots(setting, settle)
     t_last, last = shots[-1]
     cpu = 0.0
-    for gmin_stepping in (False, True):
-        deck = transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0, gmin_stepping=gmin_stepping)
+    attempts = [(0.0, False), (setting.vdd, False), (0.0, True)]
+    for attempt, (hold, gmin_stepping) in enumerate(attempts):
+        deck = transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0, hold=hold,
+                               gmin_stepping=gmin_stepping)
         try:
             cpu += ngspice(setting, deck)
             break
         except SimulationError as error:
-            if gmin_stepping or not simulator.operating_point_failed(deck):
+            if attempt == len(attempts) - 1 or not simulator.operating_point_failed(deck):
                 raise
             cpu += error.cpu
-            say("alignment run: source stepping found no operating point, retrying with gmin stepping")
+            hold, gmin_stepping = attempts[attempt + 1]
+            say(f"alignment run: no operating point found, retrying with the ring held at {hold:g} V"
+                + (" and gmin stepping" if gmin_stepping else ""))
     waves = measure.read_wrdata(setting.folder / "align.txt", WAVES)
     end, running = snapshot(setting.folder / "align_end.ic")
     half = setting.vdd / 2
