@@ -35,9 +35,10 @@ FIRST_CHECK_NS = 600
 SPUR_TONES = (12.5e6, 25e6, 37.5e6, 50e6)
 
 # Nets and instances that the fitted model stands in for, and that the transistor run takes from
-# a running transistor ring rather than from the settling run
-RING_NETS = ("xcore.vco_out", "xcore.ib_vco", "xcore.fb", "xcore.f2", "fb4", "xcore.mc", "xcore.pre_out", "xcore.odiv",
-             "clk_out", "clk_load", "fb4_load")
+# a running transistor ring rather than from the settling run. The bias cell's ib_vco branch (o4) is
+# among them, because in the settling run it drives the model's resistor, not the ring's diode.
+RING_NETS = ("xcore.vco_out", "xcore.ib_vco", "xcore.xbias.o4", "xcore.fb", "xcore.f2", "fb4", "xcore.mc",
+             "xcore.pre_out", "xcore.odiv", "clk_out", "clk_load", "fb4_load")
 RING_PARTS = ("xcore.xvco.", "xcore.xpre.", "xcore.xcnt.", "xcore.xdiv_f2.", "xcore.xdiv_f4.",
               "xcore.xoutdiv.", "xcore.xoutbuf.", "xclk_load.", "xfb4_load.")
 BEHAVIOURAL = ("xvco", "xpre", "xcnt", "xdiv_f2", "xdiv_f4")

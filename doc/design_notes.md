@@ -147,4 +147,4 @@ Every run that starts the transistor ring (the fit's points and the loop's align
 | The held operating point of a fit point cost 21 CPU-s, most of the point | gmin stepping fails on this deck before source stepping finds the point | `option gminsteps=0` takes source stepping at once (5 CPU-s, the same operating point). Where source stepping fails as well (band 4 at 0.675 V, fast), the point is rerun with gmin stepping |
 | The alignment run's held operating point was still in dynamic gmin stepping after 9.4 CPU-minutes, when it was stopped (fast, a test run from a preset-run snapshot) | The same as above, on the whole core | The alignment run also goes straight to source stepping, and retries with gmin stepping where that fails |
 | The alignment test's ring did not read periodic on its raw edges, its frequency falling 0.17 % in every six cycles | V_CTRL moved by 9 mV in 50 ns, because that test started from a snapshot that was not locked | The alignment run reads the ring's edges on the phase that the fit gives at its own V_CTRL, so only the ring's start shows, and requires two spans to agree within 200 ppm. The divider's phase is taken from either edge of fb/4, and the run is cut from 100 to 60 ns |
-| The fit at typ stopped at band 4, 0.3 V, every node NaN after source stepping, gmin stepping and the transient operating point had all failed (model bench, 16:47 UTC) | Not found. The same point converged in 5.4 CPU-s with n1 held at V_DD, and with neither another node held, node sets, rshunt nor noopiter | A point whose operating point fails is rerun with n1 held at V_DD (the ring then starts from an idle supply at V_DD), and then with gmin stepping. The alignment run takes the same order |
+| The fit at typ stopped at band 4, 0.3 V, every node NaN after source stepping, gmin stepping and the transient operating point had all failed (model bench, 16:47 UTC) | Not found. The same point converged in 5.4 CPU-s with n1 held at V_DD, while holding n3 as well, node sets on the bias nodes, rshunt = 1e12 and noopiter all left it failing | A point whose operating point fails is rerun with n1 held at V_DD (the ring then starts from an idle supply at V_DD), and then with gmin stepping. The alignment run takes the same order |
