@@ -151,3 +151,5 @@ Every run that starts the transistor ring (the fit's points and the loop's align
 | In a test of the alignment run at fast (band 4, from a 250 ns preset-run snapshot), the transistor ring ran 0.67 % above the fit at its own V_CTRL, and its floor filter node sat 1.06 mV above ib_vco at 60 ns | The run held the bias cell's ib_vco branch (xbias.o4) at its settling-run value, where that branch drives the ring model's 50 kΩ and not the ring's diode, so the operating point left a floor current about 1 % high in the 1 µs filter | o4 starts free with the ring's nodes. The same test then ran 0.074 % above the fit, the filter node within 0.08 mV of ib_vco, periodic by 40.2 ns of the 60 ns run (654 CPU-s) |
 
 The ring fits of `signoff sim signoff/fvcpll.toml loop` at commit cb2b6b1 gave band 5 at slow (1 GHz at 0.591 V, K_V = 0.74 /V, gain code 2, 432 CPU-s for 13 points) and band 4 at fast (1 GHz at 0.504 V, K_V = 1.17 /V, gain code 0, 541 CPU-s). The sign-off run of c4062ea, before the filter, had read 0.619 V at slow from the uic start. On the same slot and load, one point at slow (band 5, 0.55 V) took 26.8 CPU-s for the old 28 ns from uic and 32.3 CPU-s from the held start, so a fit point costs about a fifth more, while the fit's wall time is halved by its two workers. At typ every point of the model bench's fit failed its operating point with n1 held low and converged with n1 at V_DD, which costs about 15 CPU-s a point and a longer start. That run (`python -m fvcpll.modelbench --corner typ` at commit a07beed, one sweep point at a time) found bands 4 to 6 locking 1 GHz inside the window, 1 GHz at 0.676 V in band 4 (K_V = 0.854 /V) and at 0.374 V in band 6 (K_V = 1.203 /V), and took 1166 CPU-s for its 18 ring points and 1665.6 CPU-s in all, about three times the 440 to 544 CPU-s of earlier model benches. Which hold to try first at typ is open, and so is the choice itself: at slow, band 5 and 0.55 V, 120 ns runs from the two holds read 970.22 MHz (n1 low) and 969.20 MHz (n1 at V_DD) at 16 to 18 ns, and 970.37 and 969.43 MHz at about 104 ns, so the start leaves a 0.1 % offset that outlasts the periodicity check and drifts by less than 2 ppm a ns. The cause is not found. The bottom plates of the switched-off bank capacitors, which have no DC path but the off switches, are the first suspect. Until it is found, the alignment run and the fit must start from the same hold, which at typ they may not.
+
+The loop at fast (`signoff sim signoff/fvcpll.toml loop --corner fast` at commit cb2b6b1, before o4 was freed) settled at 380.4° against 385.7° with V_CTRL at 0.5047 V (2633 CPU-s), and its alignment run found the ring periodic by 20.5 ns at +0.583 % from the fit at its V_CTRL, fb edges of 20 and 20 ring cycles (514 CPU-s), the same offset as the fast test before the fix. Its transistor run was stopped unfinished, so it printed no start error. The loop at slow was stopped in its settling run at 2.52 µs. Neither loop has been run on the present code.
