@@ -30,7 +30,9 @@ PRESET_CYCLES = 25
 PRESET_NS = PRESET_CYCLES * 20
 DRIFT_CYCLES = 10
 SNAPSHOT_STEP_NS = 0.25
-ALIGN_NS = 100
+ALIGN_NS = 60
+ALIGN_PERIODIC_PPM = 200.0
+RING_HOLD = "xcore.xvco.n1"
 TRANSISTOR_NS = 230
 HOLD_CYCLES = 20
 STOP_HOLD_CYCLES = 40
@@ -40,9 +42,10 @@ SPUR_TONES = (12.5e6, 25e6, 37.5e6, 50e6)
 REF_WIRE_F = 15e-15
 
 # Nets and instances that the fitted model stands in for, and that the transistor run takes from
-# a running transistor ring rather than from the settling run
-RING_NETS = ("xcore.vco_out", "xcore.ib_vco", "xcore.fb", "xcore.f2", "fb4", "xcore.mc", "xcore.pre_out", "xcore.odiv",
-             "clk_out", "clk_load", "fb4_load")
+# a running transistor ring rather than from the settling run. The bias cell's ib_vco branch (o4) is
+# among them, because in the settling run it drives the model's resistor, not the ring's diode.
+RING_NETS = ("xcore.vco_out", "xcore.ib_vco", "xcore.xbias.o4", "xcore.fb", "xcore.f2", "fb4", "xcore.mc",
+             "xcore.pre_out", "xcore.odiv", "clk_out", "clk_load", "fb4_load")
 RING_PARTS = ("xcore.xvco.", "xcore.xpre.", "xcore.xcnt.", "xcore.xdiv_f2.", "xcore.xdiv_f4.",
               "xcore.xoutdiv.", "xcore.xoutbuf.", "xclk_load.", "xfb4_load.")
 BEHAVIOURAL = ("xvco", "xpre", "xcnt", "xdiv_f2", "xdiv_f4", "xoutdiv")
@@ -420,10 +423,13 @@ def snapshots(setting, settle):
             for k in range(settle["count"] + 1)]
 
 
-def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None):
+def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None, hold=0.0,
+                    gmin_stepping=False):
     """The whole transistor deck from one snapshot of the settling run.
 
-    Without a running state the ring and its dividers start from zero. With
+    Without a running state the ring and its dividers start from an operating
+    point with one ring node held and every other block held at the snapshot,
+    so the floor filter and the mirror gates start at their DC values. With
     one, their nodes come from the end of the alignment run, where the
     transistor ring runs in its regular state, so that nothing but V_CTRL's
     offset disturbs the start.
@@ -432,10 +438,13 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
     nodes = {k: v for k, v in nodes.items() if not ring_node(k)}
     if running is not None:
         nodes.update({k: v for k, v in running.items() if ring_node(k)})
+    else:
+        # Hold one ring node, since a free ring's operating point has no solution to hold
+        nodes[RING_HOLD] = hold
+    # Go straight to source stepping, because gmin stepping ran for minutes on the held ring and failed
+    options = "option method=trap" + (" gminsteps=0" if running is None and not gmin_stepping else "")
     override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
     delay = (settle["ref_delay"] - t_start) % REF_PERIOD
-    # Start a ring with no state from zero; an operating point of a free ring has no solution to hold
-    start_mode = " uic" if running is None else ""
     body = f"""
 .include {ROOT / 'blocks' / 'fvcpll_core.sp'}
 {harness(setting, ring['band'], ring['gain'], delay, 0, 0)}
@@ -443,8 +452,8 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
 .save v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 .control
 set noaskquit
-option method=trap
-tran 20p {length_ns}n 0 20p{start_mode}
+{options}
+tran 20p {length_ns}n 0 20p
 wrdata {name}.txt v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 wrnodev {name}_end.ic
 .endc
@@ -461,29 +470,72 @@ START_TOLERANCE = 2e-3
 def align(setting, ring, settle):
     """Run the transistor ring into its regular state and pick the snapshot that meets it.
 
-    The alignment run starts the ring and its dividers from zero. Its end state
-    is taken for them, and the settling run's snapshot is chosen so that the
-    next settled fb/4 edge comes when the running transistor divider gives its own.
+    The alignment run starts the ring and its dividers from an operating point
+    with one ring node held. Once the ring is periodic and the feedback divider
+    counts N, its end state is taken for them, and the settling run's snapshot
+    is chosen so that the next settled fb/4 edge comes when the running
+    transistor divider gives its own.
     """
     shots = snapshots(setting, settle)
     t_last, last = shots[-1]
-    cpu = ngspice(setting, transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0))
+    cpu = 0.0
+    attempts = [(0.0, False), (setting.vdd, False), (0.0, True)]
+    for attempt, (hold, gmin_stepping) in enumerate(attempts):
+        deck = transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0, hold=hold,
+                               gmin_stepping=gmin_stepping)
+        try:
+            cpu += ngspice(setting, deck)
+            break
+        except SimulationError as error:
+            if attempt == len(attempts) - 1 or not simulator.operating_point_failed(deck):
+                raise
+            cpu += error.cpu
+            hold, gmin_stepping = attempts[attempt + 1]
+            say(f"alignment run: no operating point found, retrying with the ring held at {hold:g} V"
+                + (" and gmin stepping" if gmin_stepping else ""))
     waves = measure.read_wrdata(setting.folder / "align.txt", WAVES)
     end, running = snapshot(setting.folder / "align_end.ic")
-    f4 = measure.crossings(waves["time"], waves["f4"], setting.vdd / 2)
-    f4 = f4[f4 > START_UP]
-    if f4.size < 1:
-        raise SimulationError("the transistor feedback divider gave no regular fb/4 edge in the alignment run")
+    half = setting.vdd / 2
+
+    # Check that the ring runs at a steady ratio to the fit before its state is taken
+    # V_CTRL still moves a little in this run, so the edges are read on the fit's own phase.
+    time = waves["time"]
+    fitted = frequency(ring["coeffs"], waves["vctrl"])
+    fit_phase = np.concatenate(([0.0], np.cumsum(np.diff(time) * (fitted[1:] + fitted[:-1]) / 2)))
+    if not np.all(np.diff(fit_phase) > 0):
+        raise SimulationError("the ring fit gives no rising phase over the alignment run's V_CTRL")
+    clk = measure.crossings(time, waves["clk"], half)
+    ratio, periodic_phase = simulator.periodic_frequency(np.interp(clk, time, fit_phase),
+                                                         tolerance_ppm=ALIGN_PERIODIC_PPM)
+    periodic = float(np.interp(periodic_phase, fit_phase, time))
+
+    # Check that the divider counts N
+    fb = measure.crossings(waves["time"], waves["fb"], half)
+    fb = fb[fb > START_UP]
+    if fb.size < 2:
+        raise SimulationError("the transistor feedback divider gave fewer than two fb edges in the alignment run")
+    moduli = [measure.count_edges(clk, a, b) for a, b in zip(fb[:-1], fb[1:])]
+    if any(m != N for m in moduli):
+        raise SimulationError(f"the transistor feedback divider counted {moduli} in the alignment run, not {N}")
+
+    # Phase of the divider from its last fb/4 edge, a falling edge taken as a rise half a period later
     edges = settle["f4_edges"]
     period4 = float(np.mean(np.diff(edges[-4:])))
+    rises = measure.crossings(waves["time"], waves["f4"], half)
+    falls = measure.crossings(waves["time"], waves["f4"], half, rising=False)
+    phases = np.concatenate((rises[rises > START_UP], falls[falls > START_UP] + period4 / 2))
+    if phases.size < 1:
+        raise SimulationError("the transistor feedback divider gave no regular fb/4 edge in the alignment run")
     # Time from the alignment run's end to the transistor divider's next fb/4 edge
-    ahead = (f4[-1] - end) % period4
+    ahead = (float(np.max(phases)) - end) % period4
 
     def miss(t_k):
         to_next = (edges[-1] - t_k) % period4
         return abs((to_next - ahead + period4 / 2) % period4 - period4 / 2)
 
     t_start, start = min(shots, key=lambda shot: miss(shot[0]))
+    say(f"alignment run: ring periodic by {periodic * 1e9:.1f} ns at {(ratio - 1) * 100:+.3f} % from the fit "
+        f"at its V_CTRL, fb edges of {moduli} ring cycles")
     return start, running, miss(t_start), ahead, cpu
 
 

@@ -146,3 +146,20 @@ Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrot
 | The comparator's first decision at −0.75 mV read high at slow | The latch had not resolved 2.5 ns after its edge | The bench reads it 18 ns after the edge |
 | A chain of ANGLE writes walked the trim to −107 LSB and left code 3 38° off | Each write searched around the present trim | The angle bench restores the trim of code 4 before each write, as at start-up |
 | The model's angle trajectory matched the settling runs only to 26 % (typ) and 55 to 68 % (slow, fast) | The transistor runs released the preset with the FVCs still starting up, and both transconductors took 0.5 to 2 µs to deliver current after their enable, which the model does at once | The preset run starts from an operating point; the transconductors' enable is being made fast |
+
+## Ring start
+
+Every run that starts the transistor ring (the fit's points and the loop's alignment run) now takes an operating point with one ring node (n1) held at 0 V, so the floor filter node, the mirror gates and the floor device's gate start at their DC values, and the ring is released at t = 0. A fit point is read once two successive spans of six ring cycles, after the first four, agree within 100 ppm; a point that does not agree within 120 cycles fails the fit. The points run side by side, two ngspice processes at a time with one thread each.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the floor filter in the ring, a fit point from uic read 535 MHz where the ring runs at 970 MHz (slow, band 5, 0.55 V), and a 150 ns run at 0.625 V ran at 614 MHz with the filter node at 45 mV after 120 ns | From uic the 2 pF filter node starts at 0 V and charges through 500 kΩ, so the floor stays off for microseconds (review findings 40 and 41) | Points start from the held operating point. The same 150 ns run then sat at 0.468 V on the filter node from the start and ran between 1025.86 and 1026.05 MHz from 11 to 140 ns |
+| The held operating point of a fit point cost 21 CPU-s, most of the point | gmin stepping fails on this deck before source stepping finds the point | `option gminsteps=0` takes source stepping at once (5 CPU-s, the same operating point). Where source stepping fails as well (band 4 at 0.675 V, fast), the point is rerun with gmin stepping |
+| The alignment run's held operating point was still in dynamic gmin stepping after 9.4 CPU-minutes, when it was stopped (fast, a test run from a preset-run snapshot) | The same as above, on the whole core | The alignment run also goes straight to source stepping, and retries with gmin stepping where that fails |
+| The alignment test's ring did not read periodic on its raw edges, its frequency falling 0.17 % in every six cycles | V_CTRL moved by 9 mV in 50 ns, because that test started from a snapshot that was not locked | The alignment run reads the ring's edges on the phase that the fit gives at its own V_CTRL, so only the ring's start shows, and requires two spans to agree within 200 ppm. The divider's phase is taken from either edge of fb/4, and the run is cut from 100 to 60 ns |
+| The fit at typ stopped at band 4, 0.3 V, every node NaN after source stepping, gmin stepping and the transient operating point had all failed (model bench, 16:47 UTC) | Not found. The same point converged in 5.4 CPU-s with n1 held at V_DD, while holding n3 as well, node sets on the bias nodes, rshunt = 1e12 and noopiter all left it failing | A point whose operating point fails is rerun with n1 held at V_DD (the ring then starts from an idle supply at V_DD), and then with gmin stepping. The alignment run takes the same order |
+| In a test of the alignment run at fast (band 4, from a 250 ns preset-run snapshot), the transistor ring ran 0.67 % above the fit at its own V_CTRL, and its floor filter node sat 1.06 mV above ib_vco at 60 ns | The run held the bias cell's ib_vco branch (xbias.o4) at its settling-run value, where that branch drives the ring model's 50 kΩ and not the ring's diode, so the operating point left a floor current about 1 % high in the 1 µs filter | o4 starts free with the ring's nodes. The same test then ran 0.074 % above the fit, the filter node within 0.08 mV of ib_vco, periodic by 40.2 ns of the 60 ns run (654 CPU-s) |
+
+The ring fits of `signoff sim signoff/fvcpll.toml loop` at commit cb2b6b1 gave band 5 at slow (1 GHz at 0.591 V, K_V = 0.74 /V, gain code 2, 432 CPU-s for 13 points) and band 4 at fast (1 GHz at 0.504 V, K_V = 1.17 /V, gain code 0, 541 CPU-s). The sign-off run of c4062ea, before the filter, had read 0.619 V at slow from the uic start. On the same slot and load, one point at slow (band 5, 0.55 V) took 26.8 CPU-s for the old 28 ns from uic and 32.3 CPU-s from the held start, so a fit point costs about a fifth more, while the fit's wall time is halved by its two workers. At typ every point of the model bench's fit failed its operating point with n1 held low and converged with n1 at V_DD, which costs about 15 CPU-s a point and a longer start. That run (`python -m fvcpll.modelbench --corner typ` at commit a07beed, one sweep point at a time) found bands 4 to 6 locking 1 GHz inside the window, 1 GHz at 0.676 V in band 4 (K_V = 0.854 /V) and at 0.374 V in band 6 (K_V = 1.203 /V), and took 1166 CPU-s for its 18 ring points and 1665.6 CPU-s in all, about three times the 440 to 544 CPU-s of earlier model benches. Which hold to try first at typ is open, and so is the choice itself: at slow, band 5 and 0.55 V, 120 ns runs from the two holds read 970.22 MHz (n1 low) and 969.20 MHz (n1 at V_DD) at 16 to 18 ns, and 970.37 and 969.43 MHz at about 104 ns, so the start leaves a 0.1 % offset that outlasts the periodicity check and drifts by less than 2 ppm a ns. The cause is not found. The bottom plates of the switched-off bank capacitors, which have no DC path but the off switches, are the first suspect. Until it is found, the alignment run and the fit must start from the same hold, which at typ they may not.
+
+The loop at fast (`signoff sim signoff/fvcpll.toml loop --corner fast` at commit cb2b6b1, before o4 was freed) settled at 380.4° against 385.7° with V_CTRL at 0.5047 V (2633 CPU-s), and its alignment run found the ring periodic by 20.5 ns at +0.583 % from the fit at its V_CTRL, fb edges of 20 and 20 ring cycles (514 CPU-s), the same offset as the fast test before the fix. Its transistor run was stopped unfinished, so it printed no start error. The loop at slow was stopped in its settling run at 2.52 µs. Neither loop has been run on the present code.
