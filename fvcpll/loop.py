@@ -479,7 +479,7 @@ def align(setting, ring, settle):
     shots = snapshots(setting, settle)
     t_last, last = shots[-1]
     cpu = 0.0
-    attempts = [(0.0, False), (setting.vdd, False), (0.0, True)]
+    attempts = [(setting.vdd, False), (0.0, False), (0.0, True)]
     for attempt, (hold, gmin_stepping) in enumerate(attempts):
         deck = transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0, hold=hold,
                                gmin_stepping=gmin_stepping)

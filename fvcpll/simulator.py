@@ -22,7 +22,7 @@ GOOD_ENOUGH_V = 0.12
 WINDOW_V = (0.30, 0.80)
 
 # Ring sweep points, each from an operating point with the ring held
-RING_WORKERS = 2
+RING_WORKERS = 4
 SKIP_CYCLES = 4
 SPAN_CYCLES = 6
 PERIODIC_PPM = 100.0
@@ -231,9 +231,11 @@ def sweep_point(setting, name, folder, circuit, band, v):
     vdd = setting.vdd
     cpu = 0.0
 
-    # Start with n1 held low, where the held ring already draws its current
-    # At typ, band 4 at 0.3 V, that start gave NaN whichever stepping ran, while n1 held at V_DD converged.
-    attempts = [(0.0, False), (vdd, False), (0.0, True)]
+    # Start with n1 held at V_DD
+    # With n1 held low every typ point gave NaN whichever stepping ran, while n1 held at V_DD
+    # converged at typ, slow and fast. The alignment run holds the ring the same way, because
+    # the two holds leave the ring about 0.1 % apart at slow.
+    attempts = [(vdd, False), (0.0, False), (0.0, True)]
     for attempt, (hold, gmin_stepping) in enumerate(attempts):
         body = f"""{circuit}
 vb0 b0 0 dc {vdd * (band & 1)}
