@@ -101,11 +101,19 @@ Two commands do all the set-up on a fresh machine:
 | `make logic` | synthesises the logic, runs its reset test and its cases around the model |
 | `make test` | runs the project's tests |
 
-Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings slow_cold, fast_hot, slow_rbcs (slow devices, fast passives, 125 °C) and fast_rwcs (fast devices, slow passives, −40 °C), all at 1.14 V, and prints FAILED for any run that fails; it takes about two hours, is not part of CI, and each block note's Crossings section holds its results. `python3 -m fvcpll.anglebench --corner typ --seed 1` runs one mismatch sample of the angle bench in about 1.5 CPU-minutes (doc/notes/angle.md). `make plots` redraws the figures in plots/ from the runs' outputs, and `make phase-noise` redraws plots/phase_noise.png from a model bench run at typ. `make sizing` builds the gm/ID and inverter delay tables into build/sizing/ (the sizing note tells how to read them), and `make ringnoise` estimates the ring's phase noise at typ, slow and fast.
+Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings slow_cold, fast_hot, slow_rbcs (slow devices, fast passives, 125 °C) and fast_rwcs (fast devices, slow passives, −40 °C), all at 1.14 V, and prints FAILED for any run that fails; it takes about two hours, is not part of CI, and each block note's Crossings section holds its results. `python3 -m fvcpll.anglebench --corner typ --seed 1` runs one mismatch sample of the angle bench in about 2 to 3.5 CPU-minutes (doc/notes/angle.md). `make plots` redraws the three figures in plots/ (tuning curves, lock transient, phase noise by source) from the vco, loop and model bench folders of a sign-off run at typ, by default `build/signoff/fvcpll/spec` (`make plots RUN=folder` names another). `make sizing` builds the gm/ID and inverter delay tables into build/sizing/ (the sizing note tells how to read them), and `make ringnoise` estimates the ring's phase noise at typ, slow and fast.
 
 ## How the loop is judged
 
-A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. The settling run has the ring and the feedback divider as a model whose frequency against V_CTRL is fitted at that corner from the ring's own transistors, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, with the gain code that the logic's rule gives from fb4 counts at vlo and vhi on the fitted ring, from an operating point of the preset (with the ring model's state and V_CTRL held), releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs (4.8 µs at slow, where the phase path's tail is slowest). The log lists which blocks each run holds as transistors, with their MOSFET counts. The transistor run then starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value, and must show ten feedback edges in ten reference periods (a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges), exactly N ring cycles in each, and V_CTRL moving against the frequency error at the start. The ring is fitted in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. The transistor run's ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges. The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run. model_error_pct is the RMS, over every fb/4 edge of the settling run, of the gap between the stepped model's angle and the run's angle, each measured from its own final angle, divided by the run's largest distance from its final angle, in percent; the model is stepped from the same start with the FVC transfer, both transconductors, the XOR's poles and C_C measured at that corner by short decks.
+A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place.
+
+The ring is fitted first, in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. Each fit point is its own ngspice run, four at a time. It starts from an operating point with one ring node (n1) held at V_DD, so that the floor filter, the mirror gates and the floor device's gate begin at their DC values, and it is read only once two successive spans of six cycles agree within 100 ppm.
+
+The settling run has the ring and its dividers (the feedback divider and the output divider, which the loop never sees) as a model whose frequency against V_CTRL is that fit, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, with the gain code that the logic's rule gives from fb4 counts at vlo and vhi on the fitted ring. A preset run of 25 reference cycles, from an operating point with the ring model's state and V_CTRL held, lets the FVCs finish their start-up before the release. The settling run then releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs (4.8 µs at slow, where the phase path's tail is slowest). The log lists which blocks each run holds as transistors, with their MOSFET counts.
+
+The transistor run starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value. Its ring and dividers take their state from a 60 ns alignment run, which starts them from an operating point with the settled nodes and one ring node held and checks that the ring runs periodic at the fit's frequency and that every fb period is N ring cycles. The transistor run must show ten feedback edges in ten reference periods (a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges), exactly N ring cycles in each, and V_CTRL moving against the frequency error at the start. Its ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges.
+
+The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run. model_error_pct is the RMS, over every fb/4 edge of the settling run, of the gap between the stepped model's angle and the run's angle, each measured from its own final angle, divided by the run's largest distance from its final angle, in percent. The model is stepped from the same start (the preset's end state of the XOR filter and the FVC holds) with the FVC transfer, both transconductors, the XOR's poles and C_C measured at that corner by short decks.
 
 ## Where things are
 
