@@ -124,24 +124,25 @@ inf means that the angle was still more than 3° from the programmed one at the 
 
 ### Jitter by source
 
-Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. plots/phase_noise.png was drawn by `python3 -m fvcpll.modelbench --corner typ --plot plots/phase_noise.png` (`make phase-noise`) at 05:40 UTC on the same blocks, which gave the same typ figures.
+Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. They come from the model bench of the clean-clone sign-off run of commit ec1eddd (started 18:00 UTC), on the ring with its floor low-pass. The model bench writes the spectra by source into phase_noise.txt in its run folder, and `make plots` draws plots/phase_noise.png from the typ run's file.
 
-| Source (ps) | typ (band 5) | slow (band 6) | fast (band 4) |
+| Source (ps) | typ (band 6) | slow (band 6) | fast (band 5) |
 |---|---|---|---|
-| ring | 82.7 | 179.6 | 68.9 |
-| ota_phase | 16.3 | 30.0 | 12.1 |
-| ota_freq white | 10.9 | 18.8 | 8.5 |
-| fvc_ref sampling | 10.1 | 14.9 | 9.2 |
-| fvc_fb sampling | 10.1 | 14.9 | 9.2 |
-| itrim over gm_p | 7.0 | 11.2 | 8.1 |
-| ota_freq flicker | 5.2 | 6.6 | 5.1 |
-| ramp ratio flicker | 2.8 | 3.0 | 3.0 |
-| xorpd | 1.0 | 1.9 | 0.7 |
-| vref | 0.6 | 1.2 | 0.4 |
-| dividers, buffers | 0.04, 0.02 | 0.05, 0.03 | 0.04, 0.02 |
-| total | 86.7 | 184.8 | 72.4 |
+| ring | 22.3 | 29.5 | 15.2 |
+| ota_phase | 13.3 | 18.7 | 10.6 |
+| ota_freq white | 9.2 | 14.9 | 6.8 |
+| fvc_ref sampling | 11.0 | 14.8 | 9.9 |
+| fvc_fb sampling | 11.0 | 14.8 | 9.9 |
+| itrim over gm_p | 8.2 | 7.0 | 7.1 |
+| ota_freq flicker | 5.0 | 7.5 | 3.9 |
+| ramp ratio flicker | 3.4 | 3.8 | 3.4 |
+| xorpd | 0.8 | 1.2 | 0.6 |
+| vref | 0.4 | 0.7 | 0.3 |
+| dividers, buffers | 0.04, 0.02 | 0.05, 0.03 | 0.05, 0.02 |
+| total | 33.2 | 44.7 | 25.8 |
+| FLL-only total | 82.3 | 118.3 | 69.1 |
 
-The ring dominates at every corner. Its L(1 MHz) of −74 to −76 dBc/Hz is 20 dB above the −96 dBc/Hz that the ring's own target asks for, and its 1/f³ corner lies near the loop bandwidth, so the loop does not suppress it. Without the ring, ota_phase leads, ahead of ota_freq, the two FVCs and itrim, all of them still first cuts.
+The ring still leads at every corner, at L(1 MHz) of −89.2, −89.6 and −88.5 dBc/Hz in the band the model bench ran (typ band 4, slow band 5, fast band 3), against the −95 dBc/Hz at slow that the plan's section "Jitter at the worst corner" asks for. Its filter resistor and the 1:1 mirror give most of that (vco note). Without the ring, ota_phase leads, ahead of the two FVCs, ota_freq and itrim, each of which misses its own noise target. The first-cut figures (86.7, 184.8 and 72.4 ps) and the later attempts are in the pending list's jitter row and in the design notes.
 
 ## Why the loop rows miss
 
