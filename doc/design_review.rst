@@ -275,37 +275,37 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - Jitter is 69.5 ps at slow against 15. The ring gives 60.7 ps of it, and every other line misses its first target; with every line at those targets and f_z at 0.25 MHz the closed forms still give about 17 ps.
      - high
      - The plan's section "Jitter at the worst corner": the ring at −95 dBc/Hz at slow or better, the FVC at 27 µV a sample on a slope of at least 0.8·V_F, ota_freq at 6 nV/√Hz, the phase path at 150 nV/√Hz RSS, f_z 0.45 to 0.55 MHz and f_c 1.1 to 1.5 MHz.
-     - STATUS39
+     - Waits for the noise redesign. The model bench prints each jitter line at every corner, now: 33.2, 44.7 and 25.8 ps at typ, slow and fast in the sign-off run of commit ec1eddd, of which the filtered ring gives 22.3, 29.5 and 15.2 ps (pending row jitter, unmet after three recorded attempts).
    * - 40
      - The bias cell's noise reaches the ring through the 21:1 floor and gives 88 % of its noise at 1 MHz. The floor's low-pass was left out because the loop's uic starts could not settle its node.
      - high
      - The floor gate line is low-passed inside the ring, and every run that starts the ring starts the filter node, the mirror gates and the floor gate at their DC values.
-     - STATUS40
+     - The 500 kΩ and 2 pF low-pass is in the ring, now, and the vco bench, the ring sweep, the alignment run and the ring noise start the ring from an operating point with one ring node held. L(1 MHz) is −87.3, −89.9 and −86.3 dBc/Hz at typ, slow and fast (``python -m fvcpll.ringnoise``, commit 853b3ab), about 11 dB better than without the filter and still short of −95 at slow (pending row ring-noise). Twice the minimum L on the ring PMOS was not tried, because the band plan misses fmin at two hot crossings and the ring PMOS now give only 1 to 8 % of the noise.
    * - 41
      - The ring fit read each point before the 1:1 mirror had settled, so at slow the transistor ring started 2.63 % above 1 GHz against 0.52 % predicted, and lock failed at slow and fast.
      - high
      - Fit points from settled bias nodes, read once the ring is periodic, and run side by side so that the fit's CPU does not grow.
-     - STATUS41
+     - Each fit point starts from a held operating point and is read once two spans of six cycles agree within 100 ppm, four points at a time, now. In the sign-off run of ec1eddd the transistor runs started +0.698 % (typ) and +0.461 % (slow) from 1 GHz against +0.654 % and +0.460 % predicted, and the alignment runs at typ, slow and fast ran within 0.05 % of the fit. The fit's CPU grew from about 27 to about 50 CPU-s a point.
    * - 42
      - The settling run at typ stopped at 1.07538 µs with "timestep too small" at the reference buffer's inner node, so the loop printed nothing at typ and lock_typ went back onto the pending list.
      - high
      - The numerical cause is removed, and no settling run may stop on a numerical error.
-     - STATUS42
+     - A 15 fF route load on ref removes trap's ringing on the bare reference net, with hand runs R1 (the stop reproduced) and R2 (the same deck past 1.075 µs) in the design notes, now. The settling run at typ then ran to its end and lock_typ was met in the sign-off run of ec1eddd (held at 377.4°), and no settling run stopped on a numerical error at typ, slow or fast there.
    * - 43
      - CI took 77.5 minutes on 8 cores, with the loop at slow at 3459 CPU-s, before the drawn ring's configuration and the flow.
      - medium
      - .ci/run within 60 minutes before the layout and the flow, configurations side by side, fit points side by side, the loop within 50 CPU-minutes a corner.
-     - STATUS43
+     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time, and the ring model stands in for the output divider in the settling run (16 % of its CPU), now. Not met: the loop bench took 5303 CPU-s at typ and 5494 at slow, and the sign-off run of ec1eddd took WALLMIN (pending row ci-time); the settling run's length waits for the noise redesign's faster phase path.
    * - 44
      - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
      - medium
      - The stepped model and the settling run start from the same state.
-     - STATUS44
+     - The preset runs 25 reference cycles, past V_F − V_R's start-up, and the model starts from the run's XOR filter and FVC holds, now. Not met: model_error_pct was 33.1 % at typ, 50.5 % at slow and MMFAST % at fast in the sign-off run of ec1eddd, because ota_freq's start-up after its enable is not in the model (pending row model_match).
    * - 45
      - One angle sample at slow printed no angle, because its comparator decided low, low, high and low across four rising thresholds, with 0.35 to 0.90 mV p-p of 25 MHz ripple on its input.
      - medium
      - A single threshold for the comparator, and the angle bench applies what the logic does with any sequence of decisions.
-     - STATUS45
+     - The angle bench clocks the comparator on the logic's 25 MHz clock with three votes a level and gives the model the measured decision table, on which the logic's own search runs, so every sample prints an angle, now (at most 1.62°, 1.73° and 1.28° at typ, slow and fast in the sign-off run of ec1eddd, 30 of 30 samples). Slow sample 6 stays in as a test case. The comparator's threshold there is still not single, because its latch decides against 17.8 mV at its inputs and its decision changes with the step cap; the latch waits for a redesign (pending row cmp-latch).
    * - 46
      - The first-cut FVC is still in the core. Its slope at f_ref is 0.73 of V_F/f_ref at slow, and at the crossings its transfer is not monotonic (slow_cold) or locks in the clip (fast_hot).
      - high
@@ -315,7 +315,7 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - fvcpll/loop.py, modelbench.py, modelmatch.py and ringnoise.py imported each other in a circle, and the committed phase-noise plot still showed the first-cut ring.
      - low
      - The simulator harness in a module of its own below the benches, and every committed plot redrawn from the run that the README names.
-     - STATUS47
+     - fvcpll/simulator.py holds Setting, the ngspice runner, the ring sweep and the band choice, and no module of fvcpll/ imports one that imports it, now (import graph read from the sources). ``make plots`` redraws the three committed plots from the vco, loop and model bench folders of a sign-off run at typ, and the model bench writes its phase noise by source for it, now.
    * - 48
      - The margin formula left out the FVC's averaging over its ramp and hold, about 30 ns on top of T_D, so f_c 1.1 MHz with f_z 0.5 MHz leaves 47.3° at slow.
      - high

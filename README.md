@@ -16,11 +16,11 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-This release holds every analog block as a transistor circuit, with a ring re-centred on the bias cell's current around a 1:1 mirror, a third cut of ota_freq whose gm_f follows 1/R at 1.4 times the first cut's ratio to gm_p, and transconductors that come on within 50 ns of their enable. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. Jitter is the row this release does not meet: the ring's phase noise and the FVCs', ota_freq's and ota_phase's noise hold it at about 35 to 70 ps against 15. The ring's layout, the logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
+This release holds every analog block as a transistor circuit, with the ring's floor gate line low-passed at 160 kHz, a third cut of ota_freq whose gm_f follows 1/R at 1.4 times the first cut's ratio to gm_p, and transconductors that come on within 50 ns of their enable. Every run that starts the transistor ring starts it from an operating point with one ring node held, so that the filter node and the mirror gates begin at their DC values. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. Jitter is the row this release does not meet: the ring's, the FVCs', ota_freq's and ota_phase's noise hold it at 26 to 45 ps against 15. The loop now locks at typ and slow on transistors, with each transistor run's ring starting within 0.05 % of the fit's prediction; at fast the settling run wandered by about ±4° and did not hold within 3°. The ring's layout, the logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
 
 ## Results
 
-Every figure comes from the schematic (transistors with junction areas and estimated wire loads) and names the run that made it. Unmet rows are marked as unmet.
+Every figure comes from the schematic (transistors with junction areas and estimated wire loads) or from the model fitted on it, and names the run that made it. Unmet rows are marked as unmet.
 
 ### Specification rows
 
@@ -29,41 +29,53 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | vco_fmin | ≤ 500 MHz | 399 (typ), 379 (slow), 463 (fast) | vco bench |
 | vco_fmax | ≥ 1000 MHz | 1911 (typ), 1709 (slow), 2214 (fast) | vco bench |
 | vco_overlap | ≥ 5 % | 29.4 (typ), 13.4 (slow), 40.1 (fast) | vco bench |
-| bw_fll | 0.4 to 1.5 MHz | 0.981 (typ), 0.537 (slow), 1.390 (fast) | model bench |
-| bw_pll | 0.4 to 1.5 MHz | 0.873 (typ), 0.437 (slow), 1.287 (fast) | model bench |
-| pm_fll | ≥ 50° | 74.5 (typ), 79.8 (slow), 69.6 (fast) | model bench |
-| pm_pll | ≥ 50° | 68.7 (typ), 54.5 (slow), 67.4 (fast) | model bench |
-| fll_settle | ≤ 3 µs at slow | 1.44 µs | model bench |
-| pll_settle | ≤ 15 µs at slow | 11.16 µs | model bench |
-| jitter | ≤ 15 ps | unmet after three recorded attempts: 46.8 (typ), 69.5 (slow), 35.5 (fast) ps, of which the ring gives 39.9, 60.7 and 29.1; FLL-only 86.0, 125.2, 72.2 ps. Estimates from simulated sensitivities and device noise | model bench |
-| supply_step (stretch) | ≤ 2.5 µs | 1.80 (typ), 3.84 (slow, missed), 1.52 (fast) | model bench |
-| lock_typ | locked | unmet: the settling run at typ stopped at 1.075 µs with "timestep too small" at the reference buffer's inner node, so the bench printed nothing at typ | loop bench |
-| lock (every corner) | locked | unmet: slow and fast settled (371.6° and 381.9°) and counted ten fb edges of 20 ring cycles, but their transistor rings started 2.63 % and 1.05 % above 1 GHz where 0.52 % and 0.69 % were predicted, because the ring fit reads each point before the 1:1 ring has settled (2.2 % at slow, design notes) | loop bench, both runs |
-| model_match | ≤ 20 % | unmet: 29.7 % (slow), 41.2 % (fast), none at typ | loop bench, settling run against the stepped model |
-| spurs | ≤ −35 dBc | −64.7 (slow), −60.6 (fast), none at typ; control-ripple estimate −81.2 and −55.1 | loop bench, transistor run's output edges |
-| power | ≤ 16 mW at typ | none at typ; 6.87 mW at slow and 7.36 mW at fast | loop bench, transistor run |
-| angle_error | ≤ 5° | 0.39° to 2.71° in 29 of 30 samples; slow sample 6 printed none (its comparator's decisions were not monotonic in the threshold search) | angle bench, 10 samples a corner |
-| angle_error_stretch | ≤ 2° | missed in 4 samples (up to 2.71° at fast) | angle bench |
+| bw_fll | 0.4 to 1.5 MHz | 0.955 (typ), 0.614 (slow), 1.346 (fast) | model bench |
+| bw_pll | 0.4 to 1.5 MHz | 0.847 (typ), 0.493 (slow), 1.241 (fast) | model bench |
+| pm_fll | ≥ 50° | 74.9 (typ), 77.7 (slow), 70.3 (fast) | model bench |
+| pm_pll | ≥ 50° | 68.1 (typ), 59.0 (slow), 67.7 (fast) | model bench |
+| fll_settle | ≤ 3 µs at slow | 1.24 µs | model bench |
+| pll_settle | ≤ 15 µs at slow | 9.76 µs | model bench |
+| jitter | ≤ 15 ps | unmet after three recorded attempts: 33.2 (typ), 44.7 (slow), 25.8 (fast) ps, of which the ring gives 22.3, 29.5 and 15.2; FLL-only 82.3, 118.3 and 69.1 ps. Estimates from simulated sensitivities and device noise | model bench |
+| supply_step (stretch) | ≤ 2.5 µs | 1.84 (typ), 3.32 (slow, missed), 1.52 (fast) | model bench |
+| lock_typ | locked | met: held at 377.4° (set 385.7°) from 3.46 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.698 % from 1 GHz against +0.654 % predicted, V_CTRL moved −5.97 mV against the fast start | loop bench |
+| lock (every corner) | locked | met at typ and slow (slow: held at 376.8° from 3.22 µs, ring at the start +0.461 % against +0.460 % predicted, V_CTRL −6.90 mV); unmet at fast, where the settling run wandered between 369.6° and 378.2° over its last 2 µs and ended at 371.1° without holding within 3° for 20 reference cycles by 4 µs | loop bench, both runs |
+| model_match | ≤ 20 % | unmet: 33.1 % (typ), 50.5 % (slow), FAST % (fast) | loop bench, settling run against the stepped model |
+| spurs | ≤ −35 dBc | −76.9 (typ), −71.8 (slow), FAST (fast) dBc at 12.5 MHz; control-ripple estimate −75.8, −79.3 and FAST dBc | loop bench, transistor run's output edges |
+| power | ≤ 16 mW at typ | met: 6.71 mW at typ (6.86 mW at slow) | loop bench, transistor run |
+| angle_error | ≤ 5° | every sample printed an angle: at most 1.62° (typ, sample 8), 1.73° (slow, sample 6) and 1.28° (fast, sample 5) | angle bench, 10 samples a corner |
+| angle_error_stretch | ≤ 2° | met in all 30 samples | angle bench |
 | prescaler_div2, prescaler_div3 | ≥ 2.66 GHz | 6.0 and 5.0 (typ), 4.25 and 3.5 (slow), 8.0 and 7.0 (fast) GHz | prescaler bench |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
 | flow rows | | unmet: the logic's flow script is not built | |
 
-Every figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit c4062ea, started at 10:25 UTC. Its tests passed (190) and the lock check passed. Its spec check passed 14 of 24 items. The items it failed that were not yet on the pending list (lock_typ, spurs, power and angle_error) stand there now with that run's figures, so the same code ends SIGNOFF OPEN. Its planted faults were all caught (3 of 3: the logic's Gray swap, twelve C_C plates against fll_settle at slow, and a prescaler precharge device drawn ten times too long against prescaler_div3), and it took 77 min 30 s of wall time on 8 cores, over the 75 minutes allowed: the three loop corners ran beside the model, vco and angle benches for 69 minutes, with the loop at slow longest (3459 CPU-s), and the faults took 8 minutes after them. The whole of CI has not been run again on the present commit, whose code differs from c4062ea only in the angle bench's reuse of the model bench's helpers (its tests, the logic bench and one angle sample were rerun).
+Every figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit ec1eddd, started at 18:00 UTC. That run's verdict, its wall time and what was changed after it are given under "Sign-off run" below.
 
 ### Closed loop
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| floor current from the bias cell | not reached | 12.07 µA | 9.64 µA | bias cell's operating point |
-| band, 1 GHz point, K_V, gain code | 5, 0.504 V, 1.07 /V, 0 | 5, 0.619 V, 0.74 /V, 2 | 4, 0.508 V, 1.17 /V, 0 | ring fit |
-| angle at the end (set 385.7°) | settling run stopped at 1.075 µs | 371.6°, held from 3.81 µs | 381.9°, held from 3.33 µs | settling run |
-| V_CTRL at the end | | 0.6186 V | 0.5076 V | settling run |
-| start error, measured and predicted | | +2.63 %, +0.52 % | +1.05 %, +0.69 % | transistor run, ring fit |
-| fb edges in ten reference periods | | 10, each of 20 ring cycles | 10, each of 20 ring cycles | transistor run |
-| V_CTRL's move over the count | | −34.8 mV | −21.1 mV | transistor run |
-| CPU time: fit, preset and settling, model match, alignment and transistor | | 271 s, 2162 s, 55 s, 971 s | 227 s, 1934 s, 62 s, 1195 s | each run |
+| floor current from the bias cell | 10.26 µA | 12.07 µA | 9.64 µA | bias cell's operating point |
+| band, 1 GHz point, K_V, gain code | 5, 0.494 V, 1.06 /V, 0 | 5, 0.592 V, 0.74 /V, 2 | 4, 0.505 V, 1.17 /V, 0 | ring fit |
+| angle at the end (set 385.7°) | 377.4°, held from 3.46 µs | 376.8°, held from 3.22 µs | 371.1°, not held at 4 µs | settling run |
+| V_CTRL at the end | 0.4944 V | 0.5916 V | 0.5028 V | settling run |
+| ring in the alignment run, from the fit | +0.027 % | +0.002 % | +0.041 % | alignment run |
+| start error, measured and predicted | +0.698 %, +0.654 % | +0.461 %, +0.460 % | FAST | transistor run, ring fit |
+| fb edges in ten reference periods | 10, each of 20 ring cycles | 10, each of 20 ring cycles | FAST | transistor run |
+| V_CTRL's move over the count | −5.97 mV | −6.90 mV | FAST | transistor run |
+| CPU time: fit, preset and settling, model match, alignment and transistor | 683, 2653, 134, 1833 s | 704, 3031, 137, 1622 s | FAST | each run |
 
-The loop bench at slow took 3459 CPU-s, over its 50 CPU-minutes, because the settling run there now runs to 4.8 µs. Earlier hand runs of the same blocks with ten units at ota_freq's gain code 0 (10:20 UTC) held at 374.2° at typ and 381.6° at fast, and at slow had not held at 4 µs. The settling run's tolerance is not yet converged (settle-step on the pending list): at typ on earlier blocks, halving the cap moved the held angle by 1.1° and 3.0°, reltol = 10⁻⁴ at 100 and 50 ps held at 379.6° and 379.7°, and reltol = 3 × 10⁻⁴ at 100 ps at 378.9°.
+The loop bench took 5303 CPU-s at typ and 5494 at slow, against its budget of 50 CPU-minutes a corner. The settling run alone costs 2300 to 2700 CPU-s, because each corner runs about 4 µs at 0.55 to 0.65 CPU-s per simulated ns, and the transistor part (a 60 ns alignment run and the 230 ns transistor run on about 1150 MOSFETs) 1600 to 1800 CPU-s. Each fit point now costs about 50 CPU-s from its held operating point, against 27 before. The ring model now stands in for the output divider as well, whose static devices cost 16 % of the settling run's CPU. The settling run's step control is still not shown converged (pending row settle-step), and the fast corner's ±4° wander may be part of it.
+
+### CPU time of each bench
+
+| Bench | typ | slow | fast | Run |
+|---|---|---|---|---|
+| loop | 5303 | 5494 | LOOPFAST | sign-off run of ec1eddd |
+| model | 1440 | 1054 | 1477 | same run |
+| vco | VCOTYP | VCOSLOW | VCOFAST | same run |
+| angle, a sample | 122 to 216 | | | hand runs of the angle bench, one sample at a time |
+
+signoff schedules its jobs in the order of the specification's rows, so with eight jobs the loop at fast started only when the first bench ended. .ci/run now asks for at least nine, so that the three loop corners start in the first wave.
 
 ### Blocks at the typical corner
 
