@@ -285,7 +285,7 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - The ring fit read each point before the 1:1 mirror had settled, so at slow the transistor ring started 2.63 % above 1 GHz against 0.52 % predicted, and lock failed at slow and fast.
      - high
      - Fit points from settled bias nodes, read once the ring is periodic, and run side by side so that the fit's CPU does not grow.
-     - Each fit point starts from a held operating point and is read once two spans of six cycles agree within 100 ppm, four points at a time, now. In the sign-off run of ec1eddd the transistor runs started +0.698 % (typ) and +0.461 % (slow) from 1 GHz against +0.654 % and +0.460 % predicted, and the alignment runs at typ, slow and fast ran within 0.05 % of the fit. The fit's CPU grew from about 27 to about 50 CPU-s a point.
+     - Each fit point starts from a held operating point and is read once two spans of six cycles agree within 100 ppm, two points at a time, now. In the sign-off run of ec1eddd the transistor runs started +0.698 % (typ) and +0.461 % (slow) from 1 GHz against +0.654 % and +0.460 % predicted, and the alignment runs at typ, slow and fast ran within 0.05 % of the fit. The fit's CPU grew from about 27 to about 50 CPU-s a point.
    * - 42
      - The settling run at typ stopped at 1.07538 µs with "timestep too small" at the reference buffer's inner node, so the loop printed nothing at typ and lock_typ went back onto the pending list.
      - high
@@ -295,12 +295,12 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - CI took 77.5 minutes on 8 cores, with the loop at slow at 3459 CPU-s, before the drawn ring's configuration and the flow.
      - medium
      - .ci/run within 60 minutes before the layout and the flow, configurations side by side, fit points side by side, the loop within 50 CPU-minutes a corner.
-     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time, and the ring model stands in for the output divider in the settling run (16 % of its CPU), now. Not met: the loop bench took 5303 CPU-s at typ and 5494 at slow, and the sign-off run of ec1eddd took WALLMIN (pending row ci-time); the settling run's length waits for the noise redesign's faster phase path.
+     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run two at a time, and the ring model stands in for the output divider in the settling run (16 % of its CPU), now. Not met: the loop bench took 5303 CPU-s at typ and 5494 at slow, and the sign-off run of ec1eddd took 123 min 29 s (pending row ci-time); the settling run's length waits for the noise redesign's faster phase path.
    * - 44
      - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
      - medium
      - The stepped model and the settling run start from the same state.
-     - The preset runs 25 reference cycles, past V_F − V_R's start-up, and the model starts from the run's XOR filter and FVC holds, now. Not met: model_error_pct was 33.1 % at typ, 50.5 % at slow and MMFAST % at fast in the sign-off run of ec1eddd, because ota_freq's start-up after its enable is not in the model (pending row model_match).
+     - The preset runs 25 reference cycles, past V_F − V_R's start-up, and the model starts from the run's XOR filter and FVC holds, now. Not met: model_error_pct was 33.1 % at typ, 50.5 % at slow and 15.6 % at fast in the sign-off run of ec1eddd, because ota_freq's start-up after its enable is not in the model (pending row model_match).
    * - 45
      - One angle sample at slow printed no angle, because its comparator decided low, low, high and low across four rising thresholds, with 0.35 to 0.90 mV p-p of 25 MHz ripple on its input.
      - medium

@@ -22,7 +22,7 @@ GOOD_ENOUGH_V = 0.12
 WINDOW_V = (0.30, 0.80)
 
 # Ring sweep points, each from an operating point with the ring held
-RING_WORKERS = 4
+RING_WORKERS = 2
 SKIP_CYCLES = 4
 SPAN_CYCLES = 6
 PERIODIC_PPM = 100.0

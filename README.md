@@ -38,10 +38,10 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | jitter | ≤ 15 ps | unmet after three recorded attempts: 33.2 (typ), 44.7 (slow), 25.8 (fast) ps, of which the ring gives 22.3, 29.5 and 15.2; FLL-only 82.3, 118.3 and 69.1 ps. Estimates from simulated sensitivities and device noise | model bench |
 | supply_step (stretch) | ≤ 2.5 µs | 1.84 (typ), 3.32 (slow, missed), 1.52 (fast) | model bench |
 | lock_typ | locked | met: held at 377.4° (set 385.7°) from 3.46 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.698 % from 1 GHz against +0.654 % predicted, V_CTRL moved −5.97 mV against the fast start | loop bench |
-| lock (every corner) | locked | met at typ and slow (slow: held at 376.8° from 3.22 µs, ring at the start +0.461 % against +0.460 % predicted, V_CTRL −6.90 mV); unmet at fast, where the settling run wandered between 369.6° and 378.2° over its last 2 µs and ended at 371.1° without holding within 3° for 20 reference cycles by 4 µs | loop bench, both runs |
-| model_match | ≤ 20 % | unmet: 33.1 % (typ), 50.5 % (slow), FAST % (fast) | loop bench, settling run against the stepped model |
-| spurs | ≤ −35 dBc | −76.9 (typ), −71.8 (slow), FAST (fast) dBc at 12.5 MHz; control-ripple estimate −75.8, −79.3 and FAST dBc | loop bench, transistor run's output edges |
-| power | ≤ 16 mW at typ | met: 6.71 mW at typ (6.86 mW at slow) | loop bench, transistor run |
+| lock (every corner) | locked | met at typ and slow (slow: held at 376.8° from 3.22 µs, ring at the start +0.461 % against +0.460 % predicted, V_CTRL −6.90 mV); unmet at fast, where the settling run wandered between 369.6° and 378.2° over its last 2 µs and ended at 371.1° without holding within 3° for 20 reference cycles by 4 µs (its transistor run counted 10 fb edges, ring at the start +0.546 % against +0.509 % predicted) | loop bench, both runs |
+| model_match | ≤ 20 % | unmet: 33.1 % (typ) and 50.5 % (slow); 15.6 % at fast | loop bench, settling run against the stepped model |
+| spurs | ≤ −35 dBc | met: −76.9 (typ), −71.8 (slow), -72.3 (fast) dBc at 12.5 MHz; control-ripple estimate −75.8, −79.3 and -62.4 dBc | loop bench, transistor run's output edges |
+| power | ≤ 16 mW at typ | met: 6.71 mW at typ (6.86 mW at slow, 7.38 mW at fast) | loop bench, transistor run |
 | angle_error | ≤ 5° | every sample printed an angle: at most 1.62° (typ, sample 8), 1.73° (slow, sample 6) and 1.28° (fast, sample 5) | angle bench, 10 samples a corner |
 | angle_error_stretch | ≤ 2° | met in all 30 samples | angle bench |
 | prescaler_div2, prescaler_div3 | ≥ 2.66 GHz | 6.0 and 5.0 (typ), 4.25 and 3.5 (slow), 8.0 and 7.0 (fast) GHz | prescaler bench |
@@ -59,29 +59,34 @@ Every figure in this table comes from the sign-off run of `bash .ci/run` on a cl
 | angle at the end (set 385.7°) | 377.4°, held from 3.46 µs | 376.8°, held from 3.22 µs | 371.1°, not held at 4 µs | settling run |
 | V_CTRL at the end | 0.4944 V | 0.5916 V | 0.5028 V | settling run |
 | ring in the alignment run, from the fit | +0.027 % | +0.002 % | +0.041 % | alignment run |
-| start error, measured and predicted | +0.698 %, +0.654 % | +0.461 %, +0.460 % | FAST | transistor run, ring fit |
-| fb edges in ten reference periods | 10, each of 20 ring cycles | 10, each of 20 ring cycles | FAST | transistor run |
-| V_CTRL's move over the count | −5.97 mV | −6.90 mV | FAST | transistor run |
-| CPU time: fit, preset and settling, model match, alignment and transistor | 683, 2653, 134, 1833 s | 704, 3031, 137, 1622 s | FAST | each run |
+| start error, measured and predicted | +0.698 %, +0.654 % | +0.461 %, +0.460 % | +0.546 %, +0.509 % | transistor run, ring fit |
+| fb edges in ten reference periods | 10, each of 20 ring cycles | 10, each of 20 ring cycles | 10, each of 20 ring cycles | transistor run |
+| V_CTRL's move over the count | −5.97 mV | −6.90 mV | -6.62 mV | transistor run |
+| CPU time: fit, preset and settling, model match, alignment and transistor | 683, 2653, 134, 1833 s | 704, 3031, 137, 1622 s | 542, 2923, 130, 1836 s | each run |
 
-The loop bench took 5303 CPU-s at typ and 5494 at slow, against its budget of 50 CPU-minutes a corner. The settling run alone costs 2300 to 2700 CPU-s, because each corner runs about 4 µs at 0.55 to 0.65 CPU-s per simulated ns, and the transistor part (a 60 ns alignment run and the 230 ns transistor run on about 1150 MOSFETs) 1600 to 1800 CPU-s. Each fit point now costs about 50 CPU-s from its held operating point, against 27 before. The ring model now stands in for the output divider as well, whose static devices cost 16 % of the settling run's CPU. The settling run's step control is still not shown converged (pending row settle-step), and the fast corner's ±4° wander may be part of it.
+At typ the nearest preset tap (0.45 V) lies about 4 % below the lock frequency, and V_CTRL first falls by about 20 mV after the release while ota_freq comes on, so the angle runs out to about 840° before the frequency path pulls it in (plots/loop_lock.png). The loop bench took 5303 CPU-s at typ, 5494 at slow and 5431 at fast, against its budget of 50 CPU-minutes a corner. The settling run alone costs 2300 to 2700 CPU-s, because each corner runs about 4 µs at 0.55 to 0.65 CPU-s per simulated ns, and the transistor part (a 60 ns alignment run and the 230 ns transistor run on about 1150 MOSFETs) 1600 to 1800 CPU-s. Each fit point now costs about 50 CPU-s from its held operating point, against 27 before. The ring model now stands in for the output divider as well, whose static devices cost 16 % of the settling run's CPU. The settling run's step control is still not shown converged (pending row settle-step), and the fast corner's ±4° wander may be part of it.
 
 ### CPU time of each bench
 
 | Bench | typ | slow | fast | Run |
 |---|---|---|---|---|
-| loop | 5303 | 5494 | LOOPFAST | sign-off run of ec1eddd |
+| loop | 5303 | 5494 | 5431 | sign-off run of ec1eddd |
 | model | 1440 | 1054 | 1477 | same run |
-| vco | VCOTYP | VCOSLOW | VCOFAST | same run |
+| vco | 933 | 961 | 1164 | hand runs of the vco bench on commit 853b3ab |
 | angle, a sample | 122 to 216 | | | hand runs of the angle bench, one sample at a time |
 
 signoff schedules its jobs in the order of the specification's rows, so with eight jobs the loop at fast started only when the first bench ended. .ci/run now asks for at least nine, so that the three loop corners start in the first wave.
+
+### Sign-off run
+
+The clean-clone run of `bash .ci/run` on commit ec1eddd, started at 18:00 UTC beside the shared folder, passed its 232 tests and the lock check, caught all three planted faults (758 s) and ended SIGNOFF FAIL after 123 min 29 s of wall time on 8 cores. Its only item outside the pending list was the vco bench at fast, which had not finished within its 30 minutes, so vco_fmin, vco_fmax and vco_overlap printed no value there (the same bench took 1164 CPU-s in a hand run). The machine was oversubscribed: eight sign-off jobs, each loop and model bench running four fit points at a time, and the loop at fast started only once the first bench had ended. After that run the vco bench got 60 minutes and the angle bench 20, the fit runs two points at a time, .ci/run asks for at least nine jobs, and lock_typ, power and spurs came off the pending list with its figures. Only these, the documents and the plots changed, and the whole of CI has not been run again.
+
 
 ### Blocks at the typical corner
 
 | Block | Figure | Bench |
 |---|---|---|
-| vco | 1:1-mirror ring, 1 GHz in band 5 at V_CTRL = 0.493 V, K_V = 1.06 /V, 1.29 mW; L(1 MHz) −77.1 dBc/Hz (−78.5 at slow, unmet against −96) | benches/vco.sp, `python -m fvcpll.ringnoise` |
+| vco | 1:1-mirror ring with its floor gate low-passed at 160 kHz, 1 GHz in band 5 at V_CTRL = 0.493 V, K_V = 1.06 /V, 1.29 mW; L(1 MHz) −87.3 dBc/Hz (−89.9 at slow, unmet against the plan's −95); fmin misses at the fast_hot and slow_rbcs crossings (708 and 516 MHz) | benches/vco.sp, `python -m fvcpll.ringnoise` |
 | prescaler | counts ÷2 to 6.0 GHz and ÷3 to 5.0 GHz (4.25 and 3.5 GHz at slow), against 1.2 times the ring's highest frequency at any corner (2.66 GHz) | benches/prescaler.sp |
 | counter | N = 10 to 20 exact, to 3.5 GHz, N change taken at reload | benches/counter.sp |
 | div2 | 50.02 % duty at 50 MHz, to 3.25 GHz | benches/div2.sp |
@@ -119,7 +124,7 @@ Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corne
 
 A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond here, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place.
 
-The ring is fitted first, in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. Each fit point is its own ngspice run, four at a time. It starts from an operating point with one ring node (n1) held at V_DD, so that the floor filter, the mirror gates and the floor device's gate begin at their DC values, and it is read only once two successive spans of six cycles agree within 100 ppm.
+The ring is fitted first, in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. Each fit point is its own ngspice run, two at a time. It starts from an operating point with one ring node (n1) held at V_DD, so that the floor filter, the mirror gates and the floor device's gate begin at their DC values, and it is read only once two successive spans of six cycles agree within 100 ppm.
 
 The settling run has the ring and its dividers (the feedback divider and the output divider, which the loop never sees) as a model whose frequency against V_CTRL is that fit, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, with the gain code that the logic's rule gives from fb4 counts at vlo and vhi on the fitted ring. A preset run of 25 reference cycles, from an operating point with the ring model's state and V_CTRL held, lets the FVCs finish their start-up before the release. The settling run then releases the preset with a 30° phase error, and is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs (4.8 µs at slow, where the phase path's tail is slowest). The log lists which blocks each run holds as transistors, with their MOSFET counts.
 

@@ -122,7 +122,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | At the release, V_R and V_F sat near 0.04 V and vg_ramp near 0.89 V, so the settling run began with the FVCs starting up | The 150 ns preset run started from uic | The preset run starts from an operating point with the ring model's state and V_CTRL held, and falls back to uic only where none is found (V_R and V_F then near 0.62 V, vg_ramp 0.21 V, at the release at typ, which still settle over about a microsecond) |
 | model_error_pct was 29.7 % at slow and 41.2 % at fast in the clean-clone sign-off run of 813f4b2 (review finding 44) | The settling run was released after 150 ns of preset, while V_F − V_R was still 4.4 mV (slow) and about 13 mV (fast) from its settled value, and 1 mV of it is about 21° of angle. The model's FVC transfer comes from a settled FVC | The preset ran 50 reference cycles, three time constants of the ramp gate line, and the model starts from the run's XOR filter and FVC holds. Hand runs with that preset to the model match gave 39.2 % at slow and 28.9 % at fast (37.5 and 16.9 % with the model's filter at the released angle's mean, model note). Open: at slow ota_freq sinks about 400 fC over the 200 ns after its enable, against what its input asks, and the model enables both transconductors at once The loop now presets for 25 reference cycles, the end of V_F − V_R's start-up, because the 50-cycle preset cost about 600 CPU-s a corner and did not bring the match within 20 % |
 | The settling run at typ stopped at 1.07538 µs with "timestep too small" (a step of 1.25 × 10⁻²² s) at xref_buf.net1, in the sign-off runs of c4062ea and 813f4b2 and again in hand run R1 | Trapezoidal ringing on the reference buffer's nets. Bare, ref carries only the buffer's drains and div2's input, so with the output stage on its time constant is about 1.6 ps against the 100 ps step cap. Trap then multiplies that mode by about −0.94 a step, and after every reference edge net1 and ref alternated from step to step by 8.3 mV (median, up to 33 mV), and up to 0.3 mV was left at the next edge. At the rising edge of 1075 ns the step control cut the step from 56 ps to below its floor of 10⁻²¹ s without accepting a point. The resumes are not involved: every stop landed 10 ps after its check, 5 ns from an edge, and the last one was 75 ns earlier. Slower source edges do not help, because the buffer makes its own edge (the short deck rang at up to 7.7 mV with 200 ps edges and 4.6 mV with 50 ps) | The harness gives ref a 15 fF route load. The ringing 0.2 to 2 ns after the edges fell to 0.43 mV (median, up to 1.8 mV) in hand run R2, which passed 1.075 µs and ran on to 1.16 µs, and to 0.1 mV in the short deck. The integration stays pure trap, because xmu = 0.49 left 3.1 mV in the short deck and a stronger damping would act on every node of the loop |
-| The loop bench took 5303 CPU-s at typ and 5494 at slow in the sign-off run of ec1eddd, against 50 CPU-minutes a corner, and CI over 60 minutes | Each settling run needs about 4 µs at 0.55 to 0.65 CPU-s per simulated ns on about 770 PSP devices, the held-start fit points cost about 50 CPU-s each against 27 from uic, and the transistor part costs 1600 to 1800 CPU-s | The ring model stands in for the output divider in the settling run (a 300 ns restart of the slow settling deck took 151 CPU-s without its 194 static devices against 180 with them), the fit points run four at a time, and .ci/run starts at least nine sign-off jobs. Open: the settling run's length is set by the loop's phase-path tail, which the noise redesign's higher f_z shortens |
+| The loop bench took 5303 CPU-s at typ and 5494 at slow in the sign-off run of ec1eddd, against 50 CPU-minutes a corner, and CI over 60 minutes | Each settling run needs about 4 µs at 0.55 to 0.65 CPU-s per simulated ns on about 770 PSP devices, the held-start fit points cost about 50 CPU-s each against 27 from uic, and the transistor part costs 1600 to 1800 CPU-s | The ring model stands in for the output divider in the settling run (a 300 ns restart of the slow settling deck took 151 CPU-s without its 194 static devices against 180 with them), the fit points run two at a time, and .ci/run starts at least nine sign-off jobs. Open: the settling run's length is set by the loop's phase-path tail, which the noise redesign's higher f_z shortens |
 | The settling run at fast wandered between 369.6° and 378.2° over its last 2 µs and did not hold within 3° by 4 µs (sign-off run of ec1eddd), where the run of 813f4b2 held at 381.9° from 3.33 µs | Not traced. The release now follows 25 reference cycles of preset, and the settling run's step control has not been shown converged (review finding 31) | Open (pending rows lock and settle-step) |
 | At the release after 25 reference cycles of preset, V_R and V_F still moved by −10 to −21 mV over the preset's last ten cycles, and V_F − V_R by up to 4.8 mV at fast | The ramp gate line settles with about 330 ns, and while preset the ring runs off its lock frequency, so the FVC pair's offset beats with the angle | Recorded; the model starts from the run's FVC holds |
 
@@ -152,7 +152,7 @@ Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrot
 
 ## Ring start
 
-Every run that starts the transistor ring (the fit's points and the loop's alignment run) now takes an operating point with one ring node (n1) held, first at V_DD and then at 0 V where that finds none, so the floor filter node, the mirror gates and the floor device's gate start at their DC values, and the ring is released at t = 0. A fit point is read once two successive spans of six ring cycles, after the first four, agree within 100 ppm; a point that does not agree within 120 cycles fails the fit. The points run side by side, four ngspice processes at a time with one thread each.
+Every run that starts the transistor ring (the fit's points and the loop's alignment run) now takes an operating point with one ring node (n1) held, first at V_DD and then at 0 V where that finds none, so the floor filter node, the mirror gates and the floor device's gate start at their DC values, and the ring is released at t = 0. A fit point is read once two successive spans of six ring cycles, after the first four, agree within 100 ppm; a point that does not agree within 120 cycles fails the fit. The points run side by side, two ngspice processes at a time with one thread each, because in sign-off four a fit beside the other benches left the machine oversubscribed.
 
 | Failure | Cause | Fix |
 |---|---|---|
