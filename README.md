@@ -26,9 +26,9 @@ Every figure comes from the schematic (transistors with junction areas and estim
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| vco_fmin | ≤ 500 MHz | 399 (typ), 379 (slow), 463 (fast) | vco bench |
-| vco_fmax | ≥ 1000 MHz | 1911 (typ), 1709 (slow), 2214 (fast) | vco bench |
-| vco_overlap | ≥ 5 % | 29.4 (typ), 13.4 (slow), 40.1 (fast) | vco bench |
+| vco_fmin | ≤ 500 MHz | 399 (typ), 379 (slow), 463 (fast) | vco bench; fast from a hand run on commit 853b3ab, because the sign-off run's bench at fast timed out |
+| vco_fmax | ≥ 1000 MHz | 1911 (typ), 1709 (slow), 2214 (fast) | vco bench; fast from the same hand run |
+| vco_overlap | ≥ 5 % | 29.4 (typ), 13.4 (slow), 40.1 (fast) | vco bench; fast from the same hand run |
 | bw_fll | 0.4 to 1.5 MHz | 0.955 (typ), 0.614 (slow), 1.346 (fast) | model bench |
 | bw_pll | 0.4 to 1.5 MHz | 0.847 (typ), 0.493 (slow), 1.241 (fast) | model bench |
 | pm_fll | ≥ 50° | 74.9 (typ), 77.7 (slow), 70.3 (fast) | model bench |
@@ -40,7 +40,7 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | lock_typ | locked | met: held at 377.4° (set 385.7°) from 3.46 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.698 % from 1 GHz against +0.654 % predicted, V_CTRL moved −5.97 mV against the fast start | loop bench |
 | lock (every corner) | locked | met at typ and slow (slow: held at 376.8° from 3.22 µs, ring at the start +0.461 % against +0.460 % predicted, V_CTRL −6.90 mV); unmet at fast, where the settling run wandered between 369.6° and 378.2° over its last 2 µs and ended at 371.1° without holding within 3° for 20 reference cycles by 4 µs (its transistor run counted 10 fb edges, ring at the start +0.546 % against +0.509 % predicted) | loop bench, both runs |
 | model_match | ≤ 20 % | unmet: 33.1 % (typ) and 50.5 % (slow); 15.6 % at fast | loop bench, settling run against the stepped model |
-| spurs | ≤ −35 dBc | met: −76.9 (typ), −71.8 (slow), -72.3 (fast) dBc at 12.5 MHz; control-ripple estimate −75.8, −79.3 and -62.4 dBc | loop bench, transistor run's output edges |
+| spurs | ≤ −35 dBc | met: −76.9 (typ), −71.8 (slow), −72.3 (fast) dBc at 12.5 MHz; control-ripple estimate −75.8, −79.3 and −62.4 dBc | loop bench, transistor run's output edges |
 | power | ≤ 16 mW at typ | met: 6.71 mW at typ (6.86 mW at slow, 7.38 mW at fast) | loop bench, transistor run |
 | angle_error | ≤ 5° | every sample printed an angle: at most 1.62° (typ, sample 8), 1.73° (slow, sample 6) and 1.28° (fast, sample 5) | angle bench, 10 samples a corner |
 | angle_error_stretch | ≤ 2° | met in all 30 samples | angle bench |
