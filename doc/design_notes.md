@@ -126,6 +126,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The settling run at fast wandered between 369.6° and 378.2° over its last 2 µs and did not hold within 3° by 4 µs (sign-off run of ec1eddd), where the run of 813f4b2 held at 381.9° from 3.33 µs | Not traced. The release now follows 25 reference cycles of preset, and the settling run's step control has not been shown converged (review finding 31) | Open (pending rows lock and settle-step) |
 | At the release after 25 reference cycles of preset, V_R and V_F still moved by −10 to −21 mV over the preset's last ten cycles, and V_F − V_R by up to 4.8 mV at fast | The ramp gate line settles with about 330 ns, and while preset the ring runs off its lock frequency, so the FVC pair's offset beats with the angle | Recorded; the model starts from the run's FVC holds |
 | The vco bench at fast had not finished within its 30 minutes in the sign-off run of ec1eddd (1164 CPU-s in a hand run), so vco_fmin, vco_fmax and vco_overlap printed nothing there, and the run took 123 min 29 s | Eight sign-off jobs, with every loop and model bench running four fit points at a time, put about 27 processes on 8 cores in the first wave, and the loop at fast waited for a free job | The vco bench has 60 minutes and the angle bench 20, the fit runs two points at a time, and .ci/run starts at least nine jobs. Not yet run through the whole of CI |
+
 Hand run I (typ, at commit 773c41e, the first ring fit in its core context) started its transistor ring 0.578 % above 1 GHz where the fit and the 6 mV offset predict 0.562 %, so the fit now agrees within 0.02 %; it held at 372.5° and read a spur of −54.9 dBc at 12.5 MHz from the transistor run's edges (−63.6 dBc from the control ripple), 3078 CPU-s in all. Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
 
 Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrote on a clean export of commit 813f4b2, run by ngspice with the same stops and resumes and with net1, ref_in and ref saved (617 CPU-s to the stop). Hand run R2 is the same deck with the 15 fF load on ref, run to 1.16 µs (689 CPU-s). The short deck is the kit buffer driven by the harness's pulse into div2, 200 ns at the 100 ps cap, with the ringing read 1 to 4 ns after each edge on net1 and ref. With the load in place, the loop bench at typ on commit ebc2743 (`python3 -m fvcpll.loop --corner typ`, 4519 CPU-s) ran its settling run to its end at 3.96 µs without a numerical stop. It did not lock: its ring fit took band 7 (K_V 1.88 /V, preset code 3), the angle was still falling by about 10° an fb/4 period at 859.3° against 385.7°, and model_error_pct was 36.9. In its transistor run clk_out ran at 509 MHz with 10 output cycles a fb cycle while fb ran 1.83 % fast, so start_error read −49.07 % against +1.92 % expected. That output path was not looked into.
