@@ -1,6 +1,7 @@
 """Closed loop at one corner"""
 
 import argparse
+import concurrent.futures
 import math
 import re
 import resource
@@ -18,6 +19,9 @@ REF_PERIOD = simulator.REF_PERIOD
 N = simulator.N
 ANGLE_CODE = 4
 PHASE_ERROR_DEG = 30.0
+RELEASE_AT = 2e-9
+# The preset run's first reference edge
+PRESET_REF_DELAY = 5e-9
 VCTRL_STEP_V = 0.006
 SETTLE_US = {"typ": 4.0, "slow": 4.8, "fast": 4.0}
 SETTLE_STEP = "100p"
@@ -29,6 +33,11 @@ SETTLE_RELTOL = None
 PRESET_CYCLES = 25
 PRESET_NS = PRESET_CYCLES * 20
 DRIFT_CYCLES = 10
+# Release candidates: snapshots over the preset's last fb/4 period, so that the release can
+# fall where f2 is low before and after the ring model's phase is set (settle_run)
+RELEASE_SPAN_NS = 80
+RELEASE_STEP_NS = 1.0
+RELEASE_LOW_NS = 1.0
 SNAPSHOT_STEP_NS = 0.25
 ALIGN_NS = 60
 ALIGN_PERIODIC_PPM = 200.0
@@ -51,8 +60,8 @@ RING_PARTS = ("xcore.xvco.", "xcore.xpre.", "xcore.xcnt.", "xcore.xdiv_f2.", "xc
 BEHAVIOURAL = ("xvco", "xpre", "xcnt", "xdiv_f2", "xdiv_f4", "xoutdiv")
 
 # Nodes the preset run records, and the names read_wrdata gives them
-PRESET_NODES = ("xcore.r4", "fb4", "xcore.vctrl", "xcore.vr", "xcore.vf", "xcore.vg_ramp", "xcore.vlf")
-PRESET_WAVES = ["r4", "f4", "vctrl", "vr", "vf", "vg_ramp", "vlf"]
+PRESET_NODES = ("xcore.r4", "fb4", "xcore.vctrl", "xcore.vr", "xcore.vf", "xcore.vg_ramp", "xcore.vlf", "xcore.f2")
+PRESET_WAVES = ["r4", "f4", "vctrl", "vr", "vf", "vg_ramp", "vlf", "f2"]
 
 
 def ring_node(name):
@@ -86,6 +95,38 @@ CORE_PINS = ("ref clk_out fb4 cmp_out en preset0 preset1 en_f en_p gain0 gain1 b
              "trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 cmp_clk cmp_sel0 cmp_sel1")
 
 
+REF_EDGE_S = 50e-12
+
+
+def ref_source(vdd, ref_delay):
+    """The reference pulse whose next rising edge starts ref_delay into the run.
+
+    A run that starts from a snapshot taken while the reference was high
+    starts high, so that its first fall comes where the earlier run's would
+    have; a pulse that starts low there would cut that high phase short.
+    """
+    half = REF_PERIOD / 2
+    if half < ref_delay < REF_PERIOD - REF_EDGE_S:
+        return (f"pulse({vdd} 0 {ref_delay - half:.6e} {REF_EDGE_S:.3g} {REF_EDGE_S:.3g} "
+                f"{half - REF_EDGE_S:.6e} {REF_PERIOD:.6e})")
+    return f"pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE_S:.3g} {REF_EDGE_S:.3g} {half - REF_EDGE_S:.6e} {REF_PERIOD:.6e})"
+
+
+def ref_clear_of_edges(ref_delay, before=0.3e-9, after=0.4e-9, falling=True):
+    """Whether a run starting ref_delay before the reference's next rising edge starts clear of its edges.
+
+    A snapshot taken within an edge holds the kit buffer and the dividers half
+    way through it, which a restarted source cannot continue: a rising edge
+    undone that way is lost to the dividers. falling False checks the rising
+    edge alone.
+    """
+    phase = (REF_PERIOD - ref_delay) % REF_PERIOD
+    for edge in (0.0, REF_PERIOD / 2) if falling else (0.0,):
+        if -before <= (phase - edge + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2 <= after:
+            return False
+    return True
+
+
 def harness(setting, band, gain, ref_delay, preset_code, release_ns, core="fvcpll_core"):
     """Supplies, reference, controls and loads around the core.
 
@@ -94,6 +135,7 @@ def harness(setting, band, gain, ref_delay, preset_code, release_ns, core="fvcpl
     """
     vdd = setting.vdd
     release = release_ns * 1e-9
+    ref = ref_source(vdd, ref_delay)
 
     def step(high_before):
         if release <= 0:
@@ -109,7 +151,7 @@ vddb vddb 0 {vdd}
 * reference through a kit buffer and its route to the core
 * Keep the route's load on ref. Bare, the net's time constant is about 2 ps against the settling
 * run's 100 ps step cap, and trap's point-to-point ringing there stopped that run at typ (design notes).
-vref_in ref_in 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {REF_PERIOD / 2 - 50e-12:.6e} {REF_PERIOD:.6e})
+vref_in ref_in 0 {ref}
 xref_buf ref ref_in vddb 0 sg13g2_buf_2
 cref_wire ref 0 {REF_WIRE_F:.3g}
 
@@ -281,15 +323,28 @@ def preset_run(setting, ring, preset_ns=None):
     preset_ns = preset_ns or PRESET_NS
     vp = preset_volts(setting, ring["code"])
     start = " ".join(f"v({node})={vp}" for node in vctrl_nodes())
+    count = int(round(RELEASE_SPAN_NS / RELEASE_STEP_NS))
+    first = (preset_ns - RELEASE_SPAN_NS) * 1e-9
+    # Snapshots over the last fb/4 period, every RELEASE_STEP_NS, for the release to choose from
+    shots = [f"stop when time > {first:.6e}"]
+    for k in range(1, count):
+        shots += ["delete all", f"stop when time > {first + k * RELEASE_STEP_NS * 1e-9:.6e}", "resume",
+                  f"wrnodev release{k}.ic"]
+    shots += ["delete all", "resume"]
+    for stale in setting.folder.glob("release*.ic"):
+        stale.unlink()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for start_option in ("", "uic"):
-        body = f"""{settle_deck_head(ring, ring['code'], 5e-9, preset_ns + 100, setting)}
+        body = f"""{settle_deck_head(ring, ring['code'], PRESET_REF_DELAY, preset_ns + 100, setting)}
 .ic v(xcore.xring.x)=1 v(xcore.xring.y)=0 {start}
 .save {" ".join(f"v({node})" for node in PRESET_NODES)}
 .control
 set noaskquit
 option method=trap {setting.tolerance}
+{shots[0]}
 tran {setting.step} {preset_ns}n 0 {setting.step} {start_option}
+wrnodev release0.ic
+{chr(10).join(shots[1:])}
 wrdata preset.txt {" ".join(f"v({node})" for node in PRESET_NODES)}
 wrnodev preset.ic
 .endc
@@ -361,28 +416,84 @@ def settle_control(setting, stop, count):
     return lines
 
 
-def settle_run(setting, ring, settle_us):
-    """Release the preset with the phase error and run until the phase has settled."""
-    t_end, nodes = snapshot(setting.folder / "preset.ic")
-    waves = measure.read_wrdata(setting.folder / "preset.txt", PRESET_WAVES)
-    half = setting.vdd / 2
-    r4 = measure.crossings(waves["time"], waves["r4"], half)
-    if r4.size < 1:
-        raise SimulationError("the reference divider gave no edge while preset")
+def release_phase(ring, nodes, t_end, r4):
+    """The ring model's phase that puts the first fb/4 edge after a release at t_end at the set angle plus the error.
+
+    Returns that phase, the time of the first fb/4 edge after the release and
+    the fb/4 angular frequency at the snapshot's V_CTRL.
+    """
     period4 = 4 * REF_PERIOD
     next_r4 = r4[-1] + period4 * math.ceil((t_end - r4[-1]) / period4 + 1e-9)
-
-    # Place the first fb/4 edge after release at the set angle plus the phase error
-    release = 2e-9
+    release = RELEASE_AT
     first_f4 = (next_r4 - t_end) + (theta_set() + PHASE_ERROR_DEG) / 360 * REF_PERIOD
     while first_f4 - period4 > release:
         first_f4 -= period4
     while first_f4 < release:
         first_f4 += period4
     omega4 = 2 * math.pi * frequency(ring["coeffs"], nodes["xcore.vctrl"]) / (4 * N)
-    phase0 = -omega4 * first_f4
+    return -omega4 * first_f4, first_f4, omega4
+
+
+def f2_low_margins(phase_before, phase_after, omega4):
+    """How long f2 has been low before a phase set and stays low after it, in s; negative where it is high.
+
+    The ring model's f2 is low where sin(2·phase) < 0, and it runs at twice the fb/4 rate.
+    """
+    def low_since(phase):
+        half = (2 * phase) % (2 * math.pi)
+        return (half - math.pi) / (2 * omega4) if half > math.pi else -1.0
+
+    def low_until(phase):
+        half = (2 * phase) % (2 * math.pi)
+        return (2 * math.pi - half) / (2 * omega4) if half > math.pi else -1.0
+
+    return low_since(phase_before), low_until(phase_after)
+
+
+def choose_release(setting, ring):
+    """The preset snapshot to release from, and the ring model's phase to set there.
+
+    The release sets the ring model's phase for the phase error. Set while f2
+    is high, it cut one f2 high phase short, so the fb FVC ramped for a few
+    nanoseconds, its sample asked for a far faster ring and ota_freq pulled
+    V_CTRL down by about 20 mV (design notes). Among the snapshots over the
+    preset's last fb/4 period, the one is taken where f2 is low both before
+    and after the phase is set, with the most time on the shorter side.
+    """
+    waves = measure.read_wrdata(setting.folder / "preset.txt", PRESET_WAVES)
+    half = setting.vdd / 2
+    r4 = measure.crossings(waves["time"], waves["r4"], half)
+    candidates = sorted(setting.folder.glob("release*.ic")) + [setting.folder / "preset.ic"]
+    best = None
+    for path in candidates:
+        t_k, nodes = snapshot(path)
+        before = r4[r4 <= t_k]
+        if before.size < 1 or not ref_clear_of_edges((PRESET_REF_DELAY - t_k) % REF_PERIOD):
+            continue
+        phase, first_f4, omega4 = release_phase(ring, nodes, t_k, before)
+        phase_before = math.atan2(nodes["xcore.xring.y"], nodes["xcore.xring.x"])
+        since, until = f2_low_margins(phase_before, phase, omega4)
+        score = min(since, until)
+        if best is None or score > best[0]:
+            best = (score, path, t_k, nodes, phase, first_f4, since, until)
+    if best is None:
+        raise SimulationError("no release snapshot lies clear of the reference's edges after a reference divider edge")
+    return best
+
+
+def settle_run(setting, ring, settle_us):
+    """Release the preset with the phase error and run until the phase has settled."""
+    score, path, t_end, nodes, phase0, first_f4, since, until = choose_release(setting, ring)
+    if score < RELEASE_LOW_NS * 1e-9:
+        say(f"release: no snapshot leaves f2 low on both sides by {RELEASE_LOW_NS} ns; "
+            f"the best has {since * 1e9:.2f} ns before and {until * 1e9:.2f} ns after")
+    say(f"release from {path.name} at {t_end * 1e9:.1f} ns of preset, f2 low {since * 1e9:.2f} ns before "
+        f"and {until * 1e9:.2f} ns after the phase is set")
+    release = RELEASE_AT
     override = {"xcore.xring.x": math.cos(phase0), "xcore.xring.y": math.sin(phase0)}
-    ref_delay = (5e-9 - t_end) % REF_PERIOD
+    ref_delay = (PRESET_REF_DELAY - t_end) % REF_PERIOD
+    period4 = 4 * REF_PERIOD
+    half = setting.vdd / 2
 
     stop = settle_us * 1e-6
     count = int(round(period4 / (SNAPSHOT_STEP_NS * 1e-9)))
@@ -410,7 +521,8 @@ def settle_run(setting, ring, settle_us):
                                          waves["time"][-1])
     spur, tone = measure.ripple_spur_dbc(ring["kv"] * 1e9, amplitudes, SPUR_TONES)
     return {
-        "cpu": cpu, "settled": settled, "lock_us": (when - release) * 1e6, "theta": final,
+        "cpu": cpu, "settled": settled, "lock_us": (when - release) * 1e6, "theta": final, "start_nodes": nodes,
+        "release_low_ns": (since * 1e9, until * 1e9),
         "theta_start": angles[0], "vctrl": float(waves["vctrl"][-1]), "ref_delay": ref_delay,
         "f4_edges": f4,
         "length_us": float(waves["time"][-1]) * 1e6, "count": count, "times": times, "angles": angles, "spur": spur, "tone": tone,
@@ -423,16 +535,18 @@ def snapshots(setting, settle):
             for k in range(settle["count"] + 1)]
 
 
-def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset, running=None, hold=0.0,
-                    gmin_stepping=False):
-    """The whole transistor deck from one snapshot of the settling run.
+def transistor_deck(setting, ring, ref_delay, start, name, length_ns, vctrl_offset, running=None, hold=0.0,
+                    gmin_stepping=False, vctrl=None, enabled=True):
+    """The whole transistor deck from one snapshot of a run with the ring model.
 
     Without a running state the ring and its dividers start from an operating
     point with one ring node held and every other block held at the snapshot,
     so the floor filter and the mirror gates start at their DC values. With
     one, their nodes come from the end of the alignment run, where the
     transistor ring runs in its regular state, so that nothing but V_CTRL's
-    offset disturbs the start.
+    offset disturbs the start. vctrl, when given, sets V_CTRL instead of the
+    snapshot's value; with enabled False both transconductors stay off, so
+    V_CTRL holds on C_C.
     """
     t_start, nodes = snapshot(start)
     nodes = {k: v for k, v in nodes.items() if not ring_node(k)}
@@ -443,11 +557,13 @@ def transistor_deck(setting, ring, settle, start, name, length_ns, vctrl_offset,
         nodes[RING_HOLD] = hold
     # Go straight to source stepping, because gmin stepping ran for minutes on the held ring and failed
     options = "option method=trap" + (" gminsteps=0" if running is None and not gmin_stepping else "")
-    override = {node: nodes[node] + vctrl_offset for node in vctrl_nodes()}
-    delay = (settle["ref_delay"] - t_start) % REF_PERIOD
+    override = {node: (nodes[node] if vctrl is None else vctrl) + vctrl_offset for node in vctrl_nodes()}
+    delay = (ref_delay - t_start) % REF_PERIOD
+    # Enabled, the transconductors are on from the start; off, their enable comes after the run's end
+    release_ns = 0 if enabled else length_ns + 100
     body = f"""
 .include {ROOT / 'blocks' / 'fvcpll_core.sp'}
-{harness(setting, ring['band'], ring['gain'], delay, 0, 0)}
+{harness(setting, ring['band'], ring['gain'], delay, 0, release_ns)}
 {ic_lines(nodes, drop_prefixes=('xcore.xring',), override=override)}
 .save v(ref) v(xcore.r4) v(fb4) v(xcore.fb) v(xcore.vctrl) v(clk_out) i(vdd)
 .control
@@ -467,22 +583,23 @@ START_WINDOW = 20e-9
 START_TOLERANCE = 2e-3
 
 
-def align(setting, ring, settle):
-    """Run the transistor ring into its regular state and pick the snapshot that meets it.
+def align(setting, ring):
+    """Run the transistor ring into its regular state at the fit's 1 GHz V_CTRL.
 
-    The alignment run starts the ring and its dividers from an operating point
-    with one ring node held. Once the ring is periodic and the feedback divider
-    counts N, its end state is taken for them, and the settling run's snapshot
-    is chosen so that the next settled fb/4 edge comes when the running
-    transistor divider gives its own.
+    The alignment run starts from the preset run's end, with V_CTRL at the
+    fit's 1 GHz point and both transconductors off, so that it needs nothing
+    from the settling run and runs beside it. The ring and its dividers start
+    from an operating point with one ring node held. The run checks that the
+    ring is periodic at the fit's frequency and that the feedback divider
+    counts N; its end state is then taken for the ring and its dividers.
     """
-    shots = snapshots(setting, settle)
-    t_last, last = shots[-1]
+    preset_end, _ = snapshot(setting.folder / "preset.ic")
+    ref_delay = (PRESET_REF_DELAY - preset_end) % REF_PERIOD
     cpu = 0.0
     attempts = [(setting.vdd, False), (0.0, False), (0.0, True)]
     for attempt, (hold, gmin_stepping) in enumerate(attempts):
-        deck = transistor_deck(setting, ring, settle, last, "align", ALIGN_NS, 0.0, hold=hold,
-                               gmin_stepping=gmin_stepping)
+        deck = transistor_deck(setting, ring, ref_delay, setting.folder / "preset.ic", "align", ALIGN_NS, 0.0,
+                               hold=hold, gmin_stepping=gmin_stepping, vctrl=ring["v1g"], enabled=False)
         try:
             cpu += ngspice(setting, deck)
             break
@@ -498,7 +615,6 @@ def align(setting, ring, settle):
     half = setting.vdd / 2
 
     # Check that the ring runs at a steady ratio to the fit before its state is taken
-    # V_CTRL still moves a little in this run, so the edges are read on the fit's own phase.
     time = waves["time"]
     fitted = frequency(ring["coeffs"], waves["vctrl"])
     fit_phase = np.concatenate(([0.0], np.cumsum(np.diff(time) * (fitted[1:] + fitted[:-1]) / 2)))
@@ -519,8 +635,10 @@ def align(setting, ring, settle):
         raise SimulationError(f"the transistor feedback divider counted {moduli} in the alignment run, not {N}")
 
     # Phase of the divider from its last fb/4 edge, a falling edge taken as a rise half a period later
-    edges = settle["f4_edges"]
-    period4 = float(np.mean(np.diff(edges[-4:])))
+    late = clk[clk > periodic]
+    if late.size < 2:
+        raise SimulationError("too few output edges after the ring became periodic in the alignment run")
+    period4 = 4 * N * float(np.mean(np.diff(late)))
     rises = measure.crossings(waves["time"], waves["f4"], half)
     falls = measure.crossings(waves["time"], waves["f4"], half, rising=False)
     phases = np.concatenate((rises[rises > START_UP], falls[falls > START_UP] + period4 / 2))
@@ -528,19 +646,32 @@ def align(setting, ring, settle):
         raise SimulationError("the transistor feedback divider gave no regular fb/4 edge in the alignment run")
     # Time from the alignment run's end to the transistor divider's next fb/4 edge
     ahead = (float(np.max(phases)) - end) % period4
+    say(f"alignment run: ring periodic by {periodic * 1e9:.1f} ns at {(ratio - 1) * 100:+.3f} % from the fit "
+        f"at its V_CTRL, fb edges of {moduli} ring cycles")
+    return {"running": running, "ahead": ahead, "cpu": cpu}
+
+
+def choose_start(setting, settle, aligned):
+    """The settling run's snapshot whose next fb/4 edge comes when the aligned divider gives its own."""
+    shots = snapshots(setting, settle)
+    edges = settle["f4_edges"]
+    period4 = float(np.mean(np.diff(edges[-4:])))
+    ahead = aligned["ahead"] % period4
 
     def miss(t_k):
         to_next = (edges[-1] - t_k) % period4
         return abs((to_next - ahead + period4 / 2) % period4 - period4 / 2)
 
-    t_start, start = min(shots, key=lambda shot: miss(shot[0]))
-    say(f"alignment run: ring periodic by {periodic * 1e9:.1f} ns at {(ratio - 1) * 100:+.3f} % from the fit "
-        f"at its V_CTRL, fb edges of {moduli} ring cycles")
-    return start, running, miss(t_start), ahead, cpu
+    # Keep off the reference's rising edges, where a restart would lose the edge
+    clear = [shot for shot in shots
+             if ref_clear_of_edges((settle["ref_delay"] - shot[0]) % REF_PERIOD, 0.1e-9, 0.25e-9, falling=False)]
+    t_start, start = min(clear or shots, key=lambda shot: miss(shot[0]))
+    return start, miss(t_start), ahead
 
 
 def transistor_run(setting, ring, settle, start, running):
-    deck = transistor_deck(setting, ring, settle, start, "transistor", TRANSISTOR_NS, VCTRL_STEP_V, running)
+    deck = transistor_deck(setting, ring, settle["ref_delay"], start, "transistor", TRANSISTOR_NS, VCTRL_STEP_V,
+                           running)
     cpu = ngspice(setting, deck)
     waves = measure.read_wrdata(setting.folder / "transistor.txt", WAVES)
     return dict(judge_transistor_run(waves, setting.vdd), cpu=cpu)
@@ -629,15 +760,24 @@ def main(argv=None):
     say(f"over the preset's last {DRIFT_CYCLES} reference cycles V_R moved {drift['vr'] * 1e3:+.2f} mV, "
         f"V_F {drift['vf'] * 1e3:+.2f} mV and vg_ramp {drift['vg_ramp'] * 1e3:+.2f} mV")
     settle_us = args.settle_us or SETTLE_US[setting.corner]
-    say(f"settling run, {settle_us} us at a {setting.step} step cap {setting.tolerance} ({cpu_preset:.0f} CPU-s so far)")
-    settle = settle_run(setting, ring, settle_us)
-    say(f"settled {settle['settled']}, angle {settle['theta']:.1f} deg against {theta_set():.1f}, "
-        f"V_CTRL {settle['vctrl']:.4f} V ({settle['cpu']:.0f} CPU-s)")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        aligned = None
+        if not args.stop_after_match:
+            say(f"alignment run on transistors beside the settling run, {ALIGN_NS} ns from the preset's end "
+                f"at V_CTRL = {ring['v1g']:.4f} V with the transconductors off")
+            aligned = pool.submit(align, setting, ring)
+        say(f"settling run, {settle_us} us at a {setting.step} step cap {setting.tolerance} "
+            f"({cpu_preset:.0f} CPU-s so far)")
+        settle = settle_run(setting, ring, settle_us)
+        say(f"settled {settle['settled']}, angle {settle['theta']:.1f} deg against {theta_set():.1f}, "
+            f"V_CTRL {settle['vctrl']:.4f} V ({settle['cpu']:.0f} CPU-s)")
+        if aligned is not None:
+            aligned = aligned.result()
 
     say("model match: the stepped model from the settling run's start")
-    _, preset_nodes = snapshot(setting.folder / "preset.ic")
-    match = modelmatch.compare(setting, ring, settle, preset_nodes["xcore.vctrl"], ANGLE_CODE, ring["gain"],
-                               start_nodes=preset_nodes)
+    start_nodes = settle["start_nodes"]
+    match = modelmatch.compare(setting, ring, settle, start_nodes["xcore.vctrl"], ANGLE_CODE, ring["gain"],
+                               start_nodes=start_nodes)
     say(f"model match over {len(settle['times'])} fb/4 edges, {match['cpu_decks']:.0f} CPU-s of decks, "
         f"kept from the corner defaults: {', '.join(match['kept'])}")
     settled_figures = [
@@ -662,12 +802,12 @@ def main(argv=None):
         ])
         return 0
 
-    say(f"alignment run on transistors, {ALIGN_NS} ns")
-    start, running, miss, ahead, cpu_align = align(setting, ring, settle)
+    start, miss, ahead = choose_start(setting, settle, aligned)
+    cpu_align = aligned["cpu"]
     say(f"start from {start.name} with the running ring's state, next fb/4 edge {ahead * 1e9:.2f} ns ahead, "
-        f"{miss * 1e12:.0f} ps from a settled one ({cpu_align:.0f} CPU-s)")
+        f"{miss * 1e12:.0f} ps from a settled one (alignment run {cpu_align:.0f} CPU-s)")
     say(f"transistor run, {TRANSISTOR_NS} ns, V_CTRL {VCTRL_STEP_V * 1e3:.0f} mV above its settled value")
-    result = transistor_run(setting, ring, settle, start, running)
+    result = transistor_run(setting, ring, settle, start, aligned["running"])
     say(f"fb edges in ten reference cycles: {result['count']}, VCO cycles a fb cycle: {result['moduli']}, "
         f"frequency error {result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved "
         f"{result['correction'] * 1e3:.3f} mV ({result['cpu']:.0f} CPU-s)")

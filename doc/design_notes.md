@@ -126,6 +126,10 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The settling run at fast wandered between 369.6° and 378.2° over its last 2 µs and did not hold within 3° by 4 µs (sign-off run of ec1eddd), where the run of 813f4b2 held at 381.9° from 3.33 µs | Not traced. The release now follows 25 reference cycles of preset, and the settling run's step control has not been shown converged (review finding 31) | Open (pending rows lock and settle-step) |
 | At the release after 25 reference cycles of preset, V_R and V_F still moved by −10 to −21 mV over the preset's last ten cycles, and V_F − V_R by up to 4.8 mV at fast | The ramp gate line settles with about 330 ns, and while preset the ring runs off its lock frequency, so the FVC pair's offset beats with the angle | Recorded; the model starts from the run's FVC holds |
 | The vco bench at fast had not finished within its 30 minutes in the sign-off run of ec1eddd (1164 CPU-s in a hand run), so vco_fmin, vco_fmax and vco_overlap printed nothing there, and the run took 123 min 29 s | Eight sign-off jobs, with every loop and model bench running four fit points at a time, put about 27 processes on 8 cores in the first wave, and the loop at fast waited for a free job | The vco bench has 60 minutes and the angle bench 20, the fit runs two points at a time, and .ci/run starts at least nine jobs. Not yet run through the whole of CI |
+| In the sign-off run of ec1eddd, V_CTRL fell by 23 mV over the first 150 ns after the release at typ, where the ring started 4.7 % slow and both transconductors' inputs asked for a rising V_CTRL, and model_error_pct was 33.1 % at typ and 50.5 % at slow against 15.6 % at fast | The release sets the ring model's phase for the phase error, and it set it while f2 was high at typ and slow: that run's f2 had an edge at 0 and the next 7.67 ns (typ) and 9.27 ns (slow) later, so the fb FVC ramped for a few nanoseconds and its sample asked for a ring about 2.5 times faster. At fast the set fell in a low phase and the half periods ran 20.7 ns from the start. One such sample saturates ota_freq for one hold period, about −0.4 pC, which is the 20 mV | The preset run writes a snapshot every nanosecond over its last 80 ns, and the release starts from the one where f2 is low before and after the phase is set (loop runs of 22:17 UTC: f2 low 4.4 and 3.7 ns at typ, 19.4 and 18.7 ns at slow, 5.8 and 6.5 ns at fast; the half periods then ran 20.9 to 21.5 ns from the first). V_CTRL at typ still fell, by 30 mV, and model_error_pct came out at 40.4, 60.1 and 44.8 %: see the next row |
+| In those 22:17 UTC runs V_F − V_R swung to −178 mV 40 ns after the release at typ (a scratch restart of that settling deck for 300 ns with the transconductors', the preset's and the trim's currents into V_CTRL read through 0 V sources, 3712 points) | The typ release snapshot lay at 445.0 ns, on the preset run's reference rising edge. The restarted deck's reference pulse starts low until its first edge, so it undid that edge: r4's first edge came at 80.61 ns, 20 ns after the one the preset's r4 edges predict (60.61 ns), so r2 missed one toggle, the reference FVC ramped for two reference periods and the phase error grew by 360°. ota_freq then sank 5.8 to 6.6 µA for about 40 ns. A snapshot taken while the reference was high lost its high phase the same way (slow, 471 ns), which the dividers, clocked on the rising edge, do not see | A run that starts while the reference is high now starts its pulse high (a test compares the restarted pulse with the preset's over 60 ns from six starting points), and no release snapshot may lie within 0.3 ns before or 0.4 ns after a reference edge, nor a transistor run's start within 0.1 ns before or 0.25 ns after a rising one. Rerun at the three corners at 23:18 UTC (below) |
+| The alignment run waited for the settling run, 440 to 550 CPU-s a corner on the loop bench's serial path (sign-off run of ec1eddd) | It started from the settling run's last snapshot | It starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, so V_CTRL holds on C_C, and runs beside the settling run in a second ngspice process. In the 22:17 UTC runs it found the ring periodic within 0.01 % of the fit at slow, and the transistor runs started +0.695, +0.458 and +0.801 % from 1 GHz against +0.652, +0.467 and +0.757 % predicted (typ, slow, fast). The loop bench's wall time fell to about 63 minutes a corner on a shared machine |
+| A short deck of both transconductors enabled at the settling run's starting inputs, with their outputs on an ideal source at the starting V_CTRL, read −55 µA and +21 µA on alternate points and a drift over 8 µs | Trap rang on the output node, which the ideal source left with no capacitance | With the gm decks' 1 kΩ and 13 pF between output and source, the same deck, on the inputs that the ec1eddd runs started from, gave a start-up charge of −20, +49 and −29 fC beyond the enabled operating point's current at typ, slow and fast. With that start-up current added to the stepped model (a scratch change, not kept), model_error_pct on those runs was 32.8, 51.3 and 15.9 % against 33.1, 50.5 and 15.6 %, so the transconductors' enable does not explain the mismatch, and the model note's earlier reading of about −2 µA for 200 ns at slow is withdrawn |
 
 Hand run I (typ, at commit 773c41e, the first ring fit in its core context) started its transistor ring 0.578 % above 1 GHz where the fit and the 6 mV offset predict 0.562 %, so the fit now agrees within 0.02 %; it held at 372.5° and read a spur of −54.9 dBc at 12.5 MHz from the transistor run's edges (−63.6 dBc from the control ripple), 3078 CPU-s in all. Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
 
