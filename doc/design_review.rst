@@ -285,22 +285,22 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - The ring fit read each point before the 1:1 mirror had settled, so at slow the transistor ring started 2.63 % above 1 GHz against 0.52 % predicted, and lock failed at slow and fast.
      - high
      - Fit points from settled bias nodes, read once the ring is periodic, and run side by side so that the fit's CPU does not grow.
-     - Each fit point starts from a held operating point and is read once two spans of six cycles agree within 100 ppm, two points at a time, now. In the sign-off run of ec1eddd the transistor runs started +0.698 % (typ) and +0.461 % (slow) from 1 GHz against +0.654 % and +0.460 % predicted, and the alignment runs at typ, slow and fast ran within 0.05 % of the fit. The fit's CPU grew from about 27 to about 50 CPU-s a point.
+     - Each fit point starts from a held operating point and is read once two spans of six cycles agree within 100 ppm, two points at a time, now. In the sign-off run of 647e73a the transistor runs started +0.699 %, +0.393 % and +0.763 % from 1 GHz against +0.654 %, +0.396 % and +0.739 % predicted (typ, slow, fast), and the alignment runs, which now start from the preset's end beside the settling run, ran within 0.06 % of the fit. The fit's CPU grew from about 27 to about 50 CPU-s a point.
    * - 42
      - The settling run at typ stopped at 1.07538 µs with "timestep too small" at the reference buffer's inner node, so the loop printed nothing at typ and lock_typ went back onto the pending list.
      - high
      - The numerical cause is removed, and no settling run may stop on a numerical error.
-     - A 15 fF route load on ref removes trap's ringing on the bare reference net, with hand runs R1 (the stop reproduced) and R2 (the same deck past 1.075 µs) in the design notes, now. The settling run at typ then ran to its end and lock_typ was met in the sign-off run of ec1eddd (held at 377.4°), and no settling run stopped on a numerical error at typ, slow or fast there.
+     - A 15 fF route load on ref removes trap's ringing on the bare reference net, with hand runs R1 (the stop reproduced) and R2 (the same deck past 1.075 µs) in the design notes, now. The settling run at typ then ran to its end and lock_typ was met in the sign-off runs of ec1eddd (held at 377.4°) and 647e73a (376.0°), and no settling run stopped on a numerical error at typ, slow or fast in either.
    * - 43
      - CI took 77.5 minutes on 8 cores, with the loop at slow at 3459 CPU-s, before the drawn ring's configuration and the flow.
      - medium
      - .ci/run within 60 minutes before the layout and the flow, configurations side by side, fit points side by side, the loop within 50 CPU-minutes a corner.
-     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run two at a time, and the ring model stands in for the output divider in the settling run (16 % of its CPU), now. Not met: the loop bench took 5303 CPU-s at typ and 5494 at slow, and the sign-off run of ec1eddd took 123 min 29 s (pending row ci-time); the settling run's length waits for the noise redesign's faster phase path.
+     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run two at a time, the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner, and the sign-off run of 647e73a took 80 min 47 s (123 min 29 s for ec1eddd; pending row ci-time); the settling run's length waits for the noise redesign's faster phase path.
    * - 44
      - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
      - medium
      - The stepped model and the settling run start from the same state.
-     - The preset runs 25 reference cycles, past V_F − V_R's start-up, and the model starts from the run's XOR filter and FVC holds, now. Not met: model_error_pct was 33.1 % at typ, 50.5 % at slow and 15.6 % at fast in the sign-off run of ec1eddd, because ota_freq's start-up after its enable is not in the model (pending row model_match).
+     - The preset runs 25 reference cycles, past V_F − V_R's start-up, and the model starts from the run's XOR filter and FVC holds, now. The release now starts from a preset snapshot where no FVC ramp is cut and the reference continues, and a short deck showed that the transconductors' enable moves only −20 to +49 fC, now. Not met: model_error_pct was 15.5 % at typ, 54.7 % at slow and 41.0 % at fast in the sign-off run of 647e73a; the model carries neither the FVC pair's angle-dependent offset nor the FVCs' drift after the preset (pending row model_match).
    * - 45
      - One angle sample at slow printed no angle, because its comparator decided low, low, high and low across four rising thresholds, with 0.35 to 0.90 mV p-p of 25 MHz ripple on its input.
      - medium

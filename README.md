@@ -26,9 +26,9 @@ Every figure comes from the schematic (transistors with junction areas and estim
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| vco_fmin | ≤ 500 MHz | 399 (typ), 379 (slow), 463 (fast) | vco bench; fast from a hand run on commit 853b3ab, because the sign-off run's bench at fast timed out |
-| vco_fmax | ≥ 1000 MHz | 1911 (typ), 1709 (slow), 2214 (fast) | vco bench; fast from the same hand run |
-| vco_overlap | ≥ 5 % | 29.4 (typ), 13.4 (slow), 40.1 (fast) | vco bench; fast from the same hand run |
+| vco_fmin | ≤ 500 MHz | 399 (typ), 379 (slow), 463 (fast) | vco bench |
+| vco_fmax | ≥ 1000 MHz | 1911 (typ), 1709 (slow), 2214 (fast) | vco bench |
+| vco_overlap | ≥ 5 % | 29.4 (typ), 13.4 (slow), 40.1 (fast) | vco bench |
 | bw_fll | 0.4 to 1.5 MHz | 0.955 (typ), 0.614 (slow), 1.346 (fast) | model bench |
 | bw_pll | 0.4 to 1.5 MHz | 0.847 (typ), 0.493 (slow), 1.241 (fast) | model bench |
 | pm_fll | ≥ 50° | 74.9 (typ), 77.7 (slow), 70.3 (fast) | model bench |
@@ -37,18 +37,18 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | pll_settle | ≤ 15 µs at slow | 9.76 µs | model bench |
 | jitter | ≤ 15 ps | unmet after three recorded attempts: 33.2 (typ), 44.7 (slow), 25.8 (fast) ps, of which the ring gives 22.3, 29.5 and 15.2; FLL-only 82.3, 118.3 and 69.1 ps. Estimates from simulated sensitivities and device noise | model bench |
 | supply_step (stretch) | ≤ 2.5 µs | 1.84 (typ), 3.32 (slow, missed), 1.52 (fast) | model bench |
-| lock_typ | locked | met: held at 377.4° (set 385.7°) from 3.46 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.698 % from 1 GHz against +0.654 % predicted, V_CTRL moved −5.97 mV against the fast start | loop bench |
-| lock (every corner) | locked | met at typ and slow (slow: held at 376.8° from 3.22 µs, ring at the start +0.461 % against +0.460 % predicted, V_CTRL −6.90 mV); unmet at fast, where the settling run wandered between 369.6° and 378.2° over its last 2 µs and ended at 371.1° without holding within 3° for 20 reference cycles by 4 µs (its transistor run counted 10 fb edges, ring at the start +0.546 % against +0.509 % predicted) | loop bench, both runs |
-| model_match | ≤ 20 % | unmet: 33.1 % (typ) and 50.5 % (slow); 15.6 % at fast | loop bench, settling run against the stepped model |
-| spurs | ≤ −35 dBc | met: −76.9 (typ), −71.8 (slow), −72.3 (fast) dBc at 12.5 MHz; control-ripple estimate −75.8, −79.3 and −62.4 dBc | loop bench, transistor run's output edges |
-| power | ≤ 16 mW at typ | met: 6.71 mW at typ (6.86 mW at slow, 7.38 mW at fast) | loop bench, transistor run |
+| lock_typ | locked | met: held at 376.0° (set 385.7°) from 2.72 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.699 % from 1 GHz against +0.654 % predicted, V_CTRL moved −5.34 mV against the fast start | loop bench |
+| lock (every corner) | locked | met at typ and slow (slow: held at 376.0° from 3.49 µs, ring at the start +0.393 % against +0.396 % predicted, V_CTRL −6.03 mV); unmet at fast, where the settling run ended at 374.8° at 4 µs without holding within 3° for 20 reference cycles (its transistor run counted 10 fb edges of 20 ring cycles, ring at the start +0.763 % against +0.739 % predicted). The loop run of the same code at 22:17 UTC held at fast from 2.16 µs; the two settling runs part by up to 4° from starts that differ in the sixth digit (design notes) | loop bench, both runs |
+| model_match | ≤ 20 % | unmet: 54.7 % (slow) and 41.0 % (fast); 15.5 % at typ | loop bench, settling run against the stepped model |
+| spurs | ≤ −35 dBc | met: −78.4 (typ), −71.9 (slow), −64.9 (fast) dBc at 12.5 MHz; control-ripple estimate −75.1, −75.1 and −66.0 dBc | loop bench, transistor run's output edges |
+| power | ≤ 16 mW at typ | met: 6.71 mW at typ (6.86 mW at slow, 7.39 mW at fast) | loop bench, transistor run |
 | angle_error | ≤ 5° | every sample printed an angle: at most 1.62° (typ, sample 8), 1.73° (slow, sample 6) and 1.28° (fast, sample 5) | angle bench, 10 samples a corner |
 | angle_error_stretch | ≤ 2° | met in all 30 samples | angle bench |
 | prescaler_div2, prescaler_div3 | ≥ 2.66 GHz | 6.0 and 5.0 (typ), 4.25 and 3.5 (slow), 8.0 and 7.0 (fast) GHz | prescaler bench |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
 | flow rows | | unmet: the logic's flow script is not built | |
 
-Every figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit ec1eddd, started at 18:00 UTC. That run's verdict, its wall time and what was changed after it are given under "Sign-off run" below.
+Every figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit 647e73a, started at 23:21 UTC. That run's verdict, its wall time and what was changed after it are given under "Sign-off run" below.
 
 ### Closed loop
 
@@ -56,31 +56,32 @@ Every figure in this table comes from the sign-off run of `bash .ci/run` on a cl
 |---|---|---|---|---|
 | floor current from the bias cell | 10.26 µA | 12.07 µA | 9.64 µA | bias cell's operating point |
 | band, 1 GHz point, K_V, gain code | 5, 0.494 V, 1.06 /V, 0 | 5, 0.592 V, 0.74 /V, 2 | 4, 0.505 V, 1.17 /V, 0 | ring fit |
-| angle at the end (set 385.7°) | 377.4°, held from 3.46 µs | 376.8°, held from 3.22 µs | 371.1°, not held at 4 µs | settling run |
-| V_CTRL at the end | 0.4944 V | 0.5916 V | 0.5028 V | settling run |
-| ring in the alignment run, from the fit | +0.027 % | +0.002 % | +0.041 % | alignment run |
-| start error, measured and predicted | +0.698 %, +0.654 % | +0.461 %, +0.460 % | +0.546 %, +0.509 % | transistor run, ring fit |
+| release snapshot, f2 low before and after the phase set | 444 ns, 3.4 and 4.7 ns | 471 ns, 19.4 and 18.7 ns | 442 ns, 5.8 and 6.5 ns | preset run |
+| angle at the end (set 385.7°) | 376.0°, held from 2.72 µs | 376.0°, held from 3.49 µs | 374.8°, not held at 4 µs | settling run |
+| settling run's length | 3.72 µs | 4.68 µs | 3.96 µs | settling run |
+| V_CTRL at the end | 0.4944 V | 0.5907 V | 0.5048 V | settling run |
+| ring in the alignment run, from the fit | +0.012 % | +0.007 % | +0.054 % | alignment run |
+| start error, measured and predicted | +0.699 %, +0.654 % | +0.393 %, +0.396 % | +0.763 %, +0.739 % | transistor run, ring fit |
 | fb edges in ten reference periods | 10, each of 20 ring cycles | 10, each of 20 ring cycles | 10, each of 20 ring cycles | transistor run |
-| V_CTRL's move over the count | −5.97 mV | −6.90 mV | -6.62 mV | transistor run |
-| CPU time: fit, preset and settling, model match, alignment and transistor | 683, 2653, 134, 1833 s | 704, 3031, 137, 1622 s | 542, 2923, 130, 1836 s | each run |
+| V_CTRL's move over the count | −5.34 mV | −6.03 mV | −5.89 mV | transistor run |
+| CPU time: fit, preset and settling, model match, alignment and transistor | 626, 2045, 80, 1238 s | 633, 2430, 80, 1055 s | 628, 2215, 90, 1295 s | each run |
 
-At typ the nearest preset tap (0.45 V) lies about 4 % below the lock frequency, and V_CTRL first falls by about 20 mV after the release while ota_freq comes on, so the angle runs out to about 840° before the frequency path pulls it in (plots/loop_lock.png). The loop bench took 5303 CPU-s at typ, 5494 at slow and 5431 at fast, against its budget of 50 CPU-minutes a corner. The settling run alone costs 2300 to 2700 CPU-s, because each corner runs about 4 µs at 0.55 to 0.65 CPU-s per simulated ns, and the transistor part (a 60 ns alignment run and the 230 ns transistor run on about 1150 MOSFETs) 1600 to 1800 CPU-s. Each fit point now costs about 50 CPU-s from its held operating point, against 27 before. The ring model now stands in for the output divider as well, whose static devices cost 16 % of the settling run's CPU. The settling run's step control is still not shown converged (pending row settle-step), and the fast corner's ±4° wander may be part of it.
+At typ the nearest preset tap (0.45 V) lies about 4 % below the lock frequency, so the angle runs out to about 700° before the frequency path pulls it in (plots/loop_lock.png). In the sign-off run of ec1eddd V_CTRL first fell by about 20 mV there, because the release set the ring model's phase while f2 was high and cut the fb FVC's ramp short; the release now starts where f2 is low, and V_CTRL holds for about 150 ns and then rises. The loop bench took 3989 CPU-s at typ, 4198 at slow and 4228 at fast, against its budget of 50 CPU-minutes a corner, and 66, 71 and 69 minutes of wall time on the loaded machine. The settling run costs 1700 to 2100 CPU-s, because each corner runs 3.7 to 4.7 µs at about 0.46 CPU-s per simulated ns, and the transistor run on about 1150 MOSFETs 685 to 856 CPU-s. The alignment run (370 to 444 CPU-s) now runs beside the settling run and is off the serial path. The settling run's step control is still not shown converged (pending row settle-step): at fast two runs from starts that differ in the sixth digit part by up to 4°, and that decides whether fast holds within 3°.
 
 ### CPU time of each bench
 
 | Bench | typ | slow | fast | Run |
 |---|---|---|---|---|
-| loop | 5303 | 5494 | 5431 | sign-off run of ec1eddd |
-| model | 1440 | 1054 | 1477 | same run |
+| loop | 3989 | 4198 | 4228 | sign-off run of 647e73a |
+| model | 1344 | 1008 | 1373 | same run |
 | vco | 933 | 961 | 1164 | hand runs of the vco bench on commit 853b3ab |
-| angle, a sample | 122 to 216 | | | hand runs of the angle bench, one sample at a time |
+| angle, a sample | 133 to 205 (30 samples over the three corners) | | | sign-off run of 647e73a |
 
 signoff schedules its jobs in the order of the specification's rows, so with eight jobs the loop at fast started only when the first bench ended. .ci/run now asks for at least nine, so that the three loop corners start in the first wave.
 
 ### Sign-off run
 
-The clean-clone run of `bash .ci/run` on commit ec1eddd, started at 18:00 UTC beside the shared folder, passed its 232 tests and the lock check, caught all three planted faults (758 s) and ended SIGNOFF FAIL after 123 min 29 s of wall time on 8 cores. Its only item outside the pending list was the vco bench at fast, which had not finished within its 30 minutes, so vco_fmin, vco_fmax and vco_overlap printed no value there (the same bench took 1164 CPU-s in a hand run). The machine was oversubscribed: eight sign-off jobs, each loop and model bench running four fit points at a time, and the loop at fast started only once the first bench had ended. After that run the vco bench got 60 minutes and the angle bench 20, the fit runs two points at a time, .ci/run asks for at least nine jobs, and lock_typ, power and spurs came off the pending list with its figures. Only these, the documents and the plots changed, and the whole of CI has not been run again.
-
+The clean-clone run of `bash .ci/run` on commit 647e73a, started at 23:21 UTC beside the shared folder, passed its 242 tests and the lock check, caught all three planted faults (533 s) and ended SIGNOFF OPEN after 80 min 47 s of wall time on 8 cores, against the 60 minutes aimed at (pending row ci-time). The sign-off's spec group took 4255 s, and the loop bench was its longest job: 66, 71 and 69 minutes at typ, slow and fast from its start to its end. Every item that failed is on the pending list: lock (fast), model_match (slow and fast), jitter and the three flow rows. After that run only the documents, the pending list and the plots (redrawn from it by `make plots`) changed.
 
 ### Blocks at the typical corner
 

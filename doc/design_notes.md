@@ -123,13 +123,14 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | model_error_pct was 29.7 % at slow and 41.2 % at fast in the clean-clone sign-off run of 813f4b2 (review finding 44) | The settling run was released after 150 ns of preset, while V_F − V_R was still 4.4 mV (slow) and about 13 mV (fast) from its settled value, and 1 mV of it is about 21° of angle. The model's FVC transfer comes from a settled FVC | The preset ran 50 reference cycles, three time constants of the ramp gate line, and the model starts from the run's XOR filter and FVC holds. Hand runs with that preset to the model match gave 39.2 % at slow and 28.9 % at fast (37.5 and 16.9 % with the model's filter at the released angle's mean, model note). Open: at slow ota_freq sinks about 400 fC over the 200 ns after its enable, against what its input asks, and the model enables both transconductors at once The loop now presets for 25 reference cycles, the end of V_F − V_R's start-up, because the 50-cycle preset cost about 600 CPU-s a corner and did not bring the match within 20 % |
 | The settling run at typ stopped at 1.07538 µs with "timestep too small" (a step of 1.25 × 10⁻²² s) at xref_buf.net1, in the sign-off runs of c4062ea and 813f4b2 and again in hand run R1 | Trapezoidal ringing on the reference buffer's nets. Bare, ref carries only the buffer's drains and div2's input, so with the output stage on its time constant is about 1.6 ps against the 100 ps step cap. Trap then multiplies that mode by about −0.94 a step, and after every reference edge net1 and ref alternated from step to step by 8.3 mV (median, up to 33 mV), and up to 0.3 mV was left at the next edge. At the rising edge of 1075 ns the step control cut the step from 56 ps to below its floor of 10⁻²¹ s without accepting a point. The resumes are not involved: every stop landed 10 ps after its check, 5 ns from an edge, and the last one was 75 ns earlier. Slower source edges do not help, because the buffer makes its own edge (the short deck rang at up to 7.7 mV with 200 ps edges and 4.6 mV with 50 ps) | The harness gives ref a 15 fF route load. The ringing 0.2 to 2 ns after the edges fell to 0.43 mV (median, up to 1.8 mV) in hand run R2, which passed 1.075 µs and ran on to 1.16 µs, and to 0.1 mV in the short deck. The integration stays pure trap, because xmu = 0.49 left 3.1 mV in the short deck and a stronger damping would act on every node of the loop |
 | The loop bench took 5303 CPU-s at typ and 5494 at slow in the sign-off run of ec1eddd, against 50 CPU-minutes a corner, and CI over 60 minutes | Each settling run needs about 4 µs at 0.55 to 0.65 CPU-s per simulated ns on about 770 PSP devices, the held-start fit points cost about 50 CPU-s each against 27 from uic, and the transistor part costs 1600 to 1800 CPU-s | The ring model stands in for the output divider in the settling run (a 300 ns restart of the slow settling deck took 151 CPU-s without its 194 static devices against 180 with them), the fit points run two at a time, and .ci/run starts at least nine sign-off jobs. Open: the settling run's length is set by the loop's phase-path tail, which the noise redesign's higher f_z shortens |
-| The settling run at fast wandered between 369.6° and 378.2° over its last 2 µs and did not hold within 3° by 4 µs (sign-off run of ec1eddd), where the run of 813f4b2 held at 381.9° from 3.33 µs | Not traced. The release now follows 25 reference cycles of preset, and the settling run's step control has not been shown converged (review finding 31) | Open (pending rows lock and settle-step) |
+| The settling run at fast wandered between 369.6° and 378.2° over its last 2 µs and did not hold within 3° by 4 µs (sign-off run of ec1eddd), where the run of 813f4b2 held at 381.9° from 3.33 µs | Traced to numerical error in the rows below: starts that differ in the sixth digit part by up to 4° after 2 µs at fast, where ota_phase turns about 7.9 nA into a degree | Open (pending rows lock and settle-step) |
 | At the release after 25 reference cycles of preset, V_R and V_F still moved by −10 to −21 mV over the preset's last ten cycles, and V_F − V_R by up to 4.8 mV at fast | The ramp gate line settles with about 330 ns, and while preset the ring runs off its lock frequency, so the FVC pair's offset beats with the angle | Recorded; the model starts from the run's FVC holds |
 | The vco bench at fast had not finished within its 30 minutes in the sign-off run of ec1eddd (1164 CPU-s in a hand run), so vco_fmin, vco_fmax and vco_overlap printed nothing there, and the run took 123 min 29 s | Eight sign-off jobs, with every loop and model bench running four fit points at a time, put about 27 processes on 8 cores in the first wave, and the loop at fast waited for a free job | The vco bench has 60 minutes and the angle bench 20, the fit runs two points at a time, and .ci/run starts at least nine jobs. Not yet run through the whole of CI |
 | In the sign-off run of ec1eddd, V_CTRL fell by 23 mV over the first 150 ns after the release at typ, where the ring started 4.7 % slow and both transconductors' inputs asked for a rising V_CTRL, and model_error_pct was 33.1 % at typ and 50.5 % at slow against 15.6 % at fast | The release sets the ring model's phase for the phase error, and it set it while f2 was high at typ and slow: that run's f2 had an edge at 0 and the next 7.67 ns (typ) and 9.27 ns (slow) later, so the fb FVC ramped for a few nanoseconds and its sample asked for a ring about 2.5 times faster. At fast the set fell in a low phase and the half periods ran 20.7 ns from the start. One such sample saturates ota_freq for one hold period, about −0.4 pC, which is the 20 mV | The preset run writes a snapshot every nanosecond over its last 80 ns, and the release starts from the one where f2 is low before and after the phase is set (loop runs of 22:17 UTC: f2 low 4.4 and 3.7 ns at typ, 19.4 and 18.7 ns at slow, 5.8 and 6.5 ns at fast; the half periods then ran 20.9 to 21.5 ns from the first). V_CTRL at typ still fell, by 30 mV, and model_error_pct came out at 40.4, 60.1 and 44.8 %: see the next row |
 | In those 22:17 UTC runs V_F − V_R swung to −178 mV 40 ns after the release at typ (a scratch restart of that settling deck for 300 ns with the transconductors', the preset's and the trim's currents into V_CTRL read through 0 V sources, 3712 points) | The typ release snapshot lay at 445.0 ns, on the preset run's reference rising edge. The restarted deck's reference pulse starts low until its first edge, so it undid that edge: r4's first edge came at 80.61 ns, 20 ns after the one the preset's r4 edges predict (60.61 ns), so r2 missed one toggle, the reference FVC ramped for two reference periods and the phase error grew by 360°. ota_freq then sank 5.8 to 6.6 µA for about 40 ns. A snapshot taken while the reference was high lost its high phase the same way (slow, 471 ns), which the dividers, clocked on the rising edge, do not see | A run that starts while the reference is high now starts its pulse high (a test compares the restarted pulse with the preset's over 60 ns from six starting points), and no release snapshot may lie within 0.3 ns before or 0.4 ns after a reference edge, nor a transistor run's start within 0.1 ns before or 0.25 ns after a rising one. Rerun at the three corners at 23:18 UTC (below) |
 | The alignment run waited for the settling run, 440 to 550 CPU-s a corner on the loop bench's serial path (sign-off run of ec1eddd) | It started from the settling run's last snapshot | It starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, so V_CTRL holds on C_C, and runs beside the settling run in a second ngspice process. In the 22:17 UTC runs it found the ring periodic within 0.01 % of the fit at slow, and the transistor runs started +0.695, +0.458 and +0.801 % from 1 GHz against +0.652, +0.467 and +0.757 % predicted (typ, slow, fast). The loop bench's wall time fell to about 63 minutes a corner on a shared machine |
 | A short deck of both transconductors enabled at the settling run's starting inputs, with their outputs on an ideal source at the starting V_CTRL, read −55 µA and +21 µA on alternate points and a drift over 8 µs | Trap rang on the output node, which the ideal source left with no capacitance | With the gm decks' 1 kΩ and 13 pF between output and source, the same deck, on the inputs that the ec1eddd runs started from, gave a start-up charge of −20, +49 and −29 fC beyond the enabled operating point's current at typ, slow and fast. With that start-up current added to the stepped model (a scratch change, not kept), model_error_pct on those runs was 32.8, 51.3 and 15.9 % against 33.1, 50.5 and 15.6 %, so the transconductors' enable does not explain the mismatch, and the model note's earlier reading of about −2 µA for 200 ns at slow is withdrawn |
+| The settling run at fast held in the loop run of 22:17 UTC (2.07° band at 3.08 µs, held from 2.16 µs) and did not hold in the clean-clone sign-off run of 647e73a started at 23:21 UTC (374.8° at 4 µs, its band 5.2° at 3.24 µs), from the same release snapshot (442 ns) and the same deck | The two preset runs wrote their snapshots with differences in the sixth digit (en_p 3.9929e-07 against 3.99289e-07), after one reference source was written with 50p edges and the other with 5e-11. The two settling runs' angles agree within 0.3° to 0.76 µs and part by up to 4° after 2 µs. At fast ota_phase turns about 7.9 nA into a degree (gm_p 4.72 µS on 1.67 mV of XOR output a degree), so nanoamperes of numerical error on V_CTRL, the default reltol's order on microampere currents, walk the angle by degrees; a run at reltol 3e-4 (python3 -m fvcpll.loop --corner fast --reltol 3e-4 --stop-after-match, 22:25 UTC) held at 373.2° from 1.20 µs against 374.0° at the default | Open (pending rows lock and settle-step): the settling run needs a tighter reltol, about 30 % more of its CPU (hand run R3), which CI's time does not hold yet |
 
 Hand run I (typ, at commit 773c41e, the first ring fit in its core context) started its transistor ring 0.578 % above 1 GHz where the fit and the 6 mV offset predict 0.562 %, so the fit now agrees within 0.02 %; it held at 372.5° and read a spur of −54.9 dBc at 12.5 MHz from the transistor run's edges (−63.6 dBc from the control ripple), 3078 CPU-s in all. Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
 
