@@ -25,7 +25,11 @@ PRESET_REF_DELAY = 5e-9
 VCTRL_STEP_V = 0.006
 SETTLE_US = {"typ": 4.0, "slow": 4.8, "fast": 4.0}
 SETTLE_STEP = "100p"
-SETTLE_RELTOL = None
+# At fast ota_phase turns about 7.9 nA into a degree, so the default reltol's error on V_CTRL's
+# microampere currents walked the angle by up to 4° between starts that differ in the sixth digit,
+# and decided whether the run held within 3° (design notes). 3e-4 held within 0.8° of the
+# converged angle at typ (hand run R3) for about 30 % more CPU.
+SETTLE_RELTOL = 3e-4
 # From the operating point V_F - V_R's start-up lasts about 500 ns (slow, fast), so the
 # release waits that long. The common drift of V_R and V_F that goes on after it
 # (ramp gate line, about 330 ns) moves the FVC slope by about 1 % and is left, because
