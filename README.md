@@ -37,18 +37,18 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | pll_settle | ≤ 15 µs at slow | 9.76 µs | model bench |
 | jitter | ≤ 15 ps | unmet after three recorded attempts: 33.2 (typ), 44.7 (slow), 25.8 (fast) ps, of which the ring gives 22.3, 29.5 and 15.2; FLL-only 82.3, 118.3 and 69.1 ps. Estimates from simulated sensitivities and device noise | model bench |
 | supply_step (stretch) | ≤ 2.5 µs | 1.84 (typ), 3.32 (slow, missed), 1.52 (fast) | model bench |
-| lock_typ | locked | met: held at 376.0° (set 385.7°) from 2.72 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.699 % from 1 GHz against +0.654 % predicted, V_CTRL moved −5.34 mV against the fast start | loop bench |
-| lock (every corner) | locked | met at typ and slow (slow: held at 376.0° from 3.49 µs, ring at the start +0.393 % against +0.396 % predicted, V_CTRL −6.03 mV); unmet at fast, where the settling run ended at 374.8° at 4 µs without holding within 3° for 20 reference cycles (its transistor run counted 10 fb edges of 20 ring cycles, ring at the start +0.763 % against +0.739 % predicted). The loop run of the same code at 22:17 UTC held at fast from 2.16 µs; the two settling runs part by up to 4° from starts that differ in the sixth digit (design notes) | loop bench, both runs |
-| model_match | ≤ 20 % | unmet: 54.7 % (slow) and 41.0 % (fast); 15.5 % at typ | loop bench, settling run against the stepped model |
-| spurs | ≤ −35 dBc | met: −78.4 (typ), −71.9 (slow), −64.9 (fast) dBc at 12.5 MHz; control-ripple estimate −75.1, −75.1 and −66.0 dBc | loop bench, transistor run's output edges |
-| power | ≤ 16 mW at typ | met: 6.71 mW at typ (6.86 mW at slow, 7.39 mW at fast) | loop bench, transistor run |
+| lock_typ | locked | met: held at 379.1° (set 385.7°) from 2.64 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.695 % from 1 GHz against +0.648 % predicted, V_CTRL moved −6.32 mV against the fast start | loop bench |
+| lock (every corner) | locked | met at typ, slow and fast (slow: held at 383.9° from 3.09 µs, ring at the start +0.449 % against +0.448 % predicted, V_CTRL −4.73 mV; fast: held at 373.3° from 1.20 µs, ring at the start +0.730 % against +0.693 %, V_CTRL −7.14 mV) | loop bench, both runs |
+| model_match | ≤ 20 % | unmet: 57.5 % (slow) and 48.8 % (fast); 16.0 % at typ | loop bench, settling run against the stepped model |
+| spurs | ≤ −35 dBc | met: −73.1 (typ), −73.6 (slow), −73.2 (fast) dBc at 12.5 MHz; control-ripple estimate −75.5, −79.7 and −65.0 dBc | loop bench, transistor run's output edges |
+| power | ≤ 16 mW at typ | met: 6.71 mW at typ (6.86 mW at slow, 7.38 mW at fast) | loop bench, transistor run |
 | angle_error | ≤ 5° | every sample printed an angle: at most 1.62° (typ, sample 8), 1.73° (slow, sample 6) and 1.28° (fast, sample 5) | angle bench, 10 samples a corner |
 | angle_error_stretch | ≤ 2° | met in all 30 samples | angle bench |
 | prescaler_div2, prescaler_div3 | ≥ 2.66 GHz | 6.0 and 5.0 (typ), 4.25 and 3.5 (slow), 8.0 and 7.0 (fast) GHz | prescaler bench |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
 | flow rows | | unmet: the logic's flow script is not built | |
 
-Every figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit 647e73a, started at 23:21 UTC. That run's verdict, its wall time and what was changed after it are given under "Sign-off run" below.
+Every figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit de418a3, started at 00:48 UTC; the figures of the vco, model, angle, prescaler and logic benches were the same in the run of 647e73a at 23:21 UTC. That run's verdict, its wall time and what was changed after it are given under "Sign-off run" below.
 
 ### Closed loop
 
@@ -56,24 +56,24 @@ Every figure in this table comes from the sign-off run of `bash .ci/run` on a cl
 |---|---|---|---|---|
 | floor current from the bias cell | 10.26 µA | 12.07 µA | 9.64 µA | bias cell's operating point |
 | band, 1 GHz point, K_V, gain code | 5, 0.494 V, 1.06 /V, 0 | 5, 0.592 V, 0.74 /V, 2 | 4, 0.505 V, 1.17 /V, 0 | ring fit |
-| release snapshot, f2 low before and after the phase set | 444 ns, 3.4 and 4.7 ns | 471 ns, 19.4 and 18.7 ns | 442 ns, 5.8 and 6.5 ns | preset run |
-| angle at the end (set 385.7°) | 376.0°, held from 2.72 µs | 376.0°, held from 3.49 µs | 374.8°, not held at 4 µs | settling run |
-| settling run's length | 3.72 µs | 4.68 µs | 3.96 µs | settling run |
-| V_CTRL at the end | 0.4944 V | 0.5907 V | 0.5048 V | settling run |
-| ring in the alignment run, from the fit | +0.012 % | +0.007 % | +0.054 % | alignment run |
-| start error, measured and predicted | +0.699 %, +0.654 % | +0.393 %, +0.396 % | +0.763 %, +0.739 % | transistor run, ring fit |
+| release snapshot, f2 low before and after the phase set | 444 ns, 3.4 and 4.7 ns | 471 ns, 19.4 and 18.6 ns | 442 ns, 5.8 and 6.5 ns | preset run |
+| angle at the end (set 385.7°) | 379.1°, held from 2.64 µs | 383.9°, held from 3.09 µs | 373.3°, held from 1.20 µs | settling run |
+| settling run's length | 3.64 µs | 4.12 µs | 2.28 µs | settling run |
+| V_CTRL at the end | 0.4943 V | 0.5914 V | 0.5044 V | settling run |
+| ring in the alignment run, from the fit | +0.019 % | +0.008 % | +0.054 % | alignment run |
+| start error, measured and predicted | +0.695 %, +0.648 % | +0.449 %, +0.448 % | +0.730 %, +0.693 % | transistor run, ring fit |
 | fb edges in ten reference periods | 10, each of 20 ring cycles | 10, each of 20 ring cycles | 10, each of 20 ring cycles | transistor run |
-| V_CTRL's move over the count | −5.34 mV | −6.03 mV | −5.89 mV | transistor run |
-| CPU time: fit, preset and settling, model match, alignment and transistor | 626, 2045, 80, 1238 s | 633, 2430, 80, 1055 s | 628, 2215, 90, 1295 s | each run |
+| V_CTRL's move over the count | −6.32 mV | −4.73 mV | −7.14 mV | transistor run |
+| CPU time: fit, preset and settling, model match, alignment and transistor | 531, 2654, 86, 1300 s | 554, 3025, 86, 1163 s | 542, 1882, 78, 1321 s | each run |
 
-At typ the nearest preset tap (0.45 V) lies about 4 % below the lock frequency, so the angle runs out to about 700° before the frequency path pulls it in (plots/loop_lock.png). In the sign-off run of ec1eddd V_CTRL first fell by about 20 mV there, because the release set the ring model's phase while f2 was high and cut the fb FVC's ramp short; the release now starts where f2 is low, and V_CTRL holds for about 150 ns and then rises. The loop bench took 3989 CPU-s at typ, 4198 at slow and 4228 at fast, against its budget of 50 CPU-minutes a corner, and 66, 71 and 69 minutes of wall time on the loaded machine. The settling run costs 1700 to 2100 CPU-s, because each corner runs 3.7 to 4.7 µs at about 0.46 CPU-s per simulated ns, and the transistor run on about 1150 MOSFETs 685 to 856 CPU-s. The alignment run (370 to 444 CPU-s) now runs beside the settling run and is off the serial path. The settling run's step control is still not shown converged (pending row settle-step): at fast two runs from starts that differ in the sixth digit part by up to 4°, and that decides whether fast holds within 3°.
+At typ the nearest preset tap (0.45 V) lies about 4 % below the lock frequency, so the angle runs out to about 700° before the frequency path pulls it in (plots/loop_lock.png). In the sign-off run of ec1eddd V_CTRL first fell by about 20 mV there, because the release set the ring model's phase while f2 was high and cut the fb FVC's ramp short; the release now starts where f2 is low, and V_CTRL holds for about 150 ns and then rises. The preset and settling runs run at reltol 3e-4: in the run of 647e73a, at the default tolerance, the fast corner ended at 374.8° without holding within 3° by 4 µs, where a run of the same code at 22:17 UTC had held, and the two runs' angles parted by up to 4° from starts that differed in the sixth digit. At 3e-4 the fast corner's angle falls smoothly from 374.8° to 373.1° and holds from 1.20 µs. The loop bench took 4571, 4828 and 3823 CPU-s at typ, slow and fast, against its budget of 50 CPU-minutes a corner, and 75, 80 and 62 minutes of wall time on the loaded machine. The settling run costs 1478 to 2607 CPU-s for 2.3 to 4.12 µs, and the transistor run on about 1150 MOSFETs 831 to 940 CPU-s. The alignment run (332 to 393 CPU-s) runs beside the settling run, off the serial path. The settling run's step cap is still not shown converged (pending row settle-step).
 
 ### CPU time of each bench
 
 | Bench | typ | slow | fast | Run |
 |---|---|---|---|---|
-| loop | 3989 | 4198 | 4228 | sign-off run of 647e73a |
-| model | 1344 | 1008 | 1373 | same run |
+| loop | 4571 | 4828 | 3823 | sign-off run of de418a3 |
+| model | 1344 | 1008 | 1373 | sign-off run of 647e73a |
 | vco | 933 | 961 | 1164 | hand runs of the vco bench on commit 853b3ab |
 | angle, a sample | 133 to 205 (30 samples over the three corners) | | | sign-off run of 647e73a |
 
@@ -81,7 +81,7 @@ signoff schedules its jobs in the order of the specification's rows, so with eig
 
 ### Sign-off run
 
-The clean-clone run of `bash .ci/run` on commit 647e73a, started at 23:21 UTC beside the shared folder, passed its 242 tests and the lock check, caught all three planted faults (533 s) and ended SIGNOFF OPEN after 80 min 47 s of wall time on 8 cores, against the 60 minutes aimed at (pending row ci-time). The sign-off's spec group took 4255 s, and the loop bench was its longest job: 66, 71 and 69 minutes at typ, slow and fast from its start to its end. Every item that failed is on the pending list: lock (fast), model_match (slow and fast), jitter and the three flow rows. After that run only the documents, the pending list and the plots (redrawn from it by `make plots`) changed.
+The clean-clone run of `bash .ci/run` on commit de418a3, started at 00:48 UTC beside the shared folder, passed its 242 tests and the lock check, caught all three planted faults (597 s) and ended SIGNOFF FAIL after 90 min 43 s of wall time on 8 cores, against the 60 minutes aimed at (pending row ci-time). Its one failing item outside the pending list was the pending row for lock itself, under which nothing failed any more: lock was met at typ, slow and fast. That row is now removed, and every other item that failed is on the pending list: model_match (slow and fast), jitter and the three flow rows. The spec group took 4808 s, and the loop bench at slow, 80 minutes, was its longest job. The run before it, on 647e73a at 23:21 UTC with the default tolerance, ended SIGNOFF OPEN after 80 min 47 s with the fast corner not held. After the run of de418a3 only the documents, the pending list and the plots (redrawn from it by `make plots`) changed, and the whole of CI was not run again.
 
 ### Blocks at the typical corner
 

@@ -130,7 +130,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | In those 22:17 UTC runs V_F − V_R swung to −178 mV 40 ns after the release at typ (a scratch restart of that settling deck for 300 ns with the transconductors', the preset's and the trim's currents into V_CTRL read through 0 V sources, 3712 points) | The typ release snapshot lay at 445.0 ns, on the preset run's reference rising edge. The restarted deck's reference pulse starts low until its first edge, so it undid that edge: r4's first edge came at 80.61 ns, 20 ns after the one the preset's r4 edges predict (60.61 ns), so r2 missed one toggle, the reference FVC ramped for two reference periods and the phase error grew by 360°. ota_freq then sank 5.8 to 6.6 µA for about 40 ns. A snapshot taken while the reference was high lost its high phase the same way (slow, 471 ns), which the dividers, clocked on the rising edge, do not see | A run that starts while the reference is high now starts its pulse high (a test compares the restarted pulse with the preset's over 60 ns from six starting points), and no release snapshot may lie within 0.3 ns before or 0.4 ns after a reference edge, nor a transistor run's start within 0.1 ns before or 0.25 ns after a rising one. Rerun at the three corners at 23:18 UTC (below) |
 | The alignment run waited for the settling run, 440 to 550 CPU-s a corner on the loop bench's serial path (sign-off run of ec1eddd) | It started from the settling run's last snapshot | It starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, so V_CTRL holds on C_C, and runs beside the settling run in a second ngspice process. In the 22:17 UTC runs it found the ring periodic within 0.01 % of the fit at slow, and the transistor runs started +0.695, +0.458 and +0.801 % from 1 GHz against +0.652, +0.467 and +0.757 % predicted (typ, slow, fast). The loop bench's wall time fell to about 63 minutes a corner on a shared machine |
 | A short deck of both transconductors enabled at the settling run's starting inputs, with their outputs on an ideal source at the starting V_CTRL, read −55 µA and +21 µA on alternate points and a drift over 8 µs | Trap rang on the output node, which the ideal source left with no capacitance | With the gm decks' 1 kΩ and 13 pF between output and source, the same deck, on the inputs that the ec1eddd runs started from, gave a start-up charge of −20, +49 and −29 fC beyond the enabled operating point's current at typ, slow and fast. With that start-up current added to the stepped model (a scratch change, not kept), model_error_pct on those runs was 32.8, 51.3 and 15.9 % against 33.1, 50.5 and 15.6 %, so the transconductors' enable does not explain the mismatch, and the model note's earlier reading of about −2 µA for 200 ns at slow is withdrawn |
-| The settling run at fast held in the loop run of 22:17 UTC (2.07° band at 3.08 µs, held from 2.16 µs) and did not hold in the clean-clone sign-off run of 647e73a started at 23:21 UTC (374.8° at 4 µs, its band 5.2° at 3.24 µs), from the same release snapshot (442 ns) and the same deck | The two preset runs wrote their snapshots with differences in the sixth digit (en_p 3.9929e-07 against 3.99289e-07), after one reference source was written with 50p edges and the other with 5e-11. The two settling runs' angles agree within 0.3° to 0.76 µs and part by up to 4° after 2 µs. At fast ota_phase turns about 7.9 nA into a degree (gm_p 4.72 µS on 1.67 mV of XOR output a degree), so nanoamperes of numerical error on V_CTRL, the default reltol's order on microampere currents, walk the angle by degrees; a run at reltol 3e-4 (python3 -m fvcpll.loop --corner fast --reltol 3e-4 --stop-after-match, 22:25 UTC) held at 373.2° from 1.20 µs against 374.0° at the default | Open (pending rows lock and settle-step): the settling run needs a tighter reltol, about 30 % more of its CPU (hand run R3), which CI's time does not hold yet |
+| The settling run at fast held in the loop run of 22:17 UTC (2.07° band at 3.08 µs, held from 2.16 µs) and did not hold in the clean-clone sign-off run of 647e73a started at 23:21 UTC (374.8° at 4 µs, its band 5.2° at 3.24 µs), from the same release snapshot (442 ns) and the same deck | The two preset runs wrote their snapshots with differences in the sixth digit (en_p 3.9929e-07 against 3.99289e-07), after one reference source was written with 50p edges and the other with 5e-11. The two settling runs' angles agree within 0.3° to 0.76 µs and part by up to 4° after 2 µs. At fast ota_phase turns about 7.9 nA into a degree (gm_p 4.72 µS on 1.67 mV of XOR output a degree), so nanoamperes of numerical error on V_CTRL, the default reltol's order on microampere currents, walk the angle by degrees; a run at reltol 3e-4 (python3 -m fvcpll.loop --corner fast --reltol 3e-4 --stop-after-match, 22:25 UTC) held at 373.2° from 1.20 µs against 374.0° at the default | The preset and settling runs run at reltol 3e-4 (commit de418a3). In its clean-clone sign-off run (00:48 UTC) the fast corner's angle fell smoothly from 374.8° to 373.1° and held from 1.20 µs, and typ and slow held at 379.1° and 383.9°; the settling run cost 1478 CPU-s at fast (it stopped at 2.28 µs), 2241 at typ and 2607 at slow. The step cap's convergence at that tolerance is still open (pending row settle-step) |
 
 Hand run I (typ, at commit 773c41e, the first ring fit in its core context) started its transistor ring 0.578 % above 1 GHz where the fit and the 6 mV offset predict 0.562 %, so the fit now agrees within 0.02 %; it held at 372.5° and read a spur of −54.9 dBc at 12.5 MHz from the transistor run's edges (−63.6 dBc from the control ripple), 3078 CPU-s in all. Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), used the present blocks, as do the sign-off runs.
 
