@@ -474,12 +474,12 @@ def choose_release(setting, ring):
         before = r4[r4 <= t_k]
         if before.size < 1 or not ref_clear_of_edges((PRESET_REF_DELAY - t_k) % REF_PERIOD):
             continue
-        phase, first_f4, omega4 = release_phase(ring, nodes, t_k, before)
+        phase, _, omega4 = release_phase(ring, nodes, t_k, before)
         phase_before = math.atan2(nodes["xcore.xring.y"], nodes["xcore.xring.x"])
         since, until = f2_low_margins(phase_before, phase, omega4)
         score = min(since, until)
         if best is None or score > best[0]:
-            best = (score, path, t_k, nodes, phase, first_f4, since, until)
+            best = (score, path, t_k, nodes, phase, since, until)
     if best is None:
         raise SimulationError("no release snapshot lies clear of the reference's edges after a reference divider edge")
     return best
@@ -487,7 +487,7 @@ def choose_release(setting, ring):
 
 def settle_run(setting, ring, settle_us):
     """Release the preset with the phase error and run until the phase has settled."""
-    score, path, t_end, nodes, phase0, first_f4, since, until = choose_release(setting, ring)
+    score, path, t_end, nodes, phase0, since, until = choose_release(setting, ring)
     if score < RELEASE_LOW_NS * 1e-9:
         say(f"release: no snapshot leaves f2 low on both sides by {RELEASE_LOW_NS} ns; "
             f"the best has {since * 1e9:.2f} ns before and {until * 1e9:.2f} ns after")
@@ -526,7 +526,6 @@ def settle_run(setting, ring, settle_us):
     spur, tone = measure.ripple_spur_dbc(ring["kv"] * 1e9, amplitudes, SPUR_TONES)
     return {
         "cpu": cpu, "settled": settled, "lock_us": (when - release) * 1e6, "theta": final, "start_nodes": nodes,
-        "release_low_ns": (since * 1e9, until * 1e9),
         "theta_start": angles[0], "vctrl": float(waves["vctrl"][-1]), "ref_delay": ref_delay,
         "f4_edges": f4,
         "length_us": float(waves["time"][-1]) * 1e6, "count": count, "times": times, "angles": angles, "spur": spur, "tone": tone,
