@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from fvcpll import bench, model, simulator
-from fvcpll.modelbench import bias_lines, cpu_seconds, say
+from fvcpll import bench, model, modelbench, simulator
+from fvcpll.modelbench import bias_lines, cpu_seconds, pair_delay, say
 from fvcpll.plant import Plant
 
 ROOT = bench.ROOT
@@ -26,8 +26,6 @@ SOURCE = ROOT / "rtl" / "pll_ctrl.sv"
 # Run the FVC pair for four half-rate periods at code 0 and two at each later code
 FIRST_PERIODS = 4
 CODE_PERIODS = 2
-PAIR_STEP_CAP = "60p"
-EDGE_S = 50e-12
 
 # Hold the OTA outputs at mid-window and bracket the comparator within ±1 mV first
 VCTRL_HOLD_V = 0.55
@@ -216,106 +214,19 @@ def run_deck(setting, name, body):
 
 def code_delay(code):
     """f2 behind r2 at a code's lock angle, within one 40 ns period of the half-rate clocks."""
-    return (model.theta_set(code) / 360.0 * T_REF) % (2 * T_REF)
+    return pair_delay(model.theta_set(code))
 
 
 def pair_schedule():
-    """Delay of f2 in each half-rate period, codes 0 to 7 in turn."""
-    delays = [code_delay(0)] * FIRST_PERIODS
-    for code in CODES[1:]:
-        delays += [code_delay(code)] * CODE_PERIODS
-    return delays
-
-
-def clock_knots(rises, stop, vdd):
-    knots = ["0 0"]
-    for rise in rises:
-        for edge, low_to_high in ((rise, True), (rise + T_REF, False)):
-            if edge + EDGE_S > stop:
-                break
-            before, after = (0, vdd) if low_to_high else (vdd, 0)
-            knots.append(f"{(edge - EDGE_S / 2) * 1e9:.4f}n {before}")
-            knots.append(f"{(edge + EDGE_S / 2) * 1e9:.4f}n {after}")
-    return " ".join(knots)
-
-
-def pair_waves(path):
-    """vr and vf against time from the pair run's wrdata file.
-
-    wrdata prints time to nine digits, so steps of a few femtoseconds near
-    an edge can print as repeated times. Only the first row of each time is kept.
-    """
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise AngleBenchError(f"{path}: {err}") from None
-    if rows.shape[1] != 4 or rows.shape[0] < 100 or not np.allclose(rows[:, 0], rows[:, 2], rtol=0, atol=1e-18):
-        raise AngleBenchError(f"{path}: not two vectors on one time axis")
-    if np.any(np.diff(rows[:, 0]) < 0) or not np.all(np.isfinite(rows)):
-        raise AngleBenchError(f"{path}: time runs backwards or a value is not finite")
-    time, first = np.unique(rows[:, 0], return_index=True)
-    return {"time": time, "vr": rows[first, 1], "vf": rows[first, 3]}
+    """Delay of f2 in each half-rate period, codes 0 to 7 in turn, and the period read for each code."""
+    return modelbench.pair_schedule([model.theta_set(code) for code in CODES], FIRST_PERIODS, CODE_PERIODS)
 
 
 def fvc_pair(setting):
     """vf − vr averaged over one period at each code's timing, and the mean of vr at code 4."""
-    vdd = setting.vdd
-    delays = pair_schedule()
-    first_rise = 2e-9
-    ref_rises = [first_rise + 2 * T_REF * m for m in range(len(delays) + 1)]
-    fb_rises = [first_rise + 2 * T_REF * m + d for m, d in enumerate(delays)]
-
-    # Read each code over the last period of its run, which ends where its next rise would be
-    windows = []
-    last = -1
-    for code in CODES:
-        last += FIRST_PERIODS if code == 0 else CODE_PERIODS
-        windows.append((fb_rises[last], fb_rises[last] + 2 * T_REF))
-    stop = windows[-1][1] + 0.2e-9
-
-    body = f"""
-vdd vdd 0 {vdd}
-{bias_lines(vdd, ())}
-
-* half-rate clocks through 500 Ohm and kit buffers, f2 stepping through the codes' delays
-vr2 r2s 0 pwl({clock_knots(ref_rises, stop, vdd)})
-vf2 f2s 0 pwl({clock_knots(fb_rises, stop, vdd)})
-rr2 r2s r2d 500
-rf2 f2s f2d 500
-xbr2 r2 r2d vdd 0 sg13g2_buf_2
-xbf2 f2 f2d vdd 0 sg13g2_buf_2
-
-* the core's two FVCs on one gate line, loaded by ota_freq and the comparator
-xfvc_ref vdd 0 r2 vg_ramp vr fvc
-xfvc_fb vdd 0 f2 vg_ramp vf fvc
-cw_vg vg_ramp 0 30f
-cvr vr 0 120f
-cvf vf 0 120f
-.nodeset v(xfvc_ref.ramp)=0.5 v(xfvc_fb.ramp)=0.5
-
-.save v(vr) v(vf)
-.control
-set noaskquit
-option method=trap
-tran 20p {stop * 1e9:.4f}n 0 {PAIR_STEP_CAP}
-wrdata angle_pair.txt v(vr) v(vf)
-.endc
-"""
-    _, seconds = run_deck(setting, "pair", body)
-    data = pair_waves(setting.folder / "angle_pair.txt")
-    time = data["time"]
-    if time[-1] < stop - 1e-9:
-        raise AngleBenchError("the FVC pair run ended early")
-
-    def mean(values, start, end):
-        inside = (time >= start) & (time <= end)
-        if np.count_nonzero(inside) < 10:
-            raise AngleBenchError(f"too few points between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
-        return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-    difference = data["vf"] - data["vr"]
-    offsets = tuple(mean(difference, start, end) for start, end in windows)
-    return offsets, mean(data["vr"], *windows[4]), seconds
+    delays, reads = pair_schedule()
+    offsets, v_r, seconds = modelbench.fvc_pair(setting, delays, reads, "angle")
+    return tuple(offsets), v_r[4], seconds
 
 
 def ota_offsets(setting, v_f):
@@ -627,7 +538,7 @@ def main(argv=None):
         say("running the logic's trim search on the model")
         records = run_logic(setting.folder, corner, offsets, forced)
         print_figures(params, offsets, cmp, records, cpu_seconds())
-    except (AngleBenchError, simulator.SimulationError, model.ModelError) as err:
+    except (AngleBenchError, modelbench.ModelBenchError, simulator.SimulationError, model.ModelError) as err:
         say(f"angle bench failed: {err}")
         return 1
     return 0

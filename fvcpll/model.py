@@ -63,6 +63,11 @@ class Params:
     out_edge_jitter_s: float = 0.0
     f_out: float = 1e9
     band_ends: tuple = ()
+    # The FVC pair's vf − vr, averaged over a period at equal frequencies, against f2's delay
+    # behind r2 in reference-period degrees over the 720° of the half-rate clocks (both FVCs
+    # kick their shared ramp gate line, so it moves with the angle); empty where not measured
+    pair_angles_deg: tuple = ()
+    pair_offsets_v: tuple = ()
     # overrides for logic bench cases
     fvc_offset_v: float = 0.0
     drift_a_per_s: float = 0.0
@@ -104,6 +109,13 @@ class Params:
             raise ModelError("fvc_noise_v must be finite and not negative")
         if len(self.rc_poles_hz) != 2 or not all(p > 0 for p in self.rc_poles_hz):
             raise ModelError("rc_poles_hz needs two positive poles")
+        angles = np.asarray(self.pair_angles_deg, dtype=float)
+        offsets = np.asarray(self.pair_offsets_v, dtype=float)
+        if angles.shape != offsets.shape or angles.ndim != 1 or angles.size == 1:
+            raise ModelError("the pair's offsets need one angle each, and two or more")
+        if angles.size and (np.any(np.diff(angles) <= 0) or angles[0] < 0 or angles[-1] >= 720
+                            or not np.all(np.isfinite(offsets))):
+            raise ModelError("the pair's angles must rise within 0 to 720° and its offsets be finite")
         for name, (freqs, density) in self.spectra.items():
             freqs = np.asarray(freqs, dtype=float)
             density = np.asarray(density, dtype=float)
@@ -167,6 +179,16 @@ class Params:
         """S_F = |dV_F/df| at f_ref, in V/Hz."""
         step = 0.01
         return (self.fvc(1 - step) - self.fvc(1 + step)) / (2 * step * self.f_ref)
+
+    def pair_offset(self, theta_deg):
+        """The FVC pair's vf − vr at an angle, periodic in 720°; zero where it was not measured."""
+        if not self.pair_angles_deg:
+            return 0.0
+        return float(np.interp(theta_deg % 720.0, self.pair_angles_deg, self.pair_offsets_v, period=720.0))
+
+    def pair_slope(self, theta_deg, step=1.0):
+        """d(vf − vr)/dθ of the pair at theta, in V per reference-period degree."""
+        return (self.pair_offset(theta_deg + step) - self.pair_offset(theta_deg - step)) / (2 * step)
 
     def gain(self, code):
         if code not in (0, 1, 2, 3):
@@ -247,10 +269,22 @@ def omega_z(params, code):
     return gm_p * params.vdd * params.f_ref / (2 * gm_f * params.fvc_slope() * params.f_ref)
 
 
-def open_loop(params, f, kv, code, mode):
+def omega_pair(params, angle_code=4):
+    """The FVC pair's slope at the programmed angle as a phase path through ota_freq, in rad/s.
+
+    A phase step of φ moves vf − vr by the slope k (V per degree) times
+    φ·180/π, against the FLL's S_F·f_ref·δ for a fractional frequency
+    step δ, and φ = 2π·f_ref·δ/s, so the pair adds ω_pair/s = 360·k/(S_F·s)
+    to the FLL's path, through the FVC's own sampling and delay. It acts in
+    FLL-only mode too, where it holds the angle at the trimmed one.
+    """
+    return 360.0 * params.pair_slope(theta_set(angle_code)) / params.fvc_slope()
+
+
+def open_loop(params, f, kv, code, mode, angle_code=4):
     """L(j2πf) in VCO phase. mode is 'fll' or 'pll'."""
     s = 2j * math.pi * np.asarray(f, dtype=float)
-    inner = fvc_response(params, s)
+    inner = fvc_response(params, s) * (1 + omega_pair(params, angle_code) / s)
     if mode == "pll":
         inner = inner + omega_z(params, code) / s * rc_response(params, s)
     elif mode != "fll":
@@ -258,10 +292,10 @@ def open_loop(params, f, kv, code, mode):
     return omega_c(params, kv, code) / s * inner
 
 
-def crossover(params, kv, code, mode):
+def crossover(params, kv, code, mode, angle_code=4):
     """Unity-gain frequency (Hz) and phase margin (degrees) of the open loop."""
     grid = np.logspace(3, 9, 3001)
-    magnitude = np.abs(open_loop(params, grid, kv, code, mode))
+    magnitude = np.abs(open_loop(params, grid, kv, code, mode, angle_code))
     above = np.nonzero(magnitude >= 1)[0]
     if above.size == 0 or above[-1] == grid.size - 1 or magnitude[0] < 1:
         raise ModelError("the open loop has no unity-gain crossing between 1 kHz and 1 GHz")
@@ -269,12 +303,12 @@ def crossover(params, kv, code, mode):
     low, high = grid[k], grid[k + 1]
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if abs(open_loop(params, middle, kv, code, mode)) >= 1:
+        if abs(open_loop(params, middle, kv, code, mode, angle_code)) >= 1:
             low = middle
         else:
             high = middle
     f_c = math.sqrt(low * high)
-    margin = 180.0 + math.degrees(np.angle(open_loop(params, f_c, kv, code, mode)))
+    margin = 180.0 + math.degrees(np.angle(open_loop(params, f_c, kv, code, mode, angle_code)))
     return f_c, margin
 
 
@@ -478,7 +512,7 @@ class Loop:
         """One comparator decision, +1 or -1."""
         p = self.params
         vdd = self._vdd()
-        vf = self.vf_held + p.fvc_offset_v
+        vf = self.vf_held + p.fvc_offset_v + p.pair_offset(self.angle_deg())
         if select == 0:
             x = self.vr_held - vf
         elif select == 1:
@@ -534,7 +568,8 @@ class Loop:
         current = p.drift_a_per_s * t_mid
         if self.en_f:
             limit = p.i_max_f * scale_f
-            current += limit * math.tanh(gm_f * (held + p.fvc_offset_v - ref_held) / limit)
+            pair = p.pair_offset(self._theta(self.time, self.fb_cycles))
+            current += limit * math.tanh(gm_f * (held + p.fvc_offset_v + pair - ref_held) / limit)
         if self.en_p:
             limit = p.i_max_p * scale_p
             current += limit * math.tanh(gm_p * (mean[1] - self._vref()) / limit)
@@ -641,9 +676,19 @@ def _quiet(params):
     return dataclasses.replace(params, sample_noise=False)
 
 
+def trimmed(params, angle_code=4):
+    """The parameters with the FVC pair's offset at the programmed angle trimmed out.
+
+    The logic's short trim at each programmed code takes that offset, so the
+    loop figures of the product see only the pair's change about that angle.
+    The trim is taken exactly, as an offset at ota_freq's input.
+    """
+    return dataclasses.replace(params, fvc_offset_v=params.fvc_offset_v - params.pair_offset(theta_set(angle_code)))
+
+
 def fll_settle(params, band, code, n_from=18, n_to=20, t_stop=10e-6):
     """FLL-only: time for the frequency to come within 0.1 % of N·f_ref after the N step."""
-    quiet = _quiet(params)
+    quiet = trimmed(_quiet(params))
     vctrl, _ = lock_state(quiet, band, n_from)
     loop = Loop(quiet, n=n_from, band=band, vctrl=vctrl, angle_deg=theta_set(4))
     loop.en_f = True
@@ -662,7 +707,7 @@ def fll_settle(params, band, code, n_from=18, n_to=20, t_stop=10e-6):
 
 def pll_settle(params, band, code, angle_code, n_from=18, n_to=20, t_stop=60e-6):
     """Full PLL: time for the angle to come within 3° of the programmed one, slips folded."""
-    quiet = _quiet(params)
+    quiet = trimmed(_quiet(params), angle_code)
     vctrl, theta = lock_state(quiet, band, n_from, angle_code)
     # Start at the true lock point, which the phase path holds through the FVC's static error
     loop = Loop(quiet, n=n_from, band=band, vctrl=vctrl, angle_deg=theta)
@@ -685,7 +730,7 @@ def pll_settle(params, band, code, angle_code, n_from=18, n_to=20, t_stop=60e-6)
 
 def supply_settle(params, band, code, n=20, step_scale=1.05, t_stop=10e-6):
     """Full PLL: time for the frequency to return within 0.1 % after a supply step."""
-    quiet = _quiet(params)
+    quiet = trimmed(_quiet(params))
     vctrl, theta = lock_state(quiet, band, n)
     loop = Loop(quiet, n=n, band=band, vctrl=vctrl, angle_deg=theta)
     loop.en_f = loop.en_p = True

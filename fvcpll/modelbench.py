@@ -306,6 +306,139 @@ def fvc_noise(setting):
     return figure(log, "noise_uv_per_sample") * 1e-6, figure(log, "flicker_ppm")
 
 
+# The FVC pair's offset against their relative timing
+#
+# Both FVCs take one ramp gate line, and each one's ramp kicks it, so the time
+# average of vf − vr at equal frequencies depends on how far f2 trails r2. The
+# model carries that as a function of the angle, because its slope acts on
+# V_CTRL through gm_f like a second phase detector.
+
+PAIR_STEP_CAP = "60p"
+PAIR_EDGE_S = 50e-12
+PAIR_FIRST_PERIODS = 4
+PAIR_PERIODS = 2
+# f2 behind r2 in reference-period degrees, over the 720° of the half-rate clocks
+PAIR_ANGLES_DEG = tuple(45.0 * k for k in range(16))
+
+
+def pair_clock_knots(rises, stop, vdd):
+    """A half-rate clock, high for one reference period from each rise, with 50 ps edges."""
+    t_ref = 1 / model.REF_HZ
+    knots = ["0 0"]
+    for rise in rises:
+        for edge, low_to_high in ((rise, True), (rise + t_ref, False)):
+            if edge + PAIR_EDGE_S > stop:
+                break
+            before, after = (0, vdd) if low_to_high else (vdd, 0)
+            knots.append(f"{(edge - PAIR_EDGE_S / 2) * 1e9:.4f}n {before}")
+            knots.append(f"{(edge + PAIR_EDGE_S / 2) * 1e9:.4f}n {after}")
+    return " ".join(knots)
+
+
+def pair_waves(path):
+    """vr and vf against time from the pair run's wrdata file.
+
+    wrdata prints time to nine digits, so steps of a few femtoseconds near
+    an edge can print as repeated times. Only the first row of each time is kept.
+    """
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise ModelBenchError(f"{path}: {err}") from None
+    if rows.shape[1] != 4 or rows.shape[0] < 100 or not np.allclose(rows[:, 0], rows[:, 2], rtol=0, atol=1e-18):
+        raise ModelBenchError(f"{path}: not two vectors on one time axis")
+    if np.any(np.diff(rows[:, 0]) < 0) or not np.all(np.isfinite(rows)):
+        raise ModelBenchError(f"{path}: time runs backwards or a value is not finite")
+    time, first = np.unique(rows[:, 0], return_index=True)
+    return {"time": time, "vr": rows[first, 1], "vf": rows[first, 3]}
+
+
+def pair_delay(theta_deg):
+    """f2 behind r2 at an angle, within one 40 ns period of the half-rate clocks."""
+    t_ref = 1 / model.REF_HZ
+    return (theta_deg / 360.0 * t_ref) % (2 * t_ref)
+
+
+def pair_schedule(angles_deg, first_periods=PAIR_FIRST_PERIODS, periods=PAIR_PERIODS):
+    """f2's delay in each half-rate period, and the period read for each angle (its last)."""
+    delays, reads = [], []
+    for k, theta in enumerate(angles_deg):
+        delays += [pair_delay(theta)] * (first_periods if k == 0 else periods)
+        reads.append(len(delays) - 1)
+    return delays, reads
+
+
+def fvc_pair(setting, delays, reads, prefix):
+    """The core's two FVCs on one gate line, r2 and f2 at f_ref/2 with f2 delayed by each period's delay.
+
+    Returns vf − vr and vr, each averaged over every period that reads
+    lists, and the run's CPU seconds. Each delay step falls inside f2's low
+    phase, so no ramp is cut short, as long as the delays do not fall.
+    """
+    vdd = setting.vdd
+    t_ref = 1 / model.REF_HZ
+    first_rise = 2e-9
+    ref_rises = [first_rise + 2 * t_ref * m for m in range(len(delays) + 1)]
+    fb_rises = [first_rise + 2 * t_ref * m + d for m, d in enumerate(delays)]
+    windows = [(fb_rises[k], fb_rises[k] + 2 * t_ref) for k in reads]
+    stop = max(end for _, end in windows) + 0.2e-9
+
+    body = f"""
+vdd vdd 0 {vdd}
+{bias_lines(vdd, ())}
+
+* half-rate clocks through 500 Ohm and kit buffers, f2 stepping through its delays
+vr2 r2s 0 pwl({pair_clock_knots(ref_rises, stop, vdd)})
+vf2 f2s 0 pwl({pair_clock_knots(fb_rises, stop, vdd)})
+rr2 r2s r2d 500
+rf2 f2s f2d 500
+xbr2 r2 r2d vdd 0 sg13g2_buf_2
+xbf2 f2 f2d vdd 0 sg13g2_buf_2
+
+* the core's two FVCs on one gate line, loaded by ota_freq and the comparator
+xfvc_ref vdd 0 r2 vg_ramp vr fvc
+xfvc_fb vdd 0 f2 vg_ramp vf fvc
+cw_vg vg_ramp 0 30f
+cvr vr 0 120f
+cvf vf 0 120f
+.nodeset v(xfvc_ref.ramp)=0.5 v(xfvc_fb.ramp)=0.5
+
+.save v(vr) v(vf)
+.control
+set noaskquit
+option method=trap
+tran 20p {stop * 1e9:.4f}n 0 {PAIR_STEP_CAP}
+wrdata {prefix}_pair.txt v(vr) v(vf)
+.endc
+"""
+    deck = setting.deck(f"{prefix}_pair", body)
+    try:
+        seconds = simulator.ngspice(setting, deck)
+    except simulator.SimulationError as err:
+        raise ModelBenchError(str(err)) from None
+    data = pair_waves(setting.folder / f"{prefix}_pair.txt")
+    time = data["time"]
+    if time[-1] < stop - 1e-9:
+        raise ModelBenchError("the FVC pair run ended early")
+
+    def mean(values, start, end):
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise ModelBenchError(f"too few points between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+        return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    difference = data["vf"] - data["vr"]
+    return ([mean(difference, *window) for window in windows], [mean(data["vr"], *window) for window in windows],
+            seconds)
+
+
+def pair_offsets(setting):
+    """The pair's vf − vr at every angle of PAIR_ANGLES_DEG, for the model."""
+    delays, reads = pair_schedule(PAIR_ANGLES_DEG)
+    offsets, _, seconds = fvc_pair(setting, delays, reads, "model")
+    return tuple(offsets), seconds
+
+
 # Transconductors
 
 def ota_decks(setting):
@@ -591,6 +724,9 @@ def fit(setting):
     say("measuring the FVC noise a sample")
     sample_noise, flicker_ppm = fvc_noise(setting)
     say(f"{sample_noise * 1e6:.2f} uV a sample, ramp ratio flicker {flicker_ppm:.2f} ppm")
+    say("measuring the FVC pair's offset against the angle")
+    pair, _ = pair_offsets(setting)
+    say("vf - vr every " + f"{PAIR_ANGLES_DEG[1]:g} deg from 0: " + " ".join(f"{v * 1e3:+.2f}" for v in pair) + " mV")
     say("measuring both transconductors")
     otas = ota_decks(setting)
     say("gm_f " + ", ".join(f"{g * 1e6:.1f}" for g in otas["gm_f"]) + " uS, gm_p "
@@ -613,6 +749,7 @@ def fit(setting):
         gm_f=otas["gm_f"], gm_p=otas["gm_p"], i_max_f=otas["i_max_f"], i_max_p=otas["i_max_p"],
         rc_poles_hz=xor["poles"], itrim_lsb_a=lsb, spectra=spectra, c_c=c_c,
         fvc_supply=fvc["supply"], ramp_flicker_ppm=flicker_ppm,
+        pair_angles_deg=PAIR_ANGLES_DEG, pair_offsets_v=pair,
         fb_edge_jitter_s=edge_jitter(setting, 24), out_edge_jitter_s=edge_jitter(setting, 8),
         preset_tau=defaults.preset_tau if defaults else 140e-9,
     )
@@ -647,8 +784,15 @@ def worst_in_window(values, low, high):
 
 
 def band_figures(params, band, ring_spectrum):
-    """Every loop figure at one band's 1 GHz point, at the gain code that the rule picks."""
-    p = dataclasses.replace(params, spectra=params.spectra | {"ring": ring_spectrum})
+    """Every loop figure at one band's 1 GHz point, at the gain code that the rule picks.
+
+    The rows come from the model without the FVC pair's offset against the
+    angle, as they were signed off; the same figures with the measured pair
+    are given beside them under pair_ names, because with it the loop rows
+    change (pending row fvc-pair).
+    """
+    with_pair = dataclasses.replace(params, spectra=params.spectra | {"ring": ring_spectrum})
+    p = dataclasses.replace(with_pair, pair_angles_deg=(), pair_offsets_v=())
     v1g = p.lock_vctrl(band, F_LOCK)
     kv = p.kv(band, v1g)
     count_lo, count_hi = model.gain_counts(p, band, N_LOCK)
@@ -657,6 +801,11 @@ def band_figures(params, band, ring_spectrum):
     out["bw_fll"], out["pm_fll"] = model.crossover(p, kv, code, "fll")
     out["bw_pll"], out["pm_pll"] = model.crossover(p, kv, code, "pll")
     out["f_z"] = model.omega_z(p, code) / (2 * math.pi)
+    out["f_pair"] = model.omega_pair(with_pair) / (2 * math.pi)
+    out["pair_bw_fll"], out["pair_pm_fll"] = model.crossover(with_pair, kv, code, "fll")
+    out["pair_bw_pll"], out["pair_pm_pll"] = model.crossover(with_pair, kv, code, "pll")
+    out["pair_fll_settle"], _, _ = model.fll_settle(with_pair, band, code)
+    out["pair_pll_settle"] = max(model.pll_settle(with_pair, band, code, angle_code)[0] for angle_code in range(8))
     out["fll_settle"], _, _ = model.fll_settle(p, band, code)
     settles = []
     for angle_code in range(8):
@@ -723,7 +872,11 @@ def main(argv=None):
                 ("fll_settle_us", r["fll_settle"] * 1e6), ("pll_settle_us", r["pll_settle"] * 1e6),
                 ("supply_step_us", r["supply_step"] * 1e6), ("jitter_ps", r["jitter"]["total"] * 1e12),
                 ("jitter_fll_ps", r["jitter_fll"]["total"] * 1e12), ("gain_code", r["code"]),
-                ("kv_per_v", r["kv"]), ("fz_mhz", r["f_z"] / 1e6),
+                ("kv_per_v", r["kv"]), ("fz_mhz", r["f_z"] / 1e6), ("fpair_mhz", r["f_pair"] / 1e6),
+                ("pair_bw_fll_mhz", r["pair_bw_fll"] / 1e6), ("pair_bw_pll_mhz", r["pair_bw_pll"] / 1e6),
+                ("pair_pm_fll_deg", r["pair_pm_fll"]), ("pair_pm_pll_deg", r["pair_pm_pll"]),
+                ("pair_fll_settle_us", r["pair_fll_settle"] * 1e6),
+                ("pair_pll_settle_us", r["pair_pll_settle"] * 1e6),
                 ("ring_l1mhz_dbc", r["ring"]["l_1mhz_dbc"])]
         for name, value in info:
             say(f"b{band}_{name} = {value:.6g}")
@@ -745,6 +898,12 @@ def main(argv=None):
         ("fll_settle_us", max([results[b]["fll_settle"] * 1e6 for b in bands])),
         ("pll_settle_us", max([results[b]["pll_settle"] * 1e6 for b in bands])),
         ("supply_step_us", max([results[b]["supply_step"] * 1e6 for b in bands])),
+        ("pair_bw_fll_mhz", worst_in_window([results[b]["pair_bw_fll"] / 1e6 for b in bands], 0.4, 1.5)),
+        ("pair_bw_pll_mhz", worst_in_window([results[b]["pair_bw_pll"] / 1e6 for b in bands], 0.4, 1.5)),
+        ("pair_pm_fll_deg", min(results[b]["pair_pm_fll"] for b in bands)),
+        ("pair_pm_pll_deg", min(results[b]["pair_pm_pll"] for b in bands)),
+        ("pair_fll_settle_us", max(results[b]["pair_fll_settle"] * 1e6 for b in bands)),
+        ("pair_pll_settle_us", max(results[b]["pair_pll_settle"] * 1e6 for b in bands)),
     ]
     for name, value in worst["jitter"].items():
         if name != "total":

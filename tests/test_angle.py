@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from fvcpll import anglebench, model
+from fvcpll import anglebench, model, modelbench
 
 BAND = 5
 N = 20
@@ -86,7 +86,18 @@ def test_forced_sample_sets_the_total_at_code_4():
 def test_code_delays_span_the_lock_angles():
     assert anglebench.code_delay(0) == pytest.approx(10e-9)
     assert anglebench.code_delay(7) == pytest.approx(30e-9)
-    assert len(anglebench.pair_schedule()) == anglebench.FIRST_PERIODS + 7 * anglebench.CODE_PERIODS
+    delays, reads = anglebench.pair_schedule()
+    assert len(delays) == anglebench.FIRST_PERIODS + 7 * anglebench.CODE_PERIODS
+    assert reads == [anglebench.FIRST_PERIODS - 1 + k * anglebench.CODE_PERIODS for k in range(8)]
+    assert [delays[k] for k in reads] == pytest.approx([anglebench.code_delay(code) for code in range(8)])
+
+
+def test_model_pair_schedule_steps_only_later():
+    # f2's delay may only grow, so that each step lengthens a low phase and cuts no ramp short
+    delays, reads = modelbench.pair_schedule(modelbench.PAIR_ANGLES_DEG)
+    assert np.all(np.diff(delays) >= 0)
+    assert len(reads) == len(modelbench.PAIR_ANGLES_DEG) and reads[0] == modelbench.PAIR_FIRST_PERIODS - 1
+    assert [delays[k] for k in reads] == pytest.approx([a / 360 * 20e-9 for a in modelbench.PAIR_ANGLES_DEG])
 
 
 # Comparator decision tables

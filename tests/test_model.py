@@ -170,6 +170,52 @@ def test_trim_moves_the_angle_by_its_lsb():
     assert moved == pytest.approx(-75.0, rel=0.03)
 
 
+
+def sine_pair(amplitude=3e-3, points=16):
+    """A pair offset table shaped like the core's: zero at 0° and 360°, −amplitude at 180°."""
+    angles = tuple(720.0 * k / points for k in range(points))
+    return angles, tuple(-amplitude * math.sin(math.pi * a / 360.0) for a in angles)
+
+
+def test_pair_offset_interpolates_over_the_half_rate_period():
+    angles, offsets = sine_pair()
+    p = ideal_params(pair_angles_deg=angles, pair_offsets_v=offsets)
+    assert p.pair_offset(180.0) == pytest.approx(-3e-3)
+    assert p.pair_offset(180.0 + 720.0) == pytest.approx(-3e-3)
+    # between the last point and 720° the table wraps to its first point
+    assert p.pair_offset(697.5) == pytest.approx(0.5 * offsets[-1])
+    # at a point of the table the slope is the chord's on either side
+    assert p.pair_slope(360.0) == pytest.approx(3e-3 * math.sin(math.pi / 8) / 45, rel=1e-9)
+    assert ideal_params().pair_offset(200.0) == 0.0
+
+
+def test_pair_offset_pulls_the_lock_angle_to_the_current_balance():
+    # gm_f·pair(θ) + gm_p·V_DD·(θ − θ_set)/720 = 0 at the lock angle
+    angles, offsets = sine_pair()
+    p = ideal_params(pair_angles_deg=angles, pair_offsets_v=offsets)
+    gm_f, gm_p = p.gain(1)
+    theta_set = model.theta_set(4)
+
+    def balance(theta):
+        return gm_f * p.pair_offset(theta) + gm_p * p.vdd * (theta - theta_set) / 720
+
+    low, high = 360.0, theta_set
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if balance(middle) < 0 else (low, middle)
+    vctrl = p.lock_vctrl(5, 20 * p.f_ref)
+    _, angles_run, _ = model.simulate(p, 40e-6, vctrl, theta_set, 5, "pll", 20)
+    say(f"lock angle {angles_run[-1]:.2f} deg against {low:.2f} in closed form (set {theta_set:.2f})")
+    assert angles_run[-1] == pytest.approx(low, abs=0.5)
+    assert low < theta_set - 5
+
+
+@pytest.mark.parametrize("angles, offsets", [((0.0,), (0.0,)), ((0.0, 360.0), (0.0,)), ((0.0, 720.0), (0.0, 0.0)),
+                                             ((360.0, 0.0), (0.0, 0.0)), ((0.0, 360.0), (0.0, math.nan))])
+def test_garbled_pair_tables_fail(angles, offsets):
+    with pytest.raises(model.ModelError):
+        ideal_params(pair_angles_deg=angles, pair_offsets_v=offsets)
+
 @pytest.mark.parametrize("lo, hi, code", [
     (200, 253, 0), (200, 252, 1), (200, 238, 1), (200, 237, 2), (200, 227, 2), (200, 226, 3),
     (253, 200, 3), (0, 0, 3), (100, 400, 0),

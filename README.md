@@ -33,8 +33,8 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | bw_pll | 0.4 to 1.5 MHz | 0.847 (typ), 0.493 (slow), 1.241 (fast) | model bench |
 | pm_fll | ≥ 50° | 74.9 (typ), 77.7 (slow), 70.3 (fast) | model bench |
 | pm_pll | ≥ 50° | 68.1 (typ), 59.0 (slow), 67.7 (fast) | model bench |
-| fll_settle | ≤ 3 µs at slow | 1.24 µs | model bench |
-| pll_settle | ≤ 15 µs at slow | 9.76 µs | model bench |
+| fll_settle | ≤ 3 µs at slow | 1.24 µs, on the model without the FVC pair's offset against the angle; with it 4.2 µs (pending row fvc-pair) | model bench |
+| pll_settle | ≤ 15 µs at slow | 9.76 µs, on the model without the FVC pair's offset against the angle; with it band 6 does not settle at code 7 (pending row fvc-pair) | model bench |
 | jitter | ≤ 15 ps | unmet after three recorded attempts: 33.2 (typ), 44.7 (slow), 25.8 (fast) ps, of which the ring gives 22.3, 29.5 and 15.2; FLL-only 82.3, 118.3 and 69.1 ps. Estimates from simulated sensitivities and device noise | model bench |
 | supply_step (stretch) | ≤ 2.5 µs | 1.84 (typ), 3.32 (slow, missed), 1.52 (fast) | model bench |
 | lock_typ | locked | met: held at 379.1° (set 385.7°) from 2.64 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.695 % from 1 GHz against +0.648 % predicted, V_CTRL moved −6.32 mV against the fast start | loop bench |
@@ -131,7 +131,7 @@ The settling run has the ring and its dividers (the feedback divider and the out
 
 The transistor run starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value. Its ring and dividers take their state from a 60 ns alignment run, which runs beside the settling run: it starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, takes an operating point with one ring node held, and checks that the ring runs periodic at the fit's frequency and that every fb period is N ring cycles. The transistor run starts from the settling run's snapshot (one every 0.25 ns over its last fb/4 period, none on a reference rising edge) whose next fb/4 edge comes when the aligned divider gives its own. The transistor run must show ten feedback edges in ten reference periods (a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges), exactly N ring cycles in each, and V_CTRL moving against the frequency error at the start. Its ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges.
 
-The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run. model_error_pct is the RMS, over every fb/4 edge of the settling run, of the gap between the stepped model's angle and the run's angle, each measured from its own final angle, divided by the run's largest distance from its final angle, in percent. The model is stepped from the same start (the release snapshot's XOR filter and FVC holds) with the FVC transfer, both transconductors, the XOR's poles and C_C measured at that corner by short decks.
+The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run. model_error_pct is the RMS, over every fb/4 edge of the settling run, of the gap between the stepped model's angle and the run's angle, each measured from its own final angle, divided by the run's largest distance from its final angle, in percent. The model is stepped from the same start (the release snapshot's XOR filter and FVC holds) with the FVC transfer, both transconductors, the XOR's poles and C_C measured at that corner by short decks, which run beside the settling run in a process of their own. The same decks measure the FVC pair's V_F − V_R against the angle, and the loop bench prints pair_model_error_pct, the same score for the model with that offset, beside model_error_pct, which is the score of the model that the loop rows come from (pending row fvc-pair).
 
 ## Where things are
 

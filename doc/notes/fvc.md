@@ -123,7 +123,7 @@ No crossing meets the row. V_F follows the ramp current, which the bias core set
 - **fast_hot.** The ramp current rises to 1118 µA, so V_F at f_ref is 0.68 V and lock sits in the clip. The gate line then swings 151 mV peak-to-peak and one FVC draws 2.06 mW. The cause is the same bias core current.
 - **T_D at slow.** The small-signal τ of the hold is 5.5 ns at slow, so one 19 ns window removes 96.8 % of the error. The 15.6 ns figure is measured to the first window's level. To the final level, the 2 % band is reached only in the second sample, about 55 ns after the ramp. About 30 % more gm at 125 °C (more tail current or a wider pair) would close this.
 - **Power.** One FVC draws 1.41 mW at f_ref and typical against 1.23 mW (0.875 mW ramp and 0.35 mW hold buffer). The buffer and the gates take 0.50 mW, because the NMOS tail runs at 0.9 times the ramp current for half of each period. Lowering the tail to 0.6 times the ramp current would meet the budget, at the cost of a τ near 5 ns at typical and a T_D that no longer settles in one window at slow.
-- **Gate line.** The ripple in lock is 19 to 25 mV peak-to-peak at typical, slow and fast (55 to 89 mV in the first cut), and it gives an A − B offset of 1.3 to 2.5 mV at a 3 ns phase difference, which is about 27 to 52° of angle before the trim. With A at 0.5 × the line swings about 115 mV and FVC B moves by up to 24 mV peak-to-peak. Both scale with the inverse of the line capacitance. A cascode on the units would remove the cause, but it needs headroom that 1.14 V does not leave.
+- **Gate line.** The ripple in lock is 19 to 25 mV peak-to-peak at typical, slow and fast (55 to 89 mV in the first cut), and it gives an A − B offset of 1.3 to 2.5 mV at a 3 ns phase difference, which is about 27 to 52° of angle before the trim. With A at 0.5 × the line swings about 115 mV and FVC B moves by up to 24 mV peak-to-peak. Both scale with the inverse of the line capacitance. A cascode on the units would remove the cause, but it needs headroom that 1.14 V does not leave. Over the whole 720° of the half-rate clocks the model bench's pair deck reads the A − B offset at −2.92 to +2.84 mV (typ), −1.92 to +1.96 mV (slow) and −4.45 to +4.45 mV (fast), zero at 0° and 360° (model benches of 05:04 UTC). Its slope about the lock angle is a second phase detector through gm_f, as strong as ota_phase at fast, and with it the model's fll_settle misses (design notes, model note, pending row fvc-pair). In scratch pair decks at fast, 100 pF and 300 pF more on the line cut it to ±1.0 and ±0.39 mV, and ten or twenty times the bias cell's line resistor left it unchanged.
 - **Ripple and glitch.** The larger sample switch injects more charge. The output ripple is 6 to 8 mV peak-to-peak and the glitch through gm_f 2 to 4 fC, well inside the 46 fC budget.
 - **Clip.** The output at 0.5 × reads 0.66 to 0.79 V at typical, slow and fast, only 23 to 28 % above V_F at f_ref, as in the first cut.
 - The hold buffer's offset depends on the level (about 1 mV at 0.56 V and 4 mV at 0.51 V). Both FVCs share it at lock, so it only shapes the transfer.

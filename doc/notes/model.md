@@ -230,6 +230,46 @@ The run's start is not the model's start. After the 150 ns preset run, which sta
 
 In both typ runs V_CTRL does not move for the first 160 ns after the release, although the ring is 2 % fast, and then jumps by −8 mV (saved run) and +17 mV (restarted run). A deck that enables both transconductors at 10 ns from their off state with 20 mV on ota_freq (build/match/ota_enable, typ, 7 to 11 CPU-s) points to the cause. The saved runs' ota_freq gives 60 to 90 nA for the first microsecond and reaches its 1.35 µA between 1 and 2 µs. The ota_freq of commit 9b29342 is off for 200 ns and gives its 3.86 µA from 500 ns on. The uncommitted ota_freq in the working tree at 08:29 UTC gives about 1 nA for 1 µs, −6.9 µA at 2 µs and +5.7 µA at 6 µs, against +5.9 µA when it is enabled throughout. In all three sets ota_phase gives less than 0.65 µA for the first 500 ns (at 50 ns the wrong sign in two of them), 1.4 to 1.6 µA at 1 µs and 0.9 to 1.0 µA at 6 µs, against 1.20 µA when it is enabled throughout. Until ota_freq is on, the loop has no frequency path, and the phase path alone is likely what rings. The model enables both transconductors at once, so it cannot follow the first microseconds until either ota_freq turns on within a few reference cycles or the model carries the enable's start-up.
 
+### The FVC pair's offset against the angle, and the transconductors in the loop
+
+Both FVCs take one ramp gate line, and each one's ramp units kick it, so the time average of V_F − V_R at equal frequencies depends on how far f2 trails r2. `modelbench.pair_offsets` measures it: the bias cell and the core's two FVCs on one vg_ramp with its 30 fF of wire, r2 and f2 at f_ref/2 through 500 Ω and kit buffers, f2 delayed by 0° to 675° in 45° steps (four half-rate periods at the first angle, two at each later one, each angle read over its last period), 120 fF on each output, at a 60 ps step cap. The angle bench's pair deck is the same deck at the eight codes' delays. In the model benches of 05:04 UTC (`signoff sim signoff/fvcpll.toml model --corner C`, one a corner side by side; the pair deck takes about 160 CPU-s of each, and the benches took 1529, 1154 and 1569 CPU-s at typ, slow and fast, against 1344, 1008 and 1373 without it) it gave, in mV from 0°:
+
+| Corner | 0° | 90° | 180° | 270° | 360° | 405° | 450° | 540° | 630° |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.00 | −2.33 | −2.92 | −1.78 | 0.00 | +0.67 | +1.77 | +2.84 | +2.36 |
+| slow | 0.00 | −1.75 | −1.82 | −1.04 | 0.00 | +0.37 | +1.02 | +1.82 | +1.75 |
+| fast | 0.00 | −3.70 | −4.45 | −2.97 | −0.02 | +1.33 | +2.94 | +4.45 | +3.72 |
+
+In the model the table sets `pair_angles_deg` and `pair_offsets_v`. The stepped loop adds the offset at each piece's angle (f2 behind r2, the angle modulo 720°) to ota_freq's input and to the comparator's FVC select, and the open loop adds its slope k at the programmed angle as ω_pair/s = 360·k/(S_F·s) on the FVC's path, in both modes. The product trims the offset at the programmed angle away with the short search at each code, so the loop figures take it out as an exact offset at ota_freq's input (`model.trimmed`); only the change about that angle is left.
+
+Its slope at the code-4 angle is a second phase detector, which at fast is about as strong as ota_phase (7.3 nA/° through gm_f against 8.3 nA/°), and it pulls the untrimmed lock angle towards 360°. The current balance gm_f·pair(θ) = gm_p·V_DD·(θ_set − θ)/720 gives 378.2°, 380.6° and 373.6° at typ, slow and fast, and the settling runs of the sign-off run of de418a3 held at 379.1°, 383.9° and 373.3° (set 385.7°). The model bench computes its rows on the model without the pair, as they were signed off, and prints the same figures with it beside them under pair_ names. With the pair, fll_settle misses at every corner and pll_settle does not settle at slow in band 6 at code 7:
+
+| Model bench, 05:04 UTC | typ | slow | fast |
+|---|---|---|---|
+| f_pair (ω_pair/2π) | 0.090 MHz | 0.062 MHz | 0.170 MHz |
+| pm_fll, without and with the pair | 74.9°, 69.5° | 77.7°, 72.9° | 70.3°, 63.0° |
+| pm_pll, without and with the pair | 68.1°, 61.1° | 59.0°, 53.4° | 67.7°, 59.4° |
+| fll_settle with the pair (3 µs at most) | 4.4 µs | 4.2 µs | 5.0 µs |
+| pll_settle with the pair (15 µs at most) | 6.0 µs | not settled (band 6, code 7) | 5.2 µs |
+
+In FLL-only mode the pair holds the angle where its offset matches the trim, so after an N step the angle slips and each slip moves the frequency by up to the pair's swing over S_F·f_ref, about 0.4 to 0.9 %, until the angle is caught; that is what holds fll_settle out beyond 3 µs. The pair must fall about tenfold before the rows can carry it (design notes, fvc; pending row fvc-pair).
+
+The loop bench scores both models against its settling run: model_error_pct without the pair and pair_model_error_pct with it. On the settling runs of the sign-off run of de418a3 (scratch scoring with this code, 04:35 UTC) they are 16.0 and 22.5 % at typ, 57.5 and 55.4 % at slow and 48.8 and 30.5 % at fast. The pair explains the fast corner's final angle and part of its swing, but not slow.
+
+The transconductors were then read inside the settling run. A scratch copy of the slow and fast settling decks of that sign-off run, restarted from the same release snapshot for 600 ns with a 0 V source on each block's V_CTRL pin (05:05 UTC, about 8 CPU-minutes each), gave these currents into V_CTRL, averaged over 40 ns windows, against gm_f·(V_F − V_R) and gm_p·(V_LF − V_REF) with the bench's gm and the same windows' node voltages:
+
+| Window after the release | slow: ota_freq, its gm_f·input | fast: ota_freq, its gm_f·input |
+|---|---|---|
+| 0 to 40 ns | −5.10, −2.72 µA | +2.23, +3.61 µA |
+| 120 to 160 ns | −3.71, −0.01 µA | +3.33, +2.90 µA |
+| 280 to 320 ns | −2.01, +1.05 µA | +2.92, −0.41 µA |
+| 400 to 440 ns | −1.17, +1.71 µA | −0.93, −3.25 µA |
+| 520 to 560 ns | −0.42, +1.99 µA | −3.11, −2.75 µA |
+
+ota_phase followed its gm_p·input within 0.1 to 0.9 µA and the trim and the comparator gave under 0.01 µA. At fast ota_freq's output lags its input by about 100 ns. At slow it turns on within 5 ns to −5.3 µA against −3.5 µA from its input, and stays 2.4 to 3.7 µA below its input's current for the first 500 ns. An AC deck of both transconductors on the bias cell with their outputs on a fixed 0.55 V (scratch, 05:14 UTC) gives ota_freq a flat gm to 1 MHz but 16.5° (fast), 18.9° (typ) and 20.6° (slow) of excess phase at 1 MHz, about 46 to 57 ns of delay, and ota_phase a gm that rises by 14 to 27 % at 1 MHz. The model has neither: its gm_f acts at once, so its loop is better damped than the transistors' (the runs overshoot, the model does not). With 50 ns more delay on the FVC path (a scratch scoring, not kept), model_error_pct became 19.1, 54.6 and 39.3 % (24.2 % at fast with the pair). The slow corner's gap is thus mostly ota_freq's slow start after its enable, which the earlier short enable deck (−20 to +49 fC, above) did not show; why that deck and the settling run differ is not found.
+
+What follows: measure ota_freq's delay and its enable transient in the loop context and carry both in the model, or shorten ota_freq's delay, which the model's phase margins then need; and cut the pair's offset in the circuit.
+
 ## Design failures met
 
 | Failure | Cause | Fix |
@@ -247,4 +287,4 @@ In both typ runs V_CTRL does not move for the first 160 ns after the release, al
 - The comparator's offset and noise and the preset's time constant are first-cut values and are not measured here.
 - The FVC decks drive one FVC on the bias cell's vg_ramp, which is how the core connects it. When a ramp cell joins the core, the transfer deck must take it too.
 - The stepped loop's settling runs are noiseless. The FVC sample noise is on in the logic's runs and in `simulate()` unless `sample_noise` is off.
-- model_error_pct is unmet (README, closed loop). The model does not carry the FVCs' differential drift after the preset (up to 4.8 mV of V_F − V_R over the preset's last ten reference cycles at fast), nor the dependence of the FVC pair's offset on the angle; which of them sets the gap is not found.
+- model_error_pct is unmet (README, closed loop). The FVC pair's offset against the angle is measured and carried in the pair_ figures but not in the rows, and ota_freq's delay and its slow start after the enable at slow, read in the settling run, are not in the model (section above). The FVCs' differential drift after the preset (up to 4.8 mV of V_F − V_R over the preset's last ten reference cycles at fast) is not carried either.
