@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test loop signoff benches crossings plots sizing logic ringnoise model clean $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test loop signoff benches crossings plots sizing logic ringnoise model model-pair clean $(addprefix bench-,$(BENCHES))
 
 all: test loop
 
@@ -60,6 +60,10 @@ ringnoise: setup
 # Phase-domain model fitted at one corner: make model CORNER=slow
 model: setup
 	$(PYTHON) -m fvcpll.modelbench --corner $(CORNER)
+
+# The same with the FVC pair's offset against the angle, and the loop figures with it beside the rows
+model-pair: setup
+	$(PYTHON) -m fvcpll.modelbench --corner $(CORNER) --pair
 
 # Closed loop at the typical corner, through the sign-off tool
 loop: setup

@@ -300,7 +300,7 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
      - medium
      - The stepped model and the settling run start from the same state.
-     - The preset runs 25 reference cycles, past V_F − V_R's start-up, and the model starts from the run's XOR filter and FVC holds, now. The release now starts from a preset snapshot where no FVC ramp is cut and the reference continues, now. The FVC pair's offset against the angle is measured at each corner and scored beside the row model (pair_model_error_pct), now. Not met: model_error_pct was 16.0 % at typ, 57.5 % at slow and 48.8 % at fast in the sign-off run of de418a3 (22.5, 55.4 and 30.5 % with the pair). Currents read inside that run's settling decks show ota_freq lagging its input by about 100 ns at fast and, at slow, 2.4 to 3.7 µA short of it for 500 ns after its enable, which a short enable deck with held inputs (−20 to +49 fC) had not shown; the model carries neither (model note, pending row model_match).
+     - The preset runs 25 reference cycles, past V_F − V_R's start-up, and the model starts from the run's XOR filter and FVC holds, now. The release now starts from a preset snapshot where no FVC ramp is cut and the reference continues, now. The loop bench with ``--pair`` measures the FVC pair's offset against the angle and scores the model with it beside the row model (pair_model_error_pct), now. Not met: model_error_pct was 16.0 % at typ, 57.5 % at slow and 48.8 % at fast in the sign-off runs of de418a3 and 7d1e7ef (22.5, 55.4 and 30.5 % with the pair in the latter). Currents read inside that run's settling decks show ota_freq lagging its input by about 100 ns at fast and, at slow, 2.4 to 3.7 µA short of it for 500 ns after its enable, which a short enable deck with held inputs (−20 to +49 fC) had not shown; the model carries neither (model note, pending row model_match).
    * - 45
      - One angle sample at slow printed no angle, because its comparator decided low, low, high and low across four rising thresholds, with 0.35 to 0.90 mV p-p of 25 MHz ripple on its input.
      - medium

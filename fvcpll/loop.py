@@ -734,6 +734,8 @@ def main(argv=None):
     parser.add_argument("--step", default=SETTLE_STEP, help="step cap of the preset and settling runs")
     parser.add_argument("--settle-us", type=float, help="length of the settling run")
     parser.add_argument("--reltol", type=float, default=SETTLE_RELTOL, help="relative tolerance of the settling run")
+    parser.add_argument("--pair", action="store_true",
+                        help="also measure the FVC pair's offset against the angle and score the model with it")
     parser.add_argument("--stop-after-match", action="store_true",
                         help="stop after the model match, leaving out the alignment and transistor runs")
     args = parser.parse_args(argv)
@@ -763,12 +765,7 @@ def main(argv=None):
     say(f"over the preset's last {DRIFT_CYCLES} reference cycles V_R moved {drift['vr'] * 1e3:+.2f} mV, "
         f"V_F {drift['vf'] * 1e3:+.2f} mV and vg_ramp {drift['vg_ramp'] * 1e3:+.2f} mV")
     settle_us = args.settle_us or SETTLE_US[setting.corner]
-    # The model match's short decks need only the corner and the ring fit, so they run beside the
-    # settling run too, in a process of their own so that their CPU count is theirs alone.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool, \
-            concurrent.futures.ProcessPoolExecutor(max_workers=1) as process:
-        say("model match's decks beside the settling run")
-        measured = process.submit(modelmatch.measure_params, setting, ring)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         aligned = None
         if not args.stop_after_match:
             say(f"alignment run on transistors beside the settling run, {ALIGN_NS} ns from the preset's end "
@@ -781,24 +778,25 @@ def main(argv=None):
             f"V_CTRL {settle['vctrl']:.4f} V ({settle['cpu']:.0f} CPU-s)")
         if aligned is not None:
             aligned = aligned.result()
-        measured = measured.result()
 
     say("model match: the stepped model from the settling run's start")
     start_nodes = settle["start_nodes"]
     match = modelmatch.compare(setting, ring, settle, start_nodes["xcore.vctrl"], ANGLE_CODE, ring["gain"],
-                               start_nodes=start_nodes, measured=measured)
+                               start_nodes=start_nodes, pair=args.pair)
     say(f"model match over {len(settle['times'])} fb/4 edges, {match['cpu_decks']:.0f} CPU-s of decks, "
         f"kept from the corner defaults: {', '.join(match['kept'])}")
     settled_figures = [
         ("lock_us", settle["lock_us"], "settling run"),
         ("theta_final_deg", settle["theta"], "settling run"),
         ("model_error_pct", match["model_error_pct"], "settling run against the stepped model from its start"),
-        ("pair_model_error_pct", match["pair_model_error_pct"],
-         "settling run against the stepped model with the FVC pair's measured offset against the angle"),
         ("settle_length_us", settle["length_us"], "settling run"),
         ("theta_set_deg", theta_set(), None),
         ("vctrl_lock_v", settle["vctrl"], "settling run"),
     ]
+    if match["pair_model_error_pct"] is not None:
+        settled_figures.append(("pair_model_error_pct", match["pair_model_error_pct"],
+                                "settling run against the stepped model with the FVC pair's measured offset "
+                                "against the angle"))
     if args.stop_after_match:
         say("stopping after the model match; the alignment and transistor runs were not run")
         report(settled_figures + [

@@ -710,8 +710,12 @@ def edge_jitter(setting, stages):
 
 # Fit
 
-def fit(setting):
-    """Measure the blocks at the setting's corner and return the model's parameters."""
+def fit(setting, pair=False):
+    """Measure the blocks at the setting's corner and return the model's parameters.
+
+    pair adds the FVC pair's offset against the angle (about 160 CPU-s), which
+    the loop rows do not take (band_figures).
+    """
     started = cpu_seconds()
     say(f"fitting the ring at {setting.corner}")
     ring = fit_ring(setting)
@@ -724,9 +728,13 @@ def fit(setting):
     say("measuring the FVC noise a sample")
     sample_noise, flicker_ppm = fvc_noise(setting)
     say(f"{sample_noise * 1e6:.2f} uV a sample, ramp ratio flicker {flicker_ppm:.2f} ppm")
-    say("measuring the FVC pair's offset against the angle")
-    pair, _ = pair_offsets(setting)
-    say("vf - vr every " + f"{PAIR_ANGLES_DEG[1]:g} deg from 0: " + " ".join(f"{v * 1e3:+.2f}" for v in pair) + " mV")
+    pair_angles, pair_volts = (), ()
+    if pair:
+        say("measuring the FVC pair's offset against the angle")
+        pair_volts, _ = pair_offsets(setting)
+        pair_angles = PAIR_ANGLES_DEG
+        say("vf - vr every " + f"{PAIR_ANGLES_DEG[1]:g} deg from 0: "
+            + " ".join(f"{v * 1e3:+.2f}" for v in pair_volts) + " mV")
     say("measuring both transconductors")
     otas = ota_decks(setting)
     say("gm_f " + ", ".join(f"{g * 1e6:.1f}" for g in otas["gm_f"]) + " uS, gm_p "
@@ -749,7 +757,7 @@ def fit(setting):
         gm_f=otas["gm_f"], gm_p=otas["gm_p"], i_max_f=otas["i_max_f"], i_max_p=otas["i_max_p"],
         rc_poles_hz=xor["poles"], itrim_lsb_a=lsb, spectra=spectra, c_c=c_c,
         fvc_supply=fvc["supply"], ramp_flicker_ppm=flicker_ppm,
-        pair_angles_deg=PAIR_ANGLES_DEG, pair_offsets_v=pair,
+        pair_angles_deg=pair_angles, pair_offsets_v=pair_volts,
         fb_edge_jitter_s=edge_jitter(setting, 24), out_edge_jitter_s=edge_jitter(setting, 8),
         preset_tau=defaults.preset_tau if defaults else 140e-9,
     )
@@ -787,9 +795,9 @@ def band_figures(params, band, ring_spectrum):
     """Every loop figure at one band's 1 GHz point, at the gain code that the rule picks.
 
     The rows come from the model without the FVC pair's offset against the
-    angle, as they were signed off; the same figures with the measured pair
-    are given beside them under pair_ names, because with it the loop rows
-    change (pending row fvc-pair).
+    angle, as they were signed off. Where the parameters carry the measured
+    pair, the same figures with it are given beside them under pair_ names,
+    because with it the loop rows change (pending row fvc-pair).
     """
     with_pair = dataclasses.replace(params, spectra=params.spectra | {"ring": ring_spectrum})
     p = dataclasses.replace(with_pair, pair_angles_deg=(), pair_offsets_v=())
@@ -801,11 +809,13 @@ def band_figures(params, band, ring_spectrum):
     out["bw_fll"], out["pm_fll"] = model.crossover(p, kv, code, "fll")
     out["bw_pll"], out["pm_pll"] = model.crossover(p, kv, code, "pll")
     out["f_z"] = model.omega_z(p, code) / (2 * math.pi)
-    out["f_pair"] = model.omega_pair(with_pair) / (2 * math.pi)
-    out["pair_bw_fll"], out["pair_pm_fll"] = model.crossover(with_pair, kv, code, "fll")
-    out["pair_bw_pll"], out["pair_pm_pll"] = model.crossover(with_pair, kv, code, "pll")
-    out["pair_fll_settle"], _, _ = model.fll_settle(with_pair, band, code)
-    out["pair_pll_settle"] = max(model.pll_settle(with_pair, band, code, angle_code)[0] for angle_code in range(8))
+    if with_pair.pair_angles_deg:
+        out["f_pair"] = model.omega_pair(with_pair) / (2 * math.pi)
+        out["pair_bw_fll"], out["pair_pm_fll"] = model.crossover(with_pair, kv, code, "fll")
+        out["pair_bw_pll"], out["pair_pm_pll"] = model.crossover(with_pair, kv, code, "pll")
+        out["pair_fll_settle"], _, _ = model.fll_settle(with_pair, band, code)
+        out["pair_pll_settle"] = max(model.pll_settle(with_pair, band, code, angle_code)[0]
+                                     for angle_code in range(8))
     out["fll_settle"], _, _ = model.fll_settle(p, band, code)
     settles = []
     for angle_code in range(8):
@@ -835,6 +845,8 @@ def write_phase_noise(result, path, title):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
+    parser.add_argument("--pair", action="store_true",
+                        help="also measure the FVC pair's offset against the angle and print the loop figures with it")
     args = parser.parse_args(argv)
     os.environ["OMP_NUM_THREADS"] = "1"
     if not os.environ.get("SIGNOFF_DIR"):
@@ -845,7 +857,7 @@ def main(argv=None):
     except simulator.SimulationError as err:
         raise ModelBenchError(str(err)) from None
     say(f"model bench at {setting.corner}, V_DD = {setting.vdd} V, in {setting.folder}, blocks as of {started}")
-    params = fit(setting)
+    params = fit(setting, pair=args.pair)
 
     # The ring's noise is simulated once, in the band whose 1 GHz point lies nearest the
     # middle of the window, and both band ends take it, because one run costs about 4 CPU-minutes
@@ -872,12 +884,13 @@ def main(argv=None):
                 ("fll_settle_us", r["fll_settle"] * 1e6), ("pll_settle_us", r["pll_settle"] * 1e6),
                 ("supply_step_us", r["supply_step"] * 1e6), ("jitter_ps", r["jitter"]["total"] * 1e12),
                 ("jitter_fll_ps", r["jitter_fll"]["total"] * 1e12), ("gain_code", r["code"]),
-                ("kv_per_v", r["kv"]), ("fz_mhz", r["f_z"] / 1e6), ("fpair_mhz", r["f_pair"] / 1e6),
-                ("pair_bw_fll_mhz", r["pair_bw_fll"] / 1e6), ("pair_bw_pll_mhz", r["pair_bw_pll"] / 1e6),
-                ("pair_pm_fll_deg", r["pair_pm_fll"]), ("pair_pm_pll_deg", r["pair_pm_pll"]),
-                ("pair_fll_settle_us", r["pair_fll_settle"] * 1e6),
-                ("pair_pll_settle_us", r["pair_pll_settle"] * 1e6),
+                ("kv_per_v", r["kv"]), ("fz_mhz", r["f_z"] / 1e6),
                 ("ring_l1mhz_dbc", r["ring"]["l_1mhz_dbc"])]
+        if "f_pair" in r:
+            info += [("fpair_mhz", r["f_pair"] / 1e6), ("pair_bw_fll_mhz", r["pair_bw_fll"] / 1e6),
+                     ("pair_bw_pll_mhz", r["pair_bw_pll"] / 1e6), ("pair_pm_fll_deg", r["pair_pm_fll"]),
+                     ("pair_pm_pll_deg", r["pair_pm_pll"]), ("pair_fll_settle_us", r["pair_fll_settle"] * 1e6),
+                     ("pair_pll_settle_us", r["pair_pll_settle"] * 1e6)]
         for name, value in info:
             say(f"b{band}_{name} = {value:.6g}")
         for angle_code in range(8):
@@ -898,13 +911,16 @@ def main(argv=None):
         ("fll_settle_us", max([results[b]["fll_settle"] * 1e6 for b in bands])),
         ("pll_settle_us", max([results[b]["pll_settle"] * 1e6 for b in bands])),
         ("supply_step_us", max([results[b]["supply_step"] * 1e6 for b in bands])),
-        ("pair_bw_fll_mhz", worst_in_window([results[b]["pair_bw_fll"] / 1e6 for b in bands], 0.4, 1.5)),
-        ("pair_bw_pll_mhz", worst_in_window([results[b]["pair_bw_pll"] / 1e6 for b in bands], 0.4, 1.5)),
-        ("pair_pm_fll_deg", min(results[b]["pair_pm_fll"] for b in bands)),
-        ("pair_pm_pll_deg", min(results[b]["pair_pm_pll"] for b in bands)),
-        ("pair_fll_settle_us", max(results[b]["pair_fll_settle"] * 1e6 for b in bands)),
-        ("pair_pll_settle_us", max(results[b]["pair_pll_settle"] * 1e6 for b in bands)),
     ]
+    if params.pair_angles_deg:
+        figures += [
+            ("pair_bw_fll_mhz", worst_in_window([results[b]["pair_bw_fll"] / 1e6 for b in bands], 0.4, 1.5)),
+            ("pair_bw_pll_mhz", worst_in_window([results[b]["pair_bw_pll"] / 1e6 for b in bands], 0.4, 1.5)),
+            ("pair_pm_fll_deg", min(results[b]["pair_pm_fll"] for b in bands)),
+            ("pair_pm_pll_deg", min(results[b]["pair_pm_pll"] for b in bands)),
+            ("pair_fll_settle_us", max(results[b]["pair_fll_settle"] * 1e6 for b in bands)),
+            ("pair_pll_settle_us", max(results[b]["pair_pll_settle"] * 1e6 for b in bands)),
+        ]
     for name, value in worst["jitter"].items():
         if name != "total":
             figures.append((f"jitter_{name}_ps", value * 1e12))

@@ -70,7 +70,7 @@ def own_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure_params(setting, ring):
+def measure_params(setting, ring, pair=False):
     """Model parameters at the setting's corner, from short decks through its cells netlist.
 
     Returns the parameters, the decks' CPU seconds and the names kept from
@@ -85,8 +85,11 @@ def measure_params(setting, ring):
         simulator.say("model match: XOR averaging poles and C_C")
         xor = modelbench.xorpd_deck(setting)
         c_c = modelbench.vctrl_deck(setting)
-        simulator.say("model match: the FVC pair's offset against the angle")
-        pair, _ = modelbench.pair_offsets(setting)
+        pair_angles, pair_volts = (), ()
+        if pair:
+            simulator.say("model match: the FVC pair's offset against the angle")
+            pair_volts, _ = modelbench.pair_offsets(setting)
+            pair_angles = modelbench.PAIR_ANGLES_DEG
     except modelbench.ModelBenchError as err:
         raise MatchError(str(err)) from None
     cpu = children_cpu() - started
@@ -98,7 +101,7 @@ def measure_params(setting, ring):
         defaults, corner=setting.corner, vdd=setting.vdd, ring_volts=RING_GRID_V, ring_hz=ring_table(ring["coeffs"]),
         fvc_ratios=fvc["ratios"], fvc_volts=fvc["volts"], td=fvc["td"], gm_f=otas["gm_f"], gm_p=otas["gm_p"],
         i_max_f=otas["i_max_f"], i_max_p=otas["i_max_p"], rc_poles_hz=xor["poles"], c_c=c_c,
-        pair_angles_deg=modelbench.PAIR_ANGLES_DEG, pair_offsets_v=pair,
+        pair_angles_deg=pair_angles, pair_offsets_v=pair_volts,
         spectra={}, sample_noise=False, fvc_noise_v=0.0, band_ends=())
     return params, cpu, kept
 
@@ -177,30 +180,31 @@ def model_trajectory(params, band, vctrl_start, times, angles, t_stop, angle_cod
 
 def describe(params, gain_code, cpu_decks):
     """The measured parameters in one line of the log."""
-    pair = " ".join(f"{v * 1e3:+.2f}" for v in params.pair_offsets_v)
+    pair = ""
+    if params.pair_angles_deg:
+        pair = (f", FVC pair vf - vr every {params.pair_angles_deg[1]:g} deg from 0: "
+                + " ".join(f"{v * 1e3:+.2f}" for v in params.pair_offsets_v) + " mV")
     return (f"model match: gm_f {params.gm_f[gain_code] * 1e6:.1f} uS, gm_p {params.gm_p[gain_code] * 1e6:.2f} uS, "
             f"I_max {params.i_max_f * 1e6:.2f} and {params.i_max_p * 1e6:.2f} uA, T_D {params.td * 1e9:.2f} ns, "
             f"poles {params.rc_poles_hz[0] / 1e6:.2f} and {params.rc_poles_hz[1] / 1e6:.2f} MHz, "
-            f"C_C {params.c_c * 1e12:.2f} pF, FVC pair vf - vr every {modelbench.PAIR_ANGLES_DEG[1]:g} deg "
-            f"from 0: {pair} mV ({cpu_decks:.0f} CPU-s)")
+            f"C_C {params.c_c * 1e12:.2f} pF{pair} ({cpu_decks:.0f} CPU-s)")
 
 
 def compare(setting, ring, settle, vctrl_start, angle_code=4, gain_code=1, release=2e-9, start_nodes=None,
-            measured=None):
+            pair=False):
     """Measure the model at this corner, run it from the settling run's start and score it.
 
     settle holds the settling run's fb/4 edge times and unwrapped angles.
     start_nodes, when given, are the node voltages the run started from, and
-    load the model's XOR filter and FVC holds. measured, when given, is what
-    measure_params returned for this corner, run beforehand.
+    load the model's XOR filter and FVC holds.
 
     The score is that of the model the loop rows come from, without the FVC
-    pair's offset against the angle; the same model with the measured pair is
-    scored beside it (pair_model_error_pct).
+    pair's offset against the angle. pair measures the pair as well and
+    scores the same model with it (pair_model_error_pct, else None).
     """
     times = np.asarray(settle["times"], dtype=float)
     angles = np.asarray(settle["angles"], dtype=float)
-    with_pair, cpu_decks, kept = measured or measure_params(setting, ring)
+    with_pair, cpu_decks, kept = measure_params(setting, ring, pair)
     simulator.say(describe(with_pair, gain_code, cpu_decks))
     params = dataclasses.replace(with_pair, pair_angles_deg=(), pair_offsets_v=())
 
@@ -209,11 +213,12 @@ def compare(setting, ring, settle, vctrl_start, angle_code=4, gain_code=1, relea
     model_times, model_angles = model_trajectory(params, ring["band"], vctrl_start, times, angles, stop,
                                                  angle_code, gain_code, release, start_nodes)
     error = trajectory_error_pct(times, angles, model_times, model_angles)
-    pair_times, pair_angles = model_trajectory(with_pair, ring["band"], vctrl_start, times, angles, stop,
-                                               angle_code, gain_code, release, start_nodes)
-    pair_error = trajectory_error_pct(times, angles, pair_times, pair_angles)
+    pair_error = None
+    if with_pair.pair_angles_deg:
+        pair_times, pair_angles = model_trajectory(with_pair, ring["band"], vctrl_start, times, angles, stop,
+                                                   angle_code, gain_code, release, start_nodes)
+        pair_error = trajectory_error_pct(times, angles, pair_times, pair_angles)
     cpu_model = own_cpu() - started
     return {"model_error_pct": error, "times": model_times, "angles": model_angles,
             "read": np.interp(times, model_times, model_angles), "params": params, "kept": kept,
-            "pair_model_error_pct": pair_error, "pair_read": np.interp(times, pair_times, pair_angles),
-            "cpu_decks": cpu_decks, "cpu_model": cpu_model}
+            "pair_model_error_pct": pair_error, "cpu_decks": cpu_decks, "cpu_model": cpu_model}

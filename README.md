@@ -33,8 +33,8 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | bw_pll | 0.4 to 1.5 MHz | 0.847 (typ), 0.493 (slow), 1.241 (fast) | model bench |
 | pm_fll | ≥ 50° | 74.9 (typ), 77.7 (slow), 70.3 (fast) | model bench |
 | pm_pll | ≥ 50° | 68.1 (typ), 59.0 (slow), 67.7 (fast) | model bench |
-| fll_settle | ≤ 3 µs at slow | 1.24 µs, on the model without the FVC pair's offset against the angle; with it 4.2 µs (pending row fvc-pair) | model bench |
-| pll_settle | ≤ 15 µs at slow | 9.76 µs, on the model without the FVC pair's offset against the angle; with it band 6 does not settle at code 7 (pending row fvc-pair) | model bench |
+| fll_settle | ≤ 3 µs at slow | 1.24 µs, on the model without the FVC pair's offset against the angle; with it 4.2 µs (model bench with `--pair`, 05:04 UTC; pending row fvc-pair) | model bench |
+| pll_settle | ≤ 15 µs at slow | 9.76 µs, on the model without the FVC pair's offset against the angle; with it band 6 does not settle at code 7 (model bench with `--pair`, 05:04 UTC; pending row fvc-pair) | model bench |
 | jitter | ≤ 15 ps | unmet after three recorded attempts: 33.2 (typ), 44.7 (slow), 25.8 (fast) ps, of which the ring gives 22.3, 29.5 and 15.2; FLL-only 82.3, 118.3 and 69.1 ps. Estimates from simulated sensitivities and device noise | model bench |
 | supply_step (stretch) | ≤ 2.5 µs | 1.84 (typ), 3.32 (slow, missed), 1.52 (fast) | model bench |
 | lock_typ | locked | met: held at 379.1° (set 385.7°) from 2.64 µs after the release, ten fb edges of 20 ring cycles, ring at the start +0.695 % from 1 GHz against +0.648 % predicted, V_CTRL moved −6.32 mV against the fast start | loop bench |
@@ -81,7 +81,7 @@ signoff schedules its jobs in the order of the specification's rows, so with eig
 
 ### Sign-off run
 
-The clean-clone run of `bash .ci/run` on commit de418a3, started at 00:48 UTC beside the shared folder, passed its 242 tests and the lock check, caught all three planted faults (597 s) and ended SIGNOFF FAIL after 90 min 43 s of wall time on 8 cores, against the 60 minutes aimed at (pending row ci-time). Its one failing item outside the pending list was the pending row for lock itself, under which nothing failed any more: lock was met at typ, slow and fast. That row is now removed, and every other item that failed is on the pending list: model_match (slow and fast), jitter and the three flow rows. The spec group took 4808 s, and the loop bench at slow, 80 minutes, was its longest job. The run before it, on 647e73a at 23:21 UTC with the default tolerance, ended SIGNOFF OPEN after 80 min 47 s with the fast corner not held. After the run of de418a3 only the documents, the pending list and the plots (redrawn from it by `make plots`) changed, and the whole of CI was not run again.
+The clean-clone run of `bash .ci/run` on commit de418a3, started at 00:48 UTC beside the shared folder, passed its 242 tests and the lock check, caught all three planted faults (597 s) and ended SIGNOFF FAIL after 90 min 43 s of wall time on 8 cores, against the 60 minutes aimed at (pending row ci-time). Its one failing item outside the pending list was the pending row for lock itself, under which nothing failed any more: lock was met at typ, slow and fast. That row is now removed, and every other item that failed is on the pending list: model_match (slow and fast), jitter and the three flow rows. The spec group took 4808 s, and the loop bench at slow, 80 minutes, was its longest job. The run before it, on 647e73a at 23:21 UTC with the default tolerance, ended SIGNOFF OPEN after 80 min 47 s with the fast corner not held. After the run of de418a3 only the documents, the pending list and the plots (redrawn from it by `make plots`) changed, and the whole of CI was not run again. The next clean-clone run, on commit 7d1e7ef at 05:26 UTC, measured the FVC pair's offset against the angle in every model bench and ran the loop's model-match decks beside the settling runs. It passed its 250 tests and the lock check and caught all three faults (890 s), but ended SIGNOFF FAIL after 110 min 50 s: the model bench at typ and fast ran past its 30 minutes on the loaded machine, so five model rows printed no value at typ. Its loop bench gave the same figures as the run of de418a3 at every corner (locked at typ, slow and fast, model_error_pct 16.03, 57.47 and 48.81 %, and pair_model_error_pct 22.45, 55.39 and 30.55 %) on 5683, 5829 and 4873 CPU-s. Both additions now run only with `--pair`, so sign-off runs the benches of de418a3 again; the whole of CI was not run on that change (design notes, Model and logic).
 
 ### Blocks at the typical corner
 
@@ -116,6 +116,7 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make loop` | closes the loop at the typical corner (the settling run, then the transistor run) |
 | `make model CORNER=slow` | fits the phase-domain model at one corner and prints the loop rows |
+| `make model-pair CORNER=slow` | the same, and the loop figures with the FVC pair's offset against the angle beside them (pair_ names) |
 | `make logic` | synthesises the logic, runs its reset test and its cases around the model |
 | `make test` | runs the project's tests |
 
@@ -131,7 +132,7 @@ The settling run has the ring and its dividers (the feedback divider and the out
 
 The transistor run starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value. Its ring and dividers take their state from a 60 ns alignment run, which runs beside the settling run: it starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, takes an operating point with one ring node held, and checks that the ring runs periodic at the fit's frequency and that every fb period is N ring cycles. The transistor run starts from the settling run's snapshot (one every 0.25 ns over its last fb/4 period, none on a reference rising edge) whose next fb/4 edge comes when the aligned divider gives its own. The transistor run must show ten feedback edges in ten reference periods (a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges), exactly N ring cycles in each, and V_CTRL moving against the frequency error at the start. Its ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges.
 
-The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run. model_error_pct is the RMS, over every fb/4 edge of the settling run, of the gap between the stepped model's angle and the run's angle, each measured from its own final angle, divided by the run's largest distance from its final angle, in percent. The model is stepped from the same start (the release snapshot's XOR filter and FVC holds) with the FVC transfer, both transconductors, the XOR's poles and C_C measured at that corner by short decks, which run beside the settling run in a process of their own. The same decks measure the FVC pair's V_F − V_R against the angle, and the loop bench prints pair_model_error_pct, the same score for the model with that offset, beside model_error_pct, which is the score of the model that the loop rows come from (pending row fvc-pair).
+The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential, and the settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run. model_error_pct is the RMS, over every fb/4 edge of the settling run, of the gap between the stepped model's angle and the run's angle, each measured from its own final angle, divided by the run's largest distance from its final angle, in percent. The model is stepped from the same start (the release snapshot's XOR filter and FVC holds) with the FVC transfer, both transconductors, the XOR's poles and C_C measured at that corner by short decks after the settling run. With `--pair` (`python3 -m fvcpll.loop --pair`, and `python3 -m fvcpll.modelbench --pair` for the loop rows), the decks also measure the FVC pair's V_F − V_R against the angle, and the bench prints pair_model_error_pct, the same score for the model with that offset, beside model_error_pct, which is the score of the model that the loop rows come from (pending row fvc-pair). Sign-off runs neither, because the pair's deck in every model bench pushed two of them past their 30 minutes (design notes, Model and logic).
 
 ## Where things are
 

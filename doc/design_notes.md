@@ -44,7 +44,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The ramp units had 0.05 V of drain headroom | PMOS steering switches held the common node at 0.7 to 0.8 V | NMOS steering switches |
 | A second FVC (54 pF at 1.6 mA) with a V/R ramp cell and a 4-bit ramp trim of 1.8:1 met 26.0 µV a sample at slow and put V_F at f_ref within 0.45 to 0.65 V at every corner and crossing, but it was not taken into the core | Its slope at f_ref is 0.74 of V_F/f_ref at slow and 0.38 at slow_cold, where the NMOS steering switch clips the ramp current above about 0.45 V; slow_cold lands on the last trim code; the pair's offset is σ = 1.06 mV against about 0.9 mV left after ota_freq's share; the core needs the ramp cell, a bias output for it and cmp's fifth input | Open: a PMOS beside each steering switch, one more trim code at the top, and the core's new pins |
 | The ramp cell's first amplifier did not regulate, and a one-stage amplifier left 3 to 16 % of tap error | An NMOS pair sensing near vdd ran in triode, and a gain of 12 to 20 was too low for the follower's 0.2 V of V_GS change | V/R onto R_set to vss with a PMOS pair, then a second stage (0.5 to 0.9 mV of error) |
-| The FVC pair's V_F − V_R at equal frequencies moves with their relative timing: over the 720° of the half-rate clocks it runs from −2.92 to +2.84 mV at typ, −1.92 to +1.96 mV at slow and −4.45 to +4.45 mV at fast, zero at 0° and 360° (the model bench's pair deck, 45° steps, in the model benches of 05:04 UTC). Its slope at the code-4 angle acts through gm_f as a second phase detector: 7.3 nA/° against ota_phase's 8.3 nA/° at fast. It pulls the untrimmed lock angle towards 360°, as the current balance gives (373.6°, 378.2° and 380.6° at fast, typ and slow against 373.3°, 379.1° and 383.9° in the sign-off run of de418a3, set 385.7°). With it in the model, fll_settle is 4.4, 4.2 and 5.0 µs at typ, slow and fast against 3 µs, and pll_settle does not settle at slow in band 6 at code 7 (model benches of 05:04 UTC, pair_ figures) | Each FVC's ramp units kick the shared ramp gate line (about 22 pF: 10 pF at each FVC and 2.4 pF at the bias cell), and the shift lasts for the other FVC's ramp or not, as their timing falls. In scratch pair decks at fast (04:10 and 04:53 UTC, not kept), the bias cell's 2.2 kΩ line resistor at 10 and 20 times its value left the offset within 0.1 mV, because the kick's charge and not the line's time constant sets it, while 100 pF and 300 pF more on the line cut it to ±1.0 and ±0.39 mV | Open. The offset must fall about tenfold, by much more decoupling on the line, by the architecture's separate RC branches from the one diode (their resistors' noise reaches each ramp on its own) or by a smaller kick at the unit drains. Until then the loop rows come from the model without the pair, and the model bench and the loop bench print the pair's figures beside them (pending row fvc-pair) |
+| The FVC pair's V_F − V_R at equal frequencies moves with their relative timing: over the 720° of the half-rate clocks it runs from −2.92 to +2.84 mV at typ, −1.92 to +1.96 mV at slow and −4.45 to +4.45 mV at fast, zero at 0° and 360° (the model bench's pair deck, 45° steps, in the model benches of 05:04 UTC). Its slope at the code-4 angle acts through gm_f as a second phase detector: 7.3 nA/° against ota_phase's 8.3 nA/° at fast. It pulls the untrimmed lock angle towards 360°, as the current balance gives (373.6°, 378.2° and 380.6° at fast, typ and slow against 373.3°, 379.1° and 383.9° in the sign-off run of de418a3, set 385.7°). With it in the model, fll_settle is 4.4, 4.2 and 5.0 µs at typ, slow and fast against 3 µs, and pll_settle does not settle at slow in band 6 at code 7 (model benches of 05:04 UTC, pair_ figures) | Each FVC's ramp units kick the shared ramp gate line (about 22 pF: 10 pF at each FVC and 2.4 pF at the bias cell), and the shift lasts for the other FVC's ramp or not, as their timing falls. In scratch pair decks at fast (04:10 and 04:53 UTC, not kept), the bias cell's 2.2 kΩ line resistor at 10 and 20 times its value left the offset within 0.1 mV, because the kick's charge and not the line's time constant sets it, while 100 pF and 300 pF more on the line cut it to ±1.0 and ±0.39 mV | Open. The offset must fall about tenfold, by much more decoupling on the line, by the architecture's separate RC branches from the one diode (their resistors' noise reaches each ramp on its own) or by a smaller kick at the unit drains. Until then the loop rows come from the model without the pair, and the model bench and the loop bench print the pair's figures beside them with `--pair` (pending row fvc-pair) |
 
 ## Transconductors and trim
 
@@ -156,6 +156,7 @@ Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrot
 | The comparator's first decision at −0.75 mV read high at slow | The latch had not resolved 2.5 ns after its edge | The bench reads it 18 ns after the edge |
 | A chain of ANGLE writes walked the trim to −107 LSB and left code 3 38° off | Each write searched around the present trim | The angle bench restores the trim of code 4 before each write, as at start-up |
 | The model's angle trajectory matched the settling runs only to 26 % (typ) and 55 to 68 % (slow, fast) | The transistor runs released the preset with the FVCs still starting up, and both transconductors took 0.5 to 2 µs to deliver current after their enable, which the model does at once | The preset run starts from an operating point; the transconductors' enable is being made fast |
+| The clean-clone sign-off run of 7d1e7ef (05:26 UTC) ended SIGNOFF FAIL after 110 min 50 s: the model bench at typ and fast had not finished within its 30 minutes (both stopped in the ring noise's kicked run, 30 minutes after their start), so bw_fll, bw_pll, pm_fll, pm_pll and jitter printed no value at typ | That commit measured the FVC pair in every model bench (about 160 CPU-s more, the fits 1211 and 1235 CPU-s on the loaded machine) and ran the loop's model-match decks (314 CPU-s a corner with the pair) beside the settling runs, so that fifteen processes shared the eight cores in the first half hour; the loop bench at typ took 5683 CPU-s and about 105 minutes against 4571 CPU-s in the run of de418a3 | The pair's deck runs only with `--pair`, on the model bench and on the loop bench, and the model-match decks run after the settling run again, so sign-off runs the benches of de418a3 |
 
 ## Ring start
 

@@ -232,7 +232,7 @@ In both typ runs V_CTRL does not move for the first 160 ns after the release, al
 
 ### The FVC pair's offset against the angle, and the transconductors in the loop
 
-Both FVCs take one ramp gate line, and each one's ramp units kick it, so the time average of V_F − V_R at equal frequencies depends on how far f2 trails r2. `modelbench.pair_offsets` measures it: the bias cell and the core's two FVCs on one vg_ramp with its 30 fF of wire, r2 and f2 at f_ref/2 through 500 Ω and kit buffers, f2 delayed by 0° to 675° in 45° steps (four half-rate periods at the first angle, two at each later one, each angle read over its last period), 120 fF on each output, at a 60 ps step cap. The angle bench's pair deck is the same deck at the eight codes' delays. In the model benches of 05:04 UTC (`signoff sim signoff/fvcpll.toml model --corner C`, one a corner side by side; the pair deck takes about 160 CPU-s of each, and the benches took 1529, 1154 and 1569 CPU-s at typ, slow and fast, against 1344, 1008 and 1373 without it) it gave, in mV from 0°:
+Both FVCs take one ramp gate line, and each one's ramp units kick it, so the time average of V_F − V_R at equal frequencies depends on how far f2 trails r2. `modelbench.pair_offsets` measures it: the bias cell and the core's two FVCs on one vg_ramp with its 30 fF of wire, r2 and f2 at f_ref/2 through 500 Ω and kit buffers, f2 delayed by 0° to 675° in 45° steps (four half-rate periods at the first angle, two at each later one, each angle read over its last period), 120 fF on each output, at a 60 ps step cap. The angle bench's pair deck is the same deck at the eight codes' delays. `python3 -m fvcpll.modelbench --pair` and `python3 -m fvcpll.loop --pair` run it; sign-off runs neither (design notes, Model and logic). In the model benches of 05:04 UTC (`signoff sim signoff/fvcpll.toml model --corner C`, one a corner side by side, on the code of commit 7d1e7ef, whose model bench measured the pair at every run as `--pair` does now; the pair deck took about 160 CPU-s of each, and the benches 1529, 1154 and 1569 CPU-s at typ, slow and fast, against 1344, 1008 and 1373 without it) it gave, in mV from 0°:
 
 | Corner | 0° | 90° | 180° | 270° | 360° | 405° | 450° | 540° | 630° |
 |---|---|---|---|---|---|---|---|---|---|
@@ -242,7 +242,7 @@ Both FVCs take one ramp gate line, and each one's ramp units kick it, so the tim
 
 In the model the table sets `pair_angles_deg` and `pair_offsets_v`. The stepped loop adds the offset at each piece's angle (f2 behind r2, the angle modulo 720°) to ota_freq's input and to the comparator's FVC select, and the open loop adds its slope k at the programmed angle as ω_pair/s = 360·k/(S_F·s) on the FVC's path, in both modes. The product trims the offset at the programmed angle away with the short search at each code, so the loop figures take it out as an exact offset at ota_freq's input (`model.trimmed`); only the change about that angle is left.
 
-Its slope at the code-4 angle is a second phase detector, which at fast is about as strong as ota_phase (7.3 nA/° through gm_f against 8.3 nA/°), and it pulls the untrimmed lock angle towards 360°. The current balance gm_f·pair(θ) = gm_p·V_DD·(θ_set − θ)/720 gives 378.2°, 380.6° and 373.6° at typ, slow and fast, and the settling runs of the sign-off run of de418a3 held at 379.1°, 383.9° and 373.3° (set 385.7°). The model bench computes its rows on the model without the pair, as they were signed off, and prints the same figures with it beside them under pair_ names. With the pair, fll_settle misses at every corner and pll_settle does not settle at slow in band 6 at code 7:
+Its slope at the code-4 angle is a second phase detector, which at fast is about as strong as ota_phase (7.3 nA/° through gm_f against 8.3 nA/°), and it pulls the untrimmed lock angle towards 360°. The current balance gm_f·pair(θ) = gm_p·V_DD·(θ_set − θ)/720 gives 378.2°, 380.6° and 373.6° at typ, slow and fast, and the settling runs of the sign-off run of de418a3 held at 379.1°, 383.9° and 373.3° (set 385.7°). The model bench computes its rows on the model without the pair, as they were signed off, and with `--pair` prints the same figures with it beside them under pair_ names. With the pair, fll_settle misses at every corner and pll_settle does not settle at slow in band 6 at code 7:
 
 | Model bench, 05:04 UTC | typ | slow | fast |
 |---|---|---|---|
@@ -254,7 +254,7 @@ Its slope at the code-4 angle is a second phase detector, which at fast is about
 
 In FLL-only mode the pair holds the angle where its offset matches the trim, so after an N step the angle slips and each slip moves the frequency by up to the pair's swing over S_F·f_ref, about 0.4 to 0.9 %, until the angle is caught; that is what holds fll_settle out beyond 3 µs. The pair must fall about tenfold before the rows can carry it (design notes, fvc; pending row fvc-pair).
 
-The loop bench scores both models against its settling run: model_error_pct without the pair and pair_model_error_pct with it. On the settling runs of the sign-off run of de418a3 (scratch scoring with this code, 04:35 UTC) they are 16.0 and 22.5 % at typ, 57.5 and 55.4 % at slow and 48.8 and 30.5 % at fast. The pair explains the fast corner's final angle and part of its swing, but not slow.
+With `--pair` the loop bench scores both models against its settling run: model_error_pct without the pair and pair_model_error_pct with it. The clean-clone sign-off run of 7d1e7ef, whose loop bench scored both, gave 16.03 and 22.45 % at typ, 57.47 and 55.39 % at slow and 48.81 and 30.55 % at fast, on settling runs that ended as in the run of de418a3. The pair explains the fast corner's final angle and part of its swing, but not slow.
 
 The transconductors were then read inside the settling run. A scratch copy of the slow and fast settling decks of that sign-off run, restarted from the same release snapshot for 600 ns with a 0 V source on each block's V_CTRL pin (05:05 UTC, about 8 CPU-minutes each), gave these currents into V_CTRL, averaged over 40 ns windows, against gm_f·(V_F − V_R) and gm_p·(V_LF − V_REF) with the bench's gm and the same windows' node voltages:
 
