@@ -32,12 +32,13 @@ benches: $(addprefix bench-,$(BENCHES))
 CROSSINGS := slow_cold fast_hot slow_rbcs fast_rwcs
 CROSSING_BENCHES := bias vco prescaler counter div2 fvc ota_freq ota_phase xorpd vref vctrl itrim cmp outdiv outbuf
 
-# A failed run is printed at once and again at the end, and the target then fails.
-crossings: setup
+# The drawn ring runs from its extraction. A failed run is printed at once and again at the end,
+# and the target then fails.
+crossings: setup extract
 	@failed=""; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    if ! $(PYTHON) -m fvcpll.bench benches/$$bench.sp --corner $$corner; then \
+	    if ! $(PYTHON) -m fvcpll.bench benches/$$bench.sp --corner $$corner --extracted vco; then \
 	      echo "FAILED $$bench $$corner"; failed="$$failed $$bench:$$corner"; \
 	    fi; \
 	  done; \
@@ -80,3 +81,17 @@ clean:
 RUN ?= build/signoff/fvcpll/spec
 plots: setup
 	$(PYTHON) -m fvcpll.plots --corner typ --run $(RUN)
+
+# Ring VCO layout: kit cells through KLayout, then the gdstk script
+.PHONY: gds layout-plot
+gds: setup
+	$(PYTHON) layout/vco.py
+
+# Extracted ring VCO netlist, build/extracted/vco.spice
+.PHONY: extract
+extract: gds
+	signoff extract signoff/vco.toml vco
+
+# Plot of the built ring VCO layout
+layout-plot: gds
+	klayout -zz -r layout/plot.py -rd gds=build/gds/vco.gds -rd png=plots/vco_layout.png

@@ -22,6 +22,9 @@ CORNERS = {
     "fast_rwcs": dict(mos="mos_ff", rc="wcs", dio="dio_ff", vdd=1.14, temp=-40),
 }
 
+# Extracted netlists, as `signoff extract signoff/NAME.toml` writes them
+EXTRACTED = ROOT / "build" / "extracted"
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
@@ -64,35 +67,46 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(text)
 
 
-def resolve_includes(deck_path, text):
-    """Rewrite .include paths, relative to the deck, as absolute ones."""
+def extracted_netlist(cell):
+    """The extracted netlist of a drawn block; a missing one stops the run."""
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        raise SystemExit(f"no extracted netlist {path}; run make extract")
+    return path
+
+
+def resolve_includes(deck_path, text, extracted=()):
+    """Rewrite .include paths, relative to the deck, as absolute ones.
+
+    A block named in extracted is taken from its extracted netlist in place of blocks/.
+    """
     out = []
     for line in text.splitlines():
         m = re.match(r"^(\s*\.include\s+)(\S+)(.*)$", line, re.IGNORECASE)
-        name = os.path.expandvars(m.group(2).strip("'\"")) if m else ""
-        if m and not os.path.isabs(name):
-            target = (deck_path.parent / name).resolve()
+        if m:
+            name = Path(os.path.expandvars(m.group(2).strip("'\"")))
+            target = name if name.is_absolute() else (deck_path.parent / name).resolve()
             if not target.exists():
                 raise SystemExit(f"{deck_path}: no file {m.group(2)}")
+            if target.parent == ROOT / "blocks" and target.stem in extracted:
+                target = extracted_netlist(target.stem)
             line = f"{m.group(1)}{target}{m.group(3)}"
-        elif m:
-            if not Path(name).exists():
-                raise SystemExit(f"{deck_path}: no file {m.group(2)}")
-            line = f"{m.group(1)}{name}{m.group(3)}"
         out.append(line)
     return "\n".join(out) + "\n"
 
 
-def prepare(deck, corner, folder=None, params=None, seed=None):
+def prepare(deck, corner, folder=None, params=None, seed=None, extracted=()):
     deck = Path(deck).resolve()
     name = deck.stem
     run_name = corner if seed is None else f"{corner}_seed{seed}"
+    if extracted:
+        run_name += "_extracted"
     folder = Path(folder) if folder else ROOT / "build" / "bench" / name / run_name
     folder.mkdir(parents=True, exist_ok=True)
     text = deck.read_text()
     title, _, body = text.partition("\n")
     extra = "".join(f".param {k}={v}\n" for k, v in (params or {}).items())
-    run = f"{title}\n{header(corner, seed)}{extra}{resolve_includes(deck, body)}"
+    run = f"{title}\n{header(corner, seed)}{extra}{resolve_includes(deck, body, extracted)}"
     (folder / "run.sp").write_text(run)
     spiceinit(folder)
     return folder
@@ -108,8 +122,8 @@ def figures(log_text):
     return found
 
 
-def run(deck, corner="typ", folder=None, params=None, timeout=None, seed=None):
-    folder = prepare(deck, corner, folder, params, seed)
+def run(deck, corner="typ", folder=None, params=None, timeout=None, seed=None, extracted=()):
+    folder = prepare(deck, corner, folder, params, seed, extracted)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
@@ -126,14 +140,16 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--seed", type=int, help="mismatch sample: the kit's mismatch models with this seed")
+    parser.add_argument("--extracted", action="append", default=[], metavar="CELL",
+                        help="simulate this drawn block from build/extracted/CELL.spice")
     args = parser.parse_args(argv)
     if shutil.which("ngspice") is None:
         raise SystemExit("ngspice is not on PATH")
     params = dict(p.split("=", 1) for p in args.param)
-    print(f"running {args.deck} at {args.corner}" + (f", mismatch seed {args.seed}" if args.seed is not None else ""),
-          flush=True)
+    print(f"running {args.deck} at {args.corner}" + (f", mismatch seed {args.seed}" if args.seed is not None else "")
+          + (f", extracted {' '.join(args.extracted)}" if args.extracted else ""), flush=True)
     try:
-        found, folder = run(args.deck, args.corner, params=params, seed=args.seed)
+        found, folder = run(args.deck, args.corner, params=params, seed=args.seed, extracted=args.extracted)
     except RuntimeError as err:
         print(err, file=sys.stderr)
         return 1

@@ -100,17 +100,19 @@ def ngspice(setting, deck, measures_may_fail=False):
 
 
 def bias_current(setting):
-    """Floor current that the bias cell's ib_vco gives the ring's input diode at this corner.
+    """Floor current that the bias cell's ib_vco gives the ring's input stage at this corner.
 
     The ring itself has no operating point, so the bias cell is solved alone
-    into a copy of the ring's input diode, and the sweep takes that current.
+    into a copy of the ring's input stage, and the sweep takes that current.
     """
     body = f"""
 vdd vdd 0 {setting.vdd}
 ven en 0 dc {setting.vdd}
 xbias vdd 0 en vg_ramp ib_of ib_op ib_tr ib_vco ib_cmp bias
 vsense ib_vco ib 0
-xdiode ib ib 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xinput ib vgs 0 0 sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=86.72u ps=86.72u
+xfollow vdd ib vgs 0 sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xrvgs vgs 0 0 rppd w=1u l=28.3u
 vl_of ib_of 0 dc 0.6
 vl_op ib_op 0 dc 0.6
 vl_tr ib_tr 0 dc 0.6

@@ -16,7 +16,7 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-This release holds every analog block as a transistor circuit, with the ring's floor gate line low-passed at 160 kHz, a third cut of ota_freq whose gm_f follows 1/R at 1.4 times the first cut's ratio to gm_p, and transconductors that come on within 50 ns of their enable. Every run that starts the transistor ring starts it from an operating point with one ring node held, so that the filter node and the mirror gates begin at their DC values. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. Jitter is the row this release does not meet: the ring's, the FVCs', ota_freq's and ota_phase's noise hold it at 26 to 45 ps against 15. The loop now locks at typ and slow on transistors, with each transistor run's ring starting within 0.05 % of the fit's prediction; at fast the settling run wandered by about ±4° and did not hold within 3°. The ring's layout, the logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
+This release holds every analog block as a transistor circuit, with the ring's floor gate line low-passed at 160 kHz, a third cut of ota_freq whose gm_f follows 1/R at 1.4 times the first cut's ratio to gm_p, and transconductors that come on within 50 ns of their enable. Every run that starts the transistor ring starts it from an operating point with one ring node held, so that the filter node and the mirror gates begin at their DC values. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. Jitter is the row this release does not meet: the ring's, the FVCs', ota_freq's and ota_phase's noise hold it at 26 to 45 ps against 15. The loop locks on transistors at typ, slow and fast, with each transistor run's ring starting within 0.05 % of the fit's prediction. The ring's layout, the logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
 
 ## Results
 
