@@ -108,7 +108,7 @@ Everything on V_CTRL together changes its current by about 26 nA across V_CTRL f
 
 ## Quick start
 
-You need ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, GNU make and the sign-off tool `signoff`. The project's sign-off is `signoff`, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on the pending list.
+You need ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, GNU make, KLayout with a Python that has its klayout module named by `$PYTHON_EXE`, Magic and Netgen, and the sign-off tool `signoff`. The project's sign-off is `signoff`, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -118,9 +118,10 @@ Two commands do all the set-up on a fresh machine:
 | `make model CORNER=slow` | fits the phase-domain model at one corner and prints the loop rows |
 | `make model-pair CORNER=slow` | the same, and the loop figures with the FVC pair's offset against the angle beside them (pair_ names) |
 | `make logic` | synthesises the logic, runs its reset test and its cases around the model |
+| `make gds` | draws the ring into build/gds/vco.gds (`make extract` then writes its extraction to build/extracted/vco.spice, and `make layout-plot` redraws plots/vco_layout.png) |
 | `make test` | runs the project's tests |
 
-Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings slow_cold, fast_hot, slow_rbcs (slow devices, fast passives, 125 °C) and fast_rwcs (fast devices, slow passives, −40 °C), all at 1.14 V, and prints FAILED for any run that fails; it takes about two hours, is not part of CI, and each block note's Crossings section holds its results. `python3 -m fvcpll.anglebench --corner typ --seed 1` runs one mismatch sample of the angle bench in about 2 to 3.5 CPU-minutes (doc/notes/angle.md). `make plots` redraws the three figures in plots/ (tuning curves, lock transient, phase noise by source) from the vco, loop and model bench folders of a sign-off run at typ, by default `build/signoff/fvcpll/spec` (`make plots RUN=folder` names another). `make sizing` builds the gm/ID and inverter delay tables into build/sizing/ (the sizing note tells how to read them), and `make ringnoise` estimates the ring's phase noise at typ, slow and fast.
+Each block bench runs on its own with `make bench-NAME CORNER=typ`, at the corners typ, slow and fast and the crossings slow_cold and fast_hot. A mismatch sample runs with `python3 -m fvcpll.bench benches/NAME.sp --corner typ --seed N`. `make signoff` runs the whole sign-off of signoff/fvcpll.toml, and `signoff run signoff/vco.toml` that of the drawn ring (DRC, LVS, extraction and the top band on the extracted ring); `make gds` must come first. `--extracted vco` runs a block bench on the extracted ring. `make crossings` runs each block's shortest bench, the ring's from its extraction, at the crossings slow_cold, fast_hot, slow_rbcs (slow devices, fast passives, 125 °C) and fast_rwcs (fast devices, slow passives, −40 °C), all at 1.14 V, and prints FAILED for any run that fails; it takes about two hours, is not part of CI, and each block note's Crossings section holds its results. `python3 -m fvcpll.anglebench --corner typ --seed 1` runs one mismatch sample of the angle bench in about 2 to 3.5 CPU-minutes (doc/notes/angle.md). `make plots` redraws the three figures in plots/ (tuning curves, lock transient, phase noise by source) from the vco, loop and model bench folders of a sign-off run at typ, by default `build/signoff/fvcpll/spec` (`make plots RUN=folder` names another). `make sizing` builds the gm/ID and inverter delay tables into build/sizing/ (the sizing note tells how to read them), and `make ringnoise` estimates the ring's phase noise at typ, slow and fast.
 
 ## How the loop is judged
 
@@ -141,9 +142,10 @@ The spur is read from the transistor run's output edge times, with the tones at 
 | blocks/ | one hand-written SPICE subcircuit for each block, and the core that instantiates them |
 | benches/ | one ngspice testbench for each block, the behavioural reference loop and the fitted ring model |
 | fvcpll/ | the bench runner, the loop bench, the phase-domain model and its bench, the ring's phase noise, the logic's plant and bench, the waveform measurements and the plots |
+| layout/ | the ring's layout script (gdstk, with the kit's device cells written by KLayout) and its plot |
 | rtl/ | the control logic in SystemVerilog |
 | sizing/ | the gm/ID and inverter delay tables from ngspice sweeps |
 | faults/ | deliberate test bugs that the sign-off plants in a copy of the project |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations (fvcpll.toml for the IP, vco.toml for the drawn ring) and the pending list |
 | tests/ | the project's tests |
 | doc/ | blocks and ports, the control rules, design notes, the design review and the block notes |

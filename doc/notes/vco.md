@@ -1,12 +1,26 @@
 # VCO
 
-The VCO is a three-stage single-ended ring of plain inverters whose PMOS sources share one supply node, `vr`. A single PMOS source (`xph`) starves that node, so the ring runs on the current set by the control stage and the frequency follows that current. The control stage turns V_CTRL into current through an NMOS follower (`xnvi`) with a 1 kΩ rppd resistor at its source, and a floor of 21 times the `ib` current is added by `xnmi`, so I = 21·I_ib + (V_CTRL − V_0)/R with V_0 near 0.25 V. Both currents meet in the PMOS diode `xpd`, and `xph` copies that current 1:1 into `vr`. The mirror therefore carries the ring's whole current on both sides, which costs power but keeps the noise of the input side from being multiplied by a mirror ratio. Both mirror devices use L = 1 µm against flicker noise. A 0.9 pF cap_cmim holds `vr` steady within a cycle.
+The VCO is a three-stage single-ended ring of plain inverters whose PMOS sources share one supply node, `vr`. A single PMOS source (`xph`) starves that node, so the ring runs on the current set by the control stage and the frequency follows that current. The control stage turns V_CTRL into current through an NMOS follower (`xnvi`) with a 1 kΩ rppd resistor at its source, and a floor current is added by `xnmi`, so I = V_GS(xnib)/R_floor + (V_CTRL − V_0)/R with V_0 near 0.25 V. Both currents meet in the PMOS diode `xpd`, and `xph` copies that current 1:1 into `vr`. The mirror carries the ring's whole current on both sides, which costs power but keeps the noise of the input side from being multiplied by a mirror ratio. Both mirror devices use L = 1 µm against flicker noise. A 0.9 pF cap_cmim holds `vr` steady within a cycle.
 
-The gate line of `xnmi` is low-passed inside the block by a 500 kΩ rppd (`xrf`) and a 2 pF cap_cmim (`xcf`) on node `ibf`, a 1 µs time constant with its pole at 160 kHz. Without it the bias cell's noise reached the ring through the 21:1 floor and set 88 % of its phase noise at 1 MHz. The filter carries no DC current, so `ibf` sits on `ib` at the operating point. From power-up it settles to within 4 % during the logic's 3.2 µs bias wait.
+The floor is set by the gate-source voltage of `xnib`, a wide NMOS that carries the bias cell's ib_vco in weak inversion. `xnib` and the follower `xnfollow` form a loop that holds node `vgs` at the V_GS that `xnib` needs for I_ib, and `xrvgs` takes a tenth of the floor current from it. `xnmi` is ten times `xnfollow` at the same current density, so its source (node `floor`) sits on `vgs` and the floor is V_GS(xnib) over `xrfloor` (740 Ω). V_GS in weak inversion falls with temperature and is lower at a fast process, so the floor falls where the ring is fast. A mirror of ib_vco did the opposite, because a beta multiplier's current rises with temperature. `xnfollow` draws its 17 to 35 µA from vdd, not from `vpd`, because with its drain on `vpd` the ring's operating point with n1 held low found no solution (Design failures met).
 
-Each ring node carries a fixed 36 fF cap_cmim and three switched cap_cmim capacitors of 44, 70 and 174 fF, each switched to vss by an NMOS. A capacitor is connected while its band bit is low, so code 0 is the lowest band. The weights are not binary. The fixed load narrows the largest band steps, so that band 0 gets below 500 MHz at fast while adjacent bands still overlap by more than 8 % at slow. The output inverter runs from vdd, so it restores the full swing of `n3`, which only reaches `vr`.
+| Condition | ib_vco (µA) | floor, earlier 21:1 mirror (µA) | floor, V_GS over R (µA) | ib node (V) |
+|---|---|---|---|---|
+| typ | 10.26 | 296 | 264 | 0.55 |
+| slow | 12.07 | 319 | 200 | 0.49 |
+| fast | 9.63 | 299 | 308 | 0.55 |
+| slow_cold | 6.29 | 204 | 332 | 0.72 |
+| fast_hot | 16.83 | 428 | 160 | 0.32 |
+| slow_rbcs | 15.62 | 399 | 262 | 0.53 |
+| fast_rwcs | 7.04 | 223 | 241 | 0.52 |
 
-Every cell on V_CTRL is a gate, so the block draws no DC current from the control node.
+The floor currents come from a DC sweep of the bias cell and the block's current stages at V_CTRL = 0.3 V, one run at each condition of a scratch deck under build/ (the mirror on HEAD 78d4060 at 16:03 UTC, the V_GS floor on the working tree at 18:46 UTC). Note that the earlier mirror gave 29 times I_ib at typ, not the 21 of its width ratio, because the 2 µm diode and the 7 µm fingers of `xnmi` carry different currents per µm. The ib node stays at or below 0.72 V, inside the bias cell's output range (vdd − 0.35 V). In a scratch transient of the same stage, a 10 % step of an ideal ib settled with 5 to 17 % overshoot on `ib` at typ, fast_hot, slow_cold and fast, so the loop needs no compensation capacitor.
+
+The gate line of `xnmi` is low-passed by a 500 kΩ rppd (`xrf`) and a 2 pF cap_cmim (`xcf`) on node `ibf`, a 1 µs time constant with its pole at 160 kHz. The filter sits outside the loop, so it does not enter the loop's stability. It carries no DC current, so `ibf` sits on `ib` at the operating point. From power-up it settles to within 4 % during the logic's 3.2 µs bias wait.
+
+Each ring node carries a fixed 25 fF cap_cmim and three switched cap_cmim capacitors of 44, 70 and 220 fF, each switched to vss by an NMOS. A capacitor is connected while its band bit is low, so code 0 is the lowest band. The weights are not binary. The fixed load narrows the steps between the top bands, and bit 2 places band 0 below 470 MHz at fast_hot. While a bank is off, its bottom plate is held on its own ring node by a minimum NMOS (`xnhold`) gated by the band bit. The plate then follows its node between vss and `vr`, so only the plate's junction charge flows through the hold, and the hold's on-resistance cannot load the ring at any band frequency. The off plates no longer keep the charge of whatever operating point the run started from (see Held starts).
+
+The output inverter runs from vdd and restores the full swing of `n3`, which only reaches `vr`. Its NMOS (4 µm) is stronger than its PMOS (3 µm), because at fast_hot in band 7 at 0.3 V `n3` reaches only 0.65 V. Every cell on V_CTRL is a gate, so the block draws no DC current from the control node.
 
 ## Ports
 
@@ -14,74 +28,76 @@ Every cell on V_CTRL is a gate, so the block draws no DC current from the contro
 |---|---|---|
 | vdd, vss | supply | 1.2 V ±5 % |
 | vctrl | input | control voltage, usable from 0.3 to 0.8 V, gate load only |
-| b0, b1, b2 | input | band code, full-swing levels, 0 lowest and 7 highest |
-| ib | input | floor reference from the bias cell's ib_vco (10.26 µA at typ, 6.30 to 16.82 µA over the corners and crossings), ended in a diode NMOS |
+| b0, b1, b2 | input | band code, full-swing levels, 0 lowest and 7 highest; they also drive the plate holds |
+| ib | input | reference current from the bias cell's ib_vco (6.29 to 16.83 µA over the corners and crossings), sunk by `xnib` at 0.32 to 0.72 V |
 | out | output | full-swing clock to the prescaler and outdiv (about 25 fF with the route) |
 
 ## Tuning
 
-Every figure comes from the schematic with estimated wire loads. The sweep is made with `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER`. The testbench takes the floor current from the bias cell, with the cell's other outputs ended in diodes as in the core. It drives V_CTRL through 10 kΩ into 1 pF and loads `out` with the prescaler at ÷2, outdiv's input and 15 fF. The counter and outdiv's running state are left out, because they do not reach the ring and they made the sweep much slower.
+Every figure in this section comes from the schematic with its estimated wire loads (the `cw` lines), as it stood in the working tree on HEAD 78d4060. Commit d2d11ab took these device lines into the tree and dropped the wire loads, because the drawn cell's extraction now gives them, so the extracted figures are in vco_layout.md. The sweep is made with `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER`, which runs in build/bench/vco/CORNER, so each condition has its own folder. The testbench takes the floor current from the bias cell, with the cell's other outputs ended in diodes as in the core. It drives V_CTRL through 10 kΩ into 1 pF and loads `out` with the prescaler at ÷2, outdiv's input and 15 fF. The counter and outdiv's running state are left out, because they do not reach the ring and they made the sweep much slower.
 
-Every point of the sweep starts from an operating point with `n1` held at 0 V, so the floor filter, the mirror gates on `vpd` and the floor device's gate begin at their DC values. A scratch run of the bench's own deck at typ, with its control block cut to one 10 ns transient in band 0 at 0.3 V, showed `ibf` 22 µV below `ib` at the start and `vpd` within 0.1 mV of its mean over the oscillating cycles. A start from uic would leave the 2 pF node at 0 V and the floor off for microseconds, so no run that measures the ring may use it.
+Every point of the sweep starts from an operating point with `n1` held at 0 V, so the floor filter, the mirror gates on `vpd` and the floor device's gate begin at their DC values. A start from uic would leave the 2 pF node at 0 V and the floor off for microseconds, so no run that measures the ring may use it.
 
-The table comes from the vco bench on commit 853b3ab (the filtered ring of f9c986c), one run at each corner and crossing. The CPU time is that of the whole run.
+The table comes from the vco bench on the working tree on HEAD 78d4060, one run at each condition, started at 18:10 UTC (typ, slow, fast, fast_hot), 18:27 UTC (slow_cold, slow_rbcs) and 18:40 UTC (fast_rwcs). The CPU time is that of the whole run.
 
 | Figure | typ | slow | fast | slow_cold | fast_hot | slow_rbcs | fast_rwcs |
 |---|---|---|---|---|---|---|---|
-| ib_vco_ua (floor reference) | 10.26 | 12.07 | 9.64 | 6.30 | 16.82 | 15.62 | 7.04 |
-| fmin_mhz (band 0 at 0.3 V), ≤ 500 | 399 | 379 | 463 | 213 | **708** | **516** | 318 |
-| fmax_mhz (band 7 at 0.8 V), ≥ 1000 | 1911 | 1709 | 2214 | 1335 | 2674 | 2004 | 1755 |
-| band_ratio_min | 1.64 | 1.47 | 1.74 | 2.03 | 1.38 | 1.41 | 1.81 |
-| overlap_pct, ≥ 5 | 29.4 | 13.4 | 40.1 | 56.7 | 11.2 | 12.8 | 40.2 |
-| band_1g | 5 | 5 | 4 | 7 | 2 | 4 | 6 |
-| vctrl_1g_v | 0.493 | 0.590 | 0.504 | 0.555 | 0.532 | 0.492 | 0.499 |
-| kv_per_v | 1.06 | 0.74 | 1.17 | 1.42 | 0.67 | 0.77 | 1.25 |
-| power_1g_mw | 1.29 | 1.39 | 1.47 | 0.91 | 1.87 | 1.52 | 1.03 |
-| CPU time (s) | 933 | 961 | 1164 | 690 | 1281 | 864 | 804 |
+| ib_vco_ua (floor reference) | 10.26 | 12.07 | 9.63 | 6.29 | 16.83 | 15.62 | 7.04 |
+| fmin_mhz (band 0 at 0.3 V), ≤ 500 | 342 | 272 | 434 | 281 | 436 | 379 | 306 |
+| fmax_mhz (band 7 at 0.8 V), ≥ 1000 | 1952 | 1619 | 2333 | 1654 | 2294 | 1927 | 1897 |
+| band_ratio_min | 1.71 | 1.68 | 1.73 | 1.66 | 1.69 | 1.62 | 1.77 |
+| overlap_pct, ≥ 5 | 19.6 | 15.8 | 23.2 | 14.0 | 20.6 | 14.4 | 22.3 |
+| band_1g | 5 | 6 | 4 | 6 | 4 | 4 | 5 |
+| vctrl_1g_v | 0.504 | 0.556 | 0.470 | 0.544 | 0.470 | 0.633 | 0.560 |
+| kv_per_v | 1.13 | 1.01 | 1.21 | 1.05 | 1.16 | 0.85 | 1.11 |
+| power_1g_mw | 1.28 | 1.12 | 1.47 | 1.22 | 1.19 | 1.50 | 1.21 |
+| CPU time (s) | 816 | 756 | 861 | 724 | 1047 | 784 | 632 |
 
-The tuning matches that of the ring before the filter within 1 MHz at typ, slow, fast, slow_cold and fast_hot, because the filter carries no DC current.
+Every row holds at all seven conditions. fmin is at most 436 MHz (fast_hot), fmax at least 1619 MHz (slow), and the smallest overlap is 14.0 % (slow_cold, between bands 3 and 4, the step of bit 2). K_V at the chosen point spreads from 0.85 to 1.21 /V, against 0.67 to 1.42 /V with the mirror floor, because the floor is now largest where the ring is cold and K_V was highest. At fast it is 1.21 /V, just above the 1.2 /V of the band plan. A floor 5 % higher gives 1.19 /V there, but it moves that 1 GHz point to 0.457 V, next to the window's lower edge (scratch run of band 4 at fast).
 
-The band plan misses fmin at the two hot crossings. At 125 °C the bias cell gives 16.82 µA (fast_hot) and 15.62 µA (slow_rbcs), so 21 times that floor alone runs band 0 at 708 and 516 MHz at V_CTRL = 0.3 V. Every other row holds at all seven conditions, and the smallest overlap is 11.2 % at fast_hot.
-
-Every band's 1 GHz point, interpolated from the same runs, is given below. A band missing from a row does not reach 1 GHz inside 0.3 to 0.8 V. The 1 GHz point lies inside the loop's window (0.45 to 0.70 V) in some band at every corner and crossing.
+Every band's 1 GHz point, interpolated from the same runs, is given below. A band missing from a row does not reach 1 GHz inside 0.3 to 0.8 V. At every condition one point lies in the lower half of the loop's window (0.45 to 0.575 V), which leaves room either way for the drawn ring.
 
 | Corner | 1 GHz at V_CTRL (V) |
 |---|---|
-| typ | band 4 at 0.675, 5 at 0.493, 6 at 0.373 |
-| slow | band 5 at 0.590, 6 at 0.415 |
-| fast | band 3 at 0.707, 4 at 0.504, 5 at 0.376 |
-| slow_cold | band 6 at 0.770, 7 at 0.555 |
-| fast_hot | band 1 at 0.646, 2 at 0.532, 3 at 0.370 |
-| slow_rbcs | band 4 at 0.492 (band 5 starts at 1002 MHz) |
-| fast_rwcs | band 5 at 0.623, 6 at 0.499, 7 at 0.318 |
-
-At slow_rbcs only band 4 holds 1 GHz, because band 5 starts at 1002 MHz. In the core context, which runs up to 3 % slower (see below), band 4's point moves up by about 0.03 V and stays inside the window.
+| typ | band 4 at 0.681, 5 at 0.504, 6 at 0.388 |
+| slow | band 5 at 0.720, 6 at 0.556, 7 at 0.327 |
+| fast | band 4 at 0.470, 5 at 0.343 |
+| slow_cold | band 5 at 0.699, 6 at 0.544, 7 at 0.302 |
+| fast_hot | band 4 at 0.470, 5 at 0.340 |
+| slow_rbcs | band 4 at 0.633, 5 at 0.459, 6 at 0.345 |
+| fast_rwcs | band 4 at 0.751, 5 at 0.560, 6 at 0.438 |
 
 At typ the tuning of band 5, which holds 1 GHz, is given below.
 
 | V_CTRL (V) | 0.30 | 0.40 | 0.50 | 0.55 | 0.60 | 0.70 | 0.80 |
 |---|---|---|---|---|---|---|---|
-| f (MHz) | 797 | 901 | 1008 | 1061 | 1113 | 1215 | 1314 |
+| f (MHz) | 769 | 881 | 995 | 1052 | 1107 | 1216 | 1321 |
 
-K_V stays within 0.5 to 1.2 /V at typ, slow and fast. At the cold crossings the floor reference falls to 6.3 µA (slow_cold) and 7.0 µA (fast_rwcs), so the V-to-I part dominates and K_V reaches 1.42 and 1.25 /V. The loop's gain code must cover them if the cold crossings are to be locked.
+The whole tuning table is printed as `f_bB_vVVV_mhz` lines and written to `tuning.txt` in the run folder.
 
-The whole tuning table is printed as `f_bB_vVVV_mhz` lines and written to `tuning.txt` in the run folder. At slow the smallest overlap is between bands 6 and 7 (13.4 %), and band 0 at fast runs at 463 MHz.
+The current that the block draws from V_CTRL changes by 0.025 nA at slow between 0.3 and 0.8 V (ivctrl_delta_na from `build/venv/bin/python -m fvcpll.bench benches/vco_dc.sp --corner slow`, working tree on HEAD 78d4060, 18:45 UTC). The kit's MOS models carry little gate current, so this figure shows only that nothing else is connected to the node.
 
-The current that the block draws from V_CTRL changes by 0.024 nA at slow between 0.3 and 0.8 V (ivctrl_delta_na from `build/venv/bin/python -m fvcpll.bench benches/vco_dc.sp --corner slow`). The kit's MOS models carry little gate current, so this figure shows only that nothing else is connected to the node.
+### Choice of the floor
+
+Two fixes were weighed: a smaller floor share with R refitted to keep fmax, and a floor that falls with temperature. At fast_hot the V-to-I stage alone adds 188 µA at 0.3 V, because V_0 falls with temperature, so a smaller share has to go far. A scratch cut with the mirror at 12 times I_ib (xnmi 16.8 µm) and R = 766 Ω still gave fmin = 531 MHz at fast_hot and fmax = 1301 MHz at slow_cold, and K_V at fast rose to 1.70 /V (band 5, 993 and 1178 MHz at 0.5 and 0.6 V). A smaller share raises K_V everywhere, because K_V is about ε/(R·I_floor + V_CTRL − V_0). The V_GS floor lowers the floor only where the ring runs hot or fast, so it was chosen.
+
+### Held starts
+
+The loop's ring sweep (`ring_sweep()` in fvcpll/simulator.py) and its alignment run hold n1 at V_DD first and at 0 V only when that finds no operating point, while the vco bench and the ring noise hold n1 at 0 V. Both holds must therefore give the same ring. With the bank plates floating they did not: the switched-off plates kept the charge of their start, and on the ring-sweep deck at slow, band 5 and 0.55 V, the plate of bit 0 on n1 sat at 0.383 V over the last 20 ns from the low hold and at 0.204 V from the high one.
+
+| Run (slow, band 5, V_CTRL = 0.55 V, ring-sweep deck) | n1 held at 0 V | n1 held at V_DD | Difference |
+|---|---|---|---|
+| floating plates, HEAD 78d4060 as committed, at about 104 ns | 970.356 MHz | 969.403 MHz | −983 ppm |
+| held plates, working tree, at about 104 ns | 856.098 MHz | 856.100 MHz | +2.8 ppm |
+| held plates, working tree, at 25 to 118 ns | | | within 20 ppm |
+
+Each frequency is six cycles of `out` ending at the edge nearest 104 ns, from 120 ns runs of the sweep's own circuit and control options with a fixed length (a scratch script under build/ that takes the circuit from `ring_sweep()`, runs started at 16:44 UTC on the committed ring and at 18:27 UTC on the working tree). The two starts of the new ring are 900 ppm apart at 17 ns and agree within 20 ppm from 25 ns on, while those of the old ring stayed about 1000 ppm apart to the end. Band 5 at slow now runs at 856 MHz, because the band plan changed.
+
+The held operating point of the ring-sweep deck, which feeds ib from an ideal current, converges with n1 at V_DD at typ, slow and fast, and with n1 at 0 V at slow and fast but not at typ, as with the earlier ring. It sits at the edge of convergence: with the output NMOS at 4 µm against a 4 µm PMOS, the start with n1 low at slow failed as well, while 3 µm against 4 µm converges. The vco bench, which feeds ib from the bias cell and sets rshunt, converged at every point.
 
 ### Core context
 
-The loop fits the ring in its core context, with the bias cell's ib_vco as the floor, the prescaler and counter at N = 20, and outdiv running at ÷1 into outbuf and the clock load (`ring_sweep()` in fvcpll/loop.py). The table gives each band's 1 GHz point from that sweep at V_CTRL = 0.3, 0.425, 0.55, 0.675 and 0.8 V, run with `ring_sweep()` from a scratch script on the bands named, one sweep at each corner. The 1 GHz point must lie between 0.45 and 0.70 V in some band at every corner, so that the window check of the logic and the preset taps have room.
-
-| Corner | Floor (µA) | Band, 1 GHz at V_CTRL (V), K_V (/V) | Neighbouring bands, 1 GHz at (V) |
-|---|---|---|---|
-| typ | 10.26 | 5, 0.504, 1.07 | 4 at 0.685, 6 at 0.390 |
-| slow | 12.07 | 5, 0.619, 0.74 | 6 at 0.454 |
-| fast | 9.64 | 4, 0.508, 1.17 | 3 at 0.711 |
-| slow_cold | 6.30 | 7, 0.576, 1.29 | 6 does not reach 1 GHz |
-| fast_hot | 16.82 | 2, 0.543, 0.68 | 1 at 0.658, 3 at 0.384 |
-
-These sweeps were run on the ring before the floor filter. From uic the filtered ring starts with its floor off, so the sweep must start from an operating point before it is repeated. The core context runs up to 3 % slower than the vco bench, which moves the 1 GHz points up by at most 0.03 V. In the sweep, band 6 at slow_cold gave no frequency at 0.3 V. Its first output edge after the 16 ns settling time came at 21 ns, so fewer than five periods fell inside the 28 ns run. The sweep starts from uic, and at slow_cold's low current the ring and the large mirror gates on `vpd` take longer than 16 ns to start and settle. The vco bench, which starts from the operating point, gives 507 MHz at that point. Every other point of these sweeps gave a frequency. In the vco bench every band gave a valid frequency at all seven V_CTRL points at all seven conditions.
+The loop fits the ring in its core context, with the bias cell's ib_vco as an ideal current, the prescaler and counter at N = 20 and outdiv at ÷1 into outbuf and the clock load. The core-context sweeps of the earlier ring (up to 3 % slower than the vco bench) are superseded and have not been repeated on this ring. The cascoded output of the bias cell hardly depends on its load: the vco bench on this input reads the same ib_vco as the earlier bench on a 2 µm diode within 0.01 µA at every condition. Since d2d11ab, `bias_current()` loads the bias cell with a copy of this input.
 
 ## Phase noise
 
@@ -97,9 +113,30 @@ The noise sources come from 16 frozen points of one settled cycle. At each point
 
 L(f) is (f0/f)²/2 times the sum over devices of the mean over the points of the white part squared, plus the square of the mean over the points of the flicker part. The white noise is thus weighted by the rms of h and the flicker noise by its mean, which gives the 1/f³ region. The 1/f³ corner is the offset where the flicker part equals the white part.
 
-### Results
+### Results on this ring
 
-The table is from the filtered ring in the tree (commit f9c986c), run with `--band` and `--vctrl` from the vco bench at the same corner, because the band search alone costs about 5 CPU-minutes more. Typ, slow and fast were run on commit 853b3ab, and the four crossings on commit 0411cea, which added the edge hysteresis described under ring 5. A rerun at typ on commit 053edc7 gave the same L(1 MHz) and corner to four digits.
+The ring with the V_GS floor, the held plates and the new bank was run at typ and slow with `SIGNOFF_DIR=build/vco_floor/ringnoise/CORNER build/venv/bin/python -m fvcpll.ringnoise --corner CORNER --band B --vctrl V` at the 1 GHz points of its vco bench (working tree on HEAD 78d4060, 18:49 UTC). Fast and the crossings were not run.
+
+| Figure | typ | slow |
+|---|---|---|
+| band, V_CTRL (V) | 5, 0.504 | 6, 0.556 |
+| f0 (MHz) | 1000.3 | 1000.6 |
+| L(100 kHz) (dBc/Hz) | −60.9 | −61.0 |
+| L(1 MHz) (dBc/Hz) | −91.7 | −91.5 |
+| white part at 1 MHz (dBc/Hz) | −92.6 | −92.5 |
+| L(10 MHz) (dBc/Hz) | −113.8 | −113.2 |
+| 1/f³ corner (kHz) | 40 | 53 |
+| h of n1, rms and mean (ps/fC) | 1.22, −0.76 | 1.31, −0.80 |
+| h of vr, mean (ps/fC) | −1.54 | −1.60 |
+| single against double kicks, n1 and vr | 1.1 %, 0.5 % | 0.2 %, 0.3 % |
+| `ibf` at the start, from ib_vco (µV) | −23.0 | −9.7 |
+| CPU time of ring_noise() | 243 s | 237 s |
+
+L(1 MHz) is 4.4 dB lower at typ and 1.6 dB lower at slow than with the mirror floor, and L(100 kHz) about 10 dB lower. The mirror `xph` and `xpd` now gives 62 to 64 % at 1 MHz, the filter resistor `xrf` 19 % (typ) and 12 % (slow) against 53 % and 38 % before, and the ring PMOS 7 to 11 %. The filter resistor's noise now reaches the floor through 1/R_floor instead of the gm of an undegenerated `xnmi`, and the bias cell's noise is compressed by the log of weak inversion before it reaches V_GS. `xrfloor` and `xrv` give 2 % each. The slow corner still misses the plan's −96 dBc/Hz by 4.5 dB.
+
+### Results on the mirror floor
+
+The table below is from the filtered ring before this change, with the 21:1 mirror floor, the 36 fF fixed load and the floating plates (commit f9c986c), run with `--band` and `--vctrl` from the vco bench at the same corner, because the band search alone costs about 5 CPU-minutes more. Typ, slow and fast were run on commit 853b3ab, and the four crossings on commit 0411cea, which added the edge hysteresis described under ring 5. A rerun at typ on commit 053edc7 gave the same L(1 MHz) and corner to four digits.
 
 | Figure | typ | slow | fast | slow_cold | fast_hot | slow_rbcs | fast_rwcs |
 |---|---|---|---|---|---|---|---|
@@ -131,11 +168,11 @@ The shares at 1 MHz by group are given below, computed from the noise files of t
 | ring NMOS `xni1` to `xni3` | 3 % | 4 % | 2 % | 2 % | 4 % | 8 % | 3 % |
 | `xnib`, `xnvi` and `xrv` | 2 % | 2 % | 2 % | 2 % | 2 % | 2 % | 2 % |
 
-The filter's own resistor now sets the largest share. Well above the pole its noise on `ibf` is 4kTR·(f_p/f)², which at a fixed time constant grows with R, so a lower R on a larger capacitor with the same 1 µs takes it down (ring 5 below). At 100 kHz, below the pole, the bias cell (40 to 49 %) and the filter resistor (40 to 50 %) share the noise, and at 10 kHz the bias cell's flicker leads (`xm3` 35 to 40 %, `xnib` 12 to 15 %).
+On the mirror floor the filter's own resistor set the largest share. Well above the pole its noise on `ibf` is 4kTR·(f_p/f)², which at a fixed time constant grows with R, so a lower R on a larger capacitor with the same 1 µs takes it down (ring 5 below). At 100 kHz, below the pole, the bias cell (40 to 49 %) and the filter resistor (40 to 50 %) share the noise, and at 10 kHz the bias cell's flicker leads (`xm3` 35 to 40 %, `xnib` 12 to 15 %).
 
 ### Attempts
 
-Each attempt was run at slow with `--band` and `--vctrl` set from its vco bench at slow and with `SIGNOFF_NETLIST` pointing at a cell netlist that holds the candidate ring. The first cut's row is the earlier run with the band search. Power is power_1g_mw of the vco bench at slow.
+The attempts below were all made on the mirror floor. Each attempt was run at slow with `--band` and `--vctrl` set from its vco bench at slow and with `SIGNOFF_NETLIST` pointing at a cell netlist that holds the candidate ring. The first cut's row is the earlier run with the band search. Power is power_1g_mw of the vco bench at slow.
 
 | Ring | Change | Band, V_CTRL (V) | f0 (MHz) | L(1 MHz) (dBc/Hz) | 1/f³ corner (kHz) | Power at 1 GHz (mW) |
 |---|---|---|---|---|---|---|
@@ -144,14 +181,14 @@ Each attempt was run at slow with `--band` and `--vctrl` set from its vco bench 
 | 2 | as 1 with the mirror at L = 1 µm, every current and capacitor 1.5 times larger, the fixed load and the refitted bank | 5, 0.634 | 1033.1 | −91.3 | 1252 | 1.39 |
 | 3 | as 2 without the RC low-pass | 5, 0.590 | 1000.8 | −78.5 | 334 | 1.39 |
 | 4 | as 3 with a 500 kΩ rhigh and 2 pF low-pass on the floor gate (1 µs, pole at 160 kHz) | 5, 0.590 | 1000.8 | −89.8 | 78 | 1.39 |
-| 4 (in the tree) | as 4 with the 500 kΩ in rppd, on the tree's own cells | 5, 0.590 | 1000.5 | −89.9 | 81 | 1.39 |
+| 4 (last mirror floor) | as 4 with the 500 kΩ in rppd, on the tree's own cells | 5, 0.590 | 1000.5 | −89.9 | 81 | 1.39 |
 | 5 | as 4 with 125 kΩ rppd (w = 0.5 µm, l = 246 µm) and four 2 pF cap_cmim, the same 1 µs | 5, 0.590 | 1000.5 | −91.1 | 203 | 1.39 |
 
 Ring 1 moved the largest share from the input side of the mirror to the mirror itself. `xph` and `xpd` then gave 41 % and 36 % at 1 MHz, about two thirds of it flicker, and the ring PMOS 12 %. With L = 1 µm in ring 2 the mirror fell to 36 % together, now mostly white, and the three ring PMOS became the largest group at 44 %, almost all flicker. Its 8 pF filter (pole near 40 kHz) gave `xnmi` 5 % and the filter resistor 3 %.
 
 Ring 3 is ring 2 without the floor filter. The bias cell then gave 88 % of the noise at 1 MHz through the floor (`xm3` 43 %, `xm4` 12 %, `xmo4` 11 %, `xrb` 10 %), and `xnib` 7 %. The relative noise of the floor is that of ib_vco whatever the mirror ratio, and the floor is about 40 % of the current at lock.
 
-Ring 4 is in the tree. The pole of its 2 pF filter sits four times higher than ring 2's, so the filter resistor's noise at 1 MHz is sixteen times larger, and the ring PMOS, which gave 44 % in ring 2, now give only 1 to 8 %. For that reason twice the minimum L on the ring PMOS was not tried: at slow it could take at most 0.4 dB off L(1 MHz), and the band plan it would refit already misses fmin at the hot crossings.
+Ring 4 was the last cut with the mirror floor. The pole of its 2 pF filter sits four times higher than ring 2's, so the filter resistor's noise at 1 MHz is sixteen times larger, and the ring PMOS, which gave 44 % in ring 2, now give only 1 to 8 %. For that reason twice the minimum L on the ring PMOS was not tried: at slow it could take at most 0.4 dB off L(1 MHz), and the band plan it would refit already misses fmin at the hot crossings.
 
 Ring 5 keeps the filter's 1 µs and cuts its resistor to a quarter. It gave −89.2 dBc/Hz at typ (171 kHz) and −91.1 dBc/Hz at slow (203 kHz), 1.9 and 1.2 dB better than ring 4, and −88.5 dBc/Hz at fast (163 kHz), 2.2 dB better. L falls at every offset (−55.0 against −53.6 dBc/Hz at 100 kHz at slow), and the 1/f³ corner rises only because the white part falls faster than the flicker part. The filter carries no DC current, and the vco bench at slow on ring 5 (a copy of the bench on ring 5's cells, 1052 CPU-s) gave the same tuning as ring 4 within 0.05 MHz at every point (fmin 379.4 MHz, fmax 1708.7 MHz, overlap 13.4 %, 1 GHz in band 5 at 0.590 V, K_V 0.74 /V). It costs 6 pF more of cap_cmim. It is not in the tree, because its 1/f³ corner at slow lies just above the plan's 200 kHz although its L is lower at every offset, and the vco bench ran only at slow. The runs were `python -m fvcpll.ringnoise --corner CORNER --band B --vctrl V` with `SIGNOFF_NETLIST` on ring 5's cell netlist, at the 1 GHz points of the tree's vco bench. The first run at slow stopped on a pulse that lifted a falling edge back across mid-level, which read as a whole period of shift. The edge reading was given its hysteresis, and the run was repeated. Reading the tree's typ and slow runs again with the hysteresis gives the same h to four digits.
 
@@ -178,18 +215,25 @@ Ring 5 keeps the filter's 1 µs and cuts its resistor to a quarter. It gave −8
 - With the 1:1 mirror at 14 times I_ib and the wide ring's bank, band 0 ran at 531 MHz at fast and 0.3 V, above the 500 MHz limit. The bank alone could not reach 500 MHz at fast and keep 8 % overlap at slow, because the band ratio at slow is only 1.47. A fixed 36 fF on each node narrows the steps, and the bank was refitted around it.
 - An RC low-pass on the floor gate line (500 kΩ rhigh and 8 pF, pole near 40 kHz) gave −91.3 dBc/Hz at slow, 12.8 dB better than the same ring without it. The loop's `ring_sweep()` and its transistor run start the ring with uic, so the 8 pF starts at 0 V and the floor stayed off for microseconds. In a 28 ns sweep band 5 at slow read nothing at 0.3 V and 778 MHz at 0.8 V, against 1146 MHz in the vco bench. The filter was removed, and a 2 pF version was later put back into the ring (ring 4). An initial condition on the filter node is partly lost to the floor device's gate charge (25 mV low at typ), so every run that measures the ring starts from an operating point with the ring held instead.
 - With the 2 pF filter in the ring, its own 500 kΩ gave 38 to 62 % of the noise at 1 MHz. The pole moved up four times from the 8 pF version, so the resistor's noise above the pole rose sixteen times. A 125 kΩ and 8 pF filter with the same 1 µs (ring 5) gains 1.2 to 2.2 dB. It is not in the tree.
-- At 125 °C the floor alone runs band 0 above 500 MHz at V_CTRL = 0.3 V: 708 MHz at fast_hot (16.82 µA from the bias cell) and 516 MHz at slow_rbcs (15.62 µA). The band plan then misses fmin at both hot crossings. It is open.
+- At 125 °C band 0 ran at 708 MHz (fast_hot) and 516 MHz (slow_rbcs) at V_CTRL = 0.3 V. The mirror floor copied ib_vco, which rises to 16.8 µA at 125 °C, and the V-to-I stage added another 188 µA at fast_hot because V_0 falls with temperature. The floor is now V_GS of a weak-inversion device over an rppd, which falls with temperature, and band 0 runs at 436 and 379 MHz there.
+- A smaller mirror share (12 times I_ib, R = 766 Ω) still left fmin at 531 MHz at fast_hot and raised K_V at fast to 1.70 /V. It was dropped for the V_GS floor.
+- With the bank plates floating, the ring-sweep deck at slow (band 5, 0.55 V) read 970.356 MHz from n1 held low and 969.403 MHz from n1 held at V_DD at 104 ns, 983 ppm apart. The off plates kept the charge of their operating point and sat 0.18 V apart. Each off plate is now held on its ring node by a minimum NMOS on the band bit, and the two starts agree within 3 ppm.
+- With `xnfollow`'s drain on `vpd`, the ring-sweep deck's operating point with n1 held low at slow found no solution (gmin and source stepping failed at node ib). The drain was moved to vdd, at a cost of 17 to 35 µA.
+- With the V_GS floor, band 7 at 0.3 V at fast_hot ran with `n3` reaching only 0.65 V, so `out` fell only to 0.65 V and the testbench read no edges. The output NMOS was widened to 4 µm and the PMOS narrowed to 3 µm, and `out` now falls to 0.09 V there.
+- With the output inverter at 4 µm and 4 µm, the ring-sweep deck's operating point with n1 held low at slow found no solution, although the vco bench ran. A 3 µm PMOS with the 4 µm NMOS converges there and at fast, and fails at typ as the earlier ring did.
+- A 30 to 90 nA diode from ib to vgs, tried as a DC path for the same operating point, converged in one placement of its netlist line and not in another. It is not in the block.
 - In the ring noise's first run of ring 5 at slow, a pulse landed on a falling edge of n1 at mid-level and lifted it back across the level, which read as an extra rising edge and stopped the run. Edges are now counted with a quarter-swing hysteresis.
 
 ## Open items
 
-- L(1 MHz) at slow is −89.9 dBc/Hz against the plan's −96 (−97 in the jitter budget), with the 1/f³ corner at 81 kHz. The filter resistor and the mirror give two thirds of it at 1 MHz. Ring 5's filter (125 kΩ, 8 pF, the same 1 µs) is worth 1.2 to 2.2 dB and has its vco bench at slow only. Whether a corner above 200 kHz with a lower L at every offset is acceptable is for the jitter budget to decide. A lower-noise ib_vco and a mirror with more current or less white noise are the next levers.
-- Twice the minimum L on the ring PMOS was not run, because the ring PMOS give only 1 to 8 % at 1 MHz with the 2 pF filter and the band plan misses fmin at the hot crossings.
-- fmin at the hot crossings is 708 MHz (fast_hot) and 516 MHz (slow_rbcs) against 500 MHz. The floor follows ib_vco, which rises to 16.82 µA at 125 °C. A floor that does not rise with temperature, or a lower floor ratio with R refitted for K_V, would mend it. Either one moves every band.
-- K_V at fast is 1.17 /V, close to 1.2 /V. At the cold crossings it is 1.42 /V (slow_cold) and 1.25 /V (fast_rwcs) in the vco bench.
-- At slow_cold band 7 holds 1 GHz with no band above it, and at slow_rbcs only band 4 holds it.
-- At fast_hot the larger floor puts 1.87 mW into the ring at 1 GHz, close to its 2 mW guide.
-- An extracted ring runs at 0.45 to 0.8 of its schematic. fmax at slow (1709 MHz) stays above 1000 MHz only if the extracted ring runs at 0.59 of the schematic or faster, and the 1 GHz points will move up by one or two bands.
-- The step response from V_CTRL to frequency was not rerun. The mirror gates on `vpd` are now much larger than in the first cut, and the floor now follows ib_vco through a 1 µs filter.
-- The loop's ring sweep and alignment run must start the filter node, the mirror gates and the floor device's gate at their DC values. That change is not part of this note's runs.
+- The crossings have not been run on the extracted ring. vco_layout.md gives it at typ, slow and fast only.
+- At fast and fast_hot the 1 GHz point of band 4 lies at 0.470 V, 20 mV inside the window (0.454 V at fast on the extracted ring, vco_layout.md), and band 3 tops out at 980 and 963 MHz.
+- At fast and fast_hot 500 MHz (N = 10) lies in band 0 near 0.40 V, below the window, and no loop run covers N = 10 yet.
+- K_V at fast is 1.21 /V on this schematic and 1.25 /V on the extracted ring (vco_layout.md), above the 1.2 /V of the band plan, and the loop's bandwidth at fast scales with it.
+- The held operating point of the ring-sweep deck with n1 low still fails at typ, and its convergence turned on a 1 µm change of the output inverter. The loop falls back to it only where the start with n1 at V_DD fails.
+- The loop's ring fit, its alignment run and the core-context sweeps were not rerun on this ring.
+- `xnfollow` and `xnmi` must match in the layout, because their V_GS difference moves the floor (1 mV is about 0.5 % at typ). No mismatch run has been made.
+- The off plates swing with their nodes, so the bottom-plate parasitic of each cap_cmim, which extraction adds, loads the node in every band.
+- L(1 MHz) at slow is −91.5 dBc/Hz against the plan's −96. The mirror gives about two thirds of it. Fast and the crossings have not been run on this ring.
+- The step response from V_CTRL to frequency was not rerun.
 - The sign-off tool (`signoff sim signoff/fvcpll.toml vco`) was not run. Only the bench runner was used.
