@@ -87,10 +87,11 @@ plots: setup
 gds: setup
 	$(PYTHON) layout/vco.py
 
-# Extracted ring VCO netlist, build/extracted/vco.spice
+# Extracted ring VCO netlist, and the same with its parallel fingers merged, which the benches simulate
 .PHONY: extract
 extract: gds
 	signoff extract signoff/vco.toml vco
+	$(PYTHON) -m fvcpll.fingers build/extracted/vco.spice build/extracted/vco.merged.spice
 
 # Plot of the built ring VCO layout
 layout-plot: gds

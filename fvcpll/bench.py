@@ -22,7 +22,7 @@ CORNERS = {
     "fast_rwcs": dict(mos="mos_ff", rc="wcs", dio="dio_ff", vdd=1.14, temp=-40),
 }
 
-# Extracted netlists, as `signoff extract signoff/NAME.toml` writes them
+# Extracted netlists with their fingers merged, as `make extract` writes them
 EXTRACTED = ROOT / "build" / "extracted"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
@@ -69,7 +69,7 @@ def spiceinit(folder):
 
 def extracted_netlist(cell):
     """The extracted netlist of a drawn block; a missing one stops the run."""
-    path = EXTRACTED / f"{cell}.spice"
+    path = EXTRACTED / f"{cell}.merged.spice"
     if not path.is_file():
         raise SystemExit(f"no extracted netlist {path}; run make extract")
     return path

@@ -24,10 +24,10 @@ def test_schematic_is_kept_without_extraction(tmp_path):
 
 def test_extracted_block_replaces_its_schematic_only(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "EXTRACTED", tmp_path)
-    (tmp_path / "vco.spice").write_text(".subckt vco\n.ends\n")
+    (tmp_path / "vco.merged.spice").write_text(".subckt vco\n.ends\n")
     deck = write_deck(tmp_path)
     paths = included(bench.resolve_includes(deck, deck.read_text(), extracted=("vco",)))
-    assert paths == [str(tmp_path / "vco.spice"), str(bench.ROOT / "blocks" / "bias.sp")]
+    assert paths == [str(tmp_path / "vco.merged.spice"), str(bench.ROOT / "blocks" / "bias.sp")]
 
 
 def test_missing_extraction_stops_the_run(tmp_path, monkeypatch):

@@ -16,7 +16,7 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-This release holds every analog block as a transistor circuit, with the ring's floor gate line low-passed at 160 kHz, a third cut of ota_freq whose gm_f follows 1/R at 1.4 times the first cut's ratio to gm_p, and transconductors that come on within 50 ns of their enable. Every run that starts the transistor ring starts it from an operating point with one ring node held, so that the filter node and the mirror gates begin at their DC values. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. Jitter is the row this release does not meet: the ring's, the FVCs', ota_freq's and ota_phase's noise hold it at 26 to 45 ps against 15. The loop locks on transistors at typ, slow and fast, with each transistor run's ring starting within 0.05 % of the fit's prediction. The ring's layout, the logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
+This release holds every analog block as a transistor circuit, with the ring's floor gate line low-passed at 160 kHz, a third cut of ota_freq whose gm_f follows 1/R at 1.4 times the first cut's ratio to gm_p, and transconductors that come on within 50 ns of their enable. Every run that starts the transistor ring starts it from an operating point with one ring node held, so that the filter node and the mirror gates begin at their DC values. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and prints the loop rows, the control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. Jitter is the row this release does not meet: the ring's, the FVCs', ota_freq's and ota_phase's noise hold it at 26 to 45 ps against 15. The loop locks on transistors at typ, slow and fast, with each transistor run's ring starting within 0.05 % of the fit's prediction. The ring is drawn by layout/vco.py, passes DRC and LVS in signoff/vco.toml, and the vco, model and loop benches simulate its extraction. The logic's flow and the datasheet are not built yet, and `signoff/pending` lists them with every row they leave open.
 
 ## Results
 
@@ -26,9 +26,9 @@ Every figure comes from the schematic (transistors with junction areas and estim
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| vco_fmin | ≤ 500 MHz | 399 (typ), 379 (slow), 463 (fast) | vco bench |
-| vco_fmax | ≥ 1000 MHz | 1911 (typ), 1709 (slow), 2214 (fast) | vco bench |
-| vco_overlap | ≥ 5 % | 29.4 (typ), 13.4 (slow), 40.1 (fast) | vco bench |
+| vco_fmin | ≤ 500 MHz | 345 (typ), 274 (slow), 440 (fast), extracted ring | vco bench, CI run of d2d11ab |
+| vco_fmax | ≥ 1000 MHz | 2012 (typ), 1659 (slow), 2425 (fast), extracted ring | vco bench, CI run of d2d11ab |
+| vco_overlap | ≥ 5 % | 19.4 (typ), 15.6 (slow), 23.0 (fast), extracted ring | vco bench, CI run of d2d11ab |
 | bw_fll | 0.4 to 1.5 MHz | 0.955 (typ), 0.614 (slow), 1.346 (fast) | model bench |
 | bw_pll | 0.4 to 1.5 MHz | 0.847 (typ), 0.493 (slow), 1.241 (fast) | model bench |
 | pm_fll | ≥ 50° | 74.9 (typ), 77.7 (slow), 70.3 (fast) | model bench |
@@ -48,7 +48,7 @@ Every figure comes from the schematic (transistors with junction areas and estim
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
 | flow rows | | unmet: the logic's flow script is not built | |
 
-Every figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit de418a3, started at 00:48 UTC; the figures of the vco, model, angle, prescaler and logic benches were the same in the run of 647e73a at 23:21 UTC. That run's verdict, its wall time and what was changed after it are given under "Sign-off run" below.
+The vco rows come from the extracted ring in the clean-clone CI run of d2d11ab (18:55 UTC). Every other figure in this table comes from the sign-off run of `bash .ci/run` on a clean clone of commit de418a3, started at 00:48 UTC; the figures of the vco, model, angle, prescaler and logic benches were the same in the run of 647e73a at 23:21 UTC. That run's verdict, its wall time and what was changed after it are given under "Sign-off run" below.
 
 ### Closed loop
 
@@ -87,7 +87,7 @@ The clean-clone run of `bash .ci/run` on commit de418a3, started at 00:48 UTC be
 
 | Block | Figure | Bench |
 |---|---|---|
-| vco | 1:1-mirror ring with its floor gate low-passed at 160 kHz, 1 GHz in band 5 at V_CTRL = 0.493 V, K_V = 1.06 /V, 1.29 mW; L(1 MHz) −87.3 dBc/Hz (−89.9 at slow, unmet against the plan's −95); fmin misses at the fast_hot and slow_rbcs crossings (708 and 516 MHz) | benches/vco.sp, `python -m fvcpll.ringnoise` |
+| vco | drawn ring (15004 µm², layout/vco.py, DRC and LVS clean) with a floor of V_GS over R that falls with temperature and held bank plates; extracted: 1 GHz in band 5 at V_CTRL = 0.491 V, K_V = 1.16 /V, 1.26 mW; schematic: L(1 MHz) −91.7 dBc/Hz (−91.5 at slow, unmet against the plan's −95), fmin 436 and 379 MHz at fast_hot and slow_rbcs | benches/vco.sp (CI run of d2d11ab), `python -m fvcpll.ringnoise` (18:49 UTC) |
 | prescaler | counts ÷2 to 6.0 GHz and ÷3 to 5.0 GHz (4.25 and 3.5 GHz at slow), against 1.2 times the ring's highest frequency at any corner (2.66 GHz) | benches/prescaler.sp |
 | counter | N = 10 to 20 exact, to 3.5 GHz, N change taken at reload | benches/counter.sp |
 | div2 | 50.02 % duty at 50 MHz, to 3.25 GHz | benches/div2.sp |

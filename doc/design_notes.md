@@ -188,4 +188,4 @@ The loop at fast (`signoff sim signoff/fvcpll.toml loop --corner fast` at commit
 | The middle ring node carried more coupling than the outer two (17.3, 18.6 and 18.4 fF) | Node tracks at a 1 µm pitch | 2 µm pitch: 19.7, 19.9 and 21.1 fF of wiring on n1, n2 and n3, n3 with the output inverter's gate |
 | LVS first found ib open | An odd count of filter-resistor segments puts its two ends on opposite sides | ib is taken from the far end |
 | DRC pSD.b between the two mirror rows, and CntB where a vertical tie met a tie row, and M1.b at the plate holds' gate line | Gaps and overlaps of drawn shapes next to the kit cells | The gap filled, the ties started above the row, the gate line kept clear of the strip ends |
-| The vco bench on the extracted ring costs about 25 CPU-minutes a corner, three times the schematic's | Magic extracts every finger as its own device, 233 MOSFETs where the schematic has 38 | Open (pending row ci-time). signoff/vco.toml runs the top band alone, because fvcpll.toml's vco bench sweeps every band of the same extraction |
+| In the clean-clone CI run of d2d11ab (18:55 UTC) the model bench timed out at 30 minutes at typ, slow and fast, in the ring noise's kicked run, and the vco bench on the extracted ring took about 50 minutes a corner | Magic extracts every finger as its own device, 233 MOSFETs where the schematic has 38, which made every run of the extracted ring about three times slower, and the two configurations' 18 jobs shared 8 cores | `make extract` merges the parallel fingers of Magic's netlist into the schematic's 38 devices (fvcpll/fingers.py), and the loop, model and vco benches simulate that netlist with all of Magic's capacitors. signoff/vco.toml runs the top band alone, because fvcpll.toml's vco bench sweeps every band of the same extraction. The model bench's time-out is 45 minutes. Not yet run through the whole of CI |

@@ -95,3 +95,7 @@ faults/vco_layout_input_track.patch moves each stage's input via onto the track 
 - CI runs signoff on every configuration without building the GDS, so `make gds` must run before it.
 - signoff/fvcpll.toml does not yet give the vco its layout, so the loop's benches still simulate the schematic.
 - Density and antenna rules were not run.
+
+## Extracted netlist for the benches
+
+Magic extracts every finger of a kit MOS as a device of its own, 233 devices for this cell. `make extract` writes Magic's netlist to build/extracted/vco.spice and then merges the fingers that lie in parallel (the same nets either way round, the same model, length and finger width) into one device with ng, as the schematic writes them (`python -m fvcpll.fingers`), in build/extracted/vco.merged.spice. That netlist holds the schematic's 38 devices and every capacitor of Magic's. signoff/fvcpll.toml names it as the vco's extracted netlist, so the vco, model and loop benches simulate it, and `python -m fvcpll.bench DECK --extracted vco` does the same by hand. signoff/vco.toml signs off on Magic's own netlist and runs the top band alone (benches/vco_top.sp), because fvcpll.toml's vco bench sweeps every band of the same extraction. The unmerged netlist made every run of the ring about three times slower. The merge is not exact: at typ the vco bench on the merged netlist read fmin 348.3 MHz, fmax 2093.5 MHz and 18.2 % overlap (`signoff sim signoff/fvcpll.toml vco --corner typ`, 20:10 UTC) against 345.5 MHz, 2011.8 MHz and 19.4 % on Magic's netlist in the CI run of d2d11ab, so the merged ring runs up to 4.1 % faster at the top of band 7. The cause, most likely the kit model's treatment of a multi-finger device against single fingers with Magic's diffusion areas, is not traced.
