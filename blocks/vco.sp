@@ -2,7 +2,7 @@
 
 .subckt vco vdd vss vctrl b0 b1 b2 ib out
 
-* floor current from ib, V_GS of xnib over xrvgs
+* floor current from ib, V_GS of xnib over xrfloor
 * xnib and xnfollow form a loop that holds vgs at the V_GS that carries I_ib, so the floor follows a V_GS and
 * falls with temperature. A 29:1 mirror of ib rose from 204 to 428 uA between slow_cold and fast_hot.
 xnib ib vgs vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=86.72u ps=86.72u $ wide for weak inversion, where V_GS falls with temperature and with a fast process
