@@ -77,7 +77,7 @@ At typ the nearest preset tap (0.45 V) lies about 4 % below the lock frequency, 
 | vco | 933 | 961 | 1164 | hand runs of the vco bench on commit 853b3ab |
 | angle, a sample | 133 to 205 (30 samples over the three corners) | | | sign-off run of 647e73a |
 
-The model bench's time-out went from 30 to 45 minutes with the drawn ring. In the clean-clone CI run of d2d11ab (18:55 UTC), on Magic's netlist of 233 finger devices, its ring fit alone took 1063 CPU-s at typ and 1058 at fast against about 540 on the schematic, and it timed out at 30 minutes at every corner in the ring noise's kicked run, with 18 sign-off jobs on 8 cores. The benches now simulate the extraction with its fingers merged into the schematic's 38 devices, which took the vco bench at typ from about 50 to about 9 minutes of wall time under the same load; the model bench on that netlist has not run in CI, so its CPU is not measured, and the 15 minutes of margin stay until it is.
+The model bench's time-out went from 30 to 45 minutes with the drawn ring. In the clean-clone CI run of d2d11ab (18:55 UTC), on Magic's netlist of 233 finger devices, its ring fit alone took 1063 CPU-s at typ and 1058 at fast against about 540 on the schematic, and it timed out at 30 minutes at every corner in the ring noise's kicked run, with 18 sign-off jobs on 8 cores. The benches now simulate the extraction with its fingers merged into the schematic's 38 devices, which took the vco bench at typ from about 50 to about 9 minutes of wall time under the same load; the model bench on that netlist took 812 CPU-s and about 15 minutes of wall time at typ (`signoff sim signoff/fvcpll.toml model --corner typ`, 20:16 UTC, beside the loop runs of that CI run), with every loop row met but jitter (26.4 ps against 15) and the ring at −92.55 dBc/Hz at 1 MHz. It has not run in CI on that netlist, so the 15 minutes of margin stay until it has.
 
 signoff schedules its jobs in the order of the specification's rows, so with eight jobs the loop at fast started only when the first bench ended. .ci/run now asks for at least nine, so that the three loop corners start in the first wave.
 
