@@ -505,6 +505,7 @@ def main(argv=None):
     if args.child:
         child(Path(args.child))
         return 0
+    os.nice(simulator.YIELD_NICENESS)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     seed = int(os.environ.get("SIGNOFF_SEED", args.seed))

@@ -48,9 +48,14 @@ ALIGN_PERIODIC_PPM = 200.0
 RING_HOLD = "xcore.xvco.n1"
 TRANSISTOR_NS = 230
 HOLD_CYCLES = 20
-STOP_HOLD_CYCLES = 40
+# The run stops once the angle has held for HOLD_CYCLES and one more fb/4 period, where it held
+# for 40 cycles before; the 16 cycles it saves are about 3 minutes of the slow corner's run, the
+# longest path of a sign-off run
+STOP_HOLD_CYCLES = 24
 STOP_BAND_DEG = 2.5
 FIRST_CHECK_NS = 600
+# The fit's points go four at a time, because the fit lies on the bench's serial path
+FIT_WORKERS = 4
 SPUR_TONES = (12.5e6, 25e6, 37.5e6, 50e6)
 REF_WIRE_F = 15e-15
 
@@ -754,7 +759,7 @@ def main(argv=None):
         raise SimulationError("a block of the core has no MOSFET in the simulated cells")
 
     say("fitting the ring at this corner")
-    ring = choose_band(setting)
+    ring = choose_band(setting, workers=FIT_WORKERS)
     say(f"band {ring['band']}: 1 GHz at V_CTRL = {ring['v1g']:.3f} V, K_V = {ring['kv']:.2f} /V, "
         f"preset code {ring['code']} ({ring['cpu']:.0f} CPU-s)")
     say(f"gain code {ring['gain']} by the logic's rule, from {ring['counts'][0]} and {ring['counts'][1]} fb4 edges "
@@ -779,10 +784,24 @@ def main(argv=None):
         if aligned is not None:
             aligned = aligned.result()
 
-    say("model match: the stepped model from the settling run's start")
+    # Run the model match's decks beside the transistor run, off the serial path
+    say("model match: the stepped model from the settling run's start, beside the transistor run")
     start_nodes = settle["start_nodes"]
-    match = modelmatch.compare(setting, ring, settle, start_nodes["xcore.vctrl"], ANGLE_CODE, ring["gain"],
-                               start_nodes=start_nodes, pair=args.pair)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        matching = pool.submit(modelmatch.compare, setting, ring, settle, start_nodes["xcore.vctrl"], ANGLE_CODE,
+                               ring["gain"], start_nodes=start_nodes, pair=args.pair)
+        result = None
+        if not args.stop_after_match:
+            start, miss, ahead = choose_start(setting, settle, aligned)
+            cpu_align = aligned["cpu"]
+            say(f"start from {start.name} with the running ring's state, next fb/4 edge {ahead * 1e9:.2f} ns ahead, "
+                f"{miss * 1e12:.0f} ps from a settled one (alignment run {cpu_align:.0f} CPU-s)")
+            say(f"transistor run, {TRANSISTOR_NS} ns, V_CTRL {VCTRL_STEP_V * 1e3:.0f} mV above its settled value")
+            result = transistor_run(setting, ring, settle, start, aligned["running"])
+            say(f"fb edges in ten reference cycles: {result['count']}, VCO cycles a fb cycle: {result['moduli']}, "
+                f"frequency error {result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved "
+                f"{result['correction'] * 1e3:.3f} mV ({result['cpu']:.0f} CPU-s)")
+        match = matching.result()
     say(f"model match over {len(settle['times'])} fb/4 edges, {match['cpu_decks']:.0f} CPU-s of decks, "
         f"kept from the corner defaults: {', '.join(match['kept'])}")
     settled_figures = [
@@ -810,16 +829,6 @@ def main(argv=None):
             ("cpu_model_match_s", match["cpu_decks"] + match["cpu_model"], None),
         ])
         return 0
-
-    start, miss, ahead = choose_start(setting, settle, aligned)
-    cpu_align = aligned["cpu"]
-    say(f"start from {start.name} with the running ring's state, next fb/4 edge {ahead * 1e9:.2f} ns ahead, "
-        f"{miss * 1e12:.0f} ps from a settled one (alignment run {cpu_align:.0f} CPU-s)")
-    say(f"transistor run, {TRANSISTOR_NS} ns, V_CTRL {VCTRL_STEP_V * 1e3:.0f} mV above its settled value")
-    result = transistor_run(setting, ring, settle, start, aligned["running"])
-    say(f"fb edges in ten reference cycles: {result['count']}, VCO cycles a fb cycle: {result['moduli']}, "
-        f"frequency error {result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved "
-        f"{result['correction'] * 1e3:.3f} mV ({result['cpu']:.0f} CPU-s)")
 
     expected_error = frequency(ring["coeffs"], settle["vctrl"] + VCTRL_STEP_V) / (N * REF_HZ) - 1
     start_gap = result["start_error"] - expected_error

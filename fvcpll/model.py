@@ -19,6 +19,35 @@ class ModelError(ValueError):
     pass
 
 
+def ring_frequency(volts, table, band, vctrl):
+    """Ring frequency in Hz from a table of bands over volts, log-linear between points and beyond the ends."""
+    if not 0 <= band < BANDS:
+        raise ModelError(f"band {band} outside 0 to {BANDS - 1}")
+    volts = np.asarray(volts, dtype=float)
+    logs = np.log(np.asarray(table, dtype=float)[band])
+    if vctrl <= volts[0]:
+        slope = (logs[1] - logs[0]) / (volts[1] - volts[0])
+        return math.exp(logs[0] + slope * (vctrl - volts[0]))
+    if vctrl >= volts[-1]:
+        slope = (logs[-1] - logs[-2]) / (volts[-1] - volts[-2])
+        return math.exp(logs[-1] + slope * (vctrl - volts[-1]))
+    return math.exp(float(np.interp(vctrl, volts, logs)))
+
+
+def lock_vctrl(ring, vdd, band, f_target):
+    """V_CTRL at which ring(band, V_CTRL) runs at f_target, by bisection over 0 to V_DD."""
+    low, high = 0.0, vdd
+    if not ring(band, low) <= f_target <= ring(band, high):
+        raise ModelError(f"band {band} does not reach {f_target / 1e6:.1f} MHz between 0 V and V_DD")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if ring(band, middle) < f_target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 @dataclasses.dataclass
 class Params:
     """Fitted or default block figures, in SI units.
@@ -130,17 +159,7 @@ class Params:
 
     def ring(self, band, vctrl):
         """Ring frequency in Hz, log-linear between the table's points and beyond its ends."""
-        if not 0 <= band < BANDS:
-            raise ModelError(f"band {band} outside 0 to {BANDS - 1}")
-        volts = np.asarray(self.ring_volts, dtype=float)
-        logs = np.log(np.asarray(self.ring_hz, dtype=float)[band])
-        if vctrl <= volts[0]:
-            slope = (logs[1] - logs[0]) / (volts[1] - volts[0])
-            return math.exp(logs[0] + slope * (vctrl - volts[0]))
-        if vctrl >= volts[-1]:
-            slope = (logs[-1] - logs[-2]) / (volts[-1] - volts[-2])
-            return math.exp(logs[-1] + slope * (vctrl - volts[-1]))
-        return math.exp(float(np.interp(vctrl, volts, logs)))
+        return ring_frequency(self.ring_volts, self.ring_hz, band, vctrl)
 
     def kv(self, band, vctrl):
         """K_V = (df/dV)/f at vctrl, per volt."""
@@ -149,16 +168,7 @@ class Params:
 
     def lock_vctrl(self, band, f_target):
         """V_CTRL at which the band runs at f_target, by bisection over 0 to V_DD."""
-        low, high = 0.0, self.vdd
-        if not self.ring(band, low) <= f_target <= self.ring(band, high):
-            raise ModelError(f"band {band} does not reach {f_target / 1e6:.1f} MHz between 0 V and V_DD")
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if self.ring(band, middle) < f_target:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        return lock_vctrl(self.ring, self.vdd, band, f_target)
 
     def fvc(self, ratio):
         """FVC output at an input of ratio·f_ref, linear in the input period between points.

@@ -1,8 +1,10 @@
 """Model bench: block fits and loop figures at one corner"""
 
 import argparse
+import concurrent.futures
 import copy
 import dataclasses
+import functools
 import math
 import os
 import re
@@ -22,6 +24,8 @@ BAND_SWEEP_V = 0.55
 CURVE_V = (0.30, 0.55, 0.80)
 SHAPE_V = 0.675
 SUPPLY_STEP = 1.05
+# Ring points four at a time, because in a sign-off run the bench's planted fault runs it alone at the end
+FIT_WORKERS = 4
 ITRIM_NOISE_LSB = 132
 GRID_V = tuple(round(0.25 + 0.05 * k, 2) for k in range(13))
 
@@ -103,7 +107,7 @@ def fit_ring(setting):
 def ring_bands(setting, prior):
     cpu = 0.0
     if prior is None:
-        sweep, cpu = simulator.ring_sweep(setting, "model_bands", [(b, BAND_SWEEP_V) for b in range(8)])
+        sweep, cpu = simulator.ring_sweep(setting, "model_bands", [(b, BAND_SWEEP_V) for b in range(8)], FIT_WORKERS)
         guess = {b: BAND_SWEEP_V + math.log(F_LOCK / f) / 0.9 for (b, _), f in sweep.items()
                  if math.isfinite(f) and f > 0}
     else:
@@ -123,7 +127,7 @@ def ring_bands(setting, prior):
         if not pending:
             break
         points = [(b, v) for b in pending for v in CURVE_V]
-        curves, cpu_curves = simulator.ring_sweep(setting, f"model_curves{len(measured)}", points)
+        curves, cpu_curves = simulator.ring_sweep(setting, f"model_curves{len(measured)}", points, FIT_WORKERS)
         cpu += cpu_curves
         for b in pending:
             volts = np.array(CURVE_V)
@@ -154,7 +158,7 @@ def ring_bands(setting, prior):
         raise ModelBenchError("no band locks 1 GHz with V_CTRL inside 0.3 to 0.8 V")
 
     # One more point in each band that locks, for the curvature at its 1 GHz point
-    extra, cpu_extra = simulator.ring_sweep(setting, "model_shape", [(b, SHAPE_V) for b in lockable])
+    extra, cpu_extra = simulator.ring_sweep(setting, "model_shape", [(b, SHAPE_V) for b in lockable], FIT_WORKERS)
     cpu += cpu_extra
     for b in lockable:
         volts, freqs = measured[b]
@@ -711,9 +715,10 @@ def edge_jitter(setting, stages):
 # Fit
 
 def fit(setting, pair=False):
-    """Measure the blocks at the setting's corner and return the model's parameters.
+    """Measure the blocks at the setting's corner.
 
-    pair adds the FVC pair's offset against the angle (about 160 CPU-s), which
+    Returns the model's parameters, the ring's L(f) and its noise run's
+    result. pair adds the FVC pair's offset against the angle (about 160 CPU-s), which
     the loop rows do not take (band_figures).
     """
     started = cpu_seconds()
@@ -721,6 +726,28 @@ def fit(setting, pair=False):
     ring = fit_ring(setting)
     say(f"bands locking 1 GHz inside the window: {ring['lockable']}; ends {ring['ends']} "
         f"({ring['cpu']:.0f} CPU-s)")
+
+    # Start the ring's noise beside the block decks, because its kicked run alone took about
+    # 4.7 of the 10.3 minutes that the bench took at slow when it ran after them (22:07 UTC).
+    # It runs once, in the band whose 1 GHz point lies nearest the middle of the window, and
+    # both band ends take it, because one run costs about 4 CPU-minutes.
+    ring_at = functools.partial(model.ring_frequency, GRID_V, ring["table"])
+    locks = {b: model.lock_vctrl(ring_at, setting.vdd, b, F_LOCK) for b in ring["ends"]}
+    middle = sum(WINDOW_V) / 2
+    noise_band = min(ring["ends"], key=lambda b: abs(locks[b] - middle))
+    say(f"ring noise in band {noise_band}, taken for bands {ring['ends']}, beside the block decks")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        noise = pool.submit(ring_line, setting, noise_band, locks[noise_band])
+        params = fit_blocks(setting, ring, pair)
+        spectrum, ring_noise = noise.result()
+    say(f"band {noise_band}: L(1 MHz) = {ring_noise['l_1mhz_dbc']:.1f} dBc/Hz, 1/f3 corner "
+        f"{ring_noise['corner_1f3_hz'] / 1e3:.0f} kHz ({ring_noise['cpu_s']:.0f} CPU-s)")
+    say(f"fits took {cpu_seconds() - started:.0f} CPU-s")
+    return params, spectrum, ring_noise
+
+
+def fit_blocks(setting, ring, pair):
+    """The model's parameters from the ring fit and the block decks at this corner."""
     say("measuring the FVC staircase")
     fvc = fvc_transfer(setting)
     say(f"V_F {fvc['v_f']:.4f} V, slope {fvc['slope'] * model.REF_HZ:.4f} V per f_ref, T_D {fvc['td'] * 1e9:.2f} ns, "
@@ -763,16 +790,15 @@ def fit(setting, pair=False):
     )
     supply, _ = ring_supply(setting, ring["ends"][-1], ring["at_sweep"][ring["ends"][-1]])
     params = dataclasses.replace(params, ring_supply=supply, band_ends=tuple(ring["ends"]))
-    say(f"ring supply sensitivity {supply:.3f} (df/f over dV/V); fits took {cpu_seconds() - started:.0f} CPU-s")
+    say(f"ring supply sensitivity {supply:.3f} (df/f over dV/V)")
     return params
 
 
 # Figures
 
-def ring_line(setting, params, band):
-    """The ring's L(f) at its 1 GHz point in this band."""
+def ring_line(setting, band, v1g):
+    """The ring's L(f) at its 1 GHz point v1g in this band."""
     from fvcpll import ringnoise
-    v1g = params.lock_vctrl(band, F_LOCK)
     try:
         result = ringnoise.ring_noise(setting, band, v1g)
     except (RuntimeError, ValueError) as err:
@@ -849,6 +875,7 @@ def main(argv=None):
                         help="also measure the FVC pair's offset against the angle and print the loop figures with it")
     args = parser.parse_args(argv)
     os.environ["OMP_NUM_THREADS"] = "1"
+    os.nice(simulator.YIELD_NICENESS)
     if not os.environ.get("SIGNOFF_DIR"):
         os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / "model" / os.environ.get("SIGNOFF_CORNER", args.corner))
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
@@ -857,16 +884,7 @@ def main(argv=None):
     except simulator.SimulationError as err:
         raise ModelBenchError(str(err)) from None
     say(f"model bench at {setting.corner}, V_DD = {setting.vdd} V, in {setting.folder}, blocks as of {started}")
-    params = fit(setting, pair=args.pair)
-
-    # The ring's noise is simulated once, in the band whose 1 GHz point lies nearest the
-    # middle of the window, and both band ends take it, because one run costs about 4 CPU-minutes
-    middle = sum(WINDOW_V) / 2
-    noise_band = min(params.band_ends, key=lambda b: abs(params.lock_vctrl(b, F_LOCK) - middle))
-    say(f"ring noise in band {noise_band}, taken for bands {list(params.band_ends)}")
-    spectrum, ring = ring_line(setting, params, noise_band)
-    say(f"band {noise_band}: L(1 MHz) = {ring['l_1mhz_dbc']:.1f} dBc/Hz, 1/f3 corner "
-        f"{ring['corner_1f3_hz'] / 1e3:.0f} kHz ({ring['cpu_s']:.0f} CPU-s)")
+    params, spectrum, ring = fit(setting, pair=args.pair)
     results = {}
     for band in params.band_ends:
         say(f"stepping the loop in band {band}")

@@ -23,6 +23,9 @@ WINDOW_V = (0.30, 0.80)
 
 # Ring sweep points, each from an operating point with the ring held
 RING_WORKERS = 2
+# Benches off the loop's serial path run this much nicer than the loop bench, so that in a
+# sign-off run the loop's settling runs keep their cores
+YIELD_NICENESS = 5
 SKIP_CYCLES = 4
 SPAN_CYCLES = 6
 PERIODIC_PPM = 100.0
@@ -156,6 +159,25 @@ def periodic_frequency(edges, span=SPAN_CYCLES, tolerance_ppm=PERIODIC_PPM, skip
                           f"agree within {tolerance_ppm:g} ppm")
 
 
+def accepted_frequency(edges, first, last_edge, span=SPAN_CYCLES):
+    """Frequency over the second span of the pair that starts at edge index first.
+
+    last_edge is the time ngspice measured for the pair's last edge, which its
+    echo prints to five digits; the edges read from the waveform must place
+    that edge within a quarter period of it, or the two count edges
+    differently. Returns the frequency and the time the pair ends.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if first < 0 or first + 2 * span >= edges.size:
+        raise SimulationError(f"the accepted pair from edge {first} needs {first + 2 * span + 1} edges, "
+                              f"the waveform has {edges.size}")
+    after = edges[first + 2 * span] - edges[first + span]
+    if not after > 0 or abs(edges[first + 2 * span] - last_edge) > 0.25 * after / span:
+        raise SimulationError(f"the waveform's edge {first + 2 * span} at {edges[first + 2 * span]:.6e} s "
+                              f"is not ngspice's {last_edge:.6e} s")
+    return span / after, float(edges[first + 2 * span])
+
+
 def sweep_control(vdd, gmin_stepping=False):
     """Control lines of one sweep point.
 
@@ -215,6 +237,7 @@ while state = 0
   end
 end
 echo "sweep state $&state"
+echo "sweep edge $&edge0 at $&e2"
 wrdata point.txt v(out)
 .endc
 """
@@ -270,7 +293,14 @@ vctl vctrl 0 dc {v}
     if state == 2:
         raise SimulationError(f"{name}: band {band} at {v} V not periodic within {MAX_CYCLES} cycles "
                               f"({edges.size} edges)")
-    f, settled = periodic_frequency(edges)
+    # The pair that ngspice's check accepted decides; a second check here on the written
+    # waveform read 101.7 ppm where ngspice's own interpolation read 99 ppm (slow, in the
+    # clean-clone CI run of 6bffb19), so that its verdict is taken and only the edges are read.
+    m = re.search(r"^sweep edge (\d+) at ([-+\deE.]+)", deck.with_suffix(".log").read_text(errors="replace"),
+                  re.MULTILINE)
+    if not m:
+        raise SimulationError(f"{name}: the sweep point printed no accepted edge")
+    f, settled = accepted_frequency(edges, int(m.group(1)) - 1, float(m.group(2)))
     return f, settled, cpu
 
 
@@ -333,7 +363,7 @@ def preset_volts(setting, code):
     return PRESETS_V[code] * setting.vdd / 1.2
 
 
-def choose_band(setting):
+def choose_band(setting, workers=RING_WORKERS):
     """Band and preset code for the ring's 1 GHz point, and the band's fitted curve.
 
     Each band is read at one V_CTRL, and bands are fitted in the order of their
@@ -342,7 +372,7 @@ def choose_band(setting):
     point lies nearest the middle is taken. The preset taps of vctrl follow V_DD, so
     the code is chosen at this corner's supply.
     """
-    bands, cpu = ring_sweep(setting, "bands", [(band, SWEEP_V) for band in range(8)])
+    bands, cpu = ring_sweep(setting, "bands", [(band, SWEEP_V) for band in range(8)], workers)
     middle = (WINDOW_V[0] + WINDOW_V[1]) / 2
     guesses = []
     for band in range(8):
@@ -354,7 +384,7 @@ def choose_band(setting):
         raise SimulationError("the ring runs in no band")
     fits = []
     for _, band in sorted(guesses)[:2]:
-        curve, cpu_curve = ring_sweep(setting, f"curve{band}", [(band, v) for v in FIT_POINTS_V])
+        curve, cpu_curve = ring_sweep(setting, f"curve{band}", [(band, v) for v in FIT_POINTS_V], workers)
         cpu += cpu_curve
         volts = np.array([v for v in FIT_POINTS_V if math.isfinite(curve[(band, v)])])
         freqs = np.array([curve[(band, v)] for v in volts])

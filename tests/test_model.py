@@ -334,7 +334,7 @@ def test_ring_fit_walks_to_the_bands_that_lock(monkeypatch):
     plan = model.corner_defaults("slow")
     calls = []
 
-    def sweep(setting, name, points):
+    def sweep(setting, name, points, workers=2):
         calls.append(len(points))
         return {(b, v): 1.2 * plan.ring(b, v) for b, v in points}, 1.0
 

@@ -84,3 +84,21 @@ def test_operating_point_failure_is_told_from_other_errors(tmp_path):
     deck.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small\n")
     assert not simulator.operating_point_failed(deck)
     assert not simulator.operating_point_failed(tmp_path / "none.sp")
+
+
+def test_accepted_pair_is_read_without_a_second_verdict():
+    # A pair that ngspice accepted reads its frequency even where the waveform's
+    # own edges put the pair just past the tolerance
+    edges = ring_edges(1.0e9, 40, start_error=-0.03, tau=4e-9)
+    f, end = simulator.accepted_frequency(edges, 16, edges[28] * (1 + 1e-5), span=6)
+    say(f"accepted pair: {f / 1e6:.3f} MHz, ending at {end * 1e9:.2f} ns")
+    assert f == pytest.approx(6 / (edges[28] - edges[22]))
+    assert end == edges[28]
+
+
+def test_accepted_pair_that_counts_edges_differently_fails():
+    edges = ring_edges(1.0e9, 40)
+    with pytest.raises(simulator.SimulationError):
+        simulator.accepted_frequency(edges, 16, edges[29], span=6)
+    with pytest.raises(simulator.SimulationError):
+        simulator.accepted_frequency(edges, 30, edges[39], span=6)

@@ -131,7 +131,7 @@ A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond h
 
 The ring is fitted first, in its core context: its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. Each fit point is its own ngspice run, two at a time. It starts from an operating point with one ring node (n1) held at V_DD, so that the floor filter, the mirror gates and the floor device's gate begin at their DC values, and it is read only once two successive spans of six cycles agree within 100 ppm.
 
-The settling run has the ring and its dividers (the feedback divider and the output divider, which the loop never sees) as a model whose frequency against V_CTRL is that fit, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, with the gain code that the logic's rule gives from fb4 counts at vlo and vhi on the fitted ring. A preset run of 25 reference cycles, from an operating point with the ring model's state and V_CTRL held, lets the FVCs finish their start-up before the release, and writes a snapshot every nanosecond over its last 80 ns. The settling run then releases the preset with a 30° phase error, set on the ring model's phase. It starts from the snapshot where f2 is low both before and after that phase is set, with the most time on the shorter side, so that no FVC ramp is cut short, and which lies clear of the reference's edges, so that the restarted reference continues the preset's (a reference that was high at the snapshot starts high). The settling run is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap and reltol 3e-4, because at the default tolerance two runs at fast from starts that differ in the sixth digit parted by up to 4°, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 40 reference cycles, or at 4 µs (4.8 µs at slow, where the phase path's tail is slowest). The log lists which blocks each run holds as transistors, with their MOSFET counts.
+The settling run has the ring and its dividers (the feedback divider and the output divider, which the loop never sees) as a model whose frequency against V_CTRL is that fit, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, with the gain code that the logic's rule gives from fb4 counts at vlo and vhi on the fitted ring. A preset run of 25 reference cycles, from an operating point with the ring model's state and V_CTRL held, lets the FVCs finish their start-up before the release, and writes a snapshot every nanosecond over its last 80 ns. The settling run then releases the preset with a 30° phase error, set on the ring model's phase. It starts from the snapshot where f2 is low both before and after that phase is set, with the most time on the shorter side, so that no FVC ramp is cut short, and which lies clear of the reference's edges, so that the restarted reference continues the preset's (a reference that was high at the snapshot starts high). The settling run is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap and reltol 3e-4, because at the default tolerance two runs at fast from starts that differ in the sixth digit parted by up to 4°, checks the angle at every fb/4 period and stops once it has held within a 2.5° band for 24 reference cycles, or at 4 µs (4.8 µs at slow, where the phase path's tail is slowest). The log lists which blocks each run holds as transistors, with their MOSFET counts.
 
 The transistor run starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value. Its ring and dividers take their state from a 60 ns alignment run, which runs beside the settling run: it starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, takes an operating point with one ring node held, and checks that the ring runs periodic at the fit's frequency and that every fb period is N ring cycles. The transistor run starts from the settling run's snapshot (one every 0.25 ns over its last fb/4 period, none on a reference rising edge) whose next fb/4 edge comes when the aligned divider gives its own. The transistor run must show ten feedback edges in ten reference periods (a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges), exactly N ring cycles in each, and V_CTRL moving against the frequency error at the start. Its ring must start within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges.
 

@@ -99,3 +99,20 @@ faults/vco_layout_input_track.patch moves each stage's input via onto the track 
 ## Extracted netlist for the benches
 
 Magic extracts every finger of a kit MOS as a device of its own, 233 devices for this cell. `make extract` writes Magic's netlist to build/extracted/vco.spice and then merges the fingers that lie in parallel (the same nets either way round, the same model, length and finger width) into one device with ng, as the schematic writes them (`python -m fvcpll.fingers`), in build/extracted/vco.merged.spice. That netlist holds the schematic's 38 devices and every capacitor of Magic's. signoff/fvcpll.toml names it as the vco's extracted netlist, so the vco, model and loop benches simulate it, and `python -m fvcpll.bench DECK --extracted vco` does the same by hand. signoff/vco.toml signs off on Magic's own netlist and runs the top band alone (benches/vco_top.sp), because fvcpll.toml's vco bench sweeps every band of the same extraction. The unmerged netlist made every run of the ring about three times slower. The merge is not exact: at typ the vco bench on the merged netlist read fmin 348.3 MHz, fmax 2093.5 MHz and 18.2 % overlap (`signoff sim signoff/fvcpll.toml vco --corner typ`, 20:10 UTC) against 345.5 MHz, 2011.8 MHz and 19.4 % on Magic's netlist in the CI run of d2d11ab, so the merged ring runs up to 4.1 % faster at the top of band 7. The cause, most likely the kit model's treatment of a multi-finger device against single fingers with Magic's diffusion areas, is not traced.
+
+## Crossings on the extracted ring
+
+The vco bench ran on the merged extracted netlist at the four crossings with `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER --extracted vco`, on the working tree of 6bffb19, started at 21:58 UTC, one run each. Every row holds at every crossing. Band 0 at 0.3 V runs at 445 MHz at fast_hot and 387 MHz at slow_rbcs, within the 500 MHz that the bank's floor change was made for.
+
+| Figure, extracted | slow_cold | fast_hot | slow_rbcs | fast_rwcs |
+|---|---|---|---|---|
+| ib_vco_ua (floor reference) | 6.29 | 16.83 | 15.62 | 7.04 |
+| fmin_mhz (band 0 at 0.3 V), ≤ 500 | 285.0 | 445.5 | 386.5 | 311.7 |
+| fmax_mhz (band 7 at 0.8 V), ≥ 1000 | 1761 | 2482 | 2062 | 2042 |
+| band_ratio_min | 1.66 | 1.70 | 1.62 | 1.78 |
+| overlap_pct, ≥ 5 | 12.7 | 19.1 | 13.0 | 20.8 |
+| band_1g, vctrl_1g_v | 6, 0.502 | 4, 0.433 | 4, 0.589 | 5, 0.523 |
+| kv_per_v | 1.11 | 1.23 | 0.91 | 1.17 |
+| power_1g_mw | 1.15 | 1.13 | 1.42 | 1.15 |
+
+The smallest overlap, 12.7 % at slow_cold, lies between bands 3 and 4, the step of bit 2, as on the schematic. At fast_hot the 1 GHz point of band 4 falls to 0.433 V, below the band plan's 0.45 V but inside the loop's 0.3 to 0.8 V window, and K_V there is 1.23 /V, above the plan's 1.2 /V.
