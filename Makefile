@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test loop signoff benches crossings plots sizing logic ringnoise model model-pair clean $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test loop loop-n10 signoff benches crossings plots sizing logic ringnoise model model-pair clean $(addprefix bench-,$(BENCHES))
 
 all: test loop
 
@@ -69,6 +69,10 @@ model-pair: setup
 # Closed loop at the typical corner, through the sign-off tool
 loop: setup
 	signoff sim signoff/fvcpll.toml loop --corner typ
+
+# The loop at N = 10 (500 MHz) at one corner, outside CI: make loop-n10 CORNER=fast
+loop-n10: setup extract
+	FVCPLL_N=10 signoff sim signoff/fvcpll.toml loop --corner $(CORNER)
 
 # Whole sign-off of the configuration
 signoff: setup

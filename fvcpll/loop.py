@@ -592,10 +592,10 @@ START_TOLERANCE = 2e-3
 
 
 def align(setting, ring):
-    """Run the transistor ring into its regular state at the fit's 1 GHz V_CTRL.
+    """Run the transistor ring into its regular state at the fit's lock-point V_CTRL.
 
     The alignment run starts from the preset run's end, with V_CTRL at the
-    fit's 1 GHz point and both transconductors off, so that it needs nothing
+    fit's lock point and both transconductors off, so that it needs nothing
     from the settling run and runs beside it. The ring and its dividers start
     from an operating point with one ring node held. The run checks that the
     ring is periodic at the fit's frequency and that the feedback divider
@@ -760,7 +760,7 @@ def main(argv=None):
 
     say("fitting the ring at this corner")
     ring = choose_band(setting, workers=FIT_WORKERS)
-    say(f"band {ring['band']}: 1 GHz at V_CTRL = {ring['v1g']:.3f} V, K_V = {ring['kv']:.2f} /V, "
+    say(f"band {ring['band']}: {N * REF_HZ / 1e6:.0f} MHz at V_CTRL = {ring['v1g']:.3f} V, K_V = {ring['kv']:.2f} /V, "
         f"preset code {ring['code']} ({ring['cpu']:.0f} CPU-s)")
     say(f"gain code {ring['gain']} by the logic's rule, from {ring['counts'][0]} and {ring['counts'][1]} fb4 edges "
         f"in 1024 reference cycles at vlo and vhi")

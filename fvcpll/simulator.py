@@ -14,7 +14,8 @@ from fvcpll import bench, measure, model
 ROOT = bench.ROOT
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
-N = 20
+# The loop benches lock at N·f_ref; FVCPLL_N runs them at another N of the specification's 10 to 20
+N = int(os.environ.get("FVCPLL_N", "20"))
 PRESETS_V = {1: 0.55, 2: 0.45, 3: 0.65}
 SWEEP_V = 0.55
 FIT_POINTS_V = (0.30, 0.425, 0.55, 0.675, 0.80)
@@ -48,6 +49,8 @@ class Setting:
 
     def __init__(self, corner):
         self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+        if not 10 <= N <= 20:
+            raise SimulationError(f"N = {N} lies outside 10 to 20")
         self.folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / self.corner)
         self.folder.mkdir(parents=True, exist_ok=True)
         header = os.environ.get("SIGNOFF_HEADER")
@@ -364,22 +367,23 @@ def preset_volts(setting, code):
 
 
 def choose_band(setting, workers=RING_WORKERS):
-    """Band and preset code for the ring's 1 GHz point, and the band's fitted curve.
+    """Band and preset code for the ring's lock point at N·f_ref, and the band's fitted curve.
 
     Each band is read at one V_CTRL, and bands are fitted in the order of their
-    guessed 1 GHz point's distance from the middle of the window, up to two,
+    guessed lock point's distance from the middle of the window, up to two,
     until one lies within GOOD_ENOUGH_V of it; of those fitted, the band whose
     point lies nearest the middle is taken. The preset taps of vctrl follow V_DD, so
     the code is chosen at this corner's supply.
     """
+    target = N * REF_HZ
     bands, cpu = ring_sweep(setting, "bands", [(band, SWEEP_V) for band in range(8)], workers)
     middle = (WINDOW_V[0] + WINDOW_V[1]) / 2
     guesses = []
     for band in range(8):
         f = bands[(band, SWEEP_V)]
         if math.isfinite(f) and f > 0:
-            # Guess the 1 GHz point with a typical K_V; the fits below decide
-            guesses.append((abs(SWEEP_V + math.log(1e9 / f) / 0.9 - middle), band))
+            # Guess the lock point with a typical K_V; the fits below decide
+            guesses.append((abs(SWEEP_V + math.log(target / f) / 0.9 - middle), band))
     if not guesses:
         raise SimulationError("the ring runs in no band")
     fits = []
@@ -390,16 +394,16 @@ def choose_band(setting, workers=RING_WORKERS):
         freqs = np.array([curve[(band, v)] for v in volts])
         say(f"band {band}: " + ", ".join(f"{f / 1e6:.0f}" for f in freqs) + " MHz at "
             + ", ".join(f"{v:.2f}" for v in volts) + " V")
-        if volts.size < 4 or np.any(np.diff(freqs) <= 0) or not freqs[0] <= 1e9 <= freqs[-1]:
+        if volts.size < 4 or np.any(np.diff(freqs) <= 0) or not freqs[0] <= target <= freqs[-1]:
             continue
-        v1g = float(np.interp(1e9, freqs, volts))
+        v1g = float(np.interp(target, freqs, volts))
         poly = np.polyfit(volts, freqs, 3)
         kv = float(np.polyval(np.polyder(poly), v1g) / np.polyval(poly, v1g))
         fits.append((abs(v1g - middle), band, v1g, poly, kv))
         if abs(v1g - middle) <= GOOD_ENOUGH_V:
             break
     if not fits:
-        raise SimulationError("no band reaches 1 GHz inside the window")
+        raise SimulationError(f"no band reaches {target / 1e6:.0f} MHz inside the window")
     _, band, v1g, poly, kv = min(fits)
     code = min(PRESETS_V, key=lambda c: abs(preset_volts(setting, c) - v1g))
 
