@@ -84,7 +84,7 @@ Findings of the first review
      - A 613-MOSFET deck runs at about 1 CPU-second per simulated nanosecond, so even 3 µs misses 30 minutes.
      - high
      - The two-run scheme at every corner, typical included.
-     - The loop bench's log and the README give the CPU time of each run, now.
+     - The loop bench's log and the loop note give the CPU time of each run, now.
    * - 15
      - 0.5 mV of ripple read as peak gives −32.4 dBc, and FLL-only jitter from 10 kHz reaches 44 ps.
      - medium
@@ -225,7 +225,7 @@ Findings of the review of the first closed loop
      - The loop bench costs about 65 CPU-minutes a corner once it makes its own fits.
      - medium
      - The settling run stops once the angle has held, and a finer preset shortens the pull-in.
-     - The early stop and the CPU of each run in the loop's log and the README, now. The preset run starts from an operating point. The finer preset waits, and the slower phase tail at slow takes the settling run there to 4.8 µs.
+     - The early stop and the CPU of each run in the loop's log and the loop note, now. The preset run starts from an operating point. The finer preset waits, and the slower phase tail at slow takes the settling run there to 4.8 µs.
    * - 33
      - cmp's phase low-pass hangs on vlf behind xorpd's 100 kΩ and adds a pole near 0.27 MHz at f_z, which slows and rings the phase path.
      - medium
@@ -295,7 +295,7 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - CI took 77.5 minutes on 8 cores, with the loop at slow at 3459 CPU-s, before the drawn ring's configuration and the flow.
      - medium
      - .ci/run within 60 minutes before the layout and the flow, configurations side by side, fit points side by side, the loop within 50 CPU-minutes a corner.
-     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run two at a time, the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner in the sign-off run of 647e73a (80 min 47 s) and 3823 to 4828 at reltol 3e-4 in that of de418a3 (90 min 43 s; 123 min 29 s for ec1eddd; pending row ci-time); the settling run's length waits for the noise redesign's faster phase path.
+     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time (two before 3fd3bab), the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner in the sign-off run of 647e73a (80 min 47 s) and 3823 to 4828 at reltol 3e-4 in that of de418a3 (90 min 43 s; 123 min 29 s for ec1eddd; pending row ci-time); the settling run's length waits for the noise redesign's faster phase path.
    * - 44
      - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
      - medium

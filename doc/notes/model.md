@@ -208,7 +208,7 @@ The 150 ns figures come from the clean-clone sign-off run of 813f4b2. The loop s
 
 At slow the run's angle climbs from 45° to 77° above its final value in the first 0.57 µs, while the model's falls from 31° at once. V_CTRL falls by 5.8 mV in the first 200 ns after the release, although vlf is 65 to 94 mV above V_REF and V_F − V_R lies between −0.3 and +3.7 mV, both of which ask for a rising V_CTRL. A 300 ns restart of the same settling deck with ota_freq held off (a scratch deck, 200 CPU-s) raised V_CTRL by 4.8 mV in those 200 ns instead. So ota_freq delivers about −2 µA, about 400 fC in all, for about 200 ns after its enable where its input asks for about +0.9 µA. The model enables it at once. When the same stepped model holds ota_freq off for 200 ns after the release and sinks 2 µA through the trim meanwhile (a scratch script, not a fix), model_error_pct at slow falls to 11.7 %. The same change at fast raises it to 129 %, because there the ring starts about 4 % slow and the run's V_CTRL rises by 47 mV in the first 0.33 µs, so ota_freq works from the start. Its start-up therefore depends on the corner or on its input, and the model needs it measured, in a short deck of both transconductors enabled at the loop's inputs, before it can carry it.
 
-That reading is withdrawn. The short deck was built: both transconductors on the bias cell, their inputs held at the settling run's starting node voltages and their outputs through 1 kΩ and 13 pF to a source at the starting V_CTRL, enabled at 2 ns and run over the settling run's length, against the operating point with both enabled. On the starting states of the sign-off run of ec1eddd it gave a start-up charge of −20, +49 and −29 fC at typ, slow and fast, and with that current added to the stepped model (a scratch change, not kept) model_error_pct was 32.8, 51.3 and 15.9 % against 33.1, 50.5 and 15.6 %. The fall of V_CTRL after the release came from the bench instead: the release set the ring model's phase while f2 was high, so the fb FVC ramped for a cut phase (design notes, Loop). With the release moved to where f2 is low, and clear of the reference's edges, the figures are in the README's results table (model_match).
+That reading is withdrawn. The short deck was built: both transconductors on the bias cell, their inputs held at the settling run's starting node voltages and their outputs through 1 kΩ and 13 pF to a source at the starting V_CTRL, enabled at 2 ns and run over the settling run's length, against the operating point with both enabled. On the starting states of the sign-off run of ec1eddd it gave a start-up charge of −20, +49 and −29 fC at typ, slow and fast, and with that current added to the stepped model (a scratch change, not kept) model_error_pct was 32.8, 51.3 and 15.9 % against 33.1, 50.5 and 15.6 %. The fall of V_CTRL after the release came from the bench instead: the release set the ring model's phase while f2 was high, so the fb FVC ramped for a cut phase (design notes, Loop). With the release moved to where f2 is low, and clear of the reference's edges, the figures are in the loop note's figures (model_match).
 
 The loop passes the preset run's end state to the model, because that is the state the settling run starts from. With it the figure is worse at both corners than with the filter at the released angle's mean (39.2 against 37.5 % at slow, 28.9 against 16.9 % at fast). At fast the preset leaves vlf at 0.28 V, 0.45 V below where the released angle puts it, and the model's ota_phase acts on that at once. In the earlier enable decks below, on older transconductors, ota_phase gave less than half its settled current for 500 ns after its enable, so the loaded start may expose ota_phase's start-up too. The better figure at fast is therefore not taken as a match.
 
@@ -287,4 +287,4 @@ What follows: measure ota_freq's delay and its enable transient in the loop cont
 - The comparator's offset and noise and the preset's time constant are first-cut values and are not measured here.
 - The FVC decks drive one FVC on the bias cell's vg_ramp, which is how the core connects it. When a ramp cell joins the core, the transfer deck must take it too.
 - The stepped loop's settling runs are noiseless. The FVC sample noise is on in the logic's runs and in `simulate()` unless `sample_noise` is off.
-- model_error_pct is unmet (README, closed loop). The FVC pair's offset against the angle is measured and carried in the pair_ figures but not in the rows, and ota_freq's delay and its slow start after the enable at slow, read in the settling run, are not in the model (section above). The FVCs' differential drift after the preset (up to 4.8 mV of V_F − V_R over the preset's last ten reference cycles at fast) is not carried either.
+- model_error_pct is unmet (loop note, closed loop). The FVC pair's offset against the angle is measured and carried in the pair_ figures but not in the rows, and ota_freq's delay and its slow start after the enable at slow, read in the settling run, are not in the model (section above). The FVCs' differential drift after the preset (up to 4.8 mV of V_F − V_R over the preset's last ten reference cycles at fast) is not carried either.

@@ -1,0 +1,183 @@
+# FVC dual-loop PLL datasheet
+
+The IP is a per-tile clock generator on IHP SG13G2 for 1.2 V ±5 % from −40 to 125 °C. A 50 MHz reference and an integer N of 10 to 20 lock a three-stage current-starved ring at 500 to 1000 MHz, and an output divider of 1, 2 or 4 gives the tile 125 MHz to 1 GHz. There is no charge pump. Two ramp-and-hold frequency-to-voltage converters (FVCs) and a transconductor form the frequency loop, the proportional term. An XOR detector behind ÷4 dividers and a much weaker transconductor form the phase loop, which integrates against V_REF. Both currents land on 20 pF at V_CTRL. The control logic pll_ctrl calibrates the ring band, the loop gain, the FVC ramp and the angle trim, judges lock and holds the registers.
+
+## Modes
+
+You select the mode with CTRL.mode.
+
+| Mode | Loops | What is held | Use |
+|---|---|---|---|
+| FLL-only (0) | frequency loop alone | frequency, with the trim kept against the FVC offset | DVFS hops |
+| full PLL (1) | both loops | frequency and the angle θ = V_REF/V_DD·720° between ref and fb | fixed phase to the reference |
+
+Both modes run the same calibration, trim search included, and FLL-only mode turns ota_phase off at its last step. Nothing then holds the phase below the loop bandwidth, so the jitter is about three times that of PLL mode. A mode change while running reacquires with the output off.
+
+## Pins
+
+The core (fvcpll_core) and the logic (pll_ctrl) connect as below, with full-swing 1.2 V digital levels.
+
+| Core pin | pll_ctrl port | From, to | Function |
+|---|---|---|---|
+| vdd, vss | | supply | 1.2 V and ground |
+| ref | clk | pad to both | 50 MHz reference |
+| clk_out | | core to tile | output clock |
+| fb4 | fb4 | core to logic | feedback ÷4 |
+| cmp_out | cmp_out | core to logic | comparator, high when the first input is higher |
+| en | en | logic to core | bias enable |
+| preset0, preset1 | preset[1:0] | logic to core | V_CTRL preset, 0 off, 1 0.55 V, 2 0.45 V, 3 0.65 V |
+| en_f, en_p | en_f, en_p | logic to core | ota_freq and ota_phase enables |
+| gain0, gain1 | gain[1:0] | logic to core | ×0.7, ×1, ×1.4, ×2 on gm_f, gm_p and the trim unit |
+| band0 to band2 | band[2:0] | logic to core | ring band, 0 lowest |
+| n0 to n4 | n[4:0] | logic to core | feedback N, 10 to 20 |
+| div0, div1 | div[1:0] | logic to core | 0 ÷1, 1 ÷2, 2 ÷4, 3 off |
+| angle0 to angle2 | angle[2:0] | logic to core | vref tap |
+| trim0 to trim9 | trim[9:0] | logic to core | itrim, bit 9 sign (high sources), bits 8 to 0 magnitude |
+| cmp_clk | cmp_clk | logic to core | comparator clock, 25 MHz while deciding |
+| cmp_sel0, cmp_sel1 | cmp_sel[1:0] | logic to core | 0 vf to vr, 1 phase tap to vref, 2 V_CTRL to wlo (0.3 V), 3 V_CTRL to whi (0.8 V) |
+| none | cmp_sel[2], ramp[3:0] | logic | select 4 (vr against the ramp tap), FVC ramp trim |
+| none | n_req, n_ack, div_req, div_ack | logic | whole-word handshakes for N and OUTDIV |
+| none (own ÷4) | r4 | logic | reference ÷4 for the XOR |
+| | clk_ok | logic to tile | high while clk_out runs |
+| | rst_n | pad to logic | reset, low active, released on the second reference edge |
+| | addr[3:0], wdata[7:0], wr, rdata[7:0] | bus | registers, written on the rising edge of clk |
+
+Here the two views still differ. pll_ctrl drives n_req, div_req, cmp_sel2 and ramp0 to ramp3 and reads n_ack and div_ack, which the core netlist does not have yet. The handshake receiver (wordsync) is built and benched at five corners but not placed in the core, so n0 to n4, div0 and div1 reach the counter and outdiv directly. The core has no ramp trim cell, and it makes its own r4 where the logic expects to drive the XOR. The logic bench closes all of these in its plant.
+
+## Registers
+
+Reads are combinational, and addresses 10 to 15 read 0. The reset values are those of the logic's reset branch.
+
+| Address | Register | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 mode, 2 start, 3 manual band, 4 manual gain, 5 manual trim, 6 manual ramp | read/write, start self-clears | 0x00 |
+| 1 | N | 4:0, 10 to 20 | read/write, other values refused with bad_write | 0x14 (20) |
+| 2 | OUTDIV | 1:0, 0 ÷1, 1 ÷2, 2 ÷4, 3 off | read/write | 0x03 |
+| 3 | BAND | 2:0 | read, write with manual band | 0x00 |
+| 4 | ANGLE | 2:0, angle code | read/write | 0x04 |
+| 5 | GAIN | 1:0 | read, write with manual gain | 0x01 |
+| 6 | TRIM low | 7:0, trim bits 7 to 0 | read, write with manual trim | 0x00 |
+| 7 | TRIM high | 1:0, trim bits 9 and 8 | read, write with manual trim | 0x00 |
+| 8 | STATUS | 0 locked, 1 lost, 2 cal_fail, 3 trim_limit, 4 bad_write, 7:5 state | read, a one written to bit 1 or 4 clears it | 0x00 |
+| 9 | RAMP | 3:0 | read, write with manual ramp | 0x08 |
+
+TRIM is two's complement from −511 to 511 (−512 is taken as −511). trim_limit is high while it sits at ±511, and the output keeps running. The state field reads 0 idle, 1 bias wait, ramp trim or band search, 2 FLL acquisition, window check or gain measurement, 3 phase acquisition, trim search or angle step, 4 final lock, 5 running, 6 N step and 7 failed.
+
+A write to BAND, GAIN, TRIM or RAMP waits for the end of calibration and is taken only if its manual bit is set then, so set the manual bit first. OUTDIV reaches the divider only while clk_ok is high. An N write while running is a hop. An ANGLE write in PLL mode repeats the short trim search with the output running, and a write from code 0 to 7 or back keeps the tap, because those angles are one reference period apart.
+
+## Start-up
+
+You write N, OUTDIV and ANGLE, then CTRL with enable and mode, then CTRL again with start added. clk_ok rises when the output runs. Lock means four windows of 256 reference cycles in a row with 63 to 65 fb4 edges and, in PLL mode, no flipped f4 sample at the edges of r4. cal_fail is set and the output stays off when the window check fails twice or at an end band, or when no lock comes within 24 windows.
+
+The times come from the logic bench's PLL-mode starts in run A, counted from the first r4 edge after the reset release, with start written at 0.2 µs. Its loop is the phase-domain model with each corner's block-note figures, not a fit.
+
+| Step | typ, N = 20 (µs) | slow, N = 20 (µs) | fast, N = 10 (µs) |
+|---|---|---|---|
+| bias wait (3.2 µs), ramp trim, band search | 0.2, 3.4, 7.9 | the same | the same |
+| FLL acquisition, window check | 10.9, 31.4 | the same | the same |
+| gain measurement at vlo and vhi, second FLL acquisition | 33.5, 54.6, 75.8 | the same | the same |
+| phase acquisition at code 4 | 96.3 | 96.3 | 101.4 |
+| trim search (12 µs a step) | 121.9 | 116.8 | 127.0 |
+| angle step | 236.8 | 231.6 | 241.9 |
+| final lock | 338.5 | 333.4 | 343.6 |
+| clk_ok high | 359.0 | 353.9 | 364.2 |
+
+The 30 starts of the angle bench in run A gave clk_ok at 353.9, 359.0 or 364.2 µs. The start in FLL-only mode is not measured, because no run prints it (the logic bench's FLL-only cases would, with their step times printed). A start on the model fitted at each corner is not measured either, and would need the model bench's fit in the logic bench's plant. No start runs on transistors.
+
+In the four hop cases of run A the output ran again 44 µs after the N write and never above 100.01 % of the programmed frequency, because it is off while the ring moves. The ring's own overshoot in a hop is not measured, because no run prints it.
+
+## Lock angle
+
+The angle is measured between ref and fb in reference-period degrees. At ÷1 it is clk_out's phase. At ÷2 and ÷4 the output divider runs free, so clk_out's phase to ref is known only to one VCO period, and not at all where N is not a multiple of the division.
+
+| ANGLE | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| V_REF/V_DD | 0.250 | 0.321 | 0.393 | 0.464 | 0.536 | 0.607 | 0.679 | 0.750 |
+| θ (°) | 180.0 | 231.4 | 282.9 | 334.3 | 385.7 | 437.1 | 488.6 | 540.0 |
+
+Untrimmed at code 4 on nominal devices the loop bench's settling runs (run A) ended at 378.7°, 383.7° and 374.0° at typ, slow and fast (−7.0°, −2.0° and −11.7°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (run A) spans −160.5° to +41.2° at typ, −174.1° to +32.2° at slow and −189.2° to +32.8° at fast (rms 58.3°, 64.9° and 66.3°). Referred to ota_freq's input that is −1.38 to +6.56 mV over all 30 samples. After the trim the worst error over the eight codes is 1.62° at typ, 1.73° at slow and 1.28° at fast (row angle_error). The trims used lie from −369 to +223 LSB, inside ±511. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ and has not been searched.
+
+## Output range
+
+| OUTDIV | N = 10 | N = 20 | Step in N |
+|---|---|---|---|
+| 0, ÷1 | 500 MHz | 1000 MHz | 50 MHz |
+| 1, ÷2 | 250 MHz | 500 MHz | 25 MHz |
+| 2, ÷4 | 125 MHz | 250 MHz | 12.5 MHz |
+| 3, off | low | low | |
+
+Every closed-loop run so far is at N = 20. No loop run at N = 10 has been made yet, and one is being added, so only the logic bench's start at fast on the model (run A) and vco_fmin cover N = 10. On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
+
+## Jitter
+
+Every figure is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in the model, because no transient here carries device noise.
+
+| Source, PLL mode (ps) | typ, extracted ring (C) | slow, extracted ring (D) | fast, schematic ring (E) |
+|---|---|---|---|
+| ring | 9.9 | 17.8 | 15.2 |
+| ota_phase | 13.2 | 18.7 | 10.6 |
+| FVC sampling, ref and fb, each | 10.9 | 14.8 | 9.9 |
+| ota_freq white | 9.2 | 14.9 | 6.8 |
+| itrim over gm_p | 8.1 | 7.0 | 7.1 |
+| ota_freq flicker | 4.9 | 7.5 | 3.9 |
+| ramp ratio flicker | 3.4 | 3.8 | 3.4 |
+| xorpd, vref | 0.8, 0.4 | 1.2, 0.7 | 0.6, 0.3 |
+| dividers, buffers | 0.05, 0.02 | 0.05, 0.03 | 0.05, 0.02 |
+| total, PLL mode (limit 15) | 26.4, unmet | 38.1, unmet | 25.8, unmet |
+| total, FLL-only mode | 76.3 | 111.3 | 69.1 |
+| ring L(1 MHz) | −92.5 dBc/Hz | −90.8 dBc/Hz | −88.5 dBc/Hz |
+
+No model bench has run on the extracted ring at fast, so that column is the schematic ring's.
+
+## Specification rows
+
+The model rows come from run C at typ, run D at slow and run B at fast. Margin is the distance to the limit at the worst corner shown, negative when the row is missed. The loop rows of run A simulate the ring from its extraction and every other block from the schematic.
+
+| Row | Limit | typ | slow | fast | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| vco_fmin | ≤ 500 MHz | 345.5 | 273.9 | 439.5 | 60.5 MHz | extracted layout, A | met |
+| vco_fmax | ≥ 1000 MHz | 2011.8 | 1659.5 | 2424.9 | 659.5 MHz | extracted layout, A | met |
+| vco_overlap | ≥ 5 % | 19.4 | 15.6 | 23.0 | 10.6 % | extracted layout, A | met |
+| vco_fmax, drawn ring | ≥ 1000 MHz | the same | | | 659.5 MHz | extracted layout, A | met |
+| bw_fll | 0.4 to 1.5 MHz | 1.085 | 0.612 | 1.346 | 0.154 MHz | model, C, D, B | met |
+| bw_pll | 0.4 to 1.5 MHz | 0.980 | 0.491 | 1.241 | 0.091 MHz | model, C, D, B | met |
+| pm_fll | ≥ 50° | 72.9 | 77.8 | 70.3 | 20.3° | model, C, D, B | met |
+| pm_pll | ≥ 50° | 69.1 | 58.9 | 67.7 | 8.9° | model, C, D, B | met |
+| fll_settle | ≤ 3 µs at slow | | 1.24 | | 1.76 µs | model, D | met, see below |
+| pll_settle | ≤ 15 µs at slow | | 10.72 | | 4.28 µs | model, D | met, see below |
+| jitter | ≤ 15 ps | 26.4 | 38.1 | 25.8 | −23.1 ps | model, C, D, B | unmet, pending |
+| lock_typ | locked | locked, 378.7° from 2.48 µs | | | | extracted ring, A | met |
+| lock | locked | locked | 383.7° from 3.21 µs | 374.0° from 1.14 µs | | extracted ring, A | met |
+| model_match | ≤ 20 % | 16.1 | 24.6 | 21.7 | −4.6 % | extracted ring, A | unmet, pending |
+| spurs | ≤ −35 dBc | −72.6 | −72.5 | −69.7 | 34.7 dB | extracted ring, A | met |
+| power | ≤ 16 mW at typ | 6.67 | | | 9.33 mW | extracted ring, A | met |
+| angle_error | ≤ 5° | 1.62 | 1.73 | 1.28 | 3.27° | schematic offsets, model trim, A | met |
+| angle_error_stretch | ≤ 2° | 1.62 | 1.73 | 1.28 | 0.27° | schematic offsets, model trim, A | met (stretch) |
+| supply_step | ≤ 2.5 µs | 1.28 | 1.88 | 1.52 | 0.62 µs | model, C, D, B | met (stretch) |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 25 cases, 0 unknown bits | | | | logic bench, A | met |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | not measured | | | | none | unmet, pending |
+
+The model leaves out the FVC pair's offset against the angle, with which (run G, schematic ring) fll_settle is 4.2 µs at slow and band 6 does not settle at code 7. The flow rows wait for the logic's OpenROAD flow script. The spur is the 12.5 MHz tone of the transistor run's output edges. Run B gave the same verdicts at typ and slow on the schematic ring, except supply_step at slow (3.32 µs, missed).
+
+On the merged extraction the ring also covers its range at the four crossings, all at 1.14 V (run F).
+
+| Ring, extracted | slow_cold | fast_hot | slow_rbcs | fast_rwcs |
+|---|---|---|---|---|
+| fmin (MHz), ≤ 500 | 285.0 | 445.5 | 386.5 | 311.7 |
+| fmax (MHz), ≥ 1000 | 1761 | 2482 | 2062 | 2042 |
+| overlap (%), ≥ 5 | 12.7 | 19.1 | 13.0 | 20.8 |
+
+Area is reported only. The drawn ring takes 15004 µm² (run A, signoff/vco.toml, DRC and LVS clean). The other blocks are not drawn, so the area of the IP is not measured.
+
+## Runs
+
+| Run | Command and time (UTC) | What it gives |
+|---|---|---|
+| A | `bash .ci/run`, clean clone of d2d11ab, 18:55 on 2026-12-22 | every bench but the model bench, which timed out |
+| B | `bash .ci/run`, clean clone of de418a3, 00:48 on 2026-12-22 | model rows, schematic ring |
+| C | `signoff sim signoff/fvcpll.toml model --corner typ`, working tree, 20:16 on 2026-12-22 | model rows and jitter at typ, merged extraction |
+| D | the same at slow, working tree, 22:30 on 2026-12-22 | model rows and jitter at slow, merged extraction |
+| E | `bash .ci/run`, clean clone of ec1eddd, 18:00 on 2026-12-21 | jitter at fast, schematic ring |
+| F | `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER --extracted vco`, working tree of 6bffb19, 21:58 on 2026-12-22 | ring at the crossings |
+| G | `python3 -m fvcpll.modelbench --pair`, 05:04 on 2026-12-22 | loop rows with the FVC pair's offset |
+| H | `python3 -m fvcpll.bench benches/outdiv.sp` and outbuf.sp, time not recorded | output divider and buffer |

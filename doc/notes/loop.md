@@ -1,0 +1,118 @@
+# Closed loop
+
+The loop bench (`python3 -m fvcpll.loop`, the bench `loop` of signoff/fvcpll.toml) shows that the loop reaches and holds lock with every analog block on transistors. A whole transistor loop runs at about 3.9 CPU-seconds per simulated nanosecond, so a run long enough to settle does not fit the 30 minutes a corner may take. Two runs serve in its place. A settling run holds the ring and its dividers as a model fitted at that corner and every other block as transistors, and a transistor run of ten reference cycles, started in lock, holds everything as transistors.
+
+## How the loop is judged
+
+### Ring fit
+
+The ring is fitted first, in its core context. Its floor current is the bias cell's ib_vco at that corner, and it drives the prescaler and counter at N and outdiv at ÷1 into outbuf and the clock load. Each fit point is its own ngspice run, and the points run four at a time, because the fit lies on the bench's serial path. A point starts from an operating point with one ring node (n1) held at V_DD, so that the floor filter, the mirror gates and the floor device's gate begin at their DC values. It is read once two successive spans of six cycles agree within 100 ppm, and the frequency is taken from the pair of spans that ngspice's own check accepted, because a second check in Python on the written waveform can read the same pair a little differently.
+
+### Settling run
+
+The settling run has the ring and its dividers (the feedback divider and the output divider, which the loop never sees) as a model whose frequency against V_CTRL is the fit, and every other block on transistors. It starts from the band and the preset tap nearest the fitted 1 GHz point, with the gain code that the logic's rule gives from fb4 counts at vlo and vhi on the fitted ring.
+
+A preset run of 25 reference cycles, from an operating point with the ring model's state and V_CTRL held, lets the FVCs finish their start-up before the release. It writes a snapshot every nanosecond over its last 80 ns. The settling run then releases the preset with a 30° phase error, set on the ring model's phase. It starts from the snapshot where f2 is low both before and after that phase is set, with the most time on the shorter side, so that no FVC ramp is cut short. That snapshot must also lie clear of the reference's edges, so that the restarted reference continues the preset's (a reference that was high at the snapshot starts high).
+
+The settling run is locked when the angle has stayed within 3° of its final value for the last 20 reference cycles. It runs at a 100 ps step cap and reltol 3e-4, because at the default tolerance two runs at fast from starts that differ in the sixth digit parted by up to 4°. It checks the angle at every fb/4 period and stops once the angle has held within a 2.5° band for 24 reference cycles, or at 4 µs (4.8 µs at slow, where the phase path's tail is slowest). The log lists which blocks each run holds as transistors, with their MOSFET counts.
+
+### Transistor run
+
+The transistor run starts the whole deck from the settling run's end state, with V_CTRL 6 mV above its settled value. Its ring and dividers take their state from a 60 ns alignment run, which runs beside the settling run. The alignment run starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, takes an operating point with one ring node held, and checks that the ring runs periodic at the fit's frequency and that every fb period is N ring cycles. The transistor run starts from the settling run's snapshot (one every 0.25 ns over its last fb/4 period, none on a reference rising edge) whose next fb/4 edge comes when the aligned divider gives its own.
+
+The transistor run must show the following:
+
+- ten feedback edges in ten reference periods, counted in a window placed half a period away from the feedback edges, because in lock they can sit on the reference edges
+- exactly N ring cycles in each feedback period
+- V_CTRL moving against the frequency error at the start
+- a ring that starts within 0.2 % of the frequency that the fit and the 6 mV offset predict, read from its first 20 ns of output edges
+
+### Spur, power and model match
+
+The spur is read from the transistor run's output edge times, with the tones at 12.5, 25, 37.5 and 50 MHz fitted together with a cubic drift and a settling exponential. The settling run's control ripple through the fitted K_VCO is printed beside it. Power comes from the transistor run.
+
+model_error_pct is the RMS, over every fb/4 edge of the settling run, of the gap between the stepped model's angle and the run's angle, each measured from its own final angle, divided by the run's largest distance from its final angle, in percent. The model is stepped from the same start (the release snapshot's XOR filter and FVC holds) with the FVC transfer, both transconductors, the XOR's poles and C_C measured at that corner by short decks. Those decks run beside the transistor run, off the serial path.
+
+With `--pair` (`python3 -m fvcpll.loop --pair`, and `python3 -m fvcpll.modelbench --pair` for the loop rows), the decks also measure the FVC pair's V_F − V_R against the angle. The bench then prints pair_model_error_pct, the same score for the model with that offset, beside model_error_pct, which scores the model that the loop rows come from (pending row fvc-pair). Sign-off runs neither, because the pair's deck in every model bench pushed two of them past their 30 minutes in the clean-clone run of 7d1e7ef.
+
+## Figures at each corner
+
+Every figure in this table comes from the loop bench of the sign-off run of `bash .ci/run` on a clean clone of commit de418a3, started at 00:48 UTC, on the schematic ring. That code stopped a settling run after 40 held reference cycles, fitted two points at a time and ran the model-match decks after the settling run.
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| floor current from the bias cell | 10.26 µA | 12.07 µA | 9.64 µA | bias cell's operating point |
+| band, 1 GHz point, K_V, gain code | 5, 0.494 V, 1.06 /V, 0 | 5, 0.592 V, 0.74 /V, 2 | 4, 0.505 V, 1.17 /V, 0 | ring fit |
+| release snapshot, f2 low before and after the phase set | 444 ns, 3.4 and 4.7 ns | 471 ns, 19.4 and 18.6 ns | 442 ns, 5.8 and 6.5 ns | preset run |
+| angle at the end (set 385.7°) | 379.1°, held from 2.64 µs | 383.9°, held from 3.09 µs | 373.3°, held from 1.20 µs | settling run |
+| settling run's length | 3.64 µs | 4.12 µs | 2.28 µs | settling run |
+| V_CTRL at the end | 0.4943 V | 0.5914 V | 0.5044 V | settling run |
+| ring in the alignment run, from the fit | +0.019 % | +0.008 % | +0.054 % | alignment run |
+| start error, measured and predicted | +0.695 %, +0.648 % | +0.449 %, +0.448 % | +0.730 %, +0.693 % | transistor run, ring fit |
+| fb edges in ten reference periods | 10, each of 20 ring cycles | 10, each of 20 ring cycles | 10, each of 20 ring cycles | transistor run |
+| V_CTRL's move over the count | −6.32 mV | −4.73 mV | −7.14 mV | transistor run |
+| model_error_pct | 16.0 % | 57.5 % | 48.8 % | settling run against the stepped model |
+| CPU time: fit, preset and settling, model match, alignment and transistor | 531, 2654, 86, 1300 s | 554, 3025, 86, 1163 s | 542, 1882, 78, 1321 s | each run |
+
+At typ the nearest preset tap (0.45 V) lies about 4 % below the lock frequency, so the angle runs out to about 700° before the frequency path pulls it in (plots/loop_lock.png). Because the release starts where f2 is low, V_CTRL holds for about 150 ns there and then rises. At fast the angle falls smoothly from 374.8° to 373.1° and holds from 1.20 µs. The settling run's step cap is not yet shown converged at reltol 3e-4 (pending row settle-step).
+
+model_error_pct stays above its 20 % limit at slow and fast (pending row model_match). The loop bench of the clean-clone run of 7d1e7ef (05:26 UTC), the only sign-off run with the FVC pair in its model match, gave the same figures as the run of de418a3 at every corner (model_error_pct 16.03, 57.47 and 48.81 %) and pair_model_error_pct 22.45, 55.39 and 30.55 % at typ, slow and fast, on 5683, 5829 and 4873 CPU-s.
+
+## Loop on the extracted ring
+
+This paragraph waits for a loop run at slow on the extracted ring that is in progress, and it holds no figure yet. Figures follow from the loop runs of 2026-12-22.
+
+## Model bench on the extracted ring
+
+The model bench at slow on the extracted ring ran whole with `signoff sim signoff/fvcpll.toml model --corner slow` at 22:07 UTC in 10.3 minutes. With its ring noise beside its block decks it ran again at 22:38 UTC in 7.8 minutes (876 CPU-s, from that run's log) and gave the same figures. Each row is the worst of bands 5 and 6, both of which lock 1 GHz inside the window.
+
+| Row | slow, extracted ring |
+|---|---|
+| bw_fll | 0.612 MHz |
+| bw_pll | 0.491 MHz |
+| pm_fll | 77.8° |
+| pm_pll | 58.9° |
+| fll_settle | 1.24 µs |
+| pll_settle | 10.72 µs |
+| supply_step | 1.88 µs |
+| jitter | 38.07 ps, unmet against 15 ps |
+| jitter, FLL-only | 111.3 ps |
+| ring L(1 MHz) | −90.8 dBc/Hz, band 6 |
+
+At typ the same bench on the extracted ring (`signoff sim signoff/fvcpll.toml model --corner typ`, 20:16 UTC, beside the loop runs of the CI run of d2d11ab) took 812 CPU-s and about 15 minutes of wall time. Every loop row was met but jitter (26.4 ps against 15), and the ring gave −92.55 dBc/Hz at 1 MHz.
+
+## CPU time of each bench
+
+| Bench | typ | slow | fast | Run |
+|---|---|---|---|---|
+| loop | 4571 | 4828 | 3823 | sign-off run of de418a3 |
+| model, schematic ring | 1344 | 1008 | 1373 | sign-off run of 647e73a |
+| model, extracted ring | 812 | 876 | | 20:16 UTC (typ) and 22:38 UTC (slow) runs above |
+| vco | 933 | 961 | 1164 | hand runs of the vco bench on commit 853b3ab |
+| angle, a sample | 133 to 205 (30 samples over the three corners) | | | sign-off run of 647e73a |
+
+In the sign-off run of de418a3 the loop bench took 75, 80 and 62 minutes of wall time at typ, slow and fast on the loaded machine, against a budget of 50 CPU-minutes a corner. The settling run cost 1478 to 2607 CPU-s for 2.3 to 4.12 µs, and the transistor run on about 1150 MOSFETs 831 to 940 CPU-s. The alignment run (332 to 393 CPU-s) runs beside the settling run, off the serial path.
+
+The benches simulate the drawn ring's extraction with its parallel fingers merged into the schematic's 38 devices (`make extract`, fvcpll/fingers.py). On Magic's netlist of 233 finger devices, in the clean-clone CI run of d2d11ab (18:55 UTC), the model bench's ring fit alone took 1063 CPU-s at typ and 1058 at fast against about 540 on the schematic. The bench then timed out at 30 minutes at every corner in the ring noise's kicked run, with 18 sign-off jobs on 8 cores. The merged netlist took the vco bench at typ from about 50 to about 9 minutes of wall time under the same load. The model bench's time-out went from 30 to 45 minutes with the drawn ring, and it keeps that margin until a whole CI run has timed the bench on the merged netlist at every corner.
+
+signoff schedules its jobs in the order of the specification's rows, so with eight jobs the loop at fast started only when the first bench ended. .ci/run therefore asks for at least nine, so that the three loop corners start in the first wave. Since commit 3fd3bab the model and angle benches run at niceness 5, so that in a sign-off run the loop bench's runs keep their cores. The model bench also runs its ring noise beside its block decks and its ring fit four points at a time.
+
+## Sign-off runs
+
+The clean-clone run of `bash .ci/run` on commit de418a3, started at 00:48 UTC, passed its 242 tests and the lock check, caught all three planted faults (597 s) and ended SIGNOFF FAIL after 90 min 43 s of wall time on 8 cores. Its one failing item outside the pending list was the pending row for lock itself, under which nothing failed any more, because lock was met at typ, slow and fast. That row was removed, and every other item that failed is on the pending list (model_match at slow and fast, jitter and the three flow rows). The spec group took 4808 s, and the loop bench at slow (80 minutes) was its longest job.
+
+The clean-clone CI run of commit 6bffb19, the drawn ring's landing, took 73 min 50 s on 8 cores. signoff/fvcpll.toml ended SIGNOFF FAIL, because the model bench at slow stopped in its ring fit. A ring-sweep point that ngspice's own check accepted at 99 ppm read 101.7 ppm against 100 when Python checked it again, so every model row at slow printed no value and the planted C_C fault (vctrl_cc_plates) could not be judged. Since commit 3fd3bab sweeps take the pair that ngspice accepted, and the model bench at slow has since run whole (above). signoff/vco.toml ended SIGNOFF PASS in the same run, with the results below.
+
+| Check, signoff/vco.toml | Result |
+|---|---|
+| DRC | clean |
+| LVS | match, 56 devices and 8 ports |
+| top band on the extracted ring | met at typ, slow and fast |
+| planted layout fault | caught by LVS |
+| area | 15004 µm² |
+
+Commit 3fd3bab also shortened the loop bench's serial path, which is the longest path of a sign-off run. The settling run stops after 24 held reference cycles in place of 40 (the lock needs 20), the fit runs four points at a time, and the model-match decks run beside the transistor run. No whole CI run has measured the result yet (pending row ci-time).
+
+## Current on V_CTRL
+
+Everything on V_CTRL together changes its current by about 26 nA across V_CTRL from 0.3 to 0.8 V at the slow corner and gain code 3, against the 25 nA that the angle allows. The parts are ota_freq 15.8 nA, ota_phase 6.5, itrim 2.9, vctrl 1.4 and the ring's V-to-I stage 0.02, each from its own block bench (vco, ota_freq, ota_phase, itrim and vctrl).
