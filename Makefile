@@ -81,9 +81,10 @@ signoff: setup
 clean:
 	rm -rf build
 
-# Redraw the committed figures from the vco, loop and model benches of a sign-off run at typ
+# Redraw the committed figures from the vco, loop and model benches of a sign-off run at typ,
+# and the layout from the built GDS
 RUN ?= build/signoff/fvcpll/spec
-plots: setup
+plots: setup layout-plot
 	$(PYTHON) -m fvcpll.plots --corner typ --run $(RUN)
 
 # Ring VCO layout: kit cells through KLayout, then the gdstk script

@@ -802,6 +802,8 @@ def main(argv=None):
                 f"frequency error {result['freq_error'] * 1e6:.0f} ppm, V_CTRL moved "
                 f"{result['correction'] * 1e3:.3f} mV ({result['cpu']:.0f} CPU-s)")
         match = matching.result()
+    np.savetxt(setting.folder / "model_angle.txt", np.column_stack([match["times"], match["angles"]]),
+               header="stepped model from the settling run's start: time (s), lock angle (deg)")
     say(f"model match over {len(settle['times'])} fb/4 edges, {match['cpu_decks']:.0f} CPU-s of decks, "
         f"kept from the corner defaults: {', '.join(match['kept'])}")
     settled_figures = [
