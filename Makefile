@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test loop loop-n10 signoff benches crossings plots sizing logic ringnoise model model-pair clean $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test loop loop-n10 flow signoff benches crossings plots sizing logic ringnoise model model-pair clean $(addprefix bench-,$(BENCHES))
 
 all: test loop
 
@@ -73,6 +73,10 @@ loop: setup
 # The loop at N = 10 (500 MHz) at one corner, outside CI: make loop-n10 CORNER=fast
 loop-n10: setup extract
 	FVCPLL_N=10 signoff sim signoff/fvcpll.toml loop --corner $(CORNER)
+
+# Control logic through the OpenROAD flow, work folder build/flow
+flow: setup
+	$(PYTHON) -m fvcpll.flowbench
 
 # Whole sign-off of the configuration
 signoff: setup

@@ -189,3 +189,10 @@ Every run that starts the transistor ring (the fit's points and the loop's align
 | LVS first found ib open | An odd count of filter-resistor segments puts its two ends on opposite sides | ib is taken from the far end |
 | DRC pSD.b between the two mirror rows, and CntB where a vertical tie met a tie row, and M1.b at the plate holds' gate line | Gaps and overlaps of drawn shapes next to the kit cells | The gap filled, the ties started above the row, the gate line kept clear of the strip ends |
 | In the clean-clone CI run of d2d11ab (18:55 UTC) the model bench timed out at 30 minutes at typ, slow and fast, in the ring noise's kicked run, and the vco bench on the extracted ring took about 50 minutes a corner | Magic extracts every finger as its own device, 233 MOSFETs where the schematic has 38, which made every run of the extracted ring about three times slower, and the two configurations' 18 jobs shared 8 cores | `make extract` merges the parallel fingers of Magic's netlist into the schematic's 38 devices (fvcpll/fingers.py), and the loop, model and vco benches simulate that netlist with all of Magic's capacitors. signoff/vco.toml runs the top band alone, because fvcpll.toml's vco bench sweeps every band of the same extraction. The model bench's time-out is 45 minutes. The clean-clone CI run of 6bffb19 ran with them in 73 min 50 s (Model and logic) |
+
+## Logic flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Detailed routing took 13.5 and 17.6 minutes and the whole flow 983 and 1250 s of wall time (runs of 22:13 and 22:32 UTC), against about 10 minutes that the CI's time allows | At a placement density of 0.65 the router kept 8 violations on Metal2 beside the clock root's net until a late clean-up pass | PLACE_DENSITY 0.58: the router was clean by its fifth iteration (7.4 minutes) and the flow took 595 s, with setup 5.641 ns, hold 0.110 ns and no violation (run of 22:58 UTC) |
+| The per-corner slack could not be read with report_worst_slack -corner (STA-0562) | This OpenSTA groups its corners as scenes | corners.tcl reads each scene's worst path with find_timing_paths, after the final report, and the bench checks it against the flow's own worst slack within 1 ps |
