@@ -46,13 +46,13 @@ Every figure names the run that made it, and unmet rows are marked as unmet. The
 | angle_error_stretch | ≤ 2° | met in all 30 samples | angle bench |
 | prescaler_div2, prescaler_div3 | ≥ 2.66 GHz | 6.0 and 5.0 (typ), 4.25 and 3.5 (slow), 8.0 and 7.0 (fast) GHz | prescaler bench |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
-| flow rows | | unmet: the logic's flow script (flow/) is not in the sign-off yet | |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | met: 5.641 ns (slow), 0.110 ns (fast), 0 violations after detailed route, 2641 cells | flow bench, `signoff sim signoff/fvcpll.toml flow`, 23:29 UTC |
 
 The closed loop's method, its figures at each corner, the CPU time of each bench and the sign-off runs are in doc/notes/loop.md. Each block's figures at every corner it was run at, with the command and its CPU time, are in its note in doc/notes/.
 
 ## Set-up
 
-You need ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, GNU make, Icarus Verilog, Yosys with read_slang, KLayout with a Python that has its klayout module named by `$PYTHON_EXE`, Magic and Netgen, and the sign-off tool `signoff`.
+You need ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, GNU make, Icarus Verilog, Yosys with read_slang, KLayout with a Python that has its klayout module named by `$PYTHON_EXE`, Magic and Netgen, OpenROAD with its flow scripts under `$FLOW_HOME`, and the sign-off tool `signoff`.
 
 On a fresh machine `make setup` (the Python environment in build/venv) and `make test` are all the set-up you need.
 
@@ -67,6 +67,7 @@ On a fresh machine `make setup` (the Python environment in build/venv) and `make
 | `make model CORNER=slow` | fits the phase-domain model at one corner and prints the loop rows (`make model-pair` adds the FVC pair's offset) |
 | `make loop` | closes the loop at typ (`make loop-n10 CORNER=fast` at N = 10) |
 | `make logic` | synthesises the logic and runs its reset test and its cases around the model |
+| `make flow` | takes the logic through the OpenROAD flow in build/flow and prints its slack and violations |
 | `make crossings` | runs each block's shortest bench at the four crossings at 1.14 V, in about two hours, outside CI |
 | `make plots` | redraws plots/ from a sign-off run at typ (`RUN=folder` names another than build/signoff/fvcpll/spec) |
 

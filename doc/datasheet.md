@@ -106,7 +106,7 @@ Untrimmed at code 4 on nominal devices the loop bench's settling runs (run A) en
 | 2, ÷4 | 125 MHz | 250 MHz | 12.5 MHz |
 | 3, off | low | low | |
 
-Every closed-loop run so far is at N = 20. No loop run at N = 10 has been made yet, and one is being added, so only the logic bench's start at fast on the model (run A) and vco_fmin cover N = 10. On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
+The loop at N = 10 was run once, at slow on the extracted ring (`make loop-n10 CORNER=slow`, commit 3dc4193, started 22:42 UTC). The ring fit chose band 3 with 500 MHz at V_CTRL = 0.558 V (K_V 1.02 /V, preset code 1, gain code 1), and the settling run held at 382.3° against 385.7° with V_CTRL at 0.5578 V. The loop bench then stopped in its alignment run on transistors, where the ring ran 28 cycles in 60 ns but the feedback divider gave one fb edge, so no transistor run and no lock figure exist at N = 10 (review finding 57, pending row loop-n10). Until that run passes, N = 10 is covered only by the settling run above, the logic bench's start at fast on the model (run A) and vco_fmin. On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
 
 ## Jitter
 
@@ -155,7 +155,7 @@ The model rows come from run C at typ, run D at slow and run B at fast. Margin i
 | angle_error_stretch | ≤ 2° | 1.62 | 1.73 | 1.28 | 0.27° | schematic offsets, model trim, A | met (stretch) |
 | supply_step | ≤ 2.5 µs | 1.28 | 1.88 | 1.52 | 0.62 µs | model, C, D, B | met (stretch) |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 25 cases, 0 unknown bits | | | | logic bench, A | met |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | not measured | | | | none | unmet, pending |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.641 ns (slow), 0.110 ns (fast), 0 | | | 5.641 ns, 0.110 ns, 0 | routed logic, flow bench, `signoff sim signoff/fvcpll.toml flow` at 23:29 UTC | met |
 
 The model leaves out the FVC pair's offset against the angle, with which (run G, schematic ring) fll_settle is 4.2 µs at slow and band 6 does not settle at code 7. The flow rows wait for the logic's OpenROAD flow script. The spur is the 12.5 MHz tone of the transistor run's output edges. Run B gave the same verdicts at typ and slow on the schematic ring, except supply_step at slow (3.32 µs, missed).
 
