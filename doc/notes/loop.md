@@ -37,30 +37,48 @@ With `--pair` (`python3 -m fvcpll.loop --pair`, and `python3 -m fvcpll.modelbenc
 
 ## Figures at each corner
 
-Every figure in this table comes from the loop bench of the sign-off run of `bash .ci/run` on a clean clone of commit de418a3, started at 00:48 UTC, on the schematic ring. That code stopped a settling run after 40 held reference cycles, fitted two points at a time and ran the model-match decks after the settling run.
+Every figure in this table comes from the loop bench of the clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC, on the merged extraction of the drawn ring.
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| floor current from the bias cell | 10.26 µA | 12.07 µA | 9.64 µA | bias cell's operating point |
-| band, 1 GHz point, K_V, gain code | 5, 0.494 V, 1.06 /V, 0 | 5, 0.592 V, 0.74 /V, 2 | 4, 0.505 V, 1.17 /V, 0 | ring fit |
-| release snapshot, f2 low before and after the phase set | 444 ns, 3.4 and 4.7 ns | 471 ns, 19.4 and 18.6 ns | 442 ns, 5.8 and 6.5 ns | preset run |
-| angle at the end (set 385.7°) | 379.1°, held from 2.64 µs | 383.9°, held from 3.09 µs | 373.3°, held from 1.20 µs | settling run |
-| settling run's length | 3.64 µs | 4.12 µs | 2.28 µs | settling run |
-| V_CTRL at the end | 0.4943 V | 0.5914 V | 0.5044 V | settling run |
-| ring in the alignment run, from the fit | +0.019 % | +0.008 % | +0.054 % | alignment run |
-| start error, measured and predicted | +0.695 %, +0.648 % | +0.449 %, +0.448 % | +0.730 %, +0.693 % | transistor run, ring fit |
+| floor current from the bias cell | 10.26 µA | 12.07 µA | 9.63 µA | bias cell's operating point |
+| band, 1 GHz point, K_V, gain code, preset code | 4, 0.640 V, 0.96 /V, 1, 3 | 6, 0.513 V, 1.08 /V, 1, 1 | 4, 0.436 V, 1.26 /V, 0, 2 | ring fit |
+| release snapshot, f2 low before and after the phase set | 472 ns, 16.0 and 17.0 ns | 472 ns, 16.8 and 17.3 ns | 484 ns, 6.5 and 6.3 ns | preset run |
+| angle at the end (set 385.7°) | 379.5°, held from 2.21 µs | 384.7°, held from 2.37 µs | 374.9°, held from 1.16 µs | settling run |
+| settling run's length | 2.84 µs | 3.16 µs | 1.88 µs | settling run |
+| V_CTRL at the end | 0.6399 V | 0.5128 V | 0.4356 V | settling run |
+| ring in the alignment run, from the fit | −0.012 % | +0.026 % | −0.015 % | alignment run |
+| start error, measured and predicted | +0.611 %, +0.587 % | +0.744 %, +0.693 % | +0.781 %, +0.774 % | transistor run, ring fit |
 | fb edges in ten reference periods | 10, each of 20 ring cycles | 10, each of 20 ring cycles | 10, each of 20 ring cycles | transistor run |
-| V_CTRL's move over the count | −6.32 mV | −4.73 mV | −7.14 mV | transistor run |
-| model_error_pct | 16.0 % | 57.5 % | 48.8 % | settling run against the stepped model |
-| CPU time: fit, preset and settling, model match, alignment and transistor | 531, 2654, 86, 1300 s | 554, 3025, 86, 1163 s | 542, 1882, 78, 1321 s | each run |
+| V_CTRL's move over the count | −7.49 mV | −6.04 mV | −7.41 mV | transistor run |
+| spur at 12.5 MHz, control-ripple estimate | −68.4 dBc, −71.7 dBc | −69.6 dBc, −81.0 dBc | −69.9 dBc, −64.4 dBc | transistor run, settling run |
+| power | 6.94 mW | 6.51 mW | 7.31 mW | transistor run |
+| model_error_pct | 52.1 % | 60.8 % | 30.1 % | settling run against the stepped model |
+| CPU time: fit, preset and settling, alignment and transistor, model match | 594, 2500, 1287, 83 s | 612, 2648, 1145, 91 s | 575, 1816, 1584, 103 s | each run |
 
-At typ the nearest preset tap (0.45 V) lies about 4 % below the lock frequency, so the angle runs out to about 700° before the frequency path pulls it in (plots/loop_lock.png). Because the release starts where f2 is low, V_CTRL holds for about 150 ns there and then rises. At fast the angle falls smoothly from 374.8° to 373.1° and holds from 1.20 µs. The settling run's step cap is not yet shown converged at reltol 3e-4 (pending row settle-step).
+Each transistor run starts within 0.06 % of the fit's prediction. At typ the fit takes band 4, whose 1 GHz point lies 10 mV from the 0.65 V preset tap, so the angle swings out to about 470° and back (plots/loop_lock.png, with the stepped model beside it). The settling run's step cap is not yet shown converged at reltol 3e-4 (pending row settle-step).
 
-model_error_pct stays above its 20 % limit at slow and fast (pending row model_match). The loop bench of the clean-clone run of 7d1e7ef (05:26 UTC), the only sign-off run with the FVC pair in its model match, gave the same figures as the run of de418a3 at every corner (model_error_pct 16.03, 57.47 and 48.81 %) and pair_model_error_pct 22.45, 55.39 and 30.55 % at typ, slow and fast, on 5683, 5829 and 4873 CPU-s.
+model_error_pct stays above its 20 % limit at every corner (pending row model_match). On the schematic ring in the sign-off run of de418a3 (00:48 UTC), where typ locked in band 5 from the 0.45 V tap with a swing to about 700°, it was 16.0, 57.5 and 48.8 %, and the clean-clone run of 7d1e7ef (05:26 UTC), the only sign-off run with the FVC pair in its model match, gave pair_model_error_pct 22.45, 55.39 and 30.55 % beside the same model_error_pct.
 
 ## Loop on the extracted ring
 
-This paragraph waits for a loop run at slow on the extracted ring that is in progress, and it holds no figure yet. Figures follow from the loop runs of 2026-12-22.
+The loop at slow ran twice on the merged extracted ring with `signoff sim signoff/fvcpll.toml loop --corner slow`, first on commit 6bffb19 (started 21:53 UTC, 67 minutes of wall time) and then on commit 3fd3bab, with the 24-cycle stop, the fit four points at a time and the model match beside the transistor run (started 23:01 UTC, 47.5 minutes). Both locked.
+
+| Figure at slow, extracted ring | 6bffb19, 40-cycle stop | 3fd3bab, 24-cycle stop |
+|---|---|---|
+| band, 1 GHz point, K_V, gain code | 6, 0.513 V, 1.08 /V, 1 | 6, 0.513 V, 1.08 /V, 1 |
+| alignment run, ring from the fit | +0.026 % | +0.026 % |
+| angle at the end (set 385.7°), held from | 383.69°, 2.93 µs | 384.75°, 2.37 µs |
+| settling run's length | 3.96 µs | 3.16 µs |
+| V_CTRL at the end | 0.5124 V | 0.5128 V |
+| start error, measured and predicted | +0.689 %, +0.647 % | +0.744 %, +0.693 % |
+| fb edges in ten reference periods, V_CTRL's move | 10 of 20 ring cycles, −5.26 mV | 10 of 20 ring cycles, −6.04 mV |
+| spur (transistor run), control-ripple estimate | −71.2 dBc, −80.1 dBc | −69.6 dBc, −81.0 dBc |
+| power | 6.51 mW | 6.51 mW |
+| model_error_pct (unmet, ≤ 20) | 52.3 % | 60.8 % |
+| CPU: fit, preset and settling, alignment and transistor, model match | 486, 2639, 1031, 87 s | 534, 1968, 893, 66 s |
+
+The shorter stop ends the settling run at the top of the angle's last overshoot. In the run with the 40-cycle stop the angle went on from 385.5° at 3.08 µs down to 383.2° and back to 383.7°, within 3° of that value, so the lock that the 24-cycle run reports held in the longer run too. model_error_pct rises, most likely because the score's normalising swing stays and fewer settled edges enter its RMS.
 
 ## Model bench on the extracted ring
 
@@ -85,13 +103,13 @@ At typ the same bench on the extracted ring (`signoff sim signoff/fvcpll.toml mo
 
 | Bench | typ | slow | fast | Run |
 |---|---|---|---|---|
-| loop | 4571 | 4828 | 3823 | sign-off run of de418a3 |
+| loop, extracted ring | 4464 | 4496 | 4078 | CI run of 94a3f82 |
 | model, schematic ring | 1344 | 1008 | 1373 | sign-off run of 647e73a |
 | model, extracted ring | 812 | 876 | | 20:16 UTC (typ) and 22:38 UTC (slow) runs above |
 | vco | 933 | 961 | 1164 | hand runs of the vco bench on commit 853b3ab |
 | angle, a sample | 133 to 205 (30 samples over the three corners) | | | sign-off run of 647e73a |
 
-In the sign-off run of de418a3 the loop bench took 75, 80 and 62 minutes of wall time at typ, slow and fast on the loaded machine, against a budget of 50 CPU-minutes a corner. The settling run cost 1478 to 2607 CPU-s for 2.3 to 4.12 µs, and the transistor run on about 1150 MOSFETs 831 to 940 CPU-s. The alignment run (332 to 393 CPU-s) runs beside the settling run, off the serial path.
+In the CI run of 94a3f82 the loop bench at slow took about 66 minutes of wall time on the loaded machine, against 47.5 minutes alone (23:01 UTC run above), because its settling run's ngspice held about 80 % of a core beside the niceness-5 benches. The alignment run runs beside the settling run and the model match beside the transistor run, off the serial path.
 
 The benches simulate the drawn ring's extraction with its parallel fingers merged into the schematic's 38 devices (`make extract`, fvcpll/fingers.py). On Magic's netlist of 233 finger devices, in the clean-clone CI run of d2d11ab (18:55 UTC), the model bench's ring fit alone took 1063 CPU-s at typ and 1058 at fast against about 540 on the schematic. The bench then timed out at 30 minutes at every corner in the ring noise's kicked run, with 18 sign-off jobs on 8 cores. The merged netlist took the vco bench at typ from about 50 to about 9 minutes of wall time under the same load. The model bench's time-out went from 30 to 45 minutes with the drawn ring, and it keeps that margin until a whole CI run has timed the bench on the merged netlist at every corner.
 
@@ -111,7 +129,9 @@ The clean-clone CI run of commit 6bffb19, the drawn ring's landing, took 73 min 
 | planted layout fault | caught by LVS |
 | area | 15004 µm² |
 
-Commit 3fd3bab also shortened the loop bench's serial path, which is the longest path of a sign-off run. The settling run stops after 24 held reference cycles in place of 40 (the lock needs 20), the fit runs four points at a time, and the model-match decks run beside the transistor run. No whole CI run has measured the result yet (pending row ci-time).
+Commit 3fd3bab also shortened the loop bench's serial path, which is the longest path of a sign-off run. The settling run stops after 24 held reference cycles in place of 40 (the lock needs 20), the fit runs four points at a time, and the model-match decks run beside the transistor run.
+
+The clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC, was green in 75 min 56 s on 8 cores, 56 s over the 75 minutes allowed (pending row ci-time). It passed 275 tests and the lock check. signoff/fvcpll.toml ended SIGNOFF OPEN with only jitter and model_match failing, both on the pending list, and caught its three planted faults (492 s after the spec group's 4022 s). signoff/vco.toml ended SIGNOFF PASS and caught its layout fault. The flow bench gave the figures of the README's results.
 
 ## Current on V_CTRL
 
