@@ -69,7 +69,7 @@ A write to BAND, GAIN, TRIM or RAMP waits for the end of calibration and is take
 
 You write N, OUTDIV and ANGLE, then CTRL with enable and mode, then CTRL again with start added. clk_ok rises when the output runs. Lock means four windows of 256 reference cycles in a row with 63 to 65 fb4 edges and, in PLL mode, no flipped f4 sample at the edges of r4. cal_fail is set and the output stays off when the window check fails twice or at an end band, or when no lock comes within 24 windows.
 
-The times come from the logic bench's PLL-mode starts in run A, counted from the first r4 edge after the reset release, with start written at 0.2 µs. Its loop is the phase-domain model with each corner's block-note figures, not a fit.
+The times come from the logic bench's PLL-mode starts in the clean-clone CI run of commit 94a3f82 (started 23:50 UTC on 2026-12-22), called the 94a3f82 run below. They are counted from the first r4 edge after the reset release, with start written at 0.2 µs. The logic bench's loop is the phase-domain model with each corner's block-note figures, not a fit.
 
 | Step | typ, N = 20 (µs) | slow, N = 20 (µs) | fast, N = 10 (µs) |
 |---|---|---|---|
@@ -82,9 +82,9 @@ The times come from the logic bench's PLL-mode starts in run A, counted from the
 | final lock | 338.5 | 333.4 | 343.6 |
 | clk_ok high | 359.0 | 353.9 | 364.2 |
 
-The 30 starts of the angle bench in run A gave clk_ok at 353.9, 359.0 or 364.2 µs. The start in FLL-only mode is not measured, because no run prints it (the logic bench's FLL-only cases would, with their step times printed). A start on the model fitted at each corner is not measured either, and would need the model bench's fit in the logic bench's plant. No start runs on transistors.
+The 30 starts of the angle bench in the 94a3f82 run gave clk_ok at 353.9, 359.0 or 364.2 µs. The start in FLL-only mode is not measured, because no run prints it (the logic bench's FLL-only cases would, with their step times printed). A start on the model fitted at each corner is not measured either, and would need the model bench's fit in the logic bench's plant. No start runs on transistors.
 
-In the four hop cases of run A the output ran again 44 µs after the N write and never above 100.01 % of the programmed frequency, because it is off while the ring moves. The ring's own overshoot in a hop is not measured, because no run prints it.
+In the four hop cases of the 94a3f82 run the output ran again 44 µs after the N write and never above 100.01 % of the programmed frequency, because it is off while the ring moves. The ring's own overshoot in a hop is not measured, because no run prints it.
 
 ## Lock angle
 
@@ -95,7 +95,7 @@ The angle is measured between ref and fb in reference-period degrees. At ÷1 it 
 | V_REF/V_DD | 0.250 | 0.321 | 0.393 | 0.464 | 0.536 | 0.607 | 0.679 | 0.750 |
 | θ (°) | 180.0 | 231.4 | 282.9 | 334.3 | 385.7 | 437.1 | 488.6 | 540.0 |
 
-Untrimmed at code 4 on nominal devices the loop bench's settling runs (run A) ended at 378.7°, 383.7° and 374.0° at typ, slow and fast (−7.0°, −2.0° and −11.7°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (run A) spans −160.5° to +41.2° at typ, −174.1° to +32.2° at slow and −189.2° to +32.8° at fast (rms 58.3°, 64.9° and 66.3°). Referred to ota_freq's input that is −1.38 to +6.56 mV over all 30 samples. After the trim the worst error over the eight codes is 1.62° at typ, 1.73° at slow and 1.28° at fast (row angle_error). The trims used lie from −369 to +223 LSB, inside ±511. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ and has not been searched.
+Untrimmed at code 4 on nominal devices the loop bench's settling runs (94a3f82 run) ended at 379.5°, 384.7° and 374.9° at typ, slow and fast (−6.2°, −1.0° and −10.9°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (94a3f82 run) spans −160.5° to +41.2° at typ, −174.1° to +32.2° at slow and −189.2° to +32.8° at fast (rms 58.3°, 64.9° and 66.3°). Referred to ota_freq's input that is −1.38 to +6.56 mV over all 30 samples. After the trim the worst error over the eight codes is 1.62° at typ, 1.73° at slow and 1.28° at fast (row angle_error). The trims used lie from −369 to +223 LSB, inside ±511. With the offset at ota_freq's input forced to ±4.95 mV (4.5σ) in the same run, every sample's trim search ended inside full scale, at −229 to +221 LSB. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ (Control logic, section Limits) and has not been searched.
 
 ## Output range
 
@@ -106,58 +106,62 @@ Untrimmed at code 4 on nominal devices the loop bench's settling runs (run A) en
 | 2, ÷4 | 125 MHz | 250 MHz | 12.5 MHz |
 | 3, off | low | low | |
 
-The loop at N = 10 was run once, at slow on the extracted ring (`make loop-n10 CORNER=slow`, commit 3dc4193, started 22:42 UTC). The ring fit chose band 3 with 500 MHz at V_CTRL = 0.558 V (K_V 1.02 /V, preset code 1, gain code 1), and the settling run held at 382.3° against 385.7° with V_CTRL at 0.5578 V. The loop bench then stopped in its alignment run on transistors, where the ring ran 28 cycles in 60 ns but the feedback divider gave one fb edge, so no transistor run and no lock figure exist at N = 10 (review finding 57, pending row loop-n10). Until that run passes, N = 10 is covered only by the settling run above, the logic bench's start at fast on the model (run A) and vco_fmin. On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
+The loop at N = 10 was run once, at slow on the extracted ring (`make loop-n10 CORNER=slow`, commit 3dc4193, started 22:42 UTC). The ring fit chose band 3 with 500 MHz at V_CTRL = 0.558 V (K_V 1.02 /V, preset code 1, gain code 1), and the settling run held at 382.3° against 385.7° with V_CTRL at 0.5578 V. The loop bench then stopped in its alignment run on transistors, where the ring ran 28 cycles in 60 ns but the feedback divider gave one fb edge, so no transistor run and no lock figure exist at N = 10 (review finding 57, pending row loop-n10). Until that run passes, N = 10 is covered only by the settling run above, the logic bench's start at fast on the model (94a3f82 run) and vco_fmin. On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
 
 ## Jitter
 
-Every figure is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in the model, because no transient here carries device noise.
+Every figure is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in the model, because no transient here carries device noise. All three columns come from the model bench of the 94a3f82 run, fitted on the extracted ring. Of the two end bands that lock 1 GHz at each corner, the table shows the one with the larger total, which is band 6 at typ, band 5 at slow and band 3 at fast.
 
-| Source, PLL mode (ps) | typ, extracted ring (C) | slow, extracted ring (D) | fast, schematic ring (E) |
+| Source, PLL mode (ps) | typ | slow | fast |
 |---|---|---|---|
-| ring | 9.9 | 17.8 | 15.2 |
-| ota_phase | 13.2 | 18.7 | 10.6 |
-| FVC sampling, ref and fb, each | 10.9 | 14.8 | 9.9 |
-| ota_freq white | 9.2 | 14.9 | 6.8 |
-| itrim over gm_p | 8.1 | 7.0 | 7.1 |
-| ota_freq flicker | 4.9 | 7.5 | 3.9 |
-| ramp ratio flicker | 3.4 | 3.8 | 3.4 |
+| ring | 9.9 | 17.8 | 11.4 |
+| ota_phase | 13.2 | 18.7 | 10.2 |
+| FVC sampling, ref and fb, each | 10.9 | 14.8 | 10.2 |
+| ota_freq white | 9.2 | 14.9 | 7.0 |
+| itrim over gm_p | 8.1 | 7.0 | 4.8 |
+| ota_freq flicker | 4.9 | 7.5 | 4.2 |
+| ramp ratio flicker | 3.4 | 3.8 | 3.7 |
 | xorpd, vref | 0.8, 0.4 | 1.2, 0.7 | 0.6, 0.3 |
-| dividers, buffers | 0.05, 0.02 | 0.05, 0.03 | 0.05, 0.02 |
-| total, PLL mode (limit 15) | 26.4, unmet | 38.1, unmet | 25.8, unmet |
-| total, FLL-only mode | 76.3 | 111.3 | 69.1 |
-| ring L(1 MHz) | −92.5 dBc/Hz | −90.8 dBc/Hz | −88.5 dBc/Hz |
-
-No model bench has run on the extracted ring at fast, so that column is the schematic ring's.
+| dividers, buffers | 0.05, 0.02 | 0.05, 0.03 | 0.04, 0.02 |
+| total, PLL mode (limit 15) | 26.4, unmet | 38.1, unmet | 23.3, unmet |
+| total, FLL-only mode | 76.3 | 111.3 | 66.9 |
+| ring L(1 MHz) | −92.5 dBc/Hz | −90.8 dBc/Hz | −90.1 dBc/Hz |
 
 ## Specification rows
 
-The model rows come from run C at typ, run D at slow and run B at fast. Margin is the distance to the limit at the worst corner shown, negative when the row is missed. The loop rows of run A simulate the ring from its extraction and every other block from the schematic.
+Every figure in this table comes from the 94a3f82 run. Its vco, model and loop benches simulate the drawn ring's extraction with its fingers merged and every other block from its schematic, and the model is fitted on those runs. The drawn ring's own sign-off simulates Magic's netlist of its layout. Margin is the distance to the limit at the worst corner shown, negative when the row is missed.
 
 | Row | Limit | typ | slow | fast | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin | ≤ 500 MHz | 345.5 | 273.9 | 439.5 | 60.5 MHz | extracted layout, A | met |
-| vco_fmax | ≥ 1000 MHz | 2011.8 | 1659.5 | 2424.9 | 659.5 MHz | extracted layout, A | met |
-| vco_overlap | ≥ 5 % | 19.4 | 15.6 | 23.0 | 10.6 % | extracted layout, A | met |
-| vco_fmax, drawn ring | ≥ 1000 MHz | the same | | | 659.5 MHz | extracted layout, A | met |
-| bw_fll | 0.4 to 1.5 MHz | 1.085 | 0.612 | 1.346 | 0.154 MHz | model, C, D, B | met |
-| bw_pll | 0.4 to 1.5 MHz | 0.980 | 0.491 | 1.241 | 0.091 MHz | model, C, D, B | met |
-| pm_fll | ≥ 50° | 72.9 | 77.8 | 70.3 | 20.3° | model, C, D, B | met |
-| pm_pll | ≥ 50° | 69.1 | 58.9 | 67.7 | 8.9° | model, C, D, B | met |
-| fll_settle | ≤ 3 µs at slow | | 1.24 | | 1.76 µs | model, D | met, see below |
-| pll_settle | ≤ 15 µs at slow | | 10.72 | | 4.28 µs | model, D | met, see below |
-| jitter | ≤ 15 ps | 26.4 | 38.1 | 25.8 | −23.1 ps | model, C, D, B | unmet, pending |
-| lock_typ | locked | locked, 378.7° from 2.48 µs | | | | extracted ring, A | met |
-| lock | locked | locked | 383.7° from 3.21 µs | 374.0° from 1.14 µs | | extracted ring, A | met |
-| model_match | ≤ 20 % | 16.1 | 24.6 | 21.7 | −4.6 % | extracted ring, A | unmet, pending |
-| spurs | ≤ −35 dBc | −72.6 | −72.5 | −69.7 | 34.7 dB | extracted ring, A | met |
-| power | ≤ 16 mW at typ | 6.67 | | | 9.33 mW | extracted ring, A | met |
-| angle_error | ≤ 5° | 1.62 | 1.73 | 1.28 | 3.27° | schematic offsets, model trim, A | met |
-| angle_error_stretch | ≤ 2° | 1.62 | 1.73 | 1.28 | 0.27° | schematic offsets, model trim, A | met (stretch) |
-| supply_step | ≤ 2.5 µs | 1.28 | 1.88 | 1.52 | 0.62 µs | model, C, D, B | met (stretch) |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 25 cases, 0 unknown bits | | | | logic bench, A | met |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.641 ns (slow), 0.110 ns (fast), 0 | | | 5.641 ns, 0.110 ns, 0 | routed logic, flow bench, `signoff sim signoff/fvcpll.toml flow` at 23:29 UTC | met |
+| vco_fmin | ≤ 500 MHz | 348.3 | 275.9 | 443.4 | 56.6 MHz | extracted layout | met |
+| vco_fmax | ≥ 1000 MHz | 2093.5 | 1725.8 | 2524.4 | 725.8 MHz | extracted layout | met |
+| vco_overlap | ≥ 5 % | 18.2 | 14.4 | 21.7 | 9.4 % | extracted layout | met |
+| vco_fmax, drawn ring's sign-off | ≥ 1000 MHz | 2011.6 | 1659.3 | 2424.6 | 659.3 MHz | extracted layout, Magic's netlist | met |
+| bw_fll | 0.4 to 1.5 MHz | 1.085 | 0.612 | 1.427 | 0.073 MHz | model | met |
+| bw_pll | 0.4 to 1.5 MHz | 0.980 | 0.491 | 1.325 | 0.091 MHz | model | met |
+| pm_fll | ≥ 50° | 72.9 | 77.8 | 69.1 | 19.1° | model | met |
+| pm_pll | ≥ 50° | 69.1 | 58.9 | 67.1 | 8.9° | model | met |
+| fll_settle | ≤ 3 µs at slow | | 1.24 | | 1.76 µs | model | met, see below |
+| pll_settle | ≤ 15 µs at slow | | 10.72 | | 4.28 µs | model | met, see below |
+| jitter | ≤ 15 ps | 26.4 | 38.1 | 23.3 | −23.1 ps | model | unmet, pending |
+| lock_typ | locked | locked, 379.5° from 2.21 µs | | | | extracted layout | met |
+| lock | locked | locked | 384.7° from 2.37 µs | 374.9° from 1.16 µs | | extracted layout | met |
+| model_match | ≤ 20 % | 52.1 | 60.8 | 30.1 | −40.8 % | extracted layout | unmet, pending |
+| spurs | ≤ −35 dBc | −68.4 | −69.6 | −69.9 | 33.4 dB | extracted layout | met |
+| power | ≤ 16 mW at typ | 6.94 | | | 9.06 mW | extracted layout | met |
+| angle_error | ≤ 5° | 1.62 | 1.73 | 1.28 | 3.27° | schematic offsets, model trim | met |
+| angle_error_stretch | ≤ 2° | 1.62 | 1.73 | 1.28 | 0.27° | schematic offsets, model trim | met (stretch) |
+| supply_step | ≤ 2.5 µs | 1.28 | 1.88 | 0.80 | 0.62 µs | model | met (stretch) |
+| prescaler_div2 | ≥ 2.66 GHz | 6.0 | 4.25 | 8.0 | 1.59 GHz | schematic | met |
+| prescaler_div3 | ≥ 2.66 GHz | 5.0 | 3.5 | 7.0 | 0.84 GHz | schematic | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 25 cases, 0 unknown bits | | | | logic bench around the model | met |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.641 ns (slow), 0.110 ns (fast), 0 | | | 5.641 ns, 0.110 ns, 0 | routed logic, flow bench | met |
 
-The model leaves out the FVC pair's offset against the angle, with which (run G, schematic ring) fll_settle is 4.2 µs at slow and band 6 does not settle at code 7. The flow rows wait for the logic's OpenROAD flow script. The spur is the 12.5 MHz tone of the transistor run's output edges. Run B gave the same verdicts at typ and slow on the schematic ring, except supply_step at slow (3.32 µs, missed).
+The loop bench's ring fit chose band 4, 6 and 4 at typ, slow and fast, with preset codes 3, 1 and 2 and gain codes 1, 1 and 0. Its transistor runs started +0.611, +0.744 and +0.781 % from 1 GHz against +0.587, +0.693 and +0.774 % predicted by the fit.
+
+The spur row is the 12.5 MHz tone of the transistor run's output edges. The settling run's control-ripple estimate at 25 MHz, which the row does not take, is −71.7, −81.0 and −64.4 dBc at typ, slow and fast. The power row is judged at typ, and the transistor runs drew 6.51 mW at slow and 7.31 mW at fast.
+
+The model leaves out the FVC pair's offset against the angle, with which (run G, schematic ring) fll_settle is 4.2 µs at slow and band 6 does not settle at code 7. On the schematic ring (run B) supply_step was missed at slow with 3.32 µs.
 
 On the merged extraction the ring also covers its range at the four crossings, all at 1.14 V (run F).
 
@@ -167,17 +171,14 @@ On the merged extraction the ring also covers its range at the four crossings, a
 | fmax (MHz), ≥ 1000 | 1761 | 2482 | 2062 | 2042 |
 | overlap (%), ≥ 5 | 12.7 | 19.1 | 13.0 | 20.8 |
 
-Area is reported only. The drawn ring takes 15004 µm² (run A, signoff/vco.toml, DRC and LVS clean). The other blocks are not drawn, so the area of the IP is not measured.
+Area is reported only. The drawn ring takes 15004 µm² in the 94a3f82 run, where it is DRC clean and its LVS matches 56 devices and 8 ports. The other blocks are not drawn, so the area of the IP is not measured.
 
 ## Runs
 
 | Run | Command and time (UTC) | What it gives |
 |---|---|---|
-| A | `bash .ci/run`, clean clone of d2d11ab, 18:55 on 2026-12-22 | every bench but the model bench, which timed out |
-| B | `bash .ci/run`, clean clone of de418a3, 00:48 on 2026-12-22 | model rows, schematic ring |
-| C | `signoff sim signoff/fvcpll.toml model --corner typ`, working tree, 20:16 on 2026-12-22 | model rows and jitter at typ, merged extraction |
-| D | the same at slow, working tree, 22:30 on 2026-12-22 | model rows and jitter at slow, merged extraction |
-| E | `bash .ci/run`, clean clone of ec1eddd, 18:00 on 2026-12-21 | jitter at fast, schematic ring |
+| 94a3f82 | `bash .ci/run`, clean clone of 94a3f82, 23:50 on 2026-12-22, 75 min 56 s on 8 cores | every specification row (SIGNOFF OPEN on jitter and model_match), the drawn ring's sign-off (SIGNOFF PASS) and area, the start-up, hop, angle and jitter figures, and all four planted faults caught |
+| B | `bash .ci/run`, clean clone of de418a3, 00:48 on 2026-12-22 | supply_step on the schematic ring |
 | F | `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER --extracted vco`, working tree of 6bffb19, 21:58 on 2026-12-22 | ring at the crossings |
 | G | `python3 -m fvcpll.modelbench --pair`, 05:04 on 2026-12-22 | loop rows with the FVC pair's offset |
 | H | `python3 -m fvcpll.bench benches/outdiv.sp` and outbuf.sp, time not recorded | output divider and buffer |
