@@ -43,7 +43,9 @@ RELEASE_SPAN_NS = 80
 RELEASE_STEP_NS = 1.0
 RELEASE_LOW_NS = 1.0
 SNAPSHOT_STEP_NS = 0.25
-ALIGN_NS = 60
+# The alignment run spans about 60 ring cycles at any N, because the transistor counter, started
+# from its operating point, gave its first fb edge only after 26 ring cycles in the run at N = 10
+ALIGN_NS = 60 * 20 // N
 ALIGN_PERIODIC_PPM = 200.0
 RING_HOLD = "xcore.xvco.n1"
 TRANSISTOR_NS = 230
