@@ -380,7 +380,7 @@ The relock landing was read against the plan, with the figures of a clean-clone 
      - The loop bench picks its band for 1 GHz whatever N is, so no loop run covers N = 10 (500 MHz).
      - low
      - The band and preset are chosen for N·f_ref, and one loop run at N = 10 is recorded for the datasheet.
-     - ``make loop-n10 CORNER=slow`` (``FVCPLL_N=10``), now. Its one run (22:42 UTC) chose band 3 at 0.558 V and settled at 382.3°, but stopped in the alignment run, whose 60 ns held too few ring cycles at 500 MHz for the counter's first edge. With a 120 ns alignment run (32d7066) the rerun at 01:31 UTC divided by 10 and settled at 382.3°; its transistor run had not ended when this was written, so the lock at N = 10 is not yet shown (pending row loop-n10).
+     - ``make loop-n10 CORNER=slow`` (``FVCPLL_N=10``), now. Its one run (22:42 UTC) chose band 3 at 0.558 V and settled at 382.3°, but stopped in the alignment run, whose 60 ns held too few ring cycles at 500 MHz for the counter's first edge. With a 120 ns alignment run (32d7066) the rerun at 01:31 UTC divided by 10 and settled at 382.3°; and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 % (pending row loop-n10 keeps the other corners).
    * - 58
      - The pending row ci-time and the README's opening still gave figures that the latest clean-clone run had superseded (90 to 124 minutes, and a fast corner that did not hold).
      - low

@@ -106,7 +106,7 @@ Untrimmed at code 4 on nominal devices the loop bench's settling runs (94a3f82 r
 | 2, ÷4 | 125 MHz | 250 MHz | 12.5 MHz |
 | 3, off | low | low | |
 
-The loop at N = 10 was run once, at slow on the extracted ring (`make loop-n10 CORNER=slow`, commit 3dc4193, started 22:42 UTC). The ring fit chose band 3 with 500 MHz at V_CTRL = 0.558 V (K_V 1.02 /V, preset code 1, gain code 1), and the settling run held at 382.3° against 385.7° with V_CTRL at 0.5578 V. That first run stopped in its alignment run, whose 60 ns held too few ring cycles at 500 MHz for the counter's first fb edge. With the alignment run at 120 ns (commit 32d7066) the rerun at 01:31 UTC found the feedback divider counting 10 ring cycles at +0.024 % from the fit and settled again at 382.3°, but its transistor run had not ended when this guide was written, so no lock figure exists yet at N = 10 (review finding 57, pending row loop-n10). Until that run passes, N = 10 is covered only by the settling run above, the logic bench's start at fast on the model (94a3f82 run) and vco_fmin. On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
+The loop at N = 10 was run once, at slow on the extracted ring (`make loop-n10 CORNER=slow`, commit 3dc4193, started 22:42 UTC). The ring fit chose band 3 with 500 MHz at V_CTRL = 0.558 V (K_V 1.02 /V, preset code 1, gain code 1), and the settling run held at 382.3° against 385.7° with V_CTRL at 0.5578 V. That first run stopped in its alignment run, whose 60 ns held too few ring cycles at 500 MHz for the counter's first fb edge. With the alignment run at 120 ns (commit 32d7066) the rerun at 01:31 UTC found the feedback divider counting 10 ring cycles at +0.024 % from the fit and settled again at 382.3°, and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 % (review finding 57). Only slow has been run at N = 10 (pending row loop-n10). Until that run passes, N = 10 is covered only by the settling run above, the logic bench's start at fast on the model (94a3f82 run) and vco_fmin. On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
 
 ## Jitter
 
