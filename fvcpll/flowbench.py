@@ -10,9 +10,9 @@ import sys
 import time
 from pathlib import Path
 
+from fvcpll import simulator
+
 ROOT = Path(__file__).resolve().parent.parent
-# Off the loop bench's serial path, as the model and angle benches
-YIELD_NICENESS = 5
 SCRIPT = ROOT / "flow" / "run.sh"
 WORK = ROOT / "build" / "flow"
 STAGE = Path("ihp-sg13g2") / "pll_ctrl" / "base"
@@ -144,7 +144,7 @@ def main(argv=None):
     parser.add_argument("--read", action="store_true", help="read an existing run, do not run the flow")
     parser.add_argument("--work", type=Path, default=WORK, help="the flow's work folder")
     args = parser.parse_args(argv)
-    os.nice(YIELD_NICENESS)
+    os.nice(simulator.YIELD_NICENESS)
 
     try:
         if not args.read:

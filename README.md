@@ -47,7 +47,7 @@ Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82,
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | met: 5.641 ns (slow), 0.110 ns (fast), 0 violations after detailed route, 2641 cells | flow bench |
 
-The drawn ring takes 15004 µm² (signoff/vco.toml, DRC clean, LVS 56 devices and 8 ports). The closed loop's method, its figures at each corner, the CPU time of each bench and the sign-off runs are in doc/notes/loop.md. Each block's figures at every corner it was run at, with the command and its CPU time, are in its note in doc/notes/.
+The drawn ring takes 15004 µm² (signoff/vco.toml, DRC clean, LVS 56 devices and 8 ports). The flow bench has a 45-minute time-out, against the default 30, because one flow run took 2140 CPU-s (1250 s of wall time, 22:32 UTC) before its placement density was lowered to 0.58 (942 CPU-s, 595 s, 22:58 UTC), and in a sign-off run it shares the machine at niceness 5. The closed loop's method, its figures at each corner, the CPU time of each bench and the sign-off runs are in doc/notes/loop.md. Each block's figures at every corner it was run at, with the command and its CPU time, are in its note in doc/notes/.
 
 ## Set-up
 
