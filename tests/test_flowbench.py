@@ -91,15 +91,13 @@ def test_unparsable_slack_fails(tmp_path, value):
         flowbench.read_run(tmp_path)
 
 
-def test_corner_without_a_path_fails(tmp_path):
-    write_run(tmp_path, corners=CORNER_REPORT.replace("fast hold 0.1183 bad_write/D", "fast hold none"))
-    with pytest.raises(flowbench.FlowError, match="hold slack at fast is not a number"):
-        flowbench.read_run(tmp_path)
-
-
-def test_corner_left_out_fails(tmp_path):
-    write_run(tmp_path, corners="corner check slack_ns endpoint\nslow setup 5.6 x\nslow hold 0.3 y\n")
-    with pytest.raises(flowbench.FlowError, match="no setup slack at fast"):
+@pytest.mark.parametrize("corners, message", [
+    (CORNER_REPORT.replace("fast hold 0.1183 bad_write/D", "fast hold none"), "hold slack at fast is not a number"),
+    ("corner check slack_ns endpoint\nslow setup 5.6 x\nslow hold 0.3 y\n", "no setup slack at fast"),
+], ids=["corner without a path", "corner left out"])
+def test_incomplete_corner_report_fails(tmp_path, corners, message):
+    write_run(tmp_path, corners=corners)
+    with pytest.raises(flowbench.FlowError, match=message):
         flowbench.read_run(tmp_path)
 
 
