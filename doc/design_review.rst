@@ -295,7 +295,7 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - CI took 77.5 minutes on 8 cores, with the loop at slow at 3459 CPU-s, before the drawn ring's configuration and the flow.
      - medium
      - .ci/run within 60 minutes before the layout and the flow, configurations side by side, fit points side by side, the loop within 50 CPU-minutes a corner.
-     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time (two before 3fd3bab), the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner in the sign-off run of 647e73a (80 min 47 s) and 3823 to 4828 at reltol 3e-4 in that of de418a3 (90 min 43 s; 123 min 29 s for ec1eddd; pending row ci-time); the settling run's length waits for the noise redesign's faster phase path.
+     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time (two before 3fd3bab), the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner in the sign-off run of 647e73a (80 min 47 s) and 3823 to 4828 at reltol 3e-4 in that of de418a3 (90 min 43 s; 123 min 29 s for ec1eddd); with the drawn ring and the flow the clean-clone runs of 94a3f82 and 9af2054 took 75 min 56 s and 68 min 52 s; the settling run's length waits for the noise redesign's faster phase path.
    * - 44
      - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
      - medium
@@ -380,12 +380,12 @@ The relock landing was read against the plan, with the figures of a clean-clone 
      - The loop bench picks its band for 1 GHz whatever N is, so no loop run covers N = 10 (500 MHz).
      - low
      - The band and preset are chosen for N·f_ref, and one loop run at N = 10 is recorded for the datasheet.
-     - ``make loop-n10 CORNER=slow`` (``FVCPLL_N=10``), now. Its one run (22:42 UTC) chose band 3 at 0.558 V and settled at 382.3°, but stopped in the alignment run, whose 60 ns held too few ring cycles at 500 MHz for the counter's first edge. With a 120 ns alignment run (32d7066) the rerun at 01:31 UTC divided by 10 and settled at 382.3°; and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 % (pending row loop-n10 keeps the other corners).
+     - ``make loop-n10 CORNER=slow`` (``FVCPLL_N=10``), now. Its one run (22:42 UTC) chose band 3 at 0.558 V and settled at 382.3°, but stopped in the alignment run, whose 60 ns held too few ring cycles at 500 MHz for the counter's first edge. With a 120 ns alignment run (32d7066) the rerun at 01:31 UTC divided by 10 and settled at 382.3°; and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 %. ``make loop-n10 CORNER=typ`` and ``CORNER=fast`` on 9af2054 (03:39 UTC on 2026-12-23) locked too: band 1 at 0.509 V held at 378.8° from 2.20 µs and band 0 at 0.384 V held at 374.8° from 1.16 µs, output 501.93 and 500.36 MHz, starts +0.693 % and +0.742 % against +0.678 % and +0.822 % predicted (datasheet, Output range).
    * - 58
      - The pending row ci-time and the README's opening still gave figures that the latest clean-clone run had superseded (90 to 124 minutes, and a fast corner that did not hold).
      - low
      - The documents and the pending list follow the latest clean-clone run at each landing.
-     - The README's opening and results and the pending row ci-time name the latest clean-clone run (94a3f82, 23:50 UTC), now.
+     - The README's opening and results and the pending row ci-time name the latest clean-clone run (94a3f82, 23:50 UTC), now. The pending row ci-time went once the landing CI run of 9af2054 passed in 68 min 52 s.
    * - 59
      - A pair slope of 3 µV/° leaves fll_settle at 5.4 to 8.7 µs, because in FLL-only mode the angle swings 280° to 357° after the N step and the pair's error decays at about 18 kHz.
      - high

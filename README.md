@@ -16,7 +16,7 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast. The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The latest clean-clone CI run, of commit 94a3f82, ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml, in 75 min 56 s (doc/notes/loop.md).
+Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The latest clean-clone CI run, of commit 94a3f82, ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml, in 75 min 56 s; the landing CI run of 9af2054 passed in 68 min 52 s (doc/notes/loop.md).
 
 The user guide is doc/datasheet.md.
 
@@ -46,6 +46,8 @@ Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82,
 | prescaler_div2, prescaler_div3 | ≥ 2.66 GHz | 6.0 and 5.0, 4.25 and 3.5, 8.0 and 7.0 GHz | prescaler bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | met: 5.641 ns (slow), 0.110 ns (fast), 0 violations after detailed route, 2641 cells | flow bench |
+
+At N = 10 the loop locked at typ, slow and fast on the extracted ring, held at 378.8°, 382.3° and 374.8° with spurs of −80.3, −74.7 and −68.6 dBc (`make loop-n10`, runs of 01:31 and 03:39 UTC on 2026-12-23, datasheet section Output range).
 
 The drawn ring takes 15004 µm² (signoff/vco.toml, DRC clean, LVS 56 devices and 8 ports). The flow bench has a 45-minute time-out, against the default 30, because one flow run took 2140 CPU-s (1250 s of wall time, 22:32 UTC) before its placement density was lowered to 0.58 (942 CPU-s, 595 s, 22:58 UTC), and in a sign-off run it shares the machine at niceness 5. The closed loop's method, its figures at each corner, the CPU time of each bench and the sign-off runs are in doc/notes/loop.md. Each block's figures at every corner it was run at, with the command and its CPU time, are in its note in doc/notes/.
 

@@ -106,7 +106,19 @@ Untrimmed at code 4 on nominal devices the loop bench's settling runs (94a3f82 r
 | 2, ÷4 | 125 MHz | 250 MHz | 12.5 MHz |
 | 3, off | low | low | |
 
-The loop at N = 10 was run once, at slow on the extracted ring (`make loop-n10 CORNER=slow`, commit 3dc4193, started 22:42 UTC). The ring fit chose band 3 with 500 MHz at V_CTRL = 0.558 V (K_V 1.02 /V, preset code 1, gain code 1), and the settling run held at 382.3° against 385.7° with V_CTRL at 0.5578 V. That first run stopped in its alignment run, whose 60 ns held too few ring cycles at 500 MHz for the counter's first fb edge. With the alignment run at 120 ns (commit 32d7066) the rerun at 01:31 UTC found the feedback divider counting 10 ring cycles at +0.024 % from the fit and settled again at 382.3°, and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 % (review finding 57). Only slow has been run at N = 10 (pending row loop-n10). Until that run passes, N = 10 is covered only by the settling run above, the logic bench's start at fast on the model (94a3f82 run) and vco_fmin. On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
+The loop at N = 10 (500 MHz from 50 MHz) ran on the extracted ring at each corner with `make loop-n10 CORNER=...`: slow on commit 32d7066 (01:31 UTC on 2026-12-23, run N10-slow), typ and fast on commit 9af2054 (03:39 UTC, runs N10-typ and N10-fast, side by side). The ring fit chose the band and preset for 500 MHz. It locked at every corner, with the transistor feedback counter dividing by 10:
+
+| N = 10, extracted ring | typ | slow | fast |
+|---|---|---|---|
+| band, V_CTRL at lock (V), K_V (/V), gain code | 1, 0.509, 1.13, 0 | 3, 0.558, 1.02, 1 | 0, 0.384, 1.36, 0 |
+| held at (°, set 385.7°), from (µs) | 378.8, 2.20 | 382.3, 3.68 | 374.8, 1.16 |
+| ring at the transistor run's start, against the fit's prediction (%) | +0.693, +0.678 | +0.627, +0.587 | +0.742, +0.822 |
+| output over the 230 ns transistor run (MHz) | 501.93 | 501.75 | 500.36 |
+| spur at 12.5 MHz (dBc), ≤ −35 | −80.3 | −74.7 | −68.6 |
+| power (mW), ≤ 16 at typ | 6.21 | 6.13 | 6.65 |
+| model_error_pct, ≤ 20 (unmet as at N = 20) | 65.7 | 22.7 | 56.9 |
+
+At fast 500 MHz lies in band 0 at 0.384 V, below vlo (0.45 V) and 84 mV above the loss-of-lock tap wlo (0.3 V). The first run at slow (22:42 UTC on 2026-12-22) stopped in its alignment run, whose 60 ns held too few ring cycles at 500 MHz for the counter's first fb edge; the alignment run now spans 60·20/N ns (design notes, Loop). On the schematic (run H) the ÷1 output has a duty of 49.0 to 51.0 % and a shortest pulse of 484 to 493 ps against 500 ps over typ, slow, fast and fast_hot, which stays open. Into a kit sg13g2_buf_8 and 150 fF it rises in 54.4, 75.9 and 39.5 ps at typ, slow and fast.
 
 ## Jitter
 
@@ -178,6 +190,8 @@ Area is reported only. The drawn ring takes 15004 µm² in the 94a3f82 run, wher
 | Run | Command and time (UTC) | What it gives |
 |---|---|---|
 | 94a3f82 | `bash .ci/run`, clean clone of 94a3f82, 23:50 on 2026-12-22, 75 min 56 s on 8 cores | every specification row (SIGNOFF OPEN on jitter and model_match), the drawn ring's sign-off (SIGNOFF PASS) and area, the start-up, hop, angle and jitter figures, and all four planted faults caught |
+| N10-slow | `make loop-n10 CORNER=slow`, clone of 32d7066, 01:31 on 2026-12-23 | loop at N = 10, slow |
+| N10-typ, N10-fast | `make loop-n10 CORNER=typ` and `CORNER=fast`, clones of 9af2054, 03:39 on 2026-12-23 | loop at N = 10, typ and fast |
 | B | `bash .ci/run`, clean clone of de418a3, 00:48 on 2026-12-22 | supply_step on the schematic ring |
 | F | `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER --extracted vco`, working tree of 6bffb19, 21:58 on 2026-12-22 | ring at the crossings |
 | G | `python3 -m fvcpll.modelbench --pair`, 05:04 on 2026-12-22 | loop rows with the FVC pair's offset |

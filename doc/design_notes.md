@@ -137,7 +137,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The alignment run waited for the settling run, 440 to 550 CPU-s a corner on the loop bench's serial path (sign-off run of ec1eddd) | It started from the settling run's last snapshot | It starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, so V_CTRL holds on C_C, and runs beside the settling run in a second ngspice process. In the 22:17 UTC runs it found the ring periodic within 0.01 % of the fit at slow, and the transistor runs started within 0.05 % of the predicted start error at every corner |
 | A short deck of both transconductors enabled at the settling run's starting inputs, with their outputs on an ideal source at the starting V_CTRL, read −55 µA and +21 µA on alternate points and a drift over 8 µs | Trap rang on the output node, which the ideal source left with no capacitance | With the gm decks' 1 kΩ and 13 pF between output and source, on the inputs that the ec1eddd runs started from, the deck gave a start-up charge of −20, +49 and −29 fC at typ, slow and fast. Added to the stepped model (a scratch change, not kept), it gave model_error_pct of 32.8, 51.3 and 15.9 % on those runs against 33.1, 50.5 and 15.6 %, so the transconductors' enable does not explain the mismatch, and the model note's earlier reading of about −2 µA for 200 ns at slow is withdrawn |
 | The settling run at fast held in the loop run of 22:17 UTC (held from 2.16 µs) and did not hold in the clean-clone sign-off run of 647e73a started at 23:21 UTC (374.8° at 4 µs, its band 5.2° at 3.24 µs), from the same release snapshot (442 ns) and the same deck | The two preset runs' snapshots differed in the sixth digit (en_p 3.9929e-07 against 3.99289e-07), and the two settling runs parted by up to 4° after 2 µs. At fast ota_phase turns about 7.9 nA into a degree, so nanoamperes of numerical error on V_CTRL walk the angle by degrees. A run at reltol 3e-4 (`python3 -m fvcpll.loop --corner fast --reltol 3e-4 --stop-after-match`, 22:25 UTC) held at 373.2° from 1.20 µs against 374.0° at the default | The preset and settling runs run at reltol 3e-4 (commit de418a3). In its clean-clone sign-off run (00:48 UTC) every corner held (doc/notes/loop.md), and the settling run cost 1478 CPU-s at fast, 2241 at typ and 2607 at slow. The step cap's convergence at that tolerance is still open (pending row settle-step) |
-| The loop at N = 10 at slow (`make loop-n10`, 22:42 UTC) stopped in its alignment run: the transistor feedback divider gave one fb edge in 60 ns while the ring ran 28 cycles | The 60 ns alignment run holds about 30 ring cycles at 500 MHz, and the transistor counter, started from its operating point, gave its first fb edge only at 58.4 ns, after 26 of them | The alignment run spans about 60 ring cycles at any N (120 ns at N = 10, commit 32d7066), because the counter gave its first fb edge after 26 of the 30 cycles of the 60 ns run. In the rerun (01:31 UTC) the counter divided by 10 at +0.024 % from the fit, and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 % |
+| The loop at N = 10 at slow (`make loop-n10`, 22:42 UTC) stopped in its alignment run: the transistor feedback divider gave one fb edge in 60 ns while the ring ran 28 cycles | The 60 ns alignment run holds about 30 ring cycles at 500 MHz, and the transistor counter, started from its operating point, gave its first fb edge only at 58.4 ns, after 26 of them | The alignment run spans about 60 ring cycles at any N (120 ns at N = 10, commit 32d7066), because the counter gave its first fb edge after 26 of the 30 cycles of the 60 ns run. In the rerun (01:31 UTC) the counter divided by 10 at +0.024 % from the fit, and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 %. At typ and fast (03:39 UTC on 2026-12-23, commit 9af2054) it locked too, at 378.8° and 374.8° (datasheet, Output range) |
 
 Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), came later, on the blocks of the sign-off runs of their time.
 
@@ -164,7 +164,7 @@ Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrot
 | The model's angle trajectory matched the settling runs only to 26 % (typ) and 55 to 68 % (slow, fast) | The transistor runs released the preset with the FVCs still starting up, and both transconductors took 0.5 to 2 µs to deliver current after their enable, which the model does at once | The preset run starts from an operating point, and the transconductors come on within 24 to 49 ns of their enable (Transconductors and trim). The match is still open (pending row model_match) |
 | The clean-clone sign-off run of 7d1e7ef (05:26 UTC) ended SIGNOFF FAIL after 110 min 50 s, because the model bench at typ and fast ran past its 30 minutes in the ring noise's kicked run, so bw_fll, bw_pll, pm_fll, pm_pll and jitter printed no value at typ | That commit measured the FVC pair in every model bench (about 160 CPU-s more, the fits 1211 and 1235 CPU-s on the loaded machine) and ran the loop's model-match decks (314 CPU-s a corner with the pair) beside the settling runs, so fifteen processes shared the eight cores in the first half hour. The loop bench at typ took 5683 CPU-s and about 105 minutes | The pair's deck runs only with `--pair`, on the model bench and on the loop bench, and the model-match decks left the settling run's side (beside the transistor run since 3fd3bab) |
 | The CI run of 6bffb19, the drawn ring's landing, ended SIGNOFF FAIL after 73 min 50 s, because the model bench at slow stopped in its ring fit ("no two successive spans of 6 cycles in 30 edges agree within 100 ppm"), so every model row at slow printed no value and the planted C_C fault could catch nothing | The sweep deck's check in ngspice accepted band 6 at 0.8 V on a pair of spans 99 ppm apart by its own interpolation, and Python checked the same pair again on the written waveform and read 101.7 ppm | The deck echoes the edge it accepted, and Python takes that pair's frequency, checking only that both count the same edge. The model bench at slow then ran whole (`signoff sim signoff/fvcpll.toml model --corner slow`, 22:07 UTC, 10.3 minutes, and 22:38 UTC, 7.8 minutes, with the same figures): jitter 38.1 ps, ring at −90.8 dBc/Hz, every other model row met |
-| With that mended, the next CI run would have taken about 80 minutes against 75 | The model bench at slow runs again whole for its planted fault after the spec group, and the loop bench at slow, fit (7 min), preset (5.7 min), settling run and transistor run in series, is the spec group's longest path, about 69 minutes alone (22:00 UTC) | The settling run stops once the angle has held within 2.5° for 24 reference cycles in place of 40 (the lock needs 20), the loop fit runs four points at a time, the model match runs beside the transistor run, the model bench runs its ring noise beside its block decks and its fit four points at a time, and the model and angle benches run at niceness 5, so that the loop's runs keep their cores. The clean-clone CI run of 94a3f82 (23:50 UTC) was then green in 75 min 56 s, still 56 s over, with the settling run at slow at about 80 % of a core beside the niced benches (pending row ci-time) |
+| With that mended, the next CI run would have taken about 80 minutes against 75 | The model bench at slow runs again whole for its planted fault after the spec group, and the loop bench at slow, fit (7 min), preset (5.7 min), settling run and transistor run in series, is the spec group's longest path, about 69 minutes alone (22:00 UTC) | The settling run stops once the angle has held within 2.5° for 24 reference cycles in place of 40 (the lock needs 20), the loop fit runs four points at a time, the model match runs beside the transistor run, the model bench runs its ring noise beside its block decks and its fit four points at a time, and the model and angle benches run at niceness 5, so that the loop's runs keep their cores. The clean-clone CI run of 94a3f82 (23:50 UTC) was then green in 75 min 56 s, still 56 s over, with the settling run at slow at about 80 % of a core beside the niced benches. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s); the spread between the two runs is not traced |
 
 ## Ring start
 

@@ -99,6 +99,10 @@ The model bench at slow on the extracted ring ran whole with `signoff sim signof
 
 At typ the same bench on the extracted ring (`signoff sim signoff/fvcpll.toml model --corner typ`, 20:16 UTC, beside the loop runs of the CI run of d2d11ab) took 812 CPU-s and about 15 minutes of wall time. Every loop row was met but jitter (26.4 ps against 15), and the ring gave −92.55 dBc/Hz at 1 MHz.
 
+## Loop at N = 10
+
+`make loop-n10 CORNER=...` runs the loop bench with FVCPLL_N=10: the ring fit picks the band and preset for 500 MHz, and the alignment run spans 120 ns, about 60 ring cycles. On the extracted ring it locked at all three corners: slow on commit 32d7066 (01:31 UTC on 2026-12-23, 56 minutes alone), typ and fast on commit 9af2054 (03:39 UTC, side by side, about 51 minutes each; CPU-s fit, settling and transistor runs 507, 2227 and 1146 at typ, 689, 1549 and 1357 at fast). Held at 378.8°, 382.3° and 374.8° (typ, slow, fast) in bands 1, 3 and 0; each transistor ring started within 0.08 % of the fit's prediction. The figures of each corner are in the datasheet's section Output range. The make target exits non-zero, because model_match (65.7, 22.7 and 56.9 %) misses at N = 10 as at N = 20.
+
 ## CPU time of each bench
 
 | Bench | typ | slow | fast | Run |
@@ -117,11 +121,9 @@ signoff schedules its jobs in the order of the specification's rows, so with eig
 
 ## Sign-off runs
 
-The clean-clone run of `bash .ci/run` on commit de418a3, started at 00:48 UTC, passed its 242 tests and the lock check, caught all three planted faults (597 s) and ended SIGNOFF FAIL after 90 min 43 s of wall time on 8 cores. Its one failing item outside the pending list was the pending row for lock itself, under which nothing failed any more, because lock was met at typ, slow and fast. That row was removed, and every other item that failed is on the pending list (model_match at slow and fast, jitter and the three flow rows). The spec group took 4808 s, and the loop bench at slow (80 minutes) was its longest job.
+The clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, was green in 75 min 56 s on 8 cores. It passed 275 tests and the lock check. signoff/fvcpll.toml ended SIGNOFF OPEN with only jitter and model_match failing, both on the pending list, and caught its three planted faults (492 s after the spec group's 4022 s). signoff/vco.toml ended SIGNOFF PASS and caught its layout fault. The README's results come from this run. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s); only its result and wall time are on record, not its log.
 
-The clean-clone CI run of commit 6bffb19, the drawn ring's landing, took 73 min 50 s on 8 cores. signoff/fvcpll.toml ended SIGNOFF FAIL, because the model bench at slow stopped in its ring fit. A ring-sweep point that ngspice's own check accepted at 99 ppm read 101.7 ppm against 100 when Python checked it again, so every model row at slow printed no value and the planted C_C fault (vctrl_cc_plates) could not be judged. Since commit 3fd3bab sweeps take the pair that ngspice accepted, and the model bench at slow has since run whole (above). signoff/vco.toml ended SIGNOFF PASS in the same run, with the results below.
-
-| Check, signoff/vco.toml | Result |
+| Check, signoff/vco.toml (94a3f82 run) | Result |
 |---|---|
 | DRC | clean |
 | LVS | match, 56 devices and 8 ports |
@@ -129,9 +131,7 @@ The clean-clone CI run of commit 6bffb19, the drawn ring's landing, took 73 min 
 | planted layout fault | caught by LVS |
 | area | 15004 µm² |
 
-Commit 3fd3bab also shortened the loop bench's serial path, which is the longest path of a sign-off run. The settling run stops after 24 held reference cycles in place of 40 (the lock needs 20), the fit runs four points at a time, and the model-match decks run beside the transistor run.
-
-The clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC, was green in 75 min 56 s on 8 cores, 56 s over the 75 minutes allowed (pending row ci-time). It passed 275 tests and the lock check. signoff/fvcpll.toml ended SIGNOFF OPEN with only jitter and model_match failing, both on the pending list, and caught its three planted faults (492 s after the spec group's 4022 s). signoff/vco.toml ended SIGNOFF PASS and caught its layout fault. The flow bench gave the figures of the README's results.
+The earlier clean-clone runs are superseded by these; the design failures they showed are rows of the design notes, with their causes and fixes.
 
 ## Current on V_CTRL
 

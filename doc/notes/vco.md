@@ -228,7 +228,7 @@ Ring 5 keeps the filter's 1 µs and cuts its resistor to a quarter. It gave −8
 
 - On the extracted ring the crossings hold every row (vco_layout.md), with the 1 GHz point of band 4 at 0.433 V and K_V at 1.23 /V at fast_hot.
 - At fast and fast_hot the 1 GHz point of band 4 lies at 0.470 V, 20 mV inside the window (0.454 V at fast on the extracted ring, vco_layout.md), and band 3 tops out at 980 and 963 MHz.
-- At fast and fast_hot 500 MHz (N = 10) lies in band 0 near 0.40 V, below the window, and no loop run covers N = 10 yet.
+- At fast and fast_hot 500 MHz (N = 10) lies in band 0 near 0.40 V, below vlo (0.45 V). On the extracted ring the loop at N = 10 locked at fast in band 0 at 0.384 V, 84 mV above wlo (`make loop-n10 CORNER=fast`, 03:39 UTC on 2026-12-23, datasheet, Output range); fast_hot was not run at N = 10.
 - K_V at fast is 1.21 /V on this schematic and 1.25 /V on the extracted ring (vco_layout.md), above the 1.2 /V of the band plan, and the loop's bandwidth at fast scales with it.
 - The held operating point of the ring-sweep deck with n1 low still fails at typ, and its convergence turned on a 1 µm change of the output inverter. The loop falls back to it only where the start with n1 at V_DD fails.
 - The loop's ring fit, its alignment run and the core-context sweeps were not rerun on this ring.
