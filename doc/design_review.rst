@@ -295,7 +295,7 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - CI took 77.5 minutes on 8 cores, with the loop at slow at 3459 CPU-s, before the drawn ring's configuration and the flow.
      - medium
      - .ci/run within 60 minutes before the layout and the flow, configurations side by side, fit points side by side, the loop within 50 CPU-minutes a corner.
-     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time (two before 3fd3bab), the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner in the sign-off run of 647e73a (80 min 47 s) and 3823 to 4828 at reltol 3e-4 in that of de418a3 (90 min 43 s; 123 min 29 s for ec1eddd); with the drawn ring and the flow the clean-clone runs of 94a3f82 and 9af2054 took 75 min 56 s and 68 min 52 s; the settling run's length waits for the noise redesign's faster phase path.
+     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time (two before 3fd3bab), the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner in the sign-off run of 647e73a (80 min 47 s) and 3823 to 4828 at reltol 3e-4 in that of de418a3 (90 min 43 s; 123 min 29 s for ec1eddd); with the drawn ring and the flow the clean-clone runs of 94a3f82, 9af2054 and adf7b29 took 75 min 56 s, 68 min 52 s and 72 min 31 s; the settling run's length waits for the noise redesign's faster phase path.
    * - 44
      - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
      - medium
@@ -385,7 +385,7 @@ The relock landing was read against the plan, with the figures of a clean-clone 
      - The pending row ci-time and the README's opening still gave figures that the latest clean-clone run had superseded (90 to 124 minutes, and a fast corner that did not hold).
      - low
      - The documents and the pending list follow the latest clean-clone run at each landing.
-     - The README's opening and results and the pending row ci-time name the latest clean-clone run (94a3f82, 23:50 UTC), now. The pending row ci-time went once the landing CI run of 9af2054 passed in 68 min 52 s.
+     - The README's opening and results and the pending row ci-time name the latest clean-clone run (94a3f82, 23:50 UTC), now. The pending row ci-time went once the landing CI run of 9af2054 passed in 68 min 52 s, and the clean-clone run of adf7b29 (04:32 UTC on 2026-12-23) passed in 72 min 31 s with the same row values.
    * - 59
      - A pair slope of 3 µV/° leaves fll_settle at 5.4 to 8.7 µs, because in FLL-only mode the angle swings 280° to 357° after the N step and the pair's error decays at about 18 kHz.
      - high

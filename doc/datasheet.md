@@ -192,6 +192,7 @@ Area is reported only. The drawn ring takes 15004 µm² in the 94a3f82 run, wher
 | 94a3f82 | `bash .ci/run`, clean clone of 94a3f82, 23:50 on 2026-12-22, 75 min 56 s on 8 cores | every specification row (SIGNOFF OPEN on jitter and model_match), the drawn ring's sign-off (SIGNOFF PASS) and area, the start-up, hop, angle and jitter figures, and all four planted faults caught |
 | N10-slow | `make loop-n10 CORNER=slow`, clone of 32d7066, 01:31 on 2026-12-23 | loop at N = 10, slow |
 | N10-typ, N10-fast | `make loop-n10 CORNER=typ` and `CORNER=fast`, clones of 9af2054, 03:39 on 2026-12-23 | loop at N = 10, typ and fast |
+| adf7b29 | `bash .ci/run`, clean clone of adf7b29, 04:32 on 2026-12-23, 72 min 31 s on 8 cores | the same value for every specification row as the 94a3f82 run, both SIGNOFF lines the same |
 | B | `bash .ci/run`, clean clone of de418a3, 00:48 on 2026-12-22 | supply_step on the schematic ring |
 | F | `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER --extracted vco`, working tree of 6bffb19, 21:58 on 2026-12-22 | ring at the crossings |
 | G | `python3 -m fvcpll.modelbench --pair`, 05:04 on 2026-12-22 | loop rows with the FVC pair's offset |

@@ -121,7 +121,7 @@ signoff schedules its jobs in the order of the specification's rows, so with eig
 
 ## Sign-off runs
 
-The clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, was green in 75 min 56 s on 8 cores. It passed 275 tests and the lock check. signoff/fvcpll.toml ended SIGNOFF OPEN with only jitter and model_match failing, both on the pending list, and caught its three planted faults (492 s after the spec group's 4022 s). signoff/vco.toml ended SIGNOFF PASS and caught its layout fault. The README's results come from this run. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s); only its result and wall time are on record, not its log.
+The clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, was green in 75 min 56 s on 8 cores. It passed 275 tests and the lock check. signoff/fvcpll.toml ended SIGNOFF OPEN with only jitter and model_match failing, both on the pending list, and caught its three planted faults (492 s after the spec group's 4022 s). signoff/vco.toml ended SIGNOFF PASS and caught its layout fault. The README's results come from this run. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s); only its result and wall time are on record, not its log. The clean-clone run of adf7b29, started at 04:32 UTC on 2026-12-23 with nothing else running, was green in 72 min 31 s: 275 tests, the spec group in 3874 s with the same value for every row as the run of 94a3f82, the three planted faults caught in 434 s, and signoff/vco.toml SIGNOFF PASS.
 
 | Check, signoff/vco.toml (94a3f82 run) | Result |
 |---|---|
