@@ -385,7 +385,7 @@ The relock landing was read against the plan, with the figures of a clean-clone 
      - The pending row ci-time and the README's opening still gave figures that the latest clean-clone run had superseded (90 to 124 minutes, and a fast corner that did not hold).
      - low
      - The documents and the pending list follow the latest clean-clone run at each landing.
-     - The README's opening and results and the pending row ci-time name the latest clean-clone run (94a3f82, 23:50 UTC), now. The pending row ci-time went once the landing CI run of 9af2054 passed in 68 min 52 s, and the clean-clone run of adf7b29 (04:32 UTC on 2026-12-23) passed in 72 min 31 s with the same row values.
+     - The README's opening and results name the clean-clone runs of 94a3f82 (23:50 UTC) and adf7b29 (04:32 UTC on 2026-12-23, 72 min 31 s, the same row values), now. The pending row ci-time went once the landing CI run of 9af2054 passed in 68 min 52 s.
    * - 59
      - A pair slope of 3 µV/° leaves fll_settle at 5.4 to 8.7 µs, because in FLL-only mode the angle swings 280° to 357° after the N step and the pair's error decays at about 18 kHz.
      - high

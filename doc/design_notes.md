@@ -137,7 +137,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The alignment run waited for the settling run, 440 to 550 CPU-s a corner on the loop bench's serial path (sign-off run of ec1eddd) | It started from the settling run's last snapshot | It starts from the preset run's end with V_CTRL at the fit's 1 GHz point and both transconductors off, so V_CTRL holds on C_C, and runs beside the settling run in a second ngspice process. In the 22:17 UTC runs it found the ring periodic within 0.01 % of the fit at slow, and the transistor runs started within 0.05 % of the predicted start error at every corner |
 | A short deck of both transconductors enabled at the settling run's starting inputs, with their outputs on an ideal source at the starting V_CTRL, read −55 µA and +21 µA on alternate points and a drift over 8 µs | Trap rang on the output node, which the ideal source left with no capacitance | With the gm decks' 1 kΩ and 13 pF between output and source, on the inputs that the ec1eddd runs started from, the deck gave a start-up charge of −20, +49 and −29 fC at typ, slow and fast. Added to the stepped model (a scratch change, not kept), it gave model_error_pct of 32.8, 51.3 and 15.9 % on those runs against 33.1, 50.5 and 15.6 %, so the transconductors' enable does not explain the mismatch, and the model note's earlier reading of about −2 µA for 200 ns at slow is withdrawn |
 | The settling run at fast held in the loop run of 22:17 UTC (held from 2.16 µs) and did not hold in the clean-clone sign-off run of 647e73a started at 23:21 UTC (374.8° at 4 µs, its band 5.2° at 3.24 µs), from the same release snapshot (442 ns) and the same deck | The two preset runs' snapshots differed in the sixth digit (en_p 3.9929e-07 against 3.99289e-07), and the two settling runs parted by up to 4° after 2 µs. At fast ota_phase turns about 7.9 nA into a degree, so nanoamperes of numerical error on V_CTRL walk the angle by degrees. A run at reltol 3e-4 (`python3 -m fvcpll.loop --corner fast --reltol 3e-4 --stop-after-match`, 22:25 UTC) held at 373.2° from 1.20 µs against 374.0° at the default | The preset and settling runs run at reltol 3e-4 (commit de418a3). In its clean-clone sign-off run (00:48 UTC) every corner held (doc/notes/loop.md), and the settling run cost 1478 CPU-s at fast, 2241 at typ and 2607 at slow. The step cap's convergence at that tolerance is still open (pending row settle-step) |
-| The loop at N = 10 at slow (`make loop-n10`, 22:42 UTC) stopped in its alignment run: the transistor feedback divider gave one fb edge in 60 ns while the ring ran 28 cycles | The 60 ns alignment run holds about 30 ring cycles at 500 MHz, and the transistor counter, started from its operating point, gave its first fb edge only at 58.4 ns, after 26 of them | The alignment run spans about 60 ring cycles at any N (120 ns at N = 10, commit 32d7066), because the counter gave its first fb edge after 26 of the 30 cycles of the 60 ns run. In the rerun (01:31 UTC) the counter divided by 10 at +0.024 % from the fit, and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 %. At typ and fast (03:39 UTC on 2026-12-23, commit 9af2054) it locked too, at 378.8° and 374.8° (datasheet, Output range) |
+| The loop at N = 10 at slow (`make loop-n10`, 22:42 UTC) stopped in its alignment run: the transistor feedback divider gave one fb edge in 60 ns while the ring ran 28 cycles | The 60 ns alignment run holds about 30 ring cycles at 500 MHz, and the transistor counter, started from its operating point, gave its first fb edge only at 58.4 ns, after 26 of them | The alignment run spans about 60 ring cycles at any N (120 ns at N = 10, commit 32d7066). In the rerun (01:31 UTC) the counter divided by 10 at +0.024 % from the fit, and the loop locked at N = 10: held at 382.3° from 3.68 µs, ten fb edges of 10 ring cycles, output 501.75 MHz, ring at the start +0.627 % against +0.587 % predicted, V_CTRL −5.08 mV, spur −74.7 dBc, 6.13 mW, model_error_pct 22.7 %. At typ and fast (03:39 UTC on 2026-12-23, commit 9af2054) it locked too, at 378.8° and 374.8° (datasheet, Output range) |
 
 Hand runs A to D were made by `python3 -m fvcpll.loop --corner CORNER --step STEP --settle-us 4` (A at typ and 100 ps, B at typ and 50 ps, C at slow and D at fast at 100 ps), with xorpd's second capacitor still at 0.94 pF. Hand runs E (50 ps) and F (25 ps) at typ, and G and H (100 and 50 ps with `--reltol 1e-4`), came later, on the blocks of the sign-off runs of their time.
 
