@@ -43,7 +43,7 @@ Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82,
 | spurs | ≤ −35 dBc | met: −68.4, −69.6, −69.9 dBc at 12.5 MHz | loop bench, transistor run's output edges |
 | power | ≤ 16 mW at typ | met: 6.94 mW (6.51 at slow, 7.31 at fast) | loop bench, transistor run |
 | angle_error, angle_error_stretch | ≤ 5°, ≤ 2° | met: at most 1.62° (typ, sample 8), 1.73° (slow, sample 6), 1.28° (fast, sample 5) | angle bench, 10 samples a corner |
-| prescaler_div2, prescaler_div3 | ≥ 2.66 GHz | 6.0 and 5.0, 4.25 and 3.5, 8.0 and 7.0 GHz | prescaler bench |
+| prescaler_div2, prescaler_div3 | ≥ 3.03 GHz | 6.0 and 5.0, 4.25 and 3.5, 8.0 and 7.0 GHz | prescaler bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | met: 5.641 ns (slow), 0.110 ns (fast), 0 violations after detailed route, 2641 cells | flow bench |
 

@@ -164,10 +164,12 @@ Every figure in this table comes from the 94a3f82 run. Its vco, model and loop b
 | angle_error | ≤ 5° | 1.62 | 1.73 | 1.28 | 3.27° | schematic offsets, model trim | met |
 | angle_error_stretch | ≤ 2° | 1.62 | 1.73 | 1.28 | 0.27° | schematic offsets, model trim | met (stretch) |
 | supply_step | ≤ 2.5 µs | 1.28 | 1.88 | 0.80 | 0.62 µs | model | met (stretch) |
-| prescaler_div2 | ≥ 2.66 GHz | 6.0 | 4.25 | 8.0 | 1.59 GHz | schematic | met |
-| prescaler_div3 | ≥ 2.66 GHz | 5.0 | 3.5 | 7.0 | 0.84 GHz | schematic | met |
+| prescaler_div2 | ≥ 3.03 GHz | 6.0 | 4.25 | 8.0 | 1.22 GHz | schematic | met |
+| prescaler_div3 | ≥ 3.03 GHz | 5.0 | 3.5 | 7.0 | 0.47 GHz | schematic | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 25 cases, 0 unknown bits | | | | logic bench around the model | met |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.641 ns (slow), 0.110 ns (fast), 0 | | | 5.641 ns, 0.110 ns, 0 | routed logic, flow bench | met |
+
+prescaler_div2 and prescaler_div3 are the project's own rows: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
 
 The loop bench's ring fit chose band 4, 6 and 4 at typ, slow and fast, with preset codes 3, 1 and 2 and gain codes 1, 1 and 0. Its transistor runs started +0.611, +0.744 and +0.781 % from 1 GHz against +0.587, +0.693 and +0.774 % predicted by the fit.
 

@@ -86,26 +86,26 @@ The counter testbench applies every N from 10 to 20 in one run at 1 GHz, changin
 
 `make crossings` runs benches/prescaler.sp, benches/counter.sp and benches/div2.sp at the four crossings defined in fvcpll/bench.py. Each row below is one run of `build/venv/bin/python -m fvcpll.bench benches/NAME.sp --corner CROSSING` on the present cells, and the CPU time is the user and system time of that command.
 
-The prescaler must count to 1.2 times the VCO's highest frequency at the same crossing. The vco bench gives 1580 MHz at slow_cold and 2649 MHz at fast_hot (see vco.md), and it was not run at the passive crossings. For those the need is bounded from above by a corner that must be faster: fast_hot, with the same passives, supply and temperature, bounds slow_rbcs, and fast, with faster passives and 1.26 V, bounds fast_rwcs (2427 MHz).
+The prescaler and the counter must count to 1.2 times the ring's highest frequency (band 7 at 0.8 V) at the same crossing. On the drawn ring's extraction the vco bench gives 1761, 2482, 2062 and 2042 MHz at slow_cold, fast_hot, slow_rbcs and fast_rwcs (vco_layout.md, Crossings on the extracted ring), so the need is 2.11, 2.98, 2.47 and 2.45 GHz. The prescaler rows of signoff/fvcpll.toml take 1.2 times the highest of the sign-off corners, 2524 MHz at fast, as one bar of 3.03 GHz.
 
 | Prescaler crossing | fmax_div2_ghz | fmax_div3_ghz | Need (GHz) | power_uw_div3_1ghz | CPU time (s) | Row met |
 |---|---|---|---|---|---|---|
-| slow_cold | 4.0 | 3.5 | 1.90 | 46.1 | 77 | yes |
-| fast_hot | 6.5 | 5.75 | 3.18 | 50.3 | 108 | yes |
-| slow_rbcs | 4.25 | 3.5 | at most 3.18 | 47.0 | 74 | yes |
-| fast_rwcs | 6.5 | 5.5 | at most 2.91 | 48.6 | 115 | yes |
+| slow_cold | 4.0 | 3.5 | 2.11 | 46.1 | 77 | yes |
+| fast_hot | 6.5 | 5.75 | 2.98 | 50.3 | 108 | yes |
+| slow_rbcs | 4.25 | 3.5 | 2.47 | 47.0 | 74 | yes |
+| fast_rwcs | 6.5 | 5.5 | 2.45 | 48.6 | 115 | yes |
 
-At slow_cold benches/counter.sp finds no operating point. Gmin and source stepping both fail, and the transient stops with a time step too small at the clock buffer (`xbuf`). The slow_cold row below comes from a copy of the testbench that adds `rshunt=1e12` to its `.option` line and is otherwise unchanged, which is the remedy the vco testbench already uses at ss and −40 °C.
+At slow_cold benches/counter.sp first found no operating point: gmin and source stepping both failed, and the transient stopped with a time step too small at the clock buffer (`xbuf`). The testbench has carried `rshunt=1e12` on its `.option` line since commit 0a5fc16, the remedy the vco testbench already used at ss and −40 °C, and the slow_cold row below comes from a copy that added it.
 
 | Counter crossing | n10 to n20 | n_errors, n_runts | fb_min_width_ps | fmax_ghz | vco_to_fb_ps | power_uw_1ghz | CPU time (s) | Row met |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold, testbench as committed | no operating point | | | | | | 80 | no run |
+| slow_cold, testbench without rshunt | no operating point | | | | | | 80 | no run |
 | slow_cold, copy with rshunt | all exact | 0, 0 | 1951 | 2.41 | 820 | 111 | 489 | yes |
 | fast_hot | all exact | 0, 0 | 1957 | 3.97 | 549 | 123 | 481 | yes |
 | slow_rbcs | all exact | 0, 0 | 1939 | 2.41 | 837 | 113 | 465 | yes |
 | fast_rwcs | all exact | 0, 0 | 1965 | 3.97 | 534 | 118 | 485 | yes |
 
-The counter's fmax_ghz covers 1.2 times the ring at slow_cold, fast_hot and fast_rwcs. At slow_rbcs 2.41 GHz covers a ring up to 2.0 GHz, whereas the ring at slow, which differs only in its passives, reaches 1.81 GHz. Whether the bcs passives speed the ring by more than 11 % is open until the vco bench runs there. Each counter run takes about 8 minutes of CPU time.
+The counter's fmax_ghz covers 1.2 times the extracted ring at slow_cold, fast_hot and fast_rwcs. At slow_rbcs its five bisection steps, 156 MHz apart at the end, left 2.41 GHz against the 2.47 GHz needed. A copy of the testbench without its N sequence bisected on from 2.406 to 2.5625 GHz in four more steps (`python -m fvcpll.bench` on that copy at slow_rbcs, 2026-12-23 06:37 UTC, 124 CPU-s): the pair counts N = 10 and 20 right at 2.484 GHz and fails at 2.494 GHz, so it covers 1.205 times the ring's 2062 MHz there, the thinnest margin of the crossings. Each counter run takes about 8 minutes of CPU time.
 
 | div2 crossing | duty_pct_50mhz | duty_pct_250mhz | fmax_mhz (≥ 250) | tpd_ps | ref_to_r4_ps | CPU time (s) | Row met |
 |---|---|---|---|---|---|---|---|
@@ -128,7 +128,5 @@ No circuit change was needed after the first simulation.
 
 - The prescaler testbench loads the prescaler with a capacitor in place of the counter cell. The counter testbench covers the real pair, but its fmax_ghz is for the pair and not for each modulus.
 - The clock source in every sweep is a kit sg13g2_buf_2 with 50 ps edges. Above about 4 GHz the figure may describe the buffer as much as the divider, but that is well above every need.
-- The VCO's highest frequency at each corner was not available here, so the prescaler limit is judged against 2 GHz at typ and 2.5 GHz at fast. It must be checked against the vco testbench once that exists.
 - The stopped-clock hold of div2 at ff/125 °C was not simulated. The cell is static, so no droop is expected.
-- benches/counter.sp needs `rshunt=1e12` to find its operating point at slow_cold (see Crossings).
 - The counter and div2 have no reset, so the phase of f2 and f4 relative to fb after start-up is arbitrary. This was not checked in a loop run.
