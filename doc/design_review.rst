@@ -295,7 +295,7 @@ The landing that brought the model, the logic, the angle bench and the corners w
      - CI took 77.5 minutes on 8 cores, with the loop at slow at 3459 CPU-s, before the drawn ring's configuration and the flow.
      - medium
      - .ci/run within 60 minutes before the layout and the flow, configurations side by side, fit points side by side, the loop within 50 CPU-minutes a corner.
-     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time (two before 3fd3bab), the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner in the sign-off run of 647e73a (80 min 47 s) and 3823 to 4828 at reltol 3e-4 in that of de418a3 (90 min 43 s; 123 min 29 s for ec1eddd); with the drawn ring and the flow the clean-clone runs of 94a3f82, 9af2054 and adf7b29 took 75 min 56 s, 68 min 52 s and 72 min 31 s; the settling run's length waits for the noise redesign's faster phase path.
+     - .ci/run runs its configurations side by side and starts at least nine sign-off jobs, the fit points run four at a time (two before 3fd3bab), the ring model stands in for the output divider in the settling run (16 % of its CPU), and the alignment run runs beside the settling run, now. Not met: the loop bench took 3989 to 4228 CPU-s a corner in the sign-off run of 647e73a (80 min 47 s) and 3823 to 4828 at reltol 3e-4 in that of de418a3 (90 min 43 s; 123 min 29 s for ec1eddd); with the drawn ring and the flow the clean-clone runs of 94a3f82, 9af2054 and adf7b29 took 75 min 56 s, 68 min 52 s and 72 min 31 s, and that of a343963 47 min 9 s on another host, whose cores ran the same loop decks in about 37 % less CPU time; the settling run's length waits for the noise redesign's faster phase path.
    * - 44
      - model_error_pct is 29.7 % at slow and 41.2 % at fast, because the settling run released the preset while the FVCs were still starting up.
      - medium

@@ -16,13 +16,13 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The clean-clone CI runs of 94a3f82 and adf7b29 ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml (Results).
+Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The clean-clone CI runs of 94a3f82, adf7b29 and a343963 ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml (Results).
 
 The user guide is doc/datasheet.md.
 
 ## Results
 
-Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, unless its row names another run. The vco, model and loop benches there simulate the drawn ring's extraction with its fingers merged (make extract), and every other block from its schematic; the model rows come from the phase-domain model fitted on those runs. Unmet rows are marked as unmet. That run ended SIGNOFF OPEN for signoff/fvcpll.toml, with only jitter and model_match open, and SIGNOFF PASS for signoff/vco.toml, caught all four planted faults and took 75 min 56 s of wall time on 8 cores. The clean-clone run of adf7b29, started at 04:32 UTC on 2026-12-23, printed the same value for every row of the table below, caught the same faults and took 72 min 31 s.
+Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, unless its row names another run. The vco, model and loop benches there simulate the drawn ring's extraction with its fingers merged (make extract), and every other block from its schematic; the model rows come from the phase-domain model fitted on those runs. Unmet rows are marked as unmet. That run ended SIGNOFF OPEN for signoff/fvcpll.toml, with only jitter and model_match open, and SIGNOFF PASS for signoff/vco.toml, caught all four planted faults and took 75 min 56 s of wall time on 8 cores. The clean-clone runs of adf7b29 (04:32 UTC on 2026-12-23, 72 min 31 s) and a343963 (06:41 UTC, with the prescaler rows at their present bar, 47 min 9 s on another host of 8 cores, where the same loop decks took about 37 % less CPU time) printed the same value for every row of the table below and caught the same faults.
 
 | Row | Limit | Figure (typ, slow, fast) | Run |
 |---|---|---|---|

@@ -169,7 +169,7 @@ Every figure in this table comes from the 94a3f82 run. Its vco, model and loop b
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 25 cases, 0 unknown bits | | | | logic bench around the model | met |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.641 ns (slow), 0.110 ns (fast), 0 | | | 5.641 ns, 0.110 ns, 0 | routed logic, flow bench | met |
 
-prescaler_div2 and prescaler_div3 are the project's own rows: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
+prescaler_div2 and prescaler_div3 are the project's own rows: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz, and the a343963 run against 3.03 GHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
 
 The loop bench's ring fit chose band 4, 6 and 4 at typ, slow and fast, with preset codes 3, 1 and 2 and gain codes 1, 1 and 0. Its transistor runs started +0.611, +0.744 and +0.781 % from 1 GHz against +0.587, +0.693 and +0.774 % predicted by the fit.
 
@@ -195,6 +195,7 @@ Area is reported only. The drawn ring takes 15004 µm² in the 94a3f82 run, wher
 | N10-slow | `make loop-n10 CORNER=slow`, clone of 32d7066, 01:31 on 2026-12-23 | loop at N = 10, slow |
 | N10-typ, N10-fast | `make loop-n10 CORNER=typ` and `CORNER=fast`, clones of 9af2054, 03:39 on 2026-12-23 | loop at N = 10, typ and fast |
 | adf7b29 | `bash .ci/run`, clean clone of adf7b29, 04:32 on 2026-12-23, 72 min 31 s on 8 cores | the same value for every specification row as the 94a3f82 run, both SIGNOFF lines the same |
+| a343963 | `bash .ci/run`, clean clone of a343963, 06:41 on 2026-12-23, 47 min 9 s on 8 cores | the same value for every specification row as the 94a3f82 run, the prescaler rows judged against 3.03 GHz, both SIGNOFF lines the same |
 | B | `bash .ci/run`, clean clone of de418a3, 00:48 on 2026-12-22 | supply_step on the schematic ring |
 | F | `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER --extracted vco`, working tree of 6bffb19, 21:58 on 2026-12-22 | ring at the crossings |
 | G | `python3 -m fvcpll.modelbench --pair`, 05:04 on 2026-12-22 | loop rows with the FVC pair's offset |

@@ -164,7 +164,7 @@ Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrot
 | The model's angle trajectory matched the settling runs only to 26 % (typ) and 55 to 68 % (slow, fast) | The transistor runs released the preset with the FVCs still starting up, and both transconductors took 0.5 to 2 µs to deliver current after their enable, which the model does at once | The preset run starts from an operating point, and the transconductors come on within 24 to 49 ns of their enable (Transconductors and trim). The match is still open (pending row model_match) |
 | The clean-clone sign-off run of 7d1e7ef (05:26 UTC) ended SIGNOFF FAIL after 110 min 50 s, because the model bench at typ and fast ran past its 30 minutes in the ring noise's kicked run, so bw_fll, bw_pll, pm_fll, pm_pll and jitter printed no value at typ | That commit measured the FVC pair in every model bench (about 160 CPU-s more, the fits 1211 and 1235 CPU-s on the loaded machine) and ran the loop's model-match decks (314 CPU-s a corner with the pair) beside the settling runs, so fifteen processes shared the eight cores in the first half hour. The loop bench at typ took 5683 CPU-s and about 105 minutes | The pair's deck runs only with `--pair`, on the model bench and on the loop bench, and the model-match decks left the settling run's side (beside the transistor run since 3fd3bab) |
 | The CI run of 6bffb19, the drawn ring's landing, ended SIGNOFF FAIL after 73 min 50 s, because the model bench at slow stopped in its ring fit ("no two successive spans of 6 cycles in 30 edges agree within 100 ppm"), so every model row at slow printed no value and the planted C_C fault could catch nothing | The sweep deck's check in ngspice accepted band 6 at 0.8 V on a pair of spans 99 ppm apart by its own interpolation, and Python checked the same pair again on the written waveform and read 101.7 ppm | The deck echoes the edge it accepted, and Python takes that pair's frequency, checking only that both count the same edge. The model bench at slow then ran whole (`signoff sim signoff/fvcpll.toml model --corner slow`, 22:07 UTC, 10.3 minutes, and 22:38 UTC, 7.8 minutes, with the same figures): jitter 38.1 ps, ring at −90.8 dBc/Hz, every other model row met |
-| With that mended, the next CI run would have taken about 80 minutes against 75 | The model bench at slow runs again whole for its planted fault after the spec group, and the loop bench at slow, fit (7 min), preset (5.7 min), settling run and transistor run in series, is the spec group's longest path, about 69 minutes alone (22:00 UTC) | The settling run stops once the angle has held within 2.5° for 24 reference cycles in place of 40 (the lock needs 20), the loop fit runs four points at a time, the model match runs beside the transistor run, the model bench runs its ring noise beside its block decks and its fit four points at a time, and the model and angle benches run at niceness 5, so that the loop's runs keep their cores. The clean-clone CI run of 94a3f82 (23:50 UTC) was then green in 75 min 56 s, still 56 s over, with the settling run at slow at about 80 % of a core beside the niced benches. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s) and the clean-clone run of adf7b29 (04:32 UTC) in 72 min 31 s; the spread between the runs is not traced |
+| With that mended, the next CI run would have taken about 80 minutes against 75 | The model bench at slow runs again whole for its planted fault after the spec group, and the loop bench at slow, fit (7 min), preset (5.7 min), settling run and transistor run in series, is the spec group's longest path, about 69 minutes alone (22:00 UTC) | The settling run stops once the angle has held within 2.5° for 24 reference cycles in place of 40 (the lock needs 20), the loop fit runs four points at a time, the model match runs beside the transistor run, the model bench runs its ring noise beside its block decks and its fit four points at a time, and the model and angle benches run at niceness 5, so that the loop's runs keep their cores. The clean-clone CI run of 94a3f82 (23:50 UTC) was then green in 75 min 56 s, still 56 s over, with the settling run at slow at about 80 % of a core beside the niced benches. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s) and the clean-clone run of adf7b29 (04:32 UTC) in 72 min 31 s. The clean-clone run of a343963 took 47 min 9 s on another host, whose cores ran the same loop decks in about 37 % less CPU time; the spread between the first three runs is not traced |
 
 ## Ring start
 

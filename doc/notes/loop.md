@@ -108,6 +108,7 @@ At typ the same bench on the extracted ring (`signoff sim signoff/fvcpll.toml mo
 | Bench | typ | slow | fast | Run |
 |---|---|---|---|---|
 | loop, extracted ring | 4464 | 4496 | 4078 | CI run of 94a3f82 |
+| loop, extracted ring | 2788 | 2858 | 2566 | CI run of a343963, another host |
 | model, schematic ring | 1344 | 1008 | 1373 | sign-off run of 647e73a |
 | model, extracted ring | 812 | 876 | | 20:16 UTC (typ) and 22:38 UTC (slow) runs above |
 | vco | 933 | 961 | 1164 | hand runs of the vco bench on commit 853b3ab |
@@ -119,9 +120,11 @@ The benches simulate the drawn ring's extraction with its parallel fingers merge
 
 signoff schedules its jobs in the order of the specification's rows, so with eight jobs the loop at fast started only when the first bench ended. .ci/run therefore asks for at least nine, so that the three loop corners start in the first wave. Since commit 3fd3bab the model and angle benches run at niceness 5, so that in a sign-off run the loop bench's runs keep their cores. The model bench also runs its ring noise beside its block decks and its ring fit four points at a time.
 
+ngspice's KLU solver (`option klu`) was tried as a way to shorten the loop's serial path, on copies of two decks of a loop bench run at typ on commit dc0d9a0 (06:33 UTC on 2026-12-23), each pair side by side: the preset deck cut to 60 ns took 52.0 CPU-s with KLU against 46.3 with Sparse 1.3, and a band deck of the ring fit 24.5 against 25.3 CPU-s, with the same V_CTRL to six digits and the same period. The PSP device evaluations, not the matrix solve, set the time, so the benches keep Sparse 1.3.
+
 ## Sign-off runs
 
-The clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, was green in 75 min 56 s on 8 cores. It passed 275 tests and the lock check. signoff/fvcpll.toml ended SIGNOFF OPEN with only jitter and model_match failing, both on the pending list, and caught its three planted faults (492 s after the spec group's 4022 s). signoff/vco.toml ended SIGNOFF PASS and caught its layout fault. The README's results come from this run. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s); only its result and wall time are on record, not its log. The clean-clone run of adf7b29, started at 04:32 UTC on 2026-12-23 with nothing else running, was green in 72 min 31 s: 275 tests, the spec group in 3874 s with the same value for every row as the run of 94a3f82, the three planted faults caught in 434 s, and signoff/vco.toml SIGNOFF PASS.
+The clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, was green in 75 min 56 s on 8 cores. It passed 275 tests and the lock check. signoff/fvcpll.toml ended SIGNOFF OPEN with only jitter and model_match failing, both on the pending list, and caught its three planted faults (492 s after the spec group's 4022 s). signoff/vco.toml ended SIGNOFF PASS and caught its layout fault. The README's results come from this run. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s); only its result and wall time are on record, not its log. The clean-clone run of adf7b29, started at 04:32 UTC on 2026-12-23 with nothing else running, was green in 72 min 31 s: 275 tests, the spec group in 3874 s with the same value for every row as the run of 94a3f82, the three planted faults caught in 434 s, and signoff/vco.toml SIGNOFF PASS. The clean-clone run of a343963, started at 06:41 UTC with the prescaler rows at 3.03 GHz, was green in 47 min 9 s with the same value for every row: the spec group in 2543 s, the faults in 251 s. Its loop bench took 361, 1562, 805 and 60 CPU-s at typ (fit, preset and settling, alignment and transistor, model match), 384, 1667, 754 and 53 at slow and 349, 1150, 1010 and 57 at fast, about 37 % less than the same decks in the 94a3f82 run, on another host of 8 cores; the wall time follows the host.
 
 | Check, signoff/vco.toml (94a3f82 run) | Result |
 |---|---|
