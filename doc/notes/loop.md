@@ -120,7 +120,7 @@ The benches simulate the drawn ring's extraction with its parallel fingers merge
 
 signoff schedules its jobs in the order of the specification's rows, so with eight jobs the loop at fast started only when the first bench ended. .ci/run therefore asks for at least nine, so that the three loop corners start in the first wave. Since commit 3fd3bab the model and angle benches run at niceness 5, so that in a sign-off run the loop bench's runs keep their cores. The model bench also runs its ring noise beside its block decks and its ring fit four points at a time.
 
-ngspice's KLU solver (`option klu`) was tried as a way to shorten the loop's serial path, on copies of two decks of a loop bench run at typ on commit dc0d9a0 (06:33 UTC on 2026-12-23), each pair side by side: the preset deck cut to 60 ns took 52.0 CPU-s with KLU against 46.3 with Sparse 1.3, and a band deck of the ring fit 24.5 against 25.3 CPU-s, with the same V_CTRL to six digits and the same period. The PSP device evaluations, not the matrix solve, set the time, so the benches keep Sparse 1.3.
+ngspice's KLU solver (`option klu`) was tried as a way to shorten the loop's serial path, on copies of two decks written by a loop bench run at typ on commit dc0d9a0 (06:33 UTC on 2026-12-23, stopped once its preset deck was written), each pair side by side: the preset deck cut to 60 ns took 52.0 CPU-s with KLU against 46.3 with Sparse 1.3, and a band deck of the ring fit 24.5 against 25.3 CPU-s, with the same V_CTRL to six digits and the same period. The PSP device evaluations, not the matrix solve, set the time, so the benches keep Sparse 1.3.
 
 ## Sign-off runs
 
