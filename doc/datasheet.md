@@ -149,10 +149,10 @@ Every figure in this table comes from the 94a3f82 run. Its vco, model and loop b
 | vco_fmax | ≥ 1000 MHz | 2093.5 | 1725.8 | 2524.4 | 725.8 MHz | extracted layout | met |
 | vco_overlap | ≥ 5 % | 18.2 | 14.4 | 21.7 | 9.4 % | extracted layout | met |
 | vco_fmax, drawn ring's sign-off | ≥ 1000 MHz | 2011.6 | 1659.3 | 2424.6 | 659.3 MHz | extracted layout, Magic's netlist | met |
-| bw_fll | 0.4 to 1.5 MHz | 1.085 | 0.612 | 1.427 | 0.073 MHz | model | met |
+| bw_fll | 0.4 to 1.5 MHz | 1.085 | 0.612 | 1.427 | 0.073 MHz | model | met at typ, slow and fast, fails at ff and 125 °C (FVC transfer, pending) |
 | bw_pll | 0.4 to 1.5 MHz | 0.980 | 0.491 | 1.325 | 0.091 MHz | model | met |
 | pm_fll | ≥ 50° | 72.9 | 77.8 | 69.1 | 19.1° | model | met |
-| pm_pll | ≥ 50° | 69.1 | 58.9 | 67.1 | 8.9° | model | met |
+| pm_pll | ≥ 50° | 69.1 | 58.9 | 67.1 | 8.9° | model | met at typ, slow and fast, fails at ff and 125 °C (FVC transfer, pending) |
 | fll_settle | ≤ 3 µs at slow | | 1.24 | | 1.76 µs | model | met, see below |
 | pll_settle | ≤ 15 µs at slow | | 10.72 | | 4.28 µs | model | met, see below |
 | jitter | ≤ 15 ps | 26.4 | 38.1 | 23.3 | −23.1 ps | model | unmet, pending |
@@ -177,7 +177,7 @@ The spur row is the 12.5 MHz tone of the transistor run's output edges. The sett
 
 The model leaves out the FVC pair's offset against the angle, with which (run G, schematic ring) fll_settle is 4.2 µs at slow and band 6 does not settle at code 7. On the schematic ring (run B) supply_step was missed at slow with 3.32 µs.
 
-On the merged extraction the ring also covers its range at the four crossings, all at 1.14 V (run F).
+On the merged extraction the ring also covers its range at the four crossings, all at 1.14 V (run F). At ff and 125 °C the loop's margin in PLL mode and its bandwidth in FLL-only mode fail, because the FVC locks in its clip there.
 
 | Ring, extracted | slow_cold | fast_hot | slow_rbcs | fast_rwcs |
 |---|---|---|---|---|
