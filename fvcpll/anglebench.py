@@ -112,8 +112,9 @@ def pair_at(offsets, theta_deg):
 
 
 def trim_current(params, trim, code=1):
+    """itrim's current into V_CTRL for a TRIM register value."""
     _, gm_p = params.gain(code)
-    return trim * params.itrim_lsb_a * gm_p / params.gm_p[1]
+    return params.itrim_sign * trim * params.itrim_lsb_a * gm_p / params.gm_p[1]
 
 
 def lock_error_deg(params, offsets, code, trim, gain_code=1):
@@ -154,7 +155,7 @@ class OffsetLoop(model.Loop):
 
     def _ota_phase_lsb(self):
         p = self.params
-        return p.gm_p[1] * self.offsets.ota_phase_v[self.angle_code] / (p.itrim_lsb_a * self.vdd_scale)
+        return p.gm_p[1] * self.offsets.ota_phase_v[self.angle_code] / (p.itrim_sign * p.itrim_lsb_a * self.vdd_scale)
 
     def _piece(self, dt, edges):
         p = self.params

@@ -10,11 +10,14 @@ import sys
 import time
 from pathlib import Path
 
+from fvcpll import senses
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl" / "pll_ctrl.sv"
 CASES = ROOT / "tests" / "logic"
 RESET_TB = CASES / "reset_tb.sv"
 TEST_MODULE = "pll_ctrl_cases"
+START_PREFIX = "start_"
 
 
 def case_names():
@@ -61,7 +64,20 @@ def synthesis(folder):
     return 0 if passed else 1
 
 
-def build_and_run(folder, testcase=None):
+def transistor_senses():
+    """The comparator's and itrim's senses from the core's cells at the corner that signoff gives."""
+    found = senses.measure("typ")
+    for select, sense in enumerate(found["cmp_senses"]):
+        print(f"cmp_sense_select{select} = {sense}")
+    print(f"itrim_sign = {found['itrim_sign']}")
+    print(f"itrim_plus256_ua = {found['itrim_current_a'] * 1e6:.4f}")
+    wrong = senses.mismatches(found)
+    print(f"model senses unlike the transistors: {', '.join(wrong) or 'none'}", flush=True)
+    print(f"sense_mismatches = {len(wrong)}")
+    return dict(cmp_senses=senses.model_senses(found), itrim_sign=found["itrim_sign"])
+
+
+def build_and_run(folder, sensed, testcase=None):
     """Cocotb on Icarus in a child process, so that a crash ends in a non-zero code."""
     need("iverilog")
     results = folder / "results.jsonl"
@@ -69,7 +85,7 @@ def build_and_run(folder, testcase=None):
     child = [sys.executable, "-m", "fvcpll.logicbench", "--child", str(folder)]
     if testcase:
         child += ["--case", testcase]
-    env = dict(os.environ, LOGIC_RESULTS=str(results), OMP_NUM_THREADS="1",
+    env = dict(os.environ, LOGIC_RESULTS=str(results), LOGIC_SENSES=json.dumps(sensed), OMP_NUM_THREADS="1",
                PYTHONPATH=os.pathsep.join([str(ROOT), str(CASES), os.environ.get("PYTHONPATH", "")]))
     log = folder / "cocotb.log"
     with open(log, "w") as handle:
@@ -107,17 +123,24 @@ def main():
 
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    os.environ.setdefault("SIGNOFF_DIR", str(folder))
     started = time.process_time()
 
     print("reset test, reference held off for 1 us", flush=True)
     unknowns = reset_test(folder)
+
+    print("comparator and trim senses on transistors", flush=True)
+    try:
+        sensed = transistor_senses()
+    except senses.SenseError as err:
+        raise SystemExit(f"logicbench: {err}")
 
     print("synthesis in Yosys", flush=True)
     synthesis_failures = synthesis(folder)
 
     names = [args.case] if args.case else case_names()
     print(f"cases around the model: {len(names)}", flush=True)
-    code, records = build_and_run(folder, args.case)
+    code, records = build_and_run(folder, sensed, args.case)
     done = {record["case"] for record in records}
     failures = synthesis_failures + sum(not record["passed"] for record in records)
     # a case that printed nothing crashed or never ran
@@ -126,10 +149,16 @@ def main():
         print(f"{missing} case(s) left no result; see {folder / 'cocotb.log'}", flush=True)
         failures += missing
 
+    starts = [name for name in names if name.startswith(START_PREFIX)]
+    start_failures = sum(not record["passed"] for record in records if record["case"].startswith(START_PREFIX))
+    start_failures += max(0, len(starts) - sum(record["case"].startswith(START_PREFIX) for record in records))
+
     own = time.process_time() - started
     usage = os.times()
     print(f"cases = {1 + max(len(names), len(records))}")
     print(f"failures = {failures}")
+    print(f"start_cases = {len(starts)}")
+    print(f"start_failures = {start_failures}")
     print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {usage.children_user + usage.children_system + own:.1f}")
     if code != 0 or missing > 0 or not done:

@@ -97,6 +97,11 @@ class Params:
     # kick their shared ramp gate line, so it moves with the angle); empty where not measured
     pair_angles_deg: tuple = ()
     pair_offsets_v: tuple = ()
+    # Decision of each comparator select, +1 where it is high with its first input above its
+    # second (vf over vr, V_LF over V_REF, V_CTRL over wlo and over whi, vr over the ramp tap),
+    # and the sign of itrim's current into V_CTRL for a positive TRIM register, which sinks
+    cmp_senses: tuple = (1, 1, 1, 1, 1)
+    itrim_sign: int = -1
     # overrides for logic bench cases
     fvc_offset_v: float = 0.0
     drift_a_per_s: float = 0.0
@@ -138,6 +143,10 @@ class Params:
             raise ModelError("fvc_noise_v must be finite and not negative")
         if len(self.rc_poles_hz) != 2 or not all(p > 0 for p in self.rc_poles_hz):
             raise ModelError("rc_poles_hz needs two positive poles")
+        if len(self.cmp_senses) != 5 or any(sense not in (1, -1) for sense in self.cmp_senses):
+            raise ModelError("cmp_senses needs +1 or -1 for each of the five selects")
+        if self.itrim_sign not in (1, -1):
+            raise ModelError(f"itrim_sign must be +1 or -1, not {self.itrim_sign!r}")
         angles = np.asarray(self.pair_angles_deg, dtype=float)
         offsets = np.asarray(self.pair_offsets_v, dtype=float)
         if angles.shape != offsets.shape or angles.ndim != 1 or angles.size == 1:
@@ -519,12 +528,12 @@ class Loop:
         return value
 
     def compare(self, select):
-        """One comparator decision, +1 or -1."""
+        """One comparator decision, +1 (high) or -1, in the circuit's sense of that select."""
         p = self.params
         vdd = self._vdd()
         vf = self.vf_held + p.fvc_offset_v + p.pair_offset(self.angle_deg())
         if select == 0:
-            x = self.vr_held - vf
+            x = vf - self.vr_held
         elif select == 1:
             x = self.state[3] - self.state[4]
         elif select == 2:
@@ -536,7 +545,7 @@ class Loop:
         else:
             raise ModelError(f"comparator select {select} outside 0 to 4")
         x += p.cmp_offset_v + p.cmp_noise_v * self.rng.standard_normal()
-        return 1 if x > 0 else -1
+        return p.cmp_senses[select] if x > 0 else -p.cmp_senses[select]
 
     # stepping
 
@@ -583,7 +592,7 @@ class Loop:
         if self.en_p:
             limit = p.i_max_p * scale_p
             current += limit * math.tanh(gm_p * (mean[1] - self._vref()) / limit)
-        current += self.trim * p.itrim_lsb_a * scale_p * self.vdd_scale
+        current += p.itrim_sign * self.trim * p.itrim_lsb_a * scale_p * self.vdd_scale
 
         v_start = self.vctrl
         if self.preset:

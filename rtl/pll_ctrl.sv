@@ -548,8 +548,8 @@ module pll_ctrl (
                             end
                         end else if (phase == 2'd2) begin
                             if (dec_done) begin
-                                // drop the bit when vr lies above vf (ring too fast)
-                                if (dec_high) band_reg[2 - step[1:0]] <= 1'b0;
+                                // drop the bit when vf lies below vr (ring too fast)
+                                if (!dec_high) band_reg[2 - step[1:0]] <= 1'b0;
                                 if (step == 4'd2) begin
                                     phase <= 2'd3;
                                 end else begin
@@ -707,9 +707,10 @@ module pll_ctrl (
                                 phase     <= 2'd1;
                             end
                         end else if (dec_done) begin
-                            // add trim current when V_LF lies above V_REF
-                            trim_reg  <= trim_clamp(dec_high ? 11'(trim_reg) + 11'(trim_step)
-                                                             : 11'(trim_reg) - 11'(trim_step));
+                            // source more trim current when V_LF lies above V_REF
+                            // A positive TRIM sinks from V_CTRL, so the register steps down.
+                            trim_reg  <= trim_clamp(dec_high ? 11'(trim_reg) - 11'(trim_step)
+                                                             : 11'(trim_reg) + 11'(trim_step));
                             trim_step <= trim_step >> 1;
                             timer     <= 11'(TRIM_SETTLE);
                             phase     <= 2'd0;
@@ -813,7 +814,7 @@ module pll_ctrl (
                             end
                         end else if (phase == 2'd1) begin
                             if (dec_done) begin
-                                trim_reg  <= trim_clamp(dec_high ? 11'(trim_reg) + 11'sd1 : 11'(trim_reg) - 11'sd1);
+                                trim_reg  <= trim_clamp(dec_high ? 11'(trim_reg) - 11'sd1 : 11'(trim_reg) + 11'sd1);
                                 dec_start <= 1'b1;
                                 dec_sel   <= SEL_WLO;
                                 phase     <= 2'd2;

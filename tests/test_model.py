@@ -159,7 +159,7 @@ def test_pll_holds_the_programmed_angle_at_every_code():
 
 
 def test_trim_moves_the_angle_by_its_lsb():
-    # 100 LSB of 0.75 degrees must move the angle by 75 degrees against the phase path
+    # 100 LSB of 0.75 degrees sink from V_CTRL, so the phase path sources it back 75 degrees later
     p = ideal_params()
     vctrl = p.lock_vctrl(5, 20 * p.f_ref)
     theta = model.theta_set(4)
@@ -167,8 +167,7 @@ def test_trim_moves_the_angle_by_its_lsb():
     _, trimmed, _ = model.simulate(p, 30e-6, vctrl, theta, 5, "pll", 20, trim=100)
     moved = trimmed[-1] - plain[-1]
     say(f"100 LSB moved the angle by {moved:.2f} deg")
-    assert moved == pytest.approx(-75.0, rel=0.03)
-
+    assert moved == pytest.approx(75.0, rel=0.03)
 
 
 def sine_pair(amplitude=3e-3, points=16):
@@ -347,3 +346,37 @@ def test_ring_fit_walks_to_the_bands_that_lock(monkeypatch):
     assert sum(calls) <= 16
     for b in locking:
         assert ring["table"][b][modelbench.GRID_V.index(0.55)] == pytest.approx(1.2 * plan.ring(b, 0.55), rel=1e-3)
+
+
+def test_comparator_follows_the_circuit_sense():
+    p = dataclasses.replace(model.corner_defaults("typ"), cmp_noise_v=0.0)
+    loop = model.Loop(p, n=20, band=5)
+    # the FVC pair decides high with vf above vr, that is with the ring too slow
+    loop.vf_held, loop.vr_held = 0.565, 0.560
+    assert loop.compare(0) == 1
+    loop.vf_held, loop.vr_held = 0.555, 0.560
+    assert loop.compare(0) == -1
+    # an inverted select flips that decision alone
+    flipped = model.Loop(dataclasses.replace(p, cmp_senses=(-1, 1, 1, 1, 1)), n=20, band=5)
+    flipped.vf_held, flipped.vr_held = 0.555, 0.560
+    assert flipped.compare(0) == 1
+
+
+def test_positive_trim_sinks_from_vctrl():
+    p = dataclasses.replace(model.corner_defaults("typ"), sample_noise=False)
+    moves = []
+    for trim in (100, -100):
+        loop = model.Loop(p, n=20, band=5, vctrl=0.55, angle_deg=0.0)
+        loop.trim = trim
+        loop.advance(1e-6)
+        moves.append(loop.vctrl - 0.55)
+    # 100 LSB of about 7.5 nA on 20 pF move V_CTRL by about 37 mV in 1 us
+    assert moves[0] == pytest.approx(-0.037, rel=0.2)
+    assert moves[1] == pytest.approx(0.037, rel=0.2)
+
+
+@pytest.mark.parametrize("change", [dict(cmp_senses=(1, 1, 1, 1)), dict(cmp_senses=(1, 0, 1, 1, 1)),
+                                    dict(itrim_sign=0), dict(itrim_sign=2)])
+def test_garbled_senses_are_refused(change):
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(model.corner_defaults("typ"), **change)

@@ -28,6 +28,8 @@ STATE_NAMES = ("idle", "bias", "ramp", "band", "fll", "window", "gain_lo", "gain
                "angle", "final", "run", "hop", "fail")
 
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
+# The comparator's and itrim's senses from the logic bench's transistor run, else the model's
+SENSES = json.loads(os.environ.get("LOGIC_SENSES", "{}"))
 gain_records = {}
 
 
@@ -54,7 +56,8 @@ class Harness:
         self.dut = dut
         self.name = name
         params = model.corner_defaults(corner)
-        self.params = dataclasses.replace(params, **overrides) if overrides else params
+        senses = dict(cmp_senses=tuple(SENSES["cmp_senses"]), itrim_sign=SENSES["itrim_sign"]) if SENSES else {}
+        self.params = dataclasses.replace(params, **senses, **overrides)
         self.n = n
         self.angle_deg = angle_deg
         self.failures = []
@@ -296,27 +299,55 @@ async def record_start(bench, taken, n, angle=4):
 
 # cases
 
-async def start_case(dut, corner, n):
-    bench, taken = await normal_start(dut, f"start_{corner}_n{n}", corner, n)
+async def start_case(dut, corner, n, offset=0.0):
+    name = f"start_{corner}_n{n}" + (f"_{offset * 1e3:+.0f}mv" if offset else "")
+    bench, taken = await normal_start(dut, name, corner, n, fvc_offset_v=offset)
     band, gain = await record_start(bench, taken, n)
     bench.note("steps entered at (us): " + bench.timeline())
-    gain_records[corner] = (bench.params, band, n, gain)
+    if not offset:
+        gain_records[corner] = (bench.params, band, n, gain)
     bench.finish()
 
 
 @cocotb.test()
-async def start_typ(dut):
+async def start_typ_n10(dut):
+    await start_case(dut, "typ", 10)
+
+
+@cocotb.test()
+async def start_slow_n10(dut):
+    await start_case(dut, "slow", 10)
+
+
+@cocotb.test()
+async def start_fast_n10(dut):
+    await start_case(dut, "fast", 10)
+
+
+# N = 20 last at each corner, so the gain check reads those bands
+@cocotb.test()
+async def start_typ_n20(dut):
     await start_case(dut, "typ", 20)
 
 
 @cocotb.test()
-async def start_slow(dut):
+async def start_slow_n20(dut):
     await start_case(dut, "slow", 20)
 
 
 @cocotb.test()
-async def start_fast(dut):
-    await start_case(dut, "fast", 10)
+async def start_fast_n20(dut):
+    await start_case(dut, "fast", 20)
+
+
+@cocotb.test()
+async def start_typ_n20_offset_plus(dut):
+    await start_case(dut, "typ", 20, 3e-3)
+
+
+@cocotb.test()
+async def start_typ_n20_offset_minus(dut):
+    await start_case(dut, "typ", 20, -3e-3)
 
 
 @cocotb.test()
@@ -333,26 +364,46 @@ async def gain_code_matches_model(dut):
     bench.finish()
 
 
-async def fll_offset_case(dut, offset):
-    name = f"fll_offset_{'plus' if offset > 0 else 'minus'}3mv"
-    bench, taken = await normal_start(dut, name, "typ", 20, mode_pll=False, fvc_offset_v=offset)
+async def fll_start_case(dut, corner, offset):
+    name = f"start_fll_{corner}_n20" + (f"_{offset * 1e3:+.0f}mv" if offset else "")
+    bench, taken = await normal_start(dut, name, corner, 20, mode_pll=False, fvc_offset_v=offset)
     if taken is not None:
+        locked_at = bench.model_time() * 1e6
         await bench.wait_us(20)
         error = bench.frequency_error(20)
+        status = await bench.status()
+        bench.check(status & (CAL_FAIL | LOST) == 0, f"status {status:#04x}")
         bench.check(abs(error) < FLL_ERROR_LIMIT, f"frequency error {error * 100:+.3f} %")
         bench.check(value(dut.en_p) == 0, "en_p high in FLL-only mode")
-        bench.note(f"frequency error {error * 100:+.4f} %, trim {await bench.trim_register()}")
+        bench.note(f"locked at {locked_at:.0f} us, band {await bench.read(BAND)}, frequency error "
+                   f"{error * 100:+.4f} %, trim {await bench.trim_register()}")
+    bench.note("steps entered at (us): " + bench.timeline())
     bench.finish()
 
 
 @cocotb.test()
-async def fll_offset_plus(dut):
-    await fll_offset_case(dut, 3e-3)
+async def start_fll_typ(dut):
+    await fll_start_case(dut, "typ", 0.0)
 
 
 @cocotb.test()
-async def fll_offset_minus(dut):
-    await fll_offset_case(dut, -3e-3)
+async def start_fll_slow(dut):
+    await fll_start_case(dut, "slow", 0.0)
+
+
+@cocotb.test()
+async def start_fll_fast(dut):
+    await fll_start_case(dut, "fast", 0.0)
+
+
+@cocotb.test()
+async def start_fll_offset_plus(dut):
+    await fll_start_case(dut, "typ", 3e-3)
+
+
+@cocotb.test()
+async def start_fll_offset_minus(dut):
+    await fll_start_case(dut, "typ", -3e-3)
 
 
 async def hop_case(dut, name, n_from, n_to, ring_scale):
