@@ -411,3 +411,8 @@ The relock landing was read against the plan, with the figures of a clean-clone 
      - low
      - The xorpd row matches the section.
      - Waits for the noise redesign: the xorpd bench's ripple and the spur row.
+   * - 73
+     - The band and trim searches had cmp's and itrim's senses reversed, as had the model, so no start locked on the core's senses.
+     - high
+     - Logic inverted, and the model on the circuit's senses.
+     - Rows logic_starts and model_senses, now.

@@ -16,7 +16,7 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The clean-clone CI runs of 94a3f82, adf7b29 and a343963 ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml (Results).
+Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model, with the comparator's and the trim's senses read from the core's cells on transistors, and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The clean-clone CI runs of 94a3f82, adf7b29 and a343963 ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml (Results).
 
 The user guide is doc/datasheet.md.
 
@@ -42,9 +42,10 @@ Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82,
 | model_match | ≤ 20 % | unmet: 52.1, 60.8, 30.1 % | loop bench, settling run against the stepped model |
 | spurs | ≤ −35 dBc | met: −68.4, −69.6, −69.9 dBc at 12.5 MHz | loop bench, transistor run's output edges |
 | power | ≤ 16 mW at typ | met: 6.94 mW (6.51 at slow, 7.31 at fast) | loop bench, transistor run |
-| angle_error, angle_error_stretch | ≤ 5°, ≤ 2° | met: at most 1.62° (typ, sample 8), 1.73° (slow, sample 6), 1.28° (fast, sample 5) | angle bench, 10 samples a corner |
+| angle_error, angle_error_stretch | ≤ 5°, ≤ 2° | angle_error met: at most 1.649° (typ, sample 8), 1.409° (slow, sample 7), 2.149° (fast, sample 10); the stretch row is missed at fast sample 10, code 0 | angle bench, 10 samples a corner, `signoff sim` of a3872ba's tree (20:16 and 20:20 UTC on 2026-12-23) |
 | prescaler_div2, prescaler_div3 | ≥ 3.03 GHz | 6.0 and 5.0, 4.25 and 3.5, 8.0 and 7.0 GHz | prescaler bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 25 cases, 0 unknown bits after reset | logic bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 33 cases, 0 unknown bits after reset | logic bench, `signoff sim` of a3872ba's tree (20:27 UTC on 2026-12-23) |
+| logic_starts, model_senses (project rows) | 0, 0 | 0 of 13 start cases failed on the comparator's and itrim's senses read from the core's cells, and the model's senses agree with them | the same logic bench run |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | met: 5.641 ns (slow), 0.110 ns (fast), 0 violations after detailed route, 2641 cells | flow bench |
 
 At N = 10 the loop locked at typ, slow and fast on the extracted ring, held at 378.8°, 382.3° and 374.8° with spurs of −80.3, −74.7 and −68.6 dBc (`make loop-n10`, runs of 01:31 and 03:39 UTC on 2026-12-23, datasheet section Output range).

@@ -61,7 +61,7 @@ Reads are combinational, and addresses 10 to 15 read 0. The reset values are tho
 | 8 | STATUS | 0 locked, 1 lost, 2 cal_fail, 3 trim_limit, 4 bad_write, 7:5 state | read, a one written to bit 1 or 4 clears it | 0x00 |
 | 9 | RAMP | 3:0 | read, write with manual ramp | 0x08 |
 
-TRIM is two's complement from −511 to 511 (−512 is taken as −511). trim_limit is high while it sits at ±511, and the output keeps running. The state field reads 0 idle, 1 bias wait, ramp trim or band search, 2 FLL acquisition, window check or gain measurement, 3 phase acquisition, trim search or angle step, 4 final lock, 5 running, 6 N step and 7 failed.
+TRIM is two's complement from −511 to 511 (−512 is taken as −511), and a positive value sinks current from V_CTRL. trim_limit is high while it sits at ±511, and the output keeps running. The state field reads 0 idle, 1 bias wait, ramp trim or band search, 2 FLL acquisition, window check or gain measurement, 3 phase acquisition, trim search or angle step, 4 final lock, 5 running, 6 N step and 7 failed.
 
 A write to BAND, GAIN, TRIM or RAMP waits for the end of calibration and is taken only if its manual bit is set then, so set the manual bit first. OUTDIV reaches the divider only while clk_ok is high. An N write while running is a hop. An ANGLE write in PLL mode repeats the short trim search with the output running, and a write from code 0 to 7 or back keeps the tap, because those angles are one reference period apart.
 
@@ -69,7 +69,7 @@ A write to BAND, GAIN, TRIM or RAMP waits for the end of calibration and is take
 
 You write N, OUTDIV and ANGLE, then CTRL with enable and mode, then CTRL again with start added. clk_ok rises when the output runs. Lock means four windows of 256 reference cycles in a row with 63 to 65 fb4 edges and, in PLL mode, no flipped f4 sample at the edges of r4. cal_fail is set and the output stays off when the window check fails twice or at an end band, or when no lock comes within 24 windows.
 
-The times come from the logic bench's PLL-mode starts in the clean-clone CI run of commit 94a3f82 (started 23:50 UTC on 2026-12-22), called the 94a3f82 run below. They are counted from the first r4 edge after the reset release, with start written at 0.2 µs. The logic bench's loop is the phase-domain model with each corner's block-note figures, not a fit.
+The times come from the logic bench's PLL-mode starts in run L1 (section Runs). They are counted from the first r4 edge after the reset release, with start written at 0.2 µs. The logic bench's loop is the phase-domain model with each corner's block-note figures, not a fit, and with the comparator's and itrim's senses read from the core's cells on transistors.
 
 | Step | typ, N = 20 (µs) | slow, N = 20 (µs) | fast, N = 10 (µs) |
 |---|---|---|---|
@@ -82,9 +82,9 @@ The times come from the logic bench's PLL-mode starts in the clean-clone CI run 
 | final lock | 338.5 | 333.4 | 343.6 |
 | clk_ok high | 359.0 | 353.9 | 364.2 |
 
-The 30 starts of the angle bench in the 94a3f82 run gave clk_ok at 353.9, 359.0 or 364.2 µs. The start in FLL-only mode is not measured, because no run prints it (the logic bench's FLL-only cases would, with their step times printed). A start on the model fitted at each corner is not measured either, and would need the model bench's fit in the logic bench's plant. No start runs on transistors.
+In FLL-only mode the same steps run, and clk_ok rose at 359.0, 353.9 and 353.9 µs at typ, slow and fast at N = 20 (run L1). At N = 10 clk_ok rose at 359.0 µs at typ and slow. The 30 starts of the angle bench (runs A1 and A2) gave clk_ok at 353.9, 359.0 or 364.2 µs. A start on the model fitted at each corner is not measured, and would need the model bench's fit in the logic bench's plant. No start runs on transistors.
 
-In the four hop cases of the 94a3f82 run the output ran again 44 µs after the N write and never above 100.01 % of the programmed frequency, because it is off while the ring moves. The ring's own overshoot in a hop is not measured, because no run prints it.
+In the four hop cases of run L1 the output ran again 44 µs after the N write and never above 100.01 % of the programmed frequency, because it is off while the ring moves. The ring's own overshoot in a hop is not measured, because no run prints it.
 
 ## Lock angle
 
@@ -95,7 +95,7 @@ The angle is measured between ref and fb in reference-period degrees. At ÷1 it 
 | V_REF/V_DD | 0.250 | 0.321 | 0.393 | 0.464 | 0.536 | 0.607 | 0.679 | 0.750 |
 | θ (°) | 180.0 | 231.4 | 282.9 | 334.3 | 385.7 | 437.1 | 488.6 | 540.0 |
 
-Untrimmed at code 4 on nominal devices the loop bench's settling runs (94a3f82 run) ended at 379.5°, 384.7° and 374.9° at typ, slow and fast (−6.2°, −1.0° and −10.9°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (94a3f82 run) spans −160.5° to +41.2° at typ, −174.1° to +32.2° at slow and −189.2° to +32.8° at fast (rms 58.3°, 64.9° and 66.3°). Referred to ota_freq's input that is −1.38 to +6.56 mV over all 30 samples. After the trim the worst error over the eight codes is 1.62° at typ, 1.73° at slow and 1.28° at fast (row angle_error). The trims used lie from −369 to +223 LSB, inside ±511. With the offset at ota_freq's input forced to ±4.95 mV (4.5σ) in the same run, every sample's trim search ended inside full scale, at −229 to +221 LSB. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ (Control logic, section Limits) and has not been searched.
+Untrimmed at code 4 on nominal devices the loop bench's settling runs (94a3f82 run) ended at 379.5°, 384.7° and 374.9° at typ, slow and fast (−6.2°, −1.0° and −10.9°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (94a3f82 run) spans −160.5° to +41.2° at typ, −174.1° to +32.2° at slow and −189.2° to +32.8° at fast (rms 58.3°, 64.9° and 66.3°). Referred to ota_freq's input that is −1.38 to +6.56 mV over all 30 samples. After the trim the worst error over the eight codes is 1.65° at typ, 1.41° at slow and 2.15° at fast (row angle_error, runs A1 and A2). The stretch row's 2° is missed in one of the 30 samples, fast sample 10 at code 0. The trims used lie from −223 to +369 LSB, inside ±511. With the offset at ota_freq's input forced to ±4.95 mV (4.5σ) in the same runs, every sample's trim search ended inside full scale, at −221 to +229 LSB. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ (Control logic, section Limits) and has not been searched.
 
 ## Output range
 
@@ -141,7 +141,7 @@ Every figure is an estimate from simulated sensitivities and device noise, integ
 
 ## Specification rows
 
-Every figure in this table comes from the 94a3f82 run. Its vco, model and loop benches simulate the drawn ring's extraction with its fingers merged and every other block from its schematic, and the model is fitted on those runs. The drawn ring's own sign-off simulates Magic's netlist of its layout. Margin is the distance to the limit at the worst corner shown, negative when the row is missed.
+Every figure in this table comes from the 94a3f82 run, except the logic and angle rows, which come from runs L1, A1 and A2. Its vco, model and loop benches simulate the drawn ring's extraction with its fingers merged and every other block from its schematic, and the model is fitted on those runs. The drawn ring's own sign-off simulates Magic's netlist of its layout. Margin is the distance to the limit at the worst corner shown, negative when the row is missed.
 
 | Row | Limit | typ | slow | fast | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -161,15 +161,16 @@ Every figure in this table comes from the 94a3f82 run. Its vco, model and loop b
 | model_match | ≤ 20 % | 52.1 | 60.8 | 30.1 | −40.8 % | extracted layout | unmet, pending |
 | spurs | ≤ −35 dBc | −68.4 | −69.6 | −69.9 | 33.4 dB | extracted layout | met |
 | power | ≤ 16 mW at typ | 6.94 | | | 9.06 mW | extracted layout | met |
-| angle_error | ≤ 5° | 1.62 | 1.73 | 1.28 | 3.27° | schematic offsets, model trim | met |
-| angle_error_stretch | ≤ 2° | 1.62 | 1.73 | 1.28 | 0.27° | schematic offsets, model trim | met (stretch) |
+| angle_error | ≤ 5° | 1.649 | 1.409 | 2.149 | 2.851° | schematic offsets, model trim (runs A1, A2) | met |
+| angle_error_stretch | ≤ 2° | 1.649 | 1.409 | 2.149 | −0.149° | schematic offsets, model trim (runs A1, A2) | missed at fast sample 10 (stretch, gates nothing) |
 | supply_step | ≤ 2.5 µs | 1.28 | 1.88 | 0.80 | 0.62 µs | model | met (stretch) |
 | prescaler_div2 | ≥ 3.03 GHz | 6.0 | 4.25 | 8.0 | 1.22 GHz | schematic | met |
 | prescaler_div3 | ≥ 3.03 GHz | 5.0 | 3.5 | 7.0 | 0.47 GHz | schematic | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 25 cases, 0 unknown bits | | | | logic bench around the model | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 33 cases, 0 unknown bits | | | | logic bench around the model (run L1) | met |
+| logic_starts, model_senses | 0, 0 | 0 of 13 starts failed, no sense unlike the core's cells | | | | logic bench, senses of cmp and itrim on transistors at typ (run L1) | met |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.641 ns (slow), 0.110 ns (fast), 0 | | | 5.641 ns, 0.110 ns, 0 | routed logic, flow bench | met |
 
-prescaler_div2 and prescaler_div3 are the project's own rows: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz, and the a343963 run against 3.03 GHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
+logic_starts and model_senses are the project's own rows. The first counts the logic bench's start cases that fail with the comparator's and itrim's senses as read from the core's cells, and the second the senses in which the model differs from those cells. prescaler_div2 and prescaler_div3 are the project's own rows as well: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz, and the a343963 run against 3.03 GHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
 
 The loop bench's ring fit chose band 4, 6 and 4 at typ, slow and fast, with preset codes 3, 1 and 2 and gain codes 1, 1 and 0. Its transistor runs started +0.611, +0.744 and +0.781 % from 1 GHz against +0.587, +0.693 and +0.774 % predicted by the fit.
 
@@ -191,7 +192,9 @@ Area is reported only. The drawn ring takes 15004 µm² in the 94a3f82 run, wher
 
 | Run | Command and time (UTC) | What it gives |
 |---|---|---|
-| 94a3f82 | `bash .ci/run`, clean clone of 94a3f82, 23:50 on 2026-12-22, 75 min 56 s on 8 cores | every specification row (SIGNOFF OPEN on jitter and model_match), the drawn ring's sign-off (SIGNOFF PASS) and area, the start-up, hop, angle and jitter figures, and all four planted faults caught |
+| 94a3f82 | `bash .ci/run`, clean clone of 94a3f82, 23:50 on 2026-12-22, 75 min 56 s on 8 cores | every specification row but the logic and angle rows (SIGNOFF OPEN on jitter and model_match), the drawn ring's sign-off (SIGNOFF PASS) and area, the untrimmed angles and the jitter figures, and all four planted faults caught |
+| L1 | `signoff sim signoff/fvcpll.toml logic --corner typ`, working tree committed as a3872ba, 20:27 on 2026-12-23 | start-up and hop figures, logic rows |
+| A1, A2 | `signoff sim signoff/fvcpll.toml angle --corner typ` (20:16) and `--corner slow,fast` (20:20), the same working tree, 2026-12-23 | angle rows and trims, 10 samples a corner |
 | N10-slow | `make loop-n10 CORNER=slow`, clone of 32d7066, 01:31 on 2026-12-23 | loop at N = 10, slow |
 | N10-typ, N10-fast | `make loop-n10 CORNER=typ` and `CORNER=fast`, clones of 9af2054, 03:39 on 2026-12-23 | loop at N = 10, typ and fast |
 | adf7b29 | `bash .ci/run`, clean clone of adf7b29, 04:32 on 2026-12-23, 72 min 31 s on 8 cores | the same value for every specification row as the 94a3f82 run, both SIGNOFF lines the same |

@@ -157,6 +157,7 @@ Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrot
 | An N written during calibration gave one cycle of clk_ok at the old frequency | The write was seen only once the logic was running | Final lock goes straight to the hop |
 | FLL acquisition never met its count with more than about 7 mV of FVC offset | The frequency loop settles a few percent fast with such an offset, so the count stays more than one off 64 | Acquisition moves on after eight windows and the window check judges the band |
 | A swap of Gray bits 0 and 1 was not caught by the logic bench | 64-edge windows repeat the low bits | The planted logic fault swaps bits 5 and 6, which spoils three windows in four |
+| Every start of the logic ended in cal_fail once the logic bench's plant took the comparator's and itrim's senses from the core's cells (13 of 13 start cases failed with the logic of a343963): the band search ended in band 0, and with that decision alone inverted the trim ran to −511 and phase lock was lost | The band search dropped a bit on a high decision of select 0, which cmp gives with vf above vr, that is with the ring too slow. The trim search and the tracking step added to TRIM with V_LF above V_REF, but a positive TRIM sinks from V_CTRL, so ota_phase had to source more and V_LF rose further. The model's comparator (vr − vf on select 0) and trim current (positive for a positive TRIM) held the same two slips, so the bench around the model passed | The band search drops a bit on a low decision, and the trim search and the tracking step step TRIM down on a high one. The model takes the circuit's senses (cmp_senses, itrim_sign), and the logic bench reads them from a transistor deck of cmp and itrim before its cases (rows logic_starts and model_senses) |
 | The angle bench left 12.5° to 66.8° after trim, worst at angle code 0 | The FVC pair's kick offset moves by 3.8 to 8.4 mV from code 0 to code 7, up to about 220 LSB of trim, while the short search reached ±31 LSB from the trim at code 4 | The short search starts at 128 LSB and reaches ±255 (96 µs in place of 60 µs a search): 0.59° and 0.69° at typ |
 | An OTA servo of the angle bench settled at slow with its inputs tens of kV apart | An unbounded DC servo has a saturated solution, which gmin stepping found | tanh-bounded servos with their residual current checked |
 | The comparator's first decision at −0.75 mV read high at slow | The latch had not resolved 2.5 ns after its edge | The bench reads it 18 ns after the edge |

@@ -69,44 +69,42 @@ signoff sim signoff/fvcpll.toml angle --corner typ --samples 2
 
 ## Results
 
-Each row below is one run of `build/venv/bin/python -m fvcpll.anglebench --corner C --seed N` on commit 20149ac, one run at a time beside the other work on the machine, which took 5140 CPU-s for the 30 samples (122 to 216 CPU-s a sample, 171 on average). The FVC pair deck takes about 90 CPU-s of each, the OTA deck 7 to 12, the comparator deck 27 on average (53 where the wide inputs ran) and the logic's run the rest. The comparator's offset is `cmp_offset_mv`, minus the middle of the table's first change from low to high, and trims are in LSB.
+Each row below is one sample of `signoff sim signoff/fvcpll.toml angle --corner C` on the working tree that was committed as a3872ba, typ with `-j 5` from 20:16 UTC and slow and fast with `-j 8` from 20:20 UTC on 2026-12-23, which took 2166 CPU-s for the 30 samples (66 to 87 CPU-s a sample). The comparator's offset is `cmp_offset_mv`, minus the middle of the table's first change from low to high, and trims are in LSB of the TRIM register, whose positive values sink from V_CTRL.
 
 | Sample | error_deg (code) | Comparator offset (mV) | cmp_changes | Untrimmed offset at code 4 | Trim at code 4 | Forced trim (full scale reached) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| typ 1 | 0.877 (code 7) | +0.00 | 1 | +18.2° | 24 | −195 (no) | 130.0 |
-| typ 2 | 0.933 (code 0) | +0.50 | 1 | +1.0° | 2 | −207 (no) | 127.8 |
-| typ 3 | 0.756 (code 1) | +0.50 | 1 | +22.4° | 30 | 195 (no) | 141.7 |
-| typ 4 | 0.816 (code 7) | +0.50 | 1 | −5.4° | −6 | 205 (no) | 171.5 |
-| typ 5 | 0.857 (code 0) | +0.00 | 1 | +3.2° | 4 | −195 (no) | 151.2 |
-| typ 6 | 0.982 (code 3) | −0.50 | 1 | −125.1° | −166 | 209 (no) | 151.8 |
-| typ 7 | 1.006 (code 7) | +0.50 | 1 | −5.4° | −6 | −205 (no) | 139.7 |
-| typ 8 | 1.408 (code 2) | −1.38 | 1 | +41.3° | 52 | 195 (no) | 184.6 |
-| typ 9 | 0.678 (code 0) | +0.00 | 1 | −56.0° | −74 | −205 (no) | 189.4 |
-| typ 10 | 0.471 (code 6) | +0.50 | 1 | −41.4° | −54 | 213 (no) | 198.7 |
-| slow 1 | 0.495 (code 3) | +0.00 | 1 | +5.0° | 6 | −193 (no) | 156.8 |
-| slow 2 | 0.795 (code 6) | +0.00 | 1 | −9.7° | −12 | −201 (no) | 141.3 |
-| slow 3 | 0.380 (code 5) | +0.00 | 1 | +12.1° | 16 | 193 (no) | 122.2 |
-| slow 4 | 0.921 (code 3) | +0.50 | 1 | −9.0° | −10 | 197 (no) | 166.3 |
-| slow 5 | 0.849 (code 0) | +0.00 | 1 | +1.3° | 2 | −187 (no) | 199.4 |
-| slow 6 | 1.429 (code 0) | +0.00 | 3 | −138.7° | −178 | 207 (no) | 200.9 |
-| slow 7 | 1.095 (code 7) | +0.50 | 1 | +16.2° | 20 | −195 (no) | 177.8 |
-| slow 8 | 1.301 (code 0) | −0.50 | 1 | +43.0° | 56 | 193 (no) | 175.8 |
-| slow 9 | 0.777 (code 5) | +0.50 | 1 | −75.7° | −98 | −199 (no) | 188.2 |
-| slow 10 | 1.363 (code 4) | +1.38 | 1 | −54.1° | −68 | 207 (no) | 167.5 |
-| fast 1 | 0.539 (code 0) | +0.00 | 1 | +5.6° | 8 | 185 (no) | 168.8 |
-| fast 2 | 0.932 (code 6) | +0.50 | 1 | −15.2° | −20 | −199 (no) | 175.6 |
-| fast 3 | 0.612 (code 0) | +0.50 | 1 | +12.6° | 18 | 187 (no) | 139.7 |
-| fast 4 | 0.828 (code 1) | +0.50 | 1 | −15.5° | −20 | 195 (no) | 191.8 |
-| fast 5 | 0.512 (code 0) | +0.00 | 1 | −15.4° | −20 | −187 (no) | 201.9 |
-| fast 6 | 1.345 (code 7) | −0.50 | 1 | −151.9° | −196 | 199 (no) | 182.7 |
-| fast 7 | 1.269 (code 7) | +0.00 | 1 | −22.9° | −30 | −195 (no) | 197.4 |
-| fast 8 | 0.808 (code 1) | −0.50 | 1 | +17.4° | 22 | 187 (no) | 180.5 |
-| fast 9 | 0.463 (code 7) | +0.00 | 1 | −53.2° | −68 | −195 (no) | 216.3 |
-| fast 10 | 1.200 (code 0) | +0.50 | 1 | −47.5° | −60 | 205 (no) | 202.6 |
+| typ 1 | 0.667 (code 4) | +0.00 | 1 | −8.3° | 12 | 229 (no) | 72.4 |
+| typ 2 | 0.638 (code 0) | +0.50 | 1 | +5.6° | −8 | 201 (no) | 71.8 |
+| typ 3 | 0.847 (code 7) | +0.50 | 1 | +41.2° | −56 | −221 (no) | 75.0 |
+| typ 4 | 0.701 (code 0) | +0.50 | 1 | −7.5° | 10 | −203 (no) | 73.8 |
+| typ 5 | 0.616 (code 7) | +0.00 | 1 | +13.8° | −18 | −205 (no) | 75.8 |
+| typ 6 | 1.125 (code 7) | −0.50 | 1 | −160.5° | 212 | 225 (no) | 69.8 |
+| typ 7 | 0.687 (code 7) | +0.50 | 1 | +0.4° | 0 | 197 (no) | 69.0 |
+| typ 8 | 1.649 (code 7) | −1.38 | 1 | +29.8° | −38 | 207 (no) | 82.1 |
+| typ 9 | 1.055 (code 7) | +0.00 | 1 | −44.2° | 58 | −199 (no) | 68.7 |
+| typ 10 | 0.850 (code 1) | +0.50 | 1 | −58.2° | 76 | 195 (no) | 66.9 |
+| slow 1 | 0.874 (code 1) | +0.00 | 1 | −15.5° | 20 | 219 (no) | 67.8 |
+| slow 2 | 0.518 (code 5) | +0.00 | 1 | −7.6° | 10 | 197 (no) | 68.5 |
+| slow 3 | 1.126 (code 7) | +0.00 | 1 | +29.9° | −38 | −215 (no) | 68.9 |
+| slow 4 | 0.589 (code 1) | +0.50 | 1 | −7.9° | 10 | −199 (no) | 66.4 |
+| slow 5 | 1.090 (code 7) | +0.00 | 1 | +9.5° | −12 | −199 (no) | 66.3 |
+| slow 6 | 0.840 (code 1) | +0.00 | 3 | −174.1° | 224 | 213 (no) | 84.0 |
+| slow 7 | 1.409 (code 3) | +0.50 | 1 | +19.6° | −26 | 191 (no) | 67.3 |
+| slow 8 | 0.848 (code 6) | −0.50 | 1 | +32.2° | −42 | 199 (no) | 66.8 |
+| slow 9 | 0.692 (code 0) | +0.50 | 1 | −65.3° | 84 | −193 (no) | 67.3 |
+| slow 10 | 1.253 (code 6) | +1.38 | 1 | −69.6° | 88 | 187 (no) | 87.0 |
+| fast 1 | 0.664 (code 0) | +0.00 | 1 | −25.1° | 32 | 223 (no) | 70.1 |
+| fast 2 | 0.999 (code 7) | +0.50 | 1 | −8.6° | 10 | 191 (no) | 73.6 |
+| fast 3 | 0.587 (code 4) | +0.50 | 1 | +32.8° | −44 | −213 (no) | 70.3 |
+| fast 4 | 0.293 (code 6) | +0.50 | 1 | −17.3° | 22 | −193 (no) | 75.0 |
+| fast 5 | 1.280 (code 7) | +0.00 | 1 | −2.6° | 4 | −197 (no) | 69.7 |
+| fast 6 | 0.907 (code 7) | −0.50 | 1 | −189.2° | 244 | 217 (no) | 72.1 |
+| fast 7 | 0.638 (code 0) | +0.00 | 1 | −13.4° | 18 | −183 (no) | 73.7 |
+| fast 8 | 0.772 (code 5) | −0.50 | 1 | +4.0° | −4 | 199 (no) | 76.2 |
+| fast 9 | 0.785 (code 7) | +0.00 | 1 | −39.5° | 52 | −189 (no) | 75.6 |
+| fast 10 | 2.149 (code 0) | +0.50 | 1 | −65.9° | 84 | 187 (no) | 73.7 |
 
-Every sample prints an angle and meets both rows. The worst errors are 1.408° at typ (sample 8), 1.429° at slow (sample 6) and 1.345° at fast (sample 6). Every vote was unanimous, three high or none, at every input of every sample. Slow sample 6 is the only table with more than one change. Typ sample 8 and slow sample 10 needed the wide inputs, with offsets of −1.38 and +1.38 mV. No forced sample reached full scale.
-
-The clean-clone sign-off run of 813f4b2 gave 0.39° to 2.71° in 29 of the 30 samples, with 4 above 2°. Its per-sample logs are not kept, so the change to the present figures has not been traced to the comparator's new clock or to the model's noise draws, which the table's lookup shifts.
+Every sample prints an angle and meets angle_error. The worst errors are 1.649° at typ (sample 8), 1.409° at slow (sample 7) and 2.149° at fast (sample 10, code 0), so the stretch row angle_error_stretch (2°) is missed at fast sample 10 and met in the other 29 samples. There the short search from the code-4 trim of 84 LSB ended at −105 LSB with the angle 2.149° (about 2.8 LSB) off, and why the search stopped there has not been traced. With the logic's and the model's senses both inverted, as before a3872ba, the same samples gave at most 1.62°, 1.73° and 1.28° (clean-clone CI run of 94a3f82), because the searches then took other paths through the same decisions. Every vote was unanimous, three high or none, at every input of every sample. Slow sample 6 is the only table with more than one change. Typ sample 8 and slow sample 10 needed the wide inputs. No forced sample reached full scale.
 
 ### First run, short search from 16 LSB
 

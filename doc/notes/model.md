@@ -33,12 +33,12 @@ A voltage at ota_freq's input gives i = gm_f·v. The FVC samples are held white 
 | preset | 0 off, 1 (11/24 of V_DD), 2 vlo (9/24), 3 vhi (13/24) |
 | en_f, en_p | bool |
 | gain_code | 0 to 3 (×0.7, ×1, ×1.4, ×2) |
-| trim | −511 to 511 LSB, positive sources current into V_CTRL |
+| trim | −511 to 511 LSB of the TRIM register, a positive value sinking current from V_CTRL as itrim does |
 | angle_code | 0 to 7 |
 | ramp_code | 0 to 15, 4 % of ramp current a code, the fitted FVC curve standing for code 8 because the FVC decks still run without the ramp cell, and the tap at 0.55/1.2 of V_DD |
 | vdd_scale | 1.0, or 1.05 for a supply step |
 
-`advance(t)` runs to t and returns the fb4 rising edges, `compare(select)` gives one comparator decision with offset and noise (0 vr against vf, 1 the low-passed vlc against vref, 2 and 3 V_CTRL against wlo and whi, 4 vr against the ramp trim's tap), and `vctrl`, `frequency()`, `angle_deg()` and `time` read the state. `simulate()` runs the loop from a given V_CTRL, angle, band, mode, N, angle code and trim and returns the angle and V_CTRL at every step. `corner_defaults()` gives the blocks' figures at typ, slow and fast from their notes (ota_freq's third cut, the 1:1-mirror ring's bands from the vco bench, the rest first cuts), for the logic's and the angle bench. A 300 µs stretch steps in about 1.4 s of Python.
+`advance(t)` runs to t and returns the fb4 rising edges, `compare(select)` gives one comparator decision with offset and noise, high when the first input is above the second as in cmp (0 vf against vr, 1 the low-passed vlc against vref, 2 and 3 V_CTRL against wlo and whi, 4 vr against the ramp trim's tap). The parameters cmp_senses and itrim_sign hold the comparator's sense on each select and the sign of the trim current for a positive TRIM. Their defaults are the circuit's, and the logic bench replaces them with the senses that its transistor deck reads, and `vctrl`, `frequency()`, `angle_deg()` and `time` read the state. `simulate()` runs the loop from a given V_CTRL, angle, band, mode, N, angle code and trim and returns the angle and V_CTRL at every step. `corner_defaults()` gives the blocks' figures at typ, slow and fast from their notes (ota_freq's third cut, the 1:1-mirror ring's bands from the vco bench, the rest first cuts), for the logic's and the angle bench. A 300 µs stretch steps in about 1.4 s of Python.
 
 The gain code follows the logic's rule. With c_lo and c_hi the fb4 edges over 1024 reference cycles at vlo and vhi, and d = c_hi − c_lo, the code is 0 for d ≥ 53, 1 for 38 ≤ d < 53, 2 for 27 ≤ d < 38 and 3 below 27. The bench takes the counts from the fitted ring at N = 20.
 
