@@ -16,13 +16,13 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model, with the comparator's and the trim's senses read from the core's cells on transistors, and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The clean-clone CI runs of 94a3f82, adf7b29 and a343963 ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml (Results).
+Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model, with the comparator's and the trim's senses read from the core's cells on transistors, and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The clean-clone CI runs of 94a3f82, adf7b29, a343963 and a3872ba ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml (Results).
 
 The user guide is doc/datasheet.md.
 
 ## Results
 
-Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, unless its row names another run. The vco, model and loop benches there simulate the drawn ring's extraction with its fingers merged (make extract), and every other block from its schematic; the model rows come from the phase-domain model fitted on those runs. Unmet rows are marked as unmet. That run ended SIGNOFF OPEN for signoff/fvcpll.toml, with only jitter and model_match open, and SIGNOFF PASS for signoff/vco.toml, caught all four planted faults and took 75 min 56 s of wall time on 8 cores. The clean-clone runs of adf7b29 (04:32 UTC on 2026-12-23, 72 min 31 s) and a343963 (06:41 UTC, with the prescaler rows at their present bar, 47 min 9 s on another host of 8 cores, where the same loop decks took about 37 % less CPU time) printed the same value for every row of the table below and caught the same faults.
+Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, unless its row names another run. The vco, model and loop benches there simulate the drawn ring's extraction with its fingers merged (make extract), and every other block from its schematic; the model rows come from the phase-domain model fitted on those runs. Unmet rows are marked as unmet. That run ended SIGNOFF OPEN for signoff/fvcpll.toml, with only jitter and model_match open, and SIGNOFF PASS for signoff/vco.toml, caught all four planted faults and took 75 min 56 s of wall time on 8 cores. The clean-clone runs of adf7b29 (04:32 UTC on 2026-12-23, 72 min 31 s) and a343963 (06:41 UTC, with the prescaler rows at their present bar, 47 min 9 s on another host of 8 cores, where the same loop decks took about 37 % less CPU time) printed the same value for every row of the table below and caught the same faults. The clean-clone run of a3872ba (20:43 UTC on 2026-12-23, 43 min 49 s on 8 cores), which brought the logic and the model to the core's comparator and trim senses, printed the same value for every row except the logic, angle and flow rows, which name their runs, and caught the same faults.
 
 | Row | Limit | Figure (typ, slow, fast) | Run |
 |---|---|---|---|
@@ -46,7 +46,7 @@ Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82,
 | prescaler_div2, prescaler_div3 | ≥ 3.03 GHz | 6.0 and 5.0, 4.25 and 3.5, 8.0 and 7.0 GHz | prescaler bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 33 cases, 0 unknown bits after reset | logic bench, `signoff sim` of a3872ba's tree (20:27 UTC on 2026-12-23) |
 | logic_starts, model_senses (project rows) | 0, 0 | 0 of 13 start cases failed on the comparator's and itrim's senses read from the core's cells, and the model's senses agree with them | the same logic bench run |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | met: 5.641 ns (slow), 0.110 ns (fast), 0 violations after detailed route, 2641 cells | flow bench |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | met: 5.635 ns (slow), 0.110 ns (fast), 0 violations after detailed route, 2740 cells | flow bench, clean-clone CI run of a3872ba |
 
 At N = 10 the loop locked at typ, slow and fast on the extracted ring, held at 378.8°, 382.3° and 374.8° with spurs of −80.3, −74.7 and −68.6 dBc (`make loop-n10`, runs of 01:31 and 03:39 UTC on 2026-12-23, datasheet section Output range).
 
@@ -85,7 +85,7 @@ The project's sign-off is the installed tool `signoff`, which the project needs,
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit for each block, and the core that instantiates them |
 | benches/ | one ngspice testbench for each block, the behavioural reference loop and the fitted ring model |
-| fvcpll/ | the bench runner, the loop bench, the phase-domain model and its bench, the ring's phase noise, the logic's plant and bench, the waveform measurements and the plots |
+| fvcpll/ | the bench runner, the loop bench, the phase-domain model and its bench, the ring's phase noise, the logic's plant and bench with its transistor deck of the comparator's and trim's senses, the waveform measurements and the plots |
 | layout/ | the ring's layout script (gdstk, with the kit's device cells written by KLayout) and its plot |
 | rtl/ | the control logic in SystemVerilog |
 | flow/ | the logic's OpenROAD flow script |

@@ -141,7 +141,7 @@ Every figure is an estimate from simulated sensitivities and device noise, integ
 
 ## Specification rows
 
-Every figure in this table comes from the 94a3f82 run, except the logic and angle rows, which come from runs L1, A1 and A2. Its vco, model and loop benches simulate the drawn ring's extraction with its fingers merged and every other block from its schematic, and the model is fitted on those runs. The drawn ring's own sign-off simulates Magic's netlist of its layout. Margin is the distance to the limit at the worst corner shown, negative when the row is missed.
+Every figure in this table comes from the 94a3f82 run, except the logic and angle rows, which come from runs L1, A1 and A2, and the flow rows, which come from the a3872ba run. Its vco, model and loop benches simulate the drawn ring's extraction with its fingers merged and every other block from its schematic, and the model is fitted on those runs. The drawn ring's own sign-off simulates Magic's netlist of its layout. Margin is the distance to the limit at the worst corner shown, negative when the row is missed.
 
 | Row | Limit | typ | slow | fast | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ Every figure in this table comes from the 94a3f82 run, except the logic and angl
 | prescaler_div3 | ≥ 3.03 GHz | 5.0 | 3.5 | 7.0 | 0.47 GHz | schematic | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 33 cases, 0 unknown bits | | | | logic bench around the model (run L1) | met |
 | logic_starts, model_senses | 0, 0 | 0 of 13 starts failed, no sense unlike the core's cells | | | | logic bench, senses of cmp and itrim on transistors at typ (run L1) | met |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.641 ns (slow), 0.110 ns (fast), 0 | | | 5.641 ns, 0.110 ns, 0 | routed logic, flow bench | met |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.635 ns (slow), 0.110 ns (fast), 0 | | | 5.635 ns, 0.110 ns, 0 | routed logic, flow bench (a3872ba run) | met |
 
 logic_starts and model_senses are the project's own rows. The first counts the logic bench's start cases that fail with the comparator's and itrim's senses as read from the core's cells, and the second the senses in which the model differs from those cells. prescaler_div2 and prescaler_div3 are the project's own rows as well: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz, and the a343963 run against 3.03 GHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
 
@@ -198,6 +198,7 @@ Area is reported only. The drawn ring takes 15004 µm² in the 94a3f82 run, wher
 | N10-slow | `make loop-n10 CORNER=slow`, clone of 32d7066, 01:31 on 2026-12-23 | loop at N = 10, slow |
 | N10-typ, N10-fast | `make loop-n10 CORNER=typ` and `CORNER=fast`, clones of 9af2054, 03:39 on 2026-12-23 | loop at N = 10, typ and fast |
 | adf7b29 | `bash .ci/run`, clean clone of adf7b29, 04:32 on 2026-12-23, 72 min 31 s on 8 cores | the same value for every specification row as the 94a3f82 run, both SIGNOFF lines the same |
+| a3872ba | `bash .ci/run`, clean clone of a3872ba, 20:43 on 2026-12-23, 43 min 49 s on 8 cores | the flow rows, the same value for every other specification row as the 94a3f82 run and runs L1, A1 and A2, both SIGNOFF lines as in the 94a3f82 run, all four planted faults caught |
 | a343963 | `bash .ci/run`, clean clone of a343963, 06:41 on 2026-12-23, 47 min 9 s on 8 cores | the same value for every specification row as the 94a3f82 run, the prescaler rows judged against 3.03 GHz, both SIGNOFF lines the same |
 | B | `bash .ci/run`, clean clone of de418a3, 00:48 on 2026-12-22 | supply_step on the schematic ring |
 | F | `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER --extracted vco`, working tree of 6bffb19, 21:58 on 2026-12-22 | ring at the crossings |

@@ -80,6 +80,8 @@ The bench run `python3 -m fvcpll.flowbench` on the working tree of 6bffb19, star
 | cells | 2641 (279 flops, 49 hold delay cells), 38476 µm² |
 | die, core | 302.08 by 302.08 µm (91252 µm²), core 70489 µm² |
 
+The logic of a3872ba, whose band and trim decisions were inverted to the core's senses, gave 2740 cells and a die of 93970 µm², setup slack 5.6354 and 5.8557 ns and hold slack 0.3385 and 0.1101 ns at slow and fast, and no violation, in 393 s of wall time (flow bench of the clean-clone CI run of a3872ba, 20:43 UTC on 23 December 2026).
+
 With PLACE_DENSITY at 0.65 (runs at 22:13 and 22:32 UTC, the same figures both times: setup 5.6372 ns, hold 0.1190 ns, no violations) the detailed router held 8 violations at one spot on Metal2 beside the clock root's net for two iterations and cleared them only in a stubborn-tiles pass. That route took 13.5 and 17.6 minutes against 7.4 at 0.58, and the whole flow 983 and 1250 s of wall time.
 
 ## Traps
