@@ -8,6 +8,7 @@ from fvcpll.modelbench import bias_lines
 # Selects that the cmp cell decodes, with the common level of their first and second inputs as a
 # share of V_DD: the FVC pair, V_LF against V_REF at code 4, and V_CTRL against wlo and whi
 SELECTS = {0: 0.56 / 1.2, 1: 0.25 + 4 / 14, 2: model.WINDOW_RATIOS[0], 3: model.WINDOW_RATIOS[1]}
+PAIRS = {0: ("vf", "vr"), 1: ("vlf", "vref"), 2: ("vctrl", "wlo"), 3: ("vctrl", "whi")}
 STEP_MV = 5.0
 VOTES = 3
 T_REF_NS = 1e9 / model.REF_HZ
@@ -37,9 +38,9 @@ def read_times_ns():
 def inputs(select, x_v, vdd):
     """DC levels of every comparator input for one select, its first input x_v above its second."""
     level = SELECTS[select] * vdd
-    levels = dict(vr=0.56 * vdd / 1.2, vf=0.56 * vdd / 1.2, vlf=SELECTS[1] * vdd, vref=SELECTS[1] * vdd,
-                  vctrl=0.55 * vdd / 1.2, wlo=SELECTS[2] * vdd, whi=SELECTS[3] * vdd)
-    first, second = {0: ("vf", "vr"), 1: ("vlf", "vref"), 2: ("vctrl", "wlo"), 3: ("vctrl", "whi")}[select]
+    first, second = PAIRS[select]
+    levels = {name: SELECTS[other] * vdd for other, pair in PAIRS.items() for name in pair}
+    levels["vctrl"] = 0.55 * vdd / 1.2
     if first == "vctrl":
         levels[second] = level
         levels[first] = level + x_v

@@ -62,6 +62,6 @@ def test_trim_pins_follow_the_logic():
 def test_inputs_put_the_first_input_above():
     for select in senses.SELECTS:
         levels = senses.inputs(select, 5e-3, VDD)
-        first, second = {0: ("vf", "vr"), 1: ("vlf", "vref"), 2: ("vctrl", "wlo"), 3: ("vctrl", "whi")}[select]
+        first, second = senses.PAIRS[select]
         assert levels[first] - levels[second] == pytest.approx(5e-3)
     assert senses.inputs(2, 0.0, VDD)["wlo"] == pytest.approx(model.WINDOW_RATIOS[0] * VDD)
