@@ -92,6 +92,8 @@ class Params:
     out_edge_jitter_s: float = 0.0
     f_out: float = 1e9
     band_ends: tuple = ()
+    # Every band whose 1 GHz point lies inside the window, of which band_ends are the ends
+    lock_bands: tuple = ()
     # The FVC pair's vf − vr, averaged over a period at equal frequencies, against f2's delay
     # behind r2 in reference-period degrees over the 720° of the half-rate clocks (both FVCs
     # kick their shared ramp gate line, so it moves with the angle); empty where not measured
@@ -102,6 +104,13 @@ class Params:
     # and the sign of itrim's current into V_CTRL for a positive TRIM register, which sinks
     cmp_senses: tuple = (1, 1, 1, 1, 1)
     itrim_sign: int = -1
+    # Each transconductor's output current against frequency with its output held, over its value
+    # at the lowest frequency, from an AC deck at the corner: ota_ac_hz rising, and for each of
+    # ota_freq and ota_phase one tuple of complex values a gain code; empty where not measured,
+    # and then the transconductors pass at their DC gm at every frequency
+    ota_ac_hz: tuple = ()
+    ota_freq_ac: tuple = ()
+    ota_phase_ac: tuple = ()
     # overrides for logic bench cases
     fvc_offset_v: float = 0.0
     drift_a_per_s: float = 0.0
@@ -154,6 +163,18 @@ class Params:
         if angles.size and (np.any(np.diff(angles) <= 0) or angles[0] < 0 or angles[-1] >= 720
                             or not np.all(np.isfinite(offsets))):
             raise ModelError("the pair's angles must rise within 0 to 720° and its offsets be finite")
+        freqs = np.asarray(self.ota_ac_hz, dtype=float)
+        if freqs.size or self.ota_freq_ac or self.ota_phase_ac:
+            if freqs.ndim != 1 or freqs.size < 2 or np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+                raise ModelError("ota_ac_hz must rise from above 0 Hz, with two points or more")
+            for name in ("ota_freq_ac", "ota_phase_ac"):
+                codes = getattr(self, name)
+                if len(codes) != 4:
+                    raise ModelError(f"{name} needs one response a gain code")
+                for response in codes:
+                    values = np.asarray(response, dtype=complex)
+                    if values.shape != freqs.shape or not np.all(np.isfinite(values)) or np.any(values == 0):
+                        raise ModelError(f"{name} needs one finite, non-zero value at each frequency")
         for name, (freqs, density) in self.spectra.items():
             freqs = np.asarray(freqs, dtype=float)
             density = np.asarray(density, dtype=float)
@@ -273,6 +294,32 @@ def fvc_response(params, s):
     return average(t_ref) * np.exp(-s * params.td) * average(params.t_s)
 
 
+def ota_response(params, name, code, f):
+    """A transconductor's output current over its DC value at f (Hz), at one gain code.
+
+    Log magnitude and unwrapped phase are interpolated on log f between the
+    measured points and held beyond the ends. Without a measurement it is 1.
+    """
+    f = np.asarray(f, dtype=float)
+    if not params.ota_ac_hz:
+        return np.ones_like(f, dtype=complex)
+    if name not in ("ota_freq", "ota_phase"):
+        raise ModelError(f"no transconductor {name!r}")
+    if code not in (0, 1, 2, 3):
+        raise ModelError(f"gain code {code} outside 0 to 3")
+    values = np.asarray(getattr(params, f"{name}_ac")[code], dtype=complex)
+    grid = np.log(np.asarray(params.ota_ac_hz, dtype=float))
+    at = np.log(np.maximum(f, 1e-30))
+    magnitude = np.exp(np.interp(at, grid, np.log(np.abs(values))))
+    phase = np.interp(at, grid, np.unwrap(np.angle(values)))
+    return magnitude * np.exp(1j * phase)
+
+
+def ota_excess_deg(params, name, code, f):
+    """The transconductor's phase lag beyond its DC value at f, in degrees."""
+    return float(-np.degrees(np.angle(ota_response(params, name, code, f))))
+
+
 def rc_response(params, s):
     p1, p2 = params.rc_poles_hz
     return 1 / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
@@ -301,11 +348,17 @@ def omega_pair(params, angle_code=4):
 
 
 def open_loop(params, f, kv, code, mode, angle_code=4):
-    """L(j2πf) in VCO phase. mode is 'fll' or 'pll'."""
+    """L(j2πf) in VCO phase. mode is 'fll' or 'pll'.
+
+    Each transconductor's measured response, where the parameters carry it,
+    multiplies its own path: ota_freq the FVC path, ota_phase the XOR path.
+    """
     s = 2j * math.pi * np.asarray(f, dtype=float)
-    inner = fvc_response(params, s) * (1 + omega_pair(params, angle_code) / s)
+    inner = (fvc_response(params, s) * (1 + omega_pair(params, angle_code) / s)
+             * ota_response(params, "ota_freq", code, f))
     if mode == "pll":
-        inner = inner + omega_z(params, code) / s * rc_response(params, s)
+        inner = inner + (omega_z(params, code) / s * rc_response(params, s)
+                         * ota_response(params, "ota_phase", code, f))
     elif mode != "fll":
         raise ModelError(f"mode {mode!r} is neither fll nor pll")
     return omega_c(params, kv, code) / s * inner
@@ -351,14 +404,17 @@ def jitter_lines(params, band, vctrl, code, mode, points=400):
     gm_f, gm_p = params.gain(code)
     loop = open_loop(params, f, kv, code, mode)
     sensitivity = 1 / (1 + loop)
+    # Input-referred noise of each transconductor reaches V_CTRL through its own response
+    through_f = np.abs(ota_response(params, "ota_freq", code, f)) ** 2
+    through_p = np.abs(ota_response(params, "ota_phase", code, f)) ** 2
     # Output timing per unit of current at V_CTRL
     current_to_time = np.abs(kv / (s * s * params.c_c) * sensitivity) ** 2
 
     densities = {}
     hold = np.sinc(f * params.t_s) ** 2
     sample_density = 2 * params.fvc_noise_v ** 2 * params.t_s * hold
-    densities["fvc_ref"] = gm_f ** 2 * sample_density * current_to_time
-    densities["fvc_fb"] = gm_f ** 2 * sample_density * current_to_time
+    densities["fvc_ref"] = gm_f ** 2 * sample_density * through_f * current_to_time
+    densities["fvc_fb"] = gm_f ** 2 * sample_density * through_f * current_to_time
 
     def spectrum(name):
         if name not in params.spectra:
@@ -368,15 +424,15 @@ def jitter_lines(params, band, vctrl, code, mode, points=400):
 
     freqs, density = spectrum("ota_freq")
     white, excess = flicker_split(freqs, density)
-    densities["ota_freq"] = gm_f ** 2 * white * current_to_time
-    densities["ota_freq_flicker"] = gm_f ** 2 * np.interp(f, freqs, excess) * current_to_time
+    densities["ota_freq"] = gm_f ** 2 * white * through_f * current_to_time
+    densities["ota_freq_flicker"] = gm_f ** 2 * np.interp(f, freqs, excess) * through_f * current_to_time
     ramp_k = (params.ramp_flicker_ppm * 1e-6) ** 2 / math.log(params.ramp_flicker_top_hz / 10e3)
     v_f = params.fvc(1.0)
-    densities["ramp_flicker"] = gm_f ** 2 * v_f ** 2 * ramp_k / f * current_to_time
+    densities["ramp_flicker"] = gm_f ** 2 * v_f ** 2 * ramp_k / f * through_f * current_to_time
     if mode == "pll":
         for name in ("ota_phase", "xorpd", "vref"):
             freqs, density = spectrum(name)
-            densities[name] = gm_p ** 2 * np.interp(f, freqs, density) * current_to_time
+            densities[name] = gm_p ** 2 * np.interp(f, freqs, density) * through_p * current_to_time
         freqs, density = spectrum("itrim")
         densities["itrim"] = np.interp(f, freqs, density) * current_to_time
     freqs, density = spectrum("ring")

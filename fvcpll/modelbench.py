@@ -11,6 +11,7 @@ import re
 import resource
 import sys
 import time
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -122,7 +123,6 @@ def ring_bands(setting, prior):
         raise ModelBenchError("no band comes near 1 GHz in the window")
 
     measured = {}
-    walked = False
     for _ in range(8):
         if not pending:
             break
@@ -146,12 +146,11 @@ def ring_bands(setting, prior):
                 pending = [low - 1]
             elif measured[high][1][-1] < F_LOCK and high < 7:
                 pending = [high + 1]
-            walked = True
         else:
+            # Each neighbour of the bands that lock is measured, whatever the plan says of it,
+            # so that every band whose 1 GHz point lies inside the window is found
             for b in (min(lockable) - 1, max(lockable) + 1):
-                # A plan that missed the bands once is no guide to their neighbours
-                plausible = walked or WINDOW_V[0] - 0.15 <= guess.get(b, WINDOW_V[0]) <= WINDOW_V[1] + 0.15
-                if 0 <= b < 8 and b not in measured and plausible:
+                if 0 <= b < 8 and b not in measured:
                     pending.append(b)
     lockable = sorted(b for b, (_, freqs) in measured.items() if freqs[0] <= F_LOCK <= freqs[-1])
     if not lockable:
@@ -546,6 +545,85 @@ wrdata model_otap_noise.txt inoise_spectrum
     return {"gm_f": gm_f, "gm_p": gm_p, "i_max_f": i_max_f, "i_max_p": i_max_p, "spectra": spectra}
 
 
+OTA_AC_HZ = (1e3, 1e9)
+OTA_AC_POINTS = 20
+OTA_LAG_HZ = (0.5e6, 1e6, 1.5e6)
+
+
+def code_lines(vdd, code):
+    """alter lines that set g0 and g1 to a gain code."""
+    return (f"alter vg0 dc = {vdd if code & 1 else 0}\n"
+            f"alter vg1 dc = {vdd if code & 2 else 0}\n")
+
+
+def ota_ac_deck(setting):
+    """Each transconductor's output current against frequency at every gain code, output held.
+
+    Both cells sit on the bias cell as in the DC deck, with their outputs held at
+    0.55 V by a source and the input that moves in the loop (vf for ota_freq, V_LF
+    for ota_phase) driven through the same resistance as there. Returns the
+    frequencies and, for each, one complex response a gain code over its value at
+    the lowest frequency.
+    """
+    vdd = setting.vdd
+    v_f = 0.55
+    v_ref = vdd * (0.25 + 4 / 14)
+    low, high = OTA_AC_HZ
+    runs = ""
+    for code in range(4):
+        runs += code_lines(vdd, code)
+        runs += (f"ac dec {OTA_AC_POINTS} {low:g} {high:g}\n"
+                 "let yfr = real(i(vof))\nlet yfi = imag(i(vof))\n"
+                 "let ypr = real(i(vop))\nlet ypi = imag(i(vop))\n"
+                 f"wrdata model_ota_ac{code}.txt yfr yfi ypr ypi\n")
+    body = f"""
+vdd vdd 0 {vdd}
+{bias_lines(vdd, ('ib_of', 'ib_op'))}
+vg0 g0 0 dc 0
+vg1 g1 0 dc 0
+
+* ota_freq: vf through the hold buffer's 200 Ohm, vr held, out held at 0.55 V
+vcmf cmf 0 dc {v_f}
+vpf pf cmf dc 0 ac 1
+rpf pf inpf 200 noisy=0
+rnf cmf innf 200 noisy=0
+vof outf 0 dc 0.55
+xotaf vdd 0 inpf innf en g0 g1 ib_of outf ota_freq
+
+* ota_phase: V_LF through the filter's resistance, V_REF through the string's, out held
+vcmp cmp 0 dc {v_ref:.6f}
+vpp pp cmp dc 0 ac 1
+rpp pp inpp 10k noisy=0
+rnp cmp innp 5k noisy=0
+vop outp 0 dc 0.55
+xotap vdd 0 inpp innp en g0 g1 ib_op outp ota_phase
+
+.control
+set noaskquit
+{runs}.endc
+"""
+    run(setting, "ota_ac", body)
+    freqs = None
+    responses = {"ota_freq": [], "ota_phase": []}
+    for code in range(4):
+        try:
+            data = measure.read_wrdata(setting.folder / f"model_ota_ac{code}.txt", ["yfr", "yfi", "ypr", "ypi"])
+        except measure.MeasureError as err:
+            raise ModelBenchError(str(err)) from None
+        if freqs is None:
+            freqs = data["time"]
+        elif freqs.shape != data["time"].shape or not np.allclose(freqs, data["time"]):
+            raise ModelBenchError("the gain codes' AC runs do not share one frequency axis")
+        for name, (re_, im_) in (("ota_freq", ("yfr", "yfi")), ("ota_phase", ("ypr", "ypi"))):
+            values = data[re_] + 1j * data[im_]
+            if values[0] == 0 or not np.all(np.isfinite(values)):
+                raise ModelBenchError(f"{name} at gain code {code} has no AC response")
+            responses[name].append(tuple(complex(v) for v in values / values[0]))
+    if freqs[0] > low * 1.001 or freqs[-1] < high * 0.999:
+        raise ModelBenchError(f"the AC runs span {freqs[0]:g} to {freqs[-1]:g} Hz, not {low:g} to {high:g}")
+    return tuple(float(f) for f in freqs), tuple(responses["ota_freq"]), tuple(responses["ota_phase"])
+
+
 # Phase detector, angle reference, trim and loop capacitor
 
 def xorpd_deck(setting):
@@ -706,7 +784,7 @@ def edge_jitter(setting, stages):
 
     An estimate, not a simulation: 10 fF a node and a 50 ps edge over 80 % of V_DD.
     """
-    temp = bench.CORNERS.get(setting.corner, bench.CORNERS["typ"])["temp"] + 273.15
+    temp = setting.temp + 273.15
     node = 10e-15
     slope = 0.8 * setting.vdd / 50e-12
     return math.sqrt(stages * 1.380649e-23 * temp / node) / slope
@@ -767,6 +845,14 @@ def fit_blocks(setting, ring, pair):
     say("gm_f " + ", ".join(f"{g * 1e6:.1f}" for g in otas["gm_f"]) + " uS, gm_p "
         + ", ".join(f"{g * 1e6:.2f}" for g in otas["gm_p"]) + f" uS, I_max {otas['i_max_f'] * 1e6:.2f} and "
         f"{otas['i_max_p'] * 1e6:.2f} uA")
+    say("measuring both transconductors against frequency")
+    ac_hz, ac_f, ac_p = ota_ac_deck(setting)
+    with_ac = SimpleNamespace(ota_ac_hz=ac_hz, ota_freq_ac=ac_f, ota_phase_ac=ac_p)
+    for name in ("ota_freq", "ota_phase"):
+        for code in range(4):
+            lags = ", ".join(f"{model.ota_excess_deg(with_ac, name, code, f):.2f}" for f in OTA_LAG_HZ)
+            say(f"{name} at gain code {code} lags {lags} deg beyond its DC value at "
+                + ", ".join(f"{f / 1e6:g}" for f in OTA_LAG_HZ) + " MHz")
     say("measuring xorpd, vref, itrim and vctrl")
     xor = xorpd_deck(setting)
     vref = vref_deck(setting)
@@ -787,9 +873,11 @@ def fit_blocks(setting, ring, pair):
         pair_angles_deg=pair_angles, pair_offsets_v=pair_volts,
         fb_edge_jitter_s=edge_jitter(setting, 24), out_edge_jitter_s=edge_jitter(setting, 8),
         preset_tau=defaults.preset_tau if defaults else 140e-9,
+        ota_ac_hz=ac_hz, ota_freq_ac=ac_f, ota_phase_ac=ac_p,
     )
     supply, _ = ring_supply(setting, ring["ends"][-1], ring["at_sweep"][ring["ends"][-1]])
-    params = dataclasses.replace(params, ring_supply=supply, band_ends=tuple(ring["ends"]))
+    params = dataclasses.replace(params, ring_supply=supply, band_ends=tuple(ring["ends"]),
+                                 lock_bands=tuple(ring["lockable"]))
     say(f"ring supply sensitivity {supply:.3f} (df/f over dV/V)")
     return params
 
@@ -817,6 +905,29 @@ def worst_in_window(values, low, high):
     return min(values, key=lambda v: min(math.log(v / low), math.log(high / v)))
 
 
+def loop_figures(params, band):
+    """Bandwidth and margin in both modes at one band's 1 GHz point, at the gain code that the rule picks.
+
+    The transconductors carry their measured response against frequency. The
+    margins with both at their DC gm are given beside, under dcgm_ names, and
+    ota_freq's lag at the PLL crossover.
+    """
+    p = dataclasses.replace(params, pair_angles_deg=(), pair_offsets_v=())
+    v1g = p.lock_vctrl(band, F_LOCK)
+    kv = p.kv(band, v1g)
+    count_lo, count_hi = model.gain_counts(p, band, N_LOCK)
+    code = model.gain_code(count_lo, count_hi)
+    out = {"vctrl": v1g, "kv": kv, "count_lo": count_lo, "count_hi": count_hi, "code": code}
+    out["bw_fll"], out["pm_fll"] = model.crossover(p, kv, code, "fll")
+    out["bw_pll"], out["pm_pll"] = model.crossover(p, kv, code, "pll")
+    dc = dataclasses.replace(p, ota_ac_hz=(), ota_freq_ac=(), ota_phase_ac=())
+    _, out["dcgm_pm_fll"] = model.crossover(dc, kv, code, "fll")
+    _, out["dcgm_pm_pll"] = model.crossover(dc, kv, code, "pll")
+    out["otaf_lag"] = model.ota_excess_deg(p, "ota_freq", code, out["bw_pll"])
+    out["f_z"] = model.omega_z(p, code) / (2 * math.pi)
+    return out
+
+
 def band_figures(params, band, ring_spectrum):
     """Every loop figure at one band's 1 GHz point, at the gain code that the rule picks.
 
@@ -827,14 +938,8 @@ def band_figures(params, band, ring_spectrum):
     """
     with_pair = dataclasses.replace(params, spectra=params.spectra | {"ring": ring_spectrum})
     p = dataclasses.replace(with_pair, pair_angles_deg=(), pair_offsets_v=())
-    v1g = p.lock_vctrl(band, F_LOCK)
-    kv = p.kv(band, v1g)
-    count_lo, count_hi = model.gain_counts(p, band, N_LOCK)
-    code = model.gain_code(count_lo, count_hi)
-    out = {"vctrl": v1g, "kv": kv, "count_lo": count_lo, "count_hi": count_hi, "code": code}
-    out["bw_fll"], out["pm_fll"] = model.crossover(p, kv, code, "fll")
-    out["bw_pll"], out["pm_pll"] = model.crossover(p, kv, code, "pll")
-    out["f_z"] = model.omega_z(p, code) / (2 * math.pi)
+    out = loop_figures(p, band)
+    v1g, kv, code = out["vctrl"], out["kv"], out["code"]
     if with_pair.pair_angles_deg:
         out["f_pair"] = model.omega_pair(with_pair) / (2 * math.pi)
         out["pair_bw_fll"], out["pair_pm_fll"] = model.crossover(with_pair, kv, code, "fll")
@@ -883,23 +988,29 @@ def main(argv=None):
         setting = simulator.Setting(args.corner)
     except simulator.SimulationError as err:
         raise ModelBenchError(str(err)) from None
-    say(f"model bench at {setting.corner}, V_DD = {setting.vdd} V, in {setting.folder}, blocks as of {started}")
+    say(f"model bench at {setting.corner}, V_DD = {setting.vdd} V, {setting.temp:g} °C, in {setting.folder}, blocks as of {started}")
     params, spectrum, ring = fit(setting, pair=args.pair)
     results = {}
     for band in params.band_ends:
         say(f"stepping the loop in band {band}")
         results[band] = band_figures(params, band, spectrum)
         results[band]["ring"] = ring
+    # Bandwidth and margin in every band that locks 1 GHz inside the window, ends included
+    loops = {band: results[band] if band in results else loop_figures(params, band) for band in params.lock_bands}
 
     say("Every jitter figure below is an estimate from simulated sensitivities and device noise "
         "(ngspice .noise and the FVC noise method), integrated from 10 kHz to 25 MHz in the model; "
         "no transient here carries noise.")
-    for band, r in results.items():
+    for band, r in loops.items():
         say(f"band {band}: 1 GHz at {r['vctrl']:.3f} V, K_V {r['kv']:.3f} /V, counts {r['count_lo']} and "
             f"{r['count_hi']}, gain code {r['code']}, f_z {r['f_z'] / 1e6:.3f} MHz")
-        info = [("bw_fll_mhz", r["bw_fll"] / 1e6), ("bw_pll_mhz", r["bw_pll"] / 1e6),
-                ("pm_fll_deg", r["pm_fll"]), ("pm_pll_deg", r["pm_pll"]),
-                ("fll_settle_us", r["fll_settle"] * 1e6), ("pll_settle_us", r["pll_settle"] * 1e6),
+        for name, value in [("bw_fll_mhz", r["bw_fll"] / 1e6), ("bw_pll_mhz", r["bw_pll"] / 1e6),
+                            ("pm_fll_deg", r["pm_fll"]), ("pm_pll_deg", r["pm_pll"]),
+                            ("dcgm_pm_fll_deg", r["dcgm_pm_fll"]), ("dcgm_pm_pll_deg", r["dcgm_pm_pll"]),
+                            ("otaf_lag_deg", r["otaf_lag"])]:
+            say(f"b{band}_{name} = {value:.6g}")
+    for band, r in results.items():
+        info = [("fll_settle_us", r["fll_settle"] * 1e6), ("pll_settle_us", r["pll_settle"] * 1e6),
                 ("supply_step_us", r["supply_step"] * 1e6), ("jitter_ps", r["jitter"]["total"] * 1e12),
                 ("jitter_fll_ps", r["jitter_fll"]["total"] * 1e12), ("gain_code", r["code"]),
                 ("kv_per_v", r["kv"]), ("fz_mhz", r["f_z"] / 1e6),
@@ -922,10 +1033,12 @@ def main(argv=None):
     worst = results[worst_jitter_band]
 
     figures = [
-        ("bw_fll_mhz", worst_in_window([results[b]["bw_fll"] / 1e6 for b in bands], 0.4, 1.5)),
-        ("bw_pll_mhz", worst_in_window([results[b]["bw_pll"] / 1e6 for b in bands], 0.4, 1.5)),
-        ("pm_fll_deg", min(results[b]["pm_fll"] for b in bands)),
-        ("pm_pll_deg", min(results[b]["pm_pll"] for b in bands)),
+        ("bw_fll_mhz", worst_in_window([r["bw_fll"] / 1e6 for r in loops.values()], 0.4, 1.5)),
+        ("bw_pll_mhz", worst_in_window([r["bw_pll"] / 1e6 for r in loops.values()], 0.4, 1.5)),
+        ("pm_fll_deg", min(r["pm_fll"] for r in loops.values())),
+        ("pm_pll_deg", min(r["pm_pll"] for r in loops.values())),
+        ("dcgm_pm_fll_deg", min(r["dcgm_pm_fll"] for r in loops.values())),
+        ("dcgm_pm_pll_deg", min(r["dcgm_pm_pll"] for r in loops.values())),
         ("fll_settle_us", max([results[b]["fll_settle"] * 1e6 for b in bands])),
         ("pll_settle_us", max([results[b]["pll_settle"] * 1e6 for b in bands])),
         ("supply_step_us", max([results[b]["supply_step"] * 1e6 for b in bands])),
@@ -944,7 +1057,8 @@ def main(argv=None):
             figures.append((f"jitter_{name}_ps", value * 1e12))
     figures.append(("jitter_ps", worst["jitter"]["total"] * 1e12))
     figures.append(("jitter_fll_ps", max(results[b]["jitter_fll"]["total"] for b in bands) * 1e12))
-    say(f"figures are the worst of bands {bands}; the jitter lines are those of band {worst_jitter_band}, "
+    say(f"bandwidth and margins are the worst of bands {list(loops)}, the other figures the worst of bands {bands}; "
+        f"the jitter lines are those of band {worst_jitter_band}, "
         "estimated from simulated sensitivities and device noise, PLL mode, with the FLL-only total beside them")
     failed = [name for name, value in figures if math.isnan(value)]
     for name, value in figures:

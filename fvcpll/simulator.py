@@ -67,6 +67,8 @@ class Setting:
             self.netlist.write_text("".join(p.read_text() + "\n" for p in cells))
         vdd = os.environ.get("SIGNOFF_VDD")
         self.vdd = float(vdd) if vdd else bench.CORNERS[self.corner]["vdd"]
+        temp = os.environ.get("SIGNOFF_TEMP")
+        self.temp = float(temp) if temp else bench.CORNERS[self.corner]["temp"]
         self.stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         if not self.stdcells.is_file():
             raise SimulationError(f"no kit cell netlist at {self.stdcells}")
@@ -181,7 +183,7 @@ def accepted_frequency(edges, first, last_edge, span=SPAN_CYCLES):
     return span / after, float(edges[first + 2 * span])
 
 
-def sweep_control(vdd, gmin_stepping=False):
+def sweep_control(vdd, gmin_stepping=False, shunt=False):
     """Control lines of one sweep point.
 
     The point starts from an operating point with one ring node held, so the
@@ -191,9 +193,11 @@ def sweep_control(vdd, gmin_stepping=False):
     MAX_CYCLES pass first (state 2), or when the output stops (state 3).
     Without gmin_stepping the operating point goes straight to source
     stepping, because gmin stepping fails on the held ring after about three
-    quarters of the start's CPU.
+    quarters of the start's CPU. shunt puts 1 TΩ from every node to ground, as
+    the vco bench does, which gives the bank's plates a DC path.
     """
-    options = "option method=trap" + ("" if gmin_stepping else " gminsteps=0")
+    options = ("option method=trap" + ("" if gmin_stepping else " gminsteps=0")
+               + (" rshunt=1e12" if shunt else ""))
     half = vdd / 2
     checks = math.ceil(MAX_CYCLES * SLOWEST_PERIOD_NS / CHECK_NS)
     return f"""
@@ -263,8 +267,16 @@ def sweep_point(setting, name, folder, circuit, band, v):
     # With n1 held low every typ point gave NaN whichever stepping ran, while n1 held at V_DD
     # converged at typ, slow and fast. The alignment run holds the ring the same way, because
     # the two holds leave the ring about 0.1 % apart at slow.
-    attempts = [(vdd, False), (0.0, False), (0.0, True)]
-    for attempt, (hold, gmin_stepping) in enumerate(attempts):
+    # At ss and −40 °C none of those three found an operating point on the drawn ring's
+    # extraction (model bench at slow and −40 °C, 22:47 UTC on 2026-12-23), and n1 held at V_DD
+    # with every node shunted by 1 TΩ did, so that start comes last.
+    # A later point of the same setting begins with the start that last worked, so the starts
+    # that fail at ss and −40 °C are not paid for at every point; where the first start works,
+    # as at typ, slow and fast, every point runs as before.
+    attempts = [(vdd, False, False), (0.0, False, False), (0.0, True, False), (vdd, False, True)]
+    first = getattr(setting, "sweep_start", 0)
+    attempts = attempts[first:] + attempts[:first]
+    for attempt, (hold, gmin_stepping, shunt) in enumerate(attempts):
         body = f"""{circuit}
 vb0 b0 0 dc {vdd * (band & 1)}
 vb1 b1 0 dc {vdd * ((band >> 1) & 1)}
@@ -273,18 +285,19 @@ vctl vctrl 0 dc {v}
 * Hold one ring node for the operating point; a free ring's has no solution to hold
 .ic v(xvco.n1)={hold}
 .save v(out)
-{sweep_control(vdd, gmin_stepping)}"""
+{sweep_control(vdd, gmin_stepping, shunt)}"""
         deck = setting.deck(name, body, folder)
         try:
             cpu += ngspice(setting, deck, measures_may_fail=True)
+            setting.sweep_start = (first + attempt) % len(attempts)
             break
         except SimulationError as error:
             if attempt == len(attempts) - 1 or not operating_point_failed(deck):
                 raise
             cpu += error.cpu
-            hold, gmin_stepping = attempts[attempt + 1]
+            hold, gmin_stepping, shunt = attempts[attempt + 1]
             say(f"{name}: no operating point found, retrying with n1 held at {hold:g} V"
-                + (" and gmin stepping" if gmin_stepping else ""))
+                + (" and gmin stepping" if gmin_stepping else "") + (" and 1 TΩ on every node" if shunt else ""))
     m = re.search(r"^sweep state (\d)", deck.with_suffix(".log").read_text(errors="replace"), re.MULTILINE)
     if not m:
         raise SimulationError(f"{name}: the sweep point printed no state")

@@ -380,3 +380,95 @@ def test_positive_trim_sinks_from_vctrl():
 def test_garbled_senses_are_refused(change):
     with pytest.raises(model.ModelError):
         dataclasses.replace(model.corner_defaults("typ"), **change)
+
+
+def one_pole(freqs, pole_hz):
+    return tuple(complex(1 / (1 + 1j * f / pole_hz)) for f in freqs)
+
+
+def test_ota_response_interpolates_a_known_pole():
+    freqs = tuple(float(f) for f in np.logspace(3, 9, 121))
+    p = ideal_params(ota_ac_hz=freqs, ota_freq_ac=(one_pole(freqs, 5e6),) * 4,
+                     ota_phase_ac=(one_pole(freqs, 50e6),) * 4)
+    for f in (0.5e6, 1e6, 1.5e6):
+        # 20 points a decade, as the bench measures, interpolate to within 0.05°
+        assert model.ota_excess_deg(p, "ota_freq", 1, f) == pytest.approx(math.degrees(math.atan(f / 5e6)), abs=0.05)
+        assert model.ota_excess_deg(p, "ota_phase", 1, f) == pytest.approx(math.degrees(math.atan(f / 50e6)), abs=0.05)
+    assert abs(model.ota_response(p, "ota_freq", 1, 1e6)) == pytest.approx(1 / math.hypot(1, 0.2), rel=1e-3)
+    # Beyond the measured span the ends hold, and without a measurement the response is 1
+    assert model.ota_response(p, "ota_freq", 1, 10.0) == pytest.approx(one_pole(freqs, 5e6)[0])
+    assert model.ota_response(p, "ota_freq", 1, 1e10) == pytest.approx(one_pole(freqs, 5e6)[-1])
+    assert model.ota_response(ideal_params(), "ota_freq", 1, 1e6) == 1
+    with pytest.raises(model.ModelError):
+        model.ota_response(p, "ota_other", 1, 1e6)
+
+
+def test_ota_delay_takes_its_phase_from_the_margin():
+    # A pure delay in ota_freq moves the FLL's crossover nowhere and takes 360·f_c·τ from its margin
+    tau = 40e-9
+    freqs = tuple(float(f) for f in np.logspace(3, 9, 601))
+    delay = tuple(complex(np.exp(-2j * math.pi * f * tau)) for f in freqs)
+    flat = tuple((1 + 0j,) * len(freqs) for _ in range(4))
+    base = ideal_params()
+    delayed = ideal_params(ota_ac_hz=freqs, ota_freq_ac=(delay,) * 4, ota_phase_ac=flat)
+    f_c, pm = model.crossover(base, 0.9, 1, "fll")
+    f_d, pm_d = model.crossover(delayed, 0.9, 1, "fll")
+    say(f"fll: {pm:.2f} deg, with {tau * 1e9:.0f} ns in ota_freq {pm_d:.2f} deg at {f_d / 1e6:.4f} MHz")
+    assert f_d == pytest.approx(f_c, rel=1e-3)
+    assert pm_d == pytest.approx(pm - 360 * f_c * tau, abs=0.1)
+    # The same delay in ota_phase leaves the FLL alone and costs the PLL less than ota_freq's does
+    in_phase = ideal_params(ota_ac_hz=freqs, ota_freq_ac=flat, ota_phase_ac=(delay,) * 4)
+    assert model.crossover(in_phase, 0.9, 1, "fll")[1] == pytest.approx(pm, abs=1e-6)
+    pll = model.crossover(base, 0.9, 1, "pll")[1]
+    cost_f = pll - model.crossover(delayed, 0.9, 1, "pll")[1]
+    cost_p = pll - model.crossover(in_phase, 0.9, 1, "pll")[1]
+    assert 0 < cost_p < cost_f
+
+
+@pytest.mark.parametrize("change", [
+    dict(ota_ac_hz=(1e3, 1e6)),
+    dict(ota_ac_hz=(1e6, 1e3), ota_freq_ac=((1, 1),) * 4, ota_phase_ac=((1, 1),) * 4),
+    dict(ota_ac_hz=(1e3, 1e6), ota_freq_ac=((1, 1),) * 3, ota_phase_ac=((1, 1),) * 4),
+    dict(ota_ac_hz=(1e3, 1e6), ota_freq_ac=((1, 0),) * 4, ota_phase_ac=((1, 1),) * 4),
+    dict(ota_ac_hz=(1e3, 1e6), ota_freq_ac=((1, 1, 1),) * 4, ota_phase_ac=((1, 1),) * 4),
+    dict(ota_ac_hz=(1e3, 1e6), ota_freq_ac=((1, complex("nan")),) * 4, ota_phase_ac=((1, 1),) * 4),
+])
+def test_garbled_ota_responses_are_refused(change):
+    with pytest.raises(model.ModelError):
+        ideal_params(**change)
+
+
+def test_ota_ac_deck_reads_each_code_over_its_lowest_frequency(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from fvcpll import modelbench
+    setting = SimpleNamespace(folder=tmp_path, vdd=1.2)
+    freqs = np.logspace(3, 9, 7)
+
+    def write(code, text=None):
+        if text is None:
+            f_resp = -(code + 1) * 1e-4 / (1 + 1j * freqs / 4e6)
+            p_resp = -(code + 1) * 1e-6 / (1 + 1j * freqs / 40e6)
+            rows = [f"{f:.8e} {a.real:.8e} {f:.8e} {a.imag:.8e} {f:.8e} {b.real:.8e} {f:.8e} {b.imag:.8e}"
+                    for f, a, b in zip(freqs, f_resp, p_resp)]
+            text = "\n".join(rows) + "\n"
+        (tmp_path / f"model_ota_ac{code}.txt").write_text(text)
+
+    monkeypatch.setattr(modelbench, "run", lambda setting, name, body: "")
+    for code in range(4):
+        write(code)
+    hz, ota_f, ota_p = modelbench.ota_ac_deck(setting)
+    assert hz == pytest.approx(tuple(freqs))
+    for code in range(4):
+        expected = 1 / (1 + 1j * freqs / 4e6) * (1 + 1j * freqs[0] / 4e6)
+        assert np.allclose(ota_f[code], expected, rtol=1e-6)
+        assert np.allclose(ota_p[code], (1 + 1j * freqs[0] / 40e6) / (1 + 1j * freqs / 40e6), rtol=1e-6)
+    write(2, "1e3 1 1e3 nope 1e3 1 1e3 1\n")
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.ota_ac_deck(setting)
+    (tmp_path / "model_ota_ac2.txt").unlink()
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.ota_ac_deck(setting)
+    write(2)
+    write(3, "\n".join(f"{f:.8e} 0 {f:.8e} 0 {f:.8e} 1 {f:.8e} 0" for f in freqs) + "\n")
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.ota_ac_deck(setting)

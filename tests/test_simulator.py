@@ -102,3 +102,48 @@ def test_accepted_pair_that_counts_edges_differently_fails():
         simulator.accepted_frequency(edges, 16, edges[29], span=6)
     with pytest.raises(simulator.SimulationError):
         simulator.accepted_frequency(edges, 30, edges[39], span=6)
+
+
+class FakeSetting:
+    """Enough of simulator.Setting for sweep_point: a folder, a supply and decks."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.14
+
+    def deck(self, name, body, folder=None):
+        path = (folder or self.folder) / f"{name}.sp"
+        path.write_text(body)
+        return path
+
+
+@pytest.mark.parametrize("needs_shunt", [False, True])
+def test_sweep_start_that_worked_is_kept_for_the_next_point(tmp_path, monkeypatch, needs_shunt):
+    # A stand-in for ngspice whose operating point is found only with the shunted start where
+    # needs_shunt is set; the ring then stops (state 3), so the point reads NaN
+    calls = []
+
+    def fake(setting, deck, measures_may_fail=False):
+        text = deck.read_text()
+        calls.append(("rshunt" in text, ".ic v(xvco.n1)=0.0" in text, "gminsteps=0" not in text))
+        if needs_shunt and "rshunt" not in text:
+            deck.with_suffix(".log").write_text("Error: The operating point could not be simulated successfully.\n")
+            error = simulator.SimulationError("no operating point")
+            error.cpu = 1.0
+            raise error
+        deck.with_suffix(".log").write_text("sweep state 3\n")
+        return 2.0
+
+    monkeypatch.setattr(simulator, "ngspice", fake)
+    setting = FakeSetting(tmp_path)
+    f, _, cpu = simulator.sweep_point(setting, "p0", tmp_path / "p0", "* ring", 5, 0.3)
+    assert math.isnan(f)
+    if needs_shunt:
+        # held at V_DD, held low, held low with gmin stepping, then held at V_DD with the shunt
+        assert calls == [(False, False, False), (False, True, False), (False, True, True), (True, False, False)]
+        assert cpu == 5.0
+    else:
+        assert calls == [(False, False, False)] and cpu == 2.0
+    calls.clear()
+    simulator.sweep_point(setting, "p1", tmp_path / "p1", "* ring", 5, 0.55)
+    assert calls == [(needs_shunt, False, False)]

@@ -6,11 +6,14 @@ The model describes the loop in VCO phase, with the frequency path as its propor
 
 With K_V = K_VCO/f_VCO at the lock point, S_F the FVC's slope |dV_F/df| at f_ref, g the gain code's multiplier (it scales gm_f and gm_p alike), T_ref = 20 ns and T_S = 40 ns, the open loop is
 
-    L(s) = (ω_c/s)·(H_F(s) + (ω_z/s)·H_RC(s))
+    L(s) = (ω_c/s)·(H_F(s)·Y_F(s) + (ω_z/s)·H_RC(s)·Y_P(s))
     ω_c = K_V·gm_f·g·S_F·f_ref/C_C
     ω_z = gm_p·V_DD·f_ref/(2·gm_f·S_F·f_ref)
     H_F(s) = (1 − e^(−sT_ref))/(sT_ref) · e^(−sT_D) · (1 − e^(−sT_S))/(sT_S)
     H_RC(s) = 1/((1 + s/ω_1)(1 + s/ω_2))
+    Y_F(s), Y_P(s) = each transconductor's output current over its DC value, measured
+
+Y_F and Y_P are read from an AC deck at the corner and the gain code, with log magnitude and unwrapped phase interpolated on log f between its points (20 a decade from 1 kHz to 1 GHz). They carry what each cell does beyond its DC gm: ota_freq lags 8.5°, 9.8° and 7.4° at 1 MHz at typ, slow and fast at gain code 1 (fourth cut, model benches M1 to M3 of the figures below), and ota_phase leads by 7° to 9° at 1 MHz, because a small capacitive path from its input reaches an output whose gm is only 6 µS. The same responses carry each transconductor's input-referred noise and the FVC samples to V_CTRL.
 
 The fb FVC is a sampled block. Its ramp averages the frequency over one fb period, its hold follows T_D after the ramp ends, and it holds for T_S, because the FVC sees every other fb period. For an ideal FVC S_F·f_ref = V_F. The FVC measured here compresses it to 0.69 to 0.80 of V_F at f_ref (see the figures), and the model takes the measured slope. ω_z does not depend on K_V, C_C or the gain code. The bandwidth is the unity-gain frequency of |L|, and the phase margin is 180° plus the phase of L there. FLL-only mode drops the ω_z term.
 
@@ -20,7 +23,7 @@ Every noise source is turned into a current at V_CTRL and reaches the output tim
 
     t(s) = i(s)·K_V/(s²·C_C·(1 + L(s)))
 
-A voltage at ota_freq's input gives i = gm_f·v. The FVC samples are held white samples with the one-sided density 2σ²·T_S·sinc²(f·T_S). A voltage at V_LF gives i = gm_p·v, and itrim's output current enters as it is. The ring's phase noise is shaped by 1/(1 + L), and edge jitter in the feedback dividers by L/(1 + L). The jitter is the square root of the integral of the timing density from 10 kHz to 25 MHz. In FLL-only mode nothing bounds the phase below ω_c, so the FLL-only figure is much larger and is printed beside the PLL figure for the datasheet.
+A voltage at ota_freq's input gives i = gm_f·Y_F·v. The FVC samples are held white samples with the one-sided density 2σ²·T_S·sinc²(f·T_S). A voltage at V_LF gives i = gm_p·Y_P·v, and itrim's output current enters as it is. The ring's phase noise is shaped by 1/(1 + L), and edge jitter in the feedback dividers by L/(1 + L). The jitter is the square root of the integral of the timing density from 10 kHz to 25 MHz. In FLL-only mode nothing bounds the phase below ω_c, so the FLL-only figure is much larger and is printed beside the PLL figure for the datasheet.
 
 ## Stepped loop
 
@@ -48,11 +51,12 @@ The model bench runs every deck at its corner through the sign-off header and ne
 
 | Parameter | Deck |
 |---|---|
-| ring f(band, V_CTRL), K_V | loop.ring_sweep, the ring on the bias cell's floor current driving the prescaler, counter, outdiv and outbuf as in the core. The bands near 1 GHz (picked from the first-cut band plan, or from a sweep of every band at 0.55 V at a corner without one) are read at 0.3, 0.55 and 0.8 V, the search walks one band at a time towards 1 GHz where none of them locks, and every band that locks 1 GHz inside 0.3 to 0.8 V is read at 0.675 V too. A cubic in log f through the four points gives K_V. Bands not measured take a measured band's shape, scaled by the band plan |
+| ring f(band, V_CTRL), K_V | loop.ring_sweep, the ring on the bias cell's floor current driving the prescaler, counter, outdiv and outbuf as in the core. The bands near 1 GHz (picked from the first-cut band plan, or from a sweep of every band at 0.55 V at a corner without one) are read at 0.3, 0.55 and 0.8 V, the search walks one band at a time towards 1 GHz where none of them locks, each neighbour of a band that locks is read too, and every band that locks 1 GHz inside 0.3 to 0.8 V is read at 0.675 V as well. At ss and −40 °C the ring's operating point is found only with 1 TΩ from every node to ground, as in the vco bench, so the sweep tries that start last and keeps the start that worked for the later points. A cubic in log f through the four points gives K_V. Bands not measured take a measured band's shape, scaled by the band plan |
 | ring supply sensitivity | the highest band that locks, at 0.55 V, with the supply and the bias cell 5 % higher |
 | FVC curve, S_F, T_D, supply sensitivity | one FVC on the bias cell's gate line, clocked through 500 Ω and a kit buffer by a staircase of 1, 1.1, 0.9, 0.75, 0.5, 1.5, 2 and 3 × f_ref, and three cycles at f_ref on a supply 5 % higher. Each level is the held output at the step's last rising edge. S_F comes from the 0.9 and 1.1 levels, and T_D from the end of the first ramp at 1.1 × to the output within 2 % of its new level |
 | FVC noise a sample, ramp ratio flicker | the FVC noise bench's deck, run on the sign-off netlist |
 | gm_f, gm_p at every gain code, their saturation, input noise | both OTAs on the bias cell, DC sweeps of ±80 mV and ±0.6 V fitted as I_max·tanh(gm·v/I_max), ±2 mV and ±20 mV for gm at each code, .noise at code 1 |
+| Y_F, Y_P at every gain code | .ac from 1 kHz to 1 GHz of both OTAs on the bias cell, each output held at 0.55 V by a source, the input that moves in the loop (vf, V_LF) driven through 200 Ω and 10 kΩ and the other held through 200 Ω and 5 kΩ, divided by the value at 1 kHz |
 | H_RC poles, xorpd output noise | .ac from the XOR's supply to vlf with the output held high, 1/H fitted as 1 + a₁s + a₂s² up to 5 MHz, and .noise at vlf with the output high and low, averaged |
 | vref noise | .noise at code 4 into ota_phase's gate and the comparator's low-pass |
 | itrim LSB and noise | operating points at ±256 LSB, and .noise of the output current at ±132 LSB (about ±100°), the larger taken |
@@ -66,23 +70,25 @@ The preset's time constant and the comparator's offset and noise are not measure
 
 ### Present blocks
 
-These columns come from `python3 -m fvcpll.modelbench --corner CORNER` on the 1:1-mirror ring and ota_freq's third cut at 1.4 times the first cut's gm_f/gm_p: typ and slow at 09:34 UTC (ota_freq with ten units at gain code 0), fast at 09:58 UTC (nine units at gain code 0, as committed). The transconductors' steered enable does not enter the model bench's decks. Each figure is the worse of the two band ends at the gain code that the rule picks.
+These columns come from `signoff sim signoff/fvcpll.toml model --corner C` on the drawn ring's merged extraction and ota_freq's fourth cut: M1 at typ (22:58 UTC on 2026-12-23), M2 at slow (22:52 UTC), M3 at fast (23:02 UTC) and M4 at slow with `--at temp=-40`, which is ss, 1.14 V and −40 °C with the slow corner's passives (22:52 UTC). M0 is the same bench at slow on the third cut of ota_freq (22:40 UTC). In M1 to M4 ota_freq's code-2 copy Xk2c was drawn as two fingers of 10.3 µm; it is now three of 6.9 µm, which raises gm at gain codes 2 and 3 by 0.4 % (ota_freq bench, run O1) and leaves codes 0 and 1, at which every band of these runs locked, as they were. Bandwidth and margins are the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, each at the gain code that the rule picks; the other figures are the worse of the two band ends. The dcgm rows are the same margins with both transconductors at their DC gm, which the model took before.
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| bw_fll_mhz (0.4 to 1.5) | 1.017 | 0.537 | 1.390 |
-| bw_pll_mhz (0.4 to 1.5) | 0.912 | 0.437 | 1.287 |
-| pm_fll_deg (≥ 50) | 73.9 | 79.8 | 69.6 |
-| pm_pll_deg (≥ 50) | 69.8 | 54.5 | 67.4 |
-| fll_settle_us (≤ 3 at slow) | 0.72 | 1.44 | 0.52 |
-| pll_settle_us (≤ 15 at slow) | 6.96 | 11.12 | 4.04 |
-| supply_step_us (stretch ≤ 2.5) | 1.80 | 3.84 | 1.52 |
-| jitter_ps (≤ 15) | 45.0 | 69.5 | 35.5 |
-| of which ring, each FVC, ota_freq, ota_phase (ps) | 38.1, 11.2, 9.4, 12.6 | 60.7, 14.9, 14.9, 18.8 | 29.1, 10.2, 7.0, 10.2 |
-| jitter_fll_ps | 85.2 | 125.2 | 72.2 |
-| CPU (s) | 554 | 417 | 648 |
+| Figure | typ (M1) | slow (M2) | fast (M3) | ss, 1.14 V, −40 °C (M4) | slow, third cut (M0) |
+|---|---|---|---|---|---|
+| bands that lock 1 GHz in the window | 4, 5, 6 | 5, 6 | 3, 4, 5 | 5, 6 | 5, 6 |
+| bw_fll_mhz (0.4 to 1.5) | 1.091 | 0.615 | 1.430 | **0.380, band 6, unmet** | 0.604 |
+| bw_pll_mhz (0.4 to 1.5) | 1.012 | 0.537 | 1.356 | **0.384, band 6, unmet** | 0.551 |
+| pm_fll_deg (≥ 50) | 63.5 | 70.4 | 58.4 | 75.9 | 62.3 |
+| pm_pll_deg (≥ 50) | 58.1 | 53.2 | 54.3 | **33.5, band 6, unmet** | **46.6, unmet** |
+| dcgm_pm_fll_deg, dcgm_pm_pll_deg | 72.6, 68.2 | 77.7, 59.7 | 68.8, 67.0 | 81.2, 33.9 | 77.8, 58.9 |
+| ota_freq's lag at 1 MHz, gain code 1 | 8.5° | 9.8° | 7.4° | 10.4° | 21.2° |
+| ota_phase's lead at 1 MHz, gain code 1 | 10.4° | 8.4° | 11.1° | 7.4° | 8.4° |
+| fll_settle_us (≤ 3 at slow) | 0.68 | 1.24 | 0.60 | 1.60 | 1.24 |
+| pll_settle_us (≤ 15 at slow) | 6.16 | 13.96 | 4.60 | inf (band 6) | 10.72 |
+| supply_step_us (stretch ≤ 2.5) | 1.28 | 1.88 | 0.76 | 4.92 | 1.88 |
+| jitter_ps (≤ 15) | 26.1 | 37.2 | 23.2 | 41.1 | 38.1 |
+| jitter_fll_ps | 75.3 | 109.1 | 66.1 | 113.2 | 111.7 |
 
-Every loop row but jitter is met at every corner. The model bench at fast took 648 CPU-s, over the 10 CPU-minutes it is allowed, while two other corners and a loop ran beside it. With f_z now near 0.2 MHz the FVCs' sampling noise weighs more (σ_t² grows as 1/ω_z) and the phase path's less, and the ring still leads.
+The fourth cut of ota_freq gives the margins in both modes at typ, slow and fast, and its lower lag lowers the jitter estimate a little, because its noise at 1 MHz and its flicker corner fell. At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode whatever the transconductors do (the dcgm figures): the FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there (0.376 V at slow), because its ramp current follows the bias core (fvc note, crossings), so ω_c falls and f_z rises to 0.30 to 0.33 MHz, and band 6's counts (235, 288) fall on the rule's edge to gain code 0. pll_settle at slow rose from 10.72 to 13.96 µs at angle code 6 in band 5 with the fourth cut's 1.2 % higher gm_f; the stepped loop does not carry the transconductors' responses, and why that code is so sensitive has not been traced.
 
 ### First-cut blocks
 
@@ -124,25 +130,25 @@ inf means that the angle was still more than 3° from the programmed one at the 
 
 ### Jitter by source
 
-Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. They come from the model bench of the clean-clone sign-off run of commit ec1eddd (started 18:00 UTC), on the ring with its floor low-pass. The model bench writes the spectra by source into phase_noise.txt in its run folder, and `make plots` draws plots/phase_noise.png from the typ run's file.
+Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. They come from the model benches M1, M2 and M3 (Present blocks), on the drawn ring's merged extraction with its floor low-pass and ota_freq's fourth cut, with each transconductor's measured response in the loop. The model bench writes the spectra by source into phase_noise.txt in its run folder.
 
-| Source (ps) | typ (band 6) | slow (band 6) | fast (band 5) |
+| Source (ps) | typ (band 6) | slow (band 5) | fast (band 3) |
 |---|---|---|---|
-| ring | 22.3 | 29.5 | 15.2 |
-| ota_phase | 13.3 | 18.7 | 10.6 |
-| ota_freq white | 9.2 | 14.9 | 6.8 |
-| fvc_ref sampling | 11.0 | 14.8 | 9.9 |
-| fvc_fb sampling | 11.0 | 14.8 | 9.9 |
-| itrim over gm_p | 8.2 | 7.0 | 7.1 |
-| ota_freq flicker | 5.0 | 7.5 | 3.9 |
-| ramp ratio flicker | 3.4 | 3.8 | 3.4 |
-| xorpd | 0.8 | 1.2 | 0.6 |
+| ring | 10.1 | 17.7 | 11.7 |
+| ota_phase | 13.2 | 18.5 | 10.2 |
+| ota_freq white | 8.8 | 14.1 | 6.8 |
+| fvc_ref sampling | 10.8 | 14.4 | 10.0 |
+| fvc_fb sampling | 10.8 | 14.4 | 10.0 |
+| itrim over gm_p | 7.9 | 6.7 | 4.6 |
+| ota_freq flicker | 4.7 | 7.0 | 3.9 |
+| ramp ratio flicker | 3.4 | 3.7 | 3.6 |
+| xorpd | 0.8 | 1.1 | 0.6 |
 | vref | 0.4 | 0.7 | 0.3 |
-| dividers, buffers | 0.04, 0.02 | 0.05, 0.03 | 0.05, 0.02 |
-| total | 33.2 | 44.7 | 25.8 |
-| FLL-only total | 82.3 | 118.3 | 69.1 |
+| dividers, buffers | 0.05, 0.02 | 0.05, 0.03 | 0.05, 0.02 |
+| total | 26.1 | 37.2 | 23.2 |
+| FLL-only total | 75.3 | 109.1 | 66.1 |
 
-The ring still leads at every corner, at L(1 MHz) of −89.2, −89.6 and −88.5 dBc/Hz in the band the model bench ran (typ band 4, slow band 5, fast band 3), against the −95 dBc/Hz at slow that the plan's section "Jitter at the worst corner" asks for. Its filter resistor and the 1:1 mirror give most of that (vco note). Without the ring, ota_phase leads, ahead of the two FVCs, ota_freq and itrim, each of which misses its own noise target. The first-cut figures (86.7, 184.8 and 72.4 ps) and the later attempts are in the pending list's jitter row and in the design notes.
+ota_phase leads at typ and slow and the ring at fast. The ring's L(1 MHz) is −92.5, −90.8 and −90.1 dBc/Hz in the band the model bench ran (typ band 4, slow band 6, fast band 5), against the −95 dBc/Hz at slow that the plan's section "Jitter at the worst corner" asks for; its filter resistor and the 1:1 mirror give most of that (vco note). ota_phase, the two FVCs, ota_freq and itrim each miss their own noise target. The first-cut figures (86.7, 184.8 and 72.4 ps) and the later attempts are in the pending list's jitter row and in the design notes.
 
 ## Why the loop rows miss
 
@@ -268,7 +274,7 @@ The transconductors were then read inside the settling run. A scratch copy of th
 
 ota_phase followed its gm_p·input within 0.1 to 0.9 µA and the trim and the comparator gave under 0.01 µA. At fast ota_freq's output lags its input by about 100 ns. At slow it turns on within 5 ns to −5.3 µA against −3.5 µA from its input, and stays 2.4 to 3.7 µA below its input's current for the first 500 ns. An AC deck of both transconductors on the bias cell with their outputs on a fixed 0.55 V (scratch, 05:14 UTC) gives ota_freq a flat gm to 1 MHz but 16.5° (fast), 18.9° (typ) and 20.6° (slow) of excess phase at 1 MHz, about 46 to 57 ns of delay, and ota_phase a gm that rises by 14 to 27 % at 1 MHz. The model has neither: its gm_f acts at once, so its loop is better damped than the transistors' (the runs overshoot, the model does not). With 50 ns more delay on the FVC path (a scratch scoring, not kept), model_error_pct became 19.1, 54.6 and 39.3 % (24.2 % at fast with the pair). The slow corner's gap is thus mostly ota_freq's slow start after its enable, which the earlier short enable deck (−20 to +49 fC, above) did not show; why that deck and the settling run differ is not found.
 
-What follows: measure ota_freq's delay and its enable transient in the loop context and carry both in the model, or shorten ota_freq's delay, which the model's phase margins then need; and cut the pair's offset in the circuit.
+What followed: the model now carries both transconductors' measured responses in its open loop and noise, and ota_freq's fourth cut halved its lag (Present blocks). The stepped loop carries neither response nor the enable transient, and the pair's offset waits for its circuit fix.
 
 ## Design failures met
 
@@ -281,10 +287,10 @@ What follows: measure ota_freq's delay and its enable transient in the loop cont
 
 ## Not run or not met
 
-- The model bench was not run at slow_cold and fast_hot.
-- A corner cost 440 to 544 CPU-s in the 04:11 UTC runs, within the 10 CPU-minutes allowed. The ring sweep and the ring noise method take most of it.
+- The model bench runs at ss, 1.14 V and −40 °C for the rows bw_fll_slow_cold, bw_pll_slow_cold, pm_fll_slow_cold and pm_pll_slow_cold (M4), and was not run at fast_hot or the other crossings.
+- A corner cost 537 to 600 CPU-s in runs M1 to M3. M4 took 1121 CPU-s, because each of its first ring points paid for three starts that found no operating point before the shunted one.
 - The divider and buffer line is an estimate from kT/C, not from a simulation.
 - The comparator's offset and noise and the preset's time constant are first-cut values and are not measured here.
 - The FVC decks drive one FVC on the bias cell's vg_ramp, which is how the core connects it. When a ramp cell joins the core, the transfer deck must take it too.
 - The stepped loop's settling runs are noiseless. The FVC sample noise is on in the logic's runs and in `simulate()` unless `sample_noise` is off.
-- model_error_pct is unmet (loop note, closed loop). The FVC pair's offset against the angle is measured and carried in the pair_ figures but not in the rows, and ota_freq's delay and its slow start after the enable at slow, read in the settling run, are not in the model (section above). The FVCs' differential drift after the preset (up to 4.8 mV of V_F − V_R over the preset's last ten reference cycles at fast) is not carried either.
+- model_error_pct is unmet (loop note, closed loop). The FVC pair's offset against the angle is measured and carried in the pair_ figures but not in the rows, and ota_freq's delay and its slow start after the enable at slow, read in the settling run, are not in the stepped loop that the comparison runs (section above); the open loop carries the delay. The FVCs' differential drift after the preset (up to 4.8 mV of V_F − V_R over the preset's last ten reference cycles at fast) is not carried either.
