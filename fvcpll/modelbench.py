@@ -444,12 +444,26 @@ def pair_offsets(setting):
 
 # Transconductors
 
-def ota_decks(setting):
-    """DC curves, gm at every gain code and input noise of both OTAs on the bias cell."""
-    vdd = setting.vdd
+def ota_circuit(vdd, held):
+    """Both OTAs on the bias cell at gain code 1, each driven as in the loop.
+
+    ota_freq sits between the two FVC levels behind the hold buffers' 200 Ω, and
+    ota_phase about V_REF at code 4 behind the filter's and the string's
+    resistance; the input that moves in the loop (vf, V_LF) carries the AC source.
+    Each output is held at 0.55 V, directly by its source where held is set, and
+    otherwise through 1 kΩ beside 20 pF as in the block benches.
+    """
     v_f = 0.55
     v_ref = vdd * (0.25 + 4 / 14)
-    body = f"""
+
+    def load(side):
+        if held:
+            return f"vo{side} out{side} 0 dc 0.55\n"
+        return (f"xcc{side} out{side} 0 cap_cmim w=115u l=115u\n"
+                f"rs{side} out{side} hold{side} 1k noisy=0\n"
+                f"vo{side} hold{side} 0 dc 0.55\n")
+
+    return f"""
 vdd vdd 0 {vdd}
 {bias_lines(vdd, ('ib_of', 'ib_op'))}
 vg0 g0 0 dc {vdd}
@@ -460,21 +474,21 @@ vcmf cmf 0 dc {v_f}
 vpf pf cmf dc 0 ac 1
 rpf pf inpf 200 noisy=0
 rnf cmf innf 200 noisy=0
-xccf outf 0 cap_cmim w=115u l=115u
-rsf outf holdf 1k noisy=0
-vof holdf 0 dc 0.55
-xotaf vdd 0 inpf innf en g0 g1 ib_of outf ota_freq
+{load("f")}xotaf vdd 0 inpf innf en g0 g1 ib_of outf ota_freq
 
 * ota_phase about V_REF at code 4, through the filter's and the string's resistance
 vcmp cmp 0 dc {v_ref:.6f}
 vpp pp cmp dc 0 ac 1
 rpp pp inpp 10k noisy=0
 rnp cmp innp 5k noisy=0
-xccp outp 0 cap_cmim w=115u l=115u
-rsp outp holdp 1k noisy=0
-vop holdp 0 dc 0.55
-xotap vdd 0 inpp innp en g0 g1 ib_op outp ota_phase
+{load("p")}xotap vdd 0 inpp innp en g0 g1 ib_op outp ota_phase
+"""
 
+
+def ota_decks(setting):
+    """DC curves, gm at every gain code and input noise of both OTAs on the bias cell."""
+    vdd = setting.vdd
+    body = f"""{ota_circuit(vdd, held=False)}
 .control
 set noaskquit
 dc vpf -80m 80m 2m
@@ -566,8 +580,6 @@ def ota_ac_deck(setting):
     the lowest frequency.
     """
     vdd = setting.vdd
-    v_f = 0.55
-    v_ref = vdd * (0.25 + 4 / 14)
     low, high = OTA_AC_HZ
     runs = ""
     for code in range(4):
@@ -576,28 +588,7 @@ def ota_ac_deck(setting):
                  "let yfr = real(i(vof))\nlet yfi = imag(i(vof))\n"
                  "let ypr = real(i(vop))\nlet ypi = imag(i(vop))\n"
                  f"wrdata model_ota_ac{code}.txt yfr yfi ypr ypi\n")
-    body = f"""
-vdd vdd 0 {vdd}
-{bias_lines(vdd, ('ib_of', 'ib_op'))}
-vg0 g0 0 dc 0
-vg1 g1 0 dc 0
-
-* ota_freq: vf through the hold buffer's 200 Ohm, vr held, out held at 0.55 V
-vcmf cmf 0 dc {v_f}
-vpf pf cmf dc 0 ac 1
-rpf pf inpf 200 noisy=0
-rnf cmf innf 200 noisy=0
-vof outf 0 dc 0.55
-xotaf vdd 0 inpf innf en g0 g1 ib_of outf ota_freq
-
-* ota_phase: V_LF through the filter's resistance, V_REF through the string's, out held
-vcmp cmp 0 dc {v_ref:.6f}
-vpp pp cmp dc 0 ac 1
-rpp pp inpp 10k noisy=0
-rnp cmp innp 5k noisy=0
-vop outp 0 dc 0.55
-xotap vdd 0 inpp innp en g0 g1 ib_op outp ota_phase
-
+    body = f"""{ota_circuit(vdd, held=True)}
 .control
 set noaskquit
 {runs}.endc
