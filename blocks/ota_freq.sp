@@ -11,7 +11,7 @@ Xbr pb ib vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68
 Xbd pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ PMOS diode for the 0.5 uA booster loads
 
 * PMOS cascode gate line
-xrl vdd rp vss rppd w=0.5u l=265u $ about 135 kohm, puts yp, yn and yon 0.16 to 0.26 V below vdd, within 16 mV of yo, which the output booster holds (0.10 against 0.18 V at slow_cold)
+xrl vdd rp vss rppd w=0.5u l=196u $ about 100 kohm, puts the PMOS drains 0.2 V below vdd
 Xvp vcp vcp rp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ diode at the PMOS cascodes' density
 Xbc vcp ib vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 uA out of the cascode diode
 
@@ -31,29 +31,36 @@ Xln gn bn vdd vdd sg13_lv_pmos w=480u l=2u ng=48 ad=91.2p as=94.2p pd=498.2u ps=
 
 * follower nodes and degeneration
 Xkp sp ib vss vss sg13_lv_nmos w=228u l=4u ng=23 ad=44.81p as=44.81p pd=247u ps=247u $ 127 uA sink, the class-A limit of the resistor current (about 27 mV of input)
-Xmp yp gp vdd vdd sg13_lv_pmos w=720u l=2u ng=72 ad=136.8p as=139.8p pd=747.4u ps=768u $ gm/ID 16 in weak inversion for loop gain, L=2u so that its 1/384 copies on the source path keep their flicker noise low; its 9.4 pF of gate capacitance is most of the follower loop's dominant pole
+Xmp yp gp vdd vdd sg13_lv_pmos w=360u l=1u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u $ gm/ID 16 (mos_typ pmos L=1u between the gm/ID 20 and 15 points), weak inversion for loop gain
 Xcp sp vcp yp vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=19p as=22p pd=103.8u ps=124.4u $ holds yp at the copies' drain voltage
 Xkn sn ib vss vss sg13_lv_nmos w=228u l=4u ng=23 ad=44.81p as=44.81p pd=247u ps=247u $ same as the other side
-Xmn yn gn vdd vdd sg13_lv_pmos w=720u l=2u ng=72 ad=136.8p as=139.8p pd=747.4u ps=768u $ same as the other side
+Xmn yn gn vdd vdd sg13_lv_pmos w=360u l=1u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u $ same as the other side
 Xcn sn vcp yn vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=19p as=22p pd=103.8u ps=124.4u $ same as the other side
-xrd sp sn vss rppd w=12u l=9.6u $ 214 ohm at typ, with the 27.4:1 division and a loop gain near 6 gives gm_f near 294 uS
-xcgp vdd gp cap_cmim w=26u l=26u $ 1 pF, with Xmp's gate capacitance the dominant pole of the follower loop; more slows the follower, less leaves a noise peak near 20 MHz at fast_hot
-xcgn vdd gn cap_cmim w=26u l=26u $ same as the other side
+xrd sp sn vss rppd w=12u l=9.6u $ 214 ohm at typ, with the 38:1 division and a loop gain near 6 gives gm_f near 210 uS
+xcgp vdd gp cap_cmim w=70u l=70u $ 7.4 pF, dominant pole of the follower loop
+xcgn vdd gn cap_cmim w=70u l=70u $ same as the other side
 xrsp sp rsp vss rppd w=2u l=4u $ about 500 ohm in series with 30 pF
 xcsp rsp vss cap_cmim w=141u l=141u $ 30 pF, damps the common-mode follower loop
 xrsn sn rsn vss rppd w=2u l=4u $ same as the other side
 xcsn rsn vss cap_cmim w=141u l=141u $ same as the other side
 
-* copy into the sink path's NMOS diode, one quarter
-Xon yon gn vdd vdd sg13_lv_pmos w=180u l=2u ng=18 ad=37.2p as=37.2p pd=207.4u ps=207.4u $ one quarter of Xmn, 32 uA, enough to keep its noise below the output units'
+* copies into the NMOS diodes, one quarter
+Xop yop gp vdd vdd sg13_lv_pmos w=90u l=1u ng=9 ad=18.6p as=18.6p pd=103.7u ps=103.7u $ one quarter of Xmp, 32 uA, enough to keep its noise below the output units'
+Xoq fp vcp yop vdd sg13_lv_pmos w=25u l=0.5u ng=3 ad=6p as=6p pd=34.77u ps=34.77u $ cascode at the main cascode's density
+Xon yon gn vdd vdd sg13_lv_pmos w=90u l=1u ng=9 ad=18.6p as=18.6p pd=103.7u ps=103.7u $ one quarter of Xmn, 32 uA
 Xor fn vcp yon vdd sg13_lv_pmos w=25u l=0.5u ng=3 ad=6p as=6p pd=34.77u ps=34.77u $ cascode at the main cascode's density
 
-* NMOS diode of the sink path, 96 units
+* NMOS diodes, 96 units
+Xep fp vgp xp vss sg13_lv_nmos w=25u l=0.5u ng=3 ad=6p as=6p pd=34.77u ps=34.77u $ regulated diode cascode
+Xrp vgp xp vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ booster at 0.5 uA, holds xp at 0.21 V (slow) to 0.30 V (slow_cold), the 0.3 V end of V_CTRL sets the upper limit
+Xqp vgp pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA booster load
+xcbp vgp vss cap_cmim w=40u l=40u $ 2.4 pF, keeps the booster loop below 1 MHz, because a faster loop put its noise into the output near 1 MHz
+Xhp xp fp vss vss sg13_lv_nmos w=134.4u l=7u ng=96 ad=25.54p as=25.96p pd=170.9u ps=174.3u $ 96 units of 1.4/7 um at gm/ID 16, 0.33 uA each
 Xen fn vgn xn vss sg13_lv_nmos w=25u l=0.5u ng=3 ad=6p as=6p pd=34.77u ps=34.77u $ regulated diode cascode
-Xrn vgn xn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ booster at 0.5 uA, holds xn at 0.21 V (slow) to 0.30 V (slow_cold), the 0.3 V end of V_CTRL sets the upper limit
+Xrn vgn xn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ booster, same as the other diode
 Xqn vgn pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA booster load
-xcbn vgn vss cap_cmim w=40u l=40u $ 2.4 pF, keeps the booster loop below 1 MHz, because a faster loop put its noise into the output near 1 MHz
-Xhn xn fn vss vss sg13_lv_nmos w=134.4u l=7u ng=96 ad=25.54p as=25.96p pd=170.9u ps=174.3u $ 96 units of 1.4/7 um at gm/ID 16, 0.33 uA each
+xcbn vgn vss cap_cmim w=40u l=40u $ same as the other diode
+Xhn xn fn vss vss sg13_lv_nmos w=134.4u l=7u ng=96 ad=25.54p as=25.96p pd=170.9u ps=174.3u $ 96 units, same as the other diode
 
 * sink path, 14 units at gain code 1
 Xk0s d0s fn vss vss sg13_lv_nmos w=12.6u l=7u ng=9 ad=2.394p as=2.66p pd=16.02u ps=19.58u $ 9 units, always on; code 0 at 0.64 of code 1 keeps the FLL under 1.5 MHz in band 5 at fast
@@ -66,33 +73,38 @@ Xw2s xs g1 d2s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 Xw3s xs g1 e3s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g1 half of the both-bits switch
 Xw4s e3s g0 d3s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g0 half of the both-bits switch
 Xcs sink vgs xs vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ regulated output cascode, narrow against leakage
-Xrs vgs xs vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ booster, same as the diode's
+Xrs vgs xs vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ booster, same as the diodes'
 Xqs vgs pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA booster load
-xcbs vgs vss cap_cmim w=40u l=40u $ same as the diode's
+xcbs vgs vss cap_cmim w=40u l=40u $ same as the diodes'
 
-* source path, PMOS copies of the follower source Xmp (gate gp), 14 of 384 units at gain code 1
-* One unit is 1/384 of Xmp (1.875 um of its 720 um), the sink path's 1/4 times 1/96, so the DC source
-* and sink currents cancel at zero input. The copies drive the regulated output cascode directly, which
-* holds their drain yo level with yp, so the path adds only the small node yo to the delay of the follower.
-Xg0p g0b g0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ inverts g0 for the PMOS switches, minimum drive is enough for a static code
-Xg0n g0b g0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half the PMOS width
-Xg1p g1b g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ inverts g1
-Xg1n g1b g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half the PMOS width
-Xk0c d0c gp vdd vdd sg13_lv_pmos w=16.875u l=2u ng=2 ad=3.206p as=5.738p pd=17.64u ps=35.11u $ 9 units of 1.875 um (1/384 of Xmp), always on, 3.0 uA
-Xk1c d1c gp vdd vdd sg13_lv_pmos w=9.375u l=2u ng=1 ad=3.188p as=3.188p pd=19.43u ps=19.43u $ 5 units added by g0
-Xk2c d2c gp vdd vdd sg13_lv_pmos w=20.625u l=2u ng=3 ad=4.95p as=4.95p pd=28.94u ps=28.94u $ 11 units added by g1
-Xk3c d3c gp vdd vdd sg13_lv_pmos w=7.5u l=2u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ 4 units added with both bits
-Xw0c yo vss d0c vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ always on, matches the switched groups
-Xw1c yo g0b d1c vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g0 switch
-Xw2c yo g1b d2c vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g1 switch
-Xw3c yo g1b e3c vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g1 half of the both-bits switch
-Xw4c e3c g0b d3c vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ g0 half of the both-bits switch
+* source path, four times the units into a 4:1 PMOS mirror
+Xk0q d0q fp vss vss sg13_lv_nmos w=50.4u l=7u ng=36 ad=9.576p as=9.842p pd=64.08u ps=67.64u $ 36 units, always on
+Xk1q d1q fp vss vss sg13_lv_nmos w=28u l=7u ng=20 ad=5.32p as=5.586p pd=35.6u ps=39.16u $ 20 units added by g0
+Xk2q d2q fp vss vss sg13_lv_nmos w=61.6u l=7u ng=44 ad=11.7p as=11.97p pd=78.32u ps=81.88u $ 44 units added by g1
+Xk3q d3q fp vss vss sg13_lv_nmos w=22.4u l=7u ng=16 ad=4.256p as=4.522p pd=28.48u ps=32.04u $ 16 units added with both bits
+Xw0q xq vdd d0q vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ always on, matches the switched groups
+Xw1q xq g0 d1q vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ g0 switch
+Xw2q xq g1 d2q vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ g1 switch
+Xw3q xq g1 e3q vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ g1 half of the both-bits switch
+Xw4q e3q g0 d3q vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ g0 half of the both-bits switch
+Xcq zq vgq xq vss sg13_lv_nmos w=40u l=0.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u $ regulated cascode at the output cascode's density
+Xrq vgq xq vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ booster, same as the diodes'
+Xqq vgq pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA booster load
+xcbq vgq vss cap_cmim w=40u l=40u $ same as the diodes'
+Xpcd zq vgd yd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u $ regulated diode cascode
+Xfd vdd yd sd vss sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ level shift into the booster
+Xid sd ib vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.5 uA follower sink
+Xud vgd sd vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ booster, holds yd 0.16 to 0.25 V below vdd, long against flicker noise
+Xjd vgd ib vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.5 uA booster load
+xcbd vgd vdd cap_cmim w=40u l=40u $ 2.4 pF, keeps the booster noise out
+Xpmd yd zq vdd vdd sg13_lv_pmos w=67.2u l=6u ng=8 ad=12.77p as=15.62p pd=70.24u ps=86.72u $ four output units
+Xpmo yo zq vdd vdd sg13_lv_pmos w=16.8u l=6u ng=2 ad=3.19p as=5.71p pd=17.56u ps=34.96u $ 4.6 uA at gm/ID 9 (mos_typ pmos L=2u between the gm/ID 10 and 6 points, scaled to L=6u), as dense as 0.2 V allows
 Xpco source vgo yo vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ regulated output cascode, narrow against leakage
 Xfo vdd yo so vss sg13_lv_nmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ level shift into the booster
 Xio so ib vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.5 uA follower sink
-Xuo vgo so vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ booster, holds yo 0.16 to 0.25 V below vdd, long against flicker noise
+Xuo vgo so vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ booster, same as the diode's
 Xjo vgo ib vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.5 uA booster load
-xcbo vgo vdd cap_cmim w=40u l=40u $ 2.4 pF, keeps the booster noise out
+xcbo vgo vdd cap_cmim w=40u l=40u $ same as the diode's
 
 * output steering
 Xson sink en out vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u $ passes the sink current to out, wide for a low drop at the low end of V_CTRL where the sink cascode has the least headroom
@@ -114,13 +126,13 @@ cw1 sp vss 20f
 cw2 sn vss 20f
 cw3 gp vss 20f
 cw4 gn vss 20f
+cw5 fp vss 10f
 cw6 fn vss 10f
 cw7 xs vss 3f
+cw8 xq vss 3f
+cw9 zq vss 5f
 cw10 out vss 10f
 cw11 sink vss 5f
 cw12 source vss 5f
 cw13 dump vss 5f
-cw14 yo vss 5f
-cw15 g0b vss 3f
-cw16 g1b vss 3f
 .ends ota_freq

@@ -360,7 +360,7 @@ The relock landing was read against the plan, with the figures of a clean-clone 
      - ota_freq lags 18.3° (typ), 24.2° (slow) and 15.5° (fast) at 1 MHz beyond its DC sign (τ_F of 43 to 67 ns), while the model's transconductor acts at once. At the fast corner's crossovers that removes about 20° from pm_fll (70.3°) and pm_pll (67.7°), and the transistor settling runs overshoot where the model does not.
      - high
      - T_E = T_D + 30 ns + τ_F with τ_F ≤ 5 ns and T_D ≤ 10 ns. The model carries each transconductor's phase against frequency from an AC deck at its corner, and lands together with the circuit fix, because the model alone would fail the met margin rows at fast.
-     - The model bench's bw and pm rows with each transconductor's measured response, now (finding 74); model_match waits for the noise redesign (pending rows model_match and jitter).
+     - The model bench's ota_ rows with each transconductor's measured response, now, most of them pending (finding 74); the circuit fix and model_match wait for the noise redesign (pending rows model_match and jitter).
    * - 54
      - The FVC pair's V_F − V_R at equal frequencies moves with the angle by ±2.9, ±1.9 and ±4.5 mV (typ, slow, fast), because the ramp units' drains kick the shared gate line. It acts as a second phase detector about as strong as ota_phase at fast, and with it the model gives fll_settle 4.2 to 5.0 µs and pll_settle unsettled at slow.
      - high
@@ -417,7 +417,7 @@ The relock landing was read against the plan, with the figures of a clean-clone 
      - Logic inverted, and the model on the circuit's senses.
      - Rows logic_starts and model_senses, now.
    * - 74
-     - With ota_freq's measured lag in the model, pm_pll fell to 46.6° at slow.
+     - With ota_freq's measured lag, pm_pll is 46.6° at slow; a cut halving the lag failed to lock at fast.
      - high
-     - Source path copied straight from the follower; lag halved.
-     - pm rows with measured responses, now; the −40 °C rows, pending on the FVC.
+     - Third cut kept; margins with measured responses printed as rows.
+     - ota_ rows, now; unmet ones pending.

@@ -896,14 +896,21 @@ def worst_in_window(values, low, high):
     return min(values, key=lambda v: min(math.log(v / low), math.log(high / v)))
 
 
+def without_responses(params):
+    """The parameters with both transconductors at their DC gm at every frequency."""
+    return dataclasses.replace(params, ota_ac_hz=(), ota_freq_ac=(), ota_phase_ac=())
+
+
 def loop_figures(params, band):
     """Bandwidth and margin in both modes at one band's 1 GHz point, at the gain code that the rule picks.
 
-    The transconductors carry their measured response against frequency. The
-    margins with both at their DC gm are given beside, under dcgm_ names, and
-    ota_freq's lag at the PLL crossover.
+    The rows come from the model with both transconductors at their DC gm, as
+    they were signed off. The same figures with each transconductor's measured
+    response against frequency stand beside them under ota_ names, with
+    ota_freq's lag at that PLL crossover.
     """
-    p = dataclasses.replace(params, pair_angles_deg=(), pair_offsets_v=())
+    with_ac = dataclasses.replace(params, pair_angles_deg=(), pair_offsets_v=())
+    p = without_responses(with_ac)
     v1g = p.lock_vctrl(band, F_LOCK)
     kv = p.kv(band, v1g)
     count_lo, count_hi = model.gain_counts(p, band, N_LOCK)
@@ -911,10 +918,9 @@ def loop_figures(params, band):
     out = {"vctrl": v1g, "kv": kv, "count_lo": count_lo, "count_hi": count_hi, "code": code}
     out["bw_fll"], out["pm_fll"] = model.crossover(p, kv, code, "fll")
     out["bw_pll"], out["pm_pll"] = model.crossover(p, kv, code, "pll")
-    dc = dataclasses.replace(p, ota_ac_hz=(), ota_freq_ac=(), ota_phase_ac=())
-    _, out["dcgm_pm_fll"] = model.crossover(dc, kv, code, "fll")
-    _, out["dcgm_pm_pll"] = model.crossover(dc, kv, code, "pll")
-    out["otaf_lag"] = model.ota_excess_deg(p, "ota_freq", code, out["bw_pll"])
+    out["ota_bw_fll"], out["ota_pm_fll"] = model.crossover(with_ac, kv, code, "fll")
+    out["ota_bw_pll"], out["ota_pm_pll"] = model.crossover(with_ac, kv, code, "pll")
+    out["otaf_lag"] = model.ota_excess_deg(with_ac, "ota_freq", code, out["ota_bw_pll"])
     out["f_z"] = model.omega_z(p, code) / (2 * math.pi)
     return out
 
@@ -923,13 +929,15 @@ def band_figures(params, band, ring_spectrum):
     """Every loop figure at one band's 1 GHz point, at the gain code that the rule picks.
 
     The rows come from the model without the FVC pair's offset against the
-    angle, as they were signed off. Where the parameters carry the measured
-    pair, the same figures with it are given beside them under pair_ names,
-    because with it the loop rows change (pending row fvc-pair).
+    angle and with both transconductors at their DC gm, as they were signed
+    off. Where the parameters carry the measured pair, the same figures with it
+    are given beside them under pair_ names, because with it the loop rows
+    change (pending row fvc-pair); loop_figures gives the margins with the
+    transconductors' measured responses under ota_ names.
     """
-    with_pair = dataclasses.replace(params, spectra=params.spectra | {"ring": ring_spectrum})
+    with_pair = without_responses(dataclasses.replace(params, spectra=params.spectra | {"ring": ring_spectrum}))
     p = dataclasses.replace(with_pair, pair_angles_deg=(), pair_offsets_v=())
-    out = loop_figures(p, band)
+    out = loop_figures(dataclasses.replace(params, spectra=with_pair.spectra), band)
     v1g, kv, code = out["vctrl"], out["kv"], out["code"]
     if with_pair.pair_angles_deg:
         out["f_pair"] = model.omega_pair(with_pair) / (2 * math.pi)
@@ -997,7 +1005,8 @@ def main(argv=None):
             f"{r['count_hi']}, gain code {r['code']}, f_z {r['f_z'] / 1e6:.3f} MHz")
         for name, value in [("bw_fll_mhz", r["bw_fll"] / 1e6), ("bw_pll_mhz", r["bw_pll"] / 1e6),
                             ("pm_fll_deg", r["pm_fll"]), ("pm_pll_deg", r["pm_pll"]),
-                            ("dcgm_pm_fll_deg", r["dcgm_pm_fll"]), ("dcgm_pm_pll_deg", r["dcgm_pm_pll"]),
+                            ("ota_bw_fll_mhz", r["ota_bw_fll"] / 1e6), ("ota_bw_pll_mhz", r["ota_bw_pll"] / 1e6),
+                            ("ota_pm_fll_deg", r["ota_pm_fll"]), ("ota_pm_pll_deg", r["ota_pm_pll"]),
                             ("otaf_lag_deg", r["otaf_lag"])]:
             say(f"b{band}_{name} = {value:.6g}")
     for band, r in results.items():
@@ -1028,8 +1037,10 @@ def main(argv=None):
         ("bw_pll_mhz", worst_in_window([r["bw_pll"] / 1e6 for r in loops.values()], 0.4, 1.5)),
         ("pm_fll_deg", min(r["pm_fll"] for r in loops.values())),
         ("pm_pll_deg", min(r["pm_pll"] for r in loops.values())),
-        ("dcgm_pm_fll_deg", min(r["dcgm_pm_fll"] for r in loops.values())),
-        ("dcgm_pm_pll_deg", min(r["dcgm_pm_pll"] for r in loops.values())),
+        ("ota_bw_fll_mhz", worst_in_window([r["ota_bw_fll"] / 1e6 for r in loops.values()], 0.4, 1.5)),
+        ("ota_bw_pll_mhz", worst_in_window([r["ota_bw_pll"] / 1e6 for r in loops.values()], 0.4, 1.5)),
+        ("ota_pm_fll_deg", min(r["ota_pm_fll"] for r in loops.values())),
+        ("ota_pm_pll_deg", min(r["ota_pm_pll"] for r in loops.values())),
         ("fll_settle_us", max([results[b]["fll_settle"] * 1e6 for b in bands])),
         ("pll_settle_us", max([results[b]["pll_settle"] * 1e6 for b in bands])),
         ("supply_step_us", max([results[b]["supply_step"] * 1e6 for b in bands])),

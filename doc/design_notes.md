@@ -74,7 +74,7 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The flicker corner was 79 to 224 kHz | At fast the PMOS drains sat only 0.1 V below vdd, so their drain conductance passed the boosters' noise | 6 µm × 4 µm follower devices |
 | The phase margin in PLL mode was 24° at slow and the loop rang | f_z = gm_p·V_DD/(2·gm_f·S_F) lay at 0.35 to 0.51 MHz, above or near f_c, because gm_f fell at slow on its fixed bias and the gain code follows K_V alone | ota_freq's gm_f follows 1/R (third cut) and its output division was cut from 38.4 to 27.4 (14 units at code 1), so gm_f/gm_p rose from 33 to 49 and f_z fell to 0.20 MHz: 61° at slow and 70° at typ on the model bench |
 | ota_freq's input noise is 11.1 nV/√Hz at slow against 6 | The class-A output needs at least 3 µA of quiescent current per side for its peak current, with 0.2 V of drain headroom, and its error amplifiers give 7.8 nV/√Hz | Open: a class-AB output stage |
-| ota_freq lagged its DC value by 18.0°, 21.1° and 16.0° at 1 MHz (typ, slow, fast), which took 10° to 13° from pm_pll once the model carried it (46.6° at slow, model bench with the third cut) | Its source path ran through a quarter copy, a second 96-unit diode, 56 units and a 4:1 PMOS mirror of L = 6 µm, and that mirror's diode node alone lagged 21.7° at typ | Fourth cut: PMOS copies of the follower source at 1/384 a unit straight into the regulated output cascode, the follower sources at L = 2 µm against the copies' flicker, 1 pF in place of 7.4 pF on gp and gn, and a 135 kΩ cascode line that puts the follower drains level with the copies'. Lag 8.5°, 9.8° and 7.4° (model benches M1 to M3); copies at L = 1 µm had raised the flicker corner to 56 to 79 kHz and the offset to 1.3 mV (ota note, attempts 4.1 to 4.10) |
+| ota_freq lags its DC value by 18.0°, 21.1° and 16.0° at 1 MHz (typ, slow, fast), and with that lag in the model the margin in PLL mode is 46.6° at slow | Its source path runs through a quarter copy, a second 96-unit diode, 56 units and a 4:1 PMOS mirror of L = 6 µm, whose diode node alone lags 21.7° at typ | Open. A fourth cut with PMOS copies of the follower source straight into the output cascode halved the lag and gave 53.9° at slow, but its closed loop at fast ran past the XOR's fold and did not lock, in the clean-clone CI run of 3c002be and again with 60 pF on the follower nodes against a common-mode ringing (ota note, attempts 4.1 to 4.13); it was left out |
 | Both transconductors took 0.5 to 2 µs after their enable to deliver current, and the third cut passed through −6.9 µA on the way | Their inner loops and booster capacitors started from rest at every enable, because en gated the bias | Both stay biased from ib, and en steers only the output currents (sink side into a held dump node, source side to vss): on within 24 to 49 ns at every corner and crossing |
 | Wide thin-oxide steering switches on the source side moved the output current by 2 to 4 nA over V_CTRL at slow and fast | Their gate tunnelling current changes with V_CTRL | Thick-oxide sg13_hv_pmos switches (the only thick-oxide devices of the IP), 80/0.45 µm in ota_freq and 40/0.45 µm in ota_phase |
 | The loop's settling runs with the third cut of ota_freq ran away after about 1.5 µs at every corner | Its output came up only 1 to 2 µs after en, through −6.9 µA | The steered enable above; the settling runs then held at 374.2° (typ) and 381.6° (fast) |
@@ -167,9 +167,9 @@ Hand run R1 is the settling deck that `python3 -m fvcpll.loop --corner typ` wrot
 | The clean-clone sign-off run of 7d1e7ef (05:26 UTC) ended SIGNOFF FAIL after 110 min 50 s, because the model bench at typ and fast ran past its 30 minutes in the ring noise's kicked run, so bw_fll, bw_pll, pm_fll, pm_pll and jitter printed no value at typ | That commit measured the FVC pair in every model bench (about 160 CPU-s more, the fits 1211 and 1235 CPU-s on the loaded machine) and ran the loop's model-match decks (314 CPU-s a corner with the pair) beside the settling runs, so fifteen processes shared the eight cores in the first half hour. The loop bench at typ took 5683 CPU-s and about 105 minutes | The pair's deck runs only with `--pair`, on the model bench and on the loop bench, and the model-match decks left the settling run's side (beside the transistor run since 3fd3bab) |
 | The CI run of 6bffb19, the drawn ring's landing, ended SIGNOFF FAIL after 73 min 50 s, because the model bench at slow stopped in its ring fit ("no two successive spans of 6 cycles in 30 edges agree within 100 ppm"), so every model row at slow printed no value and the planted C_C fault could catch nothing | The sweep deck's check in ngspice accepted band 6 at 0.8 V on a pair of spans 99 ppm apart by its own interpolation, and Python checked the same pair again on the written waveform and read 101.7 ppm | The deck echoes the edge it accepted, and Python takes that pair's frequency, checking only that both count the same edge. The model bench at slow then ran whole (`signoff sim signoff/fvcpll.toml model --corner slow`, 22:07 UTC, 10.3 minutes, and 22:38 UTC, 7.8 minutes, with the same figures): jitter 38.1 ps, ring at −90.8 dBc/Hz, every other model row met |
 | With that mended, the next CI run would have taken about 80 minutes against 75 | The model bench at slow runs again whole for its planted fault after the spec group, and the loop bench at slow, fit (7 min), preset (5.7 min), settling run and transistor run in series, is the spec group's longest path, about 69 minutes alone (22:00 UTC) | The settling run stops once the angle has held within 2.5° for 24 reference cycles in place of 40 (the lock needs 20), the loop fit runs four points at a time, the model match runs beside the transistor run, the model bench runs its ring noise beside its block decks and its fit four points at a time, and the model and angle benches run at niceness 5, so that the loop's runs keep their cores. The clean-clone CI run of 94a3f82 (23:50 UTC) was then green in 75 min 56 s, still 56 s over, with the settling run at slow at about 80 % of a core beside the niced benches. The landing CI run of 9af2054, the same benches at N = 20, passed in 68 min 52 s (4132 s) and the clean-clone run of adf7b29 (04:32 UTC) in 72 min 31 s. The clean-clone run of a343963 took 47 min 9 s on another host, whose cores ran the same loop decks in about 37 % less CPU time; the spread between the first three runs is not traced |
-| The model's phase margins left out what each transconductor does beyond its DC gm, and with ota_freq's measured response pm_pll was 46.6° at slow (third cut) | The model took gm_f and gm_p from DC sweeps alone | Each transconductor's output current against frequency, from an AC deck at every gain code with its output held, multiplies its own path in the open loop and its noise; the bandwidth and margins are judged in every band whose 1 GHz point lies inside the window |
+| The model's phase margins left out what each transconductor does beyond its DC gm, and with ota_freq's measured response pm_pll is 46.6° at slow | The model took gm_f and gm_p from DC sweeps alone | The model bench measures each transconductor's output current against frequency at every gain code and prints bandwidth and margins with it under ota_ names, as project rows at typ, slow, fast and ss at −40 °C, in every band whose 1 GHz point lies inside the window; the signed-off rows keep the DC gm until a circuit closes the gap |
 | The model bench found no operating point for the ring at ss and −40 °C (22:47 UTC) | The held ring's three starts found no path for the bank's plates | A fourth start with 1 TΩ on every node, as the vco bench uses, kept for the later points |
-| At ss, 1.14 V and −40 °C pm_pll is 33.5° and bw_fll 0.380 MHz in band 6 and pm_pll 42.8° in band 5 (model bench M4), with both transconductors at their DC gm 33.9° and 46.0° | The FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there, because the ramp current follows the bias core's 1/(µ·R²), which lowers ω_c and raises f_z to 0.30 to 0.33 MHz, and band 6's counts (235, 288) sit on the rule's edge to gain code 0 | Open: the ramp reference that does not follow µ (pending rows fvc-crossings and the slow_cold rows) |
+| At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode in band 6 with the transconductors at their DC gm as well (33.9°, 0.38 MHz, model bench with the fourth cut) | The FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there, because the ramp current follows the bias core's 1/(µ·R²), which lowers ω_c and raises f_z to 0.30 to 0.33 MHz, and band 6's counts (235, 288) sit on the rule's edge to gain code 0 | Open: a ramp reference that does not follow µ (pending rows fvc-crossings and the slow_cold rows) |
 
 ## Ring start
 

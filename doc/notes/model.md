@@ -13,7 +13,7 @@ With K_V = K_VCO/f_VCO at the lock point, S_F the FVC's slope |dV_F/df| at f_ref
     H_RC(s) = 1/((1 + s/ω_1)(1 + s/ω_2))
     Y_F(s), Y_P(s) = each transconductor's output current over its DC value, measured
 
-Y_F and Y_P are read from an AC deck at the corner and the gain code, with log magnitude and unwrapped phase interpolated on log f between its points (20 a decade from 1 kHz to 1 GHz). They carry what each cell does beyond its DC gm: ota_freq lags 8.5°, 9.8° and 7.4° at 1 MHz at typ, slow and fast at gain code 1 (fourth cut, model benches M1 to M3 of the figures below), and ota_phase leads by 7° to 9° at 1 MHz, because a small capacitive path from its input reaches an output whose gm is only 6 µS. The same responses carry each transconductor's input-referred noise and the FVC samples to V_CTRL.
+Y_F and Y_P are read from an AC deck at the corner and the gain code, with log magnitude and unwrapped phase interpolated on log f between its points (20 a decade from 1 kHz to 1 GHz). They carry what each cell does beyond its DC gm: ota_freq lags 18.0°, 21.2° and 16.0° at 1 MHz at typ, slow and fast at gain code 1, and ota_phase leads by 7° to 11° at 1 MHz, because a small capacitive path from its input reaches an output whose gm is only 6 µS. The same responses carry each transconductor's input-referred noise and the FVC samples to V_CTRL. The signed-off rows (bw_fll, bw_pll, pm_fll, pm_pll, the settling and jitter rows) take Y_F = Y_P = 1, as they were signed off; the bench prints bandwidth and margins with the measured responses beside them under ota_ names, which the project's rows ota_bw_fll to ota_pm_pll_slow_cold judge.
 
 The fb FVC is a sampled block. Its ramp averages the frequency over one fb period, its hold follows T_D after the ramp ends, and it holds for T_S, because the FVC sees every other fb period. For an ideal FVC S_F·f_ref = V_F. The FVC measured here compresses it to 0.69 to 0.80 of V_F at f_ref (see the figures), and the model takes the measured slope. ω_z does not depend on K_V, C_C or the gain code. The bandwidth is the unity-gain frequency of |L|, and the phase margin is 180° plus the phase of L there. FLL-only mode drops the ω_z term.
 
@@ -70,25 +70,21 @@ The preset's time constant and the comparator's offset and noise are not measure
 
 ### Present blocks
 
-These columns come from `signoff sim signoff/fvcpll.toml model --corner C` on the drawn ring's merged extraction and ota_freq's fourth cut: M1 at typ (22:58 UTC on 2026-12-23), M2 at slow (22:52 UTC), M3 at fast (23:02 UTC) and M4 at slow with `--at temp=-40`, which is ss, 1.14 V and −40 °C with the slow corner's passives (22:52 UTC). M0 is the same bench at slow on the third cut of ota_freq (22:40 UTC). In M1 to M4 ota_freq's code-2 copy Xk2c was drawn as two fingers of 10.3 µm; it is now three of 6.9 µm, which raises gm at gain codes 2 and 3 by 0.4 % (ota_freq bench, run O1) and leaves codes 0 and 1, at which every band of these runs locked, as they were. Bandwidth and margins are the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, each at the gain code that the rule picks; the other figures are the worse of the two band ends. The dcgm rows are the same margins with both transconductors at their DC gm, which the model took before.
+The signed-off rows at typ, slow and fast come from the clean-clone CI runs named in the datasheet. The columns below come from `signoff sim signoff/fvcpll.toml model --corner C` on the drawn ring's merged extraction and ota_freq's third cut: typ, fast and ss at 1.14 V and −40 °C with the slow corner's passives (`--corner slow --at temp=-40`) at 01:22 UTC on 2026-12-24, slow at 22:40 UTC on 2026-12-23. Each figure is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, at the gain code that the rule picks. The rows with the transconductors at their DC gm are the signed-off ones; the ota_ rows take each transconductor's measured response.
 
-| Figure | typ (M1) | slow (M2) | fast (M3) | ss, 1.14 V, −40 °C (M4) | slow, third cut (M0) |
-|---|---|---|---|---|---|
-| bands that lock 1 GHz in the window | 4, 5, 6 | 5, 6 | 3, 4, 5 | 5, 6 | 5, 6 |
-| bw_fll_mhz (0.4 to 1.5) | 1.091 | 0.615 | 1.430 | **0.380, band 6, unmet** | 0.604 |
-| bw_pll_mhz (0.4 to 1.5) | 1.012 | 0.537 | 1.356 | **0.384, band 6, unmet** | 0.551 |
-| pm_fll_deg (≥ 50) | 63.5 | 70.4 | 58.4 | 75.9 | 62.3 |
-| pm_pll_deg (≥ 50) | 58.1 | 53.2 | 54.3 | **33.5, band 6, unmet** | **46.6, unmet** |
-| dcgm_pm_fll_deg, dcgm_pm_pll_deg | 72.6, 68.2 | 77.7, 59.7 | 68.8, 67.0 | 81.2, 33.9 | 77.8, 58.9 |
-| ota_freq's lag at 1 MHz, gain code 1 | 8.5° | 9.8° | 7.4° | 10.4° | 21.2° |
-| ota_phase's lead at 1 MHz, gain code 1 | 10.4° | 8.4° | 11.1° | 7.4° | 8.4° |
-| fll_settle_us (≤ 3 at slow) | 0.68 | 1.24 | 0.60 | 1.60 | 1.24 |
-| pll_settle_us (≤ 15 at slow) | 6.16 | 13.96 | 4.60 | inf (band 6) | 10.72 |
-| supply_step_us (stretch ≤ 2.5) | 1.28 | 1.88 | 0.76 | 4.92 | 1.88 |
-| jitter_ps (≤ 15) | 26.1 | 37.2 | 23.2 | 41.1 | 38.1 |
-| jitter_fll_ps | 75.3 | 109.1 | 66.1 | 113.2 | 111.7 |
+| Figure | typ | slow | fast | ss, 1.14 V, −40 °C |
+|---|---|---|---|---|
+| bands that lock 1 GHz in the window | 4, 5, 6 | 5, 6 | 3, 4, 5 | 5, 6 |
+| pm_fll_deg, pm_pll_deg (DC gm, ≥ 50) | 72.9, 67.8 | 77.8, 58.9 | 69.1, 67.1 | 81.8, **29.3** |
+| ota_bw_fll_mhz (0.4 to 1.5) | 1.062 | 0.604 | 1.382 | **0.353, band 6** |
+| ota_bw_pll_mhz (0.4 to 1.5) | 1.008 | 0.551 | 1.342 | **0.386, band 6** |
+| ota_pm_fll_deg (≥ 50) | 54.0 | 62.3 | **46.9** | 71.2 |
+| ota_pm_pll_deg (≥ 50) | **47.6** | **46.6** | **41.6** | **27.4** |
+| ota_freq's lag at 1 MHz, gain code 1 | 18.1° | 21.2° | 16.1° | 22.1° |
+| ota_phase's lead at 1 MHz, gain code 1 | 10.4° | 8.4° | 11.1° | 7.4° |
+| jitter_ps (DC gm, ≤ 15) | 26.4 | 38.1 | 23.3 | 43.7 |
 
-The fourth cut of ota_freq gives the margins in both modes at typ, slow and fast, and its lower lag lowers the jitter estimate a little, because its noise at 1 MHz and its flicker corner fell. At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode whatever the transconductors do (the dcgm figures): the FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there (0.376 V at slow), because its ramp current follows the bias core (fvc note, crossings), so ω_c falls and f_z rises to 0.30 to 0.33 MHz, and band 6's counts (235, 288) fall on the rule's edge to gain code 0. pll_settle at slow rose from 10.72 to 13.96 µs at angle code 6 in band 5 with the fourth cut's 1.2 % higher gm_f; the stepped loop does not carry the transconductors' responses, and why that code is so sensitive has not been traced.
+With the measured responses the margins fall by 11° to 25°, because ota_freq's lag sits in the proportional path, and ota_phase's small lead gives a little back. At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode with the transconductors at their DC gm as well: the FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there (0.376 V at slow), because its ramp current follows the bias core (fvc note, crossings), so ω_c falls and f_z rises to 0.30 to 0.33 MHz, and band 6's counts (235, 288) fall on the rule's edge to gain code 0. A fourth cut of ota_freq that halved its lag gave ota_pm_pll 58.1°, 53.2° and 54.3° at typ, slow and fast, but its closed loop did not lock at fast, and it was left out (ota note, attempts 4.1 to 4.13).
 
 ### First-cut blocks
 
@@ -130,23 +126,23 @@ inf means that the angle was still more than 3° from the programmed one at the 
 
 ### Jitter by source
 
-Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total. They come from the model benches M1, M2 and M3 (Present blocks), on the drawn ring's merged extraction with its floor low-pass and ota_freq's fourth cut, with each transconductor's measured response in the loop. The model bench writes the spectra by source into phase_noise.txt in its run folder.
+Every figure below is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in full PLL mode, in the band end with the larger total, with the transconductors at their DC gm as the jitter row takes them. They come from the model bench of the clean-clone CI run of 94a3f82 (datasheet, Jitter), on the drawn ring's merged extraction with its floor low-pass. The model bench writes the spectra by source into phase_noise.txt in its run folder.
 
 | Source (ps) | typ (band 6) | slow (band 5) | fast (band 3) |
 |---|---|---|---|
-| ring | 10.1 | 17.7 | 11.7 |
-| ota_phase | 13.2 | 18.5 | 10.2 |
-| ota_freq white | 8.8 | 14.1 | 6.8 |
-| fvc_ref sampling | 10.8 | 14.4 | 10.0 |
-| fvc_fb sampling | 10.8 | 14.4 | 10.0 |
-| itrim over gm_p | 7.9 | 6.7 | 4.6 |
-| ota_freq flicker | 4.7 | 7.0 | 3.9 |
-| ramp ratio flicker | 3.4 | 3.7 | 3.6 |
-| xorpd | 0.8 | 1.1 | 0.6 |
+| ring | 9.9 | 17.8 | 11.4 |
+| ota_phase | 13.2 | 18.7 | 10.2 |
+| ota_freq white | 9.2 | 14.9 | 7.0 |
+| fvc_ref sampling | 10.9 | 14.8 | 10.2 |
+| fvc_fb sampling | 10.9 | 14.8 | 10.2 |
+| itrim over gm_p | 8.1 | 7.0 | 4.8 |
+| ota_freq flicker | 4.9 | 7.5 | 4.2 |
+| ramp ratio flicker | 3.4 | 3.8 | 3.7 |
+| xorpd | 0.8 | 1.2 | 0.6 |
 | vref | 0.4 | 0.7 | 0.3 |
-| dividers, buffers | 0.05, 0.02 | 0.05, 0.03 | 0.05, 0.02 |
-| total | 26.1 | 37.2 | 23.2 |
-| FLL-only total | 75.3 | 109.1 | 66.1 |
+| dividers, buffers | 0.05, 0.02 | 0.05, 0.03 | 0.04, 0.02 |
+| total | 26.4 | 38.1 | 23.3 |
+| FLL-only total | 76.3 | 111.3 | 66.9 |
 
 ota_phase leads at typ and slow and the ring at fast. The ring's L(1 MHz) is −92.5, −90.8 and −90.1 dBc/Hz in the band the model bench ran (typ band 4, slow band 6, fast band 5), against the −95 dBc/Hz at slow that the plan's section "Jitter at the worst corner" asks for; its filter resistor and the 1:1 mirror give most of that (vco note). ota_phase, the two FVCs, ota_freq and itrim each miss their own noise target. The first-cut figures (86.7, 184.8 and 72.4 ps) and the later attempts are in the pending list's jitter row and in the design notes.
 
@@ -274,7 +270,7 @@ The transconductors were then read inside the settling run. A scratch copy of th
 
 ota_phase followed its gm_p·input within 0.1 to 0.9 µA and the trim and the comparator gave under 0.01 µA. At fast ota_freq's output lags its input by about 100 ns. At slow it turns on within 5 ns to −5.3 µA against −3.5 µA from its input, and stays 2.4 to 3.7 µA below its input's current for the first 500 ns. An AC deck of both transconductors on the bias cell with their outputs on a fixed 0.55 V (scratch, 05:14 UTC) gives ota_freq a flat gm to 1 MHz but 16.5° (fast), 18.9° (typ) and 20.6° (slow) of excess phase at 1 MHz, about 46 to 57 ns of delay, and ota_phase a gm that rises by 14 to 27 % at 1 MHz. The model has neither: its gm_f acts at once, so its loop is better damped than the transistors' (the runs overshoot, the model does not). With 50 ns more delay on the FVC path (a scratch scoring, not kept), model_error_pct became 19.1, 54.6 and 39.3 % (24.2 % at fast with the pair). The slow corner's gap is thus mostly ota_freq's slow start after its enable, which the earlier short enable deck (−20 to +49 fC, above) did not show; why that deck and the settling run differ is not found.
 
-What followed: the model now carries both transconductors' measured responses in its open loop and noise, and ota_freq's fourth cut halved its lag (Present blocks). The stepped loop carries neither response nor the enable transient, and the pair's offset waits for its circuit fix.
+What followed: the model bench now measures both transconductors' responses and prints the loop figures with them under ota_ names (Present blocks); ota_freq's lag waits for a circuit that keeps the closed loop locked, the stepped loop carries neither response nor the enable transient, and the pair's offset waits for its circuit fix.
 
 ## Design failures met
 
@@ -287,10 +283,10 @@ What followed: the model now carries both transconductors' measured responses in
 
 ## Not run or not met
 
-- The model bench runs at ss, 1.14 V and −40 °C for the rows bw_fll_slow_cold, bw_pll_slow_cold, pm_fll_slow_cold and pm_pll_slow_cold (M4), and was not run at fast_hot or the other crossings.
-- A corner cost 537 to 600 CPU-s in runs M1 to M3. M4 took 1121 CPU-s, because each of its first ring points paid for three starts that found no operating point before the shunted one.
+- The model bench runs at ss, 1.14 V and −40 °C for the rows ota_bw_fll_slow_cold to ota_pm_pll_slow_cold, and was not run at fast_hot or the other crossings.
+- A corner cost 537 to 639 CPU-s in the runs of Present blocks. At ss and −40 °C the first ring points pay for three starts that find no operating point before the shunted one.
 - The divider and buffer line is an estimate from kT/C, not from a simulation.
 - The comparator's offset and noise and the preset's time constant are first-cut values and are not measured here.
 - The FVC decks drive one FVC on the bias cell's vg_ramp, which is how the core connects it. When a ramp cell joins the core, the transfer deck must take it too.
 - The stepped loop's settling runs are noiseless. The FVC sample noise is on in the logic's runs and in `simulate()` unless `sample_noise` is off.
-- model_error_pct is unmet (loop note, closed loop). The FVC pair's offset against the angle is measured and carried in the pair_ figures but not in the rows, and ota_freq's delay and its slow start after the enable at slow, read in the settling run, are not in the stepped loop that the comparison runs (section above); the open loop carries the delay. The FVCs' differential drift after the preset (up to 4.8 mV of V_F − V_R over the preset's last ten reference cycles at fast) is not carried either.
+- model_error_pct is unmet (loop note, closed loop). The FVC pair's offset against the angle is measured and carried in the pair_ figures but not in the rows, and ota_freq's delay and its slow start after the enable at slow, read in the settling run, are not in the stepped loop that the comparison runs (section above); the ota_ figures carry the delay. The FVCs' differential drift after the preset (up to 4.8 mV of V_F − V_R over the preset's last ten reference cycles at fast) is not carried either.

@@ -2,15 +2,15 @@
 
 ## ota_freq
 
-Each input is copied onto a follower node by its own error amplifier, so sp sits on inp and sn on inn, and a 214 Ω rppd (xrd, 12 µm × 9.6 µm) between the two nodes carries (inp − inn)/R. Each follower node has a fixed 127 µA NMOS sink and a PMOS source whose gate is the error amplifier's output, so the source carries 127 µA plus or minus the resistor current. On the inn side a quarter-size PMOS copy of the source feeds a cascoded NMOS diode of 96 units (1.4 µm × 7 µm), which is mirrored to an NMOS sink on `out`. On the inp side PMOS copies of the source itself, each unit 1/384 of it (1.875 µm of its 720 µm × 2 µm), drive the regulated output cascode that sources into `out`, so the OTA sources current into `out` when inp is above inn. Both paths take the same fraction, 14/384 at gain code 1, which divides the resistor current by about 27.4, and the codes take 9, 14, 20 and 29 units on each side (×0.64, ×1, ×1.43, ×2.07). The source path has no mirror of its own, so its only delay beyond the follower's is the node yo, and the output lags its DC value by 8.5°, 9.8° and 7.4° at 1 MHz at typ, slow and fast at gain code 1 (model benches M1 to M3), half of what the earlier source path through a second 96-unit diode and a 4:1 PMOS mirror of L = 6 µm gave (18.0°, 21.1° and 16.0°). The follower sources are 2 µm long so that these small copies keep their flicker noise low. Code 0 sits below ×0.7, because at fast the band whose 1 GHz point lies near 0.38 V has K_V of 1.43 /V, and with 10 units the FLL bandwidth there was 1.54 MHz against 1.5 (model bench at fast). The division was first 38.4 (10 units at code 1, gm_f = 211 µS); it was cut to 27.4 so that gm_f/gm_p rises from about 33 to 49, which brings f_z down to about 0.2 MHz and gives the phase margin in PLL mode at slow (model bench: 24° with the first cut, 54° to 61° now).
+Each input is copied onto a follower node by its own error amplifier, so sp sits on inp and sn on inn, and a 214 Ω rppd (xrd, 12 µm × 9.6 µm) between the two nodes carries (inp − inn)/R. Each follower node has a fixed 127 µA NMOS sink and a PMOS source whose gate is the error amplifier's output, so the source carries 127 µA plus or minus the resistor current. A quarter-size PMOS copy of each source feeds a cascoded NMOS diode of 96 units (1.4 µm × 7 µm). The inn side's diode is mirrored to an NMOS sink on `out`, and the inp side's diode drives four times the units into a 4:1 PMOS mirror that sources into `out`, so the OTA sources current into `out` when inp is above inn. Gain code 1 takes 14 units against the 96-unit diode, which divides the resistor current by about 27.4, and the codes take 9, 14, 20 and 29 units (×0.64, ×1, ×1.43, ×2.07). Code 0 sits below ×0.7, because at fast the band whose 1 GHz point lies near 0.38 V has K_V of 1.43 /V, and with 10 units the FLL bandwidth there was 1.54 MHz against 1.5 (model bench at fast). The division was first 38.4 (10 units at code 1, gm_f = 211 µS); it was cut to 27.4 so that gm_f/gm_p rises from about 33 to 49, which brings f_z down to about 0.2 MHz and gives the phase margin in PLL mode at slow (model bench: 24° with the first cut, 54° to 61° now).
 
 Because the signal current is set by the resistor and divided by fixed mirror ratios, gm_f follows 1/R at every corner and does not depend on ib. The follower loop gain is only about 6, so gm_f is about 0.86 of 2/(27.4·R), and this factor moves by a few percent between corners. Each error amplifier is an NMOS pair at 163 µA a side (gm/ID 21, 3.4 mS) with a PMOS mirror load. Its noise enters directly at the input, so the pair and load set most of the power.
 
-The output is class A. Each PMOS source can swing from 0 to twice 127 µA, so the output current saturates at about ±6.6 µA at gain code 1 and stays flat out to ±200 mV. gm stays within 10 % of its small-signal value up to ±23.5 to ±28 mV at every gain code (±20.5 mV at fast_hot).
+The output is class A. Each PMOS source can swing from 0 to twice 127 µA, so the output current saturates at about ±6.6 µA at gain code 1 and stays flat out to ±200 mV. gm stays within 10 % of its small-signal value up to ±23.5 to ±28 mV at every gain code (±19.5 mV at fast_hot).
 
-Every mirror drain is held by a regulated cascode. On the NMOS side a common-source booster of 2 µm × 2 µm at 0.5 µA holds the drains at 0.21 V at slow, 0.24 V at typical, 0.25 V at fast and 0.30 V at slow_cold. On the PMOS side an NMOS follower and a PMOS common-source booster hold the source copies' drain (yo) 0.25 V below vdd at slow, 0.20 V at typical and 0.16 V at fast. Each booster output carries 2.4 pF of cap_cmim. This keeps the booster loops below 1 MHz, because with a faster loop their noise appeared in the output near 1 MHz. The main sources and the quarter copy have plain cascodes on one gate line (vcp), set by a 135 kΩ rppd so that their drains sit within 16 mV of yo (0.10 V against 0.18 V below vdd at slow_cold), which keeps the copies' ratio and the systematic offset within 0.4 mV at every corner.
+Every mirror drain is held by a regulated cascode. On the NMOS side a common-source booster of 2 µm × 2 µm at 0.5 µA holds the drains at 0.21 V at slow, 0.24 V at typical, 0.25 V at fast and 0.30 V at slow_cold. On the PMOS side an NMOS follower and a PMOS common-source booster hold the drains 0.25 V below vdd at slow, 0.20 V at typical and 0.16 V at fast. Each booster output carries 2.4 pF of cap_cmim. This keeps the booster loops below 1 MHz, because with a faster loop their noise appeared in the output near 1 MHz. The main sources and the quarter copies have plain cascodes on one gate line (vcp), which holds all their drains about 0.2 V below vdd.
 
-The follower loop needs its own compensation. The follower nodes are low-impedance for a differential signal (R/2) but high-impedance for a common-mode signal, so the common-mode loop has two integrating poles. Each error amplifier output (gp, gn) carries the follower source's 9.4 pF of gate capacitance and 1 pF of cap_cmim to vdd, and each follower node carries 500 Ω in series with 30 pF to vss. Together with the booster capacitors this is about 69 pF of cap_cmim. In a scratch transient of the fourth cut (10 mV differential step, inputs through 200 Ω, `out` held at 0.55 V, gain code 1, not part of the testbench) the output settled without ringing at typ, slow, fast, slow_cold and fast_hot, with at most 2.0 % overshoot (fast) and within 2 % in 52 to 189 ns.
+The follower loop needs its own compensation. The follower nodes are low-impedance for a differential signal (R/2) but high-impedance for a common-mode signal, so the common-mode loop has two integrating poles. Each error amplifier output (gp, gn) carries 7.4 pF to vdd, and each follower node carries 500 Ω in series with 30 pF to vss. Together with the booster capacitors this is about 89 pF of cap_cmim.
 
 ## ota_phase
 
@@ -60,20 +60,20 @@ Each testbench ends with an enable transient at gain code 1. It applies a fixed 
 
 ### ota_freq results
 
-The rows marked before come from the cell as it was before the enable steering (the third cut with the 1.4 times larger division), run through the same testbench with a 15 µs window. A copy of the testbench in build/enable/before made these runs through the runner's own function. Every other figure comes from `build/venv/bin/python -m fvcpll.bench benches/ota_freq.sp --corner C` on the fourth cut (run O1, 23:09 UTC on 2026-12-23).
+The rows marked before come from the cell as it was before the enable steering (the third cut with the 1.4 times larger division), run through the same testbench with a 15 µs window. A copy of the testbench in build/enable/before made these runs through the runner's own function. Every other figure comes from `build/venv/bin/python -m fvcpll.bench benches/ota_freq.sp --corner C`.
 
 | ota_freq | typ | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | en_settle_ns, before | 5453 | 5420 | 4968 | 7294 | 2867 |
 | en_settle_ns | 43.4 | 48.1 | 40.0 | 48.3 | 39.5 |
 | en_wrong_pct, before | 155.7 | 171.5 | 143.3 | 126.8 | 161.7 |
-| en_wrong_pct | 0.00 | 0 | 1.32 | 0.00 | 0 |
+| en_wrong_pct | 0.00 | 0 | 1.36 | 0.00 | 0 |
 | iout_off_na, before | 0.005 | 0.83 | 0.011 | 0.0006 | 1.18 |
 | iout_off_na | 0.004 | 0.17 | 0.007 | 0.0004 | 0.24 |
 | iout_delta_na at code 3, before | 6.29 | 15.62 | 6.14 | 73.86 | 29.26 |
-| iout_delta_na at code 3 | 3.12 | 5.84 | 2.80 | 73.24 | 20.54 |
+| iout_delta_na at code 3 | 3.70 | 15.77 | 3.17 | 74.38 | 26.20 |
 | power_uw, before | 1202 | 1142 | 1275 | 1093 | 1190 |
-| power_uw | 1179 | 1122 | 1250 | 1067 | 1172 |
+| power_uw | 1242 | 1181 | 1317 | 1126 | 1233 |
 
 gm at every gain code, gmf_r_rel, the noise, the flicker corner, the common-mode range, the linear range and the large-signal output change by less than 0.3 %. The crossings slow_rbcs and fast_rwcs give en_settle_ns 38.1 and 49.4 and en_wrong_pct 0 and 0.78.
 
@@ -113,25 +113,25 @@ Each attempt was a copy of the cell in build/enable/exp, run with the transient 
 
 Every figure comes from the schematic with junction areas and estimated wire loads. The testbench feeds ib with an ideal 10 µA, holds `out` at 0.55 V through 1 kΩ beside a 20 pF cap_cmim, and drives ota_freq through 200 Ω (noiseless) and ota_phase through 10 kΩ and 5 kΩ. The common-mode range is where gm at gain code 1 stays within 10 % of its value at 0.6 V, over a sweep from 0.2 to 1.0 V (so 0.2 and 1.0 mean the ends of the sweep). The linear-range sweep stops at ±0.7 V. Power is the vdd pin alone, without the 10 µA of ib. iout_delta is the largest change of output current over V_CTRL from 0.3 to 0.8 V, and iout_off is the largest current with en low. The CPU time is the user time of the whole command, for example `python3 -m fvcpll.bench benches/ota_phase.sp --corner slow_cold` (corners typ, slow, fast, slow_cold, fast_hot).
 
-| ota_freq (fourth cut) | typ | slow | fast | slow_cold | fast_hot |
+| ota_freq (third cut) | typ | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| gm_c0_us | 193.5 | 163.6 | 222.9 | 184.9 | 194.1 |
-| gm_c1_us (294 µS·R_typ/R) | 300.8 | 254.4 | 346.5 | 287.5 | 301.4 |
-| gm_c2_us | 430.7 | 363.9 | 496.5 | 411.5 | 430.6 |
-| gm_c3_us | 624.1 | 527.4 | 719.3 | 596.4 | 623.3 |
+| gm_c0_us (slow_cold and fast_hot with the earlier 10 units at code 0) | 190.2 | 160.0 | 220.5 | 201.7 | 209.8 |
+| gm_c1_us (294 µS·R_typ/R) | 295.9 | 248.8 | 343.0 | 282.5 | 293.4 |
+| gm_c2_us | 422.5 | 355.0 | 489.8 | 403.3 | 417.3 |
+| gm_c3_us | 612.4 | 514.4 | 710.1 | 584.4 | 603.3 |
 | rdeg_ohm | 213.6 | 238.6 | 191.4 | 232.6 | 196.1 |
-| gmf_r_rel (1 ± 0.1) | 1.023 | 0.966 | 1.056 | 1.065 | 0.941 |
-| cm_lo_v, cm_hi_v (0.4 to 0.75 V) | 0.2, 1 | 0.2, 0.88 | 0.2, 1 | 0.2, 0.96 | 0.2, 0.9 |
-| diff_lin_mv (≥ 20) | 25 | 26.5 | 23.5 | 27.5 | 20.5 |
-| iout_p60_ua, iout_m60_ua (≥ 6) | 9.84, −9.24 | 9.78, −9.11 | 9.86, −9.40 | 9.72, −9.10 | 10.13, −9.32 |
+| gmf_r_rel (1 ± 0.1) | 1.006 | 0.945 | 1.045 | 1.046 | 0.916 |
+| cm_lo_v, cm_hi_v (0.4 to 0.75 V) | 0.2, 0.96 | 0.2, 0.86 | 0.2, 1.0 | 0.2, 0.92 | 0.2, 0.88 |
+| diff_lin_mv (≥ 20) | 24.5 | 25.5 | 23.5 | 28 | 19.5 |
+| iout_p60_ua, iout_m60_ua (≥ 6) | 9.50, −9.31 | 9.32, −9.15 | 9.70, −9.48 | 9.40, −9.18 | 9.45, −9.27 |
 | iout_reversals to ±200 mV | 0 | 0 | 0 | 0 | 0 |
-| noise_1mhz_nv (≤ 6) | 8.46 | 10.90 | 6.84 | 7.70 | 10.17 |
-| flicker_corner_khz (≤ 50) | 35.5 | 35.5 | 39.8 | 39.8 | 35.5 |
-| power_uw | 1179 | 1122 | 1250 | 1067 | 1172 |
-| iout_delta_na, code 0, 1, 2, 3 | 1.0, 1.5, 2.1, 3.1 | 1.8, 2.6, 3.8, 5.8 | 1.1, 1.5, 2.0, 2.8 | 21.3, 33.7, 48.7, 73.2 | 6.9, 10.3, 14.4, 20.5 |
+| noise_1mhz_nv (≤ 6) | 8.62 | 11.13 | 6.95 | 7.85 | 10.50 |
+| flicker_corner_khz (≤ 50) | 39.8 | 35.5 | 44.7 | 44.7 | 44.7 |
+| power_uw | 1242 | 1181 | 1317 | 1126 | 1233 |
+| iout_delta_na, code 0, 1, 2, 3 | 1.1, 1.5, 2.3, 3.7 | 2.0, 3.0, 5.8, 15.8 | 1.2, 1.5, 2.1, 3.2 | 23.8, 33.8, 49.2, 74.4 | 7.8, 10.8, 16.2, 26.2 |
 | iout_off_na (≤ 10) | 0.004 | 0.17 | 0.007 | 0.0004 | 0.24 |
 | en_settle_ns (≤ 100) | 43.4 | 48.1 | 40.0 | 48.3 | 39.5 |
-| en_wrong_pct (≤ 5) | 0.00 | 0 | 1.32 | 0.00 | 0 |
+| en_wrong_pct (≤ 5) | 0.00 | 0 | 1.36 | 0.00 | 0 |
 
 Every ota_freq figure above comes from `build/venv/bin/python -m fvcpll.bench benches/ota_freq.sp --corner C`. rdeg_ohm is a separate rppd of the degeneration's size in the testbench, and gmf_r_rel is gm_c1_us·rdeg_ohm/(294 µS·213.63 Ω), so 1 means 294 µS at the typical resistance. The linear range was also run at gain codes 0 and 3 at typ, slow, fast and fast_hot with a copy of the testbench in the run folder, and it equals the code-1 value at each of them. If you change the size of xrd, change the testbench's rppd and rtyp with it. iout_reversals counts steps down of more than 1 nA in a 5 mV sweep of the input from −200 to +200 mV. At slow_cold the NMOS boosters hold xs at 0.30 V, so the output cascode leaves saturation below V_CTRL = 0.32 V. That accounts for the 74.4 nA at gain code 3. The whole bench takes 9.4 s of CPU time at typ and 13.4 s at slow_cold.
 
@@ -174,7 +174,7 @@ A .noise run of the testbench circuit at slow, with the contributions per device
 | quarter copies (Xop, Xon) | 6 % | 3.0 |
 | source-path units, NMOS diodes, xrd, main sources and sinks | 12 % | 4.1 |
 
-The split above is the third cut's, and was not run again for the fourth. The fourth cut takes the source path straight from copies of the follower source, so the PMOS mirror, the source-path units and the second diode are gone, and the bench reads 10.90 nV/√Hz at slow (run O1). In the third cut the output stage (copies, diodes, units and PMOS mirror) gave about 8.4 nV/√Hz at slow. Its quiescent current cannot go down, because the class-A output saturates at twice that current and must deliver 6 µA at ±60 mV, which needs at least 3 µA at gain code 1 (3.3 µA here). Its gm/ID cannot go down much either, because the regulated drains leave the output units about 0.2 V at slow. The error amplifiers add about 7.8 nV/√Hz with 0.66 mA between them, and halving their share would take about twice that current. Reaching 6 nV/√Hz at slow with the ±20 mV linear range and the 6 µA output therefore needs a class-AB output stage whose quiescent current is well below its peak current.
+The output stage (copies, diodes, units and PMOS mirror) gives about 8.4 nV/√Hz at slow. Its quiescent current cannot go down, because the class-A output saturates at twice that current and must deliver 6 µA at ±60 mV, which needs at least 3 µA at gain code 1 (3.3 µA here). Its gm/ID cannot go down much either, because the regulated drains leave the output units about 0.2 V at slow. The error amplifiers add about 7.8 nV/√Hz with 0.66 mA between them, and halving their share would take about twice that current. Reaching 6 nV/√Hz at slow with the ±20 mV linear range and the 6 µA output therefore needs a class-AB output stage whose quiescent current is well below its peak current.
 
 ## Design failures met
 
@@ -217,19 +217,18 @@ The first cut (in the core until this third cut) was the folded NMOS pair descri
 | 3.12 | NMOS booster 8 µm × 2 µm, 4 µm × 2 µm, 2 µm × 2 µm (DC sweeps of `out` at code 3) | Change of 29, 13.8, 8.9 nA at slow, 6.0, 7.7, 53 nA at slow_cold and 110, 43, 20 nA at fast_hot | 2 µm × 2 µm |
 | 3.13 | PMOS booster follower 6 µm × 4 µm, booster 4 µm × 8 µm | PMOS drains 0.25 V below vdd at slow and 0.16 V at fast, 8.6 nA at code 3 at slow, flicker corner 32 to 40 kHz | Yes (final) |
 
-The fourth cut cuts the excess phase of the output. Each attempt was a copy of the cell run through the block bench and a scratch AC deck (`out` held at 0.55 V by a source, inputs through 200 Ω, the bias cell's ib_of). Lags are at 1 MHz and gain code 1 unless the row says otherwise, in the order typ, slow, fast, slow_cold, fast_hot. The integrated noise is the output current's from 10 kHz to 25 MHz, which rose by 16 to 37 % because the copies' noise above a few MHz is no longer filtered by the mirror poles; the model bench's jitter, which weighs the noise through the loop, fell (model note).
+### A fourth cut against the excess phase, not taken
+
+The output lags its DC value by 18.0°, 21.1° and 16.0° at 1 MHz at typ, slow and fast at gain code 1 (model bench's AC deck), and the source path's PMOS mirror diode node (zq) alone lags 21.7° at typ. With that lag in the model, the margin in PLL mode is 46.6° at slow (model note). A fourth cut took the source path straight from PMOS copies of the follower source, each unit 1/384 of it, into the regulated output cascode, which halved the lag, but it failed in the closed loop and was left out. Each attempt was a copy of the cell run through the block bench and scratch AC and step decks (`out` held at 0.55 V, inputs through 200 Ω, the bias cell's ib_of). Lags are at 1 MHz in the order typ, slow, fast, slow_cold, fast_hot.
 
 | Attempt | Change | Result | Kept |
 |---|---|---|---|
-| Third cut | Source path through a quarter copy, a second 96-unit diode, 56 units and a 4:1 PMOS mirror of L = 6 µm | lag 18.0, 21.1, 16.0, 22.0, 20.7°; the source path's node zq alone lagged 21.7° at typ | No |
 | 4.1 | PMOS copies of Xmp at L = 1 µm straight into the output cascode | lag 7.8, 9.4, 6.4, 11.4, 8.1°, but gm +5.8 % at typ, offset up to 1.3 mV and flicker corner 56 to 79 kHz, because Xmp ran with 0.137 V across it while the copies sat at 0.20 V | No |
 | 4.2 | Xmp, Xmn, Xon and the copies at L = 2 µm, 7.4 pF on gp and gn kept | flicker corner back under 50 kHz, but lag 11.8° at typ and 18.2° at slow_cold, because Xmp's gate capacitance rose from 2.3 to 9.4 pF | No |
-| 4.3 | 4.2 with 0.3 pF on gp and gn | lag 8.6, 9.7, 7.5, 12.8, 9.2°, offset 1.04 mV at slow_cold | No |
-| 4.4 | 4.3 with a 135 kΩ cascode line resistor | every bench figure met, lag at code 0 8.3, 9.6, 7.3, 10.2, 9.1° | 1 pF in its place |
-| 4.5 | sink diode and units at 0.7 µm × 7 µm | 0.9° less lag, no change in noise | No |
-| 4.6, 4.7 | 4.5 with 1 pF, or 2.4 pF, on gp and gn | with 2.4 pF the noise rose 15 to 33 % and iout_delta at slow 25 to 38 %, flicker corner 50.1 kHz at fast_hot | No |
-| 4.8, 4.9 | 0.8 pF from yo to vdd against the copies' noise, alone and with 4.7 | lag at code 0 up to 9.4 to 13.5°, noise 2 to 13 % lower | No |
-| 4.10 | 4.4 with 1 pF on gp and gn | lag 8.5, 9.9, 7.4, 10.5, 9.3°, noise 0.3 to 2 % below 4.4, offset at most 0.41 mV (slow_cold) | Yes (final) |
+| 4.3 to 4.10 | 0.3 to 2.4 pF on gp and gn, a 135 kΩ cascode line that puts the follower drains level with the copies', narrower sink units, a filter capacitor on yo | best (1 pF): lag 8.5, 9.9, 7.4, 10.5, 9.3°, every block bench figure met, noise at 1 MHz 2 % lower, offset at most 0.41 mV; the output noise from 10 kHz to 25 MHz rose 16 to 37 %, and the model bench's jitter still fell (26.1, 37.2 and 23.2 ps against 26.4, 38.1 and 23.3) | Into the loop |
+| 4.11 | 4.10 in the clean-clone CI run of its commit | pm_pll 58.1°, 53.2° and 54.3° with the measured responses, but at fast the settling run's angle ran from 419° past the XOR's fold to 1047° and did not lock, and model_error_pct rose from 60.8 to 70.4 % at slow. A ±40 mV input step of 300 ns then left the output ringing near 8 MHz in common mode by up to ±0.8 µA for about 1 µs (the third cut returns smoothly) | No |
+| 4.12 | 4.11 with 250 Ω or 1 kΩ in series with the follower nodes' 30 pF, or 2 to 4 pF on gp and gn | 250 Ω and 1 kΩ left the common-mode loop oscillating; 4 pF halved the ringing at 0.9° more lag | No |
+| 4.13 | 4.11 with 60 pF behind the 500 Ω | ringing after 0.8 µs below 0.15 µA, lag 7.5, 8.6, 6.6, 9.1, 8.5°; pm_pll 53.9° at slow and 55.3° at fast (model bench); the loop locked at typ and slow (model_error_pct 61.8 % at slow) but at fast its angle again ran to 1039° (loop bench, 00:56 UTC on 2026-12-24). V_CTRL fell from the 0.473 V preset to 0.403 V, 32 mV below its lock value, over 0.6 µs, and the phase path, past the fold, then held it there. Why the third cut does not undershoot so far has not been traced | No |
 
 ## First cut
 
@@ -271,10 +270,10 @@ The first cut of ota_phase was an NMOS pair with its own 6 µA tails and eight s
 
 ## Unmet
 
-- ota_freq's input noise is 10.90 nV/√Hz at slow, 8.46 at typical and 6.84 at fast (run O1), against 6 nV/√Hz at slow. The cause is given above.
-- ota_freq draws 1.18 mW at typical (1.25 mW at fast) against the guide of about 1 mW, and carries about 69 pF of cap_cmim for its loop compensation and booster filters.
-- At slow_cold ota_freq changes its output by 73.2 nA at gain code 3, because the NMOS boosters hold the drains at 0.30 V there. The booster sizes trade this against slow and fast_hot (attempt 3.12).
-- At fast_hot ota_freq's output changes by 20.5 nA at gain code 3 and gmf_r_rel is 0.941 (run O1). ota_phase still changes its output by 34.5 nA at gain code 3 and leaks 6.8 nA there. fast_hot is not a signoff corner.
+- ota_freq's input noise is 11.83 nV/√Hz at slow, 9.22 at typical and 7.47 at fast, against 6 nV/√Hz at slow. The cause is given above.
+- ota_freq draws 1.24 mW at typical (1.32 mW at fast) against the guide of about 1 mW, and carries about 89 pF of cap_cmim for its loop compensation and booster filters.
+- At slow_cold ota_freq changes its output by 74.4 nA at gain code 3, because the NMOS boosters hold the drains at 0.30 V there. The booster sizes trade this against slow and fast_hot (attempt 3.12).
+- At fast_hot ota_freq's linear range is ±19.5 mV, its output change 18.6 nA at gain code 3 and gmf_r_rel 0.920. ota_phase still changes its output by 34.5 nA at gain code 3 and leaks 6.8 nA there. fast_hot is not a signoff corner.
 - ota_freq has not been run on the bias cell. Its gm_f should not depend on ib, but no run shows it.
 - ota_freq's follower loops were checked by one transient run per corner outside the testbench. The testbench has an enable transient but no loop-gain case.
 - No mismatch run has been made, so the offsets are not known. ota_freq's offset now includes the offsets of both error amplifiers, and ota_phase's moves where its error amplifier passes from one half to the other.
