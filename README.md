@@ -16,13 +16,13 @@ Two loops share one control node and there is no charge pump. The frequency loop
    cmp (auto-zeroed) compares vf with vr, xorpd's own tap vlc (low-passed) with vref, or V_CTRL with the window taps, for the logic.
 ```
 
-Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model, with the comparator's and the trim's senses read from the core's cells on transistors, and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). The clean-clone CI runs of 94a3f82, adf7b29, a343963 and a3872ba ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open and SIGNOFF PASS for signoff/vco.toml (Results).
+Every analog block is a transistor circuit. The phase-domain model (fvcpll/model.py) is fitted at each corner from short decks of the blocks and gives the loop rows. The control logic (rtl/pll_ctrl.sv) passes its bench around that model, with the comparator's and the trim's senses read from the core's cells on transistors, and its reset test in Icarus, and the angle bench trims ten mismatch samples a corner with the logic's own search. The loop locks on transistors at typ, slow and fast, at N = 20 (1 GHz) and at N = 10 (500 MHz). The ring is drawn by layout/vco.py and passes DRC and LVS, and the vco, model and loop benches simulate its extraction. Jitter is the row this release does not meet, because the noise of the ring, the FVCs, ota_freq and ota_phase holds it at 23 to 38 ps against 15, and the model does not yet match the transistor loop's step response (model_match). With each transconductor's measured response in place of its DC gm, the model's margins fall below 50° (the project's ota_ rows, pending), because ota_freq lags its DC value by 16° to 22° at 1 MHz; and at ss, 1.14 V and −40 °C the loop also misses its bandwidth, because the FVC's output falls to 0.33 V there. The clean-clone CI runs of 94a3f82, adf7b29, a343963 and a3872ba ended SIGNOFF OPEN for signoff/fvcpll.toml with only those two rows open, that of 56e4494 with those two and the pending ota_ rows open, and each SIGNOFF PASS for signoff/vco.toml (Results).
 
 The user guide is doc/datasheet.md.
 
 ## Results
 
-Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, unless its row names another run. The vco, model and loop benches there simulate the drawn ring's extraction with its fingers merged (make extract), and every other block from its schematic; the model rows come from the phase-domain model fitted on those runs. Unmet rows are marked as unmet. That run ended SIGNOFF OPEN for signoff/fvcpll.toml, with only jitter and model_match open, and SIGNOFF PASS for signoff/vco.toml, caught all four planted faults and took 75 min 56 s of wall time on 8 cores. The clean-clone runs of adf7b29 (04:32 UTC on 2026-12-23, 72 min 31 s) and a343963 (06:41 UTC, with the prescaler rows at their present bar, 47 min 9 s on another host of 8 cores, where the same loop decks took about 37 % less CPU time) printed the same value for every row of the table below and caught the same faults. The clean-clone run of a3872ba (20:43 UTC on 2026-12-23, 43 min 49 s on 8 cores), which brought the logic and the model to the core's comparator and trim senses, printed the same value for every row except the logic, angle and flow rows, which name their runs, and caught the same faults.
+Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC on 2026-12-22, unless its row names another run. The vco, model and loop benches there simulate the drawn ring's extraction with its fingers merged (make extract), and every other block from its schematic; the model rows come from the phase-domain model fitted on those runs. Unmet rows are marked as unmet. That run ended SIGNOFF OPEN for signoff/fvcpll.toml, with only jitter and model_match open, and SIGNOFF PASS for signoff/vco.toml, caught all four planted faults and took 75 min 56 s of wall time on 8 cores. The clean-clone runs of adf7b29 (04:32 UTC on 2026-12-23, 72 min 31 s) and a343963 (06:41 UTC, with the prescaler rows at their present bar, 47 min 9 s on another host of 8 cores, where the same loop decks took about 37 % less CPU time) printed the same value for every row of the table below and caught the same faults. The clean-clone run of a3872ba (20:43 UTC on 2026-12-23, 43 min 49 s on 8 cores), which brought the logic and the model to the core's comparator and trim senses, printed the same value for every row except the logic, angle and flow rows, which name their runs, and caught the same faults. The clean-clone run of 56e4494 (01:50 UTC on 2026-12-24, 34 min 20 s on 8 cores), which judges bandwidth and margins in every band whose 1 GHz point lies inside the window and adds the ota_ rows, printed pm_pll 67.8° at typ (typ's band 5) and the same value as before for every other row, and caught the same faults.
 
 | Row | Limit | Figure (typ, slow, fast) | Run |
 |---|---|---|---|
@@ -33,7 +33,9 @@ Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82,
 | bw_fll | 0.4 to 1.5 MHz | 1.085, 0.612, 1.427 MHz | model bench |
 | bw_pll | 0.4 to 1.5 MHz | 0.980, 0.491, 1.325 MHz | model bench |
 | pm_fll | ≥ 50° | 72.9, 77.8, 69.1° | model bench |
-| pm_pll | ≥ 50° | 69.1, 58.9, 67.1° | model bench |
+| pm_pll | ≥ 50° | 67.8, 58.9, 67.1° | model bench, CI run of 56e4494 |
+| ota_bw_fll, ota_bw_pll (project rows) | 0.4 to 1.5 MHz | met: 1.062, 0.604, 1.382 and 1.008, 0.551, 1.342 MHz; unmet at ss, 1.14 V and −40 °C: 0.353 and 0.386 MHz | model bench with each transconductor's measured response, CI run of 56e4494 |
+| ota_pm_fll, ota_pm_pll (project rows) | ≥ 50° | ota_pm_fll 54.0, 62.3, unmet 46.9°; ota_pm_pll unmet: 47.6, 46.6, 41.6°; at ss, 1.14 V and −40 °C 71.2° and unmet 27.4° | the same run |
 | fll_settle | ≤ 3 µs at slow | 1.24 µs, without the FVC pair's offset against the angle (pending row fvc-pair) | model bench |
 | pll_settle | ≤ 15 µs at slow | 10.72 µs, without the FVC pair's offset | model bench |
 | jitter | ≤ 15 ps | unmet: 26.4, 38.1, 23.3 ps, of which the ring gives 9.9, 17.8 and 11.4 ps; FLL-only 76.3, 111.3 and 66.9 ps; estimated from simulated sensitivities and device noise | model bench |

@@ -70,7 +70,7 @@ The preset's time constant and the comparator's offset and noise are not measure
 
 ### Present blocks
 
-The signed-off rows at typ, slow and fast come from the clean-clone CI runs named in the datasheet. The columns below come from `signoff sim signoff/fvcpll.toml model --corner C` on the drawn ring's merged extraction and ota_freq's third cut: typ, fast and ss at 1.14 V and −40 °C with the slow corner's passives (`--corner slow --at temp=-40`) at 01:22 UTC on 2026-12-24, slow at 22:40 UTC on 2026-12-23. Each figure is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, at the gain code that the rule picks. The rows with the transconductors at their DC gm are the signed-off ones; the ota_ rows take each transconductor's measured response.
+The signed-off rows at typ, slow and fast come from the clean-clone CI runs named in the datasheet. The columns below come from the model bench of the clean-clone CI run of 56e4494 (01:50 UTC on 2026-12-24), on the drawn ring's merged extraction and ota_freq's third cut; its fourth column is the bench at the slow corner with `at = {temp = [-40]}`, which is ss, 1.14 V and −40 °C with the slow corner's passives. `signoff sim` runs of the same tree's bench (typ, fast and −40 °C at 01:22 UTC, slow at 22:40 UTC) printed the same bandwidths and margins. Each figure is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, at the gain code that the rule picks. The rows with the transconductors at their DC gm are the signed-off ones; the ota_ rows take each transconductor's measured response.
 
 | Figure | typ | slow | fast | ss, 1.14 V, −40 °C |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The signed-off rows at typ, slow and fast come from the clean-clone CI runs name
 | ota_pm_pll_deg (≥ 50) | **47.6** | **46.6** | **41.6** | **27.4** |
 | ota_freq's lag at 1 MHz, gain code 1 | 18.1° | 21.2° | 16.1° | 22.1° |
 | ota_phase's lead at 1 MHz, gain code 1 | 10.4° | 8.4° | 11.1° | 7.4° |
-| jitter_ps (DC gm, ≤ 15) | 26.4 | 38.1 | 23.3 | 43.7 |
+| jitter_ps (DC gm, ≤ 15) | 26.4 | 38.1 | 23.3 | 44.7 |
 
 With the measured responses the margins fall by 11° to 25°, because ota_freq's lag sits in the proportional path, and ota_phase's small lead gives a little back. At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode with the transconductors at their DC gm as well: the FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there (0.376 V at slow), because its ramp current follows the bias core (fvc note, crossings), so ω_c falls and f_z rises to 0.30 to 0.33 MHz, and band 6's counts (235, 288) fall on the rule's edge to gain code 0. A fourth cut of ota_freq that halved its lag gave ota_pm_pll 58.1°, 53.2° and 54.3° at typ, slow and fast, but its closed loop did not lock at fast, and it was left out (ota note, attempts 4.1 to 4.13).
 
