@@ -225,10 +225,10 @@ The output lags its DC value by 18.0°, 21.1° and 16.0° at 1 MHz at typ, slow 
 |---|---|---|---|
 | 4.1 | PMOS copies of Xmp at L = 1 µm straight into the output cascode | lag 7.8, 9.4, 6.4, 11.4, 8.1°, but gm +5.8 % at typ, offset up to 1.3 mV and flicker corner 56 to 79 kHz, because Xmp ran with 0.137 V across it while the copies sat at 0.20 V | No |
 | 4.2 | Xmp, Xmn, Xon and the copies at L = 2 µm, 7.4 pF on gp and gn kept | flicker corner back under 50 kHz, but lag 11.8° at typ and 18.2° at slow_cold, because Xmp's gate capacitance rose from 2.3 to 9.4 pF | No |
-| 4.3 to 4.10 | 0.3 to 2.4 pF on gp and gn, a 135 kΩ cascode line that puts the follower drains level with the copies', narrower sink units, a filter capacitor on yo | best (1 pF): lag 8.5, 9.9, 7.4, 10.5, 9.3°, every block bench figure met, noise at 1 MHz 2 % lower, offset at most 0.41 mV; the output noise from 10 kHz to 25 MHz rose 16 to 37 %, and the model bench's jitter still fell (26.1, 37.2 and 23.2 ps against 26.4, 38.1 and 23.3) | Into the loop |
+| 4.3 to 4.10 | 0.3 to 2.4 pF on gp and gn, a 135 kΩ cascode line that puts the follower drains level with the copies', narrower sink units, a filter capacitor on yo | best (1 pF): lag 8.5, 9.9, 7.4, 10.5, 9.3°, every block bench figure met, noise at 1 MHz 2 % lower, offset at most 0.41 mV; the output noise from 10 kHz to 25 MHz rose 16 to 37 %, and the model bench's jitter with the measured responses still fell (26.1, 37.2 and 23.2 ps at typ, slow and fast against 26.9, 38.1 and 24.1 ps for the third cut in the same model; runs of 22:40 to 23:02 UTC on 2026-12-23 and 01:22 UTC on 2026-12-24) | Into the loop |
 | 4.11 | 4.10 in the clean-clone CI run of its commit | pm_pll 58.1°, 53.2° and 54.3° with the measured responses, but at fast the settling run's angle ran from 419° past the XOR's fold to 1047° and did not lock, and model_error_pct rose from 60.8 to 70.4 % at slow. A ±40 mV input step of 300 ns then left the output ringing near 8 MHz in common mode by up to ±0.8 µA for about 1 µs (the third cut returns smoothly) | No |
 | 4.12 | 4.11 with 250 Ω or 1 kΩ in series with the follower nodes' 30 pF, or 2 to 4 pF on gp and gn | 250 Ω and 1 kΩ left the common-mode loop oscillating; 4 pF halved the ringing at 0.9° more lag | No |
-| 4.13 | 4.11 with 60 pF behind the 500 Ω | ringing after 0.8 µs below 0.15 µA, lag 7.5, 8.6, 6.6, 9.1, 8.5°; pm_pll 53.9° at slow and 55.3° at fast (model bench); the loop locked at typ and slow (model_error_pct 61.8 % at slow) but at fast its angle again ran to 1039° (loop bench, 00:56 UTC on 2026-12-24). V_CTRL fell from the 0.473 V preset to 0.403 V, 32 mV below its lock value, over 0.6 µs, and the phase path, past the fold, then held it there. Why the third cut does not undershoot so far has not been traced | No |
+| 4.13 | 4.11 with 60 pF behind the 500 Ω | ringing after 0.8 µs below 0.15 µA, lag 7.5, 8.6, 6.6, 9.1, 8.5°; pm_pll 53.9° at slow and 55.3° at fast with the measured responses (model bench, started about 00:57 UTC on 2026-12-24; its run folder was not kept); the loop locked at typ and slow (model_error_pct 61.8 % at slow) but at fast its angle again ran to 1039° (loop bench, 00:56 UTC on 2026-12-24). V_CTRL fell from the 0.473 V preset to 0.403 V, 32 mV below its lock value, over 0.6 µs, and the phase path, past the fold, then held it there. Why the third cut does not undershoot so far has not been traced | No |
 
 ## First cut
 
