@@ -36,9 +36,13 @@ Xcp sp vcp yp vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=19p as=22p pd=103.8u ps=12
 Xkn sn ib vss vss sg13_lv_nmos w=228u l=4u ng=23 ad=44.81p as=44.81p pd=247u ps=247u $ same as the other side
 Xmn yn gn vdd vdd sg13_lv_pmos w=360u l=1u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u $ same as the other side
 Xcn sn vcp yn vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=19p as=22p pd=103.8u ps=124.4u $ same as the other side
-xrd sp sn vss rppd w=12u l=9.6u $ 214 ohm at typ, with the 38:1 division and a loop gain near 6 gives gm_f near 210 uS
-xcgp vdd gp cap_cmim w=70u l=70u $ 7.4 pF, dominant pole of the follower loop
-xcgn vdd gn cap_cmim w=70u l=70u $ same as the other side
+xrd sp sn vss rppd w=12u l=9.6u $ 214 ohm at typ, with the 27.4:1 division and a loop gain near 6 gives gm_f near 294 uS
+xcdp sp sn cap_cmim w=257u l=257u $ 100 pF, with xcdn a zero at 1/(2 pi R 200 pF), 3.7 MHz at typ, that cancels most of the mirrors' lag near 1 MHz
+xcdn sn sp cap_cmim w=257u l=257u $ 100 pF the other way round, so each follower node carries one bottom plate
+xcgp vdd zgp cap_cmim w=70u l=70u $ 7.4 pF, dominant pole of the follower loop
+xrzp zgp gp vss rppd w=2u l=31u $ 4 kohm, a zero near 5 MHz that damps the differential follower loop, whose second pole xcdp and xcdn put near 4 MHz
+xcgn vdd zgn cap_cmim w=70u l=70u $ same as the other side
+xrzn zgn gn vss rppd w=2u l=31u $ same as the other side
 xrsp sp rsp vss rppd w=2u l=4u $ about 500 ohm in series with 30 pF
 xcsp rsp vss cap_cmim w=141u l=141u $ 30 pF, damps the common-mode follower loop
 xrsn sn rsn vss rppd w=2u l=4u $ same as the other side
@@ -135,4 +139,6 @@ cw10 out vss 10f
 cw11 sink vss 5f
 cw12 source vss 5f
 cw13 dump vss 5f
+cw14 sp vss 0.5p $ bottom plate of xcdp
+cw15 sn vss 0.5p $ bottom plate of xcdn
 .ends ota_freq

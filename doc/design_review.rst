@@ -419,5 +419,5 @@ The relock landing was read against the plan, with the figures of a clean-clone 
    * - 74
      - With ota_freq's measured lag, pm_pll is 46.6° at slow; a cut halving the lag failed to lock at fast.
      - high
-     - Third cut kept; margins with measured responses printed as rows.
-     - ota_ rows, now; unmet ones pending.
+     - Third cut kept; 200 pF across its degeneration cancels the lag, 4 kΩ damps the follower.
+     - ota_ rows, now; −40 °C ones pending (FVC).

@@ -34,8 +34,8 @@ Every figure comes from the clean-clone run of `bash .ci/run` on commit 94a3f82,
 | bw_pll | 0.4 to 1.5 MHz | 0.980, 0.491, 1.325 MHz | model bench |
 | pm_fll | ≥ 50° | 72.9, 77.8, 69.1° | model bench |
 | pm_pll | ≥ 50° | 67.8, 58.9, 67.1° | model bench, CI run of 56e4494 |
-| ota_bw_fll, ota_bw_pll (project rows) | 0.4 to 1.5 MHz | met: 1.062, 0.604, 1.382 and 1.008, 0.551, 1.342 MHz; unmet at ss, 1.14 V and −40 °C: 0.353 and 0.386 MHz | model bench with each transconductor's measured response, CI run of 56e4494 |
-| ota_pm_fll, ota_pm_pll (project rows) | ≥ 50° | ota_pm_fll 54.0, 62.3, unmet 46.9°; ota_pm_pll unmet: 47.6, 46.6, 41.6°; at ss, 1.14 V and −40 °C 71.2° and unmet 27.4° | the same run |
+| ota_bw_fll, ota_bw_pll (project rows) | 0.4 to 1.5 MHz | met: 1.125, 0.620, 1.474 and 1.033, 0.531, 1.393 MHz; unmet at ss, 1.14 V and −40 °C: 0.356 and 0.372 MHz | model bench with each transconductor's measured response, `signoff sim` runs of 05:41 UTC on 2026-12-24 |
+| ota_pm_fll, ota_pm_pll (project rows) | ≥ 50° | met: 65.8, 72.6, 59.1° and 60.4, 55.1, 55.6°; at ss, 1.14 V and −40 °C 78.1° and unmet 30.3° | the same runs |
 | fll_settle | ≤ 3 µs at slow | 1.24 µs, without the FVC pair's offset against the angle (pending row fvc-pair) | model bench |
 | pll_settle | ≤ 15 µs at slow | 10.72 µs, without the FVC pair's offset | model bench |
 | jitter | ≤ 15 ps | unmet: 26.4, 38.1, 23.3 ps, of which the ring gives 9.9, 17.8 and 11.4 ps; FLL-only 76.3, 111.3 and 66.9 ps; estimated from simulated sensitivities and device noise | model bench |

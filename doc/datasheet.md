@@ -153,10 +153,10 @@ Every figure in this table comes from the 94a3f82 run, except the logic and angl
 | bw_pll | 0.4 to 1.5 MHz | 0.980 | 0.491 | 1.325 | 0.091 MHz | model | met |
 | pm_fll | ≥ 50° | 72.9 | 77.8 | 69.1 | 19.1° | model | met |
 | pm_pll | ≥ 50° | 67.8 | 58.9 | 67.1 | 8.9° | model | met at typ, slow and fast, fails at ff and 125 °C (FVC transfer, pending) |
-| ota_bw_fll, ota_bw_pll | 0.4 to 1.5 MHz | 1.062, 1.008 | 0.604, 0.551 | 1.382, 1.342 | 0.118 MHz | model with measured transconductors | met |
-| ota_pm_fll | ≥ 50° | 54.0 | 62.3 | 46.9 | −3.1° | model with measured transconductors | unmet at fast, pending |
-| ota_pm_pll | ≥ 50° | 47.6 | 46.6 | 41.6 | −8.4° | model with measured transconductors | unmet, pending |
-| ota_ rows at ss, 1.14 V and −40 °C | as above | | bw 0.353 and 0.386 MHz, pm 71.2° and 27.4° | | −22.6° | model with measured transconductors | bandwidth and PLL margin unmet, pending (FVC transfer) |
+| ota_bw_fll, ota_bw_pll | 0.4 to 1.5 MHz | 1.125, 1.033 | 0.620, 0.531 | 1.474, 1.393 | 0.026 MHz | model with measured transconductors | met |
+| ota_pm_fll | ≥ 50° | 65.8 | 72.6 | 59.1 | 9.1° | model with measured transconductors | met |
+| ota_pm_pll | ≥ 50° | 60.4 | 55.1 | 55.6 | 5.1° | model with measured transconductors | met |
+| ota_ rows at ss, 1.14 V and −40 °C | as above | | bw 0.356 and 0.372 MHz, pm 78.1° and 30.3° | | −19.7° | model with measured transconductors | bandwidth and PLL margin unmet, pending (FVC transfer) |
 | fll_settle | ≤ 3 µs at slow | | 1.24 | | 1.76 µs | model | met, see below |
 | pll_settle | ≤ 15 µs at slow | | 10.72 | | 4.28 µs | model | met, see below |
 | jitter | ≤ 15 ps | 26.4 | 38.1 | 23.3 | −23.1 ps | model | unmet, pending |
@@ -174,7 +174,7 @@ Every figure in this table comes from the 94a3f82 run, except the logic and angl
 | logic_starts, model_senses | 0, 0 | 0 of 13 starts failed, no sense unlike the core's cells | | | | logic bench, senses of cmp and itrim on transistors at typ (run L1) | met |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.635 ns (slow), 0.110 ns (fast), 0 | | | 5.635 ns, 0.110 ns, 0 | routed logic, flow bench (a3872ba run) | met |
 
-The ota_ rows are the project's own: the same bandwidth and margins with each transconductor's output current against frequency, measured at each corner and gain code, in place of its DC gm, at typ, slow and fast and at ss, 1.14 V and −40 °C with the slow corner's passives. The signed-off bw and pm rows keep the DC gm, as the model was signed off. ota_freq lags its DC value by 16° to 22° at 1 MHz, which takes 11° to 25° from the margins. A fourth cut of ota_freq that halved the lag did not lock the closed loop at fast and was left out (design notes). At −40 °C the loop misses its bandwidth and its margin in PLL mode with the DC gm as well, because the FVC gives V_F 0.329 V there. Every bandwidth and margin row is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V. logic_starts and model_senses are the project's own rows. The first counts the logic bench's start cases that fail with the comparator's and itrim's senses as read from the core's cells, and the second the senses in which the model differs from those cells. prescaler_div2 and prescaler_div3 are the project's own rows as well: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz, and the a343963 run against 3.03 GHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
+The ota_ rows are the project's own: the same bandwidth and margins with each transconductor's output current against frequency, measured at each corner and gain code, in place of its DC gm, at typ, slow and fast and at ss, 1.14 V and −40 °C with the slow corner's passives. The signed-off bw and pm rows keep the DC gm, as the model was signed off. ota_freq's lead network leaves 5.5° to 8.0° of lag at 1 MHz, which takes 4° to 12° from the margins. The ota_ figures come from `signoff sim signoff/fvcpll.toml model` at typ, slow and fast, started at 05:41 UTC on 2026-12-24. At −40 °C the loop misses its bandwidth and its margin in PLL mode with the DC gm as well, because the FVC gives V_F 0.329 V there. Every bandwidth and margin row is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V. logic_starts and model_senses are the project's own rows. The first counts the logic bench's start cases that fail with the comparator's and itrim's senses as read from the core's cells, and the second the senses in which the model differs from those cells. prescaler_div2 and prescaler_div3 are the project's own rows as well: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz, and the a343963 run against 3.03 GHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
 
 The loop bench's ring fit chose band 4, 6 and 4 at typ, slow and fast, with preset codes 3, 1 and 2 and gain codes 1, 1 and 0. Its transistor runs started +0.611, +0.744 and +0.781 % from 1 GHz against +0.587, +0.693 and +0.774 % predicted by the fit.
 

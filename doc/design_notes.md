@@ -74,7 +74,8 @@ Each entry is a design failure met while the blocks and the loop were brought up
 | The flicker corner was 79 to 224 kHz | At fast the PMOS drains sat only 0.1 V below vdd, so their drain conductance passed the boosters' noise | 6 µm × 4 µm follower devices |
 | The phase margin in PLL mode was 24° at slow and the loop rang | f_z = gm_p·V_DD/(2·gm_f·S_F) lay at 0.35 to 0.51 MHz, above or near f_c, because gm_f fell at slow on its fixed bias and the gain code follows K_V alone | ota_freq's gm_f follows 1/R (third cut) and its output division was cut from 38.4 to 27.4 (14 units at code 1), so gm_f/gm_p rose from 33 to 49 and f_z fell to 0.20 MHz: 61° at slow and 70° at typ on the model bench |
 | ota_freq's input noise is 11.1 nV/√Hz at slow against 6 | The class-A output needs at least 3 µA of quiescent current per side for its peak current, with 0.2 V of drain headroom, and its error amplifiers give 7.8 nV/√Hz | Open: a class-AB output stage |
-| ota_freq lags its DC value by 18.0°, 21.1° and 16.0° at 1 MHz (typ, slow, fast), and with that lag in the model the margin in PLL mode is 46.6° at slow | Its source path runs through a quarter copy, a second 96-unit diode, 56 units and a 4:1 PMOS mirror of L = 6 µm, whose diode node alone lags 21.7° at typ | Open. A fourth cut with PMOS copies of the follower source straight into the output cascode halved the lag and gave 53.9° at slow, but its closed loop at fast ran past the XOR's fold and did not lock, in the clean-clone CI run of 3c002be and again with 60 pF on the follower nodes against a common-mode ringing (ota note, attempts 4.1 to 4.13); it was left out |
+| ota_freq lagged its DC value by 18.0°, 21.1° and 16.0° at 1 MHz (typ, slow, fast), and with that lag in the model the margin in PLL mode was 47.6°, 46.6° and 41.6° | Its source path runs through a quarter copy, a second 96-unit diode, 56 units and a 4:1 PMOS mirror of L = 6 µm, whose diode node alone lags 21.7° at typ | A fourth cut with PMOS copies of the follower source straight into the output cascode halved the lag, but its closed loop at fast ran past the XOR's fold and did not lock, in the clean-clone CI run of 3c002be and again with 60 pF on the follower nodes (ota note, attempts 4.1 to 4.13), so it was left out. The third cut took a lead network instead: 200 pF across xrd puts a zero near 3.7 MHz, which leaves 5.6°, 6.8° and 5.5° of lag and ota_pm_pll of 60.4°, 55.1° and 55.6° (model bench, 05:41 UTC runs on 2026-12-24; ota note, Lead network) |
+| With 200 pF across xrd a 5 mV step overshot by 41 to 49 % and rang near 4 MHz | The caps put the differential follower loop's second pole near its first, at a loop gain of 6 | 4 kΩ of rppd in series with each 7.4 pF on gp and gn, a zero near 5 MHz: 8 to 28 % overshoot through the lead's zero, settled to 2 % within 104 to 228 ns |
 | Both transconductors took 0.5 to 2 µs after their enable to deliver current, and the third cut passed through −6.9 µA on the way | Their inner loops and booster capacitors started from rest at every enable, because en gated the bias | Both stay biased from ib, and en steers only the output currents (sink side into a held dump node, source side to vss): on within 24 to 49 ns at every corner and crossing |
 | Wide thin-oxide steering switches on the source side moved the output current by 2 to 4 nA over V_CTRL at slow and fast | Their gate tunnelling current changes with V_CTRL | Thick-oxide sg13_hv_pmos switches (the only thick-oxide devices of the IP), 80/0.45 µm in ota_freq and 40/0.45 µm in ota_phase |
 | The loop's settling runs with the third cut of ota_freq ran away after about 1.5 µs at every corner | Its output came up only 1 to 2 µs after en, through −6.9 µA | The steered enable above; the settling runs then held at 374.2° (typ) and 381.6° (fast) |

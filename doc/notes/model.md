@@ -13,7 +13,7 @@ With K_V = K_VCO/f_VCO at the lock point, S_F the FVC's slope |dV_F/df| at f_ref
     H_RC(s) = 1/((1 + s/ω_1)(1 + s/ω_2))
     Y_F(s), Y_P(s) = each transconductor's output current over its DC value, measured
 
-Y_F and Y_P are read from an AC deck at the corner and the gain code, with log magnitude and unwrapped phase interpolated on log f between its points (20 a decade from 1 kHz to 1 GHz). They carry what each cell does beyond its DC gm: ota_freq lags 18.0°, 21.2° and 16.0° at 1 MHz at typ, slow and fast at gain code 1, and ota_phase leads by 7° to 11° at 1 MHz, because a small capacitive path from its input reaches an output whose gm is only 6 µS. The same responses carry each transconductor's input-referred noise and the FVC samples to V_CTRL. The signed-off rows (bw_fll, bw_pll, pm_fll, pm_pll, the settling and jitter rows) take Y_F = Y_P = 1, as they were signed off; the bench prints bandwidth and margins with the measured responses beside them under ota_ names, which the project's rows ota_bw_fll to ota_pm_pll_slow_cold judge.
+Y_F and Y_P are read from an AC deck at the corner and the gain code, with log magnitude and unwrapped phase interpolated on log f between its points (20 a decade from 1 kHz to 1 GHz). They carry what each cell does beyond its DC gm: ota_freq lags 5.6°, 6.8° and 5.5° at 1 MHz at typ, slow and fast at gain code 1, what its lead network leaves of the mirrors' lag, and ota_phase leads by 7° to 11° at 1 MHz, because a small capacitive path from its input reaches an output whose gm is only 6 µS. The same responses carry each transconductor's input-referred noise and the FVC samples to V_CTRL. The signed-off rows (bw_fll, bw_pll, pm_fll, pm_pll, the settling and jitter rows) take Y_F = Y_P = 1, as they were signed off; the bench prints bandwidth and margins with the measured responses beside them under ota_ names, which the project's rows ota_bw_fll to ota_pm_pll_slow_cold judge.
 
 The fb FVC is a sampled block. Its ramp averages the frequency over one fb period, its hold follows T_D after the ramp ends, and it holds for T_S, because the FVC sees every other fb period. For an ideal FVC S_F·f_ref = V_F. The FVC measured here compresses it to 0.69 to 0.80 of V_F at f_ref (see the figures), and the model takes the measured slope. ω_z does not depend on K_V, C_C or the gain code. The bandwidth is the unity-gain frequency of |L|, and the phase margin is 180° plus the phase of L there. FLL-only mode drops the ω_z term.
 
@@ -70,21 +70,21 @@ The preset's time constant and the comparator's offset and noise are not measure
 
 ### Present blocks
 
-The signed-off rows at typ, slow and fast come from the clean-clone CI runs named in the datasheet. The columns below come from the model bench of the clean-clone CI run of 56e4494 (01:50 UTC on 2026-12-24), on the drawn ring's merged extraction and ota_freq's third cut; its fourth column is the bench at the slow corner with `at = {temp = [-40]}`, which is ss, 1.14 V and −40 °C with the slow corner's passives. `signoff sim` runs of the same tree's bench (typ, fast and −40 °C at 01:22 UTC, slow at 22:40 UTC) printed the same bandwidths and margins. Each figure is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, at the gain code that the rule picks. The rows with the transconductors at their DC gm are the signed-off ones; the ota_ rows take each transconductor's measured response.
+The signed-off rows at typ, slow and fast come from the clean-clone CI runs named in the datasheet. The columns below come from `signoff sim signoff/fvcpll.toml model --corner C` at typ, slow and fast, started at 05:41 UTC on 2026-12-24 on the drawn ring's merged extraction and ota_freq with its lead network; the fourth column is the slow run's `at = {temp = [-40]}` case, which is ss, 1.14 V and −40 °C with the slow corner's passives. Each figure is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, at the gain code that the rule picks. The rows with the transconductors at their DC gm are the signed-off ones; the ota_ rows take each transconductor's measured response.
 
 | Figure | typ | slow | fast | ss, 1.14 V, −40 °C |
 |---|---|---|---|---|
 | bands that lock 1 GHz in the window | 4, 5, 6 | 5, 6 | 3, 4, 5 | 5, 6 |
 | pm_fll_deg, pm_pll_deg (DC gm, ≥ 50) | 72.9, 67.8 | 77.8, 58.9 | 69.1, 67.1 | 81.8, **29.3** |
-| ota_bw_fll_mhz (0.4 to 1.5) | 1.062 | 0.604 | 1.382 | **0.353, band 6** |
-| ota_bw_pll_mhz (0.4 to 1.5) | 1.008 | 0.551 | 1.342 | **0.386, band 6** |
-| ota_pm_fll_deg (≥ 50) | 54.0 | 62.3 | **46.9** | 71.2 |
-| ota_pm_pll_deg (≥ 50) | **47.6** | **46.6** | **41.6** | **27.4** |
-| ota_freq's lag at 1 MHz, gain code 1 | 18.1° | 21.2° | 16.1° | 22.1° |
+| ota_bw_fll_mhz (0.4 to 1.5) | 1.125 | 0.620 | 1.474 | **0.356, band 6** |
+| ota_bw_pll_mhz (0.4 to 1.5) | 1.033 | 0.531 | 1.393 | **0.372, band 6** |
+| ota_pm_fll_deg (≥ 50) | 65.8 | 72.6 | 59.1 | 78.1 |
+| ota_pm_pll_deg (≥ 50) | 60.4 | 55.1 | 55.6 | **30.3** |
+| ota_freq's lag at 1 MHz, gain code 1 | 5.6° | 6.8° | 5.5° | 8.0° |
 | ota_phase's lead at 1 MHz, gain code 1 | 10.4° | 8.4° | 11.1° | 7.4° |
 | jitter_ps (DC gm, ≤ 15) | 26.4 | 38.1 | 23.3 | 44.7 |
 
-With the measured responses the margins fall by 11° to 25°, because ota_freq's lag sits in the proportional path, and ota_phase's small lead gives a little back. At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode with the transconductors at their DC gm as well: the FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there (0.376 V at slow), because its ramp current follows the bias core (fvc note, crossings), so ω_c falls and f_z rises to 0.30 to 0.33 MHz, and band 6's counts (235, 288) fall on the rule's edge to gain code 0. A fourth cut of ota_freq that halved its lag gave ota_pm_pll 58.1°, 53.2° and 54.3° at typ, slow and fast, but its closed loop did not lock at fast, and it was left out (ota note, attempts 4.1 to 4.13).
+With the measured responses the margins fall by 4° to 12° at typ, slow and fast, from what ota_freq's lead network leaves of its lag, and ota_phase's small lead gives a little back. Without the lead network they fell by 11° to 25° (ota_pm_pll 47.6°, 46.6° and 41.6°, CI run of 56e4494). ota_bw_fll at fast rises to 1.474 MHz, because ota_freq's gain rises by 4 % at 1.5 MHz. At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode with the transconductors at their DC gm as well: the FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there (0.376 V at slow), because its ramp current follows the bias core (fvc note, crossings), so ω_c falls and f_z rises to 0.30 to 0.33 MHz, and band 6's counts (235, 288) fall on the rule's edge to gain code 0.
 
 ### First-cut blocks
 
@@ -270,7 +270,7 @@ The transconductors were then read inside the settling run. A scratch copy of th
 
 ota_phase followed its gm_p·input within 0.1 to 0.9 µA and the trim and the comparator gave under 0.01 µA. At fast ota_freq's output lags its input by about 100 ns. At slow it turns on within 5 ns to −5.3 µA against −3.5 µA from its input, and stays 2.4 to 3.7 µA below its input's current for the first 500 ns. An AC deck of both transconductors on the bias cell with their outputs on a fixed 0.55 V (scratch, 05:14 UTC) gives ota_freq a flat gm to 1 MHz but 16.5° (fast), 18.9° (typ) and 20.6° (slow) of excess phase at 1 MHz, about 46 to 57 ns of delay, and ota_phase a gm that rises by 14 to 27 % at 1 MHz. The model has neither: its gm_f acts at once, so its loop is better damped than the transistors' (the runs overshoot, the model does not). With 50 ns more delay on the FVC path (a scratch scoring, not kept), model_error_pct became 19.1, 54.6 and 39.3 % (24.2 % at fast with the pair). The slow corner's gap is thus mostly ota_freq's slow start after its enable, which the earlier short enable deck (−20 to +49 fC, above) did not show; why that deck and the settling run differ is not found.
 
-What followed: the model bench now measures both transconductors' responses and prints the loop figures with them under ota_ names (Present blocks); ota_freq's lag waits for a circuit that keeps the closed loop locked, the stepped loop carries neither response nor the enable transient, and the pair's offset waits for its circuit fix.
+What followed: the model bench now measures both transconductors' responses and prints the loop figures with them under ota_ names (Present blocks), and ota_freq's lead network cancels most of its lag; the stepped loop carries neither response nor the enable transient, and the pair's offset waits for its circuit fix.
 
 ## Design failures met
 

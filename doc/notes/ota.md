@@ -12,6 +12,8 @@ Every mirror drain is held by a regulated cascode. On the NMOS side a common-sou
 
 The follower loop needs its own compensation. The follower nodes are low-impedance for a differential signal (R/2) but high-impedance for a common-mode signal, so the common-mode loop has two integrating poles. Each error amplifier output (gp, gn) carries 7.4 pF to vdd, and each follower node carries 500 Ω in series with 30 pF to vss. Together with the booster capacitors this is about 89 pF of cap_cmim.
 
+The copies, the 96-unit diodes and the 4:1 PMOS mirror are slow, because their long units (L = 6 and 7 µm) run at a fraction of a µA each. On their own they make the output lag its DC value by about 50 ns, 18°, 21° and 16° at 1 MHz at typ, slow and fast, and that lag sits in the loop's proportional path. Two 100 pF cap_cmim across xrd (xcdp and xcdn, one each way round so that each follower node carries one bottom plate) make the degeneration's admittance 1/R + s·200 pF. Its zero lies at about 3.7 MHz at typ and cancels most of the lag below 1.5 MHz. The caps also give the differential follower loop a second pole near its first, which with a loop gain of 6 would leave it ringing near 4 MHz. 4 kΩ of rppd in series with each 7.4 pF on gp and gn (xrzp, xrzn) adds a zero near 5 MHz to that loop and damps it. The output lags 5.6°, 6.8° and 5.5° at 1 MHz at gain code 1 (typ, slow, fast) and 8.0° at slow_cold, and its magnitude peaks at up to 1.32 times its DC value near 3 MHz (slow_cold). The lead network adds 200 pF of cap_cmim, so ota_freq carries about 289 pF in all.
+
 ## ota_phase
 
 The input stage is a pair of followers joined by ten rppd segments of 0.5 µm × 46 µm (about 177 kΩ at typical). Each follower node (sp, sn) is fed by a 5 µA NMOS sink and a wide PMOS source whose gate is driven by an error amplifier, which forces the node onto its input. The error amplifier has an NMOS half and a PMOS half that sum at the PMOS gate, so the node follows its input from below 0.2 V to above 0.96 V and only the amplifier's loop gain changes over that range. The resistor then carries (inp − inn)/R whatever the common mode, and the PMOS source carries 5 µA plus or minus that current. A 1 pF Miller capacitor with a 10 kΩ rppd in series closes each follower loop near 5 MHz.
@@ -113,7 +115,7 @@ Each attempt was a copy of the cell in build/enable/exp, run with the transient 
 
 Every figure comes from the schematic with junction areas and estimated wire loads. The testbench feeds ib with an ideal 10 µA, holds `out` at 0.55 V through 1 kΩ beside a 20 pF cap_cmim, and drives ota_freq through 200 Ω (noiseless) and ota_phase through 10 kΩ and 5 kΩ. The common-mode range is where gm at gain code 1 stays within 10 % of its value at 0.6 V, over a sweep from 0.2 to 1.0 V (so 0.2 and 1.0 mean the ends of the sweep). The linear-range sweep stops at ±0.7 V. Power is the vdd pin alone, without the 10 µA of ib. iout_delta is the largest change of output current over V_CTRL from 0.3 to 0.8 V, and iout_off is the largest current with en low. The CPU time is the user time of the whole command, for example `python3 -m fvcpll.bench benches/ota_phase.sp --corner slow_cold` (corners typ, slow, fast, slow_cold, fast_hot).
 
-| ota_freq (third cut) | typ | slow | fast | slow_cold | fast_hot |
+| ota_freq (third cut, lead network) | typ | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | gm_c0_us (slow_cold and fast_hot with the earlier 10 units at code 0) | 190.2 | 160.0 | 220.5 | 201.7 | 209.8 |
 | gm_c1_us (294 µS·R_typ/R) | 295.9 | 248.8 | 343.0 | 282.5 | 293.4 |
@@ -125,15 +127,16 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 | diff_lin_mv (≥ 20) | 24.5 | 25.5 | 23.5 | 28 | 19.5 |
 | iout_p60_ua, iout_m60_ua (≥ 6) | 9.50, −9.31 | 9.32, −9.15 | 9.70, −9.48 | 9.40, −9.18 | 9.45, −9.27 |
 | iout_reversals to ±200 mV | 0 | 0 | 0 | 0 | 0 |
-| noise_1mhz_nv (≤ 6) | 8.62 | 11.13 | 6.95 | 7.85 | 10.50 |
-| flicker_corner_khz (≤ 50) | 39.8 | 35.5 | 44.7 | 44.7 | 44.7 |
+| noise_1mhz_nv (≤ 6) | 8.35 | 10.70 | 6.79 | 7.48 | 10.29 |
+| flicker_corner_khz (≤ 50) | 44.7 | 39.8 | 50.1 | 56.2 | 50.1 |
+| lag at 1 MHz beyond the DC value, code 1 (model bench's AC deck, held output) | 5.6° | 6.8° | 5.5° | 8.0° | 10.5° |
 | power_uw | 1242 | 1181 | 1317 | 1126 | 1233 |
 | iout_delta_na, code 0, 1, 2, 3 | 1.1, 1.5, 2.3, 3.7 | 2.0, 3.0, 5.8, 15.8 | 1.2, 1.5, 2.1, 3.2 | 23.8, 33.8, 49.2, 74.4 | 7.8, 10.8, 16.2, 26.2 |
 | iout_off_na (≤ 10) | 0.004 | 0.17 | 0.007 | 0.0004 | 0.24 |
 | en_settle_ns (≤ 100) | 43.4 | 48.1 | 40.0 | 48.3 | 39.5 |
 | en_wrong_pct (≤ 5) | 0.00 | 0 | 1.36 | 0.00 | 0 |
 
-Every ota_freq figure above comes from `build/venv/bin/python -m fvcpll.bench benches/ota_freq.sp --corner C`. rdeg_ohm is a separate rppd of the degeneration's size in the testbench, and gmf_r_rel is gm_c1_us·rdeg_ohm/(294 µS·213.63 Ω), so 1 means 294 µS at the typical resistance. The linear range was also run at gain codes 0 and 3 at typ, slow, fast and fast_hot with a copy of the testbench in the run folder, and it equals the code-1 value at each of them. If you change the size of xrd, change the testbench's rppd and rtyp with it. iout_reversals counts steps down of more than 1 nA in a 5 mV sweep of the input from −200 to +200 mV. At slow_cold the NMOS boosters hold xs at 0.30 V, so the output cascode leaves saturation below V_CTRL = 0.32 V. That accounts for the 74.4 nA at gain code 3. The whole bench takes 9.4 s of CPU time at typ and 13.4 s at slow_cold.
+Every ota_freq figure above comes from `build/venv/bin/python -m fvcpll.bench benches/ota_freq.sp --corner C`. rdeg_ohm is a separate rppd of the degeneration's size in the testbench, and gmf_r_rel is gm_c1_us·rdeg_ohm/(294 µS·213.63 Ω), so 1 means 294 µS at the typical resistance. The linear range was also run at gain codes 0 and 3 at typ, slow, fast and fast_hot with a copy of the testbench in the run folder, and it equals the code-1 value at each of them. If you change the size of xrd, change the testbench's rppd and rtyp with it. The lead network lowers the input-referred noise at 1 MHz and above, because the output's gain rises there, and leaves it unchanged up to 100 kHz (16.0 and 25.3 nV/√Hz at 10 kHz at fast and slow, with and without it, scratch .noise runs at 06:00 UTC). The flicker corner is read against the 1 MHz figure, so it rose with the lead network although the flicker noise itself did not. iout_reversals counts steps down of more than 1 nA in a 5 mV sweep of the input from −200 to +200 mV. At slow_cold the NMOS boosters hold xs at 0.30 V, so the output cascode leaves saturation below V_CTRL = 0.32 V. That accounts for the 74.4 nA at gain code 3. The whole bench takes 9.4 s of CPU time at typ and 13.4 s at slow_cold.
 
 The class-A limits follow ib, while gm_f follows it only through the loop gain. With copies of the testbench that feed 8 µA and 12 µA in place of 10 µA (the bias cell gives about 12.0 µA at slow and 9.6 µA at fast), the results were as below.
 
@@ -142,7 +145,7 @@ The class-A limits follow ib, while gm_f follows it only through the loop gain. 
 | 8 µA | 0.903, 19.5, 5.44, 921 | 1.030, 18, 5.66, 1025 |
 | 12 µA | 0.971, 31.5, 7.87, 1347 | 1.057, 28.5, 8.17, 1506 |
 
-A transient run of the same circuit (10 mV differential step, then a 50 mV common-mode step in 1 ns, inputs through 200 Ω, `out` held at 0.55 V) settled without ringing at every corner. The output current settled to 2 % in 72 to 169 ns after the differential step, with at most 1 % overshoot (slow_cold), and in 141 to 204 ns after the common-mode step. This run is not part of the testbench.
+A transient run of the same circuit (a 10 mV differential step, then a 50 mV common-mode step, each in 1 ns, inputs through 200 Ω, `out` held at 0.55 V, scratch deck at 06:05 UTC on 2026-12-24) was made at typ, slow, fast, slow_cold and fast_hot. After the differential step the output reaches 90 % in 38 to 60 ns, overshoots by 8 to 28 % through the lead network's zero, and settles to 2 % within 104 to 228 ns (slow_cold). Without the lead network the same deck gave 84 to 123 ns to 90 %, no overshoot, and 125 to 201 ns to 2 %. After the common-mode step the output moves by at most 3.2 µA (fast_hot) and returns within 0.03 µA in 163 to 240 ns, as without the lead network (167 to 210 ns). This run is not part of the testbench.
 
 | ota_phase | typ | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -163,7 +166,7 @@ At slow, gm_p at gain code 1 stays within 5.16 to 5.62 µS from 0.24 to 0.92 V o
 
 ## Where the noise of ota_freq comes from
 
-A .noise run of the testbench circuit at slow, with the contributions per device, gave the split below at 1 MHz for the third cut (11.84 nV/√Hz in that run). It was made with a copy of the testbench in the run folder, not with the bench itself. The output devices are referred to the input through gm_f because they sit behind the division, and the error amplifiers' noise enters at the input directly.
+A .noise run of the testbench circuit at slow, with the contributions per device, gave the split below at 1 MHz for the third cut before its lead network (11.84 nV/√Hz in that run). The lead network adds no noise source of its own beyond its two 4 kΩ resistors, and lowers the input-referred figure at 1 MHz by a few percent, because it raises the gain there. It was made with a copy of the testbench in the run folder, not with the bench itself. The output devices are referred to the input through gm_f because they sit behind the division, and the error amplifiers' noise enters at the input directly.
 
 | Devices | Share at slow | nV/√Hz |
 |---|---|---|
@@ -194,6 +197,8 @@ The output stage (copies, diodes, units and PMOS mirror) gives about 8.4 nV/√H
 | ota_phase leaked about 10 nA more with en low at slow | The 40 µm PMOS copies leak into the diodes and the NMOS mirrors pass it on | NMOS pull-downs on both diode gate lines while en is low |
 | ota_freq lost 10 % of gm and its common mode reached only 0.68 V at slow with a 3 kΩ resistor under each top source, and a 2.5 µA fold emptied at 0.75 V | The resistor drop comes out of the fold-node headroom, and the tail current rises with the common mode | 1.5 kΩ (70 mV) and the fold kept at 5 µA |
 | The 3 µm × 2 µm boosters in ota_freq gave 124 nA of output change at slow_cold | The higher drain voltage at −40 °C pushes the output cascode out of saturation at V_CTRL = 0.3 V | ota_freq keeps its 8 µm × 1 µm boosters |
+| ota_freq lagged its DC value by 16° to 22° at 1 MHz, which took the loop's margin in PLL mode to 41.6° to 47.6° in the model with the measured responses | The copies, diodes and PMOS mirror of L = 6 and 7 µm, at a fraction of a µA a unit | 200 pF across xrd for a zero near 3.7 MHz |
+| With 200 pF across xrd a 5 mV step overshot by 41 to 49 % and rang near 4 MHz | The caps put the differential follower loop's second pole near its first, at a loop gain of 6 | 4 kΩ in series with each 7.4 pF on gp and gn |
 
 ## ota_freq attempts
 
@@ -219,7 +224,7 @@ The first cut (in the core until this third cut) was the folded NMOS pair descri
 
 ### A fourth cut against the excess phase, not taken
 
-The output lags its DC value by 18.0°, 21.1° and 16.0° at 1 MHz at typ, slow and fast at gain code 1 (model bench's AC deck), and the source path's PMOS mirror diode node (zq) alone lags 21.7° at typ. With that lag in the model, the margin in PLL mode is 46.6° at slow (model note). A fourth cut took the source path straight from PMOS copies of the follower source, each unit 1/384 of it, into the regulated output cascode, which halved the lag, but it failed in the closed loop and was left out. Each attempt was a copy of the cell run through the block bench and scratch AC and step decks (`out` held at 0.55 V, inputs through 200 Ω, the bias cell's ib_of). Lags are at 1 MHz in the order typ, slow, fast, slow_cold, fast_hot.
+Without the lead network the output lags its DC value by 18.0°, 21.1° and 16.0° at 1 MHz at typ, slow and fast at gain code 1 (model bench's AC deck), and the source path's PMOS mirror diode node (zq) alone lags 21.7° at typ. With that lag in the model, the margin in PLL mode is 46.6° at slow. Before the lead network, a fourth cut took the source path straight from PMOS copies of the follower source, each unit 1/384 of it, into the regulated output cascode, which halved the lag, but it failed in the closed loop and was left out. Each attempt was a copy of the cell run through the block bench and scratch AC and step decks (`out` held at 0.55 V, inputs through 200 Ω, the bias cell's ib_of). Lags are at 1 MHz in the order typ, slow, fast, slow_cold, fast_hot.
 
 | Attempt | Change | Result | Kept |
 |---|---|---|---|
@@ -229,6 +234,20 @@ The output lags its DC value by 18.0°, 21.1° and 16.0° at 1 MHz at typ, slow 
 | 4.11 | 4.10 in the clean-clone CI run of its commit | pm_pll 58.1°, 53.2° and 54.3° with the measured responses, but at fast the settling run's angle ran from 419° past the XOR's fold to 1047° and did not lock, and model_error_pct rose from 60.8 to 70.4 % at slow. A ±40 mV input step of 300 ns then left the output ringing near 8 MHz in common mode by up to ±0.8 µA for about 1 µs (the third cut returns smoothly) | No |
 | 4.12 | 4.11 with 250 Ω or 1 kΩ in series with the follower nodes' 30 pF, or 2 to 4 pF on gp and gn | 250 Ω and 1 kΩ left the common-mode loop oscillating; 4 pF halved the ringing at 0.9° more lag | No |
 | 4.13 | 4.11 with 60 pF behind the 500 Ω | ringing after 0.8 µs below 0.15 µA, lag 7.5, 8.6, 6.6, 9.1, 8.5°; pm_pll 53.9° at slow and 55.3° at fast with the measured responses (model bench, started about 00:57 UTC on 2026-12-24; its run folder was not kept); the loop locked at typ and slow (model_error_pct 61.8 % at slow) but at fast its angle again ran to 1039° (loop bench, 00:56 UTC on 2026-12-24). V_CTRL fell from the 0.473 V preset to 0.403 V, 32 mV below its lock value, over 0.6 µs, and the phase path, past the fold, then held it there. Why the third cut does not undershoot so far has not been traced | No |
+
+### Lead network
+
+The lead network keeps the third cut's structure and cancels its lag with a zero instead. Each attempt was a copy of the cell run through the model bench's AC deck circuit (bias cell, inputs through 200 Ω, `out` held at 0.55 V) and a step deck of the same circuit, at 05:30 to 06:10 UTC on 2026-12-24. Lags are at 1 MHz at gain code 1, and peaks are the largest magnitude against the DC value.
+
+| Attempt | Change | Result | Kept |
+|---|---|---|---|
+| 5.1 | 100, 200 and 300 pF across xrd | lag 11.7°, 5.6° and 0.0° at typ; with 200 pF 5.6°, 6.8° and 5.5° at typ, slow and fast, but peaks of 1.22 to 1.54 near 3 MHz, and a 5 mV step overshot by 41 to 49 % and rang near 4 MHz | 200 pF |
+| 5.2 | 50, 100 or 200 Ω in series with 150, 200 or 250 pF across xrd | the peak near 3 MHz at slow stayed at 1.25 to 1.72 while the lag rose | No |
+| 5.3 | 20 to 45 pF from sp to fp and from sn to fn, in place of 5.1 | lag 25° to 50°, because each cap loads its diode node more than it feeds it | No |
+| 5.4 | 5.1 with 3.8, 2 or 0.04 pF in place of the 7.4 pF on gp and gn, or 2 pF between gp and gn | the peak moved to 10 MHz and rose to 1.75 to 2.33 at fast; the cap between gp and gn gave 9.2° at slow | No |
+| 5.5 | 5.1 with 2, 4 or 8 kΩ in series with each 7.4 pF on gp and gn | with 4 kΩ of rppd the peak is 1.26 near 3 MHz at slow and 1.12 near 10 MHz at fast, the lag as in 5.1, a 10 mV step overshoots 8 to 28 % and settles to 2 % within 104 to 228 ns, and the common-mode step is as before; 8 kΩ raised the peak at fast to 1.44 | 4 kΩ |
+
+With 5.5 in the model bench (`signoff sim signoff/fvcpll.toml model --corner C`, typ, slow and fast from 05:41 UTC on 2026-12-24) ota_pm_pll is 60.4°, 55.1° and 55.6° and ota_pm_fll 65.8°, 72.6° and 59.1°, against 47.6°, 46.6°, 41.6° and 54.0°, 62.3°, 46.9° for the third cut alone. ota_bw_fll rises to 1.474 MHz at fast. The signed-off rows do not change, because they take the DC gm. The jitter with both transconductors' measured responses (a scratch line added to copies of the bench for these runs, not a bench figure) is 26.2, 37.2 and 23.3 ps, against 26.9, 38.1 and 24.1 ps for the third cut alone in the same model (runs of attempts 4.3 to 4.10).
 
 ## First cut
 
@@ -271,7 +290,7 @@ The first cut of ota_phase was an NMOS pair with its own 6 µA tails and eight s
 ## Unmet
 
 - ota_freq's input noise is 11.83 nV/√Hz at slow, 9.22 at typical and 7.47 at fast, against 6 nV/√Hz at slow. The cause is given above.
-- ota_freq draws 1.24 mW at typical (1.32 mW at fast) against the guide of about 1 mW, and carries about 89 pF of cap_cmim for its loop compensation and booster filters.
+- ota_freq draws 1.24 mW at typical (1.32 mW at fast) against the guide of about 1 mW, and carries about 289 pF of cap_cmim: 200 pF in its lead network and the rest for its loop compensation and booster filters.
 - At slow_cold ota_freq changes its output by 74.4 nA at gain code 3, because the NMOS boosters hold the drains at 0.30 V there. The booster sizes trade this against slow and fast_hot (attempt 3.12).
 - At fast_hot ota_freq's linear range is ±19.5 mV, its output change 18.6 nA at gain code 3 and gmf_r_rel 0.920. ota_phase still changes its output by 34.5 nA at gain code 3 and leaks 6.8 nA there. fast_hot is not a signoff corner.
 - ota_freq has not been run on the bias cell. Its gm_f should not depend on ib, but no run shows it.
