@@ -10,7 +10,7 @@ Every analog leaf is one subcircuit in `blocks/`, written by hand on the IHP SG1
 | counter | clk n0 n1 n2 n3 n4 mc out | program and swallow counter, N = 2P + S with P = N >> 1 and S = N & 1 |
 | div2 | in out | divide by 2, used four times |
 | fvc | in vg out | short reset as `in` (the ÷2 clock) rises, ramp for the rest of its high phase, buffered sample onto the hold while it is low |
-| ota_freq | inp inn en g0 g1 ib out | transconductor, 4:1 current division, cascoded output |
+| ota_freq | inp inn en g0 g1 ib out | transconductor, degeneration between input followers with a lead network across it, 4:1 current division, cascoded output |
 | ota_phase | inp inn en g0 g1 ib out | rppd-degenerated transconductor, cascoded output |
 | xorpd | a b vlf vlc | XOR with a strong output stage, two-pole rppd/cap_cmim averaging to vlf for ota_phase, and a one-pole tap vlc for cmp's phase input |
 | vref | c0 c1 c2 vref | 28-unit rppd string, 3-to-8 decoder, transmission gates |

@@ -95,7 +95,7 @@ The angle is measured between ref and fb in reference-period degrees. At ÷1 it 
 | V_REF/V_DD | 0.250 | 0.321 | 0.393 | 0.464 | 0.536 | 0.607 | 0.679 | 0.750 |
 | θ (°) | 180.0 | 231.4 | 282.9 | 334.3 | 385.7 | 437.1 | 488.6 | 540.0 |
 
-Untrimmed at code 4 on nominal devices the loop bench's settling runs (94a3f82 run) ended at 379.5°, 384.7° and 374.9° at typ, slow and fast (−6.2°, −1.0° and −10.9°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (94a3f82 run) spans −160.5° to +41.2° at typ, −174.1° to +32.2° at slow and −189.2° to +32.8° at fast (rms 58.3°, 64.9° and 66.3°). Referred to ota_freq's input that is −1.38 to +6.56 mV over all 30 samples. After the trim the worst error over the eight codes is 1.65° at typ, 1.41° at slow and 2.15° at fast (row angle_error, runs A1 and A2). The stretch row's 2° is missed in one of the 30 samples, fast sample 10 at code 0. The trims used lie from −223 to +369 LSB, inside ±511. With the offset at ota_freq's input forced to ±4.95 mV (4.5σ) in the same runs, every sample's trim search ended inside full scale, at −221 to +229 LSB. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ (Control logic, section Limits) and has not been searched.
+Untrimmed at code 4 on nominal devices the loop bench's settling runs (36466d7 run) ended at 379.4°, 385.2° and 375.1° at typ, slow and fast (−6.3°, −0.5° and −10.6°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (36466d7 run) spans −135.2° to +50.7° at typ, −150.7° to +52.8° at slow and −162.8° to +25.9° at fast (rms 53.4°, 60.3° and 59.6°). Referred to ota_freq's input that is −1.78 to +5.65 mV over all 30 samples. After the trim the worst error over the eight codes is 1.93° at typ, 1.62° at slow and 1.82° at fast (row angle_error), so the stretch row's 2° is met in all 30 samples. The trims used lie from −225 to +335 LSB, inside ±511. With the offset at ota_freq's input forced to ±4.95 mV (4.5σ) in the same runs, every sample's trim search ended inside full scale, at −205 to +205 LSB. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ (Control logic, section Limits) and has not been searched.
 
 ## Output range
 
@@ -122,16 +122,16 @@ At fast 500 MHz lies in band 0 at 0.384 V, below vlo (0.45 V) and 84 mV above th
 
 ## Jitter
 
-Every figure is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in the model, because no transient here carries device noise. All three columns come from the model bench of the 94a3f82 run, fitted on the extracted ring. Of the two end bands that lock 1 GHz at each corner, the table shows the one with the larger total, which is band 6 at typ, band 5 at slow and band 3 at fast.
+Every figure is an estimate from simulated sensitivities and device noise, integrated from 10 kHz to 25 MHz in the model, because no transient here carries device noise. All three columns come from the model bench of the 36466d7 run, fitted on the extracted ring. Of the two end bands that lock 1 GHz at each corner, the table shows the one with the larger total, which is band 6 at typ, band 5 at slow and band 3 at fast.
 
 | Source, PLL mode (ps) | typ | slow | fast |
 |---|---|---|---|
 | ring | 9.9 | 17.8 | 11.4 |
 | ota_phase | 13.2 | 18.7 | 10.2 |
 | FVC sampling, ref and fb, each | 10.9 | 14.8 | 10.2 |
-| ota_freq white | 9.2 | 14.9 | 7.0 |
+| ota_freq white | 8.9 | 14.4 | 6.9 |
 | itrim over gm_p | 8.1 | 7.0 | 4.8 |
-| ota_freq flicker | 4.9 | 7.5 | 4.2 |
+| ota_freq flicker | 5.3 | 8.3 | 4.4 |
 | ramp ratio flicker | 3.4 | 3.8 | 3.7 |
 | xorpd, vref | 0.8, 0.4 | 1.2, 0.7 | 0.6, 0.3 |
 | dividers, buffers | 0.05, 0.02 | 0.05, 0.03 | 0.04, 0.02 |
@@ -141,7 +141,7 @@ Every figure is an estimate from simulated sensitivities and device noise, integ
 
 ## Specification rows
 
-Every figure in this table comes from the 94a3f82 run, except the logic and angle rows, which come from runs L1, A1 and A2, the flow rows, which come from the a3872ba run, and the bandwidth, margin and ota_ rows, which come from the clean-clone CI run of 56e4494 (01:50 UTC on 2026-12-24, 34 min 20 s on 8 cores). That run judges bandwidth and margins in every band whose 1 GHz point lies inside the window, which brought typ's band 5 into pm_pll (67.8° against 69.1° at the band ends), and printed the same value as the 94a3f82 run for every other row of the table. Its vco, model and loop benches simulate the drawn ring's extraction with its fingers merged and every other block from its schematic, and the model is fitted on those runs. The drawn ring's own sign-off simulates Magic's netlist of its layout. Margin is the distance to the limit at the worst corner shown, negative when the row is missed.
+Every figure in this table comes from the clean-clone CI run of 36466d7 (07:21 UTC on 2026-12-24, 75 min 57 s on 8 cores), ota_freq with its lead network. Its vco, model and loop benches simulate the drawn ring's extraction with its fingers merged and every other block from its schematic, and the model is fitted on those runs. The drawn ring's own sign-off simulates Magic's netlist of its layout. Margin is the distance to the limit at the worst corner shown, negative when the row is missed.
 
 | Row | Limit | typ | slow | fast | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -160,21 +160,21 @@ Every figure in this table comes from the 94a3f82 run, except the logic and angl
 | fll_settle | ≤ 3 µs at slow | | 1.24 | | 1.76 µs | model | met, see below |
 | pll_settle | ≤ 15 µs at slow | | 10.72 | | 4.28 µs | model | met, see below |
 | jitter | ≤ 15 ps | 26.4 | 38.1 | 23.3 | −23.1 ps | model | unmet, pending |
-| lock_typ | locked | locked, 379.5° from 2.21 µs | | | | extracted layout | met |
-| lock | locked | locked | 384.7° from 2.37 µs | 374.9° from 1.16 µs | | extracted layout | met |
-| model_match | ≤ 20 % | 52.1 | 60.8 | 30.1 | −40.8 % | extracted layout | unmet, pending |
-| spurs | ≤ −35 dBc | −68.4 | −69.6 | −69.9 | 33.4 dB | extracted layout | met |
+| lock_typ | locked | locked, 379.4° from 2.13 µs | | | | extracted layout | met |
+| lock | locked | locked | 385.2° from 2.61 µs | 375.1° from 1.24 µs | | extracted layout | met |
+| model_match | ≤ 20 % | 55.8 | 63.0 | 19.9 | −43.0 % | extracted layout | unmet at typ and slow, pending |
+| spurs | ≤ −35 dBc | −57.4 | −59.7 | −59.7 | 22.4 dB | extracted layout | met |
 | power | ≤ 16 mW at typ | 6.94 | | | 9.06 mW | extracted layout | met |
-| angle_error | ≤ 5° | 1.649 | 1.409 | 2.149 | 2.851° | schematic offsets, model trim (runs A1, A2) | met |
-| angle_error_stretch | ≤ 2° | 1.649 | 1.409 | 2.149 | −0.149° | schematic offsets, model trim (runs A1, A2) | missed at fast sample 10 (stretch, gates nothing) |
+| angle_error | ≤ 5° | 1.930 | 1.619 | 1.821 | 3.070° | schematic offsets, model trim | met |
+| angle_error_stretch | ≤ 2° | 1.930 | 1.619 | 1.821 | 0.070° | schematic offsets, model trim | met (stretch, gates nothing) |
 | supply_step | ≤ 2.5 µs | 1.28 | 1.88 | 0.80 | 0.62 µs | model | met (stretch) |
 | prescaler_div2 | ≥ 3.03 GHz | 6.0 | 4.25 | 8.0 | 1.22 GHz | schematic | met |
 | prescaler_div3 | ≥ 3.03 GHz | 5.0 | 3.5 | 7.0 | 0.47 GHz | schematic | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 33 cases, 0 unknown bits | | | | logic bench around the model (run L1) | met |
-| logic_starts, model_senses | 0, 0 | 0 of 13 starts failed, no sense unlike the core's cells | | | | logic bench, senses of cmp and itrim on transistors at typ (run L1) | met |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.635 ns (slow), 0.110 ns (fast), 0 | | | 5.635 ns, 0.110 ns, 0 | routed logic, flow bench (a3872ba run) | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures, 33 cases, 0 unknown bits | | | | logic bench around the model | met |
+| logic_starts, model_senses | 0, 0 | 0 of 13 starts failed, no sense unlike the core's cells | | | | logic bench, senses of cmp and itrim on transistors at typ | met |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 5.635 ns (slow), 0.110 ns (fast), 0 | | | 5.635 ns, 0.110 ns, 0 | routed logic, flow bench | met |
 
-The ota_ rows are the project's own: the same bandwidth and margins with each transconductor's output current against frequency, measured at each corner and gain code, in place of its DC gm, at typ, slow and fast and at ss, 1.14 V and −40 °C with the slow corner's passives. The signed-off bw and pm rows keep the DC gm, as the model was signed off. ota_freq's lead network leaves 5.5° to 8.0° of lag at 1 MHz, which takes 4° to 12° from the margins. The ota_ figures come from `signoff sim signoff/fvcpll.toml model` at typ, slow and fast, started at 05:41 UTC on 2026-12-24. At −40 °C the loop misses its bandwidth and its margin in PLL mode with the DC gm as well, because the FVC gives V_F 0.329 V there. Every bandwidth and margin row is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V. logic_starts and model_senses are the project's own rows. The first counts the logic bench's start cases that fail with the comparator's and itrim's senses as read from the core's cells, and the second the senses in which the model differs from those cells. prescaler_div2 and prescaler_div3 are the project's own rows as well: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The 94a3f82 run judged the same figures against 2.66 GHz, 1.2 times the schematic ring's 2214 MHz, and the a343963 run against 3.03 GHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
+The ota_ rows are the project's own: the same bandwidth and margins with each transconductor's output current against frequency, measured at each corner and gain code, in place of its DC gm, at typ, slow and fast and at ss, 1.14 V and −40 °C with the slow corner's passives. The signed-off bw and pm rows keep the DC gm, as the model was signed off. ota_freq's lead network leaves 5.5° to 8.0° of lag at 1 MHz, which takes 4° to 12° from the margins. At −40 °C the loop misses its bandwidth and its margin in PLL mode with the DC gm as well, because the FVC gives V_F 0.329 V there. Every bandwidth and margin row is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V. logic_starts and model_senses are the project's own rows. The first counts the logic bench's start cases that fail with the comparator's and itrim's senses as read from the core's cells, and the second the senses in which the model differs from those cells. prescaler_div2 and prescaler_div3 are the project's own rows as well: the prescaler must divide at 1.2 times the ring's highest frequency at any sign-off corner, 2524 MHz (band 7 at 0.8 V at fast on the extraction), so their bar is 3.03 GHz. The counter's own margin is in doc/notes/dividers.md: 1.205 times the ring at slow_rbcs, the thinnest of the crossings.
 
 The loop bench's ring fit chose band 4, 6 and 4 at typ, slow and fast, with preset codes 3, 1 and 2 and gain codes 1, 1 and 0. Its transistor runs started +0.611, +0.744 and +0.781 % from 1 GHz against +0.587, +0.693 and +0.774 % predicted by the fit.
 
@@ -190,20 +190,17 @@ On the merged extraction the ring also covers its range at the four crossings, a
 | fmax (MHz), ≥ 1000 | 1761 | 2482 | 2062 | 2042 |
 | overlap (%), ≥ 5 | 12.7 | 19.1 | 13.0 | 20.8 |
 
-Area is reported only. The drawn ring takes 15004 µm² in the 94a3f82 run, where it is DRC clean and its LVS matches 56 devices and 8 ports. The other blocks are not drawn, so the area of the IP is not measured.
+Area is reported only. The drawn ring takes 15004 µm² in the 36466d7 run, where it is DRC clean and its LVS matches 56 devices and 8 ports. The other blocks are not drawn, so the area of the IP is not measured.
 
 ## Runs
 
 | Run | Command and time (UTC) | What it gives |
 |---|---|---|
-| 94a3f82 | `bash .ci/run`, clean clone of 94a3f82, 23:50 on 2026-12-22, 75 min 56 s on 8 cores | every specification row but the logic and angle rows (SIGNOFF OPEN on jitter and model_match), the drawn ring's sign-off (SIGNOFF PASS) and area, the untrimmed angles and the jitter figures, and all four planted faults caught |
+| 36466d7 | `bash .ci/run`, clean clone of 36466d7, 07:21 on 2026-12-24, 75 min 57 s on 8 cores | every specification and ota_ row (SIGNOFF OPEN on jitter, model_match and the three ota_ rows at −40 °C), the drawn ring's sign-off (SIGNOFF PASS) and area, the untrimmed angles and the jitter figures, and all four planted faults caught |
 | L1 | `signoff sim signoff/fvcpll.toml logic --corner typ`, working tree committed as a3872ba, 20:27 on 2026-12-23 | start-up and hop figures, logic rows |
 | A1, A2 | `signoff sim signoff/fvcpll.toml angle --corner typ` (20:16) and `--corner slow,fast` (20:20), the same working tree, 2026-12-23 | angle rows and trims, 10 samples a corner |
 | N10-slow | `make loop-n10 CORNER=slow`, clone of 32d7066, 01:31 on 2026-12-23 | loop at N = 10, slow |
 | N10-typ, N10-fast | `make loop-n10 CORNER=typ` and `CORNER=fast`, clones of 9af2054, 03:39 on 2026-12-23 | loop at N = 10, typ and fast |
-| adf7b29 | `bash .ci/run`, clean clone of adf7b29, 04:32 on 2026-12-23, 72 min 31 s on 8 cores | the same value for every specification row as the 94a3f82 run, both SIGNOFF lines the same |
-| a3872ba | `bash .ci/run`, clean clone of a3872ba, 20:43 on 2026-12-23, 43 min 49 s on 8 cores | the flow rows, the same value for every other specification row as the 94a3f82 run and runs L1, A1 and A2, both SIGNOFF lines as in the 94a3f82 run, all four planted faults caught |
-| a343963 | `bash .ci/run`, clean clone of a343963, 06:41 on 2026-12-23, 47 min 9 s on 8 cores | the same value for every specification row as the 94a3f82 run, the prescaler rows judged against 3.03 GHz, both SIGNOFF lines the same |
 | B | `bash .ci/run`, clean clone of de418a3, 00:48 on 2026-12-22 | supply_step on the schematic ring |
 | F | `build/venv/bin/python -m fvcpll.bench benches/vco.sp --corner CORNER --extracted vco`, working tree of 6bffb19, 21:58 on 2026-12-22 | ring at the crossings |
 | G | `python3 -m fvcpll.modelbench --pair`, 05:04 on 2026-12-22 | loop rows with the FVC pair's offset |

@@ -37,28 +37,28 @@ With `--pair` (`python3 -m fvcpll.loop --pair`, and `python3 -m fvcpll.modelbenc
 
 ## Figures at each corner
 
-Every figure in this table comes from the loop bench of the clean-clone run of `bash .ci/run` on commit 94a3f82, started at 23:50 UTC, on the merged extraction of the drawn ring.
+Every figure in this table comes from the loop bench of the clean-clone run of `bash .ci/run` on commit 36466d7, started at 07:21 UTC on 2026-12-24, on the merged extraction of the drawn ring, with ota_freq's lead network.
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
 | floor current from the bias cell | 10.26 µA | 12.07 µA | 9.63 µA | bias cell's operating point |
 | band, 1 GHz point, K_V, gain code, preset code | 4, 0.640 V, 0.96 /V, 1, 3 | 6, 0.513 V, 1.08 /V, 1, 1 | 4, 0.436 V, 1.26 /V, 0, 2 | ring fit |
 | release snapshot, f2 low before and after the phase set | 472 ns, 16.0 and 17.0 ns | 472 ns, 16.8 and 17.3 ns | 484 ns, 6.5 and 6.3 ns | preset run |
-| angle at the end (set 385.7°) | 379.5°, held from 2.21 µs | 384.7°, held from 2.37 µs | 374.9°, held from 1.16 µs | settling run |
-| settling run's length | 2.84 µs | 3.16 µs | 1.88 µs | settling run |
-| V_CTRL at the end | 0.6399 V | 0.5128 V | 0.4356 V | settling run |
+| angle at the end (set 385.7°) | 379.4°, held from 2.13 µs | 385.2°, held from 2.61 µs | 375.1°, held from 1.24 µs | settling run |
+| settling run's length | 2.76 µs | 3.32 µs | 1.96 µs | settling run |
+| V_CTRL at the end | 0.6399 V | 0.5127 V | 0.4356 V | settling run |
 | ring in the alignment run, from the fit | −0.012 % | +0.026 % | −0.015 % | alignment run |
-| start error, measured and predicted | +0.611 %, +0.587 % | +0.744 %, +0.693 % | +0.781 %, +0.774 % | transistor run, ring fit |
+| start error, measured and predicted | +0.608 %, +0.581 % | +0.730 %, +0.683 % | +0.795 %, +0.780 % | transistor run, ring fit |
 | fb edges in ten reference periods | 10, each of 20 ring cycles | 10, each of 20 ring cycles | 10, each of 20 ring cycles | transistor run |
-| V_CTRL's move over the count | −7.49 mV | −6.04 mV | −7.41 mV | transistor run |
-| spur at 12.5 MHz, control-ripple estimate | −68.4 dBc, −71.7 dBc | −69.6 dBc, −81.0 dBc | −69.9 dBc, −64.4 dBc | transistor run, settling run |
-| power | 6.94 mW | 6.51 mW | 7.31 mW | transistor run |
-| model_error_pct | 52.1 % | 60.8 % | 30.1 % | settling run against the stepped model |
-| CPU time: fit, preset and settling, alignment and transistor, model match | 594, 2500, 1287, 83 s | 612, 2648, 1145, 91 s | 575, 1816, 1584, 103 s | each run |
+| V_CTRL's move over the count | −6.89 mV | −6.37 mV | −6.97 mV | transistor run |
+| spur at 12.5 MHz, control-ripple estimate | −57.4 dBc, −63.9 dBc | −59.7 dBc, −68.8 dBc | −59.7 dBc, −59.1 dBc | transistor run, settling run |
+| power | 6.94 mW | 6.50 mW | 7.31 mW | transistor run |
+| model_error_pct | 55.8 % | 63.0 % | 19.9 % | settling run against the stepped model |
+| CPU time: fit, preset and settling, alignment and transistor, model match | 648, 2309, 1224, 77 s | 686, 2657, 1068, 86 s | 615, 1919, 1452, 76 s | each run |
 
 Each transistor run starts within 0.06 % of the fit's prediction. At typ the fit takes band 4, whose 1 GHz point lies 10 mV from the 0.65 V preset tap, so the angle swings out to about 470° and back (plots/loop_lock.png, with the stepped model beside it). The settling run's step cap is not yet shown converged at reltol 3e-4 (pending row settle-step).
 
-model_error_pct stays above its 20 % limit at every corner (pending row model_match). On the schematic ring in the sign-off run of de418a3 (00:48 UTC), where typ locked in band 5 from the 0.45 V tap with a swing to about 700°, it was 16.0, 57.5 and 48.8 %, and the clean-clone run of 7d1e7ef (05:26 UTC), the only sign-off run with the FVC pair in its model match, gave pair_model_error_pct 22.45, 55.39 and 30.55 % beside the same model_error_pct.
+model_error_pct stays above its 20 % limit at typ and slow (pending row model_match). Without ota_freq's lead network the run of 94a3f82 gave 52.1, 60.8 and 30.1 %, and spurs near −69 dBc. The spur rose by about 10 dB with the lead network, which raises ota_freq's gain above 3 MHz; its cause has not been traced further. On the schematic ring in the sign-off run of de418a3 (00:48 UTC), where typ locked in band 5 from the 0.45 V tap with a swing to about 700°, it was 16.0, 57.5 and 48.8 %, and the clean-clone run of 7d1e7ef (05:26 UTC), the only sign-off run with the FVC pair in its model match, gave pair_model_error_pct 22.45, 55.39 and 30.55 % beside the same model_error_pct.
 
 ## Loop on the extracted ring
 
@@ -109,12 +109,13 @@ At typ the same bench on the extracted ring (`signoff sim signoff/fvcpll.toml mo
 |---|---|---|---|---|
 | loop, extracted ring | 4464 | 4496 | 4078 | CI run of 94a3f82 |
 | loop, extracted ring | 2788 | 2858 | 2566 | CI run of a343963, another host |
+| loop, extracted ring | 4258 | 4497 | 4062 | CI run of 36466d7 |
 | model, schematic ring | 1344 | 1008 | 1373 | sign-off run of 647e73a |
 | model, extracted ring | 812 | 876 | | 20:16 UTC (typ) and 22:38 UTC (slow) runs above |
 | vco | 933 | 961 | 1164 | hand runs of the vco bench on commit 853b3ab |
 | angle, a sample | 133 to 205 (30 samples over the three corners) | | | sign-off run of 647e73a |
 
-In the CI run of 94a3f82 the loop bench at slow took about 66 minutes of wall time on the loaded machine, against 47.5 minutes alone (23:01 UTC run above), because its settling run's ngspice held about 80 % of a core beside the niceness-5 benches. The alignment run runs beside the settling run and the model match beside the transistor run, off the serial path.
+The clean-clone run of 36466d7 took 75 min 57 s of wall time on 8 cores, 57 s over the 75 minutes that CI must stay under, with loop decks whose CPU time lies within 5 % of the 94a3f82 run's; the clean-clone run of 56e4494, with ota_freq before its lead network, took 34 min 20 s on the same day, so the host sets most of the spread, and the serial path (the loop at slow) has not been shortened. In the CI run of 94a3f82 the loop bench at slow took about 66 minutes of wall time on the loaded machine, against 47.5 minutes alone (23:01 UTC run above), because its settling run's ngspice held about 80 % of a core beside the niceness-5 benches. The alignment run runs beside the settling run and the model match beside the transistor run, off the serial path.
 
 The benches simulate the drawn ring's extraction with its parallel fingers merged into the schematic's 38 devices (`make extract`, fvcpll/fingers.py). On Magic's netlist of 233 finger devices, in the clean-clone CI run of d2d11ab (18:55 UTC), the model bench's ring fit alone took 1063 CPU-s at typ and 1058 at fast against about 540 on the schematic. The bench then timed out at 30 minutes at every corner in the ring noise's kicked run, with 18 sign-off jobs on 8 cores. The merged netlist took the vco bench at typ from about 50 to about 9 minutes of wall time under the same load. The model bench's time-out went from 30 to 45 minutes with the drawn ring, and it keeps that margin until a whole CI run has timed the bench on the merged netlist at every corner.
 

@@ -70,7 +70,7 @@ The preset's time constant and the comparator's offset and noise are not measure
 
 ### Present blocks
 
-The signed-off rows at typ, slow and fast come from the clean-clone CI runs named in the datasheet. The columns below come from `signoff sim signoff/fvcpll.toml model --corner C` at typ, slow and fast, started at 05:41 UTC on 2026-12-24 on the drawn ring's merged extraction and ota_freq with its lead network; the fourth column is the slow run's `at = {temp = [-40]}` case, which is ss, 1.14 V and −40 °C with the slow corner's passives. Each figure is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, at the gain code that the rule picks. The rows with the transconductors at their DC gm are the signed-off ones; the ota_ rows take each transconductor's measured response.
+The signed-off rows at typ, slow and fast come from the clean-clone CI runs named in the datasheet. The columns below come from the model bench of the clean-clone CI run of 36466d7 (07:21 UTC on 2026-12-24), on the drawn ring's merged extraction and ota_freq with its lead network, and `signoff sim` runs of the same tree from 05:41 UTC printed the same figures; the fourth column is the slow run's `at = {temp = [-40]}` case, which is ss, 1.14 V and −40 °C with the slow corner's passives. Each figure is the worst of every band whose 1 GHz point lies inside 0.3 to 0.8 V, at the gain code that the rule picks. The rows with the transconductors at their DC gm are the signed-off ones; the ota_ rows take each transconductor's measured response.
 
 | Figure | typ | slow | fast | ss, 1.14 V, −40 °C |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ The signed-off rows at typ, slow and fast come from the clean-clone CI runs name
 | ota_phase's lead at 1 MHz, gain code 1 | 10.4° | 8.4° | 11.1° | 7.4° |
 | jitter_ps (DC gm, ≤ 15) | 26.4 | 38.1 | 23.3 | 44.7 |
 
-With the measured responses the margins fall by 4° to 12° at typ, slow and fast, from what ota_freq's lead network leaves of its lag, and ota_phase's small lead gives a little back. Without the lead network they fell by 11° to 25° (ota_pm_pll 47.6°, 46.6° and 41.6°, CI run of 56e4494). ota_bw_fll at fast rises to 1.474 MHz, because ota_freq's gain rises by 4 % at 1.5 MHz. At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode with the transconductors at their DC gm as well: the FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there (0.376 V at slow), because its ramp current follows the bias core (fvc note, crossings), so ω_c falls and f_z rises to 0.30 to 0.33 MHz, and band 6's counts (235, 288) fall on the rule's edge to gain code 0.
+With the measured responses the margins fall by 4° to 12° at typ, slow and fast, from what ota_freq's lead network leaves of its lag, and ota_phase's small lead gives a little back. ota_bw_fll at fast rises to 1.474 MHz, because ota_freq's gain rises by 4 % at 1.5 MHz. At ss, 1.14 V and −40 °C the loop misses its bandwidth and its margin in PLL mode with the transconductors at their DC gm as well: the FVC gives V_F 0.329 V and S_F 0.274 V per f_ref there (0.376 V at slow), because its ramp current follows the bias core (fvc note, crossings), so ω_c falls and f_z rises to 0.30 to 0.33 MHz, and band 6's counts (235, 288) fall on the rule's edge to gain code 0.
 
 ### First-cut blocks
 

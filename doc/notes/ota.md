@@ -12,7 +12,7 @@ Every mirror drain is held by a regulated cascode. On the NMOS side a common-sou
 
 The follower loop needs its own compensation. The follower nodes are low-impedance for a differential signal (R/2) but high-impedance for a common-mode signal, so the common-mode loop has two integrating poles. Each error amplifier output (gp, gn) carries 7.4 pF to vdd, and each follower node carries 500 Ω in series with 30 pF to vss. Together with the booster capacitors this is about 89 pF of cap_cmim.
 
-The copies, the 96-unit diodes and the 4:1 PMOS mirror are slow, because their long units (L = 6 and 7 µm) run at a fraction of a µA each. On their own they make the output lag its DC value by about 50 ns, 18°, 21° and 16° at 1 MHz at typ, slow and fast, and that lag sits in the loop's proportional path. Two 100 pF cap_cmim across xrd (xcdp and xcdn, one each way round so that each follower node carries one bottom plate) make the degeneration's admittance 1/R + s·200 pF. Its zero lies at about 3.7 MHz at typ and cancels most of the lag below 1.5 MHz. The caps also give the differential follower loop a second pole near its first, which with a loop gain of 6 would leave it ringing near 4 MHz. 4 kΩ of rppd in series with each 7.4 pF on gp and gn (xrzp, xrzn) adds a zero near 5 MHz to that loop and damps it. The output lags 5.6°, 6.8° and 5.5° at 1 MHz at gain code 1 (typ, slow, fast) and 8.0° at slow_cold, and its magnitude peaks at up to 1.32 times its DC value near 3 MHz (slow_cold). The lead network adds 200 pF of cap_cmim, so ota_freq carries about 289 pF in all.
+The copies, the 96-unit diodes and the 4:1 PMOS mirror are slow, because their long units (L = 6 and 7 µm) run at a fraction of a µA each. On their own they make the output lag its DC value by about 50 ns, 18°, 21° and 16° at 1 MHz at typ, slow and fast, and that lag sits in the loop's proportional path. Two 100 pF cap_cmim across xrd (xcdp and xcdn, one each way round so that each follower node carries one bottom plate) make the degeneration's admittance 1/R + s·200 pF. Its zero lies at about 3.7 MHz at typ and cancels most of the lag below 1.5 MHz. The caps also give the differential follower loop a second pole near its first, which with a loop gain of 6 would leave it ringing near 4 MHz. 4 kΩ of rppd in series with each 7.4 pF on gp and gn (xrzp, xrzn) adds a zero near 5 MHz to that loop and damps it. What is left of the lag is in the results below, and the output's magnitude peaks at up to 1.32 times its DC value near 3 MHz (slow_cold). The lead network adds 200 pF of cap_cmim, so ota_freq carries about 289 pF in all.
 
 ## ota_phase
 
