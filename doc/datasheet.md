@@ -95,7 +95,7 @@ The angle is measured between ref and fb in reference-period degrees. At ÷1 it 
 | V_REF/V_DD | 0.250 | 0.321 | 0.393 | 0.464 | 0.536 | 0.607 | 0.679 | 0.750 |
 | θ (°) | 180.0 | 231.4 | 282.9 | 334.3 | 385.7 | 437.1 | 488.6 | 540.0 |
 
-Untrimmed at code 4 on nominal devices the loop bench's settling runs (36466d7 run) ended at 379.4°, 385.2° and 375.1° at typ, slow and fast (−6.3°, −0.5° and −10.6°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (36466d7 run) spans −135.2° to +50.7° at typ, −150.7° to +52.8° at slow and −162.8° to +25.9° at fast (rms 53.4°, 60.3° and 59.6°). Referred to ota_freq's input that is −1.78 to +5.65 mV over all 30 samples. After the trim the worst error over the eight codes is 1.93° at typ, 1.62° at slow and 1.82° at fast (row angle_error), so the stretch row's 2° is met in all 30 samples. The trims used lie from −225 to +335 LSB, inside ±511. With the offset at ota_freq's input forced to ±4.95 mV (4.5σ) in the same runs, every sample's trim search ended inside full scale, at −205 to +205 LSB. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ (Control logic, section Limits) and has not been searched.
+Untrimmed at code 4 on nominal devices the loop bench's settling runs (36466d7 run) ended at 379.4°, 385.2° and 375.1° at typ, slow and fast (−6.4°, −0.6° and −10.6°). With mismatch, the untrimmed offset at code 4 in the angle bench's ten samples a corner (36466d7 run) spans −135.2° to +50.7° at typ, −150.7° to +52.8° at slow and −162.8° to +25.9° at fast (rms 53.4°, 60.3° and 59.6°). Referred to ota_freq's input that is −1.78 to +5.65 mV over all 30 samples. After the trim the worst error over the eight codes is 1.93° at typ, 1.62° at slow and 1.82° at fast (row angle_error), so the stretch row's 2° is met in all 30 samples. The trims used lie from −225 to +335 LSB, inside ±511. With the offset at ota_freq's input forced to ±4.95 mV (4.5σ) in the same runs, every sample's trim search ended inside full scale, at −205 to +205 LSB. The largest FVC offset from which a start still acquires lies between 5 and 12 mV at typ (Control logic, section Limits) and has not been searched.
 
 ## Output range
 
